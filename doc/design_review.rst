@@ -1,0 +1,152 @@
+=====================================
+Lisma design review and its coverage
+=====================================
+
+1. Purpose
+==========
+
+This document tracks every case that reviewers with no part in the plan
+worked through the Lisma architecture, together with its severity, the
+change it caused in the plan or the reason for leaving the plan as it
+was, and the test or run that guards against it. Rows R1 to R9 repeat
+the findings of the Design review of the first plan, and row N1 adds a
+case found on a later reading of the plan.
+
+2. Findings
+===========
+
+The table below gives each case in its own row, and a step number in the
+last column refers to the order of work in Lisma architecture, section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At tt, 1.80 V and 27 C the first sizing, a 40/0.5 pair with a 2/2
+       load, gave an offset sigma of about 2.25 mV by hand and 2.4 to
+       2.5 mV in mismatch runs of 40 and 200 seeds. The mean with three
+       sigma on either side therefore spread to 7.5 to 8 mV, which is
+       outside the 6 mV limit.
+     - High
+     - The pair grows to 80/1 in eight fingers and each load device to
+       4/4 in two fingers, which lowers sigma to about 1.2 mV (Lisma
+       architecture, section 7.2).
+     - Not built yet: step 4 for the 40-sample schematic run and step 5
+       for the offset row of the Miller sign-off at every corner.
+   * - R2
+     - Once the pair and load were enlarged on their own, the pole of the
+       first-stage mirror moved down toward the crossover. The phase
+       margin then fell to 44 to 51 degrees at ff and -40 C with low MIM
+       and 60 fF and 150 fF of wiring on the two high-impedance nodes.
+     - High
+     - The second stage now runs at 60 uA, with M7 at twelve times the
+       bias diode and M6 at 24/1 in six fingers. With the same wiring the
+       margin is 58 to 67 degrees, and the supply current is 76 to 81 uA.
+     - Not built yet: step 4 for the schematic run with the wiring added
+       and step 5 for the phase margin row on the extracted netlist at
+       ff_cold.
+   * - R3
+     - At ss, 1.62 V and -40 C the tail had only 0.117 V across it
+       against a Vdsat of 0.150 V with the inputs at 0.40 V. At 0.50 V
+       the unity-gain frequency dropped to 4.97 MHz and the PSRR to
+       45.6 dB, although the plan offered a window up to 0.50 V and
+       measured both figures only at 0.40 V.
+     - Medium
+     - The window now ends at 0.45 V. The pair's nwell is tied to its
+       common source, the tail is sized for a lower Vdsat, and the binding
+       rows ugbw_cm_low, ugbw_cm_high and psrr_cm_high hold both edges of
+       the window.
+     - Not built yet: step 5 for the icmr rows of the Miller sign-off at
+       ss_cold and step 8 for the crossing study, which records 0.50 V as
+       a case beyond the window.
+   * - R4
+     - The locked offset row of the folded amplifier carried no stretch
+       key, so it would have blocked the release even though the brief
+       treats every folded figure as a stretch goal.
+     - Medium
+     - The row was given ``stretch = true`` in the locked limits before
+       they were handed over.
+     - Not built yet: step 7, where ``signoff validate`` checks the lock
+       and the folded run must list the row as a stretch row.
+   * - R5
+     - Applied inside the tiler, the removed-finger fault would have
+       tripped the centroid check and stopped the build, and a build that
+       crashes proves nothing about the checks. Mirrors with one finger per
+       device of a 1:1 pair failed the same check.
+     - Medium
+     - The fault's patch now removes the finger only when the cell is
+       written, after the tiler has done its checks. Each device of a 1:1
+       mirror is drawn with two fingers in an ABBA pattern, and only
+       patterns that claim a common centroid must meet the one-grid-step
+       limit.
+     - The tiler part is covered by the cargo integration tests in
+       ``tests/mirror.rs``, which measure the centroid error of ABBA and
+       of the 1:2:12 pattern and expect named errors for invalid
+       parameters. The two-row ABBA/BAAB pattern comes with the diff pair
+       and is not built yet: step 2. The faults are not built yet: step 2
+       for the layout-only variant that must fail the primitives LVS and
+       step 5 for the Miller fault that must fail the Miller LVS after a
+       successful build.
+   * - R6
+     - The dummy rule could not be kept with single-finger units. M3 and
+       M4 drawn between two dummies leave drains at both ends of the row,
+       and M8 alone in the middle shares its drain with M5 or M7.
+     - Medium
+     - Every unbroken run of one device must hold an even number of
+       fingers. An odd run is refused with an error that names the
+       parameter, unless a diffusion break closes it.
+     - The cargo tests ``tile::pattern::tests::odd_run_needs_break`` and
+       ``tile::pattern::tests::even_runs_end_on_sources``, and the lvs and
+       drc items of ``signoff run`` in the primitives configuration on
+       mirror_n_load, mirror_p_bias and mirror_lvt_x4.
+   * - R7
+     - M6 has to be an nfet_01v8 device, but the switch primitive could
+       only draw nfet_01v8_lvt, so the Miller LVS would have failed on the
+       device type.
+     - Medium
+     - The switch primitive takes the device kind as a parameter, with
+       nfet_01v8_lvt as the default and nfet_01v8 as the other choice.
+     - Not built yet: step 3 for LVS of switch cells of both kinds in the
+       primitives configuration and step 5 for the Miller LVS.
+   * - R8
+     - The LEF writer put its output straight into the committed views,
+       so the rebuilt comparison always compared a file with itself and
+       could never find a stale view.
+     - Low
+     - The writer now puts LEF under the build folder, ``make views``
+       copies it into the committed views, and the ``[[rebuilt]]`` item
+       compares the two sets.
+     - The ``[[rebuilt]]`` item of the primitives configuration, which
+       compares ``lef/*.lef`` with ``build/lef/*.lef``, and the
+       ``make views`` target that copies them. The Miller and folded
+       configurations take the same item when they are built in steps 5
+       and 7.
+   * - R9
+     - Work items 1 and 3 of the first plan each needed more than three
+       hours including their flow runs. A single Miller sign-off already
+       takes 344 ngspice runs, or about 25 CPU minutes.
+     - Medium
+     - The work is cut into eight steps of about three hours each (Lisma
+       architecture, section 11).
+     - No test applies. The sizes of the eight issues cover it.
+   * - N1
+     - A guard ring that reaches the VSS pin only through the substrate
+       passes DRC, LVS, the guard-ring check and the benches. An example
+       is the P+ ring of M6 with its metal track to VSS left out. LVS
+       passes because the extractor joins the ring to VSS through the
+       substrate.
+     - Medium
+     - The plan extends the guard-ring check of step 2. It must also
+       follow each P+ ring to the cell's VSS pin through li1, metal and
+       vias alone, and its tests must include a ring that is closed but
+       not wired.
+     - Not built yet: step 2. The case is held on the pending list as
+       primitives:guard_ring_check:vss_trace. It cannot occur in the
+       primitive cells of step 1, since each of their rings is itself the
+       cell's rail pin on met1, labelled VSS or VDD.

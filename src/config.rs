@@ -1,0 +1,87 @@
+// -----------------------------------------------------------------------------
+// config.rs   cells.toml reader and cell dispatch
+// -----------------------------------------------------------------------------
+
+use serde::Deserialize;
+
+use crate::cell::Cell;
+use crate::prim::mirror::{mirror, MirrorParams};
+use crate::tech::{check_kit, DeviceKind};
+use crate::Error;
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Config {
+    pub kit:  String,
+    pub cell: Vec<CellEntry>,
+}
+
+/// One cell with its parameters, lengths in um.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellEntry {
+    pub name:      String,
+    pub primitive: String,
+    pub device:    Option<String>,
+    pub w:         Option<f64>,
+    pub l:         Option<f64>,
+    pub fingers:   Option<u32>,
+    pub ratio:     Option<Vec<u32>>,
+    pub dummies:   Option<u32>,
+    pub pattern:   Option<String>,
+}
+
+/// Reads and checks the whole file.
+pub fn parse(text: &str) -> Result<Config, Error> {
+    let config: Config = toml::from_str(text).map_err(|e| Error::new("cells.toml", e.to_string().trim().replace('\n', " ")))?;
+    check_kit(&config.kit)?;
+    let mut names: Vec<&str> = Vec::new();
+    for entry in &config.cell {
+        if names.contains(&entry.name.as_str()) {
+            return Err(Error::new("name", format!("cell '{}' is listed twice", entry.name)));
+        }
+        names.push(&entry.name);
+    }
+    Ok(config)
+}
+
+/// A length in um as whole nm on the 5 nm grid.
+pub fn nanometres(parameter: &str, value: f64) -> Result<i64, Error> {
+    let nm = (value * 1000.0).round();
+    if !(value.is_finite()) || value <= 0.0 || (nm - value * 1000.0).abs() > 1e-6 || nm as i64 % crate::geom::GRID != 0 {
+        return Err(Error::new(parameter, format!("{value} um is not a positive length on the 5 nm grid")));
+    }
+    Ok(nm as i64)
+}
+
+fn required<T: Clone>(parameter: &str, value: &Option<T>) -> Result<T, Error> {
+    value.clone().ok_or_else(|| Error::new(parameter, "is missing".to_string()))
+}
+
+/// Builds one cell from its entry.
+pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
+    match entry.primitive.as_str() {
+        "mirror" => {
+            let params = MirrorParams {
+                name:             entry.name.clone(),
+                kind:             DeviceKind::parse(&required("device", &entry.device)?)?,
+                width:            nanometres("w", required("w", &entry.w)?)?,
+                length:           nanometres("l", required("l", &entry.l)?)?,
+                fingers_per_unit: required("fingers", &entry.fingers)?,
+                ratios:           required("ratio", &entry.ratio)?,
+                dummies:          entry.dummies.unwrap_or(1),
+                pattern:          entry.pattern.clone(),
+            };
+            let mut cell = mirror(&params)?;
+            normalise(&mut cell);
+            Ok(cell)
+        }
+        other => Err(Error::new("primitive", format!("'{other}' is not a primitive that lisma draws"))),
+    }
+}
+
+/// Moves the cell so that its lower-left corner is the origin.
+pub fn normalise(cell: &mut Cell) {
+    let b = cell.boundary();
+    cell.shift(-b.x0, -b.y0);
+}

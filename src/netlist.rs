@@ -1,0 +1,112 @@
+// -----------------------------------------------------------------------------
+// netlist.rs   Devices, nets and the SPICE subcircuit writer
+// -----------------------------------------------------------------------------
+
+use std::fmt::Write;
+
+// ---- Devices ----------------------------------------------------------------
+
+/// One kit MOS device. Sizes are in nm, areas in nm2.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mos {
+    pub name:      String,
+    pub model:     String,
+    pub drain:     String,
+    pub gate:      String,
+    pub source:    String,
+    pub body:      String,
+    pub width:     i64, // total over all fingers
+    pub length:    i64,
+    pub fingers:   u32,
+    pub drain_area:      i64,
+    pub source_area:     i64,
+    pub drain_perimeter: i64,
+    pub source_perimeter: i64,
+}
+
+impl Mos {
+    /// True for a device whose terminals all sit on one net.
+    pub fn is_dummy(&self) -> bool {
+        self.drain == self.gate && self.gate == self.source
+    }
+}
+
+// ---- Circuits ---------------------------------------------------------------
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Circuit {
+    pub name:    String,
+    pub ports:   Vec<String>,
+    pub devices: Vec<Mos>,
+}
+
+/// Writes a length in nm as um, without trailing zeros.
+pub fn um(nm: i64) -> String {
+    decimal(nm, 3)
+}
+
+/// Writes an area in nm2 as um2.
+pub fn um2(nm2: i64) -> String {
+    decimal(nm2, 6)
+}
+
+fn decimal(value: i64, places: u32) -> String {
+    let scale = 10i64.pow(places);
+    let sign = if value < 0 { "-" } else { "" };
+    let whole = value.abs() / scale;
+    let fraction = value.abs() % scale;
+    if fraction == 0 {
+        return format!("{sign}{whole}");
+    }
+    let digits = format!("{:0width$}", fraction, width = places as usize);
+    format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
+}
+
+impl Circuit {
+    /// Every net that a device touches, ports first.
+    pub fn nets(&self) -> Vec<String> {
+        let mut nets = self.ports.clone();
+        for device in &self.devices {
+            for net in [&device.drain, &device.gate, &device.source, &device.body] {
+                if !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
+        nets
+    }
+
+    /// One `.subckt` in the kit's units, where the models scale by 1u.
+    pub fn to_spice(&self) -> String {
+        let mut text = String::new();
+        writeln!(text, "* {} written by lisma", self.name).unwrap();
+        writeln!(text, ".subckt {} {}", self.name, self.ports.join(" ")).unwrap();
+        for d in &self.devices {
+            writeln!(
+                text,
+                "X{} {} {} {} {} {} W={} L={} nf={} ad={} as={} pd={} ps={} m=1",
+                d.name, d.drain, d.gate, d.source, d.body, d.model,
+                um(d.width), um(d.length), d.fingers,
+                um2(d.drain_area), um2(d.source_area), um(d.drain_perimeter), um(d.source_perimeter),
+            )
+            .unwrap();
+        }
+        writeln!(text, ".ends {}", self.name).unwrap();
+        text
+    }
+}
+
+// ---- Tests ------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn decimals() {
+        assert_eq!(um(4000), "4");
+        assert_eq!(um(150), "0.15");
+        assert_eq!(um2(1_160_000), "1.16");
+        assert_eq!(um(-50), "-0.05");
+    }
+}

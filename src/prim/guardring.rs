@@ -1,0 +1,156 @@
+// -----------------------------------------------------------------------------
+// prim/guardring.rs   Guard rings and tap straps
+// -----------------------------------------------------------------------------
+
+use crate::cell::Cell;
+use crate::geom::Rect;
+use crate::tech::{Layer, RULES};
+use crate::tile::mos::column;
+
+/// Body tap kind: P+ in the substrate or N+ in an nwell.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum TapKind {
+    Substrate,
+    Well,
+}
+
+/// Width of the tap in a ring or strap: one licon with licon.7 on both sides.
+pub const TAP_WIDTH: i64 = RULES.licon_size + 2 * RULES.tap_licon_encl;
+
+/// Width of the li1 over a tap.
+pub const TAP_LI_WIDTH: i64 = 250;
+
+/// Width of the met1 over a tap: one mcon with m1.5 on both sides.
+pub const TAP_MET1_WIDTH: i64 = RULES.mcon_size + 2 * RULES.met1_mcon_encl_end;
+
+/// The four sides of a drawn ring, as met1 rectangles.
+#[derive(Clone, Debug)]
+pub struct Ring {
+    pub outer: Rect,
+    pub inner: Rect,
+    pub met1:  Vec<Rect>,
+}
+
+/// Draws a closed ring whose tap leaves `inner` clear. An N+ ring brings its
+/// own nwell, which covers the whole inside.
+pub fn guard_ring(cell: &mut Cell, inner: Rect, kind: TapKind) -> Ring {
+    let r = &RULES;
+    let w = TAP_WIDTH;
+    let outer = inner.grow(w, w);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0), // bottom
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1), // top
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1), // left
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1), // right
+    ];
+    for side in &sides {
+        cell.add(Layer::Tap, *side);
+    }
+
+    // implant, inside and outside the tap
+    let implant = match kind {
+        TapKind::Substrate => Layer::Psdm,
+        TapKind::Well => Layer::Nsdm,
+    };
+    let e = r.implant_tap_encl;
+    let implant_outer = outer.grow(e, e);
+    let implant_inner = inner.grow(-e, -e);
+    cell.add(implant, Rect::new(implant_outer.x0, implant_outer.y0, implant_outer.x1, implant_inner.y0));
+    cell.add(implant, Rect::new(implant_outer.x0, implant_inner.y1, implant_outer.x1, implant_outer.y1));
+    cell.add(implant, Rect::new(implant_outer.x0, implant_inner.y0, implant_inner.x0, implant_inner.y1));
+    cell.add(implant, Rect::new(implant_inner.x1, implant_inner.y0, implant_outer.x1, implant_inner.y1));
+    if kind == TapKind::Well {
+        cell.add(Layer::Nwell, outer.grow(r.nwell_ntap_encl, r.nwell_ntap_encl));
+    }
+
+    // li1 and met1 follow the tap's centre line
+    let half = w / 2;
+    let centre = Rect::new(outer.x0 + half, outer.y0 + half, outer.x1 - half, outer.y1 - half);
+    let li = band(&centre, TAP_LI_WIDTH);
+    let met1 = band(&centre, TAP_MET1_WIDTH);
+    for rect in &li {
+        cell.add(Layer::Li, *rect);
+    }
+    for rect in &met1 {
+        cell.add(Layer::Met1, *rect);
+    }
+
+    // cuts along the sides, clear of each other at the corners
+    // li.5 wants 80 nm of li1 past the corner licons along the side
+    let licon = r.licon_size;
+    let licon_end = half - TAP_LI_WIDTH / 2 + r.li_licon_encl_end;
+    let corner_licon = licon_end + licon + r.licon_space;
+    cuts_along(cell, Layer::Licon, outer.x0 + licon_end, outer.x1 - licon_end, centre.y0, licon, r.licon_space, true);
+    cuts_along(cell, Layer::Licon, outer.x0 + licon_end, outer.x1 - licon_end, centre.y1, licon, r.licon_space, true);
+    cuts_along(cell, Layer::Licon, outer.y0 + corner_licon, outer.y1 - corner_licon, centre.x0, licon, r.licon_space, false);
+    cuts_along(cell, Layer::Licon, outer.y0 + corner_licon, outer.y1 - corner_licon, centre.x1, licon, r.licon_space, false);
+    let mcon = r.mcon_size;
+    let metal_end = (TAP_MET1_WIDTH - mcon) / 2;
+    let corner_mcon = metal_end + mcon + r.mcon_space;
+    cuts_along(cell, Layer::Mcon, outer.x0 + half - TAP_MET1_WIDTH / 2 + metal_end, outer.x1 - half + TAP_MET1_WIDTH / 2 - metal_end, centre.y0, mcon, r.mcon_space, true);
+    cuts_along(cell, Layer::Mcon, outer.x0 + half - TAP_MET1_WIDTH / 2 + metal_end, outer.x1 - half + TAP_MET1_WIDTH / 2 - metal_end, centre.y1, mcon, r.mcon_space, true);
+    cuts_along(cell, Layer::Mcon, outer.y0 + half - TAP_MET1_WIDTH / 2 + corner_mcon, outer.y1 - half + TAP_MET1_WIDTH / 2 - corner_mcon, centre.x0, mcon, r.mcon_space, false);
+    cuts_along(cell, Layer::Mcon, outer.y0 + half - TAP_MET1_WIDTH / 2 + corner_mcon, outer.y1 - half + TAP_MET1_WIDTH / 2 - corner_mcon, centre.x1, mcon, r.mcon_space, false);
+
+    Ring { outer, inner, met1 }
+}
+
+/// A straight strap of taps over `tap`, with its implant, li1 and met1.
+pub fn tap_strap(cell: &mut Cell, tap: Rect, kind: TapKind) -> Rect {
+    let r = &RULES;
+    cell.add(Layer::Tap, tap);
+    let implant = match kind {
+        TapKind::Substrate => Layer::Psdm,
+        TapKind::Well => Layer::Nsdm,
+    };
+    cell.add(implant, tap.grow(r.implant_tap_encl, r.implant_tap_encl));
+    let horizontal = tap.width() >= tap.height();
+    let (cx, cy) = tap.centre();
+    let (li, met1) = if horizontal {
+        (
+            Rect::new(tap.x0 + r.tap_licon_encl - 80, cy - TAP_LI_WIDTH / 2, tap.x1 - r.tap_licon_encl + 80, cy + TAP_LI_WIDTH / 2),
+            Rect::new(tap.x0 + 60, cy - TAP_MET1_WIDTH / 2, tap.x1 - 60, cy + TAP_MET1_WIDTH / 2),
+        )
+    } else {
+        (
+            Rect::new(cx - TAP_LI_WIDTH / 2, tap.y0 + r.tap_licon_encl - 80, cx + TAP_LI_WIDTH / 2, tap.y1 - r.tap_licon_encl + 80),
+            Rect::new(cx - TAP_MET1_WIDTH / 2, tap.y0 + 60, cx + TAP_MET1_WIDTH / 2, tap.y1 - 60),
+        )
+    };
+    cell.add(Layer::Li, li);
+    cell.add(Layer::Met1, met1);
+    if horizontal {
+        cuts_along(cell, Layer::Licon, tap.x0 + r.tap_licon_encl, tap.x1 - r.tap_licon_encl, cy, r.licon_size, r.licon_space, true);
+        cuts_along(cell, Layer::Mcon, met1.x0 + r.met1_mcon_encl_end, met1.x1 - r.met1_mcon_encl_end, cy, r.mcon_size, r.mcon_space, true);
+    } else {
+        cuts_along(cell, Layer::Licon, tap.y0 + r.tap_licon_encl, tap.y1 - r.tap_licon_encl, cx, r.licon_size, r.licon_space, false);
+        cuts_along(cell, Layer::Mcon, met1.y0 + r.met1_mcon_encl_end, met1.y1 - r.met1_mcon_encl_end, cx, r.mcon_size, r.mcon_space, false);
+    }
+    met1
+}
+
+/// The four sides of a band of a given width along a centre-line box.
+fn band(centre: &Rect, width: i64) -> Vec<Rect> {
+    let h = width / 2;
+    vec![
+        Rect::new(centre.x0 - h, centre.y0 - h, centre.x1 + h, centre.y0 - h + width),
+        Rect::new(centre.x0 - h, centre.y1 - h, centre.x1 + h, centre.y1 - h + width),
+        Rect::new(centre.x0 - h, centre.y0 - h, centre.x0 - h + width, centre.y1 - h + width),
+        Rect::new(centre.x1 - h, centre.y0 - h, centre.x1 - h + width, centre.y1 - h + width),
+    ]
+}
+
+/// Square cuts along a line between two limits.
+fn cuts_along(cell: &mut Cell, layer: Layer, from: i64, to: i64, line: i64, size: i64, space: i64, horizontal: bool) {
+    if to - from < size {
+        return;
+    }
+    for (a, b) in column(from, to, size, space) {
+        let rect = if horizontal {
+            Rect::new(a, line - size / 2, b, line - size / 2 + size)
+        } else {
+            Rect::new(line - size / 2, a, line - size / 2 + size, b)
+        };
+        cell.add(layer, rect);
+    }
+}

@@ -1,0 +1,316 @@
+// -----------------------------------------------------------------------------
+// tile/mos.rs   MOS finger strip with contacts and straps
+// -----------------------------------------------------------------------------
+
+use crate::cell::Cell;
+use crate::geom::Rect;
+use crate::netlist::Mos;
+use crate::tech::{DeviceKind, Layer, RULES};
+use crate::tile::pattern::{islands, Slot, Terminal};
+use crate::Error;
+
+/// Gate edge to diffusion contact, 5 nm over licon.11.
+pub const GATE_TO_CONTACT: i64 = RULES.licon_gate_space + 5;
+
+/// Width of every source or drain region along the strip.
+pub const TERMINAL_WIDTH: i64 = 2 * GATE_TO_CONTACT + RULES.licon_size;
+
+/// Width of the met1 strap over each terminal.
+pub const STRAP_WIDTH: i64 = 260;
+
+#[derive(Clone, Debug)]
+pub struct StripParams {
+    pub kind:   DeviceKind,
+    pub width:  i64, // per finger, nm
+    pub length: i64, // nm
+}
+
+/// A gate finger as drawn.
+#[derive(Clone, Copy, Debug)]
+pub struct Gate {
+    pub x0:   i64,
+    pub x1:   i64,
+    pub slot: Slot,
+}
+
+/// A source or drain region as drawn, with its strap.
+#[derive(Clone, Copy, Debug)]
+pub struct Contact {
+    pub centre:   i64,
+    pub terminal: Terminal,
+    pub strap:    Rect,
+    pub li:       Rect,
+}
+
+/// One drawn row and where its parts lie.
+#[derive(Clone, Debug)]
+pub struct Strip {
+    pub gates:    Vec<Gate>,
+    pub contacts: Vec<Contact>,
+    pub diff:     Rect, // span of every island
+    pub islands:  Vec<(usize, usize, usize)>, // first contact, first gate, gate count
+    pub bottom:   i64,
+    pub top:      i64,
+}
+
+// ---- Checks -----------------------------------------------------------------
+
+pub fn check_params(params: &StripParams) -> Result<(), Error> {
+    let kind = params.kind;
+    if params.width < kind.min_width() {
+        return Err(Error::new(
+            "w",
+            format!("finger width {} um is under the {} um minimum of {}", crate::netlist::um(params.width),
+                crate::netlist::um(kind.min_width()), kind.name()),
+        ));
+    }
+    if params.length < kind.min_length() {
+        return Err(Error::new(
+            "l",
+            format!("gate length {} um is under the {} um minimum of {}", crate::netlist::um(params.length),
+                crate::netlist::um(kind.min_length()), kind.name()),
+        ));
+    }
+    if params.width % crate::geom::GRID != 0 || params.length % crate::geom::GRID != 0 {
+        return Err(Error::new("w, l", "finger width and gate length must lie on the 5 nm grid".to_string()));
+    }
+    Ok(())
+}
+
+// ---- Drawing ----------------------------------------------------------------
+
+/// Draws one row with its diffusion bottom at `y0` and its left end at `x0`.
+pub fn draw_row(cell: &mut Cell, params: &StripParams, row: &[Slot], x0: i64, y0: i64) -> Result<Strip, Error> {
+    check_params(params)?;
+    let parts = islands(row)?;
+    let w = params.width;
+    let l = params.length;
+    let y1 = y0 + w;
+
+    let mut gates = Vec::new();
+    let mut contacts = Vec::new();
+    let mut x = x0;
+    let mut first_x = None;
+    let mut islands_drawn = Vec::new();
+    for (index, island) in parts.iter().enumerate() {
+        if index > 0 {
+            x += RULES.diff_space;
+        }
+        let island_x0 = x;
+        islands_drawn.push((contacts.len(), gates.len(), island.gates.len()));
+        for (k, terminal) in island.terminals.iter().enumerate() {
+            let centre = x + TERMINAL_WIDTH / 2;
+            let (li, strap) = terminal_contacts(cell, centre, y0, y1);
+            contacts.push(Contact { centre, terminal: *terminal, strap, li });
+            x += TERMINAL_WIDTH;
+            if k < island.gates.len() {
+                gates.push(Gate { x0: x, x1: x + l, slot: island.gates[k] });
+                cell.add(Layer::Poly, Rect::new(x, y0 - RULES.poly_past_diff, x + l, y1 + RULES.poly_past_diff));
+                x += l;
+            }
+        }
+        cell.add(Layer::Diff, Rect::new(island_x0, y0, x, y1));
+        first_x.get_or_insert(island_x0);
+    }
+    let diff = Rect::new(first_x.unwrap_or(x0), y0, x, y1);
+
+    // implants and threshold marker
+    let implant = if params.kind.is_pmos() { Layer::Psdm } else { Layer::Nsdm };
+    cell.add(implant, diff.grow(RULES.implant_diff_encl, RULES.implant_diff_encl));
+    if params.kind == DeviceKind::NfetLvt {
+        let margin = RULES.lvtn_gate_encl;
+        cell.add(Layer::Lvtn, diff.grow(margin, RULES.poly_past_diff + margin));
+    }
+
+    Ok(Strip { gates, contacts, diff, islands: islands_drawn, bottom: y0, top: y1 })
+}
+
+/// Licon, li1, mcon and a met1 strap over one terminal region.
+fn terminal_contacts(cell: &mut Cell, centre: i64, y0: i64, y1: i64) -> (Rect, Rect) {
+    let r = &RULES;
+    let licons = column(y0 + r.diff_licon_encl_end, y1 - r.diff_licon_encl_end, r.licon_size, r.licon_space);
+    for (a, b) in &licons {
+        cell.add(Layer::Licon, Rect::new(centre - r.licon_size / 2, *a, centre + r.licon_size / 2, *b));
+    }
+    let li_end = r.li_licon_encl_end + 5;
+    let li = Rect::new(centre - r.li_width / 2, licons[0].0 - li_end, centre + r.li_width / 2, licons[licons.len() - 1].1 + li_end);
+    cell.add(Layer::Li, li);
+    let mcons = column(li.y0, li.y1, r.mcon_size, r.mcon_space);
+    for (a, b) in &mcons {
+        cell.add(Layer::Mcon, Rect::new(centre - r.mcon_size / 2, *a, centre + r.mcon_size / 2, *b));
+    }
+    let strap = Rect::new(
+        centre - STRAP_WIDTH / 2,
+        mcons[0].0 - r.met1_mcon_encl_end,
+        centre + STRAP_WIDTH / 2,
+        mcons[mcons.len() - 1].1 + r.met1_mcon_encl_end,
+    );
+    (li, strap)
+}
+
+/// Evenly spaced cuts of one size between two limits, centred; at least one.
+pub fn column(from: i64, to: i64, size: i64, space: i64) -> Vec<(i64, i64)> {
+    let room = to - from;
+    let count = ((room + space) / (size + space)).max(1);
+    let used = count * size + (count - 1) * space;
+    let start = crate::geom::snap_down(from + (room - used) / 2);
+    (0..count).map(|i| (start + i * (size + space), start + i * (size + space) + size)).collect()
+}
+
+// ---- Devices ----------------------------------------------------------------
+
+/// Nets that the strip's devices use.
+pub struct StripNets<'a> {
+    pub drains: &'a [String],
+    pub gates:  &'a [String],
+    pub source: &'a str,
+    pub body:   &'a str,
+}
+
+/// Kit devices of a drawn strip, with areas and perimeters from the drawn
+/// diffusion. A region shared by two owners is split evenly between them.
+pub fn devices(strip: &Strip, params: &StripParams, nets: &StripNets, names: &[String], dummy_prefix: &str, dummy_start: usize) -> (Vec<Mos>, usize) {
+    let w = params.width;
+    let count = nets.drains.len();
+    let mut fingers = vec![0u32; count];
+    let mut drain_area = vec![0i64; count];
+    let mut source_area = vec![0i64; count];
+    let mut drain_perimeter = vec![0i64; count];
+    let mut source_perimeter = vec![0i64; count];
+    let mut dummies = Vec::new();
+
+    let contacts = &strip.contacts;
+    let gates = &strip.gates;
+
+    let mut dummy_number = dummy_start;
+    for &(c0, g0, n) in &strip.islands {
+        for g in g0..g0 + n {
+            match gates[g].slot {
+                Slot::Finger(i) => fingers[i] += 1,
+                Slot::Dummy => {
+                    dummy_number += 1;
+                    dummies.push(Mos {
+                        name: format!("{dummy_prefix}{dummy_number}"),
+                        model: params.kind.model(),
+                        drain: nets.source.to_string(),
+                        gate: nets.source.to_string(),
+                        source: nets.source.to_string(),
+                        body: nets.body.to_string(),
+                        width: w,
+                        length: params.length,
+                        fingers: 1,
+                        drain_area: 0,
+                        source_area: 0,
+                        drain_perimeter: 0,
+                        source_perimeter: 0,
+                    });
+                }
+                Slot::Break => {}
+            }
+        }
+        let first_dummy = dummies.len() - (g0..g0 + n).filter(|&g| gates[g].slot == Slot::Dummy).count();
+        let dummy_of_gate = |g: usize| -> usize {
+            first_dummy + (g0..g).filter(|&k| gates[k].slot == Slot::Dummy).count()
+        };
+        for k in 0..=n {
+            let contact = &contacts[c0 + k];
+            let area = TERMINAL_WIDTH * w;
+            // full outline of the region, gate edges included, as BSIM4's default perMod reads it
+            let perimeter = 2 * (TERMINAL_WIDTH + w);
+            let mut owners: Vec<(Slot, usize)> = Vec::new();
+            if k > 0 {
+                owners.push((gates[g0 + k - 1].slot, g0 + k - 1));
+            }
+            if k < n {
+                owners.push((gates[g0 + k].slot, g0 + k));
+            }
+            let distinct: Vec<(Slot, usize)> = {
+                let mut seen: Vec<(Slot, usize)> = Vec::new();
+                for (slot, g) in owners {
+                    let same = seen.iter().any(|(s, _)| *s == slot && slot != Slot::Dummy);
+                    if !same {
+                        seen.push((slot, g));
+                    }
+                }
+                seen
+            };
+            let share = distinct.len() as i64;
+            for (slot, g) in distinct {
+                match slot {
+                    Slot::Finger(i) => match contact.terminal {
+                        Terminal::Drain(_) => {
+                            drain_area[i] += area / share;
+                            drain_perimeter[i] += perimeter / share;
+                        }
+                        Terminal::Source => {
+                            source_area[i] += area / share;
+                            source_perimeter[i] += perimeter / share;
+                        }
+                    },
+                    Slot::Dummy => {
+                        let d = &mut dummies[dummy_of_gate(g)];
+                        // a dummy's two sides are one net; give each side to one terminal
+                        if g + 1 == g0 + k {
+                            d.drain_area += area / share;
+                            d.drain_perimeter += perimeter / share;
+                        } else {
+                            d.source_area += area / share;
+                            d.source_perimeter += perimeter / share;
+                        }
+                    }
+                    Slot::Break => {}
+                }
+            }
+        }
+    }
+
+    let mut result = Vec::new();
+    for i in 0..count {
+        if fingers[i] == 0 {
+            continue;
+        }
+        result.push(Mos {
+            name: names[i].clone(),
+            model: params.kind.model(),
+            drain: nets.drains[i].clone(),
+            gate: nets.gates[i].clone(),
+            source: nets.source.to_string(),
+            body: nets.body.to_string(),
+            width: w * fingers[i] as i64,
+            length: params.length,
+            fingers: fingers[i],
+            drain_area: drain_area[i],
+            source_area: source_area[i],
+            drain_perimeter: drain_perimeter[i],
+            source_perimeter: source_perimeter[i],
+        });
+    }
+    result.extend(dummies);
+    (result, dummy_number)
+}
+
+// ---- Centroids --------------------------------------------------------------
+
+/// Centroid error of each device along the row, in nm, against the centre of
+/// the span from the first to the last gate.
+pub fn centroid_errors(strip: &Strip, devices: usize) -> Vec<i64> {
+    let first = strip.gates.first().map(|g| g.x0).unwrap_or(0);
+    let last = strip.gates.last().map(|g| g.x1).unwrap_or(0);
+    let centre2 = first + last;
+    (0..devices)
+        .map(|i| {
+            let xs: Vec<i64> = strip
+                .gates
+                .iter()
+                .filter(|g| g.slot == Slot::Finger(i))
+                .map(|g| g.x0 + g.x1)
+                .collect();
+            if xs.is_empty() {
+                return 0;
+            }
+            let sum: i64 = xs.iter().sum();
+            // twice the centroid, compared with twice the centre
+            ((sum - centre2 * xs.len() as i64) / (2 * xs.len() as i64)).abs()
+        })
+        .collect()
+}
