@@ -1,0 +1,46 @@
+# -----------------------------------------------------------------------------
+# Makefile   Build, views, checks, tests and sign-off of Lisma
+# -----------------------------------------------------------------------------
+
+CARGO   ?= cargo
+PYTHON  ?= python3
+LISMA   := target/release/lisma
+CONFIGS := primitives
+
+.PHONY: all cells views check test signoff bench clean
+
+all: cells
+
+# ---- Build ------------------------------------------------------------------
+
+$(LISMA): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+	$(CARGO) build --release --locked
+
+cells: $(LISMA)
+	$(LISMA) build
+
+views: cells
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+bench: $(LISMA)
+	$(LISMA) bench
+
+# ---- Checks and tests -------------------------------------------------------
+
+check: cells
+	$(PYTHON) checks/mirror_ratio.py build/spice/mirror_p_bias.spice mirror_p_bias 1,2,12
+
+test: cells
+	$(CARGO) test --release --locked
+	$(PYTHON) -m pytest -q tests
+
+# ---- Sign-off ---------------------------------------------------------------
+
+signoff: cells
+	@for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || exit 1; \
+	done
+
+clean:
+	rm -rf build target

@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# mirror_ratio.py   Output-current ratio of a built mirror
+# -----------------------------------------------------------------------------
+"""Hand check of a built current mirror's output ratios in ngspice.
+
+usage: mirror_ratio.py NETLIST SUBCKT RATIOS [TOLERANCE]
+
+  NETLIST    subcircuit netlist written by `cargo run -- build`
+  SUBCKT     subcircuit name, e.g. mirror_p_bias
+  RATIOS     reference first, e.g. 1,2,12
+  TOLERANCE  allowed ratio error in percent, default 5
+
+The subcircuit ports are IN, one output per ratio after the first (OUT or
+OUT1, OUT2, ...) and the rail, VDD for a PMOS mirror or VSS for an NMOS one.
+The deck forces 5 uA through the diode on IN and holds every output at V(IN)
+through a unity VCVS, so each output sees the reference's drain voltage.
+One folder per run under build/checks/mirror_ratio/ keeps the deck and the
+ngspice output. Exit 0 on PASS, 1 on FAIL, 2 on any error.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+from typing import List, NamedTuple, Optional, Sequence
+
+# ---- Settings ---------------------------------------------------------------
+
+PROJECT_ROOT      = Path(__file__).resolve().parent.parent
+RUN_ROOT          = PROJECT_ROOT / "build" / "checks" / "mirror_ratio"
+PDK_ROOT_DEFAULT  = "/opt/pdk"
+MODEL_LIBRARY     = "sky130A/libs.tech/combined/sky130.lib.spice"
+CORNER            = "tt"
+TEMPERATURE_C     = 27.0
+SUPPLY_V          = 1.8
+REFERENCE_A       = 5e-6
+TOLERANCE_PERCENT = 5.0
+
+# The simulated reference must match the set current this closely, or the
+# source did not drive the diode and every ratio would be meaningless.
+REFERENCE_SLACK   = 1e-3
+
+# ngspice has no wall-clock limit for op: the Newton, gmin and source
+# stepping counts bound it instead, and the subprocess timeout is a backstop.
+NEWTON_LIMIT      = 100
+GMIN_STEPS        = 10
+SOURCE_STEPS      = 10
+TIMEOUT_S         = 300
+
+EXIT_PASS         = 0
+EXIT_FAIL         = 1
+EXIT_ERROR        = 2
+
+BEGIN_MARK        = "mirror_ratio_begin"
+END_MARK          = "mirror_ratio_end"
+
+
+class MirrorRatioError(Exception):
+    """A check that could not reach a verdict."""
+
+
+# ---- Judging ----------------------------------------------------------------
+
+class Verdict(NamedTuple):
+    passed: bool
+    lines:  List[str]
+
+
+def judge(output_currents: Sequence[float], reference_current: float,
+          ratios: Sequence[float], tolerance_percent: float,
+          names: Optional[Sequence[str]] = None) -> Verdict:
+    """Compare output currents against the expected ratios.
+
+    ratios holds the reference first; output k is expected to carry
+    ratios[k + 1] / ratios[0] times the reference current.
+    """
+    # Inputs
+    if len(ratios) < 2:
+        raise MirrorRatioError("ratio list needs the reference and one output")
+    if len(output_currents) != len(ratios) - 1:
+        raise MirrorRatioError(
+            f"{len(output_currents)} output currents for "
+            f"{len(ratios) - 1} expected ratios")
+    if any(not math.isfinite(r) or r <= 0 for r in ratios):
+        raise MirrorRatioError("ratios must be positive numbers")
+    if not math.isfinite(tolerance_percent) or tolerance_percent <= 0:
+        raise MirrorRatioError("tolerance must be a positive number")
+    if not math.isfinite(reference_current) or reference_current <= 0:
+        raise MirrorRatioError(
+            f"reference current {reference_current!r} is not positive")
+    if names is None:
+        names = [f"OUT{k + 1}" for k in range(len(output_currents))]
+    if len(names) != len(output_currents):
+        raise MirrorRatioError("one name is needed per output")
+
+    # Per-output error
+    lines  = []
+    passed = True
+    for name, current, ratio in zip(names, output_currents, ratios[1:]):
+        expected = ratio / ratios[0]
+        measured = current / reference_current
+        error    = (measured / expected - 1.0) * 100.0
+        if not math.isfinite(error) or abs(error) > tolerance_percent:
+            passed = False
+        lines.append(f"{name} ratio = {measured:.4f} "
+                     f"(expected {expected:g}, error {error:+.2f} %)")
+
+    lines.append("mirror_ratio PASS" if passed else "mirror_ratio FAIL")
+    return Verdict(passed, lines)
+
+
+def parse_ratios(text: str) -> List[float]:
+    """Split a list such as 1,2,12 into numbers."""
+    try:
+        ratios = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise MirrorRatioError(f"ratio list {text!r} is not numbers") from None
+    if len(ratios) < 2:
+        raise MirrorRatioError(
+            f"ratio list {text!r} needs the reference and one output")
+    if any(not math.isfinite(r) or r <= 0 for r in ratios):
+        raise MirrorRatioError(f"ratio list {text!r} holds a non-positive entry")
+    return ratios
+
+
+# ---- Netlist ports ----------------------------------------------------------
+
+class Ports(NamedTuple):
+    order:   List[str]
+    rail:    str
+    outputs: List[str]
+
+
+def read_ports(netlist: Path, subckt: str) -> Ports:
+    """Find the subcircuit's ports and sort them into roles."""
+    if not netlist.is_file():
+        raise MirrorRatioError(f"netlist {netlist} does not exist")
+    lines = netlist.read_text(encoding="ascii", errors="replace").splitlines()
+
+    # Header with continuation lines
+    header = None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if (len(fields) >= 2 and fields[0].lower() == ".subckt"
+                and fields[1].lower() == subckt.lower()):
+            header = fields[2:]
+            for follow in lines[index + 1:]:
+                if not follow.startswith("+"):
+                    break
+                header += follow[1:].split()
+            break
+    if header is None:
+        raise MirrorRatioError(f"netlist {netlist} has no subckt {subckt}")
+    ports = [p.upper() for p in header if "=" not in p]
+
+    # Roles
+    rails   = [p for p in ports if p in ("VDD", "VSS")]
+    outputs = [p for p in ports if re.fullmatch(r"OUT\d*", p)]
+    others  = [p for p in ports if p != "IN" and p not in rails + outputs]
+    if "IN" not in ports:
+        raise MirrorRatioError(f"subckt {subckt} has no IN port")
+    if len(rails) != 1:
+        raise MirrorRatioError(
+            f"subckt {subckt} needs exactly one of VDD or VSS, has {rails}")
+    if not outputs:
+        raise MirrorRatioError(f"subckt {subckt} has no OUT port")
+    if others:
+        raise MirrorRatioError(f"subckt {subckt} has ports {others} "
+                               "that this check cannot bias")
+    if len(ports) != len(set(ports)):
+        raise MirrorRatioError(f"subckt {subckt} repeats a port")
+    outputs.sort(key=lambda p: int(p[3:] or 0))
+    return Ports(ports, rails[0], outputs)
+
+
+# ---- Deck -------------------------------------------------------------------
+
+def sense_name(port: str) -> str:
+    """Name of the 0 V source that reads one output."""
+    return f"vhold_{port.lower()}"
+
+
+def card(name: str, *fields: str) -> str:
+    """One element card with its fields in columns."""
+    return (f"{name:<12}" + "".join(f"{f:<8}" for f in fields)).rstrip()
+
+
+def write_deck(path: Path, netlist: Path, subckt: str, ports: Ports,
+               library: Path, ratios: Sequence[float]) -> None:
+    """Write the operating-point deck for one mirror."""
+    pmos  = ports.rail == "VDD"
+    ratio = ":".join(f"{r:g}" for r in ratios)
+    cards = [
+        f"* mirror_ratio  {subckt}  {ratio}  {CORNER} {TEMPERATURE_C:g} C",
+        f'.lib "{library}" {CORNER}',
+        f'.include "{netlist.resolve()}"',
+        f".temp {TEMPERATURE_C:g}",
+        f".option itl1={NEWTON_LIMIT} gminsteps={GMIN_STEPS} "
+        f"srcsteps={SOURCE_STEPS}",
+        "",
+        "* Mirror under test",
+        f"xmirror {' '.join(ports.order)} {subckt}",
+        "",
+    ]
+
+    # Rail and reference
+    # Each source is oriented so that a working mirror reads positive.
+    if pmos:
+        cards += [
+            card("vsupply", "VDD", "0", f"dc {SUPPLY_V:g}"),
+            card("vsense", "IN", "nref", "dc 0"),
+            card("iref", "nref", "0", f"dc {REFERENCE_A:g}"),
+        ]
+    else:
+        cards += [
+            card("vsupply", "VSS", "0", "dc 0"),
+            card("vsense", "nref", "IN", "dc 0"),
+            card("iref", "0", "nref", f"dc {REFERENCE_A:g}"),
+        ]
+
+    # Outputs held at V(IN)
+    cards.append(card("ecopy", "ncopy", "0", "IN", "0", "1"))
+    for port in ports.outputs:
+        plus, minus = (port, "ncopy") if pmos else ("ncopy", port)
+        cards.append(card(sense_name(port), plus, minus, "dc 0"))
+
+    # Control
+    vectors = ["v(in)", "i(vsense)"] + [f"i({sense_name(p)})"
+                                        for p in ports.outputs]
+    cards += [
+        "",
+        ".control",
+        "set numdgt=10",
+        "op",
+        f"echo {BEGIN_MARK}",
+        "print " + " ".join(vectors),
+        f"echo {END_MARK}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(cards) + "\n", encoding="ascii")
+
+
+# ---- ngspice output ---------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE  = re.compile(rf"^(\S+) = ({NUMBER})$")
+
+
+def parse_output(text: str, vectors: Sequence[str]) -> dict:
+    """Read the printed vectors between the two marks, strictly."""
+    lines  = [line.strip() for line in text.splitlines()]
+    begins = [i for i, line in enumerate(lines) if line == BEGIN_MARK]
+    ends   = [i for i, line in enumerate(lines) if line == END_MARK]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise MirrorRatioError("ngspice output lacks one ordered pair of "
+                               f"{BEGIN_MARK} and {END_MARK} marks")
+
+    # Name = value lines only
+    values = {}
+    for line in lines[begins[0] + 1:ends[0]]:
+        if not line:
+            continue
+        match = VALUE.match(line)
+        if match is None:
+            raise MirrorRatioError(f"ngspice output line {line!r} is garbled")
+        name, number = match.group(1).lower(), float(match.group(2))
+        if name in values:
+            raise MirrorRatioError(f"ngspice printed {name} twice")
+        if not math.isfinite(number):
+            raise MirrorRatioError(f"ngspice printed {name} = {number}")
+        values[name] = number
+
+    # Every vector present
+    missing = [v for v in vectors if v not in values]
+    if missing:
+        raise MirrorRatioError(f"ngspice output lacks {', '.join(missing)}")
+    extra = [v for v in values if v not in vectors]
+    if extra:
+        raise MirrorRatioError(f"ngspice output holds unexpected {extra}")
+    return values
+
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|aborted",
+                        re.IGNORECASE)
+
+
+def check_log(stdout: str, stderr: str) -> None:
+    """Stop on any error line that ngspice wrote."""
+    for line in (stdout + "\n" + stderr).splitlines():
+        if ERROR_LINE.search(line):
+            raise MirrorRatioError(f"ngspice reported: {line.strip()}")
+
+
+# ---- Simulation -------------------------------------------------------------
+
+class Measurement(NamedTuple):
+    input_v:           float
+    reference_current: float
+    output_currents:   List[float]
+    names:             List[str]
+    run_folder:        Path
+
+
+def simulate(netlist: Path, subckt: str, ratios: Sequence[float]) -> Measurement:
+    """Run one operating point and return the measured currents."""
+    # Inputs
+    ports = read_ports(netlist, subckt)
+    if len(ports.outputs) != len(ratios) - 1:
+        raise MirrorRatioError(
+            f"subckt {subckt} has {len(ports.outputs)} outputs, "
+            f"ratio list has {len(ratios) - 1}")
+    library = Path(os.environ.get("PDK_ROOT") or PDK_ROOT_DEFAULT) / MODEL_LIBRARY
+    if not library.is_file():
+        raise MirrorRatioError(f"model library {library} does not exist")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise MirrorRatioError("ngspice is not on PATH")
+
+    # Run folder
+    RUN_ROOT.mkdir(parents=True, exist_ok=True)
+    stamp  = time.strftime("%Y%m%d-%H%M%S")
+    folder = Path(tempfile.mkdtemp(prefix=f"{subckt}-{stamp}-", dir=RUN_ROOT))
+    (folder / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
+        encoding="ascii")
+    deck = folder / "deck.spice"
+    write_deck(deck, netlist, subckt, ports, library, ratios)
+
+    # ngspice in batch mode
+    try:
+        run = subprocess.run([ngspice, "-b", deck.name], cwd=folder,
+                             stdin=subprocess.DEVNULL, capture_output=True,
+                             text=True, errors="replace", timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MirrorRatioError(
+            f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
+    (folder / "ngspice.out").write_text(run.stdout, encoding="utf-8")
+    (folder / "ngspice.err").write_text(run.stderr, encoding="utf-8")
+    check_log(run.stdout, run.stderr)
+    if run.returncode != 0:
+        raise MirrorRatioError(
+            f"ngspice exited with {run.returncode}, see {folder}")
+
+    # Figures
+    vectors = ["v(in)", "i(vsense)"] + [f"i({sense_name(p)})"
+                                        for p in ports.outputs]
+    values  = parse_output(run.stdout, vectors)
+    input_v = values["v(in)"]
+    if not 0.0 < input_v < SUPPLY_V:
+        raise MirrorRatioError(
+            f"V(IN) = {input_v:.4f} V lies outside the rails, see {folder}")
+    reference = values["i(vsense)"]
+    if abs(reference / REFERENCE_A - 1.0) > REFERENCE_SLACK:
+        raise MirrorRatioError(
+            f"reference reads {reference:.4e} A, set {REFERENCE_A:g} A")
+    currents = [values[f"i({sense_name(p)})"] for p in ports.outputs]
+    return Measurement(input_v, reference, currents, ports.outputs, folder)
+
+
+# ---- Command line -----------------------------------------------------------
+
+def main(argv: Sequence[str]) -> int:
+    if len(argv) not in (3, 4) or argv[0] in ("-h", "--help"):
+        print(__doc__.strip(), file=sys.stderr)
+        return EXIT_ERROR
+    try:
+        netlist = Path(argv[0])
+        subckt  = argv[1]
+        ratios  = parse_ratios(argv[2])
+        try:
+            tolerance = float(argv[3]) if len(argv) == 4 else TOLERANCE_PERCENT
+        except ValueError:
+            raise MirrorRatioError(
+                f"tolerance {argv[3]!r} is not a number") from None
+        if not math.isfinite(tolerance) or tolerance <= 0:
+            raise MirrorRatioError(f"tolerance {argv[3]!r} is not positive")
+        measurement = simulate(netlist, subckt, ratios)
+        verdict     = judge(measurement.output_currents,
+                            measurement.reference_current, ratios, tolerance,
+                            measurement.names)
+    except MirrorRatioError as error:
+        print(f"mirror_ratio error: {error}", file=sys.stderr)
+        return EXIT_ERROR
+
+    print(f"reference {measurement.reference_current * 1e6:.3f} uA "
+          f"at V(IN) = {measurement.input_v:.4f} V, run in "
+          f"{measurement.run_folder}")
+    print("\n".join(verdict.lines))
+    return EXIT_PASS if verdict.passed else EXIT_FAIL
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

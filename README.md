@@ -1,0 +1,41 @@
+# Lisma
+
+Lisma is a Rust library of parameterised analog layout primitives for the sky130A process: current mirror, common-centroid differential pair, cap_mim_m3_1 unit array, nfet_01v8_lvt switch array, guard ring and tap strap. Two error amplifiers for the regulation loop of an indoor-photovoltaic power management unit are built only from these primitives. Each cell is written as GDS (through gds21), LEF (through lef21) and a SPICE subcircuit from the crate's own netlister, all three from one cell description.
+
+## 1. Use
+
+The main job builds every cell of cells.toml into build/gds, build/spice and build/lef:
+
+    make cells
+
+The tests and the sign-off run with:
+
+    make test signoff
+
+`make views` copies the built LEF into lef/, where it is committed. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
+
+## 2. Tools
+
+The project needs the tools below. CI installs pytest itself and fails when any other tool is missing.
+
+| Tool | Used for |
+|---|---|
+| Rust stable with cargo | the library and the `lisma` command |
+| `signoff` | sign-off: the kit's DRC in KLayout and Magic, extraction, LVS in netgen, and the testbenches |
+| ngspice, Magic, netgen, KLayout | run by `signoff` and by the own checks |
+| Python 3 with pytest | the own checks and their tests |
+| sky130A under $PDK_ROOT | layers, rules and models |
+
+Only a last line of SIGNOFF PASS from `signoff run` means that a configuration is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints. No release is cut while that list holds a row.
+
+## 3. Layout of the repository
+
+| Path | Contents |
+|---|---|
+| src/ | the crate: technology table, geometry, tiler, router, primitives, writers |
+| cells.toml | every cell that is built, with its parameters |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| checks/ | the project's own checks |
+| tests/ | cargo and pytest tests; tests/cases holds inputs written here |
+| lef/ | committed LEF views |
+| doc/ | datasheets and the design review table |
