@@ -127,3 +127,27 @@ def test_built_mirror_passes():
     assert run.stdout.splitlines()[-1] == "mirror_ratio PASS"
     assert "OUT1 ratio = " in run.stdout
     assert "OUT2 ratio = " in run.stdout
+
+
+# ---- Listed misses ----------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss: every output is held at "
+                   "V(IN), so an output whose gate sits on its own drain "
+                   "copies the reference and the check still passes")
+def test_miswired_output_gate_fails(tmp_path):
+    # Build
+    if not NETLIST.is_file():
+        subprocess.run(["cargo", "run", "-q", "--", "build"],
+                       cwd=PROJECT_ROOT, check=True, timeout=600)
+
+    # M2's gate moved from IN to its own drain
+    text = NETLIST.read_text().replace("XM2 OUT1 IN VDD", "XM2 OUT1 OUT1 VDD")
+    assert "XM2 OUT1 OUT1 VDD" in text
+    miswired = tmp_path / "mirror_p_bias.spice"
+    miswired.write_text(text)
+
+    # Check
+    run = subprocess.run([sys.executable, str(SCRIPT), str(miswired),
+                          "mirror_p_bias", "1,2,12"],
+                         capture_output=True, text=True, timeout=400)
+    assert run.returncode == 1, run.stdout + run.stderr

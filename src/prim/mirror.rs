@@ -8,7 +8,7 @@ use crate::netlist::Circuit;
 use crate::prim::guardring::{guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
-use crate::tile::mos::{self, StripNets, StripParams, STRAP_WIDTH};
+use crate::tile::mos::{self, StripNets, StripParams};
 use crate::tile::pattern::{self, Slot, Terminal};
 use crate::Error;
 
@@ -239,6 +239,5 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
         cell.figures.push((format!("centroid_error_nm.{}", pattern::letter(device)), *error as f64));
     }
     cell.figures.push(("finger_pitch_nm".to_string(), (mos::TERMINAL_WIDTH + params.length) as f64));
-    let _ = STRAP_WIDTH;
     Ok(cell)
 }

@@ -217,25 +217,17 @@ pub fn devices(strip: &Strip, params: &StripParams, nets: &StripNets, names: &[S
             let area = TERMINAL_WIDTH * w;
             // full outline of the region, gate edges included, as BSIM4's default perMod reads it
             let perimeter = 2 * (TERMINAL_WIDTH + w);
-            let mut owners: Vec<(Slot, usize)> = Vec::new();
-            if k > 0 {
-                owners.push((gates[g0 + k - 1].slot, g0 + k - 1));
+
+            // gates on either side; two fingers of one device own the region once
+            let left = (k > 0).then(|| g0 + k - 1);
+            let right = (k < n).then(|| g0 + k);
+            let mut owners: Vec<usize> = left.into_iter().chain(right).collect();
+            if owners.len() == 2 && gates[owners[0]].slot == gates[owners[1]].slot && gates[owners[0]].slot != Slot::Dummy {
+                owners.pop();
             }
-            if k < n {
-                owners.push((gates[g0 + k].slot, g0 + k));
-            }
-            let distinct: Vec<(Slot, usize)> = {
-                let mut seen: Vec<(Slot, usize)> = Vec::new();
-                for (slot, g) in owners {
-                    let same = seen.iter().any(|(s, _)| *s == slot && slot != Slot::Dummy);
-                    if !same {
-                        seen.push((slot, g));
-                    }
-                }
-                seen
-            };
-            let share = distinct.len() as i64;
-            for (slot, g) in distinct {
+            let share = owners.len() as i64;
+            for g in owners {
+                let slot = gates[g].slot;
                 match slot {
                     Slot::Finger(i) => match contact.terminal {
                         Terminal::Drain(_) => {
