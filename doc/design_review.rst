@@ -82,7 +82,8 @@ last column refers to the order of work in Lisma architecture, section 11.
      - Medium
      - The fault's patch now removes the finger only when the cell is
        written, after the tiler has done its checks. Each device of a 1:1
-       mirror is drawn with two fingers in an ABBA pattern, and only
+       mirror is drawn with two fingers in an ABBA pattern, in which each
+       single finger of A ends on a diffusion break (DA|BB|AD), and only
        patterns that claim a common centroid must meet the one-grid-step
        limit.
      - The tiler part is covered by the cargo integration tests in
@@ -146,7 +147,7 @@ last column refers to the order of work in Lisma architecture, section 11.
        follow each P+ ring to the cell's VSS pin through li1, metal and
        vias alone, and its tests must include a ring that is closed but
        not wired.
-     - Not built yet: step 2. The case is held on the pending list as
-       primitives:guard_ring_check:vss_trace. It cannot occur in the
+     - Not built yet: step 2. The case is held on the pending list in the
+       row primitives:*, which names the ring trace. It cannot occur in the
        primitive cells of step 1, since each of their rings is itself the
        cell's rail pin on met1, labelled VSS or VDD.
