@@ -83,7 +83,7 @@ last column refers to the order of work in Lisma architecture, section 11.
      - The fault's patch now removes the finger only when the cell is
        written, after the tiler has done its checks. Each device of a 1:1
        mirror is drawn with two fingers in an ABBA pattern, in which each
-       single finger of A ends on a diffusion break (DA|BB|AD), and only
+       single finger of A ends on a diffusion break (``DA|BB|AD``), and only
        patterns that claim a common centroid must meet the one-grid-step
        limit.
      - The tiler part is covered by the cargo integration tests in
@@ -148,6 +148,6 @@ last column refers to the order of work in Lisma architecture, section 11.
        vias alone, and its tests must include a ring that is closed but
        not wired.
      - Not built yet: step 2. The case is held on the pending list in the
-       row primitives:*, which names the ring trace. It cannot occur in the
+       row ``primitives:*``, which names the ring trace. It cannot occur in the
        primitive cells of step 1, since each of their rings is itself the
        cell's rail pin on met1, labelled VSS or VDD.
