@@ -17,6 +17,10 @@ case found on a later reading of the plan.
 
 The table below gives each case in its own row, and a step number in the
 last column refers to the order of work in Lisma architecture, section 11.
+Every figure in the failing-case and fix columns comes from the
+schematic-level ngspice runs of the plan's sizing that the Design review
+of the first plan reports. None of them has been run again in this
+project yet; the sizing run of step 4 will repeat them.
 
 .. list-table::
    :header-rows: 1
