@@ -5,6 +5,7 @@
 use serde::Deserialize;
 
 use crate::cell::Cell;
+use crate::prim::diffpair::{diffpair, DiffPairParams};
 use crate::prim::mirror::{mirror, MirrorParams};
 use crate::tech::{check_kit, DeviceKind};
 use crate::Error;
@@ -27,6 +28,7 @@ pub struct CellEntry {
     pub l:         Option<f64>,
     pub fingers:   Option<u32>,
     pub ratio:     Option<Vec<u32>>,
+    pub rows:      Option<u32>,
     pub dummies:   Option<u32>,
     pub pattern:   Option<String>,
 }
@@ -62,6 +64,9 @@ fn required<T: Clone>(parameter: &str, value: &Option<T>) -> Result<T, Error> {
 pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
     match entry.primitive.as_str() {
         "mirror" => {
+            if entry.rows.is_some() {
+                return Err(Error::new("rows", "a mirror is drawn in one row and takes no rows".to_string()));
+            }
             let params = MirrorParams {
                 name:             entry.name.clone(),
                 kind:             DeviceKind::parse(&required("device", &entry.device)?)?,
@@ -73,6 +78,21 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
                 pattern:          entry.pattern.clone(),
             };
             let mut cell = mirror(&params)?;
+            normalise(&mut cell);
+            Ok(cell)
+        }
+        "diffpair" => {
+            let params = DiffPairParams {
+                name:             entry.name.clone(),
+                kind:             DeviceKind::parse(&required("device", &entry.device)?)?,
+                width:            nanometres("w", required("w", &entry.w)?)?,
+                length:           nanometres("l", required("l", &entry.l)?)?,
+                fingers_per_side: required("fingers", &entry.fingers)?,
+                rows:             entry.rows.unwrap_or(1),
+                dummies:          entry.dummies.unwrap_or(1),
+                pattern:          entry.pattern.clone(),
+            };
+            let mut cell = diffpair(&params)?;
             normalise(&mut cell);
             Ok(cell)
         }

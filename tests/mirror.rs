@@ -166,6 +166,7 @@ fn entry(edit: impl Fn(&mut CellEntry)) -> CellEntry {
         l: Some(0.5),
         fingers: Some(2),
         ratio: Some(vec![1, 2]),
+        rows: None,
         dummies: Some(1),
         pattern: None,
     };

@@ -2,5 +2,6 @@
 // prim/mod.rs   Layout primitives
 // -----------------------------------------------------------------------------
 
+pub mod diffpair;
 pub mod guardring;
 pub mod mirror;

@@ -2,5 +2,6 @@
 // tile/mod.rs   Device tiles and finger patterns
 // -----------------------------------------------------------------------------
 
+pub mod array;
 pub mod mos;
 pub mod pattern;

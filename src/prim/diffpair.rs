@@ -1,0 +1,375 @@
+// -----------------------------------------------------------------------------
+// prim/diffpair.rs   Common-centroid differential pair inside its ring
+// -----------------------------------------------------------------------------
+
+use crate::cell::Cell;
+use crate::geom::{Rect, GRID};
+use crate::netlist::{Circuit, Mos};
+use crate::prim::guardring::{guard_ring, TapKind};
+use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
+use crate::tech::{DeviceKind, Layer, RULES};
+use crate::tile::array::{self, CentroidError};
+use crate::tile::mos::{self, Gate, StripNets, StripParams};
+use crate::tile::pattern::{self, Slot, Terminal};
+use crate::Error;
+
+#[derive(Clone, Debug)]
+pub struct DiffPairParams {
+    pub name:             String,
+    pub kind:             DeviceKind,
+    pub width:            i64, // per finger, nm
+    pub length:           i64, // nm
+    pub fingers_per_side: u32,
+    pub rows:             u32,
+    pub dummies:          u32,
+    pub pattern:          Option<String>,
+}
+
+// ---- Vertical plan of one row -----------------------------------------------
+
+// Device A's gates rise to a poly bar above the diffusion, device B's fall
+// to one below it. The dummies' bars sit between B's bar and the diffusion,
+// beside B's gates and never across them.
+
+/// Diffusion to device A's poly bar above.
+const GATE_BAR_GAP: i64 = 350;
+
+/// Diffusion to the dummy gates' poly bar below, clear of licon.14.
+const DUMMY_BAR_GAP: i64 = 300;
+
+/// Dummy bar to device B's poly bar below it, over poly.2 and npc.2.
+const BAR_STACK_GAP: i64 = 300;
+
+/// Poly bar height: one licon with licon.8a above and below.
+const BAR_HEIGHT: i64 = RULES.licon_size + 2 * RULES.poly_licon_encl_end;
+
+/// A bar to the first met2 track.
+const TRACK_GAP: i64 = 400;
+
+/// Space left between one row's top and the next row's bottom.
+const ROW_GAP: i64 = 250;
+
+/// Clearance from the drawn devices to the inner edge of the ring's tap.
+const RING_CLEARANCE: i64 = 500;
+
+// ---- Side columns -----------------------------------------------------------
+
+/// Width of a met1 column, equal to a via1 landing pad.
+const COLUMN_WIDTH: i64 = RULES.via1_size + 2 * RULES.met1_via1_encl;
+
+/// Pitch of the met1 columns beside the array.
+const COLUMN_PITCH: i64 = 500;
+
+/// Diffusion edge to the centre of the nearest column.
+const COLUMN_OFFSET: i64 = 450;
+
+// ---- Ports ------------------------------------------------------------------
+
+/// Body net: the common source for PMOS, whose well is tied to it, and VSS
+/// for NMOS, whose ring taps the substrate.
+pub fn body(kind: DeviceKind) -> &'static str {
+    if kind.is_pmos() { "S" } else { "VSS" }
+}
+
+pub fn ports(kind: DeviceKind) -> Vec<String> {
+    let mut ports: Vec<String> = ["D1", "D2", "G1", "G2", "S"].iter().map(|s| s.to_string()).collect();
+    if !kind.is_pmos() {
+        ports.push("VSS".to_string());
+    }
+    ports
+}
+
+// ---- Checks and pattern -----------------------------------------------------
+
+pub fn check(params: &DiffPairParams) -> Result<(), Error> {
+    if params.rows == 0 {
+        return Err(Error::new("rows", "0 rows; at least 1 is needed".to_string()));
+    }
+    if params.fingers_per_side == 0 {
+        return Err(Error::new("fingers", "0 fingers per side; at least 2 are needed".to_string()));
+    }
+    if params.dummies == 0 || params.dummies > 4 {
+        return Err(Error::new("dummies", format!("{} dummies per end is outside 1 to 4", params.dummies)));
+    }
+    mos::check_params(&StripParams { kind: params.kind, width: params.width, length: params.length })
+}
+
+/// Rows of the pair's pattern, from the parameters or the cross-coupled
+/// default, with the finger counts and the dummies at each end checked.
+pub fn rows(params: &DiffPairParams) -> Result<Vec<Vec<Slot>>, Error> {
+    let per_side = params.fingers_per_side as usize;
+    let rows = match &params.pattern {
+        Some(text) => pattern::parse(text, 2)?,
+        None => array::cross_coupled(per_side, params.rows as usize, params.dummies as usize)?,
+    };
+    if rows.len() != params.rows as usize {
+        return Err(Error::new(
+            "pattern",
+            format!("'{}' has {} rows where rows = {}", pattern::format(&rows), rows.len(), params.rows),
+        ));
+    }
+    let drawn = pattern::finger_counts(&rows, 2);
+    if drawn != vec![per_side, per_side] {
+        return Err(Error::new(
+            "pattern",
+            format!("'{}' draws {:?} fingers where {} per side are asked", pattern::format(&rows), drawn, per_side),
+        ));
+    }
+    let dummies = params.dummies as usize;
+    for row in &rows {
+        let leading = row.iter().take_while(|s| **s == Slot::Dummy).count();
+        let trailing = row.iter().rev().take_while(|s| **s == Slot::Dummy).count();
+        let total = row.iter().filter(|s| **s == Slot::Dummy).count();
+        if leading != dummies || trailing != dummies || total != 2 * dummies {
+            return Err(Error::new(
+                "pattern",
+                format!("'{}' must hold exactly {dummies} dummies at each end of every row and none inside", pattern::format(&rows)),
+            ));
+        }
+        if row.contains(&Slot::Break) {
+            return Err(Error::new("pattern", format!("'{}' has a break; a pair's rows share one source", pattern::format(&rows))));
+        }
+    }
+    Ok(rows)
+}
+
+// ---- Generator --------------------------------------------------------------
+
+/// Draws one gate bar over the given gates, with a licon on each gate and
+/// li1 over the licons. Returns the li1 bar.
+fn gate_bar(cell: &mut Cell, gates: &[&Gate], bar_y0: i64) -> Rect {
+    let r = &RULES;
+    let licon_y0 = bar_y0 + r.poly_licon_encl_end;
+    let licon_y1 = licon_y0 + r.licon_size;
+    let mut x0 = i64::MAX;
+    let mut x1 = i64::MIN;
+    for gate in gates {
+        let cx = (gate.x0 + gate.x1) / 2;
+        let licon = Rect::new(cx - r.licon_size / 2, licon_y0, cx + r.licon_size / 2, licon_y1);
+        cell.add(Layer::Licon, licon);
+        x0 = x0.min(gate.x0).min(licon.x0 - r.poly_licon_encl_end);
+        x1 = x1.max(gate.x1).max(licon.x1 + r.poly_licon_encl_end);
+    }
+    cell.add(Layer::Poly, Rect::new(x0, bar_y0, x1, bar_y0 + BAR_HEIGHT));
+    cell.add(Layer::Npc, Rect::new(x0, licon_y0, x1, licon_y1).grow(r.npc_licon_encl, r.npc_licon_encl));
+    let li = Rect::new(x0, licon_y0, x1, licon_y1);
+    cell.add(Layer::Li, li);
+    li
+}
+
+/// A vertical met1 column between two heights, centred on `cx`.
+fn column(cell: &mut Cell, cx: i64, y0: i64, y1: i64) -> Rect {
+    let rect = Rect::new(cx - COLUMN_WIDTH / 2, y0, cx + COLUMN_WIDTH / 2, y1);
+    cell.add(Layer::Met1, rect);
+    rect
+}
+
+pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
+    check(params)?;
+    let rows = rows(params)?;
+    let strip_params = StripParams { kind: params.kind, width: params.width, length: params.length };
+    let mut cell = Cell::new(&params.name);
+    let w = params.width;
+    let r = &RULES;
+
+    // row plan, local to a row whose diffusion starts at 0
+    let a_bar_y0 = w + GATE_BAR_GAP;
+    let a_bar_y1 = a_bar_y0 + BAR_HEIGHT;
+    let dummy_bar_y1 = -DUMMY_BAR_GAP;
+    let dummy_bar_y0 = dummy_bar_y1 - BAR_HEIGHT;
+    let b_bar_y1 = dummy_bar_y0 - BAR_STACK_GAP;
+    let b_bar_y0 = b_bar_y1 - BAR_HEIGHT;
+    let track_names = ["D1", "D2", "S"];
+    let first_track = a_bar_y1 + TRACK_GAP + TRACK_WIDTH / 2;
+    let track_local: Vec<i64> = (0..track_names.len()).map(|i| first_track + i as i64 * (TRACK_WIDTH + TRACK_SPACE)).collect();
+    let via_top = r.via1_size / 2 + r.met1_via1_encl_end;
+    let row_top = track_local[track_names.len() - 1] + via_top;
+    let row_bottom = b_bar_y0 + r.poly_licon_encl_end - r.npc_licon_encl;
+    let pitch = row_top - row_bottom + ROW_GAP;
+
+    // rows of fingers
+    let mut strips = Vec::new();
+    for (index, row) in rows.iter().enumerate() {
+        let y0 = index as i64 * pitch;
+        strips.push((mos::draw_row(&mut cell, &strip_params, row, 0, y0)?, y0));
+    }
+
+    // common centroid, held to one grid step
+    let centred: Vec<(&mos::Strip, i64)> = strips.iter().map(|(s, y0)| (s, *y0 + w / 2)).collect();
+    let errors = array::centroid_errors(&centred, 2);
+    array::check_common_centroid(&errors, GRID as f64, &pattern::format(&rows))?;
+
+    // columns beside the array: gates left, drains and source right
+    let diff_x0 = strips.iter().map(|(s, _)| s.diff.x0).min().unwrap_or(0);
+    let diff_x1 = strips.iter().map(|(s, _)| s.diff.x1).max().unwrap_or(0);
+    let gate_column_x = [diff_x0 - COLUMN_OFFSET, diff_x0 - COLUMN_OFFSET - COLUMN_PITCH];
+    let track_column_x: Vec<i64> = (0..track_names.len()).map(|i| diff_x1 + COLUMN_OFFSET + i as i64 * COLUMN_PITCH).collect();
+    let mut gate_taps: [Vec<i64>; 2] = [Vec::new(), Vec::new()];
+    let mut track_taps: Vec<Vec<i64>> = vec![Vec::new(); track_names.len()];
+    let mut lowest = i64::MAX;
+
+    for (strip, y0) in &strips {
+        let y0 = *y0;
+        let a_gates: Vec<&Gate> = strip.gates.iter().filter(|g| g.slot == Slot::Finger(0)).collect();
+        let b_gates: Vec<&Gate> = strip.gates.iter().filter(|g| g.slot == Slot::Finger(1)).collect();
+
+        // A up, B down, each to its bar and across to its column
+        for gate in &a_gates {
+            cell.add(Layer::Poly, Rect::new(gate.x0, y0 + w, gate.x1, y0 + a_bar_y1));
+        }
+        for gate in &b_gates {
+            cell.add(Layer::Poly, Rect::new(gate.x0, y0 + b_bar_y0, gate.x1, y0));
+        }
+        for (side, (gates, bar_y0)) in [(&a_gates, a_bar_y0), (&b_gates, b_bar_y0)].into_iter().enumerate() {
+            let li = gate_bar(&mut cell, gates, y0 + bar_y0);
+            let cy = (li.y0 + li.y1) / 2;
+            let cx = gate_column_x[side];
+            cell.add(Layer::Li, Rect::new(cx - r.li_width / 2, li.y0, li.x1, li.y1));
+            route::mcon(&mut cell, cx, cy);
+            gate_taps[side].push(cy);
+        }
+
+        // dummies down to their bars, tied to the end source through li1
+        let centre_x = strip.diff.centre().0;
+        for (contact_index, left) in [(0usize, true), (strip.contacts.len() - 1, false)] {
+            let dummies: Vec<&Gate> = strip
+                .gates
+                .iter()
+                .filter(|g| g.slot == Slot::Dummy)
+                .filter(|g| if left { g.x1 < centre_x } else { g.x0 > centre_x })
+                .collect();
+            let contact = strip.contacts[contact_index];
+            let licon = Rect::new(
+                contact.centre - r.licon_size / 2,
+                y0 + dummy_bar_y0 + r.poly_licon_encl_end,
+                contact.centre + r.licon_size / 2,
+                y0 + dummy_bar_y1 - r.poly_licon_encl_end,
+            );
+            let mut x0 = licon.x0 - r.poly_licon_encl_end;
+            let mut x1 = licon.x1 + r.poly_licon_encl_end;
+            for gate in &dummies {
+                cell.add(Layer::Poly, Rect::new(gate.x0, y0 + dummy_bar_y0, gate.x1, y0));
+                x0 = x0.min(gate.x0);
+                x1 = x1.max(gate.x1);
+            }
+            cell.add(Layer::Poly, Rect::new(x0, y0 + dummy_bar_y0, x1, y0 + dummy_bar_y1));
+            cell.add(Layer::Licon, licon);
+            cell.add(Layer::Npc, licon.grow(r.npc_licon_encl, r.npc_licon_encl));
+            let li_end = r.li_licon_encl_end + 5;
+            cell.add(Layer::Li, Rect::new(contact.li.x0, licon.y0 - li_end, contact.li.x1, contact.li.y1));
+        }
+        lowest = lowest.min(y0 + row_bottom);
+
+        // straps up to the tracks: drains to their own, sources to S
+        let mut spans: Vec<Option<(i64, i64)>> = vec![None; track_names.len()];
+        for contact in &strip.contacts {
+            let track = match contact.terminal {
+                Terminal::Drain(device) => device,
+                Terminal::Source => 2,
+            };
+            let cy = y0 + track_local[track];
+            cell.add(Layer::Met1, Rect::new(contact.strap.x0, contact.strap.y0, contact.strap.x1, cy + via_top));
+            route::via1(&mut cell, contact.centre, cy);
+            let span = spans[track].get_or_insert((contact.centre, contact.centre));
+            span.0 = span.0.min(contact.centre);
+            span.1 = span.1.max(contact.centre);
+        }
+        let pad = r.via1_size / 2 + r.met2_via1_encl_end;
+        for (track, span) in spans.iter().enumerate() {
+            let (x0, _) = span.ok_or_else(|| Error::new("pattern", format!("a row has no {} terminal", track_names[track])))?;
+            let cy = y0 + track_local[track];
+            route::track(&mut cell, x0 - pad, track_column_x[track] + pad, cy);
+            route::via1(&mut cell, track_column_x[track], cy);
+            track_taps[track].push(cy);
+        }
+    }
+
+    // columns, joined to each row's bars and tracks
+    let mut columns: Vec<(String, Rect)> = Vec::new();
+    for (side, taps) in gate_taps.iter().enumerate() {
+        let y0 = taps.iter().min().unwrap() - via_top;
+        let y1 = taps.iter().max().unwrap() + via_top;
+        columns.push((format!("G{}", side + 1), column(&mut cell, gate_column_x[side], y0, y1)));
+    }
+    for (track, taps) in track_taps.iter().enumerate() {
+        let y0 = taps.iter().min().unwrap() - via_top;
+        let y1 = taps.iter().max().unwrap() + via_top;
+        columns.push((track_names[track].to_string(), column(&mut cell, track_column_x[track], y0, y1)));
+    }
+
+    // the ring, clear of everything drawn
+    let drawn = cell.boundary();
+    let inner = Rect::new(
+        drawn.x0.min(diff_x0) - RING_CLEARANCE,
+        drawn.y0.min(lowest) - RING_CLEARANCE,
+        drawn.x1 + RING_CLEARANCE,
+        drawn.y1 + RING_CLEARANCE,
+    );
+    let tap_kind = if params.kind.is_pmos() { TapKind::Well } else { TapKind::Substrate };
+    let ring = guard_ring(&mut cell, inner, tap_kind);
+
+    // PMOS: the well's ring is the source, reached by the S column
+    if params.kind.is_pmos() {
+        let source_column = columns.iter().find(|(net, _)| net == "S").map(|(_, rect)| *rect).unwrap();
+        let ring_bottom = ring.met1[0];
+        cell.add(Layer::Met1, Rect::new(source_column.x0, ring_bottom.y0, source_column.x1, source_column.y1));
+    }
+
+    // pins
+    for (net, rect) in &columns {
+        route::pin(&mut cell, net, Layer::Met1, *rect);
+    }
+    if !params.kind.is_pmos() {
+        for rect in &ring.met1 {
+            route::pin(&mut cell, "VSS", Layer::Met1, *rect);
+        }
+    }
+
+    // circuit: one device per side over every row
+    let body = body(params.kind);
+    let drains = ["D1".to_string(), "D2".to_string()];
+    let gates = ["G1".to_string(), "G2".to_string()];
+    let names = ["M1".to_string(), "M2".to_string()];
+    let nets = StripNets { drains: &drains, gates: &gates, source: "S", body };
+    let mut sides: Vec<Option<Mos>> = vec![None, None];
+    let mut dummies = Vec::new();
+    let mut dummy_number = 0;
+    for (strip, _) in &strips {
+        let (devices, last) = mos::devices(strip, &strip_params, &nets, &names, "MDUMMY", dummy_number);
+        dummy_number = last;
+        for device in devices {
+            match names.iter().position(|n| *n == device.name) {
+                Some(side) => merge(&mut sides[side], device),
+                None => dummies.push(device),
+            }
+        }
+    }
+    let mut devices: Vec<Mos> = sides.into_iter().flatten().collect();
+    devices.extend(dummies);
+    cell.circuit = Circuit { name: params.name.clone(), ports: ports(params.kind), devices };
+
+    // centroid errors, reported in nm
+    for (device, error) in errors.iter().enumerate() {
+        let CentroidError { x, y } = *error;
+        cell.figures.push((format!("centroid_error_nm.{}.x", pattern::letter(device)), x));
+        cell.figures.push((format!("centroid_error_nm.{}.y", pattern::letter(device)), y));
+    }
+    cell.figures.push(("row_pitch_nm".to_string(), pitch as f64));
+    Ok(cell)
+}
+
+/// Adds one row's device to the side's device: widths, fingers, areas and
+/// perimeters add up.
+fn merge(side: &mut Option<Mos>, device: Mos) {
+    match side {
+        None => *side = Some(device),
+        Some(total) => {
+            total.width += device.width;
+            total.fingers += device.fingers;
+            total.drain_area += device.drain_area;
+            total.source_area += device.source_area;
+            total.drain_perimeter += device.drain_perimeter;
+            total.source_perimeter += device.source_perimeter;
+        }
+    }
+}

@@ -1,0 +1,167 @@
+// -----------------------------------------------------------------------------
+// tests/diffpair.rs   Diff pair generator: centroids, netlist and errors
+// -----------------------------------------------------------------------------
+
+use lisma::cell::Cell;
+use lisma::config::{self, CellEntry};
+use lisma::geom::GRID;
+use lisma::prim::diffpair::{diffpair, DiffPairParams};
+use lisma::tech::{DeviceKind, Layer};
+use lisma::tile::array::{check_common_centroid, CentroidError};
+
+fn params(kind: DeviceKind, fingers: u32, rows: u32, pattern: Option<&str>) -> DiffPairParams {
+    DiffPairParams {
+        name: "test_pair".to_string(),
+        kind,
+        width: 2000,
+        length: 500,
+        fingers_per_side: fingers,
+        rows,
+        dummies: 1,
+        pattern: pattern.map(str::to_string),
+    }
+}
+
+fn figure(cell: &Cell, key: &str) -> f64 {
+    cell.figures.iter().find(|(k, _)| k == key).unwrap_or_else(|| panic!("no figure {key}")).1
+}
+
+// ---- Centroids --------------------------------------------------------------
+
+#[test]
+fn common_centroid_in_one_two_and_four_rows() {
+    for rows in [1, 2, 4] {
+        for kind in [DeviceKind::Pfet, DeviceKind::Nfet] {
+            let cell = diffpair(&params(kind, 8, rows, None)).unwrap();
+            for device in ["A", "B"] {
+                for axis in ["x", "y"] {
+                    let error = figure(&cell, &format!("centroid_error_nm.{device}.{axis}"));
+                    assert!(error <= GRID as f64, "{rows} rows: {device} off by {error} nm in {axis}");
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn lopsided_pattern_refused() {
+    // both rows put A left of B, so A sits one finger pitch left of the centre
+    let err = diffpair(&params(DeviceKind::Nfet, 4, 2, Some("DAABBD/DAABBD"))).unwrap_err();
+    assert_eq!(err.parameter, "pattern");
+    assert!(err.to_string().contains("not common-centroid"), "{err}");
+    assert!(err.to_string().contains("device A is off the centre by 790 nm in x"), "{err}");
+    // a row pattern that leans on its neighbour row in y
+    let err = diffpair(&params(DeviceKind::Nfet, 4, 2, Some("DAAAAD/DBBBBD"))).unwrap_err();
+    assert_eq!(err.parameter, "pattern");
+}
+
+#[test]
+fn centroid_limit_edges() {
+    let at = CentroidError { x: GRID as f64, y: 0.0 };
+    let past = CentroidError { x: GRID as f64 + 0.5, y: 0.0 };
+    let past_y = CentroidError { x: 0.0, y: GRID as f64 + 0.5 };
+    assert!(check_common_centroid(&[at, at], GRID as f64, "p").is_ok());
+    // the worse device is found whichever comes first
+    let err = check_common_centroid(&[at, past], GRID as f64, "p").unwrap_err();
+    assert!(err.to_string().contains("device B"), "{err}");
+    let err = check_common_centroid(&[past, at], GRID as f64, "p").unwrap_err();
+    assert!(err.to_string().contains("device A"), "{err}");
+    assert!(check_common_centroid(&[at, past_y], GRID as f64, "p").is_err());
+}
+
+// ---- Netlist and body -------------------------------------------------------
+
+#[test]
+fn pmos_pair_body_is_its_source() {
+    let cell = diffpair(&params(DeviceKind::Pfet, 8, 2, None)).unwrap();
+    assert_eq!(cell.circuit.ports, vec!["D1", "D2", "G1", "G2", "S"]);
+    let sides: Vec<_> = cell.circuit.devices.iter().filter(|d| !d.is_dummy()).collect();
+    assert_eq!(sides.len(), 2);
+    for (device, (drain, gate)) in sides.iter().zip([("D1", "G1"), ("D2", "G2")]) {
+        assert_eq!((device.drain.as_str(), device.gate.as_str()), (drain, gate));
+        assert_eq!((device.source.as_str(), device.body.as_str()), ("S", "S"));
+        assert_eq!((device.width, device.fingers), (16_000, 8));
+    }
+    // one dummy at each end of each row, all on the source
+    let dummies: Vec<_> = cell.circuit.devices.iter().filter(|d| d.is_dummy()).collect();
+    assert_eq!(dummies.len(), 4);
+    assert!(dummies.iter().all(|d| d.gate == "S" && d.body == "S"));
+    // the ring's nwell holds every diffusion
+    let well = cell.shapes_on(Layer::Nwell).next().unwrap();
+    for diff in cell.shapes_on(Layer::Diff) {
+        assert!(well.x0 < diff.x0 && well.x1 > diff.x1 && well.y0 < diff.y0 && well.y1 > diff.y1);
+    }
+}
+
+#[test]
+fn nmos_pair_body_is_vss() {
+    let cell = diffpair(&params(DeviceKind::Nfet, 4, 2, None)).unwrap();
+    assert_eq!(cell.circuit.ports, vec!["D1", "D2", "G1", "G2", "S", "VSS"]);
+    assert!(cell.circuit.devices.iter().all(|d| d.body == "VSS"));
+    assert_eq!(cell.shapes_on(Layer::Nwell).count(), 0);
+    let pins: Vec<&str> = cell.pins.iter().map(|p| p.net.as_str()).collect();
+    for port in ["D1", "D2", "G1", "G2", "S", "VSS"] {
+        assert!(pins.contains(&port), "no pin {port}");
+    }
+}
+
+#[test]
+fn areas_split_between_sides() {
+    // DAABBBBAAD: each side owns two drains, and two sources in halves
+    // shared with a dummy or the other side
+    let cell = diffpair(&params(DeviceKind::Nfet, 4, 1, None)).unwrap();
+    let region = lisma::tile::mos::TERMINAL_WIDTH * 2000;
+    for device in &cell.circuit.devices[..2] {
+        assert_eq!(device.drain_area, 2 * region);
+        assert_eq!(device.source_area, 2 * region);
+    }
+}
+
+// ---- Invalid parameters -----------------------------------------------------
+
+fn entry(edit: impl Fn(&mut CellEntry)) -> CellEntry {
+    let mut e = CellEntry {
+        name: "bad".to_string(),
+        primitive: "diffpair".to_string(),
+        device: Some("nfet_01v8".to_string()),
+        w: Some(2.0),
+        l: Some(0.5),
+        fingers: Some(4),
+        ratio: None,
+        rows: Some(2),
+        dummies: Some(1),
+        pattern: None,
+    };
+    edit(&mut e);
+    e
+}
+
+#[test]
+fn named_errors() {
+    let cases: Vec<(CellEntry, &str)> = vec![
+        (entry(|e| e.rows = Some(0)), "rows"),
+        (entry(|e| e.fingers = Some(0)), "fingers"),
+        (entry(|e| e.fingers = Some(6)), "fingers"),
+        (entry(|e| e.fingers = Some(5)), "fingers"),
+        (entry(|e| e.dummies = Some(0)), "dummies"),
+        (entry(|e| e.dummies = Some(5)), "dummies"),
+        (entry(|e| e.w = Some(0.41)), "w"),
+        (entry(|e| e.l = Some(0.145)), "l"),
+        (entry(|e| e.fingers = None), "fingers"),
+        (entry(|e| e.pattern = Some("DAABBD".to_string())), "pattern"),
+        (entry(|e| e.pattern = Some("DAABBBD/DBBAAD".to_string())), "pattern"),
+        (entry(|e| e.pattern = Some("DAA|BBD/DBB|AAD".to_string())), "pattern"),
+        (entry(|e| e.pattern = Some("AABBD/DBBAAD".to_string())), "pattern"),
+        (entry(|e| e.pattern = Some("DABBAD/DBAABD".to_string())), "fingers"),
+    ];
+    for (e, parameter) in cases {
+        let err = config::build(&e).unwrap_err();
+        assert_eq!(err.parameter, parameter, "{err}");
+    }
+    // the least legal sizes and an explicit cross-coupled pattern pass
+    assert!(config::build(&entry(|e| { e.w = Some(0.42); e.l = Some(0.15) })).is_ok());
+    assert!(config::build(&entry(|e| e.pattern = Some("DAABBD/DBBAAD".to_string()))).is_ok());
+    // a mirror takes no rows
+    let err = config::build(&entry(|e| { e.primitive = "mirror".to_string(); e.ratio = Some(vec![1, 1]) })).unwrap_err();
+    assert_eq!(err.parameter, "rows");
+}
