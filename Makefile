@@ -2,10 +2,11 @@
 # Makefile   Build, views, checks, tests and sign-off of Lisma
 # -----------------------------------------------------------------------------
 
-CARGO   ?= cargo
-PYTHON  ?= python3
-LISMA   := target/release/lisma
-CONFIGS := primitives
+CARGO          ?= cargo
+PYTHON         ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LISMA          := target/release/lisma
+CONFIGS        := primitives
 
 .PHONY: all cells views check test signoff bench clean
 
@@ -29,11 +30,12 @@ bench: $(LISMA)
 # ---- Checks and tests -------------------------------------------------------
 
 check: cells
+	$(KLAYOUT_PYTHON) checks/guard_ring.py build/gds/*.gds
 	$(PYTHON) checks/mirror_ratio.py build/spice/mirror_p_bias.spice mirror_p_bias 1,2,12
 
 test: cells
 	$(CARGO) test --release --locked
-	$(PYTHON) -m pytest -q tests
+	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 # ---- Sign-off ---------------------------------------------------------------
 

@@ -93,11 +93,18 @@ project yet; the sizing run of step 4 will repeat them.
      - The tiler part is covered by the cargo integration tests in
        ``tests/mirror.rs``, which measure the centroid error of ABBA and
        of the 1:2:12 pattern and expect named errors for invalid
-       parameters. The two-row ABBA/BAAB pattern comes with the diff pair
-       and is not built yet: step 2. The faults are not built yet: step 2
-       for the layout-only variant that must fail the primitives LVS and
-       step 5 for the Miller fault that must fail the Miller LVS after a
-       successful build.
+       parameters. The ABBA over BAAB pattern of the diff pair is covered
+       by ``tests/diffpair.rs``: the test
+       ``common_centroid_in_one_two_and_four_rows`` holds both centroids
+       to one grid step in x and y, ``lopsided_pattern_refused`` expects
+       the named error for patterns that are off centre in x or in y, and
+       ``centroid_limit_edges`` tries the limit itself and one value past
+       it on either device. The layout-only variant of the fault is the
+       ``[[fault]]`` entry ``removed_finger_layout`` of the primitives
+       configuration. Its patch drops one output finger from the mirror's
+       layout after the tiler's checks, the build succeeds, and
+       ``signoff run`` reports it caught by LVS. The Miller variant, which
+       must fail the Miller LVS, is not built yet: step 5.
    * - R6
      - The dummy rule could not be kept with single-finger units. M3 and
        M4 drawn between two dummies leave drains at both ends of the row,
@@ -109,7 +116,11 @@ project yet; the sizing run of step 4 will repeat them.
      - The cargo tests ``tile::pattern::tests::odd_run_needs_break`` and
        ``tile::pattern::tests::even_runs_end_on_sources``, and the lvs and
        drc items of ``signoff run`` in the primitives configuration on
-       mirror_n_load, mirror_p_bias and mirror_lvt_x4.
+       mirror_n_load, mirror_p_bias and mirror_lvt_x4. For the diff pair,
+       ``tile::array::tests::cross_coupled_refusals`` and ``named_errors``
+       in ``tests/diffpair.rs`` refuse an odd number of fingers per side
+       in a row, and the lvs and drc items pass on diffpair_p_input and
+       diffpair_n, whose dummies share only the common source.
    * - R7
      - M6 has to be an nfet_01v8 device, but the switch primitive could
        only draw nfet_01v8_lvt, so the Miller LVS would have failed on the
@@ -151,7 +162,12 @@ project yet; the sizing run of step 4 will repeat them.
        follow each P+ ring to the cell's VSS pin through li1, metal and
        vias alone, and its tests must include a ring that is closed but
        not wired.
-     - Not built yet: step 2. The case is held on the pending list in the
-       row ``primitives:*``, which names the ring trace. It cannot occur in the
-       primitive cells of step 1, since each of their rings is itself the
-       cell's rail pin on met1, labelled VSS or VDD.
+     - The guard-ring check follows each ring's li1 through mcon, met1
+       to met4 and their vias, and never through tap, diffusion or the
+       substrate. A P+ ring must reach a VSS label and an N+ ring must
+       reach a labelled port. The pytest case ``nmos_untied`` in
+       ``tests/test_guard_ring.py`` draws a closed ring with no metal to
+       VSS and expects the check to fail it, and ``nmos_closed`` and
+       ``pmos_tied_s`` expect wired rings to pass. The same file runs the
+       check on every built cell, where each ring passes tied to VSS,
+       VDD or the diff pair's common source S.

@@ -23,6 +23,7 @@ The project needs the tools below. CI installs pytest itself and fails when any 
 | Rust stable with cargo | the library and the `lisma` command |
 | `signoff` | sign-off: the kit's DRC in KLayout and Magic, extraction, LVS in netgen, and the testbenches |
 | ngspice, Magic, netgen, KLayout | run by `signoff` and by the own checks |
+| Python with the klayout module, named by $PYTHON_EXE | the guard-ring check and its tests |
 | Python 3 with pytest | the own checks and their tests |
 | sky130A under $PDK_ROOT | layers, rules and models |
 
