@@ -9,7 +9,7 @@ use crate::prim::guardring::{guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
 use crate::tile::array::{self, CentroidError};
-use crate::tile::mos::{self, Gate, StripNets, StripParams};
+use crate::tile::mos::{self, Gate, StripNets, StripParams, BAR_HEIGHT};
 use crate::tile::pattern::{self, Slot, Terminal};
 use crate::Error;
 
@@ -39,9 +39,6 @@ const DUMMY_BAR_GAP: i64 = 300;
 
 /// Dummy bar to device B's poly bar below it, over poly.2 and npc.2.
 const BAR_STACK_GAP: i64 = 300;
-
-/// Poly bar height: one licon with licon.8a above and below.
-const BAR_HEIGHT: i64 = RULES.licon_size + 2 * RULES.poly_licon_encl_end;
 
 /// A bar to the first met2 track.
 const TRACK_GAP: i64 = 400;
@@ -135,28 +132,6 @@ pub fn rows(params: &DiffPairParams) -> Result<Vec<Vec<Slot>>, Error> {
 
 // ---- Generator --------------------------------------------------------------
 
-/// Draws one gate bar over the given gates, with a licon on each gate and
-/// li1 over the licons. Returns the li1 bar.
-fn gate_bar(cell: &mut Cell, gates: &[&Gate], bar_y0: i64) -> Rect {
-    let r = &RULES;
-    let licon_y0 = bar_y0 + r.poly_licon_encl_end;
-    let licon_y1 = licon_y0 + r.licon_size;
-    let mut x0 = i64::MAX;
-    let mut x1 = i64::MIN;
-    for gate in gates {
-        let cx = (gate.x0 + gate.x1) / 2;
-        let licon = Rect::new(cx - r.licon_size / 2, licon_y0, cx + r.licon_size / 2, licon_y1);
-        cell.add(Layer::Licon, licon);
-        x0 = x0.min(gate.x0).min(licon.x0 - r.poly_licon_encl_end);
-        x1 = x1.max(gate.x1).max(licon.x1 + r.poly_licon_encl_end);
-    }
-    cell.add(Layer::Poly, Rect::new(x0, bar_y0, x1, bar_y0 + BAR_HEIGHT));
-    cell.add(Layer::Npc, Rect::new(x0, licon_y0, x1, licon_y1).grow(r.npc_licon_encl, r.npc_licon_encl));
-    let li = Rect::new(x0, licon_y0, x1, licon_y1);
-    cell.add(Layer::Li, li);
-    li
-}
-
 /// A vertical met1 column between two heights, centred on `cx`.
 fn column(cell: &mut Cell, cx: i64, y0: i64, y1: i64) -> Rect {
     let rect = Rect::new(cx - COLUMN_WIDTH / 2, y0, cx + COLUMN_WIDTH / 2, y1);
@@ -221,7 +196,7 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
             cell.add(Layer::Poly, Rect::new(gate.x0, y0 + b_bar_y0, gate.x1, y0));
         }
         for (side, (gates, bar_y0)) in [(&a_gates, a_bar_y0), (&b_gates, b_bar_y0)].into_iter().enumerate() {
-            let li = gate_bar(&mut cell, gates, y0 + bar_y0);
+            let li = mos::gate_bar(&mut cell, gates, y0 + bar_y0);
             let cy = (li.y0 + li.y1) / 2;
             let cx = gate_column_x[side];
             cell.add(Layer::Li, Rect::new(cx - r.li_width / 2, li.y0, li.x1, li.y1));
@@ -230,34 +205,7 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
         }
 
         // dummies down to their bars, tied to the end source through li1
-        let centre_x = strip.diff.centre().0;
-        for (contact_index, left) in [(0usize, true), (strip.contacts.len() - 1, false)] {
-            let dummies: Vec<&Gate> = strip
-                .gates
-                .iter()
-                .filter(|g| g.slot == Slot::Dummy)
-                .filter(|g| if left { g.x1 < centre_x } else { g.x0 > centre_x })
-                .collect();
-            let contact = strip.contacts[contact_index];
-            let licon = Rect::new(
-                contact.centre - r.licon_size / 2,
-                y0 + dummy_bar_y0 + r.poly_licon_encl_end,
-                contact.centre + r.licon_size / 2,
-                y0 + dummy_bar_y1 - r.poly_licon_encl_end,
-            );
-            let mut x0 = licon.x0 - r.poly_licon_encl_end;
-            let mut x1 = licon.x1 + r.poly_licon_encl_end;
-            for gate in &dummies {
-                cell.add(Layer::Poly, Rect::new(gate.x0, y0 + dummy_bar_y0, gate.x1, y0));
-                x0 = x0.min(gate.x0);
-                x1 = x1.max(gate.x1);
-            }
-            cell.add(Layer::Poly, Rect::new(x0, y0 + dummy_bar_y0, x1, y0 + dummy_bar_y1));
-            cell.add(Layer::Licon, licon);
-            cell.add(Layer::Npc, licon.grow(r.npc_licon_encl, r.npc_licon_encl));
-            let li_end = r.li_licon_encl_end + 5;
-            cell.add(Layer::Li, Rect::new(contact.li.x0, licon.y0 - li_end, contact.li.x1, contact.li.y1));
-        }
+        mos::tie_dummies(&mut cell, strip, y0 + dummy_bar_y0, y0 + dummy_bar_y1);
         lowest = lowest.min(y0 + row_bottom);
 
         // straps up to the tracks: drains to their own, sources to S

@@ -8,7 +8,7 @@ use crate::netlist::Circuit;
 use crate::prim::guardring::{guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
-use crate::tile::mos::{self, StripNets, StripParams};
+use crate::tile::mos::{self, StripNets, StripParams, BAR_HEIGHT};
 use crate::tile::pattern::{self, Slot, Terminal};
 use crate::Error;
 
@@ -31,9 +31,6 @@ const DUMMY_BAR_GAP: i64 = 300;
 
 /// Diffusion to the active gates' poly bar.
 const GATE_BAR_GAP: i64 = 350;
-
-/// Poly bar height: one licon with licon.8a above and below.
-const BAR_HEIGHT: i64 = RULES.licon_size + 2 * RULES.poly_licon_encl_end;
 
 /// Gate bar to the first met2 track.
 const TRACK_GAP: i64 = 400;
@@ -123,60 +120,14 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
     let bar_y0 = w + GATE_BAR_GAP;
     let bar_y1 = bar_y0 + BAR_HEIGHT;
     let active: Vec<&mos::Gate> = strip.gates.iter().filter(|g| matches!(g.slot, Slot::Finger(_))).collect();
-    let licon_y0 = bar_y0 + RULES.poly_licon_encl_end;
-    let licon_y1 = licon_y0 + RULES.licon_size;
-    let mut bar_x0 = i64::MAX;
-    let mut bar_x1 = i64::MIN;
     for gate in &active {
         cell.add(Layer::Poly, Rect::new(gate.x0, w, gate.x1, bar_y1));
-        let cx = (gate.x0 + gate.x1) / 2;
-        let licon = Rect::new(cx - RULES.licon_size / 2, licon_y0, cx + RULES.licon_size / 2, licon_y1);
-        cell.add(Layer::Licon, licon);
-        bar_x0 = bar_x0.min(gate.x0).min(licon.x0 - RULES.poly_licon_encl_end);
-        bar_x1 = bar_x1.max(gate.x1).max(licon.x1 + RULES.poly_licon_encl_end);
     }
-    cell.add(Layer::Poly, Rect::new(bar_x0, bar_y0, bar_x1, bar_y1));
-    let li_bar = Rect::new(bar_x0, licon_y0, bar_x1, licon_y1);
-    cell.add(Layer::Li, li_bar);
-    cell.add(Layer::Npc, Rect::new(bar_x0, licon_y0, bar_x1, licon_y1).grow(RULES.npc_licon_encl, RULES.npc_licon_encl));
+    let li_bar = mos::gate_bar(&mut cell, &active, bar_y0);
 
     // dummy gates down to their own bars, tied to the rail through the end contact
     let dummy_bar_y1 = -DUMMY_BAR_GAP;
-    let dummy_bar_y0 = dummy_bar_y1 - BAR_HEIGHT;
-    let mut lowest = dummy_bar_y0;
-    let ends = [(0usize, true), (strip.contacts.len() - 1, false)];
-    for (contact_index, left) in ends {
-        let dummies: Vec<&mos::Gate> = strip
-            .gates
-            .iter()
-            .filter(|g| g.slot == Slot::Dummy)
-            .filter(|g| if left { g.x1 < strip.diff.centre().0 } else { g.x0 > strip.diff.centre().0 })
-            .collect();
-        if dummies.is_empty() {
-            continue;
-        }
-        let contact = strip.contacts[contact_index];
-        let licon = Rect::new(
-            contact.centre - RULES.licon_size / 2,
-            dummy_bar_y0 + RULES.poly_licon_encl_end,
-            contact.centre + RULES.licon_size / 2,
-            dummy_bar_y1 - RULES.poly_licon_encl_end,
-        );
-        let mut x0 = licon.x0 - RULES.poly_licon_encl_end;
-        let mut x1 = licon.x1 + RULES.poly_licon_encl_end;
-        for gate in &dummies {
-            cell.add(Layer::Poly, Rect::new(gate.x0, dummy_bar_y0, gate.x1, 0));
-            x0 = x0.min(gate.x0);
-            x1 = x1.max(gate.x1);
-        }
-        cell.add(Layer::Poly, Rect::new(x0, dummy_bar_y0, x1, dummy_bar_y1));
-        cell.add(Layer::Licon, licon);
-        let npc = licon.grow(RULES.npc_licon_encl, RULES.npc_licon_encl);
-        cell.add(Layer::Npc, npc);
-        lowest = lowest.min(npc.y0);
-        let li_end = RULES.li_licon_encl_end + 5;
-        cell.add(Layer::Li, Rect::new(contact.li.x0, licon.y0 - li_end, contact.li.x1, contact.li.y1));
-    }
+    let lowest = mos::tie_dummies(&mut cell, &strip, dummy_bar_y1 - BAR_HEIGHT, dummy_bar_y1);
 
     // met2 tracks above the gate bar, one for each drain net
     let first_track = bar_y1 + TRACK_GAP + TRACK_WIDTH / 2;
@@ -210,7 +161,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
                 span.0 = span.0.min(contact.centre);
                 span.1 = span.1.max(contact.centre);
                 if device == 0 {
-                    route::mcon(&mut cell, contact.centre, (licon_y0 + licon_y1) / 2);
+                    route::mcon(&mut cell, contact.centre, li_bar.centre().1);
                 }
             }
         }

@@ -157,6 +157,76 @@ pub fn column(from: i64, to: i64, size: i64, space: i64) -> Vec<(i64, i64)> {
     (0..count).map(|i| (start + i * (size + space), start + i * (size + space) + size)).collect()
 }
 
+// ---- Gate bars and dummy ties -----------------------------------------------
+
+/// Poly bar height: one licon with licon.8a above and below.
+pub const BAR_HEIGHT: i64 = RULES.licon_size + 2 * RULES.poly_licon_encl_end;
+
+/// Draws a poly bar from `bar_y0` across the given gates, with a licon on
+/// each gate, li1 over the licons and npc around them. The gates' poly must
+/// be drawn up or down to the bar by the caller. Returns the li1 bar.
+pub fn gate_bar(cell: &mut Cell, gates: &[&Gate], bar_y0: i64) -> Rect {
+    let r = &RULES;
+    let licon_y0 = bar_y0 + r.poly_licon_encl_end;
+    let licon_y1 = licon_y0 + r.licon_size;
+    let mut x0 = i64::MAX;
+    let mut x1 = i64::MIN;
+    for gate in gates {
+        let cx = (gate.x0 + gate.x1) / 2;
+        let licon = Rect::new(cx - r.licon_size / 2, licon_y0, cx + r.licon_size / 2, licon_y1);
+        cell.add(Layer::Licon, licon);
+        x0 = x0.min(gate.x0).min(licon.x0 - r.poly_licon_encl_end);
+        x1 = x1.max(gate.x1).max(licon.x1 + r.poly_licon_encl_end);
+    }
+    cell.add(Layer::Poly, Rect::new(x0, bar_y0, x1, bar_y0 + BAR_HEIGHT));
+    let li = Rect::new(x0, licon_y0, x1, licon_y1);
+    cell.add(Layer::Li, li);
+    cell.add(Layer::Npc, li.grow(r.npc_licon_encl, r.npc_licon_encl));
+    li
+}
+
+/// Ties the dummies at each end of a strip to the end terminal: their poly
+/// runs down to a bar between `bar_y0` and `bar_y1`, a licon on the bar sits
+/// under the end contact, and li1 joins the two. Returns the lowest npc edge.
+pub fn tie_dummies(cell: &mut Cell, strip: &Strip, bar_y0: i64, bar_y1: i64) -> i64 {
+    let r = &RULES;
+    let centre_x = strip.diff.centre().0;
+    let mut lowest = bar_y0;
+    for (contact_index, left) in [(0usize, true), (strip.contacts.len() - 1, false)] {
+        let dummies: Vec<&Gate> = strip
+            .gates
+            .iter()
+            .filter(|g| g.slot == Slot::Dummy)
+            .filter(|g| if left { g.x1 < centre_x } else { g.x0 > centre_x })
+            .collect();
+        if dummies.is_empty() {
+            continue;
+        }
+        let contact = strip.contacts[contact_index];
+        let licon = Rect::new(
+            contact.centre - r.licon_size / 2,
+            bar_y0 + r.poly_licon_encl_end,
+            contact.centre + r.licon_size / 2,
+            bar_y1 - r.poly_licon_encl_end,
+        );
+        let mut x0 = licon.x0 - r.poly_licon_encl_end;
+        let mut x1 = licon.x1 + r.poly_licon_encl_end;
+        for gate in &dummies {
+            cell.add(Layer::Poly, Rect::new(gate.x0, bar_y0, gate.x1, strip.bottom));
+            x0 = x0.min(gate.x0);
+            x1 = x1.max(gate.x1);
+        }
+        cell.add(Layer::Poly, Rect::new(x0, bar_y0, x1, bar_y1));
+        cell.add(Layer::Licon, licon);
+        let npc = licon.grow(r.npc_licon_encl, r.npc_licon_encl);
+        cell.add(Layer::Npc, npc);
+        lowest = lowest.min(npc.y0);
+        let li_end = r.li_licon_encl_end + 5;
+        cell.add(Layer::Li, Rect::new(contact.li.x0, licon.y0 - li_end, contact.li.x1, contact.li.y1));
+    }
+    lowest
+}
+
 // ---- Devices ----------------------------------------------------------------
 
 /// Nets that the strip's devices use.
