@@ -78,6 +78,12 @@ def device_lines(stdout):
      [f"PASS {RINGED}: P+ ring closed, tied to VSS", f"FAIL {SECOND}: no ring"]),
     ("two_devices_unringed_last",  1,
      [f"PASS {RINGED}: P+ ring closed, tied to VSS", f"FAIL {SECOND}: no ring"]),
+    # two rings round one device: the finding that got furthest is reported,
+    # whichever ring is drawn first
+    ("nested_inner_first", 1, [f"FAIL {RINGED}: P+ ring not tied to VSS "
+                               "through li1, metal and vias"]),
+    ("nested_outer_first", 1, [f"FAIL {RINGED}: P+ ring not tied to VSS "
+                               "through li1, metal and vias"]),
 ])
 def test_drawn_case(klayout_python, tmp_path, case, code, lines):
     gds  = draw(klayout_python, case, tmp_path)
