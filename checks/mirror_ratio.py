@@ -2,23 +2,8 @@
 # -----------------------------------------------------------------------------
 # mirror_ratio.py   Output-current ratio of a built mirror
 # -----------------------------------------------------------------------------
-"""Hand check of a built current mirror's output ratios in ngspice.
 
-usage: mirror_ratio.py NETLIST SUBCKT RATIOS [TOLERANCE]
-
-  NETLIST    subcircuit netlist written by `cargo run -- build`
-  SUBCKT     subcircuit name, e.g. mirror_p_bias
-  RATIOS     reference first, e.g. 1,2,12
-  TOLERANCE  allowed ratio error in percent, default 5
-
-The subcircuit ports are IN, one output per ratio after the first (OUT or
-OUT1, OUT2, ...) and the rail, VDD for a PMOS mirror or VSS for an NMOS one.
-The deck forces 5 uA through the diode on IN and holds every output at V(IN)
-through a unity VCVS, so each output sees the reference's drain voltage.
-One folder per run under build/checks/mirror_ratio/ keeps the deck and the
-ngspice output. Exit 0 on PASS, 1 on FAIL, 2 on any error.
-"""
-
+import argparse
 import math
 import os
 import re
@@ -367,21 +352,52 @@ def simulate(netlist: Path, subckt: str, ratios: Sequence[float]) -> Measurement
 
 # ---- Command line -----------------------------------------------------------
 
+DESCRIPTION = "Hand check of a built current mirror's output ratios in ngspice."
+
+EPILOG = """\
+The subcircuit ports are IN, one output per ratio after the first (OUT or
+OUT1, OUT2, ...) and the rail, VDD for a PMOS mirror or VSS for an NMOS one.
+The deck forces 5 uA through the diode on IN and holds every output at V(IN)
+through a unity VCVS, so each output sees the reference's drain voltage.
+One folder per run under build/checks/mirror_ratio/ keeps the deck and the
+ngspice output. Exit 0 on PASS, 1 on FAIL, 2 on any error."""
+
+
+def argument_parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(
+        prog="mirror_ratio.py", description=DESCRIPTION, epilog=EPILOG,
+        formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("netlist", type=Path,
+                        help="subcircuit netlist written by `lisma build`")
+    parser.add_argument("subckt",
+                        help="subcircuit name, for example mirror_p_bias")
+    parser.add_argument("ratios",
+                        help="ratio list with the reference first, for example 1,2,12")
+    parser.add_argument("tolerance", nargs="?", default=None,
+                        help="allowed ratio error in percent, default "
+                             f"{TOLERANCE_PERCENT:g}")
+    return parser
+
+
 def main(argv: Sequence[str]) -> int:
-    if len(argv) not in (3, 4) or argv[0] in ("-h", "--help"):
-        print(__doc__.strip(), file=sys.stderr)
-        return EXIT_ERROR
+    # argparse exits on a usage error or on --help; both become return codes.
     try:
-        netlist = Path(argv[0])
-        subckt  = argv[1]
-        ratios  = parse_ratios(argv[2])
+        arguments = argument_parser().parse_args(argv)
+    except SystemExit as exit:
+        return EXIT_PASS if exit.code == 0 else EXIT_ERROR
+    try:
+        netlist = arguments.netlist
+        subckt  = arguments.subckt
+        ratios  = parse_ratios(arguments.ratios)
         try:
-            tolerance = float(argv[3]) if len(argv) == 4 else TOLERANCE_PERCENT
+            tolerance = (float(arguments.tolerance)
+                         if arguments.tolerance is not None else TOLERANCE_PERCENT)
         except ValueError:
             raise MirrorRatioError(
-                f"tolerance {argv[3]!r} is not a number") from None
+                f"tolerance {arguments.tolerance!r} is not a number") from None
         if not math.isfinite(tolerance) or tolerance <= 0:
-            raise MirrorRatioError(f"tolerance {argv[3]!r} is not positive")
+            raise MirrorRatioError(
+                f"tolerance {arguments.tolerance!r} is not positive")
         measurement = simulate(netlist, subckt, ratios)
         verdict     = judge(measurement.output_currents,
                             measurement.reference_current, ratios, tolerance,

@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO diffpair_n ; 
+MACRO diffpair_n
     CLASS BLOCK  ;
     FOREIGN diffpair_n 0 0 ;
     ORIGIN 0 0 ;

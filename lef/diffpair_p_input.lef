@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO diffpair_p_input ; 
+MACRO diffpair_p_input
     CLASS BLOCK  ;
     FOREIGN diffpair_p_input 0 0 ;
     ORIGIN 0 0 ;

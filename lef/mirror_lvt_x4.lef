@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO mirror_lvt_x4 ; 
+MACRO mirror_lvt_x4
     CLASS BLOCK  ;
     FOREIGN mirror_lvt_x4 0 0 ;
     ORIGIN 0 0 ;

@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO mirror_n_load ; 
+MACRO mirror_n_load
     CLASS BLOCK  ;
     FOREIGN mirror_n_load 0 0 ;
     ORIGIN 0 0 ;

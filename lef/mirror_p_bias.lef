@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO mirror_p_bias ; 
+MACRO mirror_p_bias
     CLASS BLOCK  ;
     FOREIGN mirror_p_bias 0 0 ;
     ORIGIN 0 0 ;

@@ -91,6 +91,22 @@ pub fn library(cell: &Cell) -> LefLibrary {
     lib
 }
 
+/// The abstract as LEF text, with the MACRO line that place-and-route reads.
+pub fn text(cell: &Cell) -> Result<String, String> {
+    let written = library(cell).to_string().map_err(|e| format!("{}: {e:?}", cell.name))?;
+    // lef21 ends the MACRO line with a semicolon, which the LEF syntax lacks and
+    // OpenROAD refuses, so the line is rewritten to the bare macro name here.
+    let lines: Vec<String> = written
+        .lines()
+        .map(|line| match line.trim_end().strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(" ;")) {
+            Some(name) => format!("MACRO {}", name.trim()),
+            None => line.to_string(),
+        })
+        .collect();
+    Ok(lines.join("\n") + "\n")
+}
+
 pub fn write(cell: &Cell, path: &Path) -> Result<(), String> {
-    library(cell).save(path).map_err(|e| format!("{}: {e:?}", path.display()))
+    let contents = text(cell)?;
+    std::fs::write(path, contents).map_err(|e| format!("{}: {e}", path.display()))
 }

@@ -82,6 +82,18 @@ def test_bad_ratio_list_fails(capsys):
     assert "not numbers" in capsys.readouterr().err
 
 
+def test_missing_arguments_fail(capsys):
+    code = mirror_ratio.main([str(NETLIST), "mirror_p_bias"])
+    assert code == mirror_ratio.EXIT_ERROR
+    assert "required: ratios" in capsys.readouterr().err
+
+
+def test_help_names_the_arguments(capsys):
+    assert mirror_ratio.main(["--help"]) == mirror_ratio.EXIT_PASS
+    text = capsys.readouterr().out
+    assert "tolerance" in text and "Exit 0 on PASS" in text
+
+
 # ---- ngspice output ---------------------------------------------------------
 
 # ngspice_mirror_p_bias_tt.out is the output of one tt run of this check;

@@ -12,7 +12,7 @@ The tests and the sign-off run with:
 
     make test signoff
 
-`make views` copies the built LEF into lef/, where it is committed. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
+`make views` copies the built LEF into lef/, where it is committed. `make test` has OpenROAD read every committed view after the kit's technology LEF, through checks/lef_read.py. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
 
 ## 2. Tools
 
@@ -24,6 +24,7 @@ The project needs the tools below. CI installs pytest itself and fails when any 
 | `signoff` | sign-off: the kit's DRC in KLayout and Magic, extraction, LVS in netgen, and the testbenches |
 | ngspice, Magic, netgen, KLayout | run by `signoff` and by the own checks |
 | Python with the klayout module, named by $PYTHON_EXE | the guard-ring check and its tests |
+| OpenROAD (`openroad`) | the test that reads every committed LEF view after the kit's technology LEF |
 | Python 3 with pytest | the own checks and their tests |
 | sky130A under $PDK_ROOT | layers, rules and models |
 
