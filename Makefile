@@ -29,8 +29,11 @@ bench: $(LISMA)
 
 # ---- Checks and tests -------------------------------------------------------
 
+# The guard-ring check judges MOS cells, so the capacitor arrays are left out.
+MOS_GDS = $$($(LISMA) list | awk '$$2 != "caparray" { print "build/gds/" $$1 ".gds" }')
+
 check: cells
-	$(KLAYOUT_PYTHON) checks/guard_ring.py build/gds/*.gds
+	$(KLAYOUT_PYTHON) checks/guard_ring.py $(MOS_GDS)
 	$(PYTHON) checks/mirror_ratio.py build/spice/mirror_p_bias.spice mirror_p_bias 1,2,12
 
 test: cells

@@ -31,13 +31,32 @@ impl Mos {
     }
 }
 
+/// One kit MIM capacitor unit, top plate first. Sizes are in nm.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Capacitor {
+    pub name:   String,
+    pub model:  String,
+    pub top:    String,
+    pub bottom: String,
+    pub width:  i64,
+    pub length: i64,
+}
+
+impl Capacitor {
+    /// True for a unit whose plates sit on one net.
+    pub fn is_dummy(&self) -> bool {
+        self.top == self.bottom
+    }
+}
+
 // ---- Circuits ---------------------------------------------------------------
 
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Circuit {
-    pub name:    String,
-    pub ports:   Vec<String>,
-    pub devices: Vec<Mos>,
+    pub name:       String,
+    pub ports:      Vec<String>,
+    pub devices:    Vec<Mos>,
+    pub capacitors: Vec<Capacitor>,
 }
 
 /// Writes a length in nm as um, without trailing zeros.
@@ -73,6 +92,13 @@ impl Circuit {
                 }
             }
         }
+        for capacitor in &self.capacitors {
+            for net in [&capacitor.top, &capacitor.bottom] {
+                if !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
         nets
     }
 
@@ -91,6 +117,9 @@ impl Circuit {
             )
             .unwrap();
         }
+        for c in &self.capacitors {
+            writeln!(text, "X{} {} {} {} W={} L={} m=1", c.name, c.top, c.bottom, c.model, um(c.width), um(c.length)).unwrap();
+        }
         writeln!(text, ".ends {}", self.name).unwrap();
         text
     }
@@ -108,5 +137,23 @@ mod tests {
         assert_eq!(um(150), "0.15");
         assert_eq!(um2(1_160_000), "1.16");
         assert_eq!(um(-50), "-0.05");
+    }
+
+    #[test]
+    fn capacitor_line_puts_the_top_plate_first() {
+        let circuit = Circuit {
+            name: "cap".to_string(),
+            ports: vec!["TOP".to_string(), "BOT".to_string()],
+            capacitors: vec![Capacitor {
+                name: "C1".to_string(),
+                model: "sky130_fd_pr__cap_mim_m3_1".to_string(),
+                top: "TOP".to_string(),
+                bottom: "BOT".to_string(),
+                width: 9500,
+                length: 9500,
+            }],
+            ..Default::default()
+        };
+        assert!(circuit.to_spice().contains("XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 m=1\n"));
     }
 }

@@ -294,7 +294,7 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
     }
     let mut devices: Vec<Mos> = sides.into_iter().flatten().collect();
     devices.extend(dummies);
-    cell.circuit = Circuit { name: params.name.clone(), ports: ports(params.kind), devices };
+    cell.circuit = Circuit { name: params.name.clone(), ports: ports(params.kind), devices, ..Default::default() };
 
     // centroid errors, reported in nm
     for (device, error) in errors.iter().enumerate() {

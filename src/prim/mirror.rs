@@ -183,7 +183,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
     let (devices, _) = mos::devices(&strip, &strip_params, &nets, &names, "MDUMMY", 0);
     let mut ports = drain_nets.clone();
     ports.push(rail.to_string());
-    cell.circuit = Circuit { name: params.name.clone(), ports, devices };
+    cell.circuit = Circuit { name: params.name.clone(), ports, devices, ..Default::default() };
 
     // centroid errors, reported in nm
     for (device, error) in mos::centroid_errors(&strip, count).iter().enumerate() {
