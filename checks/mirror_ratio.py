@@ -5,22 +5,18 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
-import time
 from pathlib import Path
 from typing import List, NamedTuple, Optional, Sequence
+
+import ngspice_batch
+from ngspice_batch import check_log
 
 # ---- Settings ---------------------------------------------------------------
 
 PROJECT_ROOT      = Path(__file__).resolve().parent.parent
 RUN_ROOT          = PROJECT_ROOT / "build" / "checks" / "mirror_ratio"
-PDK_ROOT_DEFAULT  = "/opt/pdk"
-MODEL_LIBRARY     = "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNER            = "tt"
 TEMPERATURE_C     = 27.0
 SUPPLY_V          = 1.8
@@ -31,12 +27,10 @@ TOLERANCE_PERCENT = 5.0
 # source did not drive the diode and every ratio would be meaningless.
 REFERENCE_SLACK   = 1e-3
 
-# ngspice has no wall-clock limit for op: the Newton, gmin and source
-# stepping counts bound it instead, and the subprocess timeout is a backstop.
+# The Newton, gmin and source stepping counts bound the operating point.
 NEWTON_LIMIT      = 100
 GMIN_STEPS        = 10
 SOURCE_STEPS      = 10
-TIMEOUT_S         = 300
 
 EXIT_PASS         = 0
 EXIT_FAIL         = 1
@@ -46,8 +40,7 @@ BEGIN_MARK        = "mirror_ratio_begin"
 END_MARK          = "mirror_ratio_end"
 
 
-class MirrorRatioError(Exception):
-    """A check that could not reach a verdict."""
+MirrorRatioError = ngspice_batch.CheckError
 
 
 # ---- Judging ----------------------------------------------------------------
@@ -176,9 +169,9 @@ def card(name: str, *fields: str) -> str:
     return (f"{name:<12}" + "".join(f"{f:<8}" for f in fields)).rstrip()
 
 
-def write_deck(path: Path, netlist: Path, subckt: str, ports: Ports,
-               library: Path, ratios: Sequence[float]) -> None:
-    """Write the operating-point deck for one mirror."""
+def deck_text(netlist: Path, subckt: str, ports: Ports, library: Path,
+              ratios: Sequence[float]) -> str:
+    """The operating-point deck for one mirror."""
     pmos  = ports.rail == "VDD"
     ratio = ":".join(f"{r:g}" for r in ratios)
     cards = [
@@ -230,58 +223,14 @@ def write_deck(path: Path, netlist: Path, subckt: str, ports: Ports,
         ".endc",
         ".end",
     ]
-    path.write_text("\n".join(cards) + "\n", encoding="ascii")
+    return "\n".join(cards) + "\n"
 
 
 # ---- ngspice output ---------------------------------------------------------
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE  = re.compile(rf"^(\S+) = ({NUMBER})$")
-
-
 def parse_output(text: str, vectors: Sequence[str]) -> dict:
-    """Read the printed vectors between the two marks, strictly."""
-    lines  = [line.strip() for line in text.splitlines()]
-    begins = [i for i, line in enumerate(lines) if line == BEGIN_MARK]
-    ends   = [i for i, line in enumerate(lines) if line == END_MARK]
-    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
-        raise MirrorRatioError("ngspice output lacks one ordered pair of "
-                               f"{BEGIN_MARK} and {END_MARK} marks")
-
-    # Name = value lines only
-    values = {}
-    for line in lines[begins[0] + 1:ends[0]]:
-        if not line:
-            continue
-        match = VALUE.match(line)
-        if match is None:
-            raise MirrorRatioError(f"ngspice output line {line!r} is garbled")
-        name, number = match.group(1).lower(), float(match.group(2))
-        if name in values:
-            raise MirrorRatioError(f"ngspice printed {name} twice")
-        if not math.isfinite(number):
-            raise MirrorRatioError(f"ngspice printed {name} = {number}")
-        values[name] = number
-
-    # Every vector present
-    missing = [v for v in vectors if v not in values]
-    if missing:
-        raise MirrorRatioError(f"ngspice output lacks {', '.join(missing)}")
-    extra = [v for v in values if v not in vectors]
-    if extra:
-        raise MirrorRatioError(f"ngspice output holds unexpected {extra}")
-    return values
-
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|aborted",
-                        re.IGNORECASE)
-
-
-def check_log(stdout: str, stderr: str) -> None:
-    """Stop on any error line that ngspice wrote."""
-    for line in (stdout + "\n" + stderr).splitlines():
-        if ERROR_LINE.search(line):
-            raise MirrorRatioError(f"ngspice reported: {line.strip()}")
+    """Read the printed vectors between this check's marks."""
+    return ngspice_batch.parse_output(text, vectors, BEGIN_MARK, END_MARK)
 
 
 # ---- Simulation -------------------------------------------------------------
@@ -302,42 +251,16 @@ def simulate(netlist: Path, subckt: str, ratios: Sequence[float]) -> Measurement
         raise MirrorRatioError(
             f"subckt {subckt} has {len(ports.outputs)} outputs, "
             f"ratio list has {len(ratios) - 1}")
-    library = Path(os.environ.get("PDK_ROOT") or PDK_ROOT_DEFAULT) / MODEL_LIBRARY
-    if not library.is_file():
-        raise MirrorRatioError(f"model library {library} does not exist")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise MirrorRatioError("ngspice is not on PATH")
+    library = ngspice_batch.model_library()
 
-    # Run folder
-    RUN_ROOT.mkdir(parents=True, exist_ok=True)
-    stamp  = time.strftime("%Y%m%d-%H%M%S")
-    folder = Path(tempfile.mkdtemp(prefix=f"{subckt}-{stamp}-", dir=RUN_ROOT))
-    (folder / ".spiceinit").write_text(
-        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
-        encoding="ascii")
-    deck = folder / "deck.spice"
-    write_deck(deck, netlist, subckt, ports, library, ratios)
-
-    # ngspice in batch mode
-    try:
-        run = subprocess.run([ngspice, "-b", deck.name], cwd=folder,
-                             stdin=subprocess.DEVNULL, capture_output=True,
-                             text=True, errors="replace", timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise MirrorRatioError(
-            f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
-    (folder / "ngspice.out").write_text(run.stdout, encoding="utf-8")
-    (folder / "ngspice.err").write_text(run.stderr, encoding="utf-8")
-    check_log(run.stdout, run.stderr)
-    if run.returncode != 0:
-        raise MirrorRatioError(
-            f"ngspice exited with {run.returncode}, see {folder}")
+    # One run folder
+    deck = deck_text(netlist, subckt, ports, library, ratios)
+    stdout, folder = ngspice_batch.run_deck(deck, RUN_ROOT, subckt)
 
     # Figures
     vectors = ["v(in)", "i(vsense)"] + [f"i({sense_name(p)})"
                                         for p in ports.outputs]
-    values  = parse_output(run.stdout, vectors)
+    values  = parse_output(stdout, vectors)
     input_v = values["v(in)"]
     if not 0.0 < input_v < SUPPLY_V:
         raise MirrorRatioError(
