@@ -7,6 +7,7 @@ use serde::Deserialize;
 use crate::cell::Cell;
 use crate::prim::diffpair::{diffpair, DiffPairParams};
 use crate::prim::mirror::{mirror, MirrorParams};
+use crate::prim::switch::{self, switch, SwitchParams};
 use crate::tech::{check_kit, DeviceKind};
 use crate::Error;
 
@@ -93,6 +94,28 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
                 pattern:          entry.pattern.clone(),
             };
             let mut cell = diffpair(&params)?;
+            normalise(&mut cell);
+            Ok(cell)
+        }
+        "switch" => {
+            for (key, given) in [("ratio", entry.ratio.is_some()), ("rows", entry.rows.is_some()), ("pattern", entry.pattern.is_some())] {
+                if given {
+                    return Err(Error::new(key, format!("a switch is one device in one row and takes no {key}")));
+                }
+            }
+            let kind = match &entry.device {
+                Some(name) => DeviceKind::parse(name)?,
+                None => switch::DEFAULT_KIND,
+            };
+            let params = SwitchParams {
+                name:    entry.name.clone(),
+                kind:    kind,
+                width:   nanometres("w", required("w", &entry.w)?)?,
+                length:  nanometres("l", required("l", &entry.l)?)?,
+                fingers: required("fingers", &entry.fingers)?,
+                dummies: entry.dummies.unwrap_or(1),
+            };
+            let mut cell = switch(&params)?;
             normalise(&mut cell);
             Ok(cell)
         }

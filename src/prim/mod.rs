@@ -5,3 +5,4 @@
 pub mod diffpair;
 pub mod guardring;
 pub mod mirror;
+pub mod switch;
