@@ -172,7 +172,9 @@ pub fn gate_bar(cell: &mut Cell, gates: &[&Gate], bar_y0: i64) -> Rect {
     let mut x0 = i64::MAX;
     let mut x1 = i64::MIN;
     for gate in gates {
-        let cx = (gate.x0 + gate.x1) / 2;
+        // The centre is snapped down, because a gate length that is an odd
+        // multiple of 5 nm would put the licon off the grid.
+        let cx = crate::geom::snap_down((gate.x0 + gate.x1) / 2);
         let licon = Rect::new(cx - r.licon_size / 2, licon_y0, cx + r.licon_size / 2, licon_y1);
         cell.add(Layer::Licon, licon);
         x0 = x0.min(gate.x0).min(licon.x0 - r.poly_licon_encl_end);
