@@ -22,8 +22,17 @@ TEMPERATURE_C     = 27.0
 GATE_V            = 1.80
 DRAIN_V           = 0.05
 TOLERANCE_PERCENT = 20.0
-FIGURE            = "ron.ron_ohm"
+FIGURE            = "spec.switch_ron"
 DEVICE            = "M1"
+
+# Diffusion contacts dominate the wiring: Magic extracts 185 ohm for each
+# licon on N+ diffusion (the kit's Magic technology file, extract section).
+# The column count follows licon.1, licon.2 and licon.5c. Metal, mcon and
+# via1 add well under 0.5 ohm at the boost switch's size and are left out.
+LICON_OHM         = 185.0
+LICON_SIZE_UM     = 0.17
+LICON_SPACE_UM    = 0.17
+LICON_END_UM      = 0.06
 
 # The Newton, gmin and source stepping counts bound the operating point.
 NEWTON_LIMIT      = 100
@@ -45,23 +54,26 @@ class Verdict(NamedTuple):
     lines:  List[str]
 
 
-def judge(bench_ohm: float, channel_ohm: float,
+def judge(bench_ohm: float, channel_ohm: float, contact_ohm: float,
           tolerance_percent: float) -> Verdict:
-    """Compare the bench's on-resistance with the channel resistance."""
+    """Compare the bench's on-resistance with channel plus contacts."""
     if not math.isfinite(channel_ohm) or channel_ohm <= 0:
         raise CheckError(f"channel resistance {channel_ohm!r} is not positive")
+    if not math.isfinite(contact_ohm) or contact_ohm < 0:
+        raise CheckError(f"contact resistance {contact_ohm!r} is negative")
     if not math.isfinite(bench_ohm):
         raise CheckError(f"bench on-resistance {bench_ohm!r} is not a number")
     if not math.isfinite(tolerance_percent) or tolerance_percent <= 0:
         raise CheckError("tolerance must be a positive number")
 
     # A negative bench figure means current against the drive, so it fails.
-    error  = (bench_ohm / channel_ohm - 1.0) * 100.0
+    hand   = channel_ohm + contact_ohm
+    error  = (bench_ohm / hand - 1.0) * 100.0
     passed = abs(error) <= tolerance_percent
     lines  = [
         f"bench ron_ohm = {bench_ohm:.4f} ohm",
-        f"channel VDS/ID = {channel_ohm:.4f} ohm",
-        f"wiring share = {bench_ohm - channel_ohm:+.4f} ohm, "
+        f"hand = {hand:.4f} ohm (channel VDS/ID {channel_ohm:.4f} ohm, "
+        f"diffusion contacts {contact_ohm:.4f} ohm)",
         f"error {error:+.2f} % (limit {tolerance_percent:g} %)",
         "ron_hand PASS" if passed else "ron_hand FAIL",
     ]
@@ -70,8 +82,8 @@ def judge(bench_ohm: float, channel_ohm: float,
 
 # ---- Inputs -----------------------------------------------------------------
 
-def read_bench_figure(report: Path, figure: str, corner: str) -> float:
-    """The bench figure at one corner from signoff's report.json."""
+def read_bench_figure(report: Path, figure: str) -> float:
+    """One row's figure from signoff's report.json."""
     if not report.is_file():
         raise CheckError(f"report {report} does not exist")
     try:
@@ -81,12 +93,11 @@ def read_bench_figure(report: Path, figure: str, corner: str) -> float:
     figures = data.get("figures") if isinstance(data, dict) else None
     if not isinstance(figures, dict):
         raise CheckError(f"report {report} has no figures section")
-    key = f"{figure}@{corner}"
-    if key not in figures:
-        raise CheckError(f"report {report} has no figure {key}")
-    value = figures[key]
+    if figure not in figures:
+        raise CheckError(f"report {report} has no figure {figure}")
+    value = figures[figure]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise CheckError(f"figure {key} is {value!r}, not a number")
+        raise CheckError(f"figure {figure} is {value!r}, not a number")
     return float(value)
 
 
@@ -106,6 +117,39 @@ def read_device(netlist: Path, device: str) -> List[str]:
     if len(fields) < 6 or not fields[5].startswith("sky130_fd_pr__nfet"):
         raise CheckError(f"device {device} is not a kit NMOS: {' '.join(fields)}")
     return fields
+
+
+def parameter(fields: Sequence[str], name: str) -> float:
+    """One name=value parameter of an instance line, as a number."""
+    for field in fields:
+        key, _, value = field.partition("=")
+        if key.lower() == name.lower() and value:
+            try:
+                return float(value)
+            except ValueError:
+                break
+    raise CheckError(f"device line has no numeric {name}: {' '.join(fields)}")
+
+
+def contact_resistance(fields: Sequence[str]) -> float:
+    """Licon columns of drain and source in parallel, in ohm.
+
+    The strip has nf fingers with sources at both ends, so nf / 2 drain and
+    nf / 2 + 1 source contact columns, each as tall as one finger.
+    """
+    width   = parameter(fields, "W")
+    fingers = parameter(fields, "nf")
+    if fingers < 2 or fingers % 2 != 0:
+        raise CheckError(f"nf = {fingers:g} is not an even finger count")
+    finger_width = width / fingers
+    per_column   = math.floor((finger_width - 2 * LICON_END_UM + LICON_SPACE_UM)
+                              / (LICON_SIZE_UM + LICON_SPACE_UM) + 1e-9)
+    if per_column < 1:
+        raise CheckError(f"finger width {finger_width:g} um holds no licon")
+    drain_columns  = fingers / 2
+    source_columns = fingers / 2 + 1
+    return (LICON_OHM / (per_column * drain_columns)
+            + LICON_OHM / (per_column * source_columns))
 
 
 # ---- Simulation -------------------------------------------------------------
@@ -151,15 +195,15 @@ def channel_resistance(netlist: Path, device: str) -> float:
 # ---- Command line -----------------------------------------------------------
 
 DESCRIPTION = ("Compare the switch's on-resistance from the signoff ron bench "
-               "with VDS/ID of its kit device alone at the same bias.")
+               "with a hand calculation of channel and contacts.")
 
 EPILOG = """\
-The bench figure is read from signoff's report.json at tt, where it was
-simulated on the extracted netlist with wiring. The hand value is VDS over
-the drain current of the kit model for the device line of the netlist, with
-VGS = 1.8 V, VDS = 50 mV, source and body at ground, at tt and 27 C. The
-difference is the wiring's share. Exit 0 on PASS, 1 on FAIL, 2 on any
-error."""
+The bench figure is the switch_ron row's figure in signoff's report.json.
+That row runs at tt alone, on the extracted netlist with wiring. The hand value is the
+channel resistance, VDS over the drain current of the kit model for the
+device line of the netlist at VGS = 1.8 V, VDS = 50 mV, source and body at
+ground, at tt and 27 C, plus the drain and source licon columns at 185 ohm
+a cut. Exit 0 on PASS, 1 on FAIL, 2 on any error."""
 
 
 def argument_parser() -> argparse.ArgumentParser:
@@ -184,9 +228,11 @@ def main(argv: Sequence[str]) -> int:
     except SystemExit as exit:
         return EXIT_PASS if exit.code == 0 else EXIT_ERROR
     try:
-        bench   = read_bench_figure(arguments.report, FIGURE, CORNER)
+        bench   = read_bench_figure(arguments.report, FIGURE)
         channel = channel_resistance(arguments.netlist, arguments.device)
-        verdict = judge(bench, channel, arguments.tolerance)
+        contact = contact_resistance(read_device(arguments.netlist,
+                                                 arguments.device))
+        verdict = judge(bench, channel, contact, arguments.tolerance)
     except CheckError as error:
         print(f"ron_hand error: {error}", file=sys.stderr)
         return EXIT_ERROR

@@ -27,7 +27,7 @@ def report(tmp_path, figures):
 # ---- Judging ----------------------------------------------------------------
 
 def test_equal_figures_pass():
-    verdict = ron_hand.judge(10.0, 10.0, 20)
+    verdict = ron_hand.judge(10.0, 8.0, 2.0, 20)
     assert verdict.passed
     assert verdict.lines[-1] == "ron_hand PASS"
 
@@ -39,51 +39,56 @@ def test_equal_figures_pass():
     ( 7.99, False),
 ])
 def test_tolerance_edges(bench, passed):
-    assert ron_hand.judge(bench, 10.0, 20).passed is passed
+    assert ron_hand.judge(bench, 8.0, 2.0, 20).passed is passed
 
 
 def test_doubled_and_halved_resistance_fail():
-    assert not ron_hand.judge(20.0, 10.0, 20).passed
-    assert not ron_hand.judge(5.0, 10.0, 20).passed
+    assert not ron_hand.judge(20.0, 8.0, 2.0, 20).passed
+    assert not ron_hand.judge(5.0, 8.0, 2.0, 20).passed
 
 
 def test_current_against_the_drive_fails():
     # drain and source swapped in the bench reads a negative resistance
-    assert not ron_hand.judge(-10.0, 10.0, 20).passed
+    assert not ron_hand.judge(-10.0, 8.0, 2.0, 20).passed
 
 
-@pytest.mark.parametrize("channel", [0.0, -1.0, float("nan")])
-def test_bad_channel_value_is_an_error(channel):
+@pytest.mark.parametrize("channel, contact", [
+    (0.0,          2.0),
+    (-1.0,         2.0),
+    (float("nan"), 2.0),
+    (8.0,         -0.1),
+])
+def test_bad_hand_values_are_errors(channel, contact):
     with pytest.raises(ron_hand.CheckError):
-        ron_hand.judge(10.0, channel, 20)
+        ron_hand.judge(10.0, channel, contact, 20)
 
 
 # ---- Report -----------------------------------------------------------------
 
 def test_bench_figure_is_read(tmp_path):
-    key  = f"{ron_hand.FIGURE}@{ron_hand.CORNER}"
-    path = report(tmp_path, {key: 12.5, "switch_boost.area_um2": 300.0})
-    assert ron_hand.read_bench_figure(path, ron_hand.FIGURE, ron_hand.CORNER) == 12.5
+    path = report(tmp_path, {ron_hand.FIGURE: 12.5, "switch_boost.area_um2": 300.0})
+    assert ron_hand.read_bench_figure(path, ron_hand.FIGURE) == 12.5
 
 
 @pytest.mark.parametrize("figures, message", [
     ({},                                   "has no figure"),
-    ({"ron.ron_ohm@ss_hot": 12.5},         "has no figure"),
-    ({"ron.ron_ohm@tt": "12.5 ohm"},       "not a number"),
+    ({"spec.switch_ron_ohm": 12.5},        "has no figure"),
+    ({"spec.switch_ron": "12.5 ohm"},      "not a number"),
+    ({"spec.switch_ron": True},            "not a number"),
 ])
 def test_bad_report_figures_are_errors(tmp_path, figures, message):
     path = report(tmp_path, figures)
     with pytest.raises(ron_hand.CheckError, match=message):
-        ron_hand.read_bench_figure(path, ron_hand.FIGURE, ron_hand.CORNER)
+        ron_hand.read_bench_figure(path, ron_hand.FIGURE)
 
 
 def test_garbled_or_missing_report_is_an_error(tmp_path):
     garbled = tmp_path / "report.json"
-    garbled.write_text('{"figures": {"ron.ron_ohm@tt": 12.5')
+    garbled.write_text('{"figures": {"spec.switch_ron": 12.5')
     with pytest.raises(ron_hand.CheckError, match="not JSON"):
-        ron_hand.read_bench_figure(garbled, ron_hand.FIGURE, ron_hand.CORNER)
+        ron_hand.read_bench_figure(garbled, ron_hand.FIGURE)
     with pytest.raises(ron_hand.CheckError, match="does not exist"):
-        ron_hand.read_bench_figure(tmp_path / "none.json", ron_hand.FIGURE, ron_hand.CORNER)
+        ron_hand.read_bench_figure(tmp_path / "none.json", ron_hand.FIGURE)
 
 
 # ---- Netlist ----------------------------------------------------------------
@@ -110,6 +115,27 @@ def test_pmos_device_is_an_error(tmp_path):
         ron_hand.read_device(pmos, "M1")
 
 
+# ---- Contacts ---------------------------------------------------------------
+
+def test_contact_resistance_of_the_boost_switch():
+    # 2.5 um fingers hold 7 licons a column; 15 drain and 16 source columns
+    fields   = ron_hand.read_device(NETLIST, "M1")
+    expected = 185.0 / (7 * 15) + 185.0 / (7 * 16)
+    assert ron_hand.contact_resistance(fields) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("replace, message", [
+    (("nf=30 ", "nf=31 "), "not an even finger count"),
+    (("W=75 ",  "W=6 "),   "holds no licon"),
+    (("W=75 ",  "W=x "),   "no numeric W"),
+])
+def test_bad_device_parameters_are_errors(replace, message):
+    line   = [l for l in NETLIST.read_text().splitlines() if l.startswith("XM1 ")][0]
+    fields = line.replace(*replace).split()
+    with pytest.raises(ron_hand.CheckError, match=message):
+        ron_hand.contact_resistance(fields)
+
+
 # ---- Operating point --------------------------------------------------------
 
 # In deep triode the channel conductance scales with the total width, so the
@@ -125,10 +151,11 @@ def test_channel_resistance_halves_with_twice_the_width(tmp_path):
 
 
 def test_command_line_compares_with_the_report(tmp_path, capsys):
-    channel = ron_hand.channel_resistance(NETLIST, "M1")
-    key     = f"{ron_hand.FIGURE}@{ron_hand.CORNER}"
-    passing = report(tmp_path, {key: channel * 1.1})
+    hand    = (ron_hand.channel_resistance(NETLIST, "M1")
+               + ron_hand.contact_resistance(ron_hand.read_device(NETLIST, "M1")))
+    key     = ron_hand.FIGURE
+    passing = report(tmp_path, {key: hand * 1.1})
     assert ron_hand.main([str(passing), str(NETLIST)]) == ron_hand.EXIT_PASS
-    failing = report(tmp_path, {key: channel * 2.0})
+    failing = report(tmp_path, {key: hand * 2.0})
     assert ron_hand.main([str(failing), str(NETLIST)]) == ron_hand.EXIT_FAIL
     assert capsys.readouterr().out.splitlines()[-1] == "ron_hand FAIL"
