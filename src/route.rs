@@ -5,6 +5,7 @@
 use crate::cell::Cell;
 use crate::geom::Rect;
 use crate::tech::{Layer, RULES};
+use crate::tile::mos::column;
 
 /// Width of a met2 track, wide enough for via1 with its end enclosure.
 pub const TRACK_WIDTH: i64 = 300;
@@ -38,4 +39,44 @@ pub fn track(cell: &mut Cell, x0: i64, x1: i64, cy: i64) -> Rect {
 /// Labels a port on a shape that is already drawn.
 pub fn pin(cell: &mut Cell, net: &str, layer: Layer, rect: Rect) {
     cell.add_pin(net, layer, rect);
+}
+
+// ---- Via arrays -------------------------------------------------------------
+
+/// Square cuts filling a field at the least pitch, centred in it. Returns the
+/// bounds of the cuts drawn, or None where the field holds no cut.
+pub fn cut_array(cell: &mut Cell, layer: Layer, field: Rect, size: i64, space: i64) -> Option<Rect> {
+    if field.width() < size || field.height() < size {
+        return None;
+    }
+    let xs = column(field.x0, field.x1, size, space);
+    let ys = column(field.y0, field.y1, size, space);
+    for (y0, y1) in &ys {
+        for (x0, x1) in &xs {
+            cell.add(layer, Rect::new(*x0, *y0, *x1, *y1));
+        }
+    }
+    Some(Rect::new(xs[0].0, ys[0].0, xs[xs.len() - 1].1, ys[ys.len() - 1].1))
+}
+
+/// Via2 cuts filling a field, with met2 around them by via2.5 and met3 by
+/// m3.4. Returns the met2.
+pub fn via2_array(cell: &mut Cell, field: Rect) -> Option<Rect> {
+    let r = &RULES;
+    let cuts = cut_array(cell, Layer::Via2, field, r.via2_size, r.via2_space)?;
+    let met2 = cuts.grow(r.met2_via2_encl_end, r.met2_via2_encl_end);
+    cell.add(Layer::Met2, met2);
+    cell.add(Layer::Met3, cuts.grow(r.met3_via2_encl, r.met3_via2_encl));
+    Some(met2)
+}
+
+/// Via3 cuts filling a field, with met3 around them by via3.5 and met4 by
+/// m4.3. Returns the met3.
+pub fn via3_array(cell: &mut Cell, field: Rect) -> Option<Rect> {
+    let r = &RULES;
+    let cuts = cut_array(cell, Layer::Via3, field, r.via3_size, r.via3_space)?;
+    let met3 = cuts.grow(r.met3_via3_encl_end, r.met3_via3_encl_end);
+    cell.add(Layer::Met3, met3);
+    cell.add(Layer::Met4, cuts.grow(r.met4_via3_encl, r.met4_via3_encl));
+    Some(met3)
 }

@@ -140,10 +140,22 @@ impl DeviceKind {
     }
 }
 
+/// Kit model of one MIM capacitor unit between met3 and capm.
+pub const MIM_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+/// Area capacitance of the MIM unit at typical, camimc in fF/um2.
+pub const MIM_AREA_CAPACITANCE: f64 = 2.00;
+
+/// Fringe capacitance of the MIM unit at typical, cpmimc in fF/um.
+pub const MIM_PERIMETER_CAPACITANCE: f64 = 0.19;
+
 // ---- Design rules -----------------------------------------------------------
 
 /// Widths, spaces, enclosures and extensions in nm, each named after its
-/// rule in the SkyWater SKY130 periphery rules.
+/// rule in the SkyWater SKY130 periphery rules. Where the kit's KLayout and
+/// Magic decks differ, the stricter value stands: capm.8 and capm.11 are
+/// Magic's, and the MIM side limits are the defaults of Magic's device
+/// generator for sky130_fd_pr__cap_mim_m3_1.
 pub struct Rules {
     pub diff_width:          i64, // difftap.1
     pub gate_width_min:      i64, // difftap.2
@@ -195,6 +207,34 @@ pub struct Rules {
     pub implant_tap_encl:    i64, // nsd.5b, psd.5b
     pub lvtn_width:          i64, // lvtn.1a
     pub lvtn_gate_encl:      i64, // lvtn.4b
+    pub via2_size:           i64, // via2.1a
+    pub via2_space:          i64, // via2.2
+    pub met2_via2_encl:      i64, // via2.4
+    pub met2_via2_encl_end:  i64, // via2.5
+    pub met3_width:          i64, // m3.1
+    pub met3_space:          i64, // m3.2
+    pub met3_via2_encl:      i64, // m3.4
+    pub met3_area:           i64, // m3.6, nm2
+    pub via3_size:           i64, // via3.1
+    pub via3_space:          i64, // via3.2
+    pub met3_via3_encl:      i64, // via3.4
+    pub met3_via3_encl_end:  i64, // via3.5
+    pub met4_width:          i64, // m4.1
+    pub met4_space:          i64, // m4.2
+    pub met4_via3_encl:      i64, // m4.3
+    pub met4_area:           i64, // m4.4a, nm2
+    pub met4_wide:           i64, // m4.5ab, width over which it applies
+    pub met4_wide_space:     i64, // m4.5ab
+    pub capm_width:          i64, // capm.1
+    pub capm_space:          i64, // capm.2a
+    pub capm_plate_space:    i64, // capm.2b
+    pub met3_capm_encl:      i64, // capm.3
+    pub capm_via3_encl:      i64, // capm.4
+    pub capm_via3_space:     i64, // capm.5
+    pub capm_via2_space:     i64, // capm.8
+    pub capm_met3_space:     i64, // capm.11
+    pub mim_side_min:        i64, // cap_mim_m3_1 wmin and lmin
+    pub mim_side_max:        i64, // cap_mim_m3_1 wmax and lmax
 }
 
 pub const RULES: Rules = Rules {
@@ -248,6 +288,34 @@ pub const RULES: Rules = Rules {
     implant_tap_encl:    125,
     lvtn_width:          380,
     lvtn_gate_encl:      180,
+    via2_size:           200,
+    via2_space:          200,
+    met2_via2_encl:      40,
+    met2_via2_encl_end:  85,
+    met3_width:          300,
+    met3_space:          300,
+    met3_via2_encl:      65,
+    met3_area:           240_000,
+    via3_size:           200,
+    via3_space:          200,
+    met3_via3_encl:      60,
+    met3_via3_encl_end:  90,
+    met4_width:          300,
+    met4_space:          300,
+    met4_via3_encl:      65,
+    met4_area:           240_000,
+    met4_wide:           3_000,
+    met4_wide_space:     400,
+    capm_width:          1_000,
+    capm_space:          840,
+    capm_plate_space:    1_200,
+    met3_capm_encl:      140,
+    capm_via3_encl:      140,
+    capm_via3_space:     140,
+    capm_via2_space:     140,
+    capm_met3_space:     1_340,
+    mim_side_min:        2_000,
+    mim_side_max:        30_000,
 };
 
 // ---- Tests ------------------------------------------------------------------
@@ -265,7 +333,11 @@ mod tests {
 
     #[test]
     fn rules_on_grid() {
-        for value in [RULES.licon_size, RULES.mcon_size, RULES.via1_size, RULES.li_width, RULES.met1_width] {
+        for value in [
+            RULES.licon_size, RULES.mcon_size, RULES.via1_size, RULES.li_width, RULES.met1_width,
+            RULES.via2_size, RULES.via3_size, RULES.met3_width, RULES.met4_width, RULES.capm_width,
+            RULES.mim_side_min, RULES.mim_side_max,
+        ] {
             assert_eq!(value % crate::geom::GRID, 0);
         }
     }
