@@ -5,6 +5,7 @@
 use serde::Deserialize;
 
 use crate::cell::Cell;
+use crate::prim::caparray::{caparray, CapArrayParams, CapGroup};
 use crate::prim::diffpair::{diffpair, DiffPairParams};
 use crate::prim::mirror::{mirror, MirrorParams};
 use crate::tech::{check_kit, DeviceKind};
@@ -31,6 +32,16 @@ pub struct CellEntry {
     pub rows:      Option<u32>,
     pub dummies:   Option<u32>,
     pub pattern:   Option<String>,
+    pub columns:   Option<u32>,
+    pub groups:    Option<Vec<GroupEntry>>,
+}
+
+/// One top-plate net of a capacitor array and its count of units.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GroupEntry {
+    pub name:  String,
+    pub units: u32,
 }
 
 /// Reads and checks the whole file.
@@ -60,6 +71,14 @@ fn required<T: Clone>(parameter: &str, value: &Option<T>) -> Result<T, Error> {
     value.clone().ok_or_else(|| Error::new(parameter, "is missing".to_string()))
 }
 
+/// Refuses a key that the primitive has no use for.
+fn unused(parameter: &str, given: bool, primitive: &str) -> Result<(), Error> {
+    if given {
+        return Err(Error::new(parameter, format!("a {primitive} takes no {parameter}")));
+    }
+    Ok(())
+}
+
 /// Builds one cell from its entry.
 pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
     match entry.primitive.as_str() {
@@ -67,6 +86,8 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
             if entry.rows.is_some() {
                 return Err(Error::new("rows", "a mirror is drawn in one row and takes no rows".to_string()));
             }
+            unused("columns", entry.columns.is_some(), "mirror")?;
+            unused("groups", entry.groups.is_some(), "mirror")?;
             let params = MirrorParams {
                 name:             entry.name.clone(),
                 kind:             DeviceKind::parse(&required("device", &entry.device)?)?,
@@ -82,6 +103,8 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
             Ok(cell)
         }
         "diffpair" => {
+            unused("columns", entry.columns.is_some(), "diffpair")?;
+            unused("groups", entry.groups.is_some(), "diffpair")?;
             let params = DiffPairParams {
                 name:             entry.name.clone(),
                 kind:             DeviceKind::parse(&required("device", &entry.device)?)?,
@@ -93,6 +116,25 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
                 pattern:          entry.pattern.clone(),
             };
             let mut cell = diffpair(&params)?;
+            normalise(&mut cell);
+            Ok(cell)
+        }
+        "caparray" => {
+            unused("device", entry.device.is_some(), "caparray")?;
+            unused("fingers", entry.fingers.is_some(), "caparray")?;
+            unused("ratio", entry.ratio.is_some(), "caparray")?;
+            unused("pattern", entry.pattern.is_some(), "caparray")?;
+            let groups = required("groups", &entry.groups)?;
+            let params = CapArrayParams {
+                name:    entry.name.clone(),
+                width:   nanometres("w", required("w", &entry.w)?)?,
+                length:  nanometres("l", required("l", &entry.l)?)?,
+                rows:    required("rows", &entry.rows)?,
+                columns: required("columns", &entry.columns)?,
+                groups:  groups.into_iter().map(|g| CapGroup { name: g.name, units: g.units }).collect(),
+                dummies: entry.dummies.unwrap_or(1),
+            };
+            let mut cell = caparray(&params)?;
             normalise(&mut cell);
             Ok(cell)
         }

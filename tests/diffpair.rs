@@ -131,6 +131,8 @@ fn entry(edit: impl Fn(&mut CellEntry)) -> CellEntry {
         rows: Some(2),
         dummies: Some(1),
         pattern: None,
+        columns: None,
+        groups: None,
     };
     edit(&mut e);
     e

@@ -169,6 +169,8 @@ fn entry(edit: impl Fn(&mut CellEntry)) -> CellEntry {
         rows: None,
         dummies: Some(1),
         pattern: None,
+        columns: None,
+        groups: None,
     };
     edit(&mut e);
     e

@@ -2,6 +2,7 @@
 // prim/mod.rs   Layout primitives
 // -----------------------------------------------------------------------------
 
+pub mod caparray;
 pub mod diffpair;
 pub mod guardring;
 pub mod mirror;
