@@ -127,10 +127,9 @@ fn entry(edit: impl Fn(&mut CellEntry)) -> CellEntry {
         w: Some(2.0),
         l: Some(0.5),
         fingers: Some(4),
-        ratio: None,
         rows: Some(2),
         dummies: Some(1),
-        pattern: None,
+        ..Default::default()
     };
     edit(&mut e);
     e

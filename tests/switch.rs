@@ -164,10 +164,8 @@ fn entry(edit: impl Fn(&mut CellEntry)) -> CellEntry {
         w: Some(1.0),
         l: Some(0.15),
         fingers: Some(4),
-        ratio: None,
-        rows: None,
         dummies: Some(1),
-        pattern: None,
+        ..Default::default()
     };
     edit(&mut e);
     e
