@@ -13,6 +13,7 @@ CASES        = Path(__file__).resolve().parent / "cases"
 SCRIPT       = PROJECT_ROOT / "checks" / "guard_ring.py"
 DRAW         = Path(__file__).resolve().parent / "draw_rectangles.py"
 BUILT_GDS    = PROJECT_ROOT / "build" / "gds"
+LISMA        = PROJECT_ROOT / "target" / "release" / "lisma"
 
 # A backstop only: each run takes well under a second.
 TIMEOUT_S    = 120
@@ -147,9 +148,22 @@ def test_missing_layer_name_is_an_error(klayout_python, tmp_path):
 
 # ---- Built cells ------------------------------------------------------------
 
+# The check judges MOS devices, so the capacitor arrays, which hold none, are
+# left out by their primitive as `make check` leaves them out.
+
+def built_mos_cells():
+    listed = run([LISMA, "list", "--cells", PROJECT_ROOT / "cells.toml"])
+    assert listed.returncode == 0, listed.stderr
+    rows = [line.split() for line in listed.stdout.splitlines()]
+    assert rows and all(len(row) == 2 for row in rows), listed.stdout
+    return [BUILT_GDS / f"{name}.gds" for name, primitive in rows
+            if primitive != "caparray"]
+
+
 def test_built_cells_pass(klayout_python):
-    cells = sorted(BUILT_GDS.glob("*.gds"))
-    assert cells, f"no GDS under {BUILT_GDS}; run make cells first"
+    cells = built_mos_cells()
+    missing = [cell for cell in cells if not cell.is_file()]
+    assert cells and not missing, f"missing GDS {missing}; run make cells first"
     done = run([klayout_python, SCRIPT, *cells])
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.splitlines()[-1].startswith("guard_ring PASS: ")
