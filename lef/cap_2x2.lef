@@ -68,18 +68,18 @@ MACRO cap_2x2
             RECT 21.935 3.26 26.935 3.665 ; 
             RECT 1.835 9.505 6.835 14.505 ; 
             RECT 1.43 9.505 1.835 14.505 ; 
-            RECT 8.535 9.505 13.535 14.505 ; 
-            RECT 13.535 11.505 13.935 12.505 ; 
-            RECT 15.235 9.505 20.235 14.505 ; 
-            RECT 14.835 11.505 15.235 12.505 ; 
+            RECT 9.535 10.505 12.535 13.505 ; 
+            RECT 12.535 11.505 13.935 12.505 ; 
+            RECT 16.235 10.505 19.235 13.505 ; 
+            RECT 14.835 11.505 16.235 12.505 ; 
             RECT 21.935 9.505 26.935 14.505 ; 
             RECT 26.935 9.505 27.34 14.505 ; 
             RECT 1.835 15.345 6.835 20.345 ; 
             RECT 1.43 15.345 1.835 20.345 ; 
-            RECT 8.535 15.345 13.535 20.345 ; 
-            RECT 8.135 17.345 8.535 18.345 ; 
-            RECT 15.235 15.345 20.235 20.345 ; 
-            RECT 20.235 17.345 20.635 18.345 ; 
+            RECT 9.535 16.345 12.535 19.345 ; 
+            RECT 8.135 17.345 9.535 18.345 ; 
+            RECT 16.235 16.345 19.235 19.345 ; 
+            RECT 19.235 17.345 20.635 18.345 ; 
             RECT 21.935 15.345 26.935 20.345 ; 
             RECT 26.935 15.345 27.34 20.345 ; 
             RECT 1.835 21.185 6.835 26.185 ; 

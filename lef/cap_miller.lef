@@ -60,32 +60,32 @@ MACRO cap_miller
             RECT 44.435 1.06 53.385 1.465 ; 
             RECT 1.835 11.255 10.785 20.205 ; 
             RECT 1.43 11.255 1.835 20.205 ; 
-            RECT 12.485 11.255 21.435 20.205 ; 
-            RECT 12.085 15.23 12.485 16.23 ; 
-            RECT 23.135 11.255 32.085 20.205 ; 
-            RECT 22.735 15.23 23.135 16.23 ; 
-            RECT 33.785 11.255 42.735 20.205 ; 
-            RECT 33.385 15.23 33.785 16.23 ; 
+            RECT 13.485 12.255 20.435 19.205 ; 
+            RECT 12.085 15.23 13.485 16.23 ; 
+            RECT 24.135 12.255 31.085 19.205 ; 
+            RECT 22.735 15.23 24.135 16.23 ; 
+            RECT 34.785 12.255 41.735 19.205 ; 
+            RECT 33.385 15.23 34.785 16.23 ; 
             RECT 44.435 11.255 53.385 20.205 ; 
             RECT 53.385 11.255 53.79 20.205 ; 
             RECT 1.835 21.045 10.785 29.995 ; 
             RECT 1.43 21.045 1.835 29.995 ; 
-            RECT 12.485 21.045 21.435 29.995 ; 
-            RECT 12.085 25.02 12.485 26.02 ; 
-            RECT 23.135 21.045 32.085 29.995 ; 
-            RECT 22.735 25.02 23.135 26.02 ; 
-            RECT 33.785 21.045 42.735 29.995 ; 
-            RECT 33.385 25.02 33.785 26.02 ; 
+            RECT 13.485 22.045 20.435 28.995 ; 
+            RECT 12.085 25.02 13.485 26.02 ; 
+            RECT 24.135 22.045 31.085 28.995 ; 
+            RECT 22.735 25.02 24.135 26.02 ; 
+            RECT 34.785 22.045 41.735 28.995 ; 
+            RECT 33.385 25.02 34.785 26.02 ; 
             RECT 44.435 21.045 53.385 29.995 ; 
             RECT 53.385 21.045 53.79 29.995 ; 
             RECT 1.835 30.835 10.785 39.785 ; 
             RECT 1.43 30.835 1.835 39.785 ; 
-            RECT 12.485 30.835 21.435 39.785 ; 
-            RECT 12.085 34.81 12.485 35.81 ; 
-            RECT 23.135 30.835 32.085 39.785 ; 
-            RECT 22.735 34.81 23.135 35.81 ; 
-            RECT 33.785 30.835 42.735 39.785 ; 
-            RECT 33.385 34.81 33.785 35.81 ; 
+            RECT 13.485 31.835 20.435 38.785 ; 
+            RECT 12.085 34.81 13.485 35.81 ; 
+            RECT 24.135 31.835 31.085 38.785 ; 
+            RECT 22.735 34.81 24.135 35.81 ; 
+            RECT 34.785 31.835 41.735 38.785 ; 
+            RECT 33.385 34.81 34.785 35.81 ; 
             RECT 44.435 30.835 53.385 39.785 ; 
             RECT 53.385 30.835 53.79 39.785 ; 
             RECT 1.835 40.625 10.785 49.575 ; 

@@ -4,6 +4,7 @@
 
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry, GroupEntry};
+use lisma::tech::Layer;
 use lisma::prim::caparray::{caparray, placement, CapArrayParams, CapGroup};
 
 fn group(name: &str, units: u32) -> CapGroup {
@@ -93,6 +94,46 @@ fn miller_capacitance_matches_the_hand_value() {
     let reported = figure(&cell, "capacitance_fF.TOP");
     assert!((reported - hand).abs() <= 0.1, "reported {reported} fF against {hand} fF");
     assert!((figure(&cell, "unit_capacitance_fF") * 9.0 - hand).abs() <= 0.1);
+}
+
+// ---- Top-plate patches -------------------------------------------------------
+
+/// Met4 shapes wholly inside one capm rectangle.
+fn patches_inside(cell: &Cell, capm: &lisma::geom::Rect) -> Vec<lisma::geom::Rect> {
+    cell.shapes_on(Layer::Met4)
+        .filter(|m| m.x0 >= capm.x0 && m.x1 <= capm.x1 && m.y0 >= capm.y0 && m.y1 <= capm.y1)
+        .copied()
+        .collect()
+}
+
+#[test]
+fn active_patches_stay_one_micron_inside_their_capm() {
+    let cell = cells_toml("cap_2x2");
+    let mut active = 0;
+    for capm in cell.shapes_on(Layer::Capm) {
+        let inside = patches_inside(&cell, capm);
+        if inside.contains(capm) {
+            continue; // a dummy's patch covers its capm and reaches past it
+        }
+        active += 1;
+        assert_eq!(inside.len(), 1, "{capm:?}");
+        let patch = inside[0];
+        assert_eq!((patch.x0 - capm.x0, capm.x1 - patch.x1, patch.y0 - capm.y0, capm.y1 - patch.y1), (1000, 1000, 1000, 1000));
+    }
+    assert_eq!(active, 4);
+}
+
+#[test]
+fn smallest_unit_keeps_a_via3_under_its_patch() {
+    let cell = caparray(&params(2000, 2000, 1, 1, vec![group("A", 1)], 0)).unwrap();
+    let capm = cell.shapes_on(Layer::Capm).next().copied().unwrap();
+    let inside = patches_inside(&cell, &capm);
+    assert_eq!(inside.len(), 1);
+    let patch = inside[0];
+    let cuts: Vec<_> = cell.shapes_on(Layer::Via3)
+        .filter(|v| v.x0 >= patch.x0 && v.x1 <= patch.x1 && v.y0 >= patch.y0 && v.y1 <= patch.y1)
+        .collect();
+    assert!(!cuts.is_empty(), "no via3 under the patch {patch:?}");
 }
 
 // ---- Netlist ----------------------------------------------------------------

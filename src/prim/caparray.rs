@@ -30,7 +30,7 @@ pub struct CapArrayParams {
 
 // ---- Plan of the array ------------------------------------------------------
 
-// Every unit's met4 patch covers its capm. Each column gap holds a B track on
+// Every unit's met4 patch sits inside its capm. Each column gap holds a B track on
 // its left and an A track on its right. A units reach left to the nearest A
 // track and B units right to the nearest B track, so that no wires cross.
 // A tracks rise to a bus above the array and B tracks fall to one below it.
@@ -53,6 +53,11 @@ pub const ROW_GAP: i64 = RULES.capm_space;
 /// Height of the stub from a patch to its track. It stays under the 3 um of
 /// m4.5ab, so that the track beside it keeps the narrow-metal space.
 const STUB_HEIGHT: i64 = 1000;
+
+/// An active unit's patch stays this far inside its capm. A patch drawn out to
+/// the capm edge added fringe from its edge to the exposed sheet, so cap_2x2
+/// extracted 12.5% over its reported capacitance; 1 um inside, 8.7%.
+const PATCH_INSET: i64 = 1000;
 
 /// Reach of a dummy's patch past its capm, over its tie cuts.
 const TIE_REACH: i64 = RULES.capm_via3_space + RULES.via3_size + RULES.met4_via3_encl;
@@ -295,6 +300,10 @@ pub fn caparray(params: &CapArrayParams) -> Result<Cell, Error> {
     };
     let core = capm(0, 0).union(&capm(columns - 1, rows - 1));
 
+    // a small unit keeps room for one via3 inside its patch
+    let room = (w.min(l) - r.via3_size) / 2 - r.met4_via3_encl;
+    let patch_inset = PATCH_INSET.min(snap_down(room)).max(0);
+
     // gap g lies right of column g; gap -1 is left of the array
     let gap_x0 = |gap: i64| gap * pitch_x + w;
     let b_track_x0 = |gap: i64| gap_x0(gap) + PATCH_SPACE;
@@ -308,21 +317,23 @@ pub fn caparray(params: &CapArrayParams) -> Result<Cell, Error> {
         for column in 0..columns {
             let rect = capm(column, row);
             cell.add(Layer::Capm, rect);
-            cell.add(Layer::Met4, rect);
-            route::cut_array(&mut cell, Layer::Via3, rect.grow(-r.capm_via3_encl, -r.capm_via3_encl), r.via3_size, r.via3_space);
             let group = slot(column, row);
+            let patch = if group.is_some() { rect.grow(-patch_inset, -patch_inset) } else { rect };
+            cell.add(Layer::Met4, patch);
+            let field_inset = (rect.x1 - patch.x1 + r.met4_via3_encl).max(r.capm_via3_encl);
+            route::cut_array(&mut cell, Layer::Via3, rect.grow(-field_inset, -field_inset), r.via3_size, r.via3_space);
             units.push((group, rect));
             let stub_y0 = snap_down(rect.y0 + (rect.height() - STUB_HEIGHT) / 2);
             let stub_y1 = stub_y0 + STUB_HEIGHT;
             match group {
                 Some(0) => {
                     let track_x1 = a_track_x0(column as i64 - 1) + TRACK_WIDTH;
-                    cell.add(Layer::Met4, Rect::new(track_x1, stub_y0, rect.x0, stub_y1));
+                    cell.add(Layer::Met4, Rect::new(track_x1, stub_y0, patch.x0, stub_y1));
                     let reach = a_reach[column].get_or_insert(stub_y0);
                     *reach = (*reach).min(stub_y0);
                 }
                 Some(_) => {
-                    cell.add(Layer::Met4, Rect::new(rect.x1, stub_y0, b_track_x0(column as i64), stub_y1));
+                    cell.add(Layer::Met4, Rect::new(patch.x1, stub_y0, b_track_x0(column as i64), stub_y1));
                     let reach = b_reach[column + 1].get_or_insert(stub_y1);
                     *reach = (*reach).max(stub_y1);
                 }
