@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LISMA          := target/release/lisma
 CONFIGS        := primitives
 
-.PHONY: all cells views check test signoff bench clean
+.PHONY: all cells views check test signoff hand bench clean
 
 all: cells
 
@@ -45,6 +45,20 @@ test: cells
 signoff: cells
 	@for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || exit 1; \
+	done
+
+# ---- Hand checks of reported figures ----------------------------------------
+
+# The ron check reads the figure of the last primitives sign-off, so it runs
+# after `make signoff`; the capacitor check extracts its cells itself.
+CAP_CELLS := cap_miller cap_2x2
+
+hand: cells
+	$(PYTHON) checks/ron_hand.py build/signoff/primitives/report.json build/spice/switch_boost.spice
+	signoff extract signoff/primitives.toml $(CAP_CELLS)
+	@for cell in $(CAP_CELLS); do \
+		echo "$$cell"; \
+		$(PYTHON) checks/cap_hand.py build/report/$$cell.txt build/extracted/$$cell.spice || exit 1; \
 	done
 
 clean:

@@ -12,6 +12,10 @@ The tests and the sign-off run with:
 
     make test signoff
 
+After the sign-off, `make hand` compares two kinds of figure that `signoff` does not simulate again with hand calculations. The capacitance that the generator reports for each MIM array group is held within 10% of an ngspice AC run of the extracted cell (checks/cap_hand.py). The boost switch's on-resistance from the ron bench is held within 20% of its channel resistance from the kit model plus its diffusion contacts (checks/ron_hand.py). This is the command that the tests and CI run:
+
+    make test signoff hand
+
 `make views` copies the built LEF into lef/, where it is committed. `make test` has OpenROAD read every committed view after the kit's technology LEF, through checks/lef_read.py. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
 
 ## 2. Tools
@@ -38,6 +42,7 @@ Only a last line of SIGNOFF PASS from `signoff run` means that a configuration i
 | cells.toml | every cell that is built, with its parameters |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | checks/ | the project's own checks |
+| benches/ | ngspice testbenches that `signoff` runs |
 | tests/ | cargo and pytest tests; tests/cases holds inputs written here |
 | lef/ | committed LEF views |
 | doc/ | datasheets and the design review table |
