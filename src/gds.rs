@@ -4,6 +4,7 @@
 
 use std::path::Path;
 
+use chrono::NaiveDate;
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
 use crate::cell::Cell;
@@ -22,8 +23,10 @@ fn boundary(layer: i16, datatype: i16, r: &Rect) -> GdsElement {
 
 /// The cell as one GDS structure, in 1 nm database units.
 pub fn library(cell: &Cell) -> GdsLibrary {
-    // fixed dates keep the file identical between builds
-    let dates = GdsDateTimes::default();
+    // gds21's default dates are the time of writing, so a fixed date is set
+    // here to keep the file identical between builds.
+    let epoch = NaiveDate::from_ymd_opt(1970, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).expect("a valid date");
+    let dates = GdsDateTimes { modified: epoch, accessed: epoch };
     let mut structure = GdsStruct::new(cell.name.clone());
     structure.dates = dates.clone();
     for shape in &cell.shapes {

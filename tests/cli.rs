@@ -91,3 +91,21 @@ fn list_names_every_cell() {
         assert!(text.contains(name));
     }
 }
+
+// ---- Reproducible views -----------------------------------------------------
+
+#[test]
+fn two_builds_write_identical_files() {
+    let first = scratch("build_first");
+    let second = scratch("build_second");
+    for out in [&first, &second] {
+        let result = lisma().args(["build", "mirror_n_load", "cap_2x2", "--out"]).arg(out).output().unwrap();
+        assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+        std::thread::sleep(std::time::Duration::from_millis(1100));
+    }
+    for file in ["gds/mirror_n_load.gds", "gds/cap_2x2.gds", "lef/cap_2x2.lef", "spice/cap_2x2.spice"] {
+        let a = fs::read(first.join(file)).unwrap();
+        let b = fs::read(second.join(file)).unwrap();
+        assert!(a == b, "{file} differs between two builds");
+    }
+}
