@@ -128,8 +128,13 @@ project yet; the sizing run of step 4 will repeat them.
      - Medium
      - The switch primitive takes the device kind as a parameter, with
        nfet_01v8_lvt as the default and nfet_01v8 as the other choice.
-     - Not built yet: step 3 for LVS of switch cells of both kinds in the
-       primitives configuration and step 5 for the Miller LVS.
+     - The cargo tests ``both_kinds_build_and_lvt_has_lvtn``,
+       ``default_kind_is_lvt``, ``boost_netlist`` and ``m6_netlist`` in
+       ``tests/switch.rs`` build the switch in both kinds and check the
+       model name of every device, and ``named_errors`` refuses
+       pfet_01v8. In ``signoff run`` of the primitives configuration the
+       lvs items pass on switch_boost (nfet_01v8_lvt) and switch_m6
+       (nfet_01v8). The Miller LVS is not built yet: step 5.
    * - R8
      - The LEF writer put its output straight into the committed views,
        so the rebuilt comparison always compared a file with itself and

@@ -1,0 +1,360 @@
+=====================================
+Lisma primitive cells: datasheet
+=====================================
+
+1. Design
+=========
+
+Lisma draws five primitives for sky130A: the current mirror, the
+common-centroid differential pair, the cap_mim_m3_1 unit array, the NMOS
+switch, and the guard ring with its tap strap. Each cell of cells.toml is
+written from one description as GDS, LEF and a SPICE subcircuit. Every
+shape lies on the 5 nm grid. Every MOS device sits inside a closed ring
+of its body's tap, which is the device's only body contact. Dummies close
+both ends of every strip and share diffusion only with a source. Ports are
+labelled on met1 or met2 in the top cell, and VSS is the one substrate net
+of every cell.
+
+The guard ring is drawn inside every MOS cell, and the tap strap inside
+the MIM arrays. Neither is signed off as a cell of its own, because a
+cell of taps alone holds no device for LVS.
+
+2. Runs that made the figures
+=============================
+
+Every figure in sections 4 to 9 comes from one of the runs below, all
+made on commit 140cdb2, except the design attempts of sections 7.2 and
+8.2. Those were made in a scratch copy with ``signoff extract`` and
+ngspice at tt and 27 C, on the commits that they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Run
+     - Command
+     - Corner and what it gives
+   * - B1
+     - ``lisma build`` (``make cells``)
+     - No corner. Reported capacitance and centroid errors.
+   * - S1
+     - ``signoff run signoff/primitives.toml``
+     - Extraction at typical gives area and wiring capacitance. The ron
+       bench runs at tt on the extracted netlist with wire resistance.
+   * - H1
+     - ``make hand`` (``signoff extract`` and ngspice)
+     - tt and 27 C. Capacitance from an AC run of each extracted array,
+       and the switch's channel resistance from the kit model.
+
+3. Cells
+========
+
+The cells that CI builds and signs off are listed below with their
+parameters. W is the width of one finger, and fingers counts one ratio
+unit of a mirror, one side of a pair, or the whole switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 18 50
+
+   * - Cell
+     - Primitive
+     - Device
+     - Parameters
+   * - mirror_n_load
+     - mirror
+     - nfet_01v8
+     - W 2 um, L 4 um, 2 fingers a unit, ratio 1:1, pattern
+       ``DA|BB|AD``
+   * - mirror_p_bias
+     - mirror
+     - pfet_01v8
+     - W 4 um, L 1 um, 4 fingers a unit, ratio 1:2:12
+   * - mirror_lvt_x4
+     - mirror
+     - nfet_01v8_lvt
+     - W 1 um, L 0.5 um, 2 fingers a unit, ratio 1:4
+   * - diffpair_p_input
+     - diffpair
+     - pfet_01v8
+     - W 10 um, L 1 um, 8 fingers a side in 2 rows
+   * - diffpair_n
+     - diffpair
+     - nfet_01v8
+     - W 2 um, L 0.5 um, 4 fingers a side in 2 rows
+   * - switch_boost
+     - switch
+     - nfet_01v8_lvt
+     - W 2.5 um, L 0.15 um, 30 fingers (75 um in all)
+   * - switch_m6
+     - switch
+     - nfet_01v8
+     - W 4 um, L 1 um, 6 fingers (24 um in all)
+   * - cap_miller
+     - caparray
+     - cap_mim_m3_1
+     - 8.95 x 8.95 um units, 3 x 3, group TOP of 9 units, one dummy
+       ring
+   * - cap_2x2
+     - caparray
+     - cap_mim_m3_1
+     - 5 x 5 um units, 2 x 2, groups A and B of 2 units, one dummy ring
+
+4. Sign-off of every cell
+=========================
+
+Every cell passed drc (the kit's KLayout deck and Magic's full rules),
+lvs, pex, lef and rebuilt in run S1. The table below gives each cell's
+size from its LEF, its area, and the wiring capacitance that extraction
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 18 20
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Ports
+   * - mirror_n_load
+     - 29.22 x 6.70
+     - 195.8
+     - 8.1
+     - IN OUT VSS
+   * - mirror_p_bias
+     - 82.45 x 9.41
+     - 775.9
+     - 181.1
+     - IN OUT1 OUT2 VDD
+   * - mirror_lvt_x4
+     - 11.84 x 5.70
+     - 67.5
+     - 5.5
+     - IN OUT VSS
+   * - diffpair_p_input
+     - 18.06 x 30.17
+     - 544.9
+     - 118.1
+     - D1 D2 G1 G2 S
+   * - diffpair_n
+     - 9.79 x 14.06
+     - 137.6
+     - 16.2
+     - D1 D2 G1 G2 S VSS
+   * - switch_boost
+     - 16.44 x 10.45
+     - 171.8
+     - 36.9
+     - D G S VSS
+   * - switch_m6
+     - 12.68 x 11.95
+     - 151.5
+     - 13.4
+     - D G S VSS
+   * - cap_miller
+     - 54.85 x 53.24
+     - 2920.2
+     - 134.3
+     - TOP BOT VSS
+   * - cap_2x2
+     - 28.40 x 29.85
+     - 847.7
+     - 39.1
+     - A B BOT VSS
+
+The generator's centroid error is 0 nm for every device of every mirror
+and pair and for every group of both arrays (run B1).
+
+5. Current mirror
+=================
+
+A mirror is one strip of fingers. The units are interleaved so that each
+output's centroid sits on the reference's, and a unit of one finger ends
+on a diffusion break. The active gates rise to a shared poly bar, which
+is tied to the reference drain IN. Each drain net has its own met2 track
+above the bar, and the sources run down on met1 to the ring. The port
+order is IN, the outputs (OUT, or OUT1 and on), then the rail, VDD for a
+PMOS mirror and VSS for an NMOS one.
+
+6. Differential pair
+====================
+
+A pair is drawn in rows of cross-coupled finger pairs, ABBA over BAAB.
+The generator refuses a pattern whose centroids lie more than one grid
+step from the array centre in x or in y. Both drains and the common
+source have their own met2 track in each row, and met1 columns beside
+the array join the rows. A PMOS pair sits in an nwell with an N+ ring on
+its common source S, so it has no body effect. An NMOS pair has a P+ ring
+on VSS.
+
+7. Switch
+=========
+
+7.1 Design
+----------
+
+The switch is one NMOS strip of an even number of fingers, so that both
+ends of the run are sources, with one dummy at each end tied to S. The
+device kind is nfet_01v8_lvt unless cells.toml names nfet_01v8, and
+pfet_01v8 is refused. Every active gate falls to a poly bar below the
+strip, and mcons along its li1 bar reach a met1 gate bar, which carries
+the pin G. Drain and source run on two met2 tracks 2 um wide above the
+strip, S nearer and D beyond. Each contact's met1 strap carries six via1
+cuts onto its own track, and a drain strap crosses the S track on met1.
+A P+ ring on VSS closes the cell. The port order is D, G, S, VSS.
+
+7.2 On-resistance
+-----------------
+
+The ron bench holds the gate at {vdd}, the drain at 50 mV and the source
+and body at ground, and prints VDS over the drain current. The table
+below gives the figures of switch_boost at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value (ohm)
+     - Run
+   * - ron_ohm of the extracted cell, with wire resistance
+     - 14.65
+     - S1, tt
+   * - Channel alone, VDS over the kit model's drain current
+     - 10.16
+     - H1, tt, 27 C
+   * - Drain and source licon columns at 185 ohm a cut
+     - 3.41
+     - H1, by hand
+   * - Hand sum, within 20 % of the bench (error +8.0 %)
+     - 13.57
+     - H1
+
+The stretch row switch_ron asks for at most 10 ohm at tt with the wiring
+included, and the cell misses it at 14.65 ohm. The row is a stretch row,
+so it is printed and gates nothing. The channel alone is 10.16 ohm at the
+75 um that the specification sets, so no layout of this width can meet
+the row. The licons on the drain and source diffusion add 3.41 ohm,
+because each 2.5 um finger holds a column of seven cuts at 185 ohm each.
+Shorter fingers do not help. In a scratch copy of commit 56c2dc2, which
+draws the same switch, 1.5 um fingers (50 of them) extracted 14.97 ohm
+and 1.25 um fingers (60) 15.50 ohm, with the channel alone at 10.31 and
+10.40 ohm.
+
+8. MIM unit array
+=================
+
+8.1 Design
+----------
+
+The array holds cap_mim_m3_1 units of one size on a fixed pitch. The
+active units fill rows x columns and one ring of dummy units surrounds
+them. Every bottom plate lies on one met3 sheet, the net BOT, so rows sit
+0.84 um apart (capm.2a). Each group is one top-plate net named after the
+group. The placement pairs every position with its reflection through the
+array centre and hands out the pairs nearest the centre first, so each
+group's centroid lies on the centre. A group with an odd count takes the
+centre position, which needs both rows and columns odd. At most two
+groups can be drawn, because their tracks must not cross on met4.
+
+Each active unit's top plate is reached through via3 under a met4 patch
+that stays 1 um inside the capm. A gap of 1.7 um between columns holds
+two met4 tracks. Group A's units reach left to an A track, and these rise
+to a bus above the array. Group B's units reach right to a B track, and
+these fall to a bus below it. Each bus drops through via3, a met3 pad and
+via2 to its met2 pin. A dummy's patch reaches past its outer edge to
+via3 on the sheet, so both of its plates lie on BOT, and LVS drops it as
+a shorted device. Four straight P+ tap straps on VSS surround the array,
+with their li1 and met1 joined at the corners. The port order is the
+groups in the order given, then BOT and VSS.
+
+8.2 Capacitance
+---------------
+
+The generator reports each group's capacitance as the sum over its units
+of 2.00 fF/um2 times the area and 0.19 fF/um times the perimeter, the
+kit's typical cap_mim_m3_1 coefficients. The table below compares these
+figures with an AC run of each extracted cell. The AC run drives the
+group's net with 1 V at 1 MHz and holds every other port at AC ground, so
+the simulated figure also holds the wiring to BOT, to VSS and to the
+other group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 22 20
+
+   * - Cell and group
+     - Unit (fF)
+     - Reported, B1 (fF)
+     - Extracted, H1 (fF)
+     - Error
+   * - cap_miller TOP
+     - 167.0
+     - 1503.1
+     - 1569.0
+     - +4.4 %
+   * - cap_2x2 A
+     - 53.8
+     - 107.6
+     - 116.7
+     - +8.5 %
+   * - cap_2x2 B
+     - 53.8
+     - 107.6
+     - 117.0
+     - +8.7 %
+
+The hand check holds the extracted figure within 10 % of the reported
+one. The first drawing, commit 43522be, put each active patch out to the
+capm edge, and cap_2x2 then extracted 120.5 and 121.1 fF, 12.0 % and
+12.5 % over its report, with 2.0 fF between A and B. Magic extracts
+fringe from the edge of a met4 patch to the met3 sheet beyond the capm.
+In a scratch copy of the same commit, patches drawn 0.5, 1.0 and 1.5 um
+inside the capm gave errors of 10.4 %, 8.7 % and 7.5 % on cap_2x2 and
+5.1 %, 4.4 % and 3.7 % on cap_miller. The inset of 1 um was kept, and it
+also lowered the coupling between A and B to 0.67 fF. A unit under
+2.33 um keeps a smaller inset, so that one via3 still fits under its
+patch.
+
+9. Hand checks
+==============
+
+Two kinds of figure that ``signoff`` does not simulate again are held
+against hand calculations in ``make hand``, which CI runs after the
+sign-off. The table below gives their tolerances and the cells that they
+judge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 14 30
+
+   * - Check
+     - Compares
+     - Tolerance
+     - Cells
+   * - checks/cap_hand.py
+     - reported group capacitance with the AC run of the extracted cell
+     - 10 %
+     - cap_miller, cap_2x2
+   * - checks/ron_hand.py
+     - the switch_ron figure of run S1 with channel plus contacts
+     - 20 %
+     - switch_boost
+
+Both checks fail on a missing or garbled input, and their tests include a
+case just past each tolerance. The AC run of cap_hand.py was compared
+once with the area and perimeter formula on one 10 um unit, where it
+gave 206.0 fF against 207.6 fF by hand.
+
+10. Open items
+==============
+
+The signoff spec check of this configuration stays open. It counts a
+configuration with no binding row as an error, although the primitives
+configuration has none by design, and signoff/pending carries this as a
+tool row. The ron bench still runs and prints its stretch row.
+
+The mirror ratio check passes an output whose gate sits on its own drain,
+because it holds every output at V(IN). That case is an expected failure
+in the check's tests.
