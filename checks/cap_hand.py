@@ -8,10 +8,11 @@ import math
 import re
 import sys
 from pathlib import Path
-from typing import Dict, List, NamedTuple, Sequence
+from typing import Dict, Sequence
 
+import check_command
 import ngspice_batch
-from ngspice_batch import CheckError
+from check_command import EXIT_ERROR, EXIT_FAIL, EXIT_PASS, CheckError, Verdict
 
 # ---- Settings ---------------------------------------------------------------
 
@@ -27,17 +28,8 @@ FIGURE_PREFIX     = "capacitance_fF."
 BEGIN_MARK        = "cap_hand_begin"
 END_MARK          = "cap_hand_end"
 
-EXIT_PASS         = 0
-EXIT_FAIL         = 1
-EXIT_ERROR        = 2
-
 
 # ---- Judging ----------------------------------------------------------------
-
-class Verdict(NamedTuple):
-    passed: bool
-    lines:  List[str]
-
 
 def judge(reported_fF: Dict[str, float], simulated_fF: Dict[str, float],
           tolerance_percent: float) -> Verdict:
@@ -196,22 +188,14 @@ def argument_parser() -> argparse.ArgumentParser:
     return parser
 
 
-def main(argv: Sequence[str]) -> int:
-    # argparse exits on a usage error or on --help; both become return codes.
-    try:
-        arguments = argument_parser().parse_args(argv)
-    except SystemExit as exit:
-        return EXIT_PASS if exit.code == 0 else EXIT_ERROR
-    try:
-        reported  = read_report(arguments.report)
-        simulated = simulate(arguments.extracted, list(reported))
-        verdict   = judge(reported, simulated, arguments.tolerance)
-    except CheckError as error:
-        print(f"cap_hand error: {error}", file=sys.stderr)
-        return EXIT_ERROR
-    print("\n".join(verdict.lines))
-    return EXIT_PASS if verdict.passed else EXIT_FAIL
+def check(arguments: argparse.Namespace) -> Verdict:
+    reported  = read_report(arguments.report)
+    simulated = simulate(arguments.extracted, list(reported))
+    return judge(reported, simulated, arguments.tolerance)
 
+
+def main(argv: Sequence[str]) -> int:
+    return check_command.run("cap_hand", argument_parser(), argv, check)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -13,6 +13,9 @@ import tempfile
 from pathlib import Path
 from typing import List, NamedTuple, Optional, Sequence
 
+import check_command
+from check_command import EXIT_ERROR, EXIT_FAIL, EXIT_PASS, CheckError, Verdict
+
 # ---- Settings ---------------------------------------------------------------
 
 PDK_ROOT_DEFAULT = "/opt/pdk"
@@ -20,10 +23,6 @@ TECH_LEF         = ("sky130A/libs.ref/sky130_fd_sc_hd/techlef/"
                     "sky130_fd_sc_hd__nom.tlef")
 OPENROAD         = "openroad"
 TIMEOUT_S        = 120
-
-EXIT_PASS        = 0
-EXIT_FAIL        = 1
-EXIT_ERROR       = 2
 
 MASTER_MARK      = "lef_read_master"
 DONE_MARK        = "lef_read_done"
@@ -35,8 +34,7 @@ REFUSAL          = re.compile(r"\[ERROR [A-Z]+-\d+\]|\[WARNING ODB-\d+\] Error"
 TECH_READ        = re.compile(r"LEF file: .*, created (\d+) layers")
 
 
-class LefReadError(Exception):
-    """A read that could not reach a verdict."""
+LefReadError = CheckError
 
 
 class Result(NamedTuple):
@@ -166,25 +164,18 @@ def argument_parser() -> argparse.ArgumentParser:
     return parser
 
 
-def main(argv: Sequence[str]) -> int:
-    # argparse exits on a usage error or on --help; both become return codes.
-    try:
-        arguments = argument_parser().parse_args(argv)
-    except SystemExit as exit:
-        return EXIT_PASS if exit.code == 0 else EXIT_ERROR
+def check(arguments: argparse.Namespace) -> Verdict:
     tech_lef = arguments.tech_lef or default_tech_lef()
-    try:
-        results = read_all(arguments.openroad, tech_lef, arguments.lef_folder)
-    except LefReadError as error:
-        print(f"lef_read error: {error}", file=sys.stderr)
-        return EXIT_ERROR
-    for result in results:
-        verdict = "PASS" if result.passed else "FAIL"
-        print(f"{result.name:<24} {verdict}  {result.message}")
-    passed = all(result.passed for result in results)
-    print("lef_read PASS" if passed else "lef_read FAIL")
-    return EXIT_PASS if passed else EXIT_FAIL
+    results  = read_all(arguments.openroad, tech_lef, arguments.lef_folder)
+    lines    = [f"{r.name:<24} {'PASS' if r.passed else 'FAIL'}  {r.message}"
+                for r in results]
+    passed   = all(result.passed for result in results)
+    lines.append("lef_read PASS" if passed else "lef_read FAIL")
+    return Verdict(passed, lines)
 
+
+def main(argv: Sequence[str]) -> int:
+    return check_command.run("lef_read", argument_parser(), argv, check)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

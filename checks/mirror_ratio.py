@@ -10,7 +10,9 @@ import sys
 from pathlib import Path
 from typing import List, NamedTuple, Optional, Sequence
 
+import check_command
 import ngspice_batch
+from check_command import EXIT_ERROR, EXIT_FAIL, EXIT_PASS, CheckError, Verdict
 from ngspice_batch import check_log
 
 # ---- Settings ---------------------------------------------------------------
@@ -32,23 +34,15 @@ NEWTON_LIMIT      = 100
 GMIN_STEPS        = 10
 SOURCE_STEPS      = 10
 
-EXIT_PASS         = 0
-EXIT_FAIL         = 1
-EXIT_ERROR        = 2
 
 BEGIN_MARK        = "mirror_ratio_begin"
 END_MARK          = "mirror_ratio_end"
 
 
-MirrorRatioError = ngspice_batch.CheckError
+MirrorRatioError = CheckError
 
 
 # ---- Judging ----------------------------------------------------------------
-
-class Verdict(NamedTuple):
-    passed: bool
-    lines:  List[str]
-
 
 def judge(output_currents: Sequence[float], reference_current: float,
           ratios: Sequence[float], tolerance_percent: float,
@@ -302,39 +296,29 @@ def argument_parser() -> argparse.ArgumentParser:
     return parser
 
 
+def check(arguments: argparse.Namespace) -> Verdict:
+    ratios = parse_ratios(arguments.ratios)
+    try:
+        tolerance = (float(arguments.tolerance)
+                     if arguments.tolerance is not None else TOLERANCE_PERCENT)
+    except ValueError:
+        raise MirrorRatioError(
+            f"tolerance {arguments.tolerance!r} is not a number") from None
+    if not math.isfinite(tolerance) or tolerance <= 0:
+        raise MirrorRatioError(
+            f"tolerance {arguments.tolerance!r} is not positive")
+    measurement = simulate(arguments.netlist, arguments.subckt, ratios)
+    verdict     = judge(measurement.output_currents,
+                        measurement.reference_current, ratios, tolerance,
+                        measurement.names)
+    reference   = (f"reference {measurement.reference_current * 1e6:.3f} uA "
+                   f"at V(IN) = {measurement.input_v:.4f} V, run in "
+                   f"{measurement.run_folder}")
+    return Verdict(verdict.passed, [reference] + verdict.lines)
+
+
 def main(argv: Sequence[str]) -> int:
-    # argparse exits on a usage error or on --help; both become return codes.
-    try:
-        arguments = argument_parser().parse_args(argv)
-    except SystemExit as exit:
-        return EXIT_PASS if exit.code == 0 else EXIT_ERROR
-    try:
-        netlist = arguments.netlist
-        subckt  = arguments.subckt
-        ratios  = parse_ratios(arguments.ratios)
-        try:
-            tolerance = (float(arguments.tolerance)
-                         if arguments.tolerance is not None else TOLERANCE_PERCENT)
-        except ValueError:
-            raise MirrorRatioError(
-                f"tolerance {arguments.tolerance!r} is not a number") from None
-        if not math.isfinite(tolerance) or tolerance <= 0:
-            raise MirrorRatioError(
-                f"tolerance {arguments.tolerance!r} is not positive")
-        measurement = simulate(netlist, subckt, ratios)
-        verdict     = judge(measurement.output_currents,
-                            measurement.reference_current, ratios, tolerance,
-                            measurement.names)
-    except MirrorRatioError as error:
-        print(f"mirror_ratio error: {error}", file=sys.stderr)
-        return EXIT_ERROR
-
-    print(f"reference {measurement.reference_current * 1e6:.3f} uA "
-          f"at V(IN) = {measurement.input_v:.4f} V, run in "
-          f"{measurement.run_folder}")
-    print("\n".join(verdict.lines))
-    return EXIT_PASS if verdict.passed else EXIT_FAIL
-
+    return check_command.run("mirror_ratio", argument_parser(), argv, check)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -12,6 +12,8 @@ import time
 from pathlib import Path
 from typing import Dict, Sequence, Tuple
 
+from check_command import CheckError
+
 # ---- Settings ---------------------------------------------------------------
 
 PDK_ROOT_DEFAULT = "/opt/pdk"
@@ -25,10 +27,6 @@ NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE      = re.compile(rf"^(\S+) = ({NUMBER})$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|aborted",
                         re.IGNORECASE)
-
-
-class CheckError(Exception):
-    """A check that could not reach a verdict."""
 
 
 # ---- Inputs -----------------------------------------------------------------

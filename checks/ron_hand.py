@@ -8,10 +8,11 @@ import json
 import math
 import sys
 from pathlib import Path
-from typing import List, NamedTuple, Sequence
+from typing import List, Sequence
 
+import check_command
 import ngspice_batch
-from ngspice_batch import CheckError
+from check_command import EXIT_ERROR, EXIT_FAIL, EXIT_PASS, CheckError, Verdict
 
 # ---- Settings ---------------------------------------------------------------
 
@@ -42,17 +43,8 @@ SOURCE_STEPS      = 10
 BEGIN_MARK        = "ron_hand_begin"
 END_MARK          = "ron_hand_end"
 
-EXIT_PASS         = 0
-EXIT_FAIL         = 1
-EXIT_ERROR        = 2
-
 
 # ---- Judging ----------------------------------------------------------------
-
-class Verdict(NamedTuple):
-    passed: bool
-    lines:  List[str]
-
 
 def judge(bench_ohm: float, channel_ohm: float, contact_ohm: float,
           tolerance_percent: float) -> Verdict:
@@ -221,24 +213,15 @@ def argument_parser() -> argparse.ArgumentParser:
     return parser
 
 
-def main(argv: Sequence[str]) -> int:
-    # argparse exits on a usage error or on --help; both become return codes.
-    try:
-        arguments = argument_parser().parse_args(argv)
-    except SystemExit as exit:
-        return EXIT_PASS if exit.code == 0 else EXIT_ERROR
-    try:
-        bench   = read_bench_figure(arguments.report, FIGURE)
-        channel = channel_resistance(arguments.netlist, arguments.device)
-        contact = contact_resistance(read_device(arguments.netlist,
-                                                 arguments.device))
-        verdict = judge(bench, channel, contact, arguments.tolerance)
-    except CheckError as error:
-        print(f"ron_hand error: {error}", file=sys.stderr)
-        return EXIT_ERROR
-    print("\n".join(verdict.lines))
-    return EXIT_PASS if verdict.passed else EXIT_FAIL
+def check(arguments: argparse.Namespace) -> Verdict:
+    bench   = read_bench_figure(arguments.report, FIGURE)
+    channel = channel_resistance(arguments.netlist, arguments.device)
+    contact = contact_resistance(read_device(arguments.netlist, arguments.device))
+    return judge(bench, channel, contact, arguments.tolerance)
 
+
+def main(argv: Sequence[str]) -> int:
+    return check_command.run("ron_hand", argument_parser(), argv, check)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
