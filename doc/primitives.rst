@@ -226,7 +226,7 @@ below gives the figures of switch_boost at tt.
      - H1, tt, 27 C
    * - Drain and source licon columns at 185 ohm a cut
      - 3.41
-     - H1, by hand
+     - H1, licon count times 185 ohm
    * - Hand sum, within 20 % of the bench (error +8.0 %)
      - 13.57
      - H1
@@ -345,7 +345,7 @@ judge.
 Both checks fail on a missing or garbled input, and their tests include a
 case just past each tolerance. The AC run of cap_hand.py was compared
 once with the area and perimeter formula on one 10 um unit, where it
-gave 206.0 fF against 207.6 fF by hand.
+gave 206.0 fF against 207.6 fF from the formula.
 
 10. Open items
 ==============
