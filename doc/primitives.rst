@@ -226,7 +226,7 @@ below gives the figures of switch_boost at tt.
      - H1, tt, 27 C
    * - Drain and source licon columns at 185 ohm a cut
      - 3.41
-     - H1, 185 ohm a licon, all in parallel
+     - H1, 185 ohm a licon, each terminal's cuts in parallel
    * - Hand sum, within 20 % of the bench (error +8.0 %)
      - 13.57
      - H1
