@@ -69,14 +69,3 @@ pub fn via2_array(cell: &mut Cell, field: Rect) -> Option<Rect> {
     cell.add(Layer::Met3, cuts.grow(r.met3_via2_encl, r.met3_via2_encl));
     Some(met2)
 }
-
-/// Via3 cuts filling a field, with met3 around them by via3.5 and met4 by
-/// m4.3. Returns the met3.
-pub fn via3_array(cell: &mut Cell, field: Rect) -> Option<Rect> {
-    let r = &RULES;
-    let cuts = cut_array(cell, Layer::Via3, field, r.via3_size, r.via3_space)?;
-    let met3 = cuts.grow(r.met3_via3_encl_end, r.met3_via3_encl_end);
-    cell.add(Layer::Met3, met3);
-    cell.add(Layer::Met4, cuts.grow(r.met4_via3_encl, r.met4_via3_encl));
-    Some(met3)
-}
