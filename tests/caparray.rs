@@ -67,6 +67,28 @@ fn odd_group_takes_the_centre() {
 }
 
 #[test]
+fn odd_group_second_takes_the_centre() {
+    let grid = placement(&params(5000, 5000, 3, 3, vec![group("A", 4), group("B", 5)], 1)).unwrap();
+    assert_eq!(grid[1][1], 1);
+}
+
+#[test]
+fn unequal_groups_in_either_order() {
+    for (first, second) in [(12, 4), (4, 12)] {
+        let grid = placement(&params(5000, 5000, 4, 4, vec![group("A", first), group("B", second)], 1)).unwrap();
+        let count = |g: usize| grid.iter().flatten().filter(|x| **x == g).count() as u32;
+        assert_eq!((count(0), count(1)), (first, second));
+        for row in 0..4 {
+            for column in 0..4 {
+                assert_eq!(grid[row][column], grid[3 - row][3 - column], "{first}:{second}");
+            }
+        }
+        // both shares start whole, so the tie gives the first group the centre pair
+        assert_eq!(grid[1][1], 0, "{first}:{second}");
+    }
+}
+
+#[test]
 fn centroid_errors_are_zero() {
     let odd = caparray(&params(5000, 5000, 3, 3, vec![group("A", 5), group("B", 4)], 1)).unwrap();
     // sides of an odd count of 5 nm put the array centre on half a nanometre
