@@ -2,6 +2,10 @@
 // tests/caparray.rs   MIM unit array: placement, figures, netlist and errors
 // -----------------------------------------------------------------------------
 
+mod common;
+
+use common::{assert_named_errors, assert_on_grid, figure, from_cells_toml};
+
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry, GroupEntry};
 use lisma::tech::Layer;
@@ -15,32 +19,17 @@ fn params(width: i64, length: i64, rows: u32, columns: u32, groups: Vec<CapGroup
     CapArrayParams { name: "test_caps".to_string(), width, length, rows, columns, groups, dummies }
 }
 
-fn cells_toml(name: &str) -> Cell {
-    let text = std::fs::read_to_string("cells.toml").unwrap();
-    let config = config::parse(&text).unwrap();
-    let entry = config.cell.iter().find(|e| e.name == name).unwrap_or_else(|| panic!("no cell {name}"));
-    config::build(entry).unwrap()
-}
 
-fn figure(cell: &Cell, key: &str) -> f64 {
-    cell.figures.iter().find(|(k, _)| k == key).unwrap_or_else(|| panic!("{}: no figure {key}", cell.name)).1
-}
 
 // ---- Grid -------------------------------------------------------------------
 
 #[test]
 fn every_shape_on_grid() {
-    let mut cells = vec![cells_toml("cap_miller"), cells_toml("cap_2x2")];
+    let mut cells = vec![from_cells_toml("cap_miller"), from_cells_toml("cap_2x2")];
     cells.push(caparray(&params(3000, 6500, 2, 3, vec![group("A", 4), group("B", 2)], 0)).unwrap());
     cells.push(caparray(&params(2000, 2005, 3, 3, vec![group("A", 5), group("B", 4)], 1)).unwrap());
     for cell in &cells {
-        assert!(!cell.shapes.is_empty());
-        for shape in &cell.shapes {
-            assert!(shape.rect.on_grid(), "{}: {:?} off the grid", cell.name, shape);
-        }
-        for pin in &cell.pins {
-            assert!(pin.rect.on_grid(), "{}: pin {:?} off the grid", cell.name, pin);
-        }
+        assert_on_grid(cell);
     }
 }
 
@@ -94,8 +83,8 @@ fn centroid_errors_are_zero() {
     // sides of an odd count of 5 nm put the array centre on half a nanometre
     let half = caparray(&params(2005, 2015, 3, 3, vec![group("A", 5), group("B", 4)], 1)).unwrap();
     let cases = [
-        (cells_toml("cap_miller"), vec!["TOP"]),
-        (cells_toml("cap_2x2"), vec!["A", "B"]),
+        (from_cells_toml("cap_miller"), vec!["TOP"]),
+        (from_cells_toml("cap_2x2"), vec!["A", "B"]),
         (odd, vec!["A", "B"]),
         (half, vec!["A", "B"]),
     ];
@@ -110,7 +99,7 @@ fn centroid_errors_are_zero() {
 
 #[test]
 fn miller_capacitance_matches_the_hand_value() {
-    let cell = cells_toml("cap_miller");
+    let cell = from_cells_toml("cap_miller");
     // 9 x (2.00 fF/um2 x 8.95 um x 8.95 um + 0.19 fF/um x 2 x 17.9 um)
     let hand = 9.0 * (2.0 * 8.95 * 8.95 + 0.19 * 2.0 * 17.9);
     let reported = figure(&cell, "capacitance_fF.TOP");
@@ -130,7 +119,7 @@ fn patches_inside(cell: &Cell, capm: &lisma::geom::Rect) -> Vec<lisma::geom::Rec
 
 #[test]
 fn active_patches_stay_one_micron_inside_their_capm() {
-    let cell = cells_toml("cap_2x2");
+    let cell = from_cells_toml("cap_2x2");
     let mut active = 0;
     for capm in cell.shapes_on(Layer::Capm) {
         let inside = patches_inside(&cell, capm);
@@ -162,7 +151,7 @@ fn smallest_unit_keeps_a_via3_under_its_patch() {
 
 #[test]
 fn top_plate_first_and_dummies_shorted() {
-    let cell = cells_toml("cap_2x2");
+    let cell = from_cells_toml("cap_2x2");
     assert_eq!(cell.circuit.ports, vec!["A", "B", "BOT", "VSS"]);
     let active: Vec<_> = cell.circuit.capacitors.iter().filter(|c| !c.is_dummy()).collect();
     let dummies: Vec<_> = cell.circuit.capacitors.iter().filter(|c| c.is_dummy()).collect();
@@ -176,14 +165,14 @@ fn top_plate_first_and_dummies_shorted() {
     for unit in &dummies {
         assert_eq!((unit.top.as_str(), unit.bottom.as_str()), ("BOT", "BOT"));
     }
-    let miller = cells_toml("cap_miller");
+    let miller = from_cells_toml("cap_miller");
     assert_eq!(miller.circuit.ports, vec!["TOP", "BOT", "VSS"]);
     assert_eq!(miller.circuit.capacitors.iter().filter(|c| c.top == "TOP" && c.bottom == "BOT").count(), 9);
 }
 
 #[test]
 fn every_port_has_a_pin() {
-    for cell in [cells_toml("cap_miller"), cells_toml("cap_2x2")] {
+    for cell in [from_cells_toml("cap_miller"), from_cells_toml("cap_2x2")] {
         for port in &cell.circuit.ports {
             assert!(cell.pins.iter().any(|p| &p.net == port), "{}: no pin for {port}", cell.name);
         }
@@ -255,10 +244,7 @@ fn named_errors() {
         (entry(|e| e.device = Some("nfet_01v8".to_string())), "device"),
         (entry(|e| e.pattern = Some("AB/BA".to_string())), "pattern"),
     ];
-    for (e, parameter) in cases {
-        let err = config::build(&e).unwrap_err();
-        assert_eq!(err.parameter, parameter, "{err}");
-    }
+    assert_named_errors(cases);
     // both dummy settings pass
     assert!(config::build(&entry(|e| e.dummies = Some(0))).is_ok());
     assert!(config::build(&entry(|e| e.dummies = Some(1))).is_ok());

@@ -2,7 +2,10 @@
 // tests/diffpair.rs   Diff pair generator: centroids, netlist and errors
 // -----------------------------------------------------------------------------
 
-use lisma::cell::Cell;
+mod common;
+
+use common::{assert_named_errors, figure};
+
 use lisma::config::{self, CellEntry};
 use lisma::geom::GRID;
 use lisma::prim::diffpair::{diffpair, DiffPairParams};
@@ -22,9 +25,6 @@ fn params(kind: DeviceKind, fingers: u32, rows: u32, pattern: Option<&str>) -> D
     }
 }
 
-fn figure(cell: &Cell, key: &str) -> f64 {
-    cell.figures.iter().find(|(k, _)| k == key).unwrap_or_else(|| panic!("no figure {key}")).1
-}
 
 // ---- Centroids --------------------------------------------------------------
 
@@ -153,10 +153,7 @@ fn named_errors() {
         (entry(|e| e.pattern = Some("AABBD/DBBAAD".to_string())), "pattern"),
         (entry(|e| e.pattern = Some("DABBAD/DBAABD".to_string())), "fingers"),
     ];
-    for (e, parameter) in cases {
-        let err = config::build(&e).unwrap_err();
-        assert_eq!(err.parameter, parameter, "{err}");
-    }
+    assert_named_errors(cases);
     // the least legal sizes and an explicit cross-coupled pattern pass
     assert!(config::build(&entry(|e| { e.w = Some(0.42); e.l = Some(0.15) })).is_ok());
     assert!(config::build(&entry(|e| e.pattern = Some("DAABBD/DBBAAD".to_string()))).is_ok());

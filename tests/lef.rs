@@ -2,17 +2,16 @@
 // tests/lef.rs   LEF text: the MACRO line of every cell
 // -----------------------------------------------------------------------------
 
-use lisma::config;
+mod common;
+
+use common::all_cells_toml;
 use lisma::lef;
 
 // ---- MACRO line -------------------------------------------------------------
 
 #[test]
 fn macro_line_has_no_semicolon() {
-    let text = std::fs::read_to_string("cells.toml").unwrap();
-    let config = config::parse(&text).unwrap();
-    for entry in &config.cell {
-        let cell = config::build(entry).unwrap();
+    for cell in all_cells_toml() {
         let written = lef::text(&cell).unwrap();
         let macro_lines: Vec<&str> = written.lines().filter(|l| l.trim_start().starts_with("MACRO")).collect();
         assert_eq!(macro_lines, vec![format!("MACRO {}", cell.name).as_str()], "{}", cell.name);

@@ -2,6 +2,10 @@
 // tests/mirror.rs   Mirror generator: grid, rules, centroids and errors
 // -----------------------------------------------------------------------------
 
+mod common;
+
+use common::{all_cells_toml, assert_named_errors, assert_on_grid};
+
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry};
 use lisma::geom::Rect;
@@ -31,16 +35,8 @@ fn all_kinds() -> [DeviceKind; 3] {
 
 #[test]
 fn every_shape_on_grid() {
-    let text = std::fs::read_to_string("cells.toml").unwrap();
-    let config = config::parse(&text).unwrap();
-    for entry in &config.cell {
-        let cell = config::build(entry).unwrap();
-        for shape in &cell.shapes {
-            assert!(shape.rect.on_grid(), "{}: {:?} off the grid", cell.name, shape);
-        }
-        for pin in &cell.pins {
-            assert!(pin.rect.on_grid(), "{}: pin {:?} off the grid", cell.name, pin);
-        }
+    for cell in all_cells_toml() {
+        assert_on_grid(&cell);
     }
 }
 
@@ -185,10 +181,7 @@ fn named_errors() {
         (entry(|e| e.primitive = "resistor".to_string()), "primitive"),
         (entry(|e| e.ratio = None), "ratio"),
     ];
-    for (e, parameter) in cases {
-        let err = config::build(&e).unwrap_err();
-        assert_eq!(err.parameter, parameter, "{err}");
-    }
+    assert_named_errors(cases);
     // the least legal values pass
     assert!(config::build(&entry(|e| { e.w = Some(0.42); e.l = Some(0.15) })).is_ok());
     let err = config::build(&entry(|e| e.l = Some(0.145))).unwrap_err();

@@ -2,6 +2,10 @@
 // tests/switch.rs   Switch generator: grid, kinds, netlist, combs and errors
 // -----------------------------------------------------------------------------
 
+mod common;
+
+use common::{assert_named_errors, assert_on_grid, from_cells_toml};
+
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry};
 use lisma::prim::switch::{switch, SwitchParams, POWER_TRACK_WIDTH};
@@ -18,12 +22,6 @@ fn params(kind: DeviceKind, width: i64, length: i64, fingers: u32) -> SwitchPara
     }
 }
 
-fn from_cells_toml(name: &str) -> Cell {
-    let text = std::fs::read_to_string("cells.toml").unwrap();
-    let config = config::parse(&text).unwrap();
-    let entry = config.cell.iter().find(|e| e.name == name).unwrap_or_else(|| panic!("no cell {name} in cells.toml"));
-    config::build(entry).unwrap()
-}
 
 fn pin_rects(cell: &Cell, net: &str) -> Vec<(Layer, lisma::geom::Rect)> {
     cell.pins.iter().filter(|p| p.net == net).map(|p| (p.layer, p.rect)).collect()
@@ -40,13 +38,7 @@ fn every_shape_on_grid() {
         }
     }
     for cell in &cells {
-        assert!(!cell.shapes.is_empty());
-        for shape in &cell.shapes {
-            assert!(shape.rect.on_grid(), "{}: {:?} off the grid", cell.name, shape);
-        }
-        for pin in &cell.pins {
-            assert!(pin.rect.on_grid(), "{}: pin {:?} off the grid", cell.name, pin);
-        }
+        assert_on_grid(cell);
     }
 }
 
@@ -190,10 +182,7 @@ fn named_errors() {
         (entry(|e| e.rows = Some(2)), "rows"),
         (entry(|e| e.pattern = Some("DAAD".to_string())), "pattern"),
     ];
-    for (e, parameter) in cases {
-        let err = config::build(&e).unwrap_err();
-        assert_eq!(err.parameter, parameter, "{err}");
-    }
+    assert_named_errors(cases);
     // the least and greatest legal values pass
     assert!(config::build(&entry(|e| { e.w = Some(0.42); e.l = Some(0.15) })).is_ok());
     assert!(config::build(&entry(|e| e.fingers = Some(2))).is_ok());
