@@ -5,10 +5,14 @@
 CARGO          ?= cargo
 PYTHON         ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PDK_ROOT       ?= /opt/pdk
+XSCHEM         ?= xschem
+XSCHEM_RC      ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LISMA          := target/release/lisma
-CONFIGS        := primitives
+CONFIGS        := primitives miller
+SCHEMATICS     := miller_amp
 
-.PHONY: all cells views check test signoff hand bench clean
+.PHONY: all cells views xschem check test signoff hand bench wiring clean
 
 all: cells
 
@@ -27,6 +31,22 @@ views: cells
 bench: $(LISMA)
 	$(LISMA) bench
 
+# ---- Schematics -------------------------------------------------------------
+
+xschem: $(SCHEMATICS:%=build/xschem/%.spice)
+
+# xschem exits 0 even when a symbol is missing, so the netlist is read back:
+# it must hold the subcircuit and no device that xschem marked missing.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem
+	rm -f $@
+	$(XSCHEM) -q -x -n -s --rcfile $(XSCHEM_RC) -o build/xschem \
+		--tcl 'set top_is_subckt 1' $<
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ \
+		|| { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+	@if grep -n 'IS MISSING' $@; then \
+		echo "xschem left out a device of $*"; rm -f $@; exit 1; fi
+
 # ---- Checks and tests -------------------------------------------------------
 
 # The guard-ring check judges MOS cells, so the capacitor arrays are left out.
@@ -36,15 +56,17 @@ check: cells
 	$(KLAYOUT_PYTHON) checks/guard_ring.py $(MOS_GDS)
 	$(PYTHON) checks/mirror_ratio.py build/spice/mirror_p_bias.spice mirror_p_bias 1,2,12
 
-test: cells
+test: cells xschem
 	$(CARGO) test --release --locked
 	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 # ---- Sign-off ---------------------------------------------------------------
 
-signoff: cells
+signoff: cells xschem
 	@for config in $(CONFIGS); do \
+		begin=$$(date +%s); \
 		signoff run signoff/$$config.toml || exit 1; \
+		echo "signoff run $$config took $$(( $$(date +%s) - begin )) s"; \
 	done
 
 # ---- Hand checks of reported figures ----------------------------------------
@@ -60,6 +82,24 @@ hand: cells
 		echo "$$cell"; \
 		$(PYTHON) checks/cap_hand.py build/report/$$cell.txt build/extracted/$$cell.spice || exit 1; \
 	done
+
+# ---- Studies outside CI -----------------------------------------------------
+
+# Design review R2: wiring capacitance to VSS on named nodes of a copy of the
+# xschem netlist, with the ac bench at one corner. Each entry is NODE:VALUE.
+WIRING        ?= first_out:60f OUT:150f
+WIRING_CORNER ?= ff_cold
+
+wiring: build/xschem/miller_amp.spice
+	@mkdir -p build/wiring
+	awk -v wiring="$(WIRING)" \
+		'/^\.ends/ { n = split(wiring, entries, " "); \
+		  for (i = 1; i <= n; i++) { split(entries[i], part, ":"); \
+		    print "Cwiring_" part[1] " " part[1] " VSS " part[2] } } { print }' \
+		$< > build/wiring/miller_amp.spice
+	grep '^Cwiring_' build/wiring/miller_amp.spice
+	signoff sim signoff/miller.toml ac --schematic --corner $(WIRING_CORNER) \
+		--samples 0 -D netlist_folder=build/wiring --out build/wiring/sim
 
 clean:
 	rm -rf build target

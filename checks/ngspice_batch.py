@@ -76,6 +76,42 @@ def parse_output(text: str, vectors: Sequence[str], begin: str,
     return values
 
 
+def read_figures(text: str, names: Sequence[str]) -> Dict[str, float]:
+    """Read each named figure that a bench echoes as "name = number".
+
+    Every name must be printed exactly once with a finite number. A failed
+    measure, an error line or a missing or garbled figure is an error, never
+    a value.
+    """
+    if not names:
+        raise CheckError("no figure was asked for")
+    failed = [line.strip() for line in text.splitlines()
+              if line.strip().endswith("failed!")]
+    if failed:
+        raise CheckError(f"ngspice reported: {failed[0]}")
+    check_log(text, "")
+
+    values: Dict[str, float] = {}
+    for line in text.splitlines():
+        parts = line.strip().split(" = ")
+        if len(parts) != 2 or parts[0] not in names:
+            continue
+        name, field = parts
+        if re.fullmatch(NUMBER, field.strip()) is None:
+            raise CheckError(f"figure line {line.strip()!r} is garbled")
+        if name in values:
+            raise CheckError(f"ngspice printed {name} twice")
+        number = float(field)
+        if not math.isfinite(number):
+            raise CheckError(f"ngspice printed {name} = {number}")
+        values[name] = number
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CheckError(f"ngspice output lacks {', '.join(missing)}")
+    return values
+
+
 def check_log(stdout: str, stderr: str) -> None:
     """Stop on any error line that ngspice wrote."""
     for line in (stdout + "\n" + stderr).splitlines():
@@ -85,16 +121,26 @@ def check_log(stdout: str, stderr: str) -> None:
 
 # ---- Run --------------------------------------------------------------------
 
-def run_deck(deck: str, run_root: Path, prefix: str) -> Tuple[str, Path]:
-    """Run one deck in its own folder under run_root; return its output."""
+def run_deck(deck: str, run_root: Path, prefix: str,
+             files: Sequence[Path] = ()) -> Tuple[str, Path]:
+    """Run one deck in its own folder under run_root; return its output.
+
+    Each of files is copied into the folder beside the deck, so that the
+    deck's includes name them without a path, as the benches do.
+    """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CheckError("ngspice is not on PATH")
+    for path in files:
+        if not Path(path).is_file():
+            raise CheckError(f"include {path} does not exist")
     run_root.mkdir(parents=True, exist_ok=True)
     stamp  = time.strftime("%Y%m%d-%H%M%S")
     folder = Path(tempfile.mkdtemp(prefix=f"{prefix}-{stamp}-", dir=run_root))
     (folder / ".spiceinit").write_text(SPICEINIT, encoding="ascii")
     (folder / "deck.spice").write_text(deck, encoding="ascii")
+    for path in files:
+        shutil.copyfile(path, folder / Path(path).name)
 
     # ngspice has no wall-clock limit of its own; the decks bound their
     # iteration counts, and this timeout is a backstop.
