@@ -76,9 +76,16 @@ if $?loop_levels
     let loop_gain_db    = loop_db[0]
     let loop_unity_mhz  = loop_unity_hz / 1e6
     let loop_margin_deg = 180 + loop_phase_deg
-    echo "$loop_gain_names[$loopindex] = $&loop_gain_db"
-    echo "$loop_unity_names[$loopindex] = $&loop_unity_mhz"
-    echo "$loop_margin_names[$loopindex] = $&loop_margin_deg"
+    * A loop in positive feedback at DC has T below zero there, and its phase
+    * starts at 180 degrees, so it prints no figure and reports an error.
+    let loop_dc_real = real(loop_gain[0])
+    if loop_dc_real > 0
+      echo "$loop_gain_names[$loopindex] = $&loop_gain_db"
+      echo "$loop_unity_names[$loopindex] = $&loop_unity_mhz"
+      echo "$loop_margin_names[$loopindex] = $&loop_margin_deg"
+    else
+      echo "Error: loop gain at DC is not positive, so the loop is not in negative feedback"
+    end
   end
   alter vloop_voltage acmag = 0
   alter iloop_current acmag = 0

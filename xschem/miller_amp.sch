@@ -61,7 +61,7 @@ C {lab_pin.sym} 620 200 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Cc model=cap_mim_m3_1 W=8.95 L=8.95 MF=9 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l37 lab=first_out}
 C {lab_pin.sym} 800 30 0 1 {name=l38 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M6 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M6 L=0.5 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l39 lab=OUT}
 C {lab_pin.sym} 980 200 0 0 {name=l40 lab=first_out}
 C {lab_pin.sym} 1020 230 0 1 {name=l41 lab=VSS}
