@@ -19,8 +19,11 @@ The table below gives each case in its own row, and a step number in the
 last column refers to the order of work in Lisma architecture, section 11.
 Every figure in the failing-case and fix columns comes from the
 schematic-level ngspice runs of the plan's sizing that the Design review
-of the first plan reports. None of them has been run again in this
-project yet; the sizing run of step 4 will repeat them.
+of the first plan reports. The sizing runs of step 4 repeated the cases
+of rows R1 to R3 at schematic level, and their last column names those
+runs by the labels of the datasheet Lisma miller_amp: two-stage Miller
+error amplifier, section 4. The layout-level parts of those rows wait for
+step 5.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +44,11 @@ project yet; the sizing run of step 4 will repeat them.
      - The pair grows to 80/1 in eight fingers and each load device to
        4/4 in two fingers, which lowers sigma to about 1.2 mV (Lisma
        architecture, section 7.2).
-     - Not built yet: step 4 for the 40-sample schematic run and step 5
-       for the offset row of the Miller sign-off at every corner.
+     - Run S2, ``signoff run signoff/miller.toml``, holds the item
+       offset/schematic at all eight corners over 40 fixed-seed samples
+       each. The sigma lies between 1.20 and 1.22 mV, and the worst mean
+       with three sigma is -4.10 mV at ff_hot (datasheet section 6). The
+       offset row on the extracted netlist is not built yet: step 5.
    * - R2
      - Once the pair and load were enlarged on their own, the pole of the
        first-stage mirror moved down toward the crossover. The phase
@@ -52,9 +58,15 @@ project yet; the sizing run of step 4 will repeat them.
      - The second stage now runs at 60 uA, with M7 at twelve times the
        bias diode and M6 at 24/1 in six fingers. With the same wiring the
        margin is 58 to 67 degrees, and the supply current is 76 to 81 uA.
-     - Not built yet: step 4 for the schematic run with the wiring added
-       and step 5 for the phase margin row on the extracted netlist at
-       ff_cold.
+     - Runs W1 to W6, ``make wiring``, add the wiring to a copy of the
+       netlist and run the ac bench at ff_cold. With M6 at 24/1 the margin
+       was 56.92 deg with 60 fF on first_out and 150 fF on OUT, and
+       55.09 deg with 60 fF on the mirror node and 150 fF on first_out.
+       M6 is now 24/0.5 (datasheet section 8), which gives 62.25 deg
+       without wiring, and 61.12 and 59.24 deg with the same two wirings
+       (datasheet section 7). Run S2 holds phase_margin/schematic at all
+       eight corners. The phase margin row on the extracted netlist is
+       not built yet: step 5.
    * - R3
      - At ss, 1.62 V and -40 C the tail had only 0.117 V across it
        against a Vdsat of 0.150 V with the inputs at 0.40 V. At 0.50 V
@@ -66,9 +78,14 @@ project yet; the sizing run of step 4 will repeat them.
        common source, the tail is sized for a lower Vdsat, and the binding
        rows ugbw_cm_low, ugbw_cm_high and psrr_cm_high hold both edges of
        the window.
-     - Not built yet: step 5 for the icmr rows of the Miller sign-off at
-       ss_cold and step 8 for the crossing study, which records 0.50 V as
-       a case beyond the window.
+     - Run S2 holds the icmr items ugbw_cm_low, ugbw_cm_high and
+       psrr_cm_high at schematic level at all eight corners, with 7.38 MHz
+       and 55.52 dB at ss_cold and 0.45 V. Run O1 gives the tail 67 mV
+       across it there against a saturation voltage of 89 mV, so the tail
+       leaves saturation at the window's upper edge and the rows still
+       hold (datasheet section 5). The icmr rows on the extracted netlist
+       are not built yet: step 5. The crossing study, which records
+       0.50 V as a case beyond the window, is step 8.
    * - R4
      - The locked offset row of the folded amplifier carried no stretch
        key, so it would have blocked the release even though the brief

@@ -1,0 +1,589 @@
+=================================================
+Lisma miller_amp: two-stage Miller error amplifier
+=================================================
+
+1. Design
+=========
+
+miller_amp is the error amplifier of the regulation loop. It compares the
+reference on INP with the divided output on INN and drives a 2 pF load.
+The first stage is a PMOS differential pair, M1 and M2, with an NMOS
+current-mirror load, M3 and M4. The pair is PMOS because the input
+common-mode window of 0.30 to 0.45 V sits close to ground, and its nwell is
+tied to its common source, the net tail, so the pair has no body effect.
+The second stage is the common-source NMOS M6 with the PMOS current source
+M7. The Miller capacitor Cc joins the first-stage output, first_out, to
+OUT.
+
+IBIAS sinks 5 uA into the NMOS diode M9. M10 copies that current into the
+PMOS diode M8, and M5 and M7 mirror M8 by 2 and by 12. The tail therefore
+carries 10 uA and the second stage 60 uA, and the amplifier draws about
+80 uA from VDD with the bias branch included.
+
+Cc is drawn as nine cap_mim_m3_1 units of 8.95 um by 8.95 um, the unit of
+the MIM array cap_miller, which reports 1503.06 fF for them. The top plate
+is on first_out and the bottom plate, a met3 sheet with the larger
+capacitance to the substrate, is on OUT, which is driven from a low
+impedance.
+
+The schematic is xschem/miller_amp.sch with its symbol
+xschem/miller_amp.sym, drawn with the kit's xschem symbols. ``make xschem``
+writes its netlist to build/xschem/miller_amp.spice, which is the
+schematic that ``signoff`` simulates now and the LVS schematic of the
+layout in step 5.
+
+2. Ports
+========
+
+The ports are listed below in their netlist order, which the symbol and
+the layout share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - INP
+     - input
+     - non-inverting input, the reference side
+   * - INN
+     - input
+     - inverting input, the divider side
+   * - OUT
+     - output
+     - drives 2 pF
+   * - IBIAS
+     - input
+     - 5 uA sunk from a source tied to VDD
+
+3. Devices
+==========
+
+Each device is drawn with the total width W, the length L and the finger
+count nf that its primitive will draw in step 5, as the table below
+gives. Dummies are left out of the schematic, because LVS drops them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 16 14 12 28
+
+   * - Device
+     - Model
+     - W / L (um)
+     - Fingers
+     - Current
+     - Role and primitive
+   * - M9, M10
+     - nfet_01v8
+     - 4 / 2 each
+     - 2 each
+     - 5 uA
+     - IBIAS diode and its copy, NMOS mirror 1:1
+   * - M8
+     - pfet_01v8
+     - 16 / 1
+     - 4
+     - 5 uA
+     - bias diode, PMOS mirror 1:2:12
+   * - M5
+     - pfet_01v8
+     - 32 / 1
+     - 8
+     - 10 uA
+     - tail, same mirror
+   * - M7
+     - pfet_01v8
+     - 192 / 1
+     - 48
+     - 60 uA
+     - second-stage source, same mirror
+   * - M1, M2
+     - pfet_01v8
+     - 80 / 1 each
+     - 8 each
+     - 5 uA
+     - input pair, PMOS diff pair
+   * - M3, M4
+     - nfet_01v8
+     - 4 / 4 each
+     - 2 each
+     - 5 uA
+     - first-stage load, NMOS mirror 1:1
+   * - M6
+     - nfet_01v8
+     - 24 / 0.5
+     - 6
+     - 60 uA
+     - second-stage driver, switch primitive of kind nfet_01v8
+   * - Cc
+     - cap_mim_m3_1
+     - 8.95 / 8.95
+     - 9 units
+     - no DC
+     - Miller capacitor, MIM array
+
+M6 is 24/0.5 where the Lisma architecture, section 7.2, gives 24/1.
+Section 8 records the runs behind the change.
+
+4. Runs that made the figures
+=============================
+
+Every figure in sections 5 to 10 names one of the runs below. The runs
+S2, W1 to W4, T1, T2, N1 and O1 were made on commit 39755d8, and the
+sizing runs A0, A2, H4 and H5 on commit bf2a4a3, whose schematic and
+benches are the same. The runs A0 and A2 and the halved-capacitor runs H4
+and H5 simulate a copy of the netlist with the sizes that section 8
+names. The wiring runs W5 and W6 were made on commit b5f9a39, which still
+had M6 at 24/1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Run
+     - Command
+     - What it gives
+   * - S2
+     - ``signoff run signoff/miller.toml``
+     - Every row at schematic level at the eight corners, and the offset
+       row over 40 fixed-seed mismatch samples at each.
+   * - W1 to W6
+     - ``make wiring WIRING="..."``
+     - The ac bench at ff_cold with capacitance to VSS added on named
+       nets of a copy of the netlist (design review R2).
+   * - A0, A2, H4, H5
+     - ``signoff sim signoff/miller.toml ac icmr --schematic`` on an
+       edited copy of the netlist, through ``-D netlist_folder=...``
+     - The rows of the ac and icmr benches at the eight corners, with
+       40 samples for the offset.
+   * - T1
+     - ``pytest tests/test_miller_second_simulation.py``
+     - The ac bench against a second simulation of the same netlist at
+       tt, 1.80 V and 27 C.
+   * - T2
+     - ``pytest tests/test_loop_probe.py``
+     - The loop-gain probe against behavioural two-pole loops.
+   * - N1
+     - ngspice ``noise`` of the noise bench at tt with the kit's combined
+       models, printing each device's share
+     - The sources of the input noise.
+   * - O1
+     - ngspice ``op`` of the follower at ss, 1.62 V and -40 C with the
+       kit's combined models, INP at 0.40 and 0.45 V
+     - The tail's headroom.
+
+5. Operating point
+==================
+
+In run S2 the supply current lies between 77.31 uA at ss_cold and
+82.84 uA at ff_hot, against the 80 uA that the four branches add up to.
+At tt it is 80.47 uA.
+
+The tail has least headroom at ss, 1.62 V and -40 C. In run O1 its
+source-drain voltage is 110 mV with the inputs at 0.40 V and 67 mV at
+0.45 V, against a saturation voltage of 89 mV. At the upper edge of the
+window the tail has therefore left saturation, and the rows taken there
+still hold, as section 6 shows.
+
+6. Results at schematic level
+=============================
+
+The table below gives each row's worst figure over the eight corners in
+run S2, ``signoff run signoff/miller.toml`` on commit 39755d8, with the
+corner where it falls. Every binding row holds at every corner. The rows
+stay open in sign-off only because the layout is not built yet, and each
+stands in signoff/pending as miller:spec:ROW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 16 16 26
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Corner
+   * - dc_gain
+     - ac.gain_db
+     - at least 60 dB
+     - 79.76 dB
+     - ff_hot_low
+   * - ugbw
+     - ac.ugbw_mhz
+     - at least 5 MHz
+     - 6.38 MHz
+     - ss_hot
+   * - phase_margin
+     - ac.pm_deg
+     - at least 55 deg
+     - 62.25 deg
+     - ff_cold
+   * - supply_current
+     - ac.idd_ua
+     - at most 100 uA
+     - 82.84 uA
+     - ff_hot
+   * - psrr
+     - ac.psrr_db
+     - at least 50 dB
+     - 66.87 dB
+     - ss_cold
+   * - gain_cm_low
+     - icmr.gain_low_db
+     - at least 60 dB
+     - 76.20 dB
+     - ff_hot_low
+   * - gain_cm_high
+     - icmr.gain_high_db
+     - at least 60 dB
+     - 80.91 dB
+     - ff_hot_low
+   * - ugbw_cm_low
+     - icmr.ugbw_low_mhz
+     - at least 5 MHz
+     - 6.36 MHz
+     - ss_hot
+   * - ugbw_cm_high
+     - icmr.ugbw_high_mhz
+     - at least 5 MHz
+     - 6.37 MHz
+     - ss_hot
+   * - psrr_cm_high
+     - icmr.psrr_high_db
+     - at least 50 dB
+     - 55.52 dB
+     - ss_cold
+   * - offset
+     - ac.offset_mv, mean and three sigma of 40 samples
+     - -6 to 6 mV
+     - -4.10 mV
+     - ff_hot
+   * - input_noise (stretch)
+     - noise.vn_nv
+     - at most 50 nV/rtHz
+     - 88.80 nV/rtHz, missed
+     - ss_hot
+   * - cmrr (stretch)
+     - ac.cmrr_db
+     - at least 70 dB
+     - 66.28 dB, missed
+     - ss_cold
+   * - area (stretch)
+     - miller_amp.area_um2
+     - at most 5000 um2
+     - not measured
+     - no layout yet
+
+The figures of the ac bench at each corner of run S2 are given below. The
+offset columns give the mean and the sigma of the 40 samples, which were
+read from the runs' logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 11 11 11 11 11 11 10 10
+
+   * - Corner
+     - Gain (dB)
+     - UGBW (MHz)
+     - PM (deg)
+     - IDD (uA)
+     - PSRR (dB)
+     - CMRR (dB)
+     - Offset mean (mV)
+     - Offset sigma (mV)
+   * - tt
+     - 83.66
+     - 8.57
+     - 66.65
+     - 80.47
+     - 89.35
+     - 77.23
+     - -0.28
+     - 1.22
+   * - ss_hot
+     - 80.64
+     - 6.38
+     - 68.84
+     - 80.50
+     - 84.78
+     - 67.97
+     - -0.44
+     - 1.21
+   * - ss_cold
+     - 86.31
+     - 8.55
+     - 67.65
+     - 77.31
+     - 66.87
+     - 66.28
+     - -0.16
+     - 1.21
+   * - ff_cold
+     - 85.42
+     - 12.22
+     - 62.25
+     - 80.89
+     - 92.86
+     - 84.21
+     - -0.18
+     - 1.20
+   * - ff_hot
+     - 79.86
+     - 8.53
+     - 64.53
+     - 82.84
+     - 89.73
+     - 68.72
+     - -0.45
+     - 1.22
+   * - ff_hot_low
+     - 79.76
+     - 8.26
+     - 64.80
+     - 80.66
+     - 85.37
+     - 68.60
+     - -0.44
+     - 1.22
+   * - ss_lowrc
+     - 84.18
+     - 9.93
+     - 63.70
+     - 81.64
+     - 91.78
+     - 77.32
+     - -0.28
+     - 1.21
+   * - ff_highrc
+     - 82.99
+     - 7.39
+     - 69.22
+     - 79.13
+     - 83.81
+     - 75.91
+     - -0.27
+     - 1.22
+
+The offset sigma of about 1.2 mV is the figure that the Lisma
+architecture, section 7.2, expects from the 80/1 pair and the 4/4 load.
+
+7. Phase margin and wiring
+==========================
+
+The schematic's phase margin is at least 62.25 deg at every corner in run
+S2, and ff_cold is the lowest. Design review R2 asks for the margin with
+wiring capacitance on the two high-impedance nodes at ff_cold, where the
+MIM capacitance is low. The wiring runs below add capacitance to VSS on a
+copy of the netlist. The first two place 60 fF and 150 fF on the two
+high-impedance nodes, first_out and OUT, in both assignments. The third
+places 60 fF on the mirror node load_gate and 150 fF on first_out, which
+lowers the mirror pole as R2 describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 48 22 22
+
+   * - Run
+     - Added capacitance
+     - UGBW (MHz)
+     - Phase margin (deg)
+   * - W4
+     - none
+     - 12.22
+     - 62.25
+   * - W1
+     - first_out 60 fF, OUT 150 fF
+     - 12.17
+     - 61.12
+   * - W2
+     - first_out 150 fF, OUT 60 fF
+     - 12.13
+     - 60.64
+   * - W3
+     - load_gate 60 fF, first_out 150 fF
+     - 11.96
+     - 59.24
+
+With M6 at 24/1, as section 7.2 of the architecture gives it, the same
+wiring left less room. Run W5 (first_out 60 fF, OUT 150 fF) gave
+56.92 deg and run W6 (load_gate 60 fF, first_out 150 fF) gave 55.09 deg.
+
+8. Sizing attempts
+==================
+
+With the sizes of the Lisma architecture, section 7.2, every binding row
+held at schematic level, but the phase margin at ff_cold was 58.24 deg,
+below the 60 deg that leaves room for the wiring of step 5. No row was
+missed, so no limit was at stake, and the attempts below looked for that
+room. Each ran the ac and icmr benches at the eight corners, with the
+offset over 40 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 13 13 13 13 14
+
+   * - Run
+     - Change from section 7.2
+     - Least PM (deg)
+     - Least gain (dB)
+     - Offset worst (mV)
+     - Least psrr_cm_high (dB)
+     - Outcome
+   * - A0
+     - none
+     - 58.24
+     - 80.06
+     - -3.95
+     - 55.42
+     - PM under 60 deg at ff_cold
+   * - A1 (S2)
+     - M6 24/0.5
+     - 62.25
+     - 79.76
+     - -4.10
+     - 55.52
+     - adopted
+   * - A2
+     - M3 and M4 4/2
+     - 62.33
+     - 77.76
+     - 4.78
+     - 53.51
+     - not adopted
+
+The shorter M6 raises its transconductance at the same 60 uA and lowers
+its gate capacitance, which moves the output pole and the right-half-plane
+zero up. It costs 0.3 dB of least DC gain and 0.15 mV of offset, and
+leaves the supply rejection where it was. The shorter load of A2 raises
+the margin by as much through the mirror pole, but its smaller gate area
+raises the offset's worst figure from 3.95 to 4.78 mV and takes 1.9 dB off
+the least psrr_cm_high, so it was not taken.
+
+The fault of the brief that halves Cc must still fail the phase margin
+row with A1. Run H4 draws four of the nine units and run H5 five. H4 gave
+margins of 40.75 to 52.21 deg, under 55 deg at all eight corners, and H5
+gave 47.61 to 57.91 deg, under 55 deg at five corners.
+
+9. Second simulation and hand check
+===================================
+
+Run T1 compares the ac bench with a second simulation of the same
+netlist at tt, in which the loop is broken by a 1e9 H inductor from OUT
+to INN and the test signal enters INN through a 1 F capacitor. The
+table below gives both figures and the tolerance of each test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 20 18 18
+
+   * - Figure
+     - ac bench
+     - Second simulation
+     - Difference
+     - Tolerance
+   * - DC gain
+     - 83.66 dB
+     - 83.66 dB
+     - 0.00 dB
+     - 0.5 dB
+   * - Unity crossing
+     - 8.574 MHz
+     - 8.584 MHz
+     - -0.12 %
+     - 3 %
+   * - Phase margin
+     - 66.65 deg
+     - 67.20 deg
+     - -0.55 deg
+     - 2 deg
+   * - PSRR at 1 kHz, against the open-loop gains
+     - 89.35 dB
+     - 89.35 dB
+     - 0.00 dB
+     - 1 dB
+   * - Offset, against a DC sweep of INN
+     - -0.2045 mV
+     - -0.2045 mV
+     - 0.0000 mV
+     - 0.05 mV
+
+The open loop leaves out the gate capacitance that INN puts on OUT, which
+accounts for most of the 0.55 deg. The unity crossing of 8.574 MHz was
+also compared with gm1/(2 pi Cc). At the operating point gm1 is
+84.30 uS, and Cc is 1503.06 fF by the kit's coefficients of 2.00 fF/um2
+and 0.19 fF/um, which gives 8.926 MHz, 3.95% above the bench, inside
+the 30% tolerance.
+
+Run T2 closes the same probe around behavioural two-pole loops whose
+figures follow from their element values by the closed form. The loops
+chosen for 54.5 and 55.5 deg measure 54.500 and 55.500 deg. The loop
+chosen for a 7.0 MHz unity crossing measures 7.0003 MHz against 6.9999 MHz
+by the closed form, and its DC gain of 60.00 dB matches. A loop with
+positive feedback at DC makes the probe report an error and print no
+figure.
+
+10. Noise and common-mode rejection
+===================================
+
+The stretch row input_noise is missed at every corner, with 73.47 to
+88.80 nV/rtHz in run S2. Run N1 gives the sources at tt, where the total
+is 83.47 nV/rtHz. The flicker noise of the load devices M3 and M4
+contributes 53.2 and 53.5 nV/rtHz at the output, about 80% of the noise
+power, and the input pair contributes 19.9 nV/rtHz each. A load of larger
+gate area would lower the noise but would lower the mirror pole with it.
+
+The stretch row cmrr is missed at four corners, with 66.28 dB at ss_cold
+as the least. Both stretch rows are printed by every run and gate
+nothing.
+
+11. Benches
+===========
+
+The three benches run the amplifier as a unity-gain follower with the
+2 pF load, INP at 0.40 V and 5 uA into IBIAS from a source on VDD. They
+share benches/loop_probe.inc, which puts the double-injection probe of
+Tian between OUT and INN and computes the loop gain from its two AC runs.
+The table below gives what each bench prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 52 36
+
+   * - Bench
+     - Analyses
+     - Figures
+   * - ac
+     - op, the probe's two AC runs at 0.40 V, AC on VDD, AC on INP and
+       on the probe's series source together
+     - idd_ua, offset_mv, gain_db, ugbw_mhz, pm_deg, psrr_db, cmrr_db
+   * - icmr
+     - the probe at 0.30 V and at 0.45 V, AC on VDD at 0.45 V
+     - gain_low_db, gain_high_db, ugbw_low_mhz, ugbw_high_mhz,
+       pm_low_deg, pm_high_deg, psrr_high_db
+   * - noise
+     - ``noise`` of the follower, referred to INP at 10 kHz
+     - vn_nv
+
+The DC gain is the loop gain at 0.1 Hz, the probe's first frequency. The
+phase margin is 180 deg plus the phase of the loop gain where it falls
+through 0 dB. The supply and common-mode rejections are read at 1 kHz
+from the follower's output, which carries the supply ripple divided by
+the PSRR, and the common-mode signal divided by the CMRR when INP and the
+probe's series source move together.
+
+12. Open items
+==============
+
+The layout is step 5, so every binding row is open in sign-off with the
+reason "layout not built yet (step 5)", and the area row is not measured.
+The faults halved_miller_cap and removed_mirror_finger come with the
+generator in step 5. The sizes of section 3 differ from the Lisma
+architecture, section 7.2, in M6 alone.

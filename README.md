@@ -16,6 +16,8 @@ After the sign-off, `make hand` compares two kinds of figure that `signoff` does
 
     make test signoff hand
 
+`make xschem` netlists the hand-drawn schematic of the Miller amplifier, xschem/miller_amp.sch, into build/xschem/miller_amp.spice with the kit's xschemrc. The Miller configuration, signoff/miller.toml, simulates that netlist at every corner until its layout exists, and `make signoff` prints the time of each configuration's run. `make test` also runs the loop-gain probe of the benches against behavioural two-pole loops (tests/test_loop_probe.py) and compares the Miller ac bench at tt with a second simulation of the same netlist with its loop broken by an inductor (tests/test_miller_second_simulation.py). `make wiring` is a study outside CI that adds capacitance to named nets of a copy of the netlist and runs the ac bench at ff_cold, for example `make wiring WIRING="first_out:60f OUT:150f"`.
+
 `make views` copies the built LEF into lef/, where it is committed. `make test` has OpenROAD read every committed view after the kit's technology LEF, through checks/lef_read.py. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
 
 ## 2. Tools
@@ -29,6 +31,7 @@ The project needs the tools below. CI installs pytest itself and fails when any 
 | ngspice, Magic, netgen, KLayout | run by `signoff` and by the own checks |
 | Python with the klayout module, named by $PYTHON_EXE | the guard-ring check and its tests |
 | OpenROAD (`openroad`) | the test that reads every committed LEF view after the kit's technology LEF |
+| xschem | netlisting the amplifier schematics in batch |
 | Python 3 with pytest | the own checks and their tests |
 | sky130A under $PDK_ROOT | layers, rules and models |
 
@@ -42,7 +45,8 @@ Only a last line of SIGNOFF PASS from `signoff run` means that a configuration i
 | cells.toml | every cell that is built, with its parameters |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | checks/ | the project's own checks |
-| benches/ | ngspice testbenches that `signoff` runs |
+| xschem/ | hand-drawn amplifier schematics and their symbols |
+| benches/ | ngspice testbenches that `signoff` runs, and the loop-gain probe that they include |
 | tests/ | cargo and pytest tests; tests/cases holds inputs written here |
 | lef/ | committed LEF views |
-| doc/ | datasheets and the design review table |
+| doc/ | datasheets (primitives, miller_amp) and the design review table |
