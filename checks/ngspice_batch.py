@@ -59,17 +59,10 @@ def parse_output(text: str, vectors: Sequence[str], begin: str,
         match = VALUE.match(line)
         if match is None:
             raise CheckError(f"ngspice output line {line!r} is garbled")
-        name, number = match.group(1).lower(), float(match.group(2))
-        if name in values:
-            raise CheckError(f"ngspice printed {name} twice")
-        if not math.isfinite(number):
-            raise CheckError(f"ngspice printed {name} = {number}")
-        values[name] = number
+        add_value(values, match.group(1).lower(), float(match.group(2)))
 
     # Every vector present
-    missing = [v for v in vectors if v not in values]
-    if missing:
-        raise CheckError(f"ngspice output lacks {', '.join(missing)}")
+    require(values, vectors)
     extra = [v for v in values if v not in vectors]
     if extra:
         raise CheckError(f"ngspice output holds unexpected {extra}")
@@ -99,17 +92,26 @@ def read_figures(text: str, names: Sequence[str]) -> Dict[str, float]:
         name, field = parts
         if re.fullmatch(NUMBER, field.strip()) is None:
             raise CheckError(f"figure line {line.strip()!r} is garbled")
-        if name in values:
-            raise CheckError(f"ngspice printed {name} twice")
-        number = float(field)
-        if not math.isfinite(number):
-            raise CheckError(f"ngspice printed {name} = {number}")
-        values[name] = number
+        add_value(values, name, float(field))
 
+    require(values, names)
+    return values
+
+
+def add_value(values: Dict[str, float], name: str, number: float) -> None:
+    """Record one printed value, which must be new and finite."""
+    if name in values:
+        raise CheckError(f"ngspice printed {name} twice")
+    if not math.isfinite(number):
+        raise CheckError(f"ngspice printed {name} = {number}")
+    values[name] = number
+
+
+def require(values: Dict[str, float], names: Sequence[str]) -> None:
+    """Stop when any of the names was not printed."""
     missing = [name for name in names if name not in values]
     if missing:
         raise CheckError(f"ngspice output lacks {', '.join(missing)}")
-    return values
 
 
 def check_log(stdout: str, stderr: str) -> None:

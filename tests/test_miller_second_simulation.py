@@ -309,7 +309,7 @@ def test_loop_phase_margin(bench, open_loop):
     assert result.passed, result.line
 
 
-# ---- Unity crossing by hand -------------------------------------------------
+# ---- Unity crossing against gm1 over 2 pi Cc --------------------------------
 
 def test_unity_crossing_against_gm_over_cc(bench, open_loop):
     capacitance_f = mim_capacitance_ff(NETLIST, COMPENSATION) * 1e-15
