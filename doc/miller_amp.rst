@@ -160,8 +160,10 @@ had M6 at 24/1.
      - The ac bench at ff_cold with capacitance to VSS added on named
        nets of a copy of the netlist (design review R2).
    * - A0, A2, H4, H5
-     - ``signoff sim signoff/miller.toml ac icmr --schematic`` on an
-       edited copy of the netlist, through ``-D netlist_folder=...``
+     - ``signoff sim signoff/miller.toml ac icmr --schematic`` with
+       ``-D netlist_folder=FOLDER``, where FOLDER holds a copy of the
+       schematic with the sizes of section 8, netlisted by xschem as
+       ``make xschem`` does
      - The rows of the ac and icmr benches at the eight corners, with
        40 samples for the offset.
    * - T1
