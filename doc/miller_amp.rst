@@ -511,6 +511,11 @@ table below gives both figures and the tolerance of each test.
      - 89.35 dB
      - 0.00 dB
      - 1 dB
+   * - CMRR at 1 kHz, against the open-loop gains
+     - 77.23 dB
+     - 77.23 dB
+     - 0.00 dB
+     - 1 dB
    * - Offset, against a DC sweep of INN
      - -0.2045 mV
      - -0.2045 mV

@@ -36,6 +36,7 @@ MARGIN_TOLERANCE_DEG     = 2.0
 GAIN_TOLERANCE_DB        = 0.5
 HAND_TOLERANCE_PERCENT   = 30.0
 PSRR_TOLERANCE_DB        = 1.0
+CMRR_TOLERANCE_DB        = 1.0
 OFFSET_TOLERANCE_MV      = 0.05
 
 # Hand coefficients of one cap_mim_m3_1 unit, area and perimeter.
@@ -47,7 +48,8 @@ COMPENSATION             = "XCc"
 BENCH_FIGURES     = ["idd_ua", "offset_mv", "gain_db", "ugbw_mhz", "pm_deg",
                      "psrr_db", "cmrr_db"]
 OPEN_LOOP_FIGURES = ["open_gm1_us", "open_gain_db", "open_unity_mhz",
-                     "open_margin_deg", "open_differential_db", "open_supply_db"]
+                     "open_margin_deg", "open_differential_db", "open_common_db",
+                     "open_supply_db"]
 SWEEP_FILE        = "miller_offset_sweep.txt"
 SWEEP_HEADER      = ["v-sweep", "v(out)"]
 SWEEP_FIGURES     = ["open_sweep_points"]
@@ -329,6 +331,15 @@ def test_supply_rejection(bench, open_loop):
     assert result.passed, result.line
 
 
+# ---- Common-mode rejection --------------------------------------------------
+
+def test_common_mode_rejection(bench, open_loop):
+    open_cmrr_db = open_loop["open_differential_db"] - open_loop["open_common_db"]
+    result       = compare_absolute("cmrr_db", bench["cmrr_db"], open_cmrr_db,
+                                    CMRR_TOLERANCE_DB, "dB")
+    assert result.passed, result.line
+
+
 # ---- Offset -----------------------------------------------------------------
 
 def test_offset(bench, sweep):
@@ -344,6 +355,7 @@ def test_offset(bench, sweep):
     (GAIN_TOLERANCE_DB,    "dB"),
     (MARGIN_TOLERANCE_DEG, "deg"),
     (PSRR_TOLERANCE_DB,    "dB"),
+    (CMRR_TOLERANCE_DB,    "dB"),
     (OFFSET_TOLERANCE_MV,  "mV"),
 ])
 @pytest.mark.parametrize("factor, passed", [

@@ -1,4 +1,4 @@
-* miller_open_loop_ac   Open-loop gain and supply gain of miller_amp
+* miller_open_loop_ac   Open-loop, common-mode and supply gain of miller_amp
 * -----------------------------------------------------------------------------
 * The follower of the ac bench with its loop opened at INN, a second
 * simulation of the probe's figures. A 1e9 H inductor carries OUT's DC level
@@ -55,7 +55,7 @@ echo "open_unity_mhz = $&open_unity_mhz"
 echo "open_margin_deg = $&open_margin_deg"
 alter vtest acmag = 0
 
-* ---- Differential and supply gain at 1 kHz ----------------------------------
+* ---- Differential, common-mode and supply gain at 1 kHz ---------------------
 
 * Vtest carries no AC now, so the 1 F capacitor holds INN at AC ground.
 alter vinp acmag = 1
@@ -63,6 +63,15 @@ ac lin 1 1k 1k
 let open_differential_db = db(v(out))
 echo "open_differential_db = $&open_differential_db"
 alter vinp acmag = 0
+
+* Both inputs carry the same AC, INN through the 1 F capacitor.
+alter vinp acmag = 1
+alter vtest acmag = 1
+ac lin 1 1k 1k
+let open_common_db = db(v(out))
+echo "open_common_db = $&open_common_db"
+alter vinp acmag = 0
+alter vtest acmag = 0
 
 alter vsupply acmag = 1
 ac lin 1 1k 1k
