@@ -11,12 +11,11 @@ Ibias    vdd  ibias  dc 5u
 Vinp     inp  0      dc 0.40 ac 0
 Cload    loop_drive  0  2p
 
-
 * ---- Operating point --------------------------------------------------------
 
 .control
 op
-* current leaves the plus terminal of Vsupply into the circuit, so i(vsupply) is negative
+* Vsupply's current counts from its plus node, so i(vsupply) is negative.
 let idd_ua    = -i(vsupply) * 1e6
 let offset_mv = (v(loop_drive) - v(inp)) * 1e3
 echo "idd_ua = $&idd_ua"

@@ -11,7 +11,6 @@ Ibias    vdd  ibias  dc 5u
 Vinp     inp  0      dc 0.40 ac 0
 Cload    loop_drive  0  2p
 
-
 * ---- Loop gain at both edges ------------------------------------------------
 
 .control

@@ -19,10 +19,11 @@
 *
 *     loop_source        the DC source whose level is stepped
 *     loop_levels        the levels, one measurement each
-*     loop_gain_names    the printed name of the DC loop gain (dB), per level
-*     loop_unity_names   the printed name of the unity crossing (MHz), per level
-*     loop_margin_names  the printed name of the phase margin (deg), per level
+*     loop_gain_names    the printed names of the DC loop gain (dB)
+*     loop_unity_names   the printed names of the unity crossing (MHz)
+*     loop_margin_names  the printed names of the phase margin (deg)
 *
+* Each name list holds one name a level, in the order of loop_levels.
 * Without loop_levels the probe only closes the loop, with both sources at
 * zero. The first frequency, 0.1 Hz, stands for DC.
 
@@ -63,14 +64,15 @@ if $?loop_levels
     let loop_i1 = -{$loop_voltage_plot}.i(vloop_voltage)
     let loop_v2 = v(loop_return)
     let loop_i2 = -i(vloop_voltage)
-    let loop_d  = 2 * (loop_i1 * loop_v2 - loop_v1 * loop_i2) + loop_v1 + loop_i2
+    let loop_d  = 2 * (loop_i1 * loop_v2 - loop_v1 * loop_i2)
+    let loop_d  = loop_d + loop_v1 + loop_i2
     let loop_gain  = loop_d / (1 - loop_d)
     let loop_db    = db(loop_gain)
     let loop_phase = 180 / pi * cph(loop_gain)
 
     * ---- Figures ------------------------------------------------------------
 
-    * A loop that never falls through 0 dB fails the measure, and the run with it.
+    * A loop that never falls through 0 dB fails the measure and the run.
     meas ac loop_unity_hz when loop_db = 0 fall = 1
     meas ac loop_phase_deg find loop_phase at = loop_unity_hz
     let loop_gain_db    = loop_db[0]
@@ -84,7 +86,7 @@ if $?loop_levels
       echo "$loop_unity_names[$loopindex] = $&loop_unity_mhz"
       echo "$loop_margin_names[$loopindex] = $&loop_margin_deg"
     else
-      echo "Error: loop gain at DC is not positive, so the loop is not in negative feedback"
+      echo "Error: loop gain at DC is not positive, no negative feedback"
     end
   end
   alter vloop_voltage acmag = 0

@@ -10,8 +10,9 @@ Ibias    vdd  ibias  dc 5u
 Vinp     inp  0      dc 0.40 ac 1
 Cload    loop_drive  0  2p
 
-
 .include loop_probe.inc
+
+* ---- Spot noise at 10 kHz ---------------------------------------------------
 
 .control
 noise v(loop_drive) vinp lin 1 10k 10k

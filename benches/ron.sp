@@ -14,7 +14,7 @@ Vbody    vss  0  0
 
 .control
 op
-* current leaves Vdrain's plus terminal into the drain, so i(vdrain) is negative
+* Vdrain's current counts from its plus node, so i(vdrain) is negative.
 let ron_ohm = 0.05 / (-i(vdrain))
 print ron_ohm
 .endc
