@@ -7,9 +7,8 @@
 * times r_return / (r_return + r_drive), w1 is 1 / (r_first c_first) and w2 is
 * 1 / (r_second c_second). The value of gain_open is negative, so Esense does
 * not invert, T0 is -1000 and the feedback is positive at DC. With gain_open at
-* +1100 this is the 54.5 degree loop of loop_margin_low.sp. The test computes
-* that margin from the values below and asserts what the probe prints for this
-* loop.
+* +1100 this is the 54.5 degree loop of loop_margin_low.sp. The test expects
+* the probe to report an error for this loop and to print no figure.
 
 * ---- Loop values ------------------------------------------------------------
 
