@@ -9,10 +9,10 @@ use common::{all_cells_toml, assert_named_errors, assert_on_grid};
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry};
 use lisma::geom::Rect;
-use lisma::prim::mirror::{mirror, MirrorParams};
+use lisma::prim::mirror::{mirror, rows, MirrorParams};
 use lisma::tech::{check_kit, DeviceKind, Layer, RULES};
 use lisma::tile::mos::{self, StripParams};
-use lisma::tile::pattern;
+use lisma::tile::pattern::{self, Slot, Terminal};
 
 fn params(kind: DeviceKind, width: i64, length: i64, fingers: u32, ratios: Vec<u32>, pattern: Option<&str>) -> MirrorParams {
     MirrorParams {
@@ -108,11 +108,12 @@ fn pmos_strip_has_psdm_and_lvt_has_lvtn() {
 // ---- Finger runs ------------------------------------------------------------
 
 #[test]
-fn odd_finger_count_rejected() {
-    let err = mirror(&params(DeviceKind::Nfet, 1000, 500, 3, vec![1, 2], None)).unwrap_err();
-    assert_eq!(err.parameter, "fingers");
+fn odd_run_without_break_rejected() {
     let err = mirror(&params(DeviceKind::Nfet, 1000, 500, 2, vec![1, 1], Some("DABBAD"))).unwrap_err();
     assert_eq!(err.parameter, "fingers");
+    // with no pattern given, the generator draws the break itself
+    let cell = mirror(&params(DeviceKind::Nfet, 1000, 500, 3, vec![1, 2], None)).unwrap();
+    assert_eq!(cell.circuit.devices.iter().filter(|d| d.name == "M1").count(), 1);
 }
 
 // ---- Centroids --------------------------------------------------------------
@@ -149,6 +150,105 @@ fn lopsided_pattern_reports_its_error() {
     let (errors, pitch) = centroid_errors(&cell);
     // A sits one finger pitch left of the centre and B one pitch right
     assert_eq!(errors, vec![pitch, pitch]);
+}
+
+// ---- Automatic pattern sweep ------------------------------------------------
+
+/// Sweep cases whose outputs miss the reference's centroid by more than one
+/// finger pitch. Two single fingers with different drains cannot share a
+/// diffusion, so a break always lies between them.
+const LISTED_MISSES: [(&str, &[u32], u32); 6] = [
+    ("nfet_01v8",     &[1, 1],    1),
+    ("nfet_01v8",     &[1, 1, 1], 1),
+    ("nfet_01v8_lvt", &[1, 1],    1),
+    ("nfet_01v8_lvt", &[1, 1, 1], 1),
+    ("pfet_01v8",     &[1, 1],    1),
+    ("pfet_01v8",     &[1, 1, 1], 1),
+];
+
+/// Every run of one device ends on a source, or on a drain against a break.
+fn runs_end_on_sources(row: &[Slot]) -> Result<(), String> {
+    let parts = pattern::islands(row).map_err(|e| e.to_string())?;
+    let last = parts.len() - 1;
+    for (index, island) in parts.iter().enumerate() {
+        let n = island.gates.len();
+        let mut start = 0;
+        while start < n {
+            let mut end = start;
+            while end < n && island.gates[end] == island.gates[start] {
+                end += 1;
+            }
+            if let Slot::Finger(device) = island.gates[start] {
+                for edge in [start, end] {
+                    let against_break = (edge == 0 && index > 0) || (edge == n && index < last);
+                    if island.terminals[edge] != Terminal::Source && !against_break {
+                        return Err(format!("device {} ends on a drain at terminal {edge} of island {index}", pattern::letter(device)));
+                    }
+                }
+            }
+            start = end;
+        }
+    }
+    Ok(())
+}
+
+#[test]
+fn automatic_pattern_sweep() {
+    let mut lists: Vec<Vec<u32>> = (1..=4).map(|k| vec![1, k]).collect();
+    for j in 1..=4 {
+        for k in 1..=4 {
+            lists.push(vec![1, j, k]);
+        }
+    }
+    let sizes = [(DeviceKind::Nfet, 1000, 500), (DeviceKind::NfetLvt, 420, 150), (DeviceKind::Pfet, 2000, 1000)];
+    let mut cases = 0;
+    let mut misses = Vec::new();
+    for (kind, width, length) in sizes {
+        for ratios in &lists {
+            for fingers in 1..=4 {
+                cases += 1;
+                let p = params(kind, width, length, fingers, ratios.clone(), None);
+                let label = format!("{} {:?} {} fingers a unit", kind.name(), ratios, fingers);
+                let cell = mirror(&p).unwrap_or_else(|e| panic!("{label}: {e}"));
+                let row = rows(&p).unwrap().remove(0);
+
+                // dummies at the ends only
+                assert!(row.starts_with(&[Slot::Dummy]) && row.ends_with(&[Slot::Dummy]), "{label}");
+                assert_eq!(row.iter().filter(|s| **s == Slot::Dummy).count(), 2, "{label}");
+                if let Err(e) = runs_end_on_sources(&row) {
+                    panic!("{label}: {e}");
+                }
+
+                // outputs against the reference, from the built cell
+                let offset = |letter: char| common::figure(&cell, &format!("centroid_offset_nm.{letter}"));
+                let pitch = common::figure(&cell, "finger_pitch_nm");
+                let spread = (1..ratios.len())
+                    .map(|i| (offset(pattern::letter(i)) - offset('A')).abs())
+                    .fold(0.0, f64::max);
+                if spread > pitch {
+                    misses.push((kind.name().to_string(), ratios.clone(), fingers));
+                    println!("miss: {label}, pattern {}, outputs {spread:.0} nm from the reference, pitch {pitch:.0} nm", pattern::format(&[row]));
+                }
+            }
+        }
+    }
+    let listed: Vec<(String, Vec<u32>, u32)> =
+        LISTED_MISSES.iter().map(|(kind, ratios, fingers)| (kind.to_string(), ratios.to_vec(), *fingers)).collect();
+    println!("automatic pattern sweep: {cases} cases, {} misses, {} listed", misses.len(), listed.len());
+    assert_eq!(cases, 240);
+    assert_eq!(misses, listed, "the misses differ from the listed ones");
+}
+
+#[test]
+fn signed_offsets_match_errors() {
+    for cell in all_cells_toml().iter().filter(|c| c.figures.iter().any(|(k, _)| k.starts_with("centroid_offset_nm."))) {
+        for (key, value) in &cell.figures {
+            if let Some(letter) = key.strip_prefix("centroid_offset_nm.") {
+                let error = common::figure(cell, &format!("centroid_error_nm.{letter}"));
+                assert!((value.abs() - error).abs() <= 1.0, "{}: offset {value} against error {error}", cell.name);
+            }
+        }
+    }
 }
 
 // ---- Invalid parameters -----------------------------------------------------

@@ -71,12 +71,12 @@ pub fn check(params: &MirrorParams) -> Result<(), Error> {
     mos::check_params(&StripParams { kind: params.kind, width: params.width, length: params.length })
 }
 
-/// Rows of the mirror's pattern, from the parameters or the default interleave.
+/// Rows of the mirror's pattern, from the parameters or the automatic pattern.
 pub fn rows(params: &MirrorParams) -> Result<Vec<Vec<Slot>>, Error> {
     let counts: Vec<usize> = params.ratios.iter().map(|r| (*r * params.fingers_per_unit) as usize).collect();
     let rows = match &params.pattern {
         Some(text) => pattern::parse(text, counts.len())?,
-        None => vec![pattern::symmetric_row(&counts, params.dummies as usize)?],
+        None => vec![pattern::automatic_row(&counts, params.dummies as usize, mos::row_geometry(params.length))?],
     };
     if rows.len() != 1 {
         return Err(Error::new("pattern", "the mirror is drawn in one row".to_string()));
@@ -185,9 +185,12 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
     ports.push(rail.to_string());
     cell.circuit = Circuit { name: params.name.clone(), ports, devices, ..Default::default() };
 
-    // centroid errors, reported in nm
+    // centroid errors and signed offsets, reported in nm
     for (device, error) in mos::centroid_errors(&strip, count).iter().enumerate() {
         cell.figures.push((format!("centroid_error_nm.{}", pattern::letter(device)), *error as f64));
+    }
+    for (device, offset) in mos::centroid_offsets(&strip, count).iter().enumerate() {
+        cell.figures.push((format!("centroid_offset_nm.{}", pattern::letter(device)), *offset));
     }
     cell.figures.push(("finger_pitch_nm".to_string(), (mos::TERMINAL_WIDTH + params.length) as f64));
     Ok(cell)

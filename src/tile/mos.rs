@@ -6,7 +6,7 @@ use crate::cell::Cell;
 use crate::geom::Rect;
 use crate::netlist::Mos;
 use crate::tech::{DeviceKind, Layer, RULES};
-use crate::tile::pattern::{islands, Slot, Terminal};
+use crate::tile::pattern::{islands, RowGeometry, Slot, Terminal};
 use crate::Error;
 
 /// Gate edge to diffusion contact, 5 nm over licon.11.
@@ -14,6 +14,11 @@ pub const GATE_TO_CONTACT: i64 = RULES.licon_gate_space + 5;
 
 /// Width of every source or drain region along the strip.
 pub const TERMINAL_WIDTH: i64 = 2 * GATE_TO_CONTACT + RULES.licon_size;
+
+/// Gate pitch of a strip, and the width that a diffusion break adds to it.
+pub fn row_geometry(length: i64) -> RowGeometry {
+    RowGeometry { pitch: TERMINAL_WIDTH + length, break_width: RULES.diff_space + TERMINAL_WIDTH }
+}
 
 /// Width of the met1 strap over each terminal.
 pub const STRAP_WIDTH: i64 = 260;
@@ -375,6 +380,28 @@ pub fn centroid_errors(strip: &Strip, devices: usize) -> Vec<i64> {
             let sum: i64 = xs.iter().sum();
             // twice the centroid, compared with twice the centre
             ((sum - centre2 * xs.len() as i64) / (2 * xs.len() as i64)).abs()
+        })
+        .collect()
+}
+
+/// Signed centroid of each device along the row, in nm, from the centre of
+/// the span from the first to the last gate; negative is to the left.
+pub fn centroid_offsets(strip: &Strip, devices: usize) -> Vec<f64> {
+    let first = strip.gates.first().map(|g| g.x0).unwrap_or(0);
+    let last = strip.gates.last().map(|g| g.x1).unwrap_or(0);
+    let centre = (first + last) as f64 / 2.0;
+    (0..devices)
+        .map(|i| {
+            let xs: Vec<f64> = strip
+                .gates
+                .iter()
+                .filter(|g| g.slot == Slot::Finger(i))
+                .map(|g| (g.x0 + g.x1) as f64 / 2.0)
+                .collect();
+            if xs.is_empty() {
+                return 0.0;
+            }
+            xs.iter().sum::<f64>() / xs.len() as f64 - centre
         })
         .collect()
 }
