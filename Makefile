@@ -4,6 +4,8 @@
 
 CARGO          ?= cargo
 PYTHON         ?= python3
+VENV           := .venv
+TEST_PYTHON    ?= $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 PDK_ROOT       ?= /opt/pdk
 XSCHEM         ?= xschem
@@ -15,6 +17,18 @@ SCHEMATICS     := miller_amp
 .PHONY: all cells views xschem check test signoff hand bench wiring clean
 
 all: cells
+
+# ---- Python environment -----------------------------------------------------
+
+# pytest goes into a venv in the clone, because the system Python is
+# externally managed and refuses pip installs. A TEST_PYTHON given on the
+# command line is used as it is.
+PYTEST_STAMP := $(if $(filter $(VENV)/bin/python,$(TEST_PYTHON)),$(VENV)/pytest.stamp)
+
+$(VENV)/pytest.stamp:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest
+	touch $@
 
 # ---- Build ------------------------------------------------------------------
 
@@ -56,9 +70,9 @@ check: cells
 	$(KLAYOUT_PYTHON) checks/guard_ring.py $(MOS_GDS)
 	$(PYTHON) checks/mirror_ratio.py build/spice/mirror_p_bias.spice mirror_p_bias 1,2,12
 
-test: cells xschem
+test: cells xschem $(PYTEST_STAMP)
 	$(CARGO) test --release --locked
-	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
+	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(TEST_PYTHON) -m pytest -q tests
 
 # ---- Sign-off ---------------------------------------------------------------
 
@@ -102,4 +116,4 @@ wiring: build/xschem/miller_amp.spice
 		--samples 0 -D netlist_folder=build/wiring --out build/wiring/sim
 
 clean:
-	rm -rf build target
+	rm -rf build target $(VENV)
