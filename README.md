@@ -12,6 +12,8 @@ The tests and the sign-off run with:
 
     make test signoff
 
+On its first run `make test` makes a Python environment in .venv and installs pytest there from PyPI, because the system Python refuses pip installs. A Python that already has pytest can be named instead with `TEST_PYTHON=/path/to/python`.
+
 After the sign-off, `make hand` compares two kinds of figure that `signoff` does not simulate again with hand calculations. The capacitance that the generator reports for each MIM array group is held within 10% of an ngspice AC run of the extracted cell (checks/cap_hand.py). The boost switch's on-resistance from the ron bench is held within 20% of its channel resistance from the kit model plus its diffusion contacts (checks/ron_hand.py). This is the command that the tests and CI run:
 
     make test signoff hand
@@ -22,7 +24,7 @@ After the sign-off, `make hand` compares two kinds of figure that `signoff` does
 
 ## 2. Tools
 
-The project needs the tools below. CI installs pytest itself and fails when any other tool is missing.
+The project needs the tools below. The Makefile installs pytest itself, and CI fails when any other tool is missing.
 
 | Tool | Used for |
 |---|---|
@@ -32,7 +34,7 @@ The project needs the tools below. CI installs pytest itself and fails when any 
 | Python with the klayout module, named by $PYTHON_EXE | the guard-ring check and its tests |
 | OpenROAD (`openroad`) | the test that reads every committed LEF view after the kit's technology LEF |
 | xschem | netlisting the amplifier schematics in batch |
-| Python 3 with pytest | the own checks and their tests |
+| Python 3 with its venv module | the own checks, and the venv in which pytest runs their tests |
 | sky130A under $PDK_ROOT | layers, rules and models |
 
 Only a last line of SIGNOFF PASS from `signoff run` means that a configuration is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints. No release is cut while that list holds a row.
