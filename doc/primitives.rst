@@ -66,14 +66,22 @@ unit of a mirror, one side of a pair, or the whole switch.
      - nfet_01v8
      - W 2 um, L 4 um, 2 fingers a unit, ratio 1:1, pattern
        ``DA|BB|AD``
+   * - mirror_n_bias
+     - mirror
+     - nfet_01v8
+     - W 2 um, L 2 um, 2 fingers a unit, ratio 1:1, automatic pattern
    * - mirror_p_bias
      - mirror
      - pfet_01v8
-     - W 4 um, L 1 um, 4 fingers a unit, ratio 1:2:12
+     - W 4 um, L 1 um, 4 fingers a unit, ratio 1:2:12, automatic pattern
    * - mirror_lvt_x4
      - mirror
      - nfet_01v8_lvt
-     - W 1 um, L 0.5 um, 2 fingers a unit, ratio 1:4
+     - W 1 um, L 0.5 um, 2 fingers a unit, ratio 1:4, automatic pattern
+   * - mirror_lvt_x3
+     - mirror
+     - nfet_01v8_lvt
+     - W 1 um, L 0.5 um, 1 finger a unit, ratio 1:3, automatic pattern
    * - diffpair_p_input
      - diffpair
      - pfet_01v8
@@ -122,6 +130,11 @@ found.
      - 195.8
      - 8.1
      - IN OUT VSS
+   * - mirror_n_bias
+     - 17.22 x 6.70
+     - 115.4
+     - 5.6
+     - IN OUT VSS
    * - mirror_p_bias
      - 82.45 x 9.41
      - 775.9
@@ -131,6 +144,11 @@ found.
      - 11.84 x 5.70
      - 67.5
      - 5.5
+     - IN OUT VSS
+   * - mirror_lvt_x3
+     - 7.66 x 5.70
+     - 43.7
+     - 2.8
      - IN OUT VSS
    * - diffpair_p_input
      - 18.06 x 30.17
@@ -163,19 +181,122 @@ found.
      - 39.1
      - A B BOT VSS
 
-The generator's centroid error is 0 nm for every device of every mirror
-and pair and for every group of both arrays (run B1).
+The generator's centroid error is 0 nm for every device of every pair,
+for every group of both arrays and for every device of every mirror but
+mirror_lvt_x3, whose offsets section 5.2 gives (run B2).
 
 5. Current mirror
 =================
 
+5.1 Design
+----------
+
 A mirror is one strip of fingers. The units are interleaved so that each
-output's centroid sits on the reference's, and a unit of one finger ends
-on a diffusion break. The active gates rise to a shared poly bar, which
-is tied to the reference drain IN. Each drain net has its own met2 track
-above the bar, and the sources run down on met1 to the ring. The port
-order is IN, the outputs (OUT, or OUT1 and on), then the rail, VDD for a
-PMOS mirror and VSS for an NMOS one.
+output's centroid sits on or near the reference's, and a run of one
+device with an odd number of fingers ends on a diffusion break. The
+active gates rise to a shared poly bar, which is tied to the reference
+drain IN. Each drain net has its own met2 track above the bar, and the
+sources run down on met1 to the ring. The port order is IN, the outputs
+(OUT, or OUT1 and on), then the rail, VDD for a PMOS mirror and VSS for
+an NMOS one. The generator reports each device's centroid as a signed
+offset from the centre of the strip's gates, negative to the left, and
+as its magnitude.
+
+5.2 Automatic pattern
+---------------------
+
+When cells.toml gives no pattern, the generator chooses one for any
+ratio list and finger count. Each device puts a quarter of its fingers,
+in pairs, into each half of the strip, and the two halves mirror each
+other about the centre, so these fingers keep every centroid on the
+centre. Within a half the pairs are interleaved so that every device is
+spread along it. The fingers left over, up to three a device, fill the
+centre. The generator tries every order of them, with every choice of
+break sides that ends each odd run on a break, and keeps the order that
+puts the outputs' centroids nearest the reference's. Ties go to the
+least offset of any device and then to the fewest breaks. No break is
+drawn next to a dummy, so the dummies stay at the strip's ends and share
+diffusion only with a source.
+
+The search is bounded by count. A centre with more than 5040 orders
+has each leftover pair split into two single fingers that flank it
+symmetrically, and a ratio list with more than seven devices of odd
+finger count is refused with an error that names the ratio. A pattern
+given in cells.toml is drawn as it is, and an odd run in it without a
+break is refused with an error that names the fingers.
+
+The table below gives the pattern that the generator chose for each
+mirror of cells.toml that names none, and the devices' centroid offsets
+from run B2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 34 20 14
+
+   * - Cell
+     - Fingers
+     - Pattern
+     - Offsets (nm)
+     - Pitch (nm)
+   * - mirror_p_bias
+     - 4, 8, 48
+     - one mirrored row of pairs, no break
+     - 0, 0, 0
+     - 1290
+   * - mirror_n_bias
+     - 2, 2
+     - ``DA|BB|AD``
+     - 0, 0
+     - 2290
+   * - mirror_lvt_x4
+     - 2, 8
+     - ``DBBBBAABBBBD``
+     - 0, 0
+     - 790
+   * - mirror_lvt_x3
+     - 1, 3
+     - ``DB|ABBD``
+     - -115, +225
+     - 790
+
+The cargo test ``automatic_pattern_sweep`` in ``tests/mirror.rs`` builds
+240 mirrors without a pattern. They are the ratio lists 1:k and 1:j:k
+for j and k from 1 to 4, with 1 to 4 fingers a unit, on nfet_01v8 at
+1/0.5 um, nfet_01v8_lvt at 0.42/0.15 um and pfet_01v8 at 2/1 um a finger.
+Every case builds, holds one dummy at each end and none inside, and ends
+every run on a source or on a drain against a break. In 234 cases every
+output's centroid lies within one finger pitch of the reference's. The
+six misses are listed in the test, which fails if the misses change.
+They are the mirrors 1:1 and 1:1:1 with one finger a unit, on each of the
+three device kinds. Two single fingers with different drains cannot
+share a diffusion, so a break always lies between them. The table below
+gives their distance from the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 28 28
+
+   * - Device
+     - Pattern of 1:1
+     - Output to reference (nm)
+     - Finger pitch (nm)
+   * - nfet_01v8
+     - ``DA|BD``
+     - 1350
+     - 790
+   * - nfet_01v8_lvt
+     - ``DA|BD``
+     - 1000
+     - 440
+   * - pfet_01v8
+     - ``DA|BD``
+     - 1850
+     - 1290
+
+The 1:1:1 mirrors draw ``DB|A|CD``, whose outputs lie the same distance
+from the reference on either side. A designer who needs these mirrors
+matched gives each unit two fingers, which the generator draws with all
+centroids on the centre.
 
 6. Differential pair
 ====================
