@@ -34,7 +34,8 @@ OUTPUTS           = [("out1_error_pct", "gain_out1", 2.0),
                      ("out2_error_pct", "gain_out2", 12.0)]
 NAMES             = [name for name, _, _ in OUTPUTS]
 
-GAIN              = re.compile(r"^\.param (gain_out\d) += (\S+)$", re.MULTILINE)
+GAIN              = re.compile(r"^\.param (gain_out\d) += (\S+)$",
+                               re.MULTILINE)
 
 
 # ---- Decks ------------------------------------------------------------------
@@ -59,7 +60,7 @@ def with_gains(text: str, gains: Dict[str, float]) -> str:
 
 
 def bench_deck(bench: Path, include: Optional[str]) -> str:
-    """The committed bench after a title, the supply and the mirror's include."""
+    """The committed bench behind a title, the supply and the include."""
     lines = bench.read_text(encoding="ascii").splitlines()
     if not lines or not lines[0].startswith("*"):
         raise CheckError(f"deck {bench} has no title line")
