@@ -23,9 +23,10 @@ cell of taps alone holds no device for LVS.
 =============================
 
 Every figure in sections 4 to 9 comes from one of the runs below, all
-made on commit 140cdb2, except the design attempts of sections 7.2 and
-8.2. Those were made in a scratch copy with ``signoff extract`` and
-ngspice at tt and 27 C, on the commits that they name.
+made on commit 140cdb2 except run M1, which names its commit, and the
+design attempts of sections 7.2 and 8.2. The attempts were made in a
+scratch copy with ``signoff extract`` and ngspice at tt and 27 C, on the
+commits that they name.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +46,10 @@ ngspice at tt and 27 C, on the commits that they name.
      - ``make hand`` (``signoff extract`` and ngspice)
      - tt and 27 C. Capacitance from an AC run of each extracted array,
        and the switch's channel resistance from the kit model.
+   * - M1
+     - ``signoff sim signoff/primitives.toml mirror --samples 40 -j 2``
+     - The eight corners on commit 4ba6d4d, 40 mismatch samples at each.
+       Output-current errors of the extracted mirror_p_bias.
 
 3. Cells
 ========
@@ -176,6 +181,100 @@ is tied to the reference drain IN. Each drain net has its own met2 track
 above the bar, and the sources run down on met1 to the ring. The port
 order is IN, the outputs (OUT, or OUT1 and on), then the rail, VDD for a
 PMOS mirror and VSS for an NMOS one.
+
+5.3 Output currents
+-------------------
+
+The mirror bench draws 5 uA out of the diode IN of mirror_p_bias to
+ground and holds OUT1 and OUT2 at V(IN) with voltage-controlled sources,
+so each output sees the diode's own voltage. It prints each output's
+error against 2 and 12 times the reference current, positive for an
+output that carries more current than its ratio asks. The rows
+mirror_out1_error and mirror_out2_error hold the mean minus and plus
+three sigma of 40 fixed-seed mismatch samples within 15 % at each of the
+eight corners.
+
+The table below gives both rows at each corner from run M1 on the
+extracted cell. Sigma is the standard deviation of the 40 samples, and
+the band runs from the mean minus three sigma to the mean plus three
+sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 16 12 12 16
+
+   * - Corner
+     - OUT1 mean (%)
+     - OUT1 sigma (%)
+     - OUT1 band (%)
+     - OUT2 mean (%)
+     - OUT2 sigma (%)
+     - OUT2 band (%)
+   * - tt
+     - -0.77
+     - 2.76
+     - -9.06 to +7.52
+     - -0.57
+     - 2.54
+     - -8.18 to +7.04
+   * - ss_hot
+     - -0.64
+     - 2.27
+     - -7.44 to +6.17
+     - -0.47
+     - 2.08
+     - -6.72 to +5.77
+   * - ss_cold
+     - -0.92
+     - 3.33
+     - -10.90 to +9.07
+     - -0.68
+     - 3.05
+     - -9.83 to +8.48
+   * - ff_cold
+     - -0.92
+     - 3.36
+     - -11.00 to +9.15
+     - -0.68
+     - 3.08
+     - -9.93 to +8.56
+   * - ff_hot
+     - -0.64
+     - 2.29
+     - -7.50 to +6.22
+     - -0.48
+     - 2.10
+     - -6.77 to +5.81
+   * - ff_hot_low
+     - -0.64
+     - 2.29
+     - -7.50 to +6.22
+     - -0.48
+     - 2.10
+     - -6.77 to +5.81
+   * - ss_lowrc
+     - -0.77
+     - 2.75
+     - -9.03 to +7.50
+     - -0.57
+     - 2.53
+     - -8.15 to +7.01
+   * - ff_highrc
+     - -0.77
+     - 2.77
+     - -9.09 to +7.55
+     - -0.57
+     - 2.54
+     - -8.21 to +7.06
+
+Both rows hold at every corner. The widest band is that of OUT1 at
+ff_cold, whose lower end of -11.00 % lies 4.00 % inside the limit. The
+cold corners give the widest bands and the hot corners the narrowest.
+At one temperature the process corner moves no band end by more than
+0.11 %. Every voltage of the bench follows VDD, so the supply does not
+enter the figures, and ff_hot and ff_hot_low give equal figures. Sample
+k uses the same seed at every corner, so the means, all between -0.47 %
+and -0.92 %, come from one draw of mismatch.
 
 6. Differential pair
 ====================
