@@ -10,7 +10,10 @@ worked through the Lisma architecture, together with its severity, the
 change it caused in the plan or the reason for leaving the plan as it
 was, and the test or run that guards against it. Rows R1 to R9 repeat
 the findings of the Design review of the first plan, and row N1 adds a
-case found on a later reading of the plan.
+case found on a later reading of the plan. Row R13 repeats a finding of
+the Review of the layout plan, whose other rows are added with the steps
+that cover them. Rows N2 to N5 hold the cases found at the review after
+step 4, which led to the repair of the primitives' sign-off.
 
 2. Findings
 ===========
@@ -193,3 +196,65 @@ step 5.
        ``pmos_tied_s`` expect wired rings to pass. The same file runs the
        check on every built cell, where each ring passes tied to VSS,
        VDD or the diff pair's common source S.
+   * - R13
+     - A mirror bench that printed one name per output, and rows named
+       mirror_ratio_error, would find no value against the locked rows
+       mirror_out1_error and mirror_out2_error. A sampled row with no
+       corners runs at tt only.
+     - Medium
+     - The bench prints out1_error_pct and out2_error_pct once each, and
+       the locked rows list all eight corners.
+     - ``tests/test_mirror_bench.py`` runs the committed mirror bench on
+       a behavioural mirror whose outputs carry 2.1 and 11.4 times the
+       reference and expects +5.00 % and -5.00 % under exactly those two
+       names, with cases just inside and past each row's limits. Run M1
+       and run S2, ``signoff run signoff/primitives.toml``, hold both rows
+       at all eight corners over 40 samples each (datasheet Lisma
+       primitive cells, section 5.3).
+   * - N2
+     - The primitives configuration had no binding row, and signoff
+       refuses an analog configuration whose every row is stretch. Its
+       spec item therefore stood open on a tool row that could never
+       leave the pending list, so no release could be cut.
+     - High
+     - The specification gives mirror_p_bias two binding rows,
+       mirror_out1_error and mirror_out2_error, derived from the
+       amplifier's current budget (Lisma architecture, section 8.1), and
+       the mirror bench measures them. The tool row is gone.
+     - Run S2 ends in SIGNOFF PASS with both mirror rows held at every
+       corner, both faults caught, and no primitives row on the pending
+       list. The worst band is -11.00 % on OUT1 at ff_cold against 15 %.
+   * - N3
+     - The mirror generator refused most ratio lists unless a pattern
+       was given. Nine of 13 randomly drawn parameter sets within the
+       documented limits were refused, plain 1:1 mirrors with two
+       fingers a unit among them.
+     - Medium
+     - The generator chooses a pattern for any ratio list and finger
+       count. It mirrors pairs about the centre, orders the leftover
+       fingers at the centre for the nearest centroids, and puts a
+       diffusion break beside every odd run (datasheet Lisma primitive
+       cells, section 5.2).
+     - The cargo test ``automatic_pattern_sweep`` in ``tests/mirror.rs``
+       builds 240 mirrors, 1:k and 1:j:k for j and k from 1 to 4 with 1
+       to 4 fingers a unit on all three device kinds. Every case builds
+       and ends every run on a source or a break, and 234 hold every
+       output within one finger pitch of the reference. The six 1:1 and
+       1:1:1 mirrors of one finger a unit are listed misses. The unit
+       tests of ``tile::pattern`` cover the search's order limit, its
+       choice among scores in both orders, and the rows that it shares
+       with the earlier symmetric interleave. The new cells
+       mirror_n_bias and mirror_lvt_x3 pass drc, lvs, pex, lef and
+       rebuilt in run S2.
+   * - N5
+     - On a fresh machine with an empty HOME, ``make cells`` passed and
+       the README's test command stopped at once with "No module named
+       pytest", because the system Python refuses pip installs and only
+       the CI script made a venv.
+     - Medium
+     - The Makefile makes its own venv with pytest on the first
+       ``make test``. The CI script installs only what apt must provide
+       and then calls the README's two commands.
+     - A run of ``make cells`` and then ``make test signoff hand`` in a
+       fresh clone with an empty HOME and without the CI script, and the
+       CI script itself, which no longer makes the venv.

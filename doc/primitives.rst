@@ -570,11 +570,16 @@ gave 206.0 fF against 207.6 fF from the formula.
 10. Open items
 ==============
 
-The signoff spec check of this configuration stays open. It counts a
-configuration with no binding row as an error, although the primitives
-configuration has none by design, and signoff/pending carries this as a
-tool row. The ron bench still runs and prints its stretch row.
+The primitives configuration holds no row on the pending list, and run
+S2 ended in SIGNOFF PASS. The items below are known weaknesses that no
+row or check of this configuration catches.
 
 The mirror ratio check passes an output whose gate sits on its own drain,
 because it holds every output at V(IN). That case is an expected failure
-in the check's tests.
+in the check's tests. The mirror bench holds the outputs at V(IN) in the
+same way, so it cannot see that fault either, and its rows never see the
+output voltages that M5 and M7 have in the Miller amplifier.
+
+The automatic pattern leaves the outputs of a 1:1 or 1:1:1 mirror with
+one finger a unit more than one finger pitch from the reference. These
+are the six listed misses of section 5.2.
