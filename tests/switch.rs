@@ -79,7 +79,7 @@ fn boost_netlist() {
     assert_eq!(active.len(), 1);
     let m1 = active[0];
     assert_eq!((m1.name.as_str(), m1.drain.as_str(), m1.gate.as_str(), m1.source.as_str(), m1.body.as_str()), ("M1", "D", "G", "S", "VSS"));
-    assert_eq!((m1.width, m1.length, m1.fingers), (75_000, 150, 30));
+    assert_eq!((m1.width, m1.length, m1.fingers), (130_000, 150, 26));
     let dummies: Vec<_> = circuit.devices.iter().filter(|d| d.is_dummy()).collect();
     assert_eq!(dummies.len(), 2);
     for d in dummies {
@@ -87,7 +87,7 @@ fn boost_netlist() {
     }
     let spice = circuit.to_spice();
     assert!(spice.contains(".subckt switch_boost D G S VSS\n"), "{spice}");
-    assert!(spice.contains("XM1 D G S VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.15 nf=30 "), "{spice}");
+    assert!(spice.contains("XM1 D G S VSS sky130_fd_pr__nfet_01v8_lvt W=130 L=0.15 nf=26 "), "{spice}");
 }
 
 #[test]
@@ -138,12 +138,12 @@ fn every_strap_fills_its_track_with_cuts() {
     let cell = from_cells_toml("switch_boost");
     let (_, drain) = pin_rects(&cell, "D")[0];
     let (_, source) = pin_rects(&cell, "S")[0];
-    // 32 gates leave 33 contacts, 15 of them drains
+    // 28 gates leave 29 contacts, 13 of them drains
     let on_drain = cell.shapes_on(Layer::Via1).filter(|v| v.y0 > drain.y0 && v.y1 < drain.y1).count();
     let on_source = cell.shapes_on(Layer::Via1).filter(|v| v.y0 > source.y0 && v.y1 < source.y1).count();
-    assert_eq!(on_drain, 15 * 6);
-    assert_eq!(on_source, 18 * 6);
-    assert_eq!(cell.shapes_on(Layer::Via1).count(), 33 * 6);
+    assert_eq!(on_drain, 13 * 6);
+    assert_eq!(on_source, 16 * 6);
+    assert_eq!(cell.shapes_on(Layer::Via1).count(), 29 * 6);
 }
 
 // ---- Invalid parameters -----------------------------------------------------
