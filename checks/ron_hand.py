@@ -28,8 +28,10 @@ DEVICE            = "M1"
 
 # Diffusion contacts dominate the wiring: Magic extracts 185 ohm for each
 # licon on N+ diffusion (the kit's Magic technology file, extract section).
-# The column count follows licon.1, licon.2 and licon.5c. Metal, mcon and
-# via1 add well under 0.5 ohm at the boost switch's size and are left out.
+# The switch generator draws one licon column on each terminal, and the cut
+# count of a column follows licon.1, licon.2 and licon.5c. Metal, mcon and
+# via1 are left out. They make the bench read about 1 ohm over the hand sum
+# at the boost switch's size, which stays inside the tolerance.
 LICON_OHM         = 185.0
 LICON_SIZE_UM     = 0.17
 LICON_SPACE_UM    = 0.17

@@ -118,16 +118,16 @@ def test_pmos_device_is_an_error(tmp_path):
 # ---- Contacts ---------------------------------------------------------------
 
 def test_contact_resistance_of_the_boost_switch():
-    # 2.5 um fingers hold 7 licons a column; 15 drain and 16 source columns
+    # 5 um fingers hold 14 licons a column; 13 drain and 14 source columns
     fields   = ron_hand.read_device(NETLIST, "M1")
-    expected = 185.0 / (7 * 15) + 185.0 / (7 * 16)
+    expected = 185.0 / (14 * 13) + 185.0 / (14 * 14)
     assert ron_hand.contact_resistance(fields) == pytest.approx(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("replace, message", [
-    (("nf=30 ", "nf=31 "), "not an even finger count"),
-    (("W=75 ",  "W=6 "),   "holds no licon"),
-    (("W=75 ",  "W=x "),   "no numeric W"),
+    (("nf=26 ", "nf=27 "), "not an even finger count"),
+    (("W=130 ", "W=6 "),   "holds no licon"),
+    (("W=130 ", "W=x "),   "no numeric W"),
 ])
 def test_bad_device_parameters_are_errors(replace, message):
     line   = [l for l in NETLIST.read_text().splitlines() if l.startswith("XM1 ")][0]
@@ -145,7 +145,7 @@ def test_bad_device_parameters_are_errors(replace, message):
 def test_channel_resistance_halves_with_twice_the_width(tmp_path):
     single = ron_hand.channel_resistance(NETLIST, "M1")
     double = tmp_path / "double.spice"
-    double.write_text(NETLIST.read_text().replace("W=75 ", "W=150 ").replace("nf=30 ", "nf=60 "))
+    double.write_text(NETLIST.read_text().replace("W=130 ", "W=260 ").replace("nf=26 ", "nf=52 "))
     assert 1.0 < single < 100.0
     assert ron_hand.channel_resistance(double, "M1") == pytest.approx(single / 2, rel=0.02)
 
