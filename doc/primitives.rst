@@ -85,7 +85,7 @@ unit of a mirror, one side of a pair, or the whole switch.
    * - switch_boost
      - switch
      - nfet_01v8_lvt
-     - W 2.5 um, L 0.15 um, 30 fingers (75 um in all)
+     - W 5 um, L 0.15 um, 26 fingers (130 um in all)
    * - switch_m6
      - switch
      - nfet_01v8
@@ -143,9 +143,9 @@ found.
      - 16.2
      - D1 D2 G1 G2 S VSS
    * - switch_boost
-     - 16.44 x 10.45
-     - 171.8
-     - 36.9
+     - 14.68 x 12.95
+     - 190.1
+     - 44.6
      - D G S VSS
    * - switch_m6
      - 12.68 x 11.95
@@ -204,12 +204,42 @@ strip, S nearer and D beyond. Each contact's met1 strap carries six via1
 cuts onto its own track, and a drain strap crosses the S track on met1.
 A P+ ring on VSS closes the cell. The port order is D, G, S, VSS.
 
+The boost converter's low-side switch, switch_boost, is 26 fingers of
+5 um at L = 0.15 um in nfet_01v8_lvt, 130 um in all. Its width is set by
+the on-resistance row of section 7.2.
+
 7.2 On-resistance
 -----------------
 
 The ron bench holds the gate at {vdd}, the drain at 50 mV and the source
-and body at ground, and prints VDS over the drain current. The table
-below gives the figures of switch_boost at tt.
+and body at ground, and prints VDS over the drain current. The stretch
+row switch_ron asks for at most 10 ohm at tt with the wiring included,
+so switch_boost is extracted with wire resistance. The switch_boost
+figures of sections 4 and 7 come from the runs below, all made on
+commit 6876e40. Runs S1 and H1 are the runs of section 2 repeated on
+that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Run
+     - Command
+     - Corner and what it gives
+   * - S1
+     - ``signoff run signoff/primitives.toml``
+     - The ron bench at tt on the extracted netlist with wire resistance,
+       and the size, area and wiring capacitance of section 4.
+   * - H1
+     - ``make hand``
+     - tt and 27 C. The channel resistance from the kit model and the
+       licon sum of checks/ron_hand.py.
+   * - G1
+     - ``signoff extract signoff/primitives.toml switch_boost``, then
+       ``signoff sim signoff/primitives.toml gate_cap --corner tt``
+     - tt and 27 C. Gate capacitance and gate charge of section 7.3.
+
+The table below gives the on-resistance of switch_boost at tt.
 
 .. list-table::
    :header-rows: 1
@@ -219,28 +249,180 @@ below gives the figures of switch_boost at tt.
      - Value (ohm)
      - Run
    * - ron_ohm of the extracted cell, with wire resistance
-     - 14.65
+     - 8.62
      - S1, tt
    * - Channel alone, VDS over the kit model's drain current
-     - 10.16
+     - 5.73
      - H1, tt, 27 C
    * - Drain and source licon columns at 185 ohm a cut
-     - 3.41
+     - 1.96
      - H1, 185 ohm a licon, each terminal's cuts in parallel
-   * - Hand sum, within 20 % of the bench (error +8.0 %)
-     - 13.57
+   * - Hand sum, within 20 % of the bench (error +12.1 %)
+     - 7.69
      - H1
 
-The stretch row switch_ron asks for at most 10 ohm at tt with the wiring
-included, and the cell misses it at 14.65 ohm. The row is a stretch row,
-so it is printed and gates nothing. The channel alone is 10.16 ohm at the
-75 um that the specification sets, so no layout of this width can meet
-the row. The licons on the drain and source diffusion add 3.41 ohm,
-because each 2.5 um finger holds a column of seven cuts at 185 ohm each.
-Shorter fingers do not help. In a scratch copy of commit 56c2dc2, which
-draws the same switch, 1.5 um fingers (50 of them) extracted 14.97 ohm
-and 1.25 um fingers (60) 15.50 ohm, with the channel alone at 10.31 and
-10.40 ohm.
+The cell meets switch_ron 14 % under the row, and also under the 9 ohm
+that the design aims for. Of the 2.89 ohm that the wiring adds to the
+channel, the licons on the drain and source diffusion give the larger
+part, because each 5 um finger holds a column of 14 cuts at 185 ohm
+each. The other 0.93 ohm comes from the met1 straps, mcon, via1 and the
+met2 tracks, which the hand check leaves out, and this is why the bench
+reads over the hand sum. At the former 75 um the same remainder was
+1.08 ohm.
+
+The sizing attempts below were made in the working tree at commit
+6876e40 with only the switch_boost entry of cells.toml changed. Each
+was built with ``make cells``, extracted with ``signoff extract
+signoff/primitives.toml switch_boost`` and simulated with ``signoff sim
+signoff/primitives.toml ron --corner tt`` and ``signoff sim
+signoff/primitives.toml gate_cap --corner tt``. The channel alone comes
+from the channel resistance function of checks/ron_hand.py at tt and
+27 C. The first row is the former cell, and attempt A2 is the cell as
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 12 12 12 12 22
+
+   * - Attempt
+     - Fingers and W (um)
+     - ron (ohm)
+     - Channel (ohm)
+     - Cg (fF)
+     - Qg (fC)
+     - Size (um)
+   * - former
+     - 30 of 2.5, 75 in all
+     - 14.65
+     - 10.16
+     - 118.9
+     - 186.3
+     - 16.44 x 10.45
+   * - A1
+     - 52 of 2.5, 130 in all
+     - 8.63
+     - 5.86
+     - 206.0
+     - 322.6
+     - 26.12 x 10.45
+   * - A2
+     - 26 of 5.0, 130 in all
+     - 8.62
+     - 5.73
+     - 202.5
+     - 315.2
+     - 14.68 x 12.95
+   * - A3
+     - 24 of 5.0, 120 in all
+     - 9.31
+     - 6.20
+     - 187.0
+     - 291.0
+     - 13.80 x 12.95
+   * - A4
+     - 32 of 4.0, 128 in all
+     - 8.77
+     - 5.85
+     - 200.2
+     - 312.2
+     - 17.32 x 11.95
+
+Width alone meets the row, so the generator was not changed. At 130 um
+the fingers of 2.5 um and of 5 um read within 0.02 ohm of each other,
+and the 5 um fingers were kept, because they give a cell of 190 um2 in
+place of 273 um2. Attempt A3, two fingers fewer, reads over 9 ohm, so
+26 is the least even count of 5 um fingers that reaches 9 ohm. A second
+licon column on each terminal would halve the resistance of the contacts,
+but it widens each terminal from 0.29 um to 0.63 um and so more than
+doubles the drain junction area. It was not drawn, because width alone
+meets the row. Over all five sizes the product of ron and Qg lies
+between 2.71 and 2.78 ohm pC, so the width moves the switch along one
+line of gate charge against on-resistance, and 2.72 ohm pC is the
+figure of the cell as built.
+
+7.3 Gate capacitance
+--------------------
+
+The gate_cap bench holds the drain, source and body of switch_boost at
+0 V. An AC run at 1 MHz with the gate at {vdd} gives the gate
+capacitance as the gate current's imaginary part over 2 pi f. A ramp of
+the gate from 0 V to {vdd} in 1 us then gives the gate charge as the
+integral of the gate current. Run G1 makes both analyses in one ngspice
+run on the extracted netlist with wire resistance and capacitance.
+``signoff run`` accepts the bench and notes it as not run, because no
+row of the specification uses its figures, so these figures are not
+signed off.
+
+The hand figure is Cox times W times L plus the overlap capacitance of
+both sides, from the kit's nfet_01v8_lvt model at tt for a finger of
+5 um by 0.15 um. A width of 5 um lies on the edge between the bins
+nlowvt_model.16 and nlowvt_model.24 of the continuous models, which hold
+the same values of the parameters listed below. The oxide ratio that
+divides cgso and cgdo is 1 at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Parameter
+     - Value
+     - Use
+   * - epsrox
+     - 3.9
+     - relative permittivity of the gate oxide
+   * - toxe
+     - 4.148 nm
+     - Cox = epsrox x 8.854 pF/m over toxe = 8.325 fF/um2
+   * - cgso, cgdo
+     - 2.393e-10 F/m each
+     - overlap of 0.2393 fF/um on each side of every finger
+   * - dlc, dwc
+     - 12.1 nm, 26 nm
+     - not in the hand figure, named below
+
+The table below compares the simulated gate capacitance with the hand
+figure at VGS = 1.8 V and gives the gate charge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Run
+   * - Gate capacitance at VGS = 1.8 V, simulated
+     - 202.5 fF
+     - G1, tt, 27 C
+   * - Cox x W x L, with W = 130 um and L = 0.15 um
+     - 162.3 fF
+     - hand
+   * - Overlap, (cgso + cgdo) x W
+     - 62.2 fF
+     - hand
+   * - Hand sum (simulation -9.8 %)
+     - 224.5 fF
+     - hand
+   * - Gate charge from 0 V to 1.8 V, simulated
+     - 315.2 fC
+     - G1, tt, 27 C
+
+The simulation reads 9.8 % under the hand figure. BSIM4 takes the
+channel charge over L - 2 dlc and W - 2 dwc of each finger, which gives
+134.7 fF in place of 162.3 fF, and its charge model (capmod = 2) sets
+the inversion charge below the oxide surface, which lowers it further.
+Against these, the extracted netlist adds 8.6 fF of gate wiring to D, S
+and VSS, and the model adds its fringe (cf) and bias-dependent overlap
+(cgsl, cgdl) terms. A simulated figure of twice or half the true one
+would read +80 % or -55 % against the hand sum, so the comparison
+catches a factor of 2. In a scratch copy of the G1 deck, the gate
+current at 1.78 V, near the top of the ramp, gave 202.4 fF, and a step
+limit of 0.5 ns in place of 2 ns moved the gate charge by less than
+0.01 %.
+
+The gate charge of 315.2 fC is 175 fF on average over the 1.8 V swing.
+The average lies under the capacitance at 1.8 V, because below the
+threshold no channel has formed and only the overlap and depletion
+charge follow the gate.
 
 8. MIM unit array
 =================
