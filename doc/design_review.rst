@@ -246,6 +246,20 @@ step 5.
        with the earlier symmetric interleave. The new cells
        mirror_n_bias and mirror_lvt_x3 pass drc, lvs, pex, lef and
        rebuilt in run S2.
+   * - N4
+     - The boost switch, 75 um of nfet_01v8_lvt in 30 fingers, read
+       14.65 ohm against the 10 ohm of the stretch row switch_ron, and
+       its channel alone needs about 110 um to reach 10 ohm.
+     - Low
+     - switch_boost is now 26 fingers of 5 um, 130 um in all, chosen
+       from four recorded sizes. The datasheet gives its gate capacitance
+       and gate charge beside the on-resistance, because the boost design
+       trades one against the other.
+     - Run S2 prints switch_ron as met at 8.62 ohm at tt with the wiring.
+       Run H2, ``make hand``, holds it within 12.2 % of the channel and
+       contact sum against a 20 % tolerance. Run G1 gives 202.5 fF of gate
+       capacitance at 1.8 V against a hand figure of 224.5 fF (datasheet
+       Lisma primitive cells, sections 7.2 and 7.3).
    * - N5
      - On a fresh machine with an empty HOME, ``make cells`` passed and
        the README's test command stopped at once with "No module named

@@ -22,11 +22,11 @@ cell of taps alone holds no device for LVS.
 2. Runs that made the figures
 =============================
 
-Every figure in sections 4 to 9 comes from one of the runs below, all
-made on commit 140cdb2 except run M1, which names its commit, and the
-design attempts of sections 7.2 and 8.2. The attempts were made in a
-scratch copy with ``signoff extract`` and ngspice at tt and 27 C, on the
-commits that they name.
+Every figure in sections 4 to 9 comes from one of the runs below. Runs
+B2, S2 and H2 were made on commit 5e60d30, and runs M1 and G1 on the
+commits that they name. The design attempts of sections 7.2 and 8.2
+were made in a scratch copy or a working tree with ``signoff extract``
+and ngspice at tt and 27 C, on the commits that they name.
 
 .. list-table::
    :header-rows: 1
@@ -35,21 +35,29 @@ commits that they name.
    * - Run
      - Command
      - Corner and what it gives
-   * - B1
+   * - B2
      - ``lisma build`` (``make cells``)
-     - No corner. Reported capacitance and centroid errors.
-   * - S1
+     - No corner. Reported capacitance, centroid errors and offsets.
+   * - S2
      - ``signoff run signoff/primitives.toml``
      - Extraction at typical gives area and wiring capacitance. The ron
-       bench runs at tt on the extracted netlist with wire resistance.
-   * - H1
+       bench runs at tt on the extracted netlist with wire resistance,
+       and the mirror bench at the eight corners with 40 samples each.
+       The run ended in SIGNOFF PASS.
+   * - H2
      - ``make hand`` (``signoff extract`` and ngspice)
      - tt and 27 C. Capacitance from an AC run of each extracted array,
        and the switch's channel resistance from the kit model.
    * - M1
      - ``signoff sim signoff/primitives.toml mirror --samples 40 -j 2``
      - The eight corners on commit 4ba6d4d, 40 mismatch samples at each.
-       Output-current errors of the extracted mirror_p_bias.
+       Output-current errors of the extracted mirror_p_bias. Run S2
+       gave the same worst figures on the same cell.
+   * - G1
+     - ``signoff extract signoff/primitives.toml switch_boost``, then
+       ``signoff sim signoff/primitives.toml gate_cap --corner tt``
+     - tt and 27 C on commit 6876e40, which draws switch_boost as run S2
+       does. Gate capacitance and gate charge of section 7.3.
 
 3. Cells
 ========
@@ -117,7 +125,7 @@ unit of a mirror, one side of a pair, or the whole switch.
 =========================
 
 Every cell passed drc (the kit's KLayout deck and Magic's full rules),
-lvs, pex, lef and rebuilt in run S1. The table below gives each cell's
+lvs, pex, lef and rebuilt in run S2. The table below gives each cell's
 size from its LEF, its area, and the wiring capacitance that extraction
 found.
 
@@ -434,30 +442,7 @@ the on-resistance row of section 7.2.
 The ron bench holds the gate at {vdd}, the drain at 50 mV and the source
 and body at ground, and prints VDS over the drain current. The stretch
 row switch_ron asks for at most 10 ohm at tt with the wiring included,
-so switch_boost is extracted with wire resistance. The switch_boost
-figures of sections 4 and 7 come from the runs below, all made on
-commit 6876e40. Runs S1 and H1 are the runs of section 2 repeated on
-that commit.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 50 42
-
-   * - Run
-     - Command
-     - Corner and what it gives
-   * - S1
-     - ``signoff run signoff/primitives.toml``
-     - The ron bench at tt on the extracted netlist with wire resistance,
-       and the size, area and wiring capacitance of section 4.
-   * - H1
-     - ``make hand``
-     - tt and 27 C. The channel resistance from the kit model and the
-       licon sum of checks/ron_hand.py.
-   * - G1
-     - ``signoff extract signoff/primitives.toml switch_boost``, then
-       ``signoff sim signoff/primitives.toml gate_cap --corner tt``
-     - tt and 27 C. Gate capacitance and gate charge of section 7.3.
+so switch_boost is extracted with wire resistance.
 
 The table below gives the on-resistance of switch_boost at tt.
 
@@ -470,16 +455,16 @@ The table below gives the on-resistance of switch_boost at tt.
      - Run
    * - ron_ohm of the extracted cell, with wire resistance
      - 8.62
-     - S1, tt
+     - S2, tt
    * - Channel alone, VDS over the kit model's drain current
      - 5.73
-     - H1, tt, 27 C
+     - H2, tt, 27 C
    * - Drain and source licon columns at 185 ohm a cut
      - 1.96
-     - H1, 185 ohm a licon, each terminal's cuts in parallel
+     - H2, 185 ohm a licon, each terminal's cuts in parallel
    * - Hand sum, within 20 % of the bench (error +12.1 %)
      - 7.69
-     - H1
+     - H2
 
 The cell meets switch_ron 14 % under the row, and also under the 9 ohm
 that the design aims for. Of the 2.89 ohm that the wiring adds to the
@@ -688,8 +673,8 @@ other group.
 
    * - Cell and group
      - Unit (fF)
-     - Reported, B1 (fF)
-     - Extracted, H1 (fF)
+     - Reported, B2 (fF)
+     - Extracted, H2 (fF)
      - Error
    * - cap_miller TOP
      - 167.0
@@ -740,7 +725,7 @@ judge.
      - 10 %
      - cap_miller, cap_2x2
    * - checks/ron_hand.py
-     - the switch_ron figure of run S1 with channel plus contacts
+     - the switch_ron figure of run S2 with channel plus contacts
      - 20 %
      - switch_boost
 

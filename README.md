@@ -20,6 +20,8 @@ After the sign-off, `make hand` compares two kinds of figure that `signoff` does
 
 `make xschem` netlists the hand-drawn schematic of the Miller amplifier, xschem/miller_amp.sch, into build/xschem/miller_amp.spice with the kit's xschemrc. The Miller configuration, signoff/miller.toml, simulates that netlist at every corner until its layout exists, and `make signoff` prints the time of each configuration's run. `make test` also runs the loop-gain probe of the benches against behavioural two-pole loops (tests/test_loop_probe.py) and compares the Miller ac bench at tt with a second simulation of the same netlist with its loop broken by an inductor (tests/test_miller_second_simulation.py). `make wiring` is a study outside CI that adds capacitance to named nets of a copy of the netlist and runs the ac bench at ff_cold, for example `make wiring WIRING="first_out:60f OUT:150f"`.
 
+`signoff sim signoff/primitives.toml gate_cap --corner tt` gives the boost switch's gate capacitance and gate charge on its extracted netlist. No row of the specification judges them, so `signoff run` notes the bench as not run.
+
 `make views` copies the built LEF into lef/, where it is committed. `make test` has OpenROAD read every committed view after the kit's technology LEF, through checks/lef_read.py. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
 
 ## 2. Tools
