@@ -360,28 +360,10 @@ pub fn devices(strip: &Strip, params: &StripParams, nets: &StripNets, names: &[S
 
 // ---- Centroids --------------------------------------------------------------
 
-/// Centroid error of each device along the row, in nm, against the centre of
-/// the span from the first to the last gate.
+/// Centroid error of each device along the row, in whole nm, against the
+/// centre of the span from the first to the last gate.
 pub fn centroid_errors(strip: &Strip, devices: usize) -> Vec<i64> {
-    let first = strip.gates.first().map(|g| g.x0).unwrap_or(0);
-    let last = strip.gates.last().map(|g| g.x1).unwrap_or(0);
-    let centre2 = first + last;
-    (0..devices)
-        .map(|i| {
-            let xs: Vec<i64> = strip
-                .gates
-                .iter()
-                .filter(|g| g.slot == Slot::Finger(i))
-                .map(|g| g.x0 + g.x1)
-                .collect();
-            if xs.is_empty() {
-                return 0;
-            }
-            let sum: i64 = xs.iter().sum();
-            // twice the centroid, compared with twice the centre
-            ((sum - centre2 * xs.len() as i64) / (2 * xs.len() as i64)).abs()
-        })
-        .collect()
+    centroid_offsets(strip, devices).iter().map(|o| o.abs().trunc() as i64).collect()
 }
 
 /// Signed centroid of each device along the row, in nm, from the centre of
