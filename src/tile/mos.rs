@@ -367,7 +367,7 @@ pub fn centroid_errors(strip: &Strip, devices: usize) -> Vec<i64> {
 }
 
 /// Signed centroid of each device along the row, in nm, from the centre of
-/// the span from the first to the last gate; negative is to the left.
+/// the span from the first to the last gate, negative to the left.
 pub fn centroid_offsets(strip: &Strip, devices: usize) -> Vec<f64> {
     let first = strip.gates.first().map(|g| g.x0).unwrap_or(0);
     let last = strip.gates.last().map(|g| g.x1).unwrap_or(0);

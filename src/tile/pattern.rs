@@ -111,8 +111,8 @@ pub fn symmetric_row(counts: &[usize], dummies: usize) -> Result<Vec<Slot>, Erro
     Ok(row)
 }
 
-/// Orders the pairs of one half so that every device is spread along it:
-/// each step places a pair of the device furthest behind its even share.
+/// Orders the pairs of one half so that every device is spread along it.
+/// Each step places a pair of the device furthest behind its even share.
 fn interleave(half: &[usize]) -> Vec<usize> {
     let total: usize = half.iter().sum();
     let mut placed = vec![0usize; half.len()];
@@ -152,9 +152,9 @@ pub const CENTRE_ORDER_LIMIT: usize = 5040;
 /// What lies beyond either end of the centre.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Edge {
-    Pairs,
-    Dummy,
-    End,
+    Pairs, // a half-row of pairs, beside which a break may be drawn
+    Dummy, // a dummy, which must share a source, so no break
+    End,   // the strip's end, where a drain may lie without a break
 }
 
 /// Centroid spread of the outputs against the reference, worst centroid
@@ -276,7 +276,8 @@ fn distinct_orders(counts: &[usize]) -> usize {
     orders as usize
 }
 
-/// Next order in lexicographic sequence; false after the last.
+/// Steps to the next order in lexicographic sequence, and returns false
+/// after the last.
 fn next_order(order: &mut [usize]) -> bool {
     if order.len() < 2 {
         return false;
