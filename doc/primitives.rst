@@ -23,7 +23,7 @@ cell of taps alone holds no device for LVS.
 =============================
 
 Every figure in sections 4 to 9 comes from one of the runs below. Runs
-B2, S2 and H2 were made on commit 5e60d30, and runs M1 and G1 on the
+B2, S2 and H2 were made on commit 5e60d30, and runs W1, M1 and G1 on the
 commits that they name. The design attempts of sections 7.2 and 8.2
 were made in a scratch copy or a working tree with ``signoff extract``
 and ngspice at tt and 27 C, on the commits that they name.
@@ -48,6 +48,11 @@ and ngspice at tt and 27 C, on the commits that they name.
      - ``make hand`` (``signoff extract`` and ngspice)
      - tt and 27 C. Capacitance from an AC run of each extracted array,
        and the switch's channel resistance from the kit model.
+   * - W1
+     - ``cargo test --release --test mirror automatic_pattern_sweep --
+       --nocapture``
+     - No corner, on commit d61999d. Patterns and centroid spreads of the
+       240 mirrors of the automatic pattern's sweep.
    * - M1
      - ``signoff sim signoff/primitives.toml mirror --samples 40 -j 2``
      - The eight corners on commit 4ba6d4d, 40 mismatch samples at each.
@@ -283,7 +288,7 @@ six misses are listed in the test, which fails if the misses change.
 They are the mirrors 1:1 and 1:1:1 with one finger a unit, on each of the
 three device kinds. Two single fingers with different drains cannot
 share a diffusion, so a break always lies between them. The table below
-gives their distance from the reference.
+gives their distance from the reference from run W1.
 
 .. list-table::
    :header-rows: 1
