@@ -94,7 +94,7 @@ fn boost_netlist() {
 fn m6_netlist() {
     let cell = from_cells_toml("switch_m6");
     let spice = cell.circuit.to_spice();
-    assert!(spice.contains("XM1 D G S VSS sky130_fd_pr__nfet_01v8 W=24 L=1 nf=6 "), "{spice}");
+    assert!(spice.contains("XM1 D G S VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=6 "), "{spice}");
 }
 
 // ---- Combs and pins ---------------------------------------------------------
