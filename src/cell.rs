@@ -1,6 +1,8 @@
 // -----------------------------------------------------------------------------
-// cell.rs   Shapes, labelled pins and circuit of one cell
+// cell.rs   Shapes, labelled pins, instances and circuit of one cell
 // -----------------------------------------------------------------------------
+
+use std::rc::Rc;
 
 use crate::geom::{bounding_box, Rect};
 use crate::netlist::Circuit;
@@ -20,13 +22,51 @@ pub struct Pin {
     pub rect:  Rect,
 }
 
+/// A placed copy of another cell: mirrored in y first when `flip_y` is set,
+/// then moved by `origin`.
+#[derive(Clone, Debug)]
+pub struct Instance {
+    pub name:   String,
+    pub cell:   Rc<Cell>,
+    pub origin: (i64, i64),
+    pub flip_y: bool,
+}
+
+impl Instance {
+    /// A rectangle of the child in the parent's coordinates.
+    pub fn place(&self, rect: &Rect) -> Rect {
+        let (dx, dy) = self.origin;
+        if self.flip_y {
+            Rect::new(rect.x0 + dx, -rect.y1 + dy, rect.x1 + dx, -rect.y0 + dy)
+        } else {
+            rect.shift(dx, dy)
+        }
+    }
+
+    /// Placed pin shapes of one net of the child.
+    pub fn pins(&self, net: &str) -> Vec<Pin> {
+        self.cell
+            .pins
+            .iter()
+            .filter(|p| p.net == net)
+            .map(|p| Pin { net: p.net.clone(), layer: p.layer, rect: self.place(&p.rect) })
+            .collect()
+    }
+
+    /// Placed bounding box of the child.
+    pub fn boundary(&self) -> Rect {
+        self.place(&self.cell.boundary())
+    }
+}
+
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
-    pub name:    String,
-    pub shapes:  Vec<Shape>,
-    pub pins:    Vec<Pin>,
-    pub circuit: Circuit,
-    pub figures: Vec<(String, f64)>,
+    pub name:      String,
+    pub shapes:    Vec<Shape>,
+    pub pins:      Vec<Pin>,
+    pub instances: Vec<Instance>,
+    pub circuit:   Circuit,
+    pub figures:   Vec<(String, f64)>,
 }
 
 impl Cell {
@@ -44,13 +84,16 @@ impl Cell {
         self.pins.push(Pin { net: net.to_string(), layer, rect });
     }
 
-    /// Moves every shape and pin.
+    /// Moves every shape, pin and instance.
     pub fn shift(&mut self, dx: i64, dy: i64) {
         for s in &mut self.shapes {
             s.rect = s.rect.shift(dx, dy);
         }
         for p in &mut self.pins {
             p.rect = p.rect.shift(dx, dy);
+        }
+        for i in &mut self.instances {
+            i.origin = (i.origin.0 + dx, i.origin.1 + dy);
         }
     }
 
@@ -63,8 +106,43 @@ impl Cell {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
     }
 
-    /// Bounding box of every drawn shape.
+    /// Every shape of the cell and of its instances, in its own coordinates.
+    pub fn flattened(&self) -> Vec<Shape> {
+        let mut shapes = self.shapes.clone();
+        for instance in &self.instances {
+            for shape in instance.cell.flattened() {
+                shapes.push(Shape { layer: shape.layer, rect: instance.place(&shape.rect) });
+            }
+        }
+        shapes
+    }
+
+    /// Every cell placed under this one, each once, children before parents.
+    pub fn descendants(&self) -> Vec<Rc<Cell>> {
+        let mut found: Vec<Rc<Cell>> = Vec::new();
+        for instance in &self.instances {
+            for cell in instance.cell.descendants().into_iter().chain([instance.cell.clone()]) {
+                if !found.iter().any(|c| c.name == cell.name) {
+                    found.push(cell);
+                }
+            }
+        }
+        found
+    }
+
+    /// Bounding box of every drawn shape and placed instance.
     pub fn boundary(&self) -> Rect {
-        bounding_box(self.shapes.iter().map(|s| &s.rect)).unwrap_or(Rect::new(0, 0, 0, 0))
+        let placed: Vec<Rect> = self.instances.iter().map(|i| i.boundary()).collect();
+        bounding_box(self.shapes.iter().map(|s| &s.rect).chain(placed.iter())).unwrap_or(Rect::new(0, 0, 0, 0))
+    }
+
+    /// The cell's subcircuit after those of every cell placed in it.
+    pub fn spice(&self) -> String {
+        let mut text = String::new();
+        for cell in self.descendants() {
+            text.push_str(&cell.circuit.to_spice());
+        }
+        text.push_str(&self.circuit.to_spice());
+        text
     }
 }

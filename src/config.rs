@@ -2,8 +2,11 @@
 // config.rs   cells.toml reader and cell dispatch
 // -----------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
+
 use serde::Deserialize;
 
+use crate::block::miller::{miller, MillerParts};
 use crate::cell::Cell;
 use crate::prim::caparray::{caparray, CapArrayParams, CapGroup};
 use crate::prim::diffpair::{diffpair, DiffPairParams};
@@ -19,12 +22,16 @@ pub struct Config {
     pub cell: Vec<CellEntry>,
 }
 
-/// One cell with its parameters, lengths in um.
+/// One cell with its parameters, lengths in um. A block names the cells of
+/// its instances by role instead of a primitive.
 #[derive(Clone, Debug, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellEntry {
     pub name:      String,
+    #[serde(default)]
     pub primitive: String,
+    pub block:     Option<String>,
+    pub instances: Option<BTreeMap<String, String>>,
     pub device:    Option<String>,
     pub w:         Option<f64>,
     pub l:         Option<f64>,
@@ -55,8 +62,56 @@ pub fn parse(text: &str) -> Result<Config, Error> {
             return Err(Error::new("name", format!("cell '{}' is listed twice", entry.name)));
         }
         names.push(&entry.name);
+        if entry.block.is_some() == !entry.primitive.is_empty() {
+            return Err(Error::new("primitive", format!("cell '{}' must name either a primitive or a block", entry.name)));
+        }
     }
     Ok(config)
+}
+
+/// Kind of a cell as `lisma list` prints it: its primitive or its block.
+pub fn kind(entry: &CellEntry) -> &str {
+    entry.block.as_deref().unwrap_or(&entry.primitive)
+}
+
+/// Builds one cell of the file, a block from the cells that it names.
+pub fn build_cell(config: &Config, entry: &CellEntry) -> Result<Cell, Error> {
+    let Some(block) = &entry.block else {
+        return build(entry);
+    };
+    let instances = required("instances", &entry.instances)?;
+    let part = |role: &str| -> Result<Cell, Error> {
+        let name = instances.get(role).ok_or_else(|| Error::new("instances", format!("block {block} needs a cell for {role}")))?;
+        let child = config
+            .cell
+            .iter()
+            .find(|c| &c.name == name)
+            .ok_or_else(|| Error::new("instances", format!("{role} names cell '{name}', which is not in cells.toml")))?;
+        if child.block.is_some() {
+            return Err(Error::new("instances", format!("{role} names block '{name}'; blocks are built from primitives only")));
+        }
+        build(child)
+    };
+    match block.as_str() {
+        "miller" => {
+            const ROLES: [&str; 6] = ["bias_n", "bias_p", "pair", "load", "driver", "cc"];
+            if let Some(extra) = instances.keys().find(|k| !ROLES.contains(&k.as_str())) {
+                return Err(Error::new("instances", format!("block miller has no instance {extra}")));
+            }
+            let parts = MillerParts {
+                bias_n: part("bias_n")?,
+                bias_p: part("bias_p")?,
+                pair:   part("pair")?,
+                load:   part("load")?,
+                driver: part("driver")?,
+                cc:     part("cc")?,
+            };
+            let mut cell = miller(&entry.name, &parts)?;
+            normalise(&mut cell);
+            Ok(cell)
+        }
+        other => Err(Error::new("block", format!("'{other}' is not a block that lisma draws"))),
+    }
 }
 
 /// A length in um as whole nm on the 5 nm grid.
@@ -80,8 +135,11 @@ fn unused(parameter: &str, given: bool, primitive: &str) -> Result<(), Error> {
     Ok(())
 }
 
-/// Builds one cell from its entry.
+/// Builds one primitive cell from its entry.
 pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
+    if entry.block.is_some() || entry.instances.is_some() {
+        return Err(Error::new("block", format!("cell '{}' is a block, built with the file's other cells", entry.name)));
+    }
     match entry.primitive.as_str() {
         "mirror" => {
             if entry.rows.is_some() {

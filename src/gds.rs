@@ -5,7 +5,9 @@
 use std::path::Path;
 
 use chrono::NaiveDate;
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
+};
 
 use crate::cell::Cell;
 use crate::geom::Rect;
@@ -21,12 +23,8 @@ fn boundary(layer: i16, datatype: i16, r: &Rect) -> GdsElement {
     })
 }
 
-/// The cell as one GDS structure, in 1 nm database units.
-pub fn library(cell: &Cell) -> GdsLibrary {
-    // gds21's default dates are the time of writing, so a fixed date is set
-    // here to keep the file identical between builds.
-    let epoch = NaiveDate::from_ymd_opt(1970, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).expect("a valid date");
-    let dates = GdsDateTimes { modified: epoch, accessed: epoch };
+/// One GDS structure: the cell's own shapes, pins and instance references.
+fn structure(cell: &Cell, dates: &GdsDateTimes) -> GdsStruct {
     let mut structure = GdsStruct::new(cell.name.clone());
     structure.dates = dates.clone();
     for shape in &cell.shapes {
@@ -45,10 +43,32 @@ pub fn library(cell: &Cell) -> GdsLibrary {
             ..Default::default()
         }));
     }
+    for instance in &cell.instances {
+        let (x, y) = instance.origin;
+        structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: instance.cell.name.clone(),
+            xy: GdsPoint::new(x as i32, y as i32),
+            strans: instance.flip_y.then(|| GdsStrans { reflected: true, ..Default::default() }),
+            ..Default::default()
+        }));
+    }
+    structure
+}
+
+/// The cell and every cell placed in it, one GDS structure each, in 1 nm
+/// database units.
+pub fn library(cell: &Cell) -> GdsLibrary {
+    // gds21's default dates are the time of writing, so a fixed date is set
+    // here to keep the file identical between builds.
+    let epoch = NaiveDate::from_ymd_opt(1970, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).expect("a valid date");
+    let dates = GdsDateTimes { modified: epoch, accessed: epoch };
     let mut lib = GdsLibrary::new(cell.name.clone());
-    lib.dates = dates;
+    lib.dates = dates.clone();
     lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs.push(structure);
+    for child in cell.descendants() {
+        lib.structs.push(structure(&child, &dates));
+    }
+    lib.structs.push(structure(cell, &dates));
     lib
 }
 

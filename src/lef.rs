@@ -10,7 +10,7 @@ use lef21::{
 };
 
 use crate::cell::Cell;
-use crate::geom::Rect;
+use crate::geom::{bounding_box, Rect};
 use crate::tech::{lef_name, Layer};
 
 fn decimal(nm: i64) -> LefDecimal {
@@ -74,14 +74,24 @@ pub fn library(cell: &Cell) -> LefLibrary {
         lef_macro.pins.push(pin);
     }
 
-    // every routing shape that is not a pin shape
-    for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4] {
-        let rects: Vec<&Rect> = cell
-            .shapes_on(layer)
-            .filter(|r| !cell.pins.iter().any(|p| p.layer == layer && p.rect == **r))
-            .collect();
-        if !rects.is_empty() {
-            lef_macro.obs.push(layer_geometries(layer, rects));
+    // every routing shape that is not a pin shape; a cell with instances
+    // gives one box a layer over its flattened shapes
+    if cell.instances.is_empty() {
+        for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4] {
+            let rects: Vec<&Rect> = cell
+                .shapes_on(layer)
+                .filter(|r| !cell.pins.iter().any(|p| p.layer == layer && p.rect == **r))
+                .collect();
+            if !rects.is_empty() {
+                lef_macro.obs.push(layer_geometries(layer, rects));
+            }
+        }
+    } else {
+        let flat = cell.flattened();
+        for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4] {
+            if let Some(extent) = bounding_box(flat.iter().filter(|s| s.layer == layer).map(|s| &s.rect)) {
+                lef_macro.obs.push(layer_geometries(layer, vec![&extent]));
+            }
         }
     }
 

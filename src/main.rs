@@ -56,7 +56,7 @@ fn build(options: &Options, config: &Config) -> Result<usize, String> {
         if !options.names.is_empty() && !options.names.contains(&entry.name) {
             continue;
         }
-        let cell = match config::build(entry) {
+        let cell = match config::build_cell(config, entry) {
             Ok(cell) => cell,
             Err(e) => {
                 eprintln!("cell {}: {e}", entry.name);
@@ -67,7 +67,7 @@ fn build(options: &Options, config: &Config) -> Result<usize, String> {
         let name = &cell.name;
         lisma::gds::write(&cell, &options.out.join(format!("gds/{name}.gds")))?;
         lisma::lef::write(&cell, &options.out.join(format!("lef/{name}.lef")))?;
-        fs::write(options.out.join(format!("spice/{name}.spice")), cell.circuit.to_spice()).map_err(|e| e.to_string())?;
+        fs::write(options.out.join(format!("spice/{name}.spice")), cell.spice()).map_err(|e| e.to_string())?;
         let mut report = format!("cell {name}\nshapes {}\n", cell.shapes.len());
         for (key, value) in &cell.figures {
             report.push_str(&format!("{key} {value}\n"));
@@ -87,7 +87,7 @@ fn main() -> ExitCode {
         match options.command.as_str() {
             "list" => {
                 for entry in &config.cell {
-                    println!("{:<24} {}", entry.name, entry.primitive);
+                    println!("{:<24} {}", entry.name, config::kind(entry));
                 }
                 Ok(())
             }

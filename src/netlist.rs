@@ -49,14 +49,23 @@ impl Capacitor {
     }
 }
 
+/// One copy of an own subcircuit, its nets in the subcircuit's port order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Subcircuit {
+    pub name:    String,
+    pub circuit: String,
+    pub nets:    Vec<String>,
+}
+
 // ---- Circuits ---------------------------------------------------------------
 
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Circuit {
-    pub name:       String,
-    pub ports:      Vec<String>,
-    pub devices:    Vec<Mos>,
-    pub capacitors: Vec<Capacitor>,
+    pub name:        String,
+    pub ports:       Vec<String>,
+    pub devices:     Vec<Mos>,
+    pub capacitors:  Vec<Capacitor>,
+    pub subcircuits: Vec<Subcircuit>,
 }
 
 /// Writes a length in nm as um, without trailing zeros.
@@ -99,6 +108,13 @@ impl Circuit {
                 }
             }
         }
+        for subcircuit in &self.subcircuits {
+            for net in &subcircuit.nets {
+                if !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
         nets
     }
 
@@ -119,6 +135,9 @@ impl Circuit {
         }
         for c in &self.capacitors {
             writeln!(text, "X{} {} {} {} W={} L={} m=1", c.name, c.top, c.bottom, c.model, um(c.width), um(c.length)).unwrap();
+        }
+        for s in &self.subcircuits {
+            writeln!(text, "X{} {} {}", s.name, s.nets.join(" "), s.circuit).unwrap();
         }
         writeln!(text, ".ends {}", self.name).unwrap();
         text

@@ -163,6 +163,7 @@ pub struct Rules {
     pub nwell_pdiff_encl:    i64, // difftap.8
     pub nwell_ntap_encl:     i64, // difftap.10
     pub nwell_width:         i64, // nwell.1
+    pub nwell_space:         i64, // nwell.2a
     pub poly_width:          i64, // poly.1a
     pub gate_length_min:     i64, // poly.1a
     pub poly_space:          i64, // poly.2
@@ -244,6 +245,7 @@ pub const RULES: Rules = Rules {
     nwell_pdiff_encl:    180,
     nwell_ntap_encl:     180,
     nwell_width:         840,
+    nwell_space:         1_270,
     poly_width:          150,
     gate_length_min:     150,
     poly_space:          210,

@@ -13,14 +13,14 @@ pub fn from_cells_toml(name: &str) -> Cell {
     let text = std::fs::read_to_string("cells.toml").unwrap();
     let config = config::parse(&text).unwrap();
     let entry = config.cell.iter().find(|e| e.name == name).unwrap_or_else(|| panic!("no cell {name} in cells.toml"));
-    config::build(entry).unwrap()
+    config::build_cell(&config, entry).unwrap()
 }
 
 /// Every cell of cells.toml, built.
 pub fn all_cells_toml() -> Vec<Cell> {
     let text = std::fs::read_to_string("cells.toml").unwrap();
     let config = config::parse(&text).unwrap();
-    config.cell.iter().map(|entry| config::build(entry).unwrap()).collect()
+    config.cell.iter().map(|entry| config::build_cell(&config, entry).unwrap()).collect()
 }
 
 /// One figure that the generator reports.

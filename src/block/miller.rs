@@ -1,0 +1,405 @@
+// -----------------------------------------------------------------------------
+// block/miller.rs   Two-stage Miller error amplifier from six primitives
+// -----------------------------------------------------------------------------
+
+use std::rc::Rc;
+
+use crate::cell::{Cell, Instance, Pin};
+use crate::geom::{bounding_box, snap_down, Rect};
+use crate::netlist::{Circuit, Subcircuit};
+use crate::route;
+use crate::tech::{Layer, RULES};
+use crate::Error;
+
+/// The six primitive cells of the amplifier, each built from cells.toml.
+pub struct MillerParts {
+    pub bias_n: Cell, // M9, M10
+    pub bias_p: Cell, // M8, M5, M7
+    pub pair:   Cell, // M1, M2
+    pub load:   Cell, // M3, M4
+    pub driver: Cell, // M6
+    pub cc:     Cell, // Cc
+}
+
+/// Port order of the symbol, the xschem netlist and the LEF.
+pub const PORTS: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"];
+
+// ---- Floorplan --------------------------------------------------------------
+
+/// Height of each met2 rail outside the bands.
+const RAIL_HEIGHT: i64 = 1_000;
+
+/// Space between neighbouring cells of the NMOS band.
+const BAND_GAP: i64 = 1_000;
+
+/// Load's top edge to the pair's well.
+const PAIR_GAP: i64 = 2_000;
+
+/// Pair's well to the bias mirror's well, past nwell.2a, with room for the
+/// OUT port's met2 line.
+const CHANNEL: i64 = 3_000;
+
+/// Widest cell of the bands to the capacitor.
+const CAP_GAP: i64 = 1_500;
+
+// ---- Wires ------------------------------------------------------------------
+
+/// Width of every signal wire on met2 and met3. Each is as wide as the via
+/// pads on it, so that no pad leaves a jog beside a wire.
+const WIRE: i64 = 340;
+
+/// Reach of a wire past its end points, over the longest via pad.
+const WIRE_END: i64 = 190;
+
+/// Clearance kept from other metal when a via or a wire is placed.
+const CLEARANCE: i64 = 300;
+
+/// Search step for free places on a pin.
+const STEP: i64 = 10;
+
+/// Offset of a via2 from the via1 that it continues, so that no cuts stack.
+const VIA_OFFSET: i64 = 600;
+
+// ---- Drawing helpers --------------------------------------------------------
+
+/// A straight wire between two points on one layer, with square ends.
+fn wire(cell: &mut Cell, layer: Layer, from: (i64, i64), to: (i64, i64)) -> Rect {
+    assert!(from.0 == to.0 || from.1 == to.1, "wires are straight");
+    let (half_x, half_y) = if from.1 == to.1 { (WIRE_END, WIRE / 2) } else { (WIRE / 2, WIRE_END) };
+    let rect = Rect::new(from.0.min(to.0) - half_x, from.1.min(to.1) - half_y, from.0.max(to.0) + half_x, from.1.max(to.1) + half_y);
+    cell.add(layer, rect);
+    rect
+}
+
+/// One via2 cut centred on a point, with met2 and met3 around it. A
+/// horizontal pad keeps its met2 inside a 300 nm track.
+fn via2(cell: &mut Cell, cx: i64, cy: i64, horizontal: bool) {
+    let r = &RULES;
+    let (long, short) = (r.via2_size + 2 * r.met2_via2_encl_end, r.via2_size + 2 * r.met2_via2_encl);
+    let met2 = if horizontal { Rect::centred(cx, cy, long, short) } else { Rect::centred(cx, cy, RULES.via1_size + 2 * RULES.met2_via1_encl_end, long) };
+    cell.add(Layer::Via2, Rect::centred(cx, cy, r.via2_size, r.via2_size));
+    cell.add(Layer::Met2, met2);
+    cell.add(Layer::Met3, Rect::centred(cx, cy, r.via2_size + 2 * r.met3_via2_encl, r.via2_size + 2 * r.met3_via2_encl));
+}
+
+/// Centre of a rectangle on the manufacturing grid.
+fn mid(rect: &Rect) -> (i64, i64) {
+    let (x, y) = rect.centre();
+    (snap_down(x), snap_down(y))
+}
+
+/// True when no obstacle comes within `space` of the rectangle.
+fn clear(obstacles: &[Rect], rect: &Rect, space: i64) -> bool {
+    let grown = rect.grow(space, space);
+    obstacles.iter().all(|o| o.x1 <= grown.x0 || o.x0 >= grown.x1 || o.y1 <= grown.y0 || o.y0 >= grown.y1)
+}
+
+/// The free height nearest `start` for a band from `x0` to `x1`, searched
+/// between `low` and `high`.
+fn free_y(obstacles: &[Rect], x0: i64, x1: i64, start: i64, low: i64, high: i64, what: &str) -> Result<i64, Error> {
+    let half = WIRE / 2;
+    let start = snap_down(start);
+    let mut offset = 0;
+    while start - offset >= low || start + offset <= high {
+        for y in [start - offset, start + offset] {
+            if y >= low && y <= high && clear(obstacles, &Rect::new(x0, y - half, x1, y + half), CLEARANCE) {
+                return Ok(y);
+            }
+        }
+        offset += STEP;
+    }
+    Err(Error::new("floorplan", format!("no free height for {what} between {low} and {high} nm")))
+}
+
+/// The free place along a track nearest `start`, clear of the cuts given.
+fn free_x(cuts: &[Rect], track: &Rect, start: i64, what: &str) -> Result<i64, Error> {
+    let reach = RULES.via2_size / 2 + RULES.met2_via2_encl_end;
+    let low = snap_down(track.x0 + reach + 4);
+    let high = snap_down(track.x1 - reach);
+    let start = snap_down(start);
+    let cy = mid(&track).1;
+    let mut offset = 0;
+    while start - offset >= low || start + offset <= high {
+        for x in [start - offset, start + offset] {
+            if x >= low && x <= high && clear(cuts, &Rect::centred(x, cy, RULES.via2_size, RULES.via2_size), RULES.via2_space) {
+                return Ok(x);
+            }
+        }
+        offset += STEP;
+    }
+    Err(Error::new("floorplan", format!("no free place on the {what} track")))
+}
+
+/// One pin of a placed instance on a given layer.
+fn pin(instance: &Instance, net: &str, layer: Layer) -> Result<Rect, Error> {
+    let pins: Vec<Pin> = instance.pins(net).into_iter().filter(|p| p.layer == layer).collect();
+    match pins.as_slice() {
+        [one] => Ok(one.rect),
+        _ => Err(Error::new(
+            "instances",
+            format!("{} ({}) has {} pins {net} on {:?}; one is needed", instance.name, instance.cell.name, pins.len(), layer),
+        )),
+    }
+}
+
+/// Placed shapes of an instance on one layer.
+fn shapes(instance: &Instance, layer: Layer) -> Vec<Rect> {
+    instance.cell.flattened().iter().filter(|s| s.layer == layer).map(|s| instance.place(&s.rect)).collect()
+}
+
+fn place(name: &str, cell: &Cell, x: i64, y: i64) -> Instance {
+    Instance { name: name.to_string(), cell: Rc::new(cell.clone()), origin: (x, y), flip_y: false }
+}
+
+// ---- Generator --------------------------------------------------------------
+
+pub fn miller(name: &str, parts: &MillerParts) -> Result<Cell, Error> {
+    let r = &RULES;
+    let mut cell = Cell::new(name);
+    let size = |c: &Cell| {
+        let b = c.boundary();
+        (b.width(), b.height())
+    };
+    let (bias_n_w, _) = size(&parts.bias_n);
+    let (load_w, load_h) = size(&parts.load);
+    let (driver_w, driver_h) = size(&parts.driver);
+    let (pair_w, pair_h) = size(&parts.pair);
+    let (bias_p_w, bias_p_h) = size(&parts.bias_p);
+    let (cc_w, cc_h) = size(&parts.cc);
+
+    // NMOS band over the VSS rail: bias mirror, load, driver
+    let band_y = RAIL_HEIGHT;
+    let bias_n = place("bias_n", &parts.bias_n, 0, band_y);
+    let load_x = bias_n_w + BAND_GAP;
+    let load = place("load", &parts.load, load_x, band_y);
+    let driver_x = load_x + load_w + BAND_GAP;
+    let driver = place("driver", &parts.driver, driver_x, band_y);
+
+    // pair centred over the load, bias mirror over the pair
+    let pair_x = snap_down(load_x + (load_w - pair_w) / 2);
+    let pair_y = band_y + load_h + PAIR_GAP;
+    if pair_x + pair_w + BAND_GAP > driver_x && pair_y < band_y + driver_h {
+        return Err(Error::new("floorplan", "the pair overlaps the driver".to_string()));
+    }
+    let pair = place("pair", &parts.pair, pair_x, pair_y);
+    let bias_p_y = pair_y + pair_h + CHANNEL.max(r.nwell_space);
+    let bias_p = place("bias_p", &parts.bias_p, 0, bias_p_y);
+
+    // capacitor right of both bands, flipped so that TOP faces the driver
+    let cc_x = (bias_p_w).max(driver_x + driver_w) + CAP_GAP;
+    let cc = Instance { name: "cc".to_string(), cell: Rc::new(parts.cc.clone()), origin: (cc_x, band_y + cc_h), flip_y: true };
+    let top = bias_p_y + bias_p_h + RAIL_HEIGHT;
+    let right = cc_x + cc_w;
+    if band_y + cc_h > top {
+        return Err(Error::new("floorplan", "the capacitor is taller than the bands".to_string()));
+    }
+
+    // ---- Rails ----
+    let via1_field = |cell: &mut Cell, field: Rect| {
+        route::cut_array(cell, Layer::Via1, field.grow(-r.met1_via1_encl_end, -r.met1_via1_encl_end), r.via1_size, r.via1_space);
+    };
+
+    // VSS: met1 over every bottom ring side, met2 under the bands
+    let ring_top = band_y + parts_ring_top(&parts.load)?;
+    cell.add(Layer::Met1, Rect::new(0, 0, right, ring_top));
+    let vss_rail = Rect::new(0, 0, right, RAIL_HEIGHT - CLEARANCE);
+    cell.add(Layer::Met2, vss_rail);
+    via1_field(&mut cell, vss_rail);
+
+    // VDD: met1 over the bias mirror's top ring side, met2 above it
+    let vdd_ring = bias_p.pins("VDD").into_iter().map(|p| p.rect).max_by_key(|r| r.y0).ok_or_else(|| missing(&bias_p, "VDD"))?;
+    cell.add(Layer::Met1, Rect::new(0, vdd_ring.y0, bias_p_w, top));
+    let vdd_rail = Rect::new(0, bias_p_y + bias_p_h + CLEARANCE, bias_p_w, top);
+    cell.add(Layer::Met2, vdd_rail);
+    via1_field(&mut cell, vdd_rail);
+
+    // driver source to its ring on both sides
+    let source = pin(&driver, "S", Layer::Met2)?;
+    for side in driver.pins("VSS").into_iter().map(|p| p.rect).filter(|q| q.height() > q.width()) {
+        let reach = Rect::new(source.x0.min(side.x0), source.y0, source.x1.max(side.x1), source.y1);
+        cell.add(Layer::Met2, reach);
+        let field = Rect::new(side.x0 + r.met1_via1_encl, source.y0 + r.met1_via1_encl_end, side.x1 - r.met1_via1_encl, source.y1 - r.met1_via1_encl_end);
+        if route::cut_array(&mut cell, Layer::Via1, field, r.via1_size, r.via1_space).is_none() {
+            return Err(Error::new("instances", format!("{} has no room for via1 on its ring", driver.cell.name)));
+        }
+    }
+
+    // ---- Obstacles for the searches ----
+    let mut met2: Vec<Rect> = Vec::new();
+    for instance in [&bias_n, &load, &driver, &pair, &bias_p] {
+        met2.extend(shapes(instance, Layer::Met2));
+    }
+
+    // ---- Pair's drains, source and gates ----
+    let d1 = pin(&pair, "D1", Layer::Met1)?;
+    let d2 = pin(&pair, "D2", Layer::Met1)?;
+    let s = pin(&pair, "S", Layer::Met1)?;
+    let g1 = pin(&pair, "G1", Layer::Met1)?;
+    let g2 = pin(&pair, "G2", Layer::Met1)?;
+    let load_in = pin(&load, "IN", Layer::Met2)?;
+    let load_out = pin(&load, "OUT", Layer::Met2)?;
+    let pad = r.via1_size / 2 + r.met1_via1_encl_end;
+
+    // first_out: D1 left over the array to a drop onto the load's output
+    let first_x = mid(&load_out).0;
+    let d1_y = free_y(&met2, first_x, d1.x1, pair_y + pair_h * 2 / 3, d1.y0 + pad, d1.y1 - pad, "D1")?;
+    route::via1(&mut cell, mid(&d1).0, d1_y);
+    met2.push(wire(&mut cell, Layer::Met2, (first_x, d1_y), (mid(&d1).0, d1_y)));
+    via2(&mut cell, first_x, d1_y, true);
+    let load_out_y = load_out.y1 + r.via2_size / 2 - r.met2_via2_encl;
+    via2(&mut cell, first_x, load_out_y, false);
+    wire(&mut cell, Layer::Met3, (first_x, d1_y), (first_x, load_out_y));
+
+    // load_gate: D2 left over the array to a drop onto the load's input track
+    let load_cuts: Vec<Rect> = shapes(&load, Layer::Via1);
+    let gate_x = free_x(&load_cuts, &load_in, first_x - 4 * WIRE, "load input")?;
+    if gate_x > first_x - 2 * WIRE {
+        return Err(Error::new("floorplan", "the load's input drop comes too near its output drop".to_string()));
+    }
+    let d2_y = free_y(&met2, gate_x, d2.x1, d1_y + 2 * WIRE, d2.y0 + pad, d2.y1 - pad, "D2")?;
+    route::via1(&mut cell, mid(&d2).0, d2_y);
+    met2.push(wire(&mut cell, Layer::Met2, (gate_x, d2_y), (mid(&d2).0, d2_y)));
+    via2(&mut cell, gate_x, d2_y, true);
+    via2(&mut cell, gate_x, mid(&load_in).1, true);
+    wire(&mut cell, Layer::Met3, (gate_x, d2_y), (gate_x, mid(&load_in).1));
+
+    // tail: S right past the ring and up to the bias mirror's first output
+    let tail_x = mid(&s).0 + VIA_OFFSET;
+    let s_y = free_y(&met2, s.x0, tail_x, d2_y + 2 * WIRE, s.y0 + pad, s.y1 - pad, "S")?;
+    route::via1(&mut cell, mid(&s).0, s_y);
+    met2.push(wire(&mut cell, Layer::Met2, (mid(&s).0, s_y), (tail_x, s_y)));
+    via2(&mut cell, tail_x, s_y, true);
+    let bias_p_cuts: Vec<Rect> = shapes(&bias_p, Layer::Via1);
+    let out1 = pin(&bias_p, "OUT1", Layer::Met2)?;
+    let tail_top = free_x(&bias_p_cuts, &out1, tail_x, "tail")?;
+    if tail_top != tail_x {
+        return Err(Error::new("floorplan", format!("the tail drop meets a cut of {} at {tail_x} nm", bias_p.cell.name)));
+    }
+    via2(&mut cell, tail_x, mid(&out1).1, true);
+    wire(&mut cell, Layer::Met3, (tail_x, s_y), (tail_x, mid(&out1).1));
+
+    // INP and INN: met2 to the left edge, equal in length, neither crossing
+    // the other's gate column
+    let gate_end = mid(&g1).0.max(mid(&g2).0);
+    let inn_start = (g2.y0 + g1.y0) / 2;
+    let inp_start = (g2.y1 + g1.y1) / 2;
+    let inn_y = free_y(&met2, 0, gate_end, inn_start, g2.y0 + pad, g1.y0 - CLEARANCE - WIRE / 2, "INN")?;
+    let inp_y = free_y(&met2, 0, gate_end, inp_start, g2.y1 + CLEARANCE + WIRE / 2, g1.y1 - pad, "INP")?;
+    for (net, column, y) in [("INP", g1, inp_y), ("INN", g2, inn_y)] {
+        route::via1(&mut cell, mid(&column).0, y);
+        let line = wire(&mut cell, Layer::Met2, (WIRE / 2, y), (gate_end, y));
+        met2.push(line);
+        route::pin(&mut cell, net, Layer::Met2, Rect::new(0, line.y0, WIRE, line.y1));
+    }
+
+    // ---- Bias ----
+    // IBIAS: the NMOS mirror's input track out to the left edge
+    let bias_in = pin(&bias_n, "IN", Layer::Met2)?;
+    cell.add(Layer::Met2, Rect::new(0, bias_in.y0, bias_in.x0 + WIRE, bias_in.y1));
+    route::pin(&mut cell, "IBIAS", Layer::Met2, Rect::new(0, bias_in.y0, WIRE, bias_in.y1));
+
+    // bias_gate: up from the NMOS mirror's output, across to the PMOS input
+    let bias_out = pin(&bias_n, "OUT", Layer::Met2)?;
+    let gate_in = pin(&bias_p, "IN", Layer::Met2)?;
+    let bias_x = mid(&bias_out).0;
+    let bias_out_y = bias_out.y1 + r.via2_size / 2 - r.met2_via2_encl;
+    via2(&mut cell, bias_x, bias_out_y, false);
+    let gate_in_x = free_x(&bias_p_cuts, &gate_in, gate_in.x0, "bias mirror input")?;
+    if gate_in_x + 2 * WIRE > tail_x {
+        return Err(Error::new("floorplan", "the bias gate reaches past the tail drop".to_string()));
+    }
+    let gate_in_y = mid(&gate_in).1;
+    via2(&mut cell, gate_in_x, gate_in_y, true);
+    wire(&mut cell, Layer::Met3, (bias_x, bias_out_y), (bias_x, gate_in_y));
+    wire(&mut cell, Layer::Met3, (bias_x, gate_in_y), (gate_in_x, gate_in_y));
+
+    // ---- Second stage ----
+    // first_out on to the driver's gate and the capacitor's top plate
+    let gate = pin(&driver, "G", Layer::Met1)?;
+    let cc_top = pin(&cc, "TOP", Layer::Met2)?;
+    let gate_via_x = gate.x0 + pad;
+    let gate_y = mid(&gate).1;
+    let met1_pad = Rect::centred(gate_via_x, gate_y, WIRE - 40, r.via1_size + 2 * r.met1_via1_encl_end);
+    cell.add(Layer::Met1, met1_pad);
+    route::via1(&mut cell, gate_via_x, gate_y);
+    let top_y = mid(&cc_top).1;
+    wire(&mut cell, Layer::Met2, (gate_via_x, gate_y), (gate_via_x, top_y));
+    wire(&mut cell, Layer::Met2, (gate_via_x, top_y), (mid(&cc_top).0, top_y));
+    let drop_x = gate_via_x + VIA_OFFSET;
+    via2(&mut cell, drop_x, top_y, true);
+    wire(&mut cell, Layer::Met3, (first_x, load_out_y), (drop_x, load_out_y));
+    wire(&mut cell, Layer::Met3, (drop_x, load_out_y), (drop_x, top_y));
+
+    // OUT: the driver's drain up to the bias mirror's second output, the
+    // capacitor's sheet across to it, and the port at the right edge
+    let drain = pin(&driver, "D", Layer::Met2)?;
+    let out2 = pin(&bias_p, "OUT2", Layer::Met2)?;
+    let out_x = free_x(&bias_p_cuts, &out2, mid(&drain).0, "second output")?;
+    if out_x < drain.x0 + WIRE || out_x > drain.x1 - WIRE {
+        return Err(Error::new("floorplan", "the output drop misses the driver's drain".to_string()));
+    }
+    let drain_y = mid(&drain).1;
+    via2(&mut cell, out_x, drain_y, true);
+    via2(&mut cell, out_x, mid(&out2).1, true);
+    wire(&mut cell, Layer::Met3, (out_x, drain_y), (out_x, mid(&out2).1));
+    let bottom_plate = pin(&cc, "BOT", Layer::Met2)?;
+    let sheet_y = mid(&bottom_plate).1;
+    wire(&mut cell, Layer::Met2, (out_x, sheet_y), (mid(&bottom_plate).0, sheet_y));
+    via2(&mut cell, out_x, sheet_y, true);
+    let port_y = pair_y + pair_h + CHANNEL / 2;
+    let port = wire(&mut cell, Layer::Met2, (out_x, port_y), (right - WIRE / 2, port_y));
+    via2(&mut cell, out_x, port_y, true);
+    route::pin(&mut cell, "OUT", Layer::Met2, Rect::new(right - WIRE, port.y0, right, port.y1));
+
+    // ---- Ports of the rails ----
+    route::pin(&mut cell, "VDD", Layer::Met2, vdd_rail);
+    route::pin(&mut cell, "VSS", Layer::Met2, vss_rail);
+
+    // ---- Instances and circuit ----
+    let instances = [
+        (bias_n, vec!["IBIAS", "bias_gate", "VSS"]),
+        (bias_p, vec!["bias_gate", "tail", "OUT", "VDD"]),
+        (pair, vec!["first_out", "load_gate", "INP", "INN", "tail"]),
+        (load, vec!["load_gate", "first_out", "VSS"]),
+        (driver, vec!["OUT", "first_out", "VSS", "VSS"]),
+        (cc, vec!["first_out", "OUT", "VSS"]),
+    ];
+    let mut subcircuits = Vec::new();
+    for (instance, nets) in instances {
+        if instance.cell.circuit.ports.len() != nets.len() {
+            return Err(Error::new(
+                "instances",
+                format!("{} has ports {:?}; the amplifier joins {} nets to it", instance.cell.name, instance.cell.circuit.ports, nets.len()),
+            ));
+        }
+        subcircuits.push(Subcircuit {
+            name:    instance.name.clone(),
+            circuit: instance.cell.name.clone(),
+            nets:    nets.iter().map(|n| n.to_string()).collect(),
+        });
+        cell.instances.push(instance);
+    }
+    cell.circuit = Circuit { name: name.to_string(), ports: PORTS.iter().map(|p| p.to_string()).collect(), subcircuits, ..Default::default() };
+
+    // figures: drawn size
+    let bounds = bounding_box(cell.flattened().iter().map(|s| &s.rect)).unwrap_or(Rect::new(0, 0, 0, 0));
+    cell.figures.push(("width_um".to_string(), bounds.width() as f64 / 1000.0));
+    cell.figures.push(("height_um".to_string(), bounds.height() as f64 / 1000.0));
+    cell.figures.push(("area_um2".to_string(), bounds.area() as f64 / 1e6));
+    Ok(cell)
+}
+
+/// Top of the lowest met1 ring side of an NMOS cell, from its own origin.
+fn parts_ring_top(cell: &Cell) -> Result<i64, Error> {
+    cell.pins
+        .iter()
+        .filter(|p| p.net == "VSS" && p.layer == Layer::Met1)
+        .map(|p| p.rect)
+        .min_by_key(|r| r.y0)
+        .map(|r| r.y1)
+        .ok_or_else(|| Error::new("instances", format!("{} has no VSS ring", cell.name)))
+}
+
+fn missing(instance: &Instance, net: &str) -> Error {
+    Error::new("instances", format!("{} ({}) has no pin {net}", instance.name, instance.cell.name))
+}
