@@ -14,7 +14,7 @@ LISMA          := target/release/lisma
 CONFIGS        := primitives miller
 SCHEMATICS     := miller_amp
 
-.PHONY: all cells views xschem check test signoff hand bench wiring clean
+.PHONY: all cells views xschem check test signoff hand bench wiring wiring-read clean
 
 all: cells
 
@@ -96,6 +96,14 @@ hand: cells
 		echo "$$cell"; \
 		$(PYTHON) checks/cap_hand.py build/report/$$cell.txt build/extracted/$$cell.spice || exit 1; \
 	done
+
+# ---- Wiring of the extracted layout -----------------------------------------
+
+# Design review R14: capacitance to VSS and VDD on each named net of the
+# extracted miller_amp, against the R2 study's limits (section 7.4).
+wiring-read: cells xschem
+	signoff extract signoff/miller.toml miller_amp
+	$(PYTHON) checks/wiring.py build/extracted/miller_amp.spice
 
 # ---- Studies outside CI -----------------------------------------------------
 
