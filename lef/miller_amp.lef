@@ -3,13 +3,13 @@ MACRO miller_amp
     CLASS BLOCK  ;
     FOREIGN miller_amp 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 118.13 BY 53.28 ;
+    SIZE 82.45 BY 59.02 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met2 ;
-                RECT 0.02 52.58 82.47 53.28 ; 
+                RECT 0 58.32 82.45 59.02 ; 
         END 
     END VDD 
     PIN VSS 
@@ -17,7 +17,7 @@ MACRO miller_amp
         USE GROUND ; 
         PORT 
             LAYER met2 ;
-                RECT 0.02 0 118.11 0.7 ; 
+                RECT 0 0 82.45 0.7 ; 
         END 
     END VSS 
     PIN INP 
@@ -25,7 +25,7 @@ MACRO miller_amp
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.02 30.89 0.36 31.23 ; 
+                RECT 0 30.89 0.34 31.23 ; 
         END 
     END INP 
     PIN INN 
@@ -33,7 +33,7 @@ MACRO miller_amp
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.02 16.45 0.36 16.79 ; 
+                RECT 0 16.45 0.34 16.79 ; 
         END 
     END INN 
     PIN OUT 
@@ -41,7 +41,7 @@ MACRO miller_amp
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 117.77 41.2 118.11 41.54 ; 
+                RECT 82.11 31.71 82.45 32.05 ; 
         END 
     END OUT 
     PIN IBIAS 
@@ -49,20 +49,20 @@ MACRO miller_amp
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.02 5.765 0.36 6.065 ; 
+                RECT 0 5.765 0.34 6.065 ; 
         END 
     END IBIAS 
     OBS 
         LAYER li1 ;
-            RECT 0.225 1.205 117.945 52.02 ; 
+            RECT 0.205 1.205 82.19 57.76 ; 
         LAYER met1 ;
-            RECT 0.02 0 118.11 53.28 ; 
+            RECT 0 0 82.45 59.02 ; 
         LAYER met2 ;
-            RECT 0 0 118.13 53.28 ; 
+            RECT 0 0 82.45 59.02 ; 
         LAYER met3 ;
-            RECT 8.44 2.145 117.075 51.23 ; 
+            RECT 8.42 2.03 78.17 56.97 ; 
         LAYER met4 ;
-            RECT 85.695 2.035 115.645 32.195 ; 
+            RECT 45.325 14.985 75.275 45.145 ; 
     END 
 END miller_amp 
 END LIBRARY 

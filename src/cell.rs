@@ -22,13 +22,14 @@ pub struct Pin {
     pub rect:  Rect,
 }
 
-/// A placed copy of another cell: mirrored in y first when `flip_y` is set,
-/// then moved by `origin`.
+/// A placed copy of another cell: mirrored in x and in y as set, then moved
+/// by `origin`. Both mirrors together turn the cell by 180 degrees.
 #[derive(Clone, Debug)]
 pub struct Instance {
     pub name:   String,
     pub cell:   Rc<Cell>,
     pub origin: (i64, i64),
+    pub flip_x: bool,
     pub flip_y: bool,
 }
 
@@ -36,11 +37,9 @@ impl Instance {
     /// A rectangle of the child in the parent's coordinates.
     pub fn place(&self, rect: &Rect) -> Rect {
         let (dx, dy) = self.origin;
-        if self.flip_y {
-            Rect::new(rect.x0 + dx, -rect.y1 + dy, rect.x1 + dx, -rect.y0 + dy)
-        } else {
-            rect.shift(dx, dy)
-        }
+        let (x0, x1) = if self.flip_x { (-rect.x1, -rect.x0) } else { (rect.x0, rect.x1) };
+        let (y0, y1) = if self.flip_y { (-rect.y1, -rect.y0) } else { (rect.y0, rect.y1) };
+        Rect::new(x0 + dx, y0 + dy, x1 + dx, y1 + dy)
     }
 
     /// Placed pin shapes of one net of the child.

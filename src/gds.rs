@@ -48,7 +48,12 @@ fn structure(cell: &Cell, dates: &GdsDateTimes) -> GdsStruct {
         structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: instance.cell.name.clone(),
             xy: GdsPoint::new(x as i32, y as i32),
-            strans: instance.flip_y.then(|| GdsStrans { reflected: true, ..Default::default() }),
+            strans: match (instance.flip_x, instance.flip_y) {
+                (false, false) => None,
+                (false, true) => Some(GdsStrans { reflected: true, ..Default::default() }),
+                (true, true) => Some(GdsStrans { angle: Some(180.0), ..Default::default() }),
+                (true, false) => Some(GdsStrans { reflected: true, angle: Some(180.0), ..Default::default() }),
+            },
             ..Default::default()
         }));
     }

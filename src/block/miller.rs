@@ -35,12 +35,11 @@ const BAND_GAP: i64 = 1_000;
 /// Load's top edge to the pair's well.
 const PAIR_GAP: i64 = 2_000;
 
-/// Pair's well to the bias mirror's well, past nwell.2a, with room for the
-/// OUT port's met2 line.
-const CHANNEL: i64 = 3_000;
+/// Pair's well to the bias mirror's well, past nwell.2a.
+const CHANNEL: i64 = 2_000;
 
-/// Widest cell of the bands to the capacitor.
-const CAP_GAP: i64 = 1_500;
+/// Pair to the capacitor, and the capacitor to the OUT drop beside it.
+const CAP_GAP: i64 = 1_000;
 
 // ---- Wires ------------------------------------------------------------------
 
@@ -148,7 +147,7 @@ fn shapes(instance: &Instance, layer: Layer) -> Vec<Rect> {
 }
 
 fn place(name: &str, cell: &Cell, x: i64, y: i64) -> Instance {
-    Instance { name: name.to_string(), cell: Rc::new(cell.clone()), origin: (x, y), flip_y: false }
+    Instance { name: name.to_string(), cell: Rc::new(cell.clone()), origin: (x, y), flip_x: false, flip_y: false }
 }
 
 // ---- Generator --------------------------------------------------------------
@@ -182,16 +181,24 @@ pub fn miller(name: &str, parts: &MillerParts) -> Result<Cell, Error> {
         return Err(Error::new("floorplan", "the pair overlaps the driver".to_string()));
     }
     let pair = place("pair", &parts.pair, pair_x, pair_y);
-    let bias_p_y = pair_y + pair_h + CHANNEL.max(r.nwell_space);
-    let bias_p = place("bias_p", &parts.bias_p, 0, bias_p_y);
 
-    // capacitor right of both bands, flipped so that TOP faces the driver
-    let cc_x = (bias_p_w).max(driver_x + driver_w) + CAP_GAP;
-    let cc = Instance { name: "cc".to_string(), cell: Rc::new(parts.cc.clone()), origin: (cc_x, band_y + cc_h), flip_y: true };
+    // capacitor between the bands, right of the pair and over the driver,
+    // turned by 180 degrees so that TOP faces the driver and BOT the drop
+    let cc_x = pair_x + pair_w + CAP_GAP;
+    let cc_y = band_y + load_h.max(driver_h) + BAND_GAP;
+    let cc = Instance {
+        name:   "cc".to_string(),
+        cell:   Rc::new(parts.cc.clone()),
+        origin: (cc_x + cc_w, cc_y + cc_h),
+        flip_x: true,
+        flip_y: true,
+    };
+    let bias_p_y = (pair_y + pair_h + CHANNEL.max(r.nwell_space)).max(cc_y + cc_h + BAND_GAP);
+    let bias_p = place("bias_p", &parts.bias_p, 0, bias_p_y);
     let top = bias_p_y + bias_p_h + RAIL_HEIGHT;
-    let right = cc_x + cc_w;
-    if band_y + cc_h > top {
-        return Err(Error::new("floorplan", "the capacitor is taller than the bands".to_string()));
+    let right = bias_p_w.max(driver_x + driver_w);
+    if cc_x + cc_w + CAP_GAP + WIRE > right {
+        return Err(Error::new("floorplan", "the capacitor and its OUT drop reach past the bias mirror".to_string()));
     }
 
     // ---- Rails ----
@@ -287,7 +294,7 @@ pub fn miller(name: &str, parts: &MillerParts) -> Result<Cell, Error> {
     let inp_y = free_y(&met2, 0, gate_end, inp_start, g2.y1 + CLEARANCE + WIRE / 2, g1.y1 - pad, "INP")?;
     for (net, column, y) in [("INP", g1, inp_y), ("INN", g2, inn_y)] {
         route::via1(&mut cell, mid(&column).0, y);
-        let line = wire(&mut cell, Layer::Met2, (WIRE / 2, y), (gate_end, y));
+        let line = wire(&mut cell, Layer::Met2, (WIRE_END, y), (gate_end, y));
         met2.push(line);
         route::pin(&mut cell, net, Layer::Met2, Rect::new(0, line.y0, WIRE, line.y1));
     }
@@ -314,42 +321,53 @@ pub fn miller(name: &str, parts: &MillerParts) -> Result<Cell, Error> {
     wire(&mut cell, Layer::Met3, (bias_x, gate_in_y), (gate_in_x, gate_in_y));
 
     // ---- Second stage ----
-    // first_out on to the driver's gate and the capacitor's top plate
+    // first_out on to the driver's gate, and up to the capacitor's top plate
     let gate = pin(&driver, "G", Layer::Met1)?;
-    let cc_top = pin(&cc, "TOP", Layer::Met2)?;
     let gate_via_x = gate.x0 + pad;
     let gate_y = mid(&gate).1;
-    let met1_pad = Rect::centred(gate_via_x, gate_y, WIRE - 40, r.via1_size + 2 * r.met1_via1_encl_end);
-    cell.add(Layer::Met1, met1_pad);
+    cell.add(Layer::Met1, Rect::centred(gate_via_x, gate_y, r.via1_size + 2 * r.met1_via1_encl, r.via1_size + 2 * r.met1_via1_encl_end));
     route::via1(&mut cell, gate_via_x, gate_y);
-    let top_y = mid(&cc_top).1;
-    wire(&mut cell, Layer::Met2, (gate_via_x, gate_y), (gate_via_x, top_y));
-    wire(&mut cell, Layer::Met2, (gate_via_x, top_y), (mid(&cc_top).0, top_y));
-    let drop_x = gate_via_x + VIA_OFFSET;
-    via2(&mut cell, drop_x, top_y, true);
-    wire(&mut cell, Layer::Met3, (first_x, load_out_y), (drop_x, load_out_y));
-    wire(&mut cell, Layer::Met3, (drop_x, load_out_y), (drop_x, top_y));
+    let gate_drop_x = gate_via_x + VIA_OFFSET;
+    wire(&mut cell, Layer::Met2, (gate_via_x, gate_y), (gate_drop_x, gate_y));
+    via2(&mut cell, gate_drop_x, gate_y, true);
+    let cc_top = pin(&cc, "TOP", Layer::Met2)?;
+    let (top_x, top_y) = mid(&cc_top);
+    let riser_y = cc_y - CLEARANCE - WIRE;
+    via2(&mut cell, top_x, riser_y, false);
+    wire(&mut cell, Layer::Met2, (top_x, riser_y), (top_x, top_y));
+    wire(&mut cell, Layer::Met3, (first_x, load_out_y), (top_x, load_out_y));
+    wire(&mut cell, Layer::Met3, (gate_drop_x, load_out_y), (gate_drop_x, gate_y));
+    wire(&mut cell, Layer::Met3, (top_x, load_out_y), (top_x, riser_y));
 
-    // OUT: the driver's drain up to the bias mirror's second output, the
-    // capacitor's sheet across to it, and the port at the right edge
+    // OUT: the driver's drain across under the capacitor to a drop beside it,
+    // up to the bias mirror's second output, and the capacitor's sheet and
+    // the port on one line at the right edge
     let drain = pin(&driver, "D", Layer::Met2)?;
     let out2 = pin(&bias_p, "OUT2", Layer::Met2)?;
-    let out_x = free_x(&bias_p_cuts, &out2, mid(&drain).0, "second output")?;
-    if out_x < drain.x0 + WIRE || out_x > drain.x1 - WIRE {
-        return Err(Error::new("floorplan", "the output drop misses the driver's drain".to_string()));
+    let out_x = free_x(&bias_p_cuts, &out2, cc_x + cc_w + CAP_GAP, "second output")?;
+    if out_x + WIRE > right {
+        return Err(Error::new("floorplan", "the output drop falls outside the cell".to_string()));
     }
     let drain_y = mid(&drain).1;
+    wire(&mut cell, Layer::Met2, (mid(&drain).0, drain_y), (out_x, drain_y));
     via2(&mut cell, out_x, drain_y, true);
     via2(&mut cell, out_x, mid(&out2).1, true);
     wire(&mut cell, Layer::Met3, (out_x, drain_y), (out_x, mid(&out2).1));
     let bottom_plate = pin(&cc, "BOT", Layer::Met2)?;
     let sheet_y = mid(&bottom_plate).1;
-    wire(&mut cell, Layer::Met2, (out_x, sheet_y), (mid(&bottom_plate).0, sheet_y));
+    let port = wire(&mut cell, Layer::Met2, (mid(&bottom_plate).0, sheet_y), (right - WIRE_END, sheet_y));
     via2(&mut cell, out_x, sheet_y, true);
-    let port_y = pair_y + pair_h + CHANNEL / 2;
-    let port = wire(&mut cell, Layer::Met2, (out_x, port_y), (right - WIRE / 2, port_y));
-    via2(&mut cell, out_x, port_y, true);
     route::pin(&mut cell, "OUT", Layer::Met2, Rect::new(right - WIRE, port.y0, right, port.y1));
+
+    // capacitor's straps to the driver's ring
+    let driver_ring = driver.pins("VSS").into_iter().map(|p| p.rect).max_by_key(|q| q.y0).ok_or_else(|| missing(&driver, "VSS"))?;
+    let cc_strap = cc.pins("VSS").into_iter().map(|p| p.rect).min_by_key(|q| q.y0).ok_or_else(|| missing(&cc, "VSS"))?;
+    let bridge_x0 = driver_ring.x0.max(cc_strap.x0);
+    let bridge_x1 = driver_ring.x1.min(cc_strap.x1);
+    if bridge_x1 - bridge_x0 < WIRE {
+        return Err(Error::new("floorplan", "the capacitor's straps miss the driver's ring".to_string()));
+    }
+    cell.add(Layer::Met1, Rect::new(bridge_x0, driver_ring.y0, bridge_x1, cc_strap.y1));
 
     // ---- Ports of the rails ----
     route::pin(&mut cell, "VDD", Layer::Met2, vdd_rail);
