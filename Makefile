@@ -86,16 +86,18 @@ signoff: cells xschem
 # ---- Hand checks of reported figures ----------------------------------------
 
 # The ron check reads the figure of the last primitives sign-off, so it runs
-# after `make signoff`; the capacitor check extracts its cells itself.
+# after `make signoff`; the capacitor check extracts its cells itself. The
+# wiring reader of the amplifier's extracted nets runs last.
 CAP_CELLS := cap_miller cap_2x2
 
-hand: cells
+hand: cells xschem
 	$(PYTHON) checks/ron_hand.py build/signoff/primitives/report.json build/spice/switch_boost.spice
 	signoff extract signoff/primitives.toml $(CAP_CELLS)
 	@for cell in $(CAP_CELLS); do \
 		echo "$$cell"; \
 		$(PYTHON) checks/cap_hand.py build/report/$$cell.txt build/extracted/$$cell.spice || exit 1; \
 	done
+	$(MAKE) --no-print-directory wiring-read
 
 # ---- Wiring of the extracted layout -----------------------------------------
 
@@ -109,7 +111,7 @@ wiring-read: cells xschem
 
 # Design review R2: wiring capacitance to VSS on named nodes of a copy of the
 # xschem netlist, with the ac bench at one corner. Each entry is NODE:VALUE.
-WIRING        ?= first_out:60f OUT:150f
+WIRING        ?= first_out:60f load_gate:60f OUT:150f
 WIRING_CORNER ?= ff_cold
 
 wiring: build/xschem/miller_amp.spice
