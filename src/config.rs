@@ -84,9 +84,6 @@ fn unused(parameter: &str, given: bool, primitive: &str) -> Result<(), Error> {
 pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
     match entry.primitive.as_str() {
         "mirror" => {
-            if entry.rows.is_some() {
-                return Err(Error::new("rows", "a mirror is drawn in one row and takes no rows".to_string()));
-            }
             unused("columns", entry.columns.is_some(), "mirror")?;
             unused("groups", entry.groups.is_some(), "mirror")?;
             let params = MirrorParams {
@@ -96,6 +93,7 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
                 length:           nanometres("l", required("l", &entry.l)?)?,
                 fingers_per_unit: required("fingers", &entry.fingers)?,
                 ratios:           required("ratio", &entry.ratio)?,
+                rows:             entry.rows.unwrap_or(1),
                 dummies:          entry.dummies.unwrap_or(1),
                 pattern:          entry.pattern.clone(),
             };

@@ -157,7 +157,7 @@ fn named_errors() {
     // the least legal sizes and an explicit cross-coupled pattern pass
     assert!(config::build(&entry(|e| { e.w = Some(0.42); e.l = Some(0.15) })).is_ok());
     assert!(config::build(&entry(|e| e.pattern = Some("DAABBD/DBBAAD".to_string()))).is_ok());
-    // a mirror takes no rows
-    let err = config::build(&entry(|e| { e.primitive = "mirror".to_string(); e.ratio = Some(vec![1, 1]) })).unwrap_err();
-    assert_eq!(err.parameter, "rows");
+    // a mirror splits its fingers over the same two rows
+    let mirror = config::build(&entry(|e| { e.primitive = "mirror".to_string(); e.ratio = Some(vec![1, 1]) })).unwrap();
+    assert_eq!(mirror.circuit.devices.iter().map(|d| d.fingers).take(2).collect::<Vec<_>>(), vec![4, 4]);
 }

@@ -22,6 +22,7 @@ fn params(kind: DeviceKind, width: i64, length: i64, fingers: u32, ratios: Vec<u
         length,
         fingers_per_unit: fingers,
         ratios,
+        rows: 1,
         dummies: 1,
         pattern: pattern.map(str::to_string),
     }
@@ -251,6 +252,145 @@ fn signed_offsets_match_errors() {
     }
 }
 
+// ---- Two rows ---------------------------------------------------------------
+
+fn two_rows(kind: DeviceKind, width: i64, length: i64, fingers: u32, ratios: Vec<u32>, pattern: Option<&str>) -> MirrorParams {
+    MirrorParams { rows: 2, ..params(kind, width, length, fingers, ratios, pattern) }
+}
+
+fn bias_two_rows() -> MirrorParams {
+    two_rows(DeviceKind::Pfet, 4000, 1000, 4, vec![1, 2, 12], None)
+}
+
+/// Gate spans along x of each drawn row, from the poly that crosses it.
+fn gate_spans_by_row(cell: &Cell) -> Vec<Vec<(i64, i64)>> {
+    let mut bottoms: Vec<i64> = cell.shapes_on(Layer::Diff).map(|r| r.y0).collect();
+    bottoms.sort();
+    bottoms.dedup();
+    bottoms
+        .iter()
+        .map(|&y0| {
+            let diff: Vec<&Rect> = cell.shapes_on(Layer::Diff).filter(|r| r.y0 == y0).collect();
+            let mut spans: Vec<(i64, i64)> = cell
+                .shapes_on(Layer::Poly)
+                .filter(|p| diff.iter().any(|d| p.y0 < d.y0 && p.y1 > d.y1 && p.x0 >= d.x0 && p.x1 <= d.x1))
+                .map(|p| (p.x0, p.x1))
+                .collect();
+            spans.sort();
+            spans
+        })
+        .collect()
+}
+
+#[test]
+fn two_rows_draw_one_slot_order() {
+    let p = bias_two_rows();
+    let drawn = rows(&p).unwrap();
+    assert_eq!(drawn.len(), 2);
+    assert_eq!(drawn[0], drawn[1]);
+    assert_eq!(pattern::finger_counts(&drawn[..1], 3), vec![2, 4, 24]);
+    let automatic = pattern::automatic_row(&[2, 4, 24], 1, mos::row_geometry(1000)).unwrap();
+    assert_eq!(drawn[0], automatic);
+
+    // the built cell puts both rows' gates at the same x
+    let cell = mirror(&p).unwrap();
+    let spans = gate_spans_by_row(&cell);
+    assert_eq!(spans.len(), 2);
+    assert_eq!(spans[0].len(), 32);
+    assert_eq!(spans[0], spans[1]);
+
+    // every device sits on the centre in x and y
+    for letter in ['A', 'B', 'C'] {
+        assert_eq!(common::figure(&cell, &format!("centroid_offset_nm.{letter}")), 0.0);
+        assert_eq!(common::figure(&cell, &format!("centroid_offset_nm.{letter}.y")), 0.0);
+    }
+}
+
+/// The automatic row of mirror_p_bias's halved counts 2, 4 and 24.
+const BIAS_ROW: &str = "DCCCCCCBBCCCCCCAACCCCCCBBCCCCCCD";
+
+#[test]
+fn two_rows_given_pattern() {
+    let bias = |text: &str| two_rows(DeviceKind::Pfet, 4000, 1000, 4, vec![1, 2, 12], Some(text));
+    assert_eq!(pattern::format(&rows(&bias_two_rows()).unwrap()[..1]), BIAS_ROW);
+    let cell = mirror(&bias(&format!("{BIAS_ROW}/{BIAS_ROW}"))).unwrap();
+    assert_eq!(gate_spans_by_row(&cell).len(), 2);
+    let small = |text: &str| mirror(&two_rows(DeviceKind::Nfet, 1000, 500, 4, vec![1, 2], Some(text)));
+    assert!(small("DBBAABBD/DBBAABBD").is_ok());
+
+    // one row for two, rows that differ, a row of the whole count, a dummy inside
+    let refused = [
+        (bias(BIAS_ROW), "has 1 rows where the mirror is drawn in 2"),
+        (bias(&format!("{BIAS_ROW}/DCCCCCCCCCCCCBBAABBCCCCCCCCCCCCD")), "rows that differ"),
+        (two_rows(DeviceKind::Nfet, 1000, 500, 4, vec![1, 2], Some("DAABBBBAAD/DAABBBBAAD")), "each row must draw [2, 4]"),
+        (two_rows(DeviceKind::Nfet, 1000, 500, 4, vec![1, 2], Some("DBBDAABBD/DBBDAABBD")), "none inside"),
+    ];
+    for (p, says) in refused {
+        let err = mirror(&p).unwrap_err();
+        assert_eq!(err.parameter, "pattern", "{err}");
+        assert!(err.to_string().contains(says), "{err}");
+    }
+}
+
+#[test]
+fn two_rows_refuse_odd_counts() {
+    // 1:3 of one finger a unit, 1:2:12 of one finger, 1:1 of three fingers
+    for (fingers, ratios, counts) in [(1, vec![1, 3], "[1, 3]"), (1, vec![1, 2, 12], "[1, 2, 12]"), (3, vec![1, 1], "[3, 3]")] {
+        let err = mirror(&two_rows(DeviceKind::Nfet, 1000, 500, fingers, ratios.clone(), None)).unwrap_err();
+        assert_eq!(err.parameter, "rows", "{err}");
+        assert!(err.to_string().contains(counts), "{err}");
+        assert_eq!(rows(&two_rows(DeviceKind::Nfet, 1000, 500, fingers, ratios, None)).unwrap_err().parameter, "rows");
+    }
+    // the same ratios draw in one row
+    assert!(mirror(&params(DeviceKind::Nfet, 1000, 500, 1, vec![1, 3], None)).is_ok());
+}
+
+#[test]
+fn rows_outside_one_to_two_refused() {
+    for count in [0, 3] {
+        let p = MirrorParams { rows: count, ..bias_two_rows() };
+        let err = mirror(&p).unwrap_err();
+        assert_eq!(err.parameter, "rows", "{err}");
+        assert!(err.to_string().contains("1 or 2 rows"), "{err}");
+    }
+}
+
+#[test]
+fn bias_mirror_circuit_over_both_rows() {
+    let cell = common::from_cells_toml("mirror_p_bias");
+    let device = |name: &str| cell.circuit.devices.iter().find(|d| d.name == name).unwrap_or_else(|| panic!("no {name}"));
+    for (name, width_um, fingers) in [("M1", 16, 4), ("M2", 32, 8), ("M3", 192, 48)] {
+        let d = device(name);
+        assert_eq!((d.width, d.fingers, d.length), (width_um * 1000, fingers, 1000), "{name}");
+    }
+    let dummies = cell.circuit.devices.iter().filter(|d| d.name.starts_with("MDUMMY")).count();
+    assert_eq!(dummies, 4);
+
+    // areas over both rows equal those of the one-row strip, whose regions split alike
+    let one_row = mirror(&params(DeviceKind::Pfet, 4000, 1000, 4, vec![1, 2, 12], None)).unwrap();
+    for name in ["M1", "M2", "M3"] {
+        let single = one_row.circuit.devices.iter().find(|d| d.name == name).unwrap();
+        let d = device(name);
+        assert_eq!((d.drain_area, d.source_area), (single.drain_area, single.source_area), "{name}");
+    }
+}
+
+#[test]
+fn bias_mirror_half_as_long() {
+    let two = common::from_cells_toml("mirror_p_bias").boundary();
+    let mut one_cell = mirror(&params(DeviceKind::Pfet, 4000, 1000, 4, vec![1, 2, 12], None)).unwrap();
+    config::normalise(&mut one_cell);
+    let one = one_cell.boundary();
+    let um = |nm: i64| nm as f64 / 1000.0;
+    println!(
+        "mirror_p_bias: one row {:.2} x {:.2} um, two rows {:.2} x {:.2} um",
+        um(one.width()), um(one.height()), um(two.width()), um(two.height())
+    );
+    let ratio = two.width() as f64 / one.width() as f64;
+    assert!((0.5..0.55).contains(&ratio), "two rows are {ratio:.3} of one row's length");
+    assert!(two.area() < one.area());
+}
+
 // ---- Invalid parameters -----------------------------------------------------
 
 fn entry(edit: impl Fn(&mut CellEntry)) -> CellEntry {
@@ -280,6 +420,8 @@ fn named_errors() {
         (entry(|e| e.w = Some(1.0001)), "w"),
         (entry(|e| e.primitive = "resistor".to_string()), "primitive"),
         (entry(|e| e.ratio = None), "ratio"),
+        (entry(|e| e.rows = Some(3)), "rows"),
+        (entry(|e| { e.rows = Some(2); e.fingers = Some(1); e.ratio = Some(vec![1, 3]) }), "rows"),
     ];
     assert_named_errors(cases);
     // the least legal values pass
@@ -288,6 +430,7 @@ fn named_errors() {
     assert!(err.to_string().contains("0.15 um minimum"), "{err}");
     let err = config::build(&entry(|e| e.w = Some(0.41))).unwrap_err();
     assert!(err.to_string().contains("0.42 um minimum of nfet_01v8"), "{err}");
+    assert!(config::build(&entry(|e| e.rows = Some(2))).is_ok());
 }
 
 #[test]

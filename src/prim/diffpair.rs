@@ -287,7 +287,7 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
         dummy_number = last;
         for device in devices {
             match names.iter().position(|n| *n == device.name) {
-                Some(side) => merge(&mut sides[side], device),
+                Some(side) => mos::merge(&mut sides[side], device),
                 None => dummies.push(device),
             }
         }
@@ -304,20 +304,4 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
     }
     cell.figures.push(("row_pitch_nm".to_string(), pitch as f64));
     Ok(cell)
-}
-
-/// Adds one row's device to the side's device: widths, fingers, areas and
-/// perimeters add up.
-fn merge(side: &mut Option<Mos>, device: Mos) {
-    match side {
-        None => *side = Some(device),
-        Some(total) => {
-            total.width += device.width;
-            total.fingers += device.fingers;
-            total.drain_area += device.drain_area;
-            total.source_area += device.source_area;
-            total.drain_perimeter += device.drain_perimeter;
-            total.source_perimeter += device.source_perimeter;
-        }
-    }
 }

@@ -4,7 +4,7 @@
 
 use crate::cell::Cell;
 use crate::geom::Rect;
-use crate::netlist::Circuit;
+use crate::netlist::{Circuit, Mos};
 use crate::prim::guardring::{guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
@@ -20,11 +20,17 @@ pub struct MirrorParams {
     pub length:           i64, // nm
     pub fingers_per_unit: u32,
     pub ratios:           Vec<u32>,
+    pub rows:             u32,
     pub dummies:          u32,
     pub pattern:          Option<String>,
 }
 
 // ---- Vertical plan ----------------------------------------------------------
+
+// Row 0 has its diffusion at the bottom, the active gates' poly bar above it
+// and the met2 drain tracks above the bar. A second row is drawn mirrored in
+// y above the tracks, its bar under its diffusion, so that both rows share
+// one track per drain net. Each row's dummy bar lies on its outer side.
 
 /// Diffusion to the dummy gates' poly bar, clear of licon.14 for its contact.
 const DUMMY_BAR_GAP: i64 = 300;
@@ -53,7 +59,15 @@ pub fn rail(kind: DeviceKind) -> &'static str {
     if kind.is_pmos() { "VDD" } else { "VSS" }
 }
 
-// ---- Generator --------------------------------------------------------------
+// ---- Checks and pattern -----------------------------------------------------
+
+/// Most rows that a mirror is drawn in.
+pub const MAX_ROWS: u32 = 2;
+
+/// Fingers of each device over all rows.
+pub fn finger_counts(params: &MirrorParams) -> Vec<usize> {
+    params.ratios.iter().map(|r| (*r * params.fingers_per_unit) as usize).collect()
+}
 
 pub fn check(params: &MirrorParams) -> Result<(), Error> {
     if params.fingers_per_unit == 0 {
@@ -68,100 +82,167 @@ pub fn check(params: &MirrorParams) -> Result<(), Error> {
     if params.dummies > 4 {
         return Err(Error::new("dummies", format!("{} dummies per end is over the limit of 4", params.dummies)));
     }
+    check_rows(params)?;
     mos::check_params(&StripParams { kind: params.kind, width: params.width, length: params.length })
 }
 
-/// Rows of the mirror's pattern, from the parameters or the automatic pattern.
+/// Refuses a row count other than 1 or 2, and an odd finger count that two
+/// rows cannot split evenly.
+pub fn check_rows(params: &MirrorParams) -> Result<(), Error> {
+    if params.rows == 0 || params.rows > MAX_ROWS {
+        return Err(Error::new("rows", format!("rows = {}; a mirror is drawn in 1 or 2 rows", params.rows)));
+    }
+    let counts = finger_counts(params);
+    if params.rows == 2 && counts.iter().any(|c| c % 2 != 0) {
+        return Err(Error::new(
+            "rows",
+            format!("rows = 2 splits every device's fingers evenly over both rows, but the ratio asks for {counts:?} fingers, which holds an odd count"),
+        ));
+    }
+    Ok(())
+}
+
+/// Rows of the mirror's pattern, from the parameters or the automatic
+/// pattern. Every row is the same and draws its share of each device.
 pub fn rows(params: &MirrorParams) -> Result<Vec<Vec<Slot>>, Error> {
-    let counts: Vec<usize> = params.ratios.iter().map(|r| (*r * params.fingers_per_unit) as usize).collect();
+    check_rows(params)?;
+    let rows_asked = params.rows as usize;
+    let counts: Vec<usize> = finger_counts(params).iter().map(|c| c / rows_asked).collect();
     let rows = match &params.pattern {
         Some(text) => pattern::parse(text, counts.len())?,
-        None => vec![pattern::automatic_row(&counts, params.dummies as usize, mos::row_geometry(params.length))?],
+        None => vec![pattern::automatic_row(&counts, params.dummies as usize, mos::row_geometry(params.length))?; rows_asked],
     };
-    if rows.len() != 1 {
-        return Err(Error::new("pattern", "the mirror is drawn in one row".to_string()));
-    }
-    let drawn = pattern::finger_counts(&rows, counts.len());
-    if drawn != counts {
+    if rows.len() != rows_asked {
         return Err(Error::new(
             "pattern",
-            format!("'{}' draws {:?} fingers where the ratio asks for {:?}", pattern::format(&rows), drawn, counts),
+            format!("'{}' has {} rows where the mirror is drawn in {}", pattern::format(&rows), rows.len(), rows_asked),
         ));
     }
-    let row = &rows[0];
-    let leading = row.iter().take_while(|s| **s == Slot::Dummy).count();
-    let trailing = row.iter().rev().take_while(|s| **s == Slot::Dummy).count();
-    let inner = row.iter().filter(|s| **s == Slot::Dummy).count() - leading - trailing.min(row.len() - leading);
-    if leading != params.dummies as usize || trailing != params.dummies as usize || inner != 0 {
-        return Err(Error::new(
-            "pattern",
-            format!("'{}' must hold exactly {} dummies at each end and none inside", pattern::format(&rows), params.dummies),
-        ));
+    for row in &rows {
+        let drawn = pattern::finger_counts(std::slice::from_ref(row), counts.len());
+        if drawn != counts {
+            let asked = if rows_asked == 1 { "the ratio asks for" } else { "each row must draw" };
+            return Err(Error::new(
+                "pattern",
+                format!("'{}' draws {:?} fingers in a row where {asked} {:?}", pattern::format(&rows), drawn, counts),
+            ));
+        }
+        let leading = row.iter().take_while(|s| **s == Slot::Dummy).count();
+        let trailing = row.iter().rev().take_while(|s| **s == Slot::Dummy).count();
+        let inner = row.iter().filter(|s| **s == Slot::Dummy).count() - leading - trailing.min(row.len() - leading);
+        if leading != params.dummies as usize || trailing != params.dummies as usize || inner != 0 {
+            return Err(Error::new(
+                "pattern",
+                format!("'{}' must hold exactly {} dummies at each end of a row and none inside", pattern::format(&rows), params.dummies),
+            ));
+        }
+    }
+    if rows.iter().any(|row| *row != rows[0]) {
+        return Err(Error::new("pattern", format!("'{}' has rows that differ; both rows of a mirror carry one pattern", pattern::format(&rows))));
     }
     Ok(rows)
 }
 
+// ---- Generator --------------------------------------------------------------
+
 pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
     check(params)?;
     let rows = rows(params)?;
-    let row = &rows[0];
     let count = params.ratios.len();
     let strip_params = StripParams { kind: params.kind, width: params.width, length: params.length };
     let mut cell = Cell::new(&params.name);
     let w = params.width;
-    let strip = mos::draw_row(&mut cell, &strip_params, row, 0, 0)?;
+    let via_top = RULES.via1_size / 2 + RULES.met1_via1_encl_end;
 
     let outputs = output_names(count - 1);
     let mut drain_nets = vec!["IN".to_string()];
     drain_nets.extend(outputs.iter().cloned());
     let rail = rail(params.kind);
 
-    // active gates up to a shared poly bar
+    // row 0 plan: active gate bar above the diffusion, tracks above the bar
     let bar_y0 = w + GATE_BAR_GAP;
     let bar_y1 = bar_y0 + BAR_HEIGHT;
-    let active: Vec<&mos::Gate> = strip.gates.iter().filter(|g| matches!(g.slot, Slot::Finger(_))).collect();
-    for gate in &active {
-        cell.add(Layer::Poly, Rect::new(gate.x0, w, gate.x1, bar_y1));
-    }
-    let li_bar = mos::gate_bar(&mut cell, &active, bar_y0);
-
-    // dummy gates down to their own bars, tied to the rail through the end contact
-    let dummy_bar_y1 = -DUMMY_BAR_GAP;
-    let lowest = mos::tie_dummies(&mut cell, &strip, dummy_bar_y1 - BAR_HEIGHT, dummy_bar_y1);
-
-    // met2 tracks above the gate bar, one for each drain net
     let first_track = bar_y1 + TRACK_GAP + TRACK_WIDTH / 2;
     let track_y: Vec<i64> = (0..count).map(|i| first_track + i as i64 * (TRACK_WIDTH + TRACK_SPACE)).collect();
     let top = track_y[count - 1] + TRACK_WIDTH / 2;
 
+    // row 1 plan, mirrored in y about the tracks
+    let upper_bar_y0 = top + TRACK_GAP;
+    let upper_bar_y1 = upper_bar_y0 + BAR_HEIGHT;
+    let upper_diff_y0 = upper_bar_y1 + GATE_BAR_GAP;
+
+    // rows of fingers
+    let mut strips = Vec::new();
+    for (index, row) in rows.iter().enumerate() {
+        let y0 = if index == 0 { 0 } else { upper_diff_y0 };
+        strips.push(mos::draw_row(&mut cell, &strip_params, row, 0, y0)?);
+    }
+
+    // active gates to each row's shared poly bar, on the side of the tracks
+    let mut li_bars = Vec::new();
+    for (index, strip) in strips.iter().enumerate() {
+        let active: Vec<&mos::Gate> = strip.gates.iter().filter(|g| matches!(g.slot, Slot::Finger(_))).collect();
+        let li_bar = if index == 0 {
+            for gate in &active {
+                cell.add(Layer::Poly, Rect::new(gate.x0, w, gate.x1, bar_y1));
+            }
+            mos::gate_bar(&mut cell, &active, bar_y0)
+        } else {
+            for gate in &active {
+                cell.add(Layer::Poly, Rect::new(gate.x0, upper_bar_y0, gate.x1, strip.bottom));
+            }
+            mos::gate_bar(&mut cell, &active, upper_bar_y0)
+        };
+        li_bars.push(li_bar);
+    }
+
+    // dummy gates to their own bars on the outer side, tied to the rail through the end contact
+    let dummy_bar_y1 = -DUMMY_BAR_GAP;
+    let lowest = mos::tie_dummies(&mut cell, &strips[0], dummy_bar_y1 - BAR_HEIGHT, dummy_bar_y1);
+    let highest = match strips.get(1) {
+        Some(upper) => {
+            let upper_dummy_bar_y0 = upper.top + DUMMY_BAR_GAP;
+            mos::tie_dummies_above(&mut cell, upper, upper_dummy_bar_y0, upper_dummy_bar_y0 + BAR_HEIGHT)
+        }
+        None => top,
+    };
+
     // the ring, clear of everything drawn
-    let inner = Rect::new(
-        strip.diff.x0 - RING_CLEARANCE,
-        lowest - RING_CLEARANCE,
-        strip.diff.x1 + RING_CLEARANCE,
-        top + RING_CLEARANCE,
-    );
+    let diff = strips[0].diff;
+    let inner = Rect::new(diff.x0 - RING_CLEARANCE, lowest - RING_CLEARANCE, diff.x1 + RING_CLEARANCE, highest + RING_CLEARANCE);
     let tap_kind = if params.kind.is_pmos() { TapKind::Well } else { TapKind::Substrate };
     let ring = guard_ring(&mut cell, inner, tap_kind);
     let ring_bottom = ring.met1[0];
+    let ring_top = ring.met1[1];
 
-    // straps: sources down to the ring, drains up to their tracks
+    // straps: sources out to the ring's nearer side, drains to their tracks
     let mut track_span: Vec<Option<(i64, i64)>> = vec![None; count];
-    for contact in &strip.contacts {
-        match contact.terminal {
-            Terminal::Source => {
-                cell.add(Layer::Met1, Rect::new(contact.strap.x0, ring_bottom.y0, contact.strap.x1, contact.strap.y1));
-            }
-            Terminal::Drain(device) => {
-                let cy = track_y[device];
-                let top = cy + RULES.via1_size / 2 + RULES.met1_via1_encl_end;
-                cell.add(Layer::Met1, Rect::new(contact.strap.x0, contact.strap.y0, contact.strap.x1, top));
-                route::via1(&mut cell, contact.centre, cy);
-                let span = track_span[device].get_or_insert((contact.centre, contact.centre));
-                span.0 = span.0.min(contact.centre);
-                span.1 = span.1.max(contact.centre);
-                if device == 0 {
-                    route::mcon(&mut cell, contact.centre, li_bar.centre().1);
+    for (index, strip) in strips.iter().enumerate() {
+        for contact in &strip.contacts {
+            match contact.terminal {
+                Terminal::Source => {
+                    let strap = if index == 0 {
+                        Rect::new(contact.strap.x0, ring_bottom.y0, contact.strap.x1, contact.strap.y1)
+                    } else {
+                        Rect::new(contact.strap.x0, contact.strap.y0, contact.strap.x1, ring_top.y1)
+                    };
+                    cell.add(Layer::Met1, strap);
+                }
+                Terminal::Drain(device) => {
+                    let cy = track_y[device];
+                    if index == 0 {
+                        cell.add(Layer::Met1, Rect::new(contact.strap.x0, contact.strap.y0, contact.strap.x1, cy + via_top));
+                        route::via1(&mut cell, contact.centre, cy);
+                    } else {
+                        // row 1's drains lie over row 0's, whose via1 the strap reaches
+                        cell.add(Layer::Met1, Rect::new(contact.strap.x0, cy - via_top, contact.strap.x1, contact.strap.y1));
+                    }
+                    let span = track_span[device].get_or_insert((contact.centre, contact.centre));
+                    span.0 = span.0.min(contact.centre);
+                    span.1 = span.1.max(contact.centre);
+                    if device == 0 {
+                        route::mcon(&mut cell, contact.centre, li_bars[index].centre().1);
+                    }
                 }
             }
         }
@@ -176,22 +257,67 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
         route::pin(&mut cell, rail, Layer::Met1, *rect);
     }
 
-    // circuit
+    // circuit: one device per ratio entry over every row
     let names: Vec<String> = (1..=count).map(|i| format!("M{i}")).collect();
     let gates = vec!["IN".to_string(); count];
     let nets = StripNets { drains: &drain_nets, gates: &gates, source: rail, body: rail };
-    let (devices, _) = mos::devices(&strip, &strip_params, &nets, &names, "MDUMMY", 0);
+    let mut merged: Vec<Option<Mos>> = vec![None; count];
+    let mut dummies = Vec::new();
+    let mut dummy_number = 0;
+    for strip in &strips {
+        let (devices, last) = mos::devices(strip, &strip_params, &nets, &names, "MDUMMY", dummy_number);
+        dummy_number = last;
+        for device in devices {
+            match names.iter().position(|n| *n == device.name) {
+                Some(index) => mos::merge(&mut merged[index], device),
+                None => dummies.push(device),
+            }
+        }
+    }
+    let mut devices: Vec<Mos> = merged.into_iter().flatten().collect();
+    devices.extend(dummies);
     let mut ports = drain_nets.clone();
     ports.push(rail.to_string());
     cell.circuit = Circuit { name: params.name.clone(), ports, devices, ..Default::default() };
 
-    // centroid errors and signed offsets, reported in nm
-    for (device, error) in mos::centroid_errors(&strip, count).iter().enumerate() {
+    // centroid errors and signed offsets along the rows, reported in nm
+    let strip = &strips[0];
+    for (device, error) in mos::centroid_errors(strip, count).iter().enumerate() {
         cell.figures.push((format!("centroid_error_nm.{}", pattern::letter(device)), *error as f64));
     }
-    for (device, offset) in mos::centroid_offsets(&strip, count).iter().enumerate() {
+    for (device, offset) in mos::centroid_offsets(strip, count).iter().enumerate() {
         cell.figures.push((format!("centroid_offset_nm.{}", pattern::letter(device)), *offset));
+    }
+
+    // offsets across the rows, from the centres of the diffusions
+    if strips.len() > 1 {
+        for (device, offset) in row_offsets(&strips, count).iter().enumerate() {
+            cell.figures.push((format!("centroid_error_nm.{}.y", pattern::letter(device)), offset.abs().trunc()));
+            cell.figures.push((format!("centroid_offset_nm.{}.y", pattern::letter(device)), *offset));
+        }
+        cell.figures.push(("row_pitch_nm".to_string(), (strips[1].bottom - strips[0].bottom) as f64));
     }
     cell.figures.push(("finger_pitch_nm".to_string(), (mos::TERMINAL_WIDTH + params.length) as f64));
     Ok(cell)
+}
+
+/// Signed centroid of each device across the rows, in nm, from the middle
+/// of the rows' centres, negative downward.
+fn row_offsets(strips: &[mos::Strip], devices: usize) -> Vec<f64> {
+    let row_centre = |strip: &mos::Strip| (strip.bottom + strip.top) as f64 / 2.0;
+    let low = strips.iter().map(row_centre).fold(f64::INFINITY, f64::min);
+    let high = strips.iter().map(row_centre).fold(f64::NEG_INFINITY, f64::max);
+    let centre = (low + high) / 2.0;
+    (0..devices)
+        .map(|device| {
+            let ys: Vec<f64> = strips
+                .iter()
+                .flat_map(|strip| strip.gates.iter().filter(move |g| g.slot == Slot::Finger(device)).map(move |_| row_centre(strip)))
+                .collect();
+            if ys.is_empty() {
+                return 0.0;
+            }
+            ys.iter().sum::<f64>() / ys.len() as f64 - centre
+        })
+        .collect()
 }

@@ -192,13 +192,34 @@ pub fn gate_bar(cell: &mut Cell, gates: &[&Gate], bar_y0: i64) -> Rect {
     li
 }
 
+/// Side of a strip on which its dummies' poly bar lies.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum BarSide {
+    Below,
+    Above,
+}
+
 /// Ties the dummies at each end of a strip to the end terminal: their poly
 /// runs down to a bar between `bar_y0` and `bar_y1`, a licon on the bar sits
 /// under the end contact, and li1 joins the two. Returns the lowest npc edge.
 pub fn tie_dummies(cell: &mut Cell, strip: &Strip, bar_y0: i64, bar_y1: i64) -> i64 {
+    tie_dummies_on(cell, strip, bar_y0, bar_y1, BarSide::Below)
+}
+
+/// Ties the dummies as `tie_dummies` does, to a bar above the strip, for a
+/// row drawn mirrored in y. Returns the highest npc edge.
+pub fn tie_dummies_above(cell: &mut Cell, strip: &Strip, bar_y0: i64, bar_y1: i64) -> i64 {
+    tie_dummies_on(cell, strip, bar_y0, bar_y1, BarSide::Above)
+}
+
+/// Dummy ties on either side; returns the npc edge furthest from the strip.
+fn tie_dummies_on(cell: &mut Cell, strip: &Strip, bar_y0: i64, bar_y1: i64, side: BarSide) -> i64 {
     let r = &RULES;
     let centre_x = strip.diff.centre().0;
-    let mut lowest = bar_y0;
+    let mut outermost = match side {
+        BarSide::Below => bar_y0,
+        BarSide::Above => bar_y1,
+    };
     for (contact_index, left) in [(0usize, true), (strip.contacts.len() - 1, false)] {
         let dummies: Vec<&Gate> = strip
             .gates
@@ -219,7 +240,11 @@ pub fn tie_dummies(cell: &mut Cell, strip: &Strip, bar_y0: i64, bar_y1: i64) -> 
         let mut x0 = licon.x0 - r.poly_licon_encl_end;
         let mut x1 = licon.x1 + r.poly_licon_encl_end;
         for gate in &dummies {
-            cell.add(Layer::Poly, Rect::new(gate.x0, bar_y0, gate.x1, strip.bottom));
+            let poly = match side {
+                BarSide::Below => Rect::new(gate.x0, bar_y0, gate.x1, strip.bottom),
+                BarSide::Above => Rect::new(gate.x0, strip.top, gate.x1, bar_y1),
+            };
+            cell.add(Layer::Poly, poly);
             x0 = x0.min(gate.x0);
             x1 = x1.max(gate.x1);
         }
@@ -227,11 +252,20 @@ pub fn tie_dummies(cell: &mut Cell, strip: &Strip, bar_y0: i64, bar_y1: i64) -> 
         cell.add(Layer::Licon, licon);
         let npc = licon.grow(r.npc_licon_encl, r.npc_licon_encl);
         cell.add(Layer::Npc, npc);
-        lowest = lowest.min(npc.y0);
         let li_end = r.li_licon_encl_end + 5;
-        cell.add(Layer::Li, Rect::new(contact.li.x0, licon.y0 - li_end, contact.li.x1, contact.li.y1));
+        let li = match side {
+            BarSide::Below => {
+                outermost = outermost.min(npc.y0);
+                Rect::new(contact.li.x0, licon.y0 - li_end, contact.li.x1, contact.li.y1)
+            }
+            BarSide::Above => {
+                outermost = outermost.max(npc.y1);
+                Rect::new(contact.li.x0, contact.li.y0, contact.li.x1, licon.y1 + li_end)
+            }
+        };
+        cell.add(Layer::Li, li);
     }
-    lowest
+    outermost
 }
 
 // ---- Devices ----------------------------------------------------------------
@@ -356,6 +390,22 @@ pub fn devices(strip: &Strip, params: &StripParams, nets: &StripNets, names: &[S
     }
     result.extend(dummies);
     (result, dummy_number)
+}
+
+/// Adds one row's device to the same device of earlier rows: widths,
+/// fingers, areas and perimeters add up.
+pub fn merge(total: &mut Option<Mos>, device: Mos) {
+    match total {
+        None => *total = Some(device),
+        Some(sum) => {
+            sum.width += device.width;
+            sum.fingers += device.fingers;
+            sum.drain_area += device.drain_area;
+            sum.source_area += device.source_area;
+            sum.drain_perimeter += device.drain_perimeter;
+            sum.source_perimeter += device.source_perimeter;
+        }
+    }
 }
 
 // ---- Centroids --------------------------------------------------------------
