@@ -23,8 +23,8 @@ cell of taps alone holds no device for LVS.
 =============================
 
 Every figure in sections 4 to 9 comes from one of the runs below. Runs
-B2, S2 and H2 were made on commit 5e60d30, and runs W1, M1 and G1 on the
-commits that they name. The design attempts of sections 7.2 and 8.2
+B2, S2 and H2 were made on commit 5e60d30, and runs W1, M1, G1, B3 and
+M2 to M4 on the commits that they name. The design attempts of sections 7.2 and 8.2
 were made in a scratch copy or a working tree with ``signoff extract``
 and ngspice at tt and 27 C, on the commits that they name.
 
@@ -63,13 +63,35 @@ and ngspice at tt and 27 C, on the commits that they name.
        ``signoff sim signoff/primitives.toml gate_cap --corner tt``
      - tt and 27 C on commit 6876e40, which draws switch_boost as run S2
        does. Gate capacitance and gate charge of section 7.3.
+   * - B3
+     - ``lisma build`` (``make cells``)
+     - No corner, on commit 5be09f2. Centroid offsets and row pitch of
+       mirror_p_bias in two rows.
+   * - M2
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit 5be09f2, the mirror bench at the eight
+       corners with 40 samples each. Size, wiring and output-current
+       errors of mirror_p_bias in two rows. The run ended in SIGNOFF
+       PASS.
+   * - M3
+     - ``signoff sim signoff/primitives.toml mirror --corner ff_cold
+       --samples 200 -j 8``
+     - ff_cold on commit 5be09f2, 200 mismatch samples. Output-current
+       errors of mirror_p_bias in two rows.
+   * - M4
+     - ``make cells`` and ``signoff run signoff/primitives.toml --only
+       lvs,pex``, then the command of run M3, and again with
+       ``--samples 40``
+     - ff_cold on commit 8219cca in a scratch copy, 200 and 40 mismatch
+       samples. Output-current errors of mirror_p_bias in one row.
 
 3. Cells
 ========
 
 The cells that CI builds and signs off are listed below with their
 parameters. W is the width of one finger, and fingers counts one ratio
-unit of a mirror, one side of a pair, or the whole switch.
+unit of a mirror, one side of a pair, or the whole switch. A mirror or
+a pair in 2 rows splits these fingers evenly over the rows.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +113,8 @@ unit of a mirror, one side of a pair, or the whole switch.
    * - mirror_p_bias
      - mirror
      - pfet_01v8
-     - W 4 um, L 1 um, 4 fingers a unit, ratio 1:2:12, automatic pattern
+     - W 4 um, L 1 um, 4 fingers a unit, ratio 1:2:12, 2 rows, automatic
+       pattern
    * - mirror_lvt_x4
      - mirror
      - nfet_01v8_lvt
@@ -130,9 +153,10 @@ unit of a mirror, one side of a pair, or the whole switch.
 =========================
 
 Every cell passed drc (the kit's KLayout deck and Magic's full rules),
-lvs, pex, lef and rebuilt in run S2. The table below gives each cell's
-size from its LEF, its area, and the wiring capacitance that extraction
-found.
+lvs, pex, lef and rebuilt in run S2, and again in run M2 with
+mirror_p_bias in two rows. The table below gives each cell's size from
+its LEF, its area, and the wiring capacitance that extraction found. The
+row of mirror_p_bias comes from run M2 and every other row from run S2.
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +178,9 @@ found.
      - 5.6
      - IN OUT VSS
    * - mirror_p_bias
-     - 82.45 x 9.41
-     - 775.9
-     - 181.1
+     - 43.75 x 15.14
+     - 662.4
+     - 147.1
      - IN OUT1 OUT2 VDD
    * - mirror_lvt_x4
      - 11.84 x 5.70
@@ -201,7 +225,15 @@ found.
 
 The generator's centroid error is 0 nm for every device of every pair,
 for every group of both arrays and for every device of every mirror but
-mirror_lvt_x3, whose offsets section 5.2 gives (run B2).
+mirror_lvt_x3, whose offsets section 5.2 gives (run B2). The devices of
+mirror_p_bias in two rows are also 0 nm off the centre in x and in y
+(run B3).
+
+In one row mirror_p_bias measured 82.45 x 9.41 um, 775.9 um2, with
+181.1 fF of wiring (run S2). Two rows make the cell 53 % as long and
+5.73 um taller, and take 15 % less area. The wiring falls by 34 fF. The
+met2 drain tracks are half as long, and each drain's met1 strap now runs
+from row to row.
 
 5. Current mirror
 =================
@@ -209,16 +241,90 @@ mirror_lvt_x3, whose offsets section 5.2 gives (run B2).
 5.1 Design
 ----------
 
-A mirror is one strip of fingers. The units are interleaved so that each
-output's centroid sits on or near the reference's, and a run of one
-device with an odd number of fingers ends on a diffusion break. The
-active gates rise to a shared poly bar, which is tied to the reference
-drain IN. Each drain net has its own met2 track above the bar, and the
-sources run down on met1 to the ring. The port order is IN, the outputs
-(OUT, or OUT1 and on), then the rail, VDD for a PMOS mirror and VSS for
-an NMOS one. The generator reports each device's centroid as a signed
-offset from the centre of the strip's gates, negative to the left, and
-as its magnitude.
+A mirror is one strip of fingers, or two rows of them. The units are
+interleaved so that each output's centroid sits on or near the
+reference's, and a run of one device with an odd number of fingers ends
+on a diffusion break. The active gates rise to a shared poly bar, which
+is tied to the reference drain IN. Each drain net has its own met2 track
+above the bar, and the sources run down on met1 to the ring. The
+dummies' gates fall to a poly bar of their own below the strip and are
+tied to the end source. The port order is IN, the outputs (OUT, or OUT1
+and on), then the rail, VDD for a PMOS mirror and VSS for an NMOS one.
+The generator reports each device's centroid as a signed offset from the
+centre of the strip's gates, negative to the left, and as its magnitude.
+
+With rows = 2 in cells.toml, every device's fingers are split evenly
+over two rows, and both rows carry one pattern. The second row is drawn
+mirrored in y above the drain tracks, with its gate bar under its
+diffusion and its dummies' bar above it, so that both rows reach the
+same track of each drain net. Each drain strap of the second row runs
+down to the via of the finger below it. The second row's sources run up
+on met1 to the top side of the ring, and its gate bar is tied to IN
+like the first row's. One closed ring surrounds both rows. The table
+below gives the vertical plan of a two-row mirror from the bottom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Place
+   * - Row 0 dummy bar
+     - 0.30 um below row 0's diffusion
+   * - Row 0 diffusion
+     - W high
+   * - Row 0 gate bar
+     - 0.35 um above row 0's diffusion
+   * - Drain tracks
+     - from 0.40 um above row 0's gate bar, one met2 track per drain
+       net on a pitch of 0.60 um
+   * - Row 1 gate bar
+     - 0.40 um above the last track
+   * - Row 1 diffusion
+     - 0.35 um above row 1's gate bar, W high
+   * - Row 1 dummy bar
+     - 0.30 um above row 1's diffusion
+
+Because each device holds half of its fingers in each row, its centroid
+lies midway between the rows, and because both rows carry one pattern,
+its centroid along the rows is that of the one row. The generator
+reports the offsets along the rows as for one row, and the offsets
+across the rows, which are zero by construction, as
+``centroid_offset_nm.A.y`` and on, and the row pitch as
+``row_pitch_nm``. The rows of mirror_p_bias lie 7.66 um apart (run B3).
+The netlist gives
+each device its whole finger count over both rows, with the drain and
+source areas and perimeters of both rows added, and one dummy at each
+end of each row.
+
+The parameters below are refused with an error that names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Case
+     - Parameter
+     - Reason
+   * - rows other than 1 or 2
+     - rows
+     - the mirror is drawn in one or two rows
+   * - rows = 2 with an odd finger count of any device
+     - rows
+     - the count cannot be split evenly, and the error gives the counts
+   * - a pattern with a different number of rows than rows
+     - pattern
+     - the pattern must give every row
+   * - a two-row pattern whose rows differ, or whose row does not draw
+       half of each device's fingers
+     - pattern
+     - both rows carry one pattern of the halved counts
+
+The cargo tests of ``tests/mirror.rs`` build mirror_p_bias in two rows.
+They check that both rows draw one slot order with their gates at the
+same x, that each case above is refused with its parameter, and that the
+circuit holds M1 at W = 16 um in 4 fingers, M2 at 32 um in 8 and M3 at
+192 um in 48.
 
 5.2 Automatic pattern
 ---------------------
@@ -243,9 +349,11 @@ finger count is refused with an error that names the ratio. A pattern
 given in cells.toml is drawn as it is, and an odd run in it without a
 break is refused with an error that names the fingers.
 
-The table below gives the pattern that the generator chose for each
-mirror of cells.toml that names none, and the devices' centroid offsets
-from run B2.
+With two rows the generator chooses the pattern of the halved counts
+and draws it in both rows. The table below gives the pattern that the
+generator chose for each mirror of cells.toml that names none, and the
+devices' centroid offsets along the rows. The offsets of mirror_p_bias
+come from run B3 and the others from run B2.
 
 .. list-table::
    :header-rows: 1
@@ -257,8 +365,8 @@ from run B2.
      - Offsets (nm)
      - Pitch (nm)
    * - mirror_p_bias
-     - 4, 8, 48
-     - one mirrored row of pairs, no break
+     - 2, 4, 24 in each of 2 rows
+     - ``DCCCCCCBBCCCCCCAACCCCCCBBCCCCCCD`` in both rows
      - 0, 0, 0
      - 1290
    * - mirror_n_bias
@@ -328,10 +436,10 @@ mirror_out1_error and mirror_out2_error hold the mean minus and plus
 three sigma of 40 fixed-seed mismatch samples within 15 % at each of the
 eight corners.
 
-The table below gives both rows at each corner from run M1 on the
-extracted cell. Sigma is the standard deviation of the 40 samples, and
-the band runs from the mean minus three sigma to the mean plus three
-sigma.
+The table below gives both rows at each corner from run M2 on the
+extracted cell in two rows. Sigma is the standard deviation of the 40
+samples, and the band runs from the mean minus three sigma to the mean
+plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -345,70 +453,114 @@ sigma.
      - OUT2 sigma (%)
      - OUT2 band (%)
    * - tt
-     - -0.77
-     - 2.76
-     - -9.06 to +7.52
-     - -0.57
-     - 2.54
-     - -8.18 to +7.04
+     - -0.05
+     - 2.00
+     - -6.05 to +5.94
+     - -0.17
+     - 1.93
+     - -5.97 to +5.63
    * - ss_hot
-     - -0.64
-     - 2.27
-     - -7.44 to +6.17
-     - -0.47
-     - 2.08
-     - -6.72 to +5.77
+     - -0.05
+     - 1.64
+     - -4.96 to +4.87
+     - -0.15
+     - 1.59
+     - -4.91 to +4.61
    * - ss_cold
-     - -0.92
-     - 3.33
-     - -10.90 to +9.07
-     - -0.68
-     - 3.05
-     - -9.83 to +8.48
+     - -0.06
+     - 2.41
+     - -7.28 to +7.17
+     - -0.20
+     - 2.33
+     - -7.19 to +6.79
    * - ff_cold
-     - -0.92
-     - 3.36
-     - -11.00 to +9.15
-     - -0.68
-     - 3.08
-     - -9.93 to +8.56
+     - -0.06
+     - 2.43
+     - -7.35 to +7.24
+     - -0.20
+     - 2.35
+     - -7.26 to +6.85
    * - ff_hot
-     - -0.64
-     - 2.29
-     - -7.50 to +6.22
-     - -0.48
-     - 2.10
-     - -6.77 to +5.81
+     - -0.05
+     - 1.65
+     - -5.00 to +4.90
+     - -0.15
+     - 1.60
+     - -4.94 to +4.65
    * - ff_hot_low
-     - -0.64
-     - 2.29
-     - -7.50 to +6.22
-     - -0.48
-     - 2.10
-     - -6.77 to +5.81
+     - -0.05
+     - 1.65
+     - -5.00 to +4.90
+     - -0.15
+     - 1.60
+     - -4.94 to +4.65
    * - ss_lowrc
-     - -0.77
-     - 2.75
-     - -9.03 to +7.50
-     - -0.57
-     - 2.53
-     - -8.15 to +7.01
+     - -0.05
+     - 1.99
+     - -6.03 to +5.92
+     - -0.17
+     - 1.93
+     - -5.95 to +5.61
    * - ff_highrc
-     - -0.77
-     - 2.77
-     - -9.09 to +7.55
-     - -0.57
-     - 2.54
-     - -8.21 to +7.06
+     - -0.05
+     - 2.01
+     - -6.07 to +5.96
+     - -0.17
+     - 1.94
+     - -6.00 to +5.65
 
 Both rows hold at every corner. The widest band is that of OUT1 at
-ff_cold, whose lower end of -11.00 % lies 4.00 % inside the limit. The
+ff_cold, whose lower end of -7.35 % lies 7.65 % inside the limit. The
 cold corners give the widest bands and the hot corners the narrowest.
 At one temperature the process corner moves no band end by more than
-0.11 %. Every voltage of the bench follows VDD, so the supply does not
+0.07 %. Every voltage of the bench follows VDD, so the supply does not
 enter the figures, and ff_hot and ff_hot_low give equal figures. Sample
-k uses the same seed at every corner, so the means, all between -0.47 %
-and -0.92 %, come from one draw of mismatch.
+k uses the same seed at every corner, so the means, all between -0.05 %
+and -0.20 %, come from one draw of mismatch.
+
+In one row mirror_p_bias gave a widest band of -11.00 % to +9.15 % for
+OUT1 at ff_cold in run M1. The narrower bands of run M2 do not come from
+the second row. Both extracted netlists hold one instance of W = 4 um
+and L = 1 um for each finger, so the kit's mismatch model sees the same
+devices in both, and the reordered netlist gives the 40 fixed seeds a
+different draw. Runs M3 and M4 repeat ff_cold with 200 samples on both
+cells, and run M4 with 40 samples gives -11.00 % again on the one-row
+cell. The table below gives the 200-sample figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 18 12 12 18
+
+   * - Cell
+     - Run
+     - OUT1 sigma (%)
+     - OUT1 band (%)
+     - OUT2 sigma (%)
+     - OUT2 band (%)
+     - Worst end (%)
+   * - one row
+     - M4
+     - 3.15
+     - -9.95 to +8.94
+     - 2.94
+     - -9.25 to +8.36
+     - -9.95
+   * - two rows
+     - M3
+     - 3.33
+     - -9.84 to +10.13
+     - 2.68
+     - -8.04 to +8.04
+     - +10.13
+
+At 200 samples the two cells differ in sigma by 0.18 points for OUT1 and
+0.26 points for OUT2, about one standard error of the difference of two
+such estimates (0.2 points). The worst end of either cell lies about
+10 % from the ratio, so both cells keep about 5 % of margin to the
+limit at 200 samples. The kit's mismatch model draws each finger apart and
+holds no gradient across the die, so it shows neither what the second
+row gains against a gradient in y nor what it loses to the longer
+distance between fingers of one device.
 
 6. Differential pair
 ====================
@@ -755,3 +907,8 @@ output voltages that M5 and M7 have in the Miller amplifier.
 The automatic pattern leaves the outputs of a 1:1 or 1:1:1 mirror with
 one finger a unit more than one finger pitch from the reference. These
 are the six listed misses of section 5.2.
+
+The mirror rows judge the band of 40 fixed seeds, and that band moves
+with the draw. mirror_p_bias in two rows gives -7.35 % at ff_cold with
+40 samples and +10.13 % with 200 (section 5.3), so the 40-sample figure
+of run M2 understates the spread that 200 samples find.
