@@ -3,13 +3,13 @@ MACRO mirror_p_bias
     CLASS BLOCK  ;
     FOREIGN mirror_p_bias 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 43.75 BY 15.14 ;
+    SIZE 82.45 BY 9.41 ;
     PIN IN 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 21.715 6.82 22.035 7.12 ; 
+                RECT 21.715 6.82 60.735 7.12 ; 
         END 
     END IN 
     PIN OUT1 
@@ -17,7 +17,7 @@ MACRO mirror_p_bias
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 11.395 7.42 32.355 7.72 ; 
+                RECT 8.815 7.42 73.635 7.72 ; 
         END 
     END OUT1 
     PIN OUT2 
@@ -25,7 +25,7 @@ MACRO mirror_p_bias
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 3.655 8.02 40.095 8.32 ; 
+                RECT 3.655 8.02 78.795 8.32 ; 
         END 
     END OUT2 
     PIN VDD 
@@ -33,10 +33,10 @@ MACRO mirror_p_bias
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 0.24 0.24 43.51 0.53 ; 
-                RECT 0.24 14.61 43.51 14.9 ; 
-                RECT 0.24 0.24 0.53 14.9 ; 
-                RECT 43.22 0.24 43.51 14.9 ; 
+                RECT 0.24 0.24 82.21 0.53 ; 
+                RECT 0.24 8.88 82.21 9.17 ; 
+                RECT 0.24 0.24 0.53 9.17 ; 
+                RECT 81.92 0.24 82.21 9.17 ; 
         END 
     END VDD 
     OBS 
@@ -74,51 +74,45 @@ MACRO mirror_p_bias
             RECT 39.85 1.87 40.02 5.61 ; 
             RECT 41.14 1.87 41.31 5.61 ; 
             RECT 42.43 1.87 42.6 5.61 ; 
-            RECT 1.15 9.53 1.32 13.27 ; 
-            RECT 2.44 9.53 2.61 13.27 ; 
-            RECT 3.73 9.53 3.9 13.27 ; 
-            RECT 5.02 9.53 5.19 13.27 ; 
-            RECT 6.31 9.53 6.48 13.27 ; 
-            RECT 7.6 9.53 7.77 13.27 ; 
-            RECT 8.89 9.53 9.06 13.27 ; 
-            RECT 10.18 9.53 10.35 13.27 ; 
-            RECT 11.47 9.53 11.64 13.27 ; 
-            RECT 12.76 9.53 12.93 13.27 ; 
-            RECT 14.05 9.53 14.22 13.27 ; 
-            RECT 15.34 9.53 15.51 13.27 ; 
-            RECT 16.63 9.53 16.8 13.27 ; 
-            RECT 17.92 9.53 18.09 13.27 ; 
-            RECT 19.21 9.53 19.38 13.27 ; 
-            RECT 20.5 9.53 20.67 13.27 ; 
-            RECT 21.79 9.53 21.96 13.27 ; 
-            RECT 23.08 9.53 23.25 13.27 ; 
-            RECT 24.37 9.53 24.54 13.27 ; 
-            RECT 25.66 9.53 25.83 13.27 ; 
-            RECT 26.95 9.53 27.12 13.27 ; 
-            RECT 28.24 9.53 28.41 13.27 ; 
-            RECT 29.53 9.53 29.7 13.27 ; 
-            RECT 30.82 9.53 30.99 13.27 ; 
-            RECT 32.11 9.53 32.28 13.27 ; 
-            RECT 33.4 9.53 33.57 13.27 ; 
-            RECT 34.69 9.53 34.86 13.27 ; 
-            RECT 35.98 9.53 36.15 13.27 ; 
-            RECT 37.27 9.53 37.44 13.27 ; 
-            RECT 38.56 9.53 38.73 13.27 ; 
-            RECT 39.85 9.53 40.02 13.27 ; 
-            RECT 41.14 9.53 41.31 13.27 ; 
-            RECT 42.43 9.53 42.6 13.27 ; 
-            RECT 2.67 6.17 41.08 6.34 ; 
-            RECT 2.67 8.8 41.08 8.97 ; 
+            RECT 43.72 1.87 43.89 5.61 ; 
+            RECT 45.01 1.87 45.18 5.61 ; 
+            RECT 46.3 1.87 46.47 5.61 ; 
+            RECT 47.59 1.87 47.76 5.61 ; 
+            RECT 48.88 1.87 49.05 5.61 ; 
+            RECT 50.17 1.87 50.34 5.61 ; 
+            RECT 51.46 1.87 51.63 5.61 ; 
+            RECT 52.75 1.87 52.92 5.61 ; 
+            RECT 54.04 1.87 54.21 5.61 ; 
+            RECT 55.33 1.87 55.5 5.61 ; 
+            RECT 56.62 1.87 56.79 5.61 ; 
+            RECT 57.91 1.87 58.08 5.61 ; 
+            RECT 59.2 1.87 59.37 5.61 ; 
+            RECT 60.49 1.87 60.66 5.61 ; 
+            RECT 61.78 1.87 61.95 5.61 ; 
+            RECT 63.07 1.87 63.24 5.61 ; 
+            RECT 64.36 1.87 64.53 5.61 ; 
+            RECT 65.65 1.87 65.82 5.61 ; 
+            RECT 66.94 1.87 67.11 5.61 ; 
+            RECT 68.23 1.87 68.4 5.61 ; 
+            RECT 69.52 1.87 69.69 5.61 ; 
+            RECT 70.81 1.87 70.98 5.61 ; 
+            RECT 72.1 1.87 72.27 5.61 ; 
+            RECT 73.39 1.87 73.56 5.61 ; 
+            RECT 74.68 1.87 74.85 5.61 ; 
+            RECT 75.97 1.87 76.14 5.61 ; 
+            RECT 77.26 1.87 77.43 5.61 ; 
+            RECT 78.55 1.87 78.72 5.61 ; 
+            RECT 79.84 1.87 80.01 5.61 ; 
+            RECT 81.13 1.87 81.3 5.61 ; 
+            RECT 2.67 6.17 79.78 6.34 ; 
             RECT 1.15 1.105 1.32 5.61 ; 
-            RECT 42.43 1.105 42.6 5.61 ; 
-            RECT 1.15 9.53 1.32 14.035 ; 
-            RECT 42.43 9.53 42.6 14.035 ; 
-            RECT 0.26 0.26 43.49 0.51 ; 
-            RECT 0.26 14.63 43.49 14.88 ; 
-            RECT 0.26 0.26 0.51 14.88 ; 
-            RECT 43.24 0.26 43.49 14.88 ; 
+            RECT 81.13 1.105 81.3 5.61 ; 
+            RECT 0.26 0.26 82.19 0.51 ; 
+            RECT 0.26 8.9 82.19 9.15 ; 
+            RECT 0.26 0.26 0.51 9.15 ; 
+            RECT 81.94 0.26 82.19 9.15 ; 
             RECT 21.79 6.17 21.96 6.34 ; 
-            RECT 21.79 8.8 21.96 8.97 ; 
+            RECT 60.49 6.17 60.66 6.34 ; 
         LAYER met1 ;
             RECT 1.105 0.24 1.365 5.505 ; 
             RECT 2.395 0.24 2.655 5.505 ; 
@@ -128,11 +122,11 @@ MACRO mirror_p_bias
             RECT 6.265 1.975 6.525 8.33 ; 
             RECT 6.265 8.01 6.525 8.33 ; 
             RECT 7.555 0.24 7.815 5.505 ; 
-            RECT 8.845 1.975 9.105 8.33 ; 
-            RECT 8.845 8.01 9.105 8.33 ; 
+            RECT 8.845 1.975 9.105 7.73 ; 
+            RECT 8.845 7.41 9.105 7.73 ; 
             RECT 10.135 0.24 10.395 5.505 ; 
-            RECT 11.425 1.975 11.685 7.73 ; 
-            RECT 11.425 7.41 11.685 7.73 ; 
+            RECT 11.425 1.975 11.685 8.33 ; 
+            RECT 11.425 8.01 11.685 8.33 ; 
             RECT 12.715 0.24 12.975 5.505 ; 
             RECT 14.005 1.975 14.265 8.33 ; 
             RECT 14.005 8.01 14.265 8.33 ; 
@@ -168,46 +162,58 @@ MACRO mirror_p_bias
             RECT 39.805 1.975 40.065 8.33 ; 
             RECT 39.805 8.01 40.065 8.33 ; 
             RECT 41.095 0.24 41.355 5.505 ; 
-            RECT 42.385 0.24 42.645 5.505 ; 
-            RECT 1.105 9.635 1.365 14.9 ; 
-            RECT 2.395 9.635 2.655 14.9 ; 
-            RECT 3.685 8.01 3.945 13.165 ; 
-            RECT 4.975 9.635 5.235 14.9 ; 
-            RECT 6.265 8.01 6.525 13.165 ; 
-            RECT 7.555 9.635 7.815 14.9 ; 
-            RECT 8.845 8.01 9.105 13.165 ; 
-            RECT 10.135 9.635 10.395 14.9 ; 
-            RECT 11.425 7.41 11.685 13.165 ; 
-            RECT 12.715 9.635 12.975 14.9 ; 
-            RECT 14.005 8.01 14.265 13.165 ; 
-            RECT 15.295 9.635 15.555 14.9 ; 
-            RECT 16.585 8.01 16.845 13.165 ; 
-            RECT 17.875 9.635 18.135 14.9 ; 
-            RECT 19.165 8.01 19.425 13.165 ; 
-            RECT 20.455 9.635 20.715 14.9 ; 
-            RECT 21.745 6.81 22.005 13.165 ; 
-            RECT 21.76 8.74 21.99 9.03 ; 
-            RECT 23.035 9.635 23.295 14.9 ; 
-            RECT 24.325 8.01 24.585 13.165 ; 
-            RECT 25.615 9.635 25.875 14.9 ; 
-            RECT 26.905 8.01 27.165 13.165 ; 
-            RECT 28.195 9.635 28.455 14.9 ; 
-            RECT 29.485 8.01 29.745 13.165 ; 
-            RECT 30.775 9.635 31.035 14.9 ; 
-            RECT 32.065 7.41 32.325 13.165 ; 
-            RECT 33.355 9.635 33.615 14.9 ; 
-            RECT 34.645 8.01 34.905 13.165 ; 
-            RECT 35.935 9.635 36.195 14.9 ; 
-            RECT 37.225 8.01 37.485 13.165 ; 
-            RECT 38.515 9.635 38.775 14.9 ; 
-            RECT 39.805 8.01 40.065 13.165 ; 
-            RECT 41.095 9.635 41.355 14.9 ; 
-            RECT 42.385 9.635 42.645 14.9 ; 
+            RECT 42.385 1.975 42.645 8.33 ; 
+            RECT 42.385 8.01 42.645 8.33 ; 
+            RECT 43.675 0.24 43.935 5.505 ; 
+            RECT 44.965 1.975 45.225 8.33 ; 
+            RECT 44.965 8.01 45.225 8.33 ; 
+            RECT 46.255 0.24 46.515 5.505 ; 
+            RECT 47.545 1.975 47.805 8.33 ; 
+            RECT 47.545 8.01 47.805 8.33 ; 
+            RECT 48.835 0.24 49.095 5.505 ; 
+            RECT 50.125 1.975 50.385 7.73 ; 
+            RECT 50.125 7.41 50.385 7.73 ; 
+            RECT 51.415 0.24 51.675 5.505 ; 
+            RECT 52.705 1.975 52.965 8.33 ; 
+            RECT 52.705 8.01 52.965 8.33 ; 
+            RECT 53.995 0.24 54.255 5.505 ; 
+            RECT 55.285 1.975 55.545 8.33 ; 
+            RECT 55.285 8.01 55.545 8.33 ; 
+            RECT 56.575 0.24 56.835 5.505 ; 
+            RECT 57.865 1.975 58.125 8.33 ; 
+            RECT 57.865 8.01 58.125 8.33 ; 
+            RECT 59.155 0.24 59.415 5.505 ; 
+            RECT 60.445 1.975 60.705 7.13 ; 
+            RECT 60.445 6.81 60.705 7.13 ; 
+            RECT 60.46 6.11 60.69 6.4 ; 
+            RECT 61.735 0.24 61.995 5.505 ; 
+            RECT 63.025 1.975 63.285 8.33 ; 
+            RECT 63.025 8.01 63.285 8.33 ; 
+            RECT 64.315 0.24 64.575 5.505 ; 
+            RECT 65.605 1.975 65.865 8.33 ; 
+            RECT 65.605 8.01 65.865 8.33 ; 
+            RECT 66.895 0.24 67.155 5.505 ; 
+            RECT 68.185 1.975 68.445 8.33 ; 
+            RECT 68.185 8.01 68.445 8.33 ; 
+            RECT 69.475 0.24 69.735 5.505 ; 
+            RECT 70.765 1.975 71.025 8.33 ; 
+            RECT 70.765 8.01 71.025 8.33 ; 
+            RECT 72.055 0.24 72.315 5.505 ; 
+            RECT 73.345 1.975 73.605 7.73 ; 
+            RECT 73.345 7.41 73.605 7.73 ; 
+            RECT 74.635 0.24 74.895 5.505 ; 
+            RECT 75.925 1.975 76.185 8.33 ; 
+            RECT 75.925 8.01 76.185 8.33 ; 
+            RECT 77.215 0.24 77.475 5.505 ; 
+            RECT 78.505 1.975 78.765 8.33 ; 
+            RECT 78.505 8.01 78.765 8.33 ; 
+            RECT 79.795 0.24 80.055 5.505 ; 
+            RECT 81.085 0.24 81.345 5.505 ; 
         LAYER met2 ;
             RECT 3.655 8.04 3.975 8.3 ; 
             RECT 6.235 8.04 6.555 8.3 ; 
-            RECT 8.815 8.04 9.135 8.3 ; 
-            RECT 11.395 7.44 11.715 7.7 ; 
+            RECT 8.815 7.44 9.135 7.7 ; 
+            RECT 11.395 8.04 11.715 8.3 ; 
             RECT 13.975 8.04 14.295 8.3 ; 
             RECT 16.555 8.04 16.875 8.3 ; 
             RECT 19.135 8.04 19.455 8.3 ; 
@@ -219,6 +225,21 @@ MACRO mirror_p_bias
             RECT 34.615 8.04 34.935 8.3 ; 
             RECT 37.195 8.04 37.515 8.3 ; 
             RECT 39.775 8.04 40.095 8.3 ; 
+            RECT 42.355 8.04 42.675 8.3 ; 
+            RECT 44.935 8.04 45.255 8.3 ; 
+            RECT 47.515 8.04 47.835 8.3 ; 
+            RECT 50.095 7.44 50.415 7.7 ; 
+            RECT 52.675 8.04 52.995 8.3 ; 
+            RECT 55.255 8.04 55.575 8.3 ; 
+            RECT 57.835 8.04 58.155 8.3 ; 
+            RECT 60.415 6.84 60.735 7.1 ; 
+            RECT 62.995 8.04 63.315 8.3 ; 
+            RECT 65.575 8.04 65.895 8.3 ; 
+            RECT 68.155 8.04 68.475 8.3 ; 
+            RECT 70.735 8.04 71.055 8.3 ; 
+            RECT 73.315 7.44 73.635 7.7 ; 
+            RECT 75.895 8.04 76.215 8.3 ; 
+            RECT 78.475 8.04 78.795 8.3 ; 
     END 
 END mirror_p_bias 
 END LIBRARY 

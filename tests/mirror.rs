@@ -357,7 +357,7 @@ fn rows_outside_one_to_two_refused() {
 
 #[test]
 fn bias_mirror_circuit_over_both_rows() {
-    let cell = common::from_cells_toml("mirror_p_bias");
+    let cell = common::from_cells_toml("mirror_p_bias_two_rows");
     let device = |name: &str| cell.circuit.devices.iter().find(|d| d.name == name).unwrap_or_else(|| panic!("no {name}"));
     for (name, width_um, fingers) in [("M1", 16, 4), ("M2", 32, 8), ("M3", 192, 48)] {
         let d = device(name);
@@ -377,13 +377,13 @@ fn bias_mirror_circuit_over_both_rows() {
 
 #[test]
 fn bias_mirror_half_as_long() {
-    let two = common::from_cells_toml("mirror_p_bias").boundary();
+    let two = common::from_cells_toml("mirror_p_bias_two_rows").boundary();
     let mut one_cell = mirror(&params(DeviceKind::Pfet, 4000, 1000, 4, vec![1, 2, 12], None)).unwrap();
     config::normalise(&mut one_cell);
     let one = one_cell.boundary();
     let um = |nm: i64| nm as f64 / 1000.0;
     println!(
-        "mirror_p_bias: one row {:.2} x {:.2} um, two rows {:.2} x {:.2} um",
+        "mirror_p_bias_two_rows: one row {:.2} x {:.2} um, two rows {:.2} x {:.2} um",
         um(one.width()), um(one.height()), um(two.width()), um(two.height())
     );
     let ratio = two.width() as f64 / one.width() as f64;
