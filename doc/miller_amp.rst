@@ -28,9 +28,10 @@ impedance.
 
 The schematic is xschem/miller_amp.sch with its symbol
 xschem/miller_amp.sym, drawn with the kit's xschem symbols. ``make xschem``
-writes its netlist to build/xschem/miller_amp.spice, which is the
-schematic that ``signoff`` simulates now and the LVS schematic of the
-layout in step 5.
+writes its netlist to build/xschem/miller_amp.spice, which is the LVS
+schematic of the layout. The layout is built by lisma from six primitive
+cells, as section 4 describes, and ``signoff`` simulates its extracted
+netlist.
 
 2. Ports
 ========
@@ -68,8 +69,7 @@ the layout share.
 ==========
 
 Each device is drawn with the total width W, the length L and the finger
-count nf that its primitive will draw in step 5, as the table below
-gives. Dummies are left out of the schematic, because LVS drops them.
+count nf that its primitive draws, as the table below gives. Dummies are left out of the schematic, because LVS drops them.
 
 .. list-table::
    :header-rows: 1
@@ -131,18 +131,153 @@ gives. Dummies are left out of the schematic, because LVS drops them.
      - Miller capacitor, MIM array
 
 M6 is 24/0.5 where the Lisma architecture, section 7.2, gives 24/1.
-Section 8 records the runs behind the change.
+Section 10 records the runs behind the change.
 
-4. Runs that made the figures
+4. Layout
+=========
+
+4.1 Floorplan
+-------------
+
+The generator src/block/miller.rs builds miller_amp from six primitive
+instances, each a GDS subcell of its own, and routes them. The cell is
+82.45 um wide and 59.02 um tall, 4866.2 um2, in run L2. The NMOS band
+sits on the VSS rail along the bottom edge, with the IBIAS mirror at the
+left end next to the IBIAS port, the load, and the driver. The input pair
+sits over the load and is centred on it. Cc sits between the bands, right
+of the pair and over the driver. It is turned by 180 degrees, so that its
+TOP pin lies at its lower right corner, facing the driver and the load,
+and its BOT column runs along its right edge beside the OUT drop. The PMOS
+bias mirror spans the whole width under the VDD rail along the top edge.
+
+The table below gives each instance with the lower left corner of its
+placed outline, its size and its orientation, as read from the built GDS
+of run L2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 14 16 16 12
+
+   * - Instance
+     - Cell
+     - Devices
+     - Corner (um)
+     - Size (um)
+     - Orientation
+   * - bias_n
+     - mirror_n_bias
+     - M9, M10
+     - 0, 1.00
+     - 17.22 x 6.70
+     - as drawn
+   * - load
+     - mirror_n_load
+     - M3, M4
+     - 18.22, 1.00
+     - 29.22 x 6.70
+     - as drawn
+   * - driver
+     - switch_m6
+     - M6
+     - 48.44, 1.00
+     - 8.68 x 11.95
+     - as drawn
+   * - pair
+     - diffpair_p_input
+     - M1, M2
+     - 23.80, 9.70
+     - 18.06 x 30.17
+     - as drawn
+   * - cc
+     - cap_miller
+     - Cc
+     - 42.86, 13.95
+     - 34.14 x 33.66
+     - turned 180 deg
+   * - bias_p
+     - mirror_p_bias
+     - M8, M5, M7
+     - 0, 48.61
+     - 82.45 x 9.41
+     - as drawn
+
+The Lisma architecture, section 7.4, places Cc right of both bands. That
+floorplan was built first, and in run L1 it passed every check with a
+cell of 118.13 um by 53.28 um, 6294 um2, over the 5000 um2 of the stretch
+row area. Below the PMOS band the pair and Cc side by side need about
+78 um, which the one-row bias mirror's 82.45 um already covers, so Cc was
+moved between the bands. The two-row bias mirror, mirror_p_bias_two_rows
+at 43.75 um, is not used. It would save at most the last 4 um of width,
+and its second output track would no longer reach the OUT drop beside Cc.
+cap_miller is drawn without its ring of dummy units, because Cc is one
+group whose absolute value sets the margin and the ring bought no
+matching.
+
+4.2 Routing
+-----------
+
+Every primitive keeps its own guard ring. VSS is the only net that taps
+the substrate, and the pair's nwell is on tail, 8.74 um from the bias
+mirror's well against the 1.27 um of nwell.2a. Routes run on met1 to
+met3, and no met3 of the top cell lies over Cc's sheet. The table below
+gives the path of each net between the instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Net
+     - Path
+   * - VDD
+     - met1 over the top side of the bias mirror's ring, and a met2 rail
+       above it joined by via1, which is the port at the top edge
+   * - VSS
+     - met1 over the bottom ring sides of the NMOS band, and a met2 rail
+       under it joined by via1, which is the port at the bottom edge. Cc's
+       straps join the top side of the driver's ring on met1, and the
+       driver's source track reaches both sides of its ring on met2.
+   * - IBIAS
+     - met2 from the input track of bias_n to the port at the left edge
+   * - bias_gate
+     - met3 from the output of bias_n up the left side and across to the
+       input track of bias_p
+   * - INP, INN
+     - met2 from the pair's gate columns to the ports at the left edge,
+       equal in length, each crossing only the bias_gate riser
+   * - first_out
+     - met2 from the pair's D1 column over its upper row to a met3 drop
+       onto the load's output, then met3 across to the driver's gate and
+       to a riser that meets Cc's TOP on met2
+   * - load_gate
+     - met2 from the pair's D2 column over its upper row to a met3 drop
+       onto the load's input track
+   * - tail
+     - met2 from the pair's S column past its ring to a met3 riser onto
+       the first output track of bias_p
+   * - OUT
+     - met2 from the driver's drain track under Cc to a met3 drop right of
+       Cc, up to the second output track of bias_p. One met2 line joins
+       Cc's BOT column, the drop and the port at the right edge.
+
+The six ports are pins on met2 at the cell's edge, labelled in the top
+cell, in the order of section 2. The generator also writes the Rust
+netlist build/spice/miller_amp.spice, in which the amplifier instantiates
+the six primitive subcircuits with their dummies, and the LEF view
+lef/miller_amp.lef, whose obstructions are one box a layer.
+
+5. Runs that made the figures
 =============================
 
-Every figure in sections 5 to 10 names one of the runs below. The runs
+Every figure in sections 6 to 12 names one of the runs below. The runs
 S2, W1 to W4, T1, T2, N1 and O1 were made on commit 39755d8, and the
 sizing runs A0, A2, H4 and H5 on commit bf2a4a3, whose schematic and
 benches are the same. The runs A0 and A2 and the halved-capacitor runs H4
-and H5 simulate a copy of the netlist with the sizes that section 8
+and H5 simulate a copy of the netlist with the sizes that section 10
 names. The wiring runs W5 and W6 were made on commit b5f9a39, which still
-had M6 at 24/1.
+had M6 at 24/1. The layout runs are L1 on commit b14dda5, with Cc right of
+both bands, and L2, W7, E1 and X1 on commit 94af833, whose cells are
+byte-identical to those of the later commits that add documents, the
+two-row mirror cell and the checks.
 
 .. list-table::
    :header-rows: 1
@@ -155,14 +290,28 @@ had M6 at 24/1.
      - ``signoff run signoff/miller.toml``
      - Every row at schematic level at the eight corners, and the offset
        row over 40 fixed-seed mismatch samples at each.
-   * - W1 to W6
+   * - L1, L2
+     - ``signoff run signoff/miller.toml``
+     - drc, lvs, pex, lef and rebuilt on the built layout, and every row
+       on the extracted netlist at the eight corners with 40 fixed-seed
+       mismatch samples for the offset at each.
+   * - W1 to W7
      - ``make wiring WIRING="..."``
      - The ac bench at ff_cold with capacitance to VSS added on named
-       nets of a copy of the netlist (design review R2).
+       nets of a copy of the schematic (design review R2). W7 is the
+       default of the Makefile, all three figures of section 9 at once.
+   * - E1
+     - ``make wiring-read``
+     - ``signoff extract`` of miller_amp, then the wiring reader
+       checks/wiring.py on the extracted netlist.
+   * - X1
+     - awk sum of the extracted netlist's capacitor lines between
+       first_out and VSS or VDD
+     - The second reading of one figure of E1.
    * - A0, A2, H4, H5
      - ``signoff sim signoff/miller.toml ac icmr --schematic`` with
        ``-D netlist_folder=FOLDER``, where FOLDER holds a copy of the
-       schematic with the sizes of section 8, netlisted by xschem as
+       schematic with the sizes of section 10, netlisted by xschem as
        ``make xschem`` does
      - The rows of the ac and icmr benches at the eight corners, with
        40 samples for the offset.
@@ -182,7 +331,7 @@ had M6 at 24/1.
        kit's combined models, INP at 0.40 and 0.45 V
      - The tail's headroom.
 
-5. Operating point
+6. Operating point
 ==================
 
 In run S2 the supply current lies between 77.31 uA at ss_cold and
@@ -193,16 +342,277 @@ The tail has least headroom at ss, 1.62 V and -40 C. In run O1 its
 source-drain voltage is 110 mV with the inputs at 0.40 V and 67 mV at
 0.45 V, against a saturation voltage of 89 mV. At the upper edge of the
 window the tail has therefore left saturation, and the rows taken there
-still hold, as section 6 shows.
+still hold, as section 8 shows.
 
-6. Results at schematic level
+7. Results after extraction
+===========================
+
+Run L2, ``signoff run signoff/miller.toml`` on commit 94af833, ends in
+SIGNOFF PASS. The layout is clean in the kit's KLayout and Magic DRC, and
+netgen matches its extraction to the xschem netlist. The rebuilt LEF
+equals the committed one, the lock holds, and every binding row holds at
+every corner on the extracted netlist. The table below gives each row's
+worst figure over the eight corners beside the worst figure at schematic
+level in run S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 18 22 22
+
+   * - Row
+     - Limit
+     - S2, schematic
+     - L2, extracted
+     - L2 corner
+   * - dc_gain
+     - at least 60 dB
+     - 79.76 dB
+     - 79.76 dB
+     - ff_hot_low
+   * - ugbw
+     - at least 5 MHz
+     - 6.38 MHz
+     - 6.10 MHz
+     - ss_hot
+   * - phase_margin
+     - at least 55 deg
+     - 62.25 deg
+     - 60.92 deg
+     - ff_cold
+   * - supply_current
+     - at most 100 uA
+     - 82.84 uA
+     - 82.98 uA
+     - ff_hot
+   * - psrr
+     - at least 50 dB
+     - 66.87 dB
+     - 66.87 dB
+     - ss_cold
+   * - gain_cm_low
+     - at least 60 dB
+     - 76.20 dB
+     - 76.22 dB
+     - ff_hot_low
+   * - gain_cm_high
+     - at least 60 dB
+     - 80.91 dB
+     - 80.91 dB
+     - ff_hot_low
+   * - ugbw_cm_low
+     - at least 5 MHz
+     - 6.36 MHz
+     - 6.08 MHz
+     - ss_hot
+   * - ugbw_cm_high
+     - at least 5 MHz
+     - 6.37 MHz
+     - 6.09 MHz
+     - ss_hot
+   * - psrr_cm_high
+     - at least 50 dB
+     - 55.52 dB
+     - 55.51 dB
+     - ss_cold
+   * - offset
+     - -6 to 6 mV
+     - -4.10 mV
+     - -4.21 mV
+     - ff_hot_low
+   * - input_noise (stretch)
+     - at most 50 nV/rtHz
+     - 88.80 nV/rtHz, missed
+     - 88.88 nV/rtHz, missed
+     - ss_hot
+   * - cmrr (stretch)
+     - at least 70 dB
+     - 66.28 dB, missed
+     - 66.29 dB, missed
+     - ss_cold
+   * - area (stretch)
+     - at most 5000 um2
+     - not measured
+     - 4866.2 um2, met
+     - bounding box
+
+The figures of the ac bench at each corner of run L2 are given below. The
+offset columns give the mean and the sigma of the 40 samples, taken from
+the ends of the three-sigma band that the run records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 11 11 11 11 11 11 10 10
+
+   * - Corner
+     - Gain (dB)
+     - UGBW (MHz)
+     - PM (deg)
+     - IDD (uA)
+     - PSRR (dB)
+     - CMRR (dB)
+     - Offset mean (mV)
+     - Offset sigma (mV)
+   * - tt
+     - 83.66
+     - 8.17
+     - 65.35
+     - 80.47
+     - 89.34
+     - 77.21
+     - -0.09
+     - 1.32
+   * - ss_hot
+     - 80.65
+     - 6.10
+     - 67.55
+     - 80.38
+     - 84.78
+     - 67.97
+     - -0.25
+     - 1.31
+   * - ss_cold
+     - 86.32
+     - 8.17
+     - 66.37
+     - 77.13
+     - 66.87
+     - 66.29
+     - 0.03
+     - 1.29
+   * - ff_cold
+     - 85.42
+     - 11.57
+     - 60.92
+     - 81.08
+     - 92.85
+     - 84.15
+     - 0.00
+     - 1.28
+   * - ff_hot
+     - 79.86
+     - 8.08
+     - 63.16
+     - 82.98
+     - 89.72
+     - 68.71
+     - -0.26
+     - 1.31
+   * - ff_hot_low
+     - 79.76
+     - 7.82
+     - 63.44
+     - 80.79
+     - 85.37
+     - 68.59
+     - -0.25
+     - 1.32
+   * - ss_lowrc
+     - 84.19
+     - 9.38
+     - 62.35
+     - 81.49
+     - 91.75
+     - 77.33
+     - -0.10
+     - 1.30
+   * - ff_highrc
+     - 83.00
+     - 7.09
+     - 67.99
+     - 79.29
+     - 83.81
+     - 75.88
+     - -0.08
+     - 1.33
+
+The unity-gain frequency falls by 4 to 6 % from the schematic at every
+corner, 8.57 to 8.17 MHz at tt. The coupling of 63.71 fF between first_out
+and OUT in run E1 adds 4.2 % to Cc's 1503.06 fF, which accounts for most
+of it. The phase margin falls by 1.3 deg at ff_cold and stays 5.92 deg
+above the row. The offset sigma rises from about 1.21 mV to about 1.31 mV.
+The extracted netlist holds the dummies that the schematic leaves out, so
+the fixed seeds draw mismatch on a different set of devices, and the two
+figures are not a like-for-like comparison of the layout.
+
+The icmr rows at each corner of run L2 are given below with the input
+noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 16
+
+   * - Corner
+     - Gain at 0.30 V (dB)
+     - Gain at 0.45 V (dB)
+     - UGBW at 0.30 V (MHz)
+     - UGBW at 0.45 V (MHz)
+     - PSRR at 0.45 V (dB)
+     - Noise (nV/rtHz)
+   * - tt
+     - 80.81
+     - 84.61
+     - 8.17
+     - 8.15
+     - 88.55
+     - 83.52
+   * - ss_hot
+     - 76.78
+     - 81.91
+     - 6.08
+     - 6.09
+     - 83.94
+     - 88.88
+   * - ss_cold
+     - 83.95
+     - 86.87
+     - 8.57
+     - 7.05
+     - 55.51
+     - 76.15
+   * - ff_cold
+     - 83.13
+     - 86.19
+     - 11.58
+     - 11.55
+     - 92.34
+     - 73.49
+   * - ff_hot
+     - 76.22
+     - 81.05
+     - 8.04
+     - 8.08
+     - 89.81
+     - 87.34
+   * - ff_hot_low
+     - 76.22
+     - 80.91
+     - 7.80
+     - 7.81
+     - 84.66
+     - 88.34
+   * - ss_lowrc
+     - 81.17
+     - 85.20
+     - 9.37
+     - 9.37
+     - 91.49
+     - 83.11
+   * - ff_highrc
+     - 80.33
+     - 83.87
+     - 7.12
+     - 7.04
+     - 80.24
+     - 84.12
+
+8. Results at schematic level
 =============================
 
 The table below gives each row's worst figure over the eight corners in
 run S2, ``signoff run signoff/miller.toml`` on commit 39755d8, with the
-corner where it falls. Every binding row holds at every corner. The rows
-stay open in sign-off only because the layout is not built yet, and each
-stands in signoff/pending as miller:spec:ROW.
+corner where it falls. Every binding row holds at every corner. These
+are the figures before layout, and section 7 gives those after
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +692,7 @@ stands in signoff/pending as miller:spec:ROW.
      - miller_amp.area_um2
      - at most 5000 um2
      - not measured
-     - no layout yet
+     - no layout at schematic level
 
 The figures of the ac bench at each corner of run S2 are given below. The
 offset columns give the mean and the sigma of the 40 samples, which were
@@ -377,7 +787,7 @@ read from the runs' logs.
 The offset sigma of about 1.2 mV is the figure that the Lisma
 architecture, section 7.2, expects from the 80/1 pair and the 4/4 load.
 
-7. Phase margin and wiring
+9. Phase margin and wiring
 ==========================
 
 The schematic's phase margin is at least 62.25 deg at every corner in run
@@ -413,13 +823,88 @@ lowers the mirror pole as R2 describes.
      - load_gate 60 fF, first_out 150 fF
      - 11.96
      - 59.24
+   * - W7
+     - first_out 60 fF, load_gate 60 fF, OUT 150 fF
+     - 11.99
+     - 59.47
 
 With M6 at 24/1, as section 7.2 of the architecture gives it, the same
 wiring left less room. Run W5 (first_out 60 fF, OUT 150 fF) gave
 56.92 deg and run W6 (load_gate 60 fF, first_out 150 fF) gave 55.09 deg.
 
-8. Sizing attempts
-==================
+Run W7 puts the three figures of the Lisma architecture, section 7.4, on
+together for the first time, 60 fF on first_out and on load_gate and
+150 fF on OUT, and keeps 59.47 deg at ff_cold. These figures are the
+budget that the layout's wiring is held to.
+
+Run E1 reads the wiring of the extracted layout per net with the wiring
+reader checks/wiring.py, which ``make hand`` runs in CI. It counts
+capacitance to VSS and to VDD only. Capacitance between two signal nets
+is printed apart and not counted, and the MIM units of Cc are never
+counted as wiring. The table below gives its figures against the budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 16 16 22
+
+   * - Net
+     - To VSS (fF)
+     - To VDD (fF)
+     - Wiring (fF)
+     - Budget (fF)
+     - Share of the budget
+   * - first_out
+     - 13.40
+     - 0.12
+     - 13.52
+     - 60
+     - 22.54 %
+   * - load_gate
+     - 7.62
+     - 0.00
+     - 7.62
+     - 60
+     - 12.70 %
+   * - OUT
+     - 29.14
+     - 21.73
+     - 50.87
+     - 150
+     - 33.91 %
+   * - tail
+     - 64.48
+     - 3.83
+     - 68.30
+     - none
+     - reported only
+   * - INP
+     - 2.14
+     - 0.00
+     - 2.14
+     - none
+     - against INN
+   * - INN
+     - 2.17
+     - 0.00
+     - 2.17
+     - none
+     - against INP
+
+Every budgeted net stays under a third of its budget, so the layout's
+wiring lies well inside what run W7 tried. The coupling between first_out
+and OUT is 63.71 fF. It is part of Cc, not wiring, as design review R14
+says, and it holds the fringe of Cc's top-plate patches to its own sheet. INP and INN
+differ by 0.04 fF, inside the reader's bar of 10 % of the larger or
+1 fF. tail's figure holds the pair's nwell, which is on tail, against
+the substrate.
+
+Run X1 reads one of these figures a second way. An awk sum over the
+extracted netlist's capacitor lines finds two lines between first_out and
+VSS or VDD, 13.40 fF and 0.12 fF, which give 13.52 fF, the figure of the
+reader.
+
+10. Sizing attempts
+===================
 
 With the sizes of the Lisma architecture, section 7.2, every binding row
 held at schematic level, but the phase margin at ff_cold was 58.24 deg,
@@ -474,8 +959,8 @@ row with A1. Run H4 draws four of the nine units and run H5 five. H4 gave
 margins of 40.75 to 52.21 deg, under 55 deg at all eight corners, and H5
 gave 47.61 to 57.91 deg, under 55 deg at five corners.
 
-9. Second simulation and hand check
-===================================
+11. Second simulation and hand check
+====================================
 
 Run T1 compares the ac bench with a second simulation of the same
 netlist at tt, in which the loop is broken by a 1e9 H inductor from OUT
@@ -537,21 +1022,22 @@ by the closed form, and its DC gain of 60.00 dB matches. A loop with
 positive feedback at DC makes the probe report an error and print no
 figure.
 
-10. Noise and common-mode rejection
+12. Noise and common-mode rejection
 ===================================
 
 The stretch row input_noise is missed at every corner, with 73.47 to
-88.80 nV/rtHz in run S2. Run N1 gives the sources at tt, where the total
+88.80 nV/rtHz in run S2 and 73.49 to 88.88 nV/rtHz after extraction in
+run L2. Run N1 gives the sources at tt, where the total
 is 83.47 nV/rtHz. The flicker noise of the load devices M3 and M4
 contributes 53.2 and 53.5 nV/rtHz at the output, about 80% of the noise
 power, and the input pair contributes 19.9 nV/rtHz each. A load of larger
 gate area would lower the noise but would lower the mirror pole with it.
 
 The stretch row cmrr is missed at four corners, with 66.28 dB at ss_cold
-as the least. Both stretch rows are printed by every run and gate
+as the least in run S2 and 66.29 dB in run L2. Both stretch rows are printed by every run and gate
 nothing.
 
-11. Benches
+13. Benches
 ===========
 
 The three benches run the amplifier as a unity-gain follower with the
@@ -586,11 +1072,14 @@ from the follower's output, which carries the supply ripple divided by
 the PSRR, and the common-mode signal divided by the CMRR when INP and the
 probe's series source move together.
 
-12. Open items
+14. Open items
 ==============
 
-The layout is step 5, so every binding row is open in sign-off with the
-reason "layout not built yet (step 5)", and the area row is not measured.
-The faults halved_miller_cap and removed_mirror_finger come with the
-generator in step 5. The sizes of section 3 differ from the Lisma
-architecture, section 7.2, in M6 alone.
+Every binding row holds after extraction in run L2, and no row of the
+specification is left in signoff/pending. The stretch rows input_noise and cmrr are
+missed, as section 12 gives, and the stretch row area is met. The faults
+halved_miller_cap and removed_mirror_finger and the comparison of the
+Rust netlist with the xschem netlist are step 6, and each stands in
+signoff/pending. The sizes of section 3 differ from the Lisma
+architecture, section 7.2, in M6 alone, and the floorplan of section 4
+differs from its section 7.4 in the place of Cc.
