@@ -22,11 +22,14 @@ cell of taps alone holds no device for LVS.
 2. Runs that made the figures
 =============================
 
-Every figure in sections 4 to 9 comes from one of the runs below. Runs
-B2, S2 and H2 were made on commit 5e60d30, and runs W1, M1, G1, B3 and
-M2 to M4 on the commits that they name. The design attempts of sections 7.2 and 8.2
-were made in a scratch copy or a working tree with ``signoff extract``
-and ngspice at tt and 27 C, on the commits that they name.
+Every figure in sections 4 to 10 comes from one of the runs below. Runs
+B2, S2 and H2 were made on commit 5e60d30, runs B4, S3 and H3 on commit
+87548ad, and runs W1, M1, G1, B3 and M2 to M4 on the commits that they
+name. The design attempts of sections 7.2 and 8.2 were made in a scratch
+copy or a working tree with ``signoff extract`` and ngspice at tt and
+27 C, on the commits that they name. Runs B4, S3 and H3 give the same
+figures as runs B2, S2 and H2 for every cell that commits 8219cca and
+87548ad left unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +59,9 @@ and ngspice at tt and 27 C, on the commits that they name.
    * - M1
      - ``signoff sim signoff/primitives.toml mirror --samples 40 -j 2``
      - The eight corners on commit 4ba6d4d, 40 mismatch samples at each.
-       Output-current errors of the extracted mirror_p_bias. Run S2
-       gave the same worst figures on the same cell.
+       Output-current errors of the extracted mirror_p_bias in one row.
+       Run S2 gave the same worst figures on the same cell, and run S3
+       the same figures at every corner.
    * - G1
      - ``signoff extract signoff/primitives.toml switch_boost``, then
        ``signoff sim signoff/primitives.toml gate_cap --corner tt``
@@ -65,25 +69,43 @@ and ngspice at tt and 27 C, on the commits that they name.
        does. Gate capacitance and gate charge of section 7.3.
    * - B3
      - ``lisma build`` (``make cells``)
-     - No corner, on commit 5be09f2. Centroid offsets and row pitch of
-       mirror_p_bias in two rows.
+     - No corner, on commit 5be09f2, where mirror_p_bias was drawn in two
+       rows. Centroid offsets and row pitch of the two-row mirror.
    * - M2
      - ``signoff run signoff/primitives.toml``
-     - Every check on commit 5be09f2, the mirror bench at the eight
-       corners with 40 samples each. Size, wiring and output-current
-       errors of mirror_p_bias in two rows. The run ended in SIGNOFF
-       PASS.
+     - Every check on commit 5be09f2, where mirror_p_bias was drawn in
+       two rows, the mirror bench at the eight corners with 40 samples
+       each. Size, wiring and output-current errors of the two-row
+       mirror. The run ended in SIGNOFF PASS.
    * - M3
      - ``signoff sim signoff/primitives.toml mirror --corner ff_cold
        --samples 200 -j 8``
-     - ff_cold on commit 5be09f2, 200 mismatch samples. Output-current
-       errors of mirror_p_bias in two rows.
+     - ff_cold on commit 5be09f2, where mirror_p_bias was drawn in two
+       rows, 200 mismatch samples. Output-current errors of the two-row
+       mirror.
    * - M4
      - ``make cells`` and ``signoff run signoff/primitives.toml --only
        lvs,pex``, then the command of run M3, and again with
        ``--samples 40``
      - ff_cold on commit 8219cca in a scratch copy, 200 and 40 mismatch
        samples. Output-current errors of mirror_p_bias in one row.
+   * - B4
+     - ``lisma build`` (``make cells``)
+     - No corner, on commit 87548ad. Reported capacitance, centroid
+       errors and offsets, and the row pitch of mirror_p_bias_two_rows.
+   * - S3
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit 87548ad, twelve cells. Extraction at
+       typical gives area and wiring capacitance. The ron bench runs at
+       tt on the extracted netlist with wire resistance, and the mirror
+       bench on mirror_p_bias at the eight corners with 40 samples each.
+       The run ended in SIGNOFF PASS.
+   * - H3
+     - ``make hand``, after run S3
+     - tt and 27 C on commit 87548ad. The checks of run H2 on both arrays
+       and switch_boost. Its last step, ``make wiring-read``, reads the
+       wiring of the extracted Miller amplifier, whose figures this
+       datasheet does not give.
 
 3. Cells
 ========
@@ -91,7 +113,11 @@ and ngspice at tt and 27 C, on the commits that they name.
 The cells that CI builds and signs off are listed below with their
 parameters. W is the width of one finger, and fingers counts one ratio
 unit of a mirror, one side of a pair, or the whole switch. A mirror or
-a pair in 2 rows splits these fingers evenly over the rows.
+a pair in 2 rows splits these fingers evenly over the rows. A MIM array
+with one dummy ring draws a ring of dummy units around its active
+units, and one with no dummy ring draws the active units alone.
+mirror_p_bias_two_rows is the two-row drawing of mirror_p_bias. It is
+signed off as a primitive size, and no block uses it.
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +137,10 @@ a pair in 2 rows splits these fingers evenly over the rows.
      - nfet_01v8
      - W 2 um, L 2 um, 2 fingers a unit, ratio 1:1, automatic pattern
    * - mirror_p_bias
+     - mirror
+     - pfet_01v8
+     - W 4 um, L 1 um, 4 fingers a unit, ratio 1:2:12, automatic pattern
+   * - mirror_p_bias_two_rows
      - mirror
      - pfet_01v8
      - W 4 um, L 1 um, 4 fingers a unit, ratio 1:2:12, 2 rows, automatic
@@ -138,12 +168,11 @@ a pair in 2 rows splits these fingers evenly over the rows.
    * - switch_m6
      - switch
      - nfet_01v8
-     - W 4 um, L 1 um, 6 fingers (24 um in all)
+     - W 4 um, L 0.5 um, 6 fingers (24 um in all)
    * - cap_miller
      - caparray
      - cap_mim_m3_1
-     - 8.95 x 8.95 um units, 3 x 3, group TOP of 9 units, one dummy
-       ring
+     - 8.95 x 8.95 um units, 3 x 3, group TOP of 9 units, no dummy ring
    * - cap_2x2
      - caparray
      - cap_mim_m3_1
@@ -153,10 +182,11 @@ a pair in 2 rows splits these fingers evenly over the rows.
 =========================
 
 Every cell passed drc (the kit's KLayout deck and Magic's full rules),
-lvs, pex, lef and rebuilt in run S2, and again in run M2 with
-mirror_p_bias in two rows. The table below gives each cell's size from
-its LEF, its area, and the wiring capacitance that extraction found. The
-row of mirror_p_bias comes from run M2 and every other row from run S2.
+lvs, pex, lef and rebuilt in run S3, which also caught both faults of the
+configuration. Runs S2 and M2 had passed the same checks on the cells of
+their commits. The table below gives each cell's size from its LEF, its
+area, and the wiring capacitance that extraction found, all from run
+S3.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +208,11 @@ row of mirror_p_bias comes from run M2 and every other row from run S2.
      - 5.6
      - IN OUT VSS
    * - mirror_p_bias
+     - 82.45 x 9.41
+     - 775.9
+     - 181.1
+     - IN OUT1 OUT2 VDD
+   * - mirror_p_bias_two_rows
      - 43.75 x 15.14
      - 662.4
      - 147.1
@@ -208,14 +243,14 @@ row of mirror_p_bias comes from run M2 and every other row from run S2.
      - 44.6
      - D G S VSS
    * - switch_m6
-     - 12.68 x 11.95
-     - 151.5
-     - 13.4
+     - 8.68 x 11.95
+     - 103.7
+     - 11.3
      - D G S VSS
    * - cap_miller
-     - 54.85 x 53.24
-     - 2920.2
-     - 134.3
+     - 34.14 x 33.66
+     - 1149.2
+     - 89.4
      - TOP BOT VSS
    * - cap_2x2
      - 28.40 x 29.85
@@ -225,15 +260,40 @@ row of mirror_p_bias comes from run M2 and every other row from run S2.
 
 The generator's centroid error is 0 nm for every device of every pair,
 for every group of both arrays and for every device of every mirror but
-mirror_lvt_x3, whose offsets section 5.2 gives (run B2). The devices of
-mirror_p_bias in two rows are also 0 nm off the centre in x and in y
-(run B3).
+mirror_lvt_x3, whose offsets section 5.2 gives (runs B2 and B4). The
+devices of mirror_p_bias_two_rows are also 0 nm off the centre in x and
+in y (run B4), as those of mirror_p_bias in two rows were in run B3.
 
-In one row mirror_p_bias measured 82.45 x 9.41 um, 775.9 um2, with
-181.1 fF of wiring (run S2). Two rows make the cell 53 % as long and
-5.73 um taller, and take 15 % less area. The wiring falls by 34 fF. The
-met2 drain tracks are half as long, and each drain's met1 strap now runs
-from row to row.
+mirror_p_bias_two_rows is 53 % as long as mirror_p_bias and 5.73 um
+taller, and takes 15 % less area (run S3). Its wiring is 34 fF less. The
+met2 drain tracks are half as long, and each drain's met1 strap runs
+from row to row. The two-row drawing measured the same size, area and
+wiring as mirror_p_bias in run M2 on commit 5be09f2.
+
+Commit 8219cca changed two cells of the Miller amplifier. Before it,
+switch_m6 was drawn at L = 1 um, and cap_miller had one ring of dummy
+units around its 3 x 3 active units. The table below gives both cells
+as run S2 measured them on commit 5e60d30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 18 18 16
+
+   * - Cell
+     - Drawn as
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - switch_m6
+     - W 4 um, L 1 um, 6 fingers
+     - 12.68 x 11.95
+     - 151.5
+     - 13.4
+   * - cap_miller
+     - 3 x 3 units in one dummy ring
+     - 54.85 x 53.24
+     - 2920.2
+     - 134.3
 
 5. Current mirror
 =================
@@ -253,15 +313,17 @@ and on), then the rail, VDD for a PMOS mirror and VSS for an NMOS one.
 The generator reports each device's centroid as a signed offset from the
 centre of the strip's gates, negative to the left, and as its magnitude.
 
-With rows = 2 in cells.toml, every device's fingers are split evenly
-over two rows, and both rows carry one pattern. The second row is drawn
-mirrored in y above the drain tracks, with its gate bar under its
-diffusion and its dummies' bar above it, so that both rows reach the
-same track of each drain net. Each drain strap of the second row runs
-down to the via of the finger below it. The second row's sources run up
-on met1 to the top side of the ring, and its gate bar is tied to IN
-like the first row's. One closed ring surrounds both rows. The table
-below gives the vertical plan of a two-row mirror from the bottom.
+The mirror is drawn in one row unless cells.toml gives rows = 2, as it
+does for mirror_p_bias_two_rows. With rows = 2, every device's fingers
+are split evenly over two rows, and both rows carry one pattern. The
+second row is drawn mirrored in y above the drain tracks, with its gate
+bar under its diffusion and its dummies' bar above it, so that both rows
+reach the same track of each drain net. Each drain strap of the second
+row runs down to the via of the finger below it. The second row's
+sources run up on met1 to the top side of the ring, and its gate bar is
+tied to IN like the first row's. One closed ring surrounds both rows.
+The table below gives the vertical plan of a two-row mirror from the
+bottom.
 
 .. list-table::
    :header-rows: 1
@@ -291,11 +353,10 @@ its centroid along the rows is that of the one row. The generator
 reports the offsets along the rows as for one row, and the offsets
 across the rows, which are zero by construction, as
 ``centroid_offset_nm.A.y`` and on, and the row pitch as
-``row_pitch_nm``. The rows of mirror_p_bias lie 7.66 um apart (run B3).
-The netlist gives
-each device its whole finger count over both rows, with the drain and
-source areas and perimeters of both rows added, and one dummy at each
-end of each row.
+``row_pitch_nm``. The rows of mirror_p_bias_two_rows lie 7.66 um apart
+(run B4). The netlist gives each device its whole finger count over both
+rows, with the drain and source areas and perimeters of both rows added,
+and one dummy at each end of each row.
 
 The parameters below are refused with an error that names them.
 
@@ -320,11 +381,13 @@ The parameters below are refused with an error that names them.
      - pattern
      - both rows carry one pattern of the halved counts
 
-The cargo tests of ``tests/mirror.rs`` build mirror_p_bias in two rows.
+The cargo tests of ``tests/mirror.rs`` build the 1:2:12 mirror of
+mirror_p_bias in two rows, and mirror_p_bias_two_rows from cells.toml.
 They check that both rows draw one slot order with their gates at the
 same x, that each case above is refused with its parameter, and that the
 circuit holds M1 at W = 16 um in 4 fingers, M2 at 32 um in 8 and M3 at
-192 um in 48.
+192 um in 48. They also check that the two-row cell is between 50 % and
+55 % as long as the one-row mirror and takes less area.
 
 5.2 Automatic pattern
 ---------------------
@@ -353,7 +416,7 @@ With two rows the generator chooses the pattern of the halved counts
 and draws it in both rows. The table below gives the pattern that the
 generator chose for each mirror of cells.toml that names none, and the
 devices' centroid offsets along the rows. The offsets of mirror_p_bias
-come from run B3 and the others from run B2.
+and mirror_p_bias_two_rows come from run B4 and the others from run B2.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +428,11 @@ come from run B3 and the others from run B2.
      - Offsets (nm)
      - Pitch (nm)
    * - mirror_p_bias
+     - 4, 8, 48
+     - one mirrored row of pairs, no break
+     - 0, 0, 0
+     - 1290
+   * - mirror_p_bias_two_rows
      - 2, 4, 24 in each of 2 rows
      - ``DCCCCCCBBCCCCCCAACCCCCCBBCCCCCCD`` in both rows
      - 0, 0, 0
@@ -436,10 +504,98 @@ mirror_out1_error and mirror_out2_error hold the mean minus and plus
 three sigma of 40 fixed-seed mismatch samples within 15 % at each of the
 eight corners.
 
-The table below gives both rows at each corner from run M2 on the
-extracted cell in two rows. Sigma is the standard deviation of the 40
-samples, and the band runs from the mean minus three sigma to the mean
-plus three sigma.
+The table below gives both rows at each corner from run S3 on the
+extracted mirror_p_bias in one row. Run M1 gave the same figures. Sigma
+is the standard deviation of the 40 samples, and the band runs from the
+mean minus three sigma to the mean plus three sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 16 12 12 16
+
+   * - Corner
+     - OUT1 mean (%)
+     - OUT1 sigma (%)
+     - OUT1 band (%)
+     - OUT2 mean (%)
+     - OUT2 sigma (%)
+     - OUT2 band (%)
+   * - tt
+     - -0.77
+     - 2.76
+     - -9.06 to +7.52
+     - -0.57
+     - 2.54
+     - -8.18 to +7.04
+   * - ss_hot
+     - -0.64
+     - 2.27
+     - -7.44 to +6.17
+     - -0.47
+     - 2.08
+     - -6.72 to +5.77
+   * - ss_cold
+     - -0.92
+     - 3.33
+     - -10.90 to +9.07
+     - -0.68
+     - 3.05
+     - -9.83 to +8.48
+   * - ff_cold
+     - -0.92
+     - 3.36
+     - -11.00 to +9.15
+     - -0.68
+     - 3.08
+     - -9.93 to +8.56
+   * - ff_hot
+     - -0.64
+     - 2.29
+     - -7.50 to +6.22
+     - -0.48
+     - 2.10
+     - -6.77 to +5.81
+   * - ff_hot_low
+     - -0.64
+     - 2.29
+     - -7.50 to +6.22
+     - -0.48
+     - 2.10
+     - -6.77 to +5.81
+   * - ss_lowrc
+     - -0.77
+     - 2.75
+     - -9.03 to +7.50
+     - -0.57
+     - 2.53
+     - -8.15 to +7.01
+   * - ff_highrc
+     - -0.77
+     - 2.77
+     - -9.09 to +7.55
+     - -0.57
+     - 2.54
+     - -8.21 to +7.06
+
+Both rows hold at every corner. The widest band is that of OUT1 at
+ff_cold, whose lower end of -11.00 % lies 4.00 % inside the limit. The
+cold corners give the widest bands and the hot corners the narrowest.
+At one temperature the process corner moves no band end by more than
+0.10 %. Every voltage of the bench follows VDD, so the supply does not
+enter the figures, and ff_hot and ff_hot_low give equal figures. Sample
+k uses the same seed at every corner, so the means, all between -0.47 %
+and -0.92 %, come from one draw of mismatch.
+
+5.4 Two rows against one
+------------------------
+
+No row of the specification judges mirror_p_bias_two_rows, and the mirror
+bench instantiates mirror_p_bias alone, so run S3 notes the two-row cell
+as measured by no bench. Its output currents were measured on commit
+5be09f2, where mirror_p_bias was drawn in two rows as
+mirror_p_bias_two_rows is now. The table below gives the errors of OUT1
+and OUT2 at each corner from run M2 on that extracted cell, in the form
+of section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -509,23 +665,18 @@ plus three sigma.
      - 1.94
      - -6.00 to +5.65
 
-Both rows hold at every corner. The widest band is that of OUT1 at
-ff_cold, whose lower end of -7.35 % lies 7.65 % inside the limit. The
-cold corners give the widest bands and the hot corners the narrowest.
-At one temperature the process corner moves no band end by more than
-0.07 %. Every voltage of the bench follows VDD, so the supply does not
-enter the figures, and ff_hot and ff_hot_low give equal figures. Sample
-k uses the same seed at every corner, so the means, all between -0.05 %
-and -0.20 %, come from one draw of mismatch.
+The widest band of run M2 is that of OUT1 at ff_cold, whose lower end of
+-7.35 % lies 7.65 % inside the limit. At one temperature the process
+corner moves no band end by more than 0.07 %, and the means all lie
+between -0.05 % and -0.20 %.
 
-In one row mirror_p_bias gave a widest band of -11.00 % to +9.15 % for
-OUT1 at ff_cold in run M1. The narrower bands of run M2 do not come from
-the second row. Both extracted netlists hold one instance of W = 4 um
-and L = 1 um for each finger, so the kit's mismatch model sees the same
-devices in both, and the reordered netlist gives the 40 fixed seeds a
-different draw. Runs M3 and M4 repeat ff_cold with 200 samples on both
-cells, and run M4 with 40 samples gives -11.00 % again on the one-row
-cell. The table below gives the 200-sample figures.
+The narrower bands of run M2 do not come from the second row. Both
+extracted netlists hold one instance of W = 4 um and L = 1 um for each
+finger, so the kit's mismatch model sees the same devices in both, and
+the reordered netlist gives the 40 fixed seeds a different draw. Runs M3
+and M4 repeat ff_cold with 200 samples on both drawings, and run M4 with
+40 samples gives -11.00 % again on the one-row cell, as runs M1 and S3
+do. The table below gives the 200-sample figures.
 
 .. list-table::
    :header-rows: 1
@@ -591,7 +742,9 @@ A P+ ring on VSS closes the cell. The port order is D, G, S, VSS.
 
 The boost converter's low-side switch, switch_boost, is 26 fingers of
 5 um at L = 0.15 um in nfet_01v8_lvt, 130 um in all. Its width is set by
-the on-resistance row of section 7.2.
+the on-resistance row of section 7.2. The Miller amplifier's second-stage
+driver M6, switch_m6, is 6 fingers of 4 um at L = 0.5 um in nfet_01v8,
+24 um in all. It was drawn at L = 1 um until commit 8219cca.
 
 7.2 On-resistance
 -----------------
@@ -793,14 +946,18 @@ charge follow the gate.
 ----------
 
 The array holds cap_mim_m3_1 units of one size on a fixed pitch. The
-active units fill rows x columns and one ring of dummy units surrounds
-them. Every bottom plate lies on one met3 sheet, the net BOT, so rows sit
-0.84 um apart (capm.2a). Each group is one top-plate net named after the
-group. The placement pairs every position with its reflection through the
-array centre and hands out the pairs nearest the centre first, so each
-group's centroid lies on the centre. A group with an odd count takes the
-centre position, which needs both rows and columns odd. At most two
-groups can be drawn, because their tracks must not cross on met4.
+active units fill rows x columns. With dummies = 1 one ring of dummy
+units surrounds them, and with dummies = 0 the array holds the active
+units alone. cap_2x2 has its ring. cap_miller's ring of dummies was left
+out because Cc is one group whose absolute value sets the margin, so the
+ring bought no matching (Lisma architecture, section 7.4). Every bottom
+plate lies on one met3 sheet, the net BOT, so rows sit 0.84 um apart
+(capm.2a). Each group is one top-plate net named after the group. The
+placement pairs every position with its reflection through the array
+centre and hands out the pairs nearest the centre first, so each group's
+centroid lies on the centre. A group with an odd count takes the centre
+position, which needs both rows and columns odd. At most two groups can
+be drawn, because their tracks must not cross on met4.
 
 Each active unit's top plate is reached through via3 under a met4 patch
 that stays 1 um inside the capm. A gap of 1.7 um between columns holds
@@ -830,14 +987,14 @@ other group.
 
    * - Cell and group
      - Unit (fF)
-     - Reported, B2 (fF)
-     - Extracted, H2 (fF)
+     - Reported, B4 (fF)
+     - Extracted, H3 (fF)
      - Error
    * - cap_miller TOP
      - 167.0
      - 1503.1
-     - 1569.0
-     - +4.4 %
+     - 1558.4
+     - +3.7 %
    * - cap_2x2 A
      - 53.8
      - 107.6
@@ -850,16 +1007,19 @@ other group.
      - +8.7 %
 
 The hand check holds the extracted figure within 10 % of the reported
-one. The first drawing, commit 43522be, put each active patch out to the
-capm edge, and cap_2x2 then extracted 120.5 and 121.1 fF, 12.0 % and
-12.5 % over its report, with 2.0 fF between A and B. Magic extracts
-fringe from the edge of a met4 patch to the met3 sheet beyond the capm.
-In a scratch copy of the same commit, patches drawn 0.5, 1.0 and 1.5 um
-inside the capm gave errors of 10.4 %, 8.7 % and 7.5 % on cap_2x2 and
-5.1 %, 4.4 % and 3.7 % on cap_miller. The inset of 1 um was kept, and it
-also lowered the coupling between A and B to 0.67 fF. A unit under
-2.33 um keeps a smaller inset, so that one via3 still fits under its
-patch.
+one. Runs B2 and H2 gave the same figures for cap_2x2. In run H2
+cap_miller, then drawn in its ring of dummies, extracted 1569.0 fF,
+4.4 % over its report, and without the ring the AC run reads 10.6 fF
+less (run H3). The first drawing, commit 43522be, put each active patch
+out to the capm edge, and cap_2x2 then extracted 120.5 and 121.1 fF,
+12.0 % and 12.5 % over its report, with 2.0 fF between A and B. Magic
+extracts fringe from the edge of a met4 patch to the met3 sheet beyond
+the capm. In a scratch copy of the same commit, patches drawn 0.5, 1.0
+and 1.5 um inside the capm gave errors of 10.4 %, 8.7 % and 7.5 % on
+cap_2x2 and 5.1 %, 4.4 % and 3.7 % on cap_miller in its ring of
+dummies. The inset of 1 um was kept, and it also lowered the coupling
+between A and B to 0.67 fF. A unit under 2.33 um keeps a smaller inset,
+so that one via3 still fits under its patch.
 
 9. Hand checks
 ==============
@@ -882,7 +1042,8 @@ judge.
      - 10 %
      - cap_miller, cap_2x2
    * - checks/ron_hand.py
-     - the switch_ron figure of run S2 with channel plus contacts
+     - the switch_ron figure of the last primitives sign-off with
+       channel plus contacts
      - 20 %
      - switch_boost
 
@@ -895,7 +1056,7 @@ gave 206.0 fF against 207.6 fF from the formula.
 ==============
 
 The primitives configuration holds no row on the pending list, and run
-S2 ended in SIGNOFF PASS. The items below are known weaknesses that no
+S3 ended in SIGNOFF PASS. The items below are known weaknesses that no
 row or check of this configuration catches.
 
 The mirror ratio check passes an output whose gate sits on its own drain,
@@ -909,6 +1070,14 @@ one finger a unit more than one finger pitch from the reference. These
 are the six listed misses of section 5.2.
 
 The mirror rows judge the band of 40 fixed seeds, and that band moves
-with the draw. mirror_p_bias in two rows gives -7.35 % at ff_cold with
-40 samples and +10.13 % with 200 (section 5.3), so the 40-sample figure
-of run M2 understates the spread that 200 samples find.
+with the draw. At ff_cold mirror_p_bias gives -11.00 % with 40 samples
+in run S3 and -9.95 % with 200 in run M4, while the two-row drawing gave
+-7.35 % with 40 samples in run M2 and +10.13 % with 200 in run M3
+(section 5.4). A 40-sample figure can thus lie on either side of the
+spread that 200 samples find.
+
+No bench measures mirror_p_bias_two_rows, so run S3 passes its drc,
+lvs, pex, lef and rebuilt items but measures none of its output
+currents. Those figures come from runs M2 and M3 on commit 5be09f2,
+whose two-row cell had the size, area and wiring that run S3 gives
+mirror_p_bias_two_rows.
