@@ -10,9 +10,9 @@ worked through the Lisma architecture, together with its severity, the
 change it caused in the plan or the reason for leaving the plan as it
 was, and the test or run that guards against it. Rows R1 to R9 repeat
 the findings of the Design review of the first plan, and row N1 adds a
-case found on a later reading of the plan. Row R13 repeats a finding of
-the Review of the layout plan, whose other rows are added with the steps
-that cover them. Rows N2 to N5 hold the cases found at the review after
+case found on a later reading of the plan. Rows R13 and R14 repeat
+findings of the Review of the layout plan, whose other rows are added
+with step 6, which covers them. Rows N2 to N5 hold the cases found at the review after
 step 4, which led to the repair of the primitives' sign-off.
 
 2. Findings
@@ -25,8 +25,8 @@ schematic-level ngspice runs of the plan's sizing that the Design review
 of the first plan reports. The sizing runs of step 4 repeated the cases
 of rows R1 to R3 at schematic level, and their last column names those
 runs by the labels of the datasheet Lisma miller_amp: two-stage Miller
-error amplifier, section 4. The layout-level parts of those rows wait for
-step 5.
+error amplifier, section 5. Step 5 repeated them on the extracted
+layout in run L2 of the same datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,10 @@ step 5.
      - Run S2, ``signoff run signoff/miller.toml``, holds the item
        offset/schematic at all eight corners over 40 fixed-seed samples
        each. The sigma lies between 1.20 and 1.22 mV, and the worst mean
-       with three sigma is -4.10 mV at ff_hot (datasheet section 6). The
-       offset row on the extracted netlist is not built yet: step 5.
+       with three sigma is -4.10 mV at ff_hot (datasheet section 8). On
+       the extracted layout, run L2 holds the offset row at all eight
+       corners with a sigma of 1.28 to 1.33 mV and a worst band end of
+       -4.21 mV at ff_hot_low (datasheet section 7).
    * - R2
      - Once the pair and load were enlarged on their own, the pole of the
        first-stage mirror moved down toward the crossover. The phase
@@ -65,11 +67,16 @@ step 5.
        netlist and run the ac bench at ff_cold. With M6 at 24/1 the margin
        was 56.92 deg with 60 fF on first_out and 150 fF on OUT, and
        55.09 deg with 60 fF on the mirror node and 150 fF on first_out.
-       M6 is now 24/0.5 (datasheet section 8), which gives 62.25 deg
+       M6 is now 24/0.5 (datasheet section 10), which gives 62.25 deg
        without wiring, and 61.12 and 59.24 deg with the same two wirings
-       (datasheet section 7). Run S2 holds phase_margin/schematic at all
-       eight corners. The phase margin row on the extracted netlist is
-       not built yet: step 5.
+       (datasheet section 9). Run W7 puts 60 fF on first_out and on
+       load_gate and 150 fF on OUT together and gives 59.47 deg at
+       ff_cold. On the layout, run E1 (``make wiring-read``, also run by
+       ``make hand`` in CI) reads 13.52 fF on first_out, 7.62 fF on
+       load_gate and 50.87 fF on OUT to VSS and VDD, and run L2 holds the
+       phase margin row on the extracted netlist at all eight corners,
+       with 60.92 deg at ff_cold as the least (datasheet sections 7
+       and 9).
    * - R3
      - At ss, 1.62 V and -40 C the tail had only 0.117 V across it
        against a Vdsat of 0.150 V with the inputs at 0.40 V. At 0.50 V
@@ -86,8 +93,9 @@ step 5.
        and 55.52 dB at ss_cold and 0.45 V. Run O1 gives the tail 67 mV
        across it there against a saturation voltage of 89 mV, so the tail
        leaves saturation at the window's upper edge and the rows still
-       hold (datasheet section 5). The icmr rows on the extracted netlist
-       are not built yet: step 5. The crossing study, which records
+       hold (datasheet section 6). Run L2 holds the same rows on the
+       extracted netlist at all eight corners, with 6.09 MHz at ss_hot and
+       55.51 dB at ss_cold as the least (datasheet section 7). The crossing study, which records
        0.50 V as a case beyond the window, is step 8.
    * - R4
      - The locked offset row of the folded amplifier carried no stretch
@@ -154,7 +162,9 @@ step 5.
        model name of every device, and ``named_errors`` refuses
        pfet_01v8. In ``signoff run`` of the primitives configuration the
        lvs items pass on switch_boost (nfet_01v8_lvt) and switch_m6
-       (nfet_01v8). The Miller LVS is not built yet: step 5.
+       (nfet_01v8). In run L2 of the Miller configuration the lvs item
+       passes on miller_amp, whose driver instance is switch_m6 at
+       24/0.5 in nfet_01v8, against the xschem netlist's M6.
    * - R8
      - The LEF writer put its output straight into the committed views,
        so the rebuilt comparison always compared a file with itself and
@@ -211,6 +221,26 @@ step 5.
        and run S2, ``signoff run signoff/primitives.toml``, hold both rows
        at all eight corners over 40 samples each (datasheet Lisma
        primitive cells, section 5.3).
+   * - R14
+     - A per-net wiring reader that sums every capacitor on first_out
+       spends the 60 fF on cap_miller's own fringe to its sheet, about
+       78 fF, which sits between first_out and OUT and adds to Cc. The
+       three wiring figures were never run together.
+     - Medium-low
+     - Per-net figures count capacitance to VSS and VDD only, and one
+       wiring run at ff_cold puts 60, 60 and 150 fF on together (Lisma
+       architecture, section 7.4).
+     - ``tests/test_wiring.py`` runs checks/wiring.py on hand-written
+       netlists in tests/cases/. It holds cases just inside and past each
+       of the three limits, both orders of the worst net and of INP
+       against INN, the first_out to OUT coupling written in either net
+       order and kept out of both figures, MIM units kept out, and a
+       missing file, no subcircuit, a garbled value, a negative value and
+       a missing net, each of which must fail. Run E1 gives 63.71 fF of
+       coupling apart from the 13.52 fF of first_out, and run X1 sums the
+       first_out lines a second way to the same 13.52 fF. Run W7 is the
+       combined run (datasheet Lisma miller_amp: two-stage Miller error
+       amplifier, section 9).
    * - N2
      - The primitives configuration had no binding row, and signoff
        refuses an analog configuration whose every row is stretch. Its

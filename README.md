@@ -1,10 +1,10 @@
 # Lisma
 
-Lisma is a Rust library of parameterised analog layout primitives for the sky130A process: current mirror, common-centroid differential pair, cap_mim_m3_1 unit array, nfet_01v8_lvt switch array, guard ring and tap strap. Two error amplifiers for the regulation loop of an indoor-photovoltaic power management unit are built only from these primitives. Each cell is written as GDS (through gds21), LEF (through lef21) and a SPICE subcircuit from the crate's own netlister, all three from one cell description.
+Lisma is a Rust library of parameterised analog layout primitives for the sky130A process: current mirror, common-centroid differential pair, cap_mim_m3_1 unit array, switch array in nfet_01v8_lvt or nfet_01v8, guard ring and tap strap. Two error amplifiers for the regulation loop of an indoor-photovoltaic power management unit are built only from these primitives. Each cell is written as GDS (through gds21), LEF (through lef21) and a SPICE subcircuit from the crate's own netlister, all three from one cell description.
 
 ## 1. Use
 
-The main job builds every cell of cells.toml into build/gds, build/spice and build/lef:
+The main job builds every cell of cells.toml into build/gds, build/spice and build/lef. A block, such as the Miller amplifier miller_amp, names the cells of its instances there and is written with one GDS structure and one subcircuit for each of them:
 
     make cells
 
@@ -14,11 +14,11 @@ The tests and the sign-off run with:
 
 On its first run `make test` makes a Python environment in .venv and installs pytest there from PyPI, because the system Python refuses pip installs. A Python that already has pytest can be named instead with `TEST_PYTHON=/path/to/python`.
 
-After the sign-off, `make hand` compares two kinds of figure that `signoff` does not simulate again with hand calculations. The capacitance that the generator reports for each MIM array group is held within 10% of an ngspice AC run of the extracted cell (checks/cap_hand.py). The boost switch's on-resistance from the ron bench is held within 20% of its channel resistance from the kit model plus its diffusion contacts (checks/ron_hand.py). This is the command that the tests and CI run:
+After the sign-off, `make hand` compares two kinds of figure that `signoff` does not simulate again with hand calculations. The capacitance that the generator reports for each MIM array group is held within 10% of an ngspice AC run of the extracted cell (checks/cap_hand.py). The boost switch's on-resistance from the ron bench is held within 20% of its channel resistance from the kit model plus its diffusion contacts (checks/ron_hand.py). `make hand` ends with `make wiring-read`, described below. This is the command that the tests and CI run:
 
     make test signoff hand
 
-`make xschem` netlists the hand-drawn schematic of the Miller amplifier, xschem/miller_amp.sch, into build/xschem/miller_amp.spice with the kit's xschemrc. The Miller configuration, signoff/miller.toml, simulates that netlist at every corner until its layout exists, and `make signoff` prints the time of each configuration's run. `make test` also runs the loop-gain probe of the benches against behavioural two-pole loops (tests/test_loop_probe.py) and compares the Miller ac bench at tt with a second simulation of the same netlist with its loop broken by an inductor (tests/test_miller_second_simulation.py). `make wiring` is a study outside CI that adds capacitance to named nets of a copy of the netlist and runs the ac bench at ff_cold, for example `make wiring WIRING="first_out:60f OUT:150f"`. Once the layout exists, `make wiring-read` extracts miller_amp and reads its wiring per net (checks/wiring.py): capacitance to VSS and VDD on first_out, load_gate and OUT against 60, 60 and 150 fF, tail reported only, INP against INN within 10 % or 1 fF, and the first_out-OUT coupling reported apart because it adds to Cc.
+`make xschem` netlists the hand-drawn schematic of the Miller amplifier, xschem/miller_amp.sch, into build/xschem/miller_amp.spice with the kit's xschemrc. The Miller configuration, signoff/miller.toml, takes the built GDS of miller_amp as its layout and that netlist as its LVS schematic, and simulates the extracted netlist at every corner. `make signoff` prints the time of each configuration's run. `make test` also runs the loop-gain probe of the benches against behavioural two-pole loops (tests/test_loop_probe.py) and compares the Miller ac bench at tt with a second simulation of the same netlist with its loop broken by an inductor (tests/test_miller_second_simulation.py). `make wiring` is a study outside CI that adds capacitance to named nets of a copy of the netlist and runs the ac bench at ff_cold, for example `make wiring WIRING="first_out:60f OUT:150f"`. Its default puts 60 fF on first_out and load_gate and 150 fF on OUT together. `make wiring-read` extracts miller_amp and reads its wiring per net (checks/wiring.py): capacitance to VSS and VDD on first_out, load_gate and OUT against 60, 60 and 150 fF, tail reported only, INP against INN within 10 % or 1 fF, and the first_out-OUT coupling reported apart because it adds to Cc.
 
 `signoff sim signoff/primitives.toml gate_cap --corner tt` gives the boost switch's gate capacitance and gate charge on its extracted netlist. No row of the specification judges them, so `signoff run` notes the bench as not run.
 
@@ -45,7 +45,7 @@ Only a last line of SIGNOFF PASS from `signoff run` means that a configuration i
 
 | Path | Contents |
 |---|---|
-| src/ | the crate: technology table, geometry, tiler, router, primitives, writers |
+| src/ | the crate: technology table, geometry, tiler, router, primitives, blocks, writers |
 | cells.toml | every cell that is built, with its parameters |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | checks/ | the project's own checks |
