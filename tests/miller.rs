@@ -11,6 +11,16 @@ use lisma::config::{self, Config};
 use lisma::geom::Rect;
 use lisma::tech::{Layer, RULES};
 
+/// Role and cell of each instance, in the order of cells.toml.
+const ROLES: [(&str, &str); 6] = [
+    ("bias_n", "mirror_n_bias"),
+    ("bias_p", "mirror_p_bias"),
+    ("pair", "diffpair_p_input"),
+    ("load", "mirror_n_load"),
+    ("driver", "switch_m6"),
+    ("cc", "cap_miller"),
+];
+
 fn amplifier() -> Cell {
     from_cells_toml("miller_amp")
 }
@@ -40,17 +50,7 @@ fn overlaps(a: &Rect, b: &Rect) -> bool {
 fn six_primitive_instances() {
     let cell = amplifier();
     let found: Vec<(&str, &str)> = cell.instances.iter().map(|i| (i.name.as_str(), i.cell.name.as_str())).collect();
-    assert_eq!(
-        found,
-        vec![
-            ("bias_n", "mirror_n_bias"),
-            ("bias_p", "mirror_p_bias"),
-            ("pair", "diffpair_p_input"),
-            ("load", "mirror_n_load"),
-            ("driver", "switch_m6"),
-            ("cc", "cap_miller"),
-        ]
-    );
+    assert_eq!(found, ROLES.to_vec());
     for instance in &cell.instances {
         assert!(instance.cell.instances.is_empty(), "{} is not a primitive", instance.cell.name);
     }
@@ -209,14 +209,6 @@ fn block_entry(instances: &[(&str, &str)]) -> config::CellEntry {
     }
 }
 
-const ROLES: [(&str, &str); 6] = [
-    ("bias_n", "mirror_n_bias"),
-    ("bias_p", "mirror_p_bias"),
-    ("pair", "diffpair_p_input"),
-    ("load", "mirror_n_load"),
-    ("driver", "switch_m6"),
-    ("cc", "cap_miller"),
-];
 
 #[test]
 fn block_errors_name_their_parameter() {

@@ -174,7 +174,7 @@ pub fn miller(name: &str, parts: &MillerParts) -> Result<Cell, Error> {
     let driver_x = load_x + load_w + BAND_GAP;
     let driver = place("driver", &parts.driver, driver_x, band_y);
 
-    // pair centred over the load, bias mirror over the pair
+    // pair centred over the load
     let pair_x = snap_down(load_x + (load_w - pair_w) / 2);
     let pair_y = band_y + load_h + PAIR_GAP;
     if pair_x + pair_w + BAND_GAP > driver_x && pair_y < band_y + driver_h {
