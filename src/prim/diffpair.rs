@@ -4,7 +4,7 @@
 
 use crate::cell::Cell;
 use crate::geom::{Rect, GRID};
-use crate::netlist::{Circuit, Mos};
+use crate::netlist::Circuit;
 use crate::prim::guardring::{guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
@@ -279,21 +279,8 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
     let gates = ["G1".to_string(), "G2".to_string()];
     let names = ["M1".to_string(), "M2".to_string()];
     let nets = StripNets { drains: &drains, gates: &gates, source: "S", body };
-    let mut sides: Vec<Option<Mos>> = vec![None, None];
-    let mut dummies = Vec::new();
-    let mut dummy_number = 0;
-    for (strip, _) in &strips {
-        let (devices, last) = mos::devices(strip, &strip_params, &nets, &names, "MDUMMY", dummy_number);
-        dummy_number = last;
-        for device in devices {
-            match names.iter().position(|n| *n == device.name) {
-                Some(side) => mos::merge(&mut sides[side], device),
-                None => dummies.push(device),
-            }
-        }
-    }
-    let mut devices: Vec<Mos> = sides.into_iter().flatten().collect();
-    devices.extend(dummies);
+    let rows_drawn: Vec<&mos::Strip> = strips.iter().map(|(strip, _)| strip).collect();
+    let devices = mos::devices_over_rows(&rows_drawn, &strip_params, &nets, &names, "MDUMMY");
     cell.circuit = Circuit { name: params.name.clone(), ports: ports(params.kind), devices, ..Default::default() };
 
     // centroid errors, reported in nm

@@ -4,7 +4,7 @@
 
 use crate::cell::Cell;
 use crate::geom::Rect;
-use crate::netlist::{Circuit, Mos};
+use crate::netlist::Circuit;
 use crate::prim::guardring::{guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
@@ -261,21 +261,8 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
     let names: Vec<String> = (1..=count).map(|i| format!("M{i}")).collect();
     let gates = vec!["IN".to_string(); count];
     let nets = StripNets { drains: &drain_nets, gates: &gates, source: rail, body: rail };
-    let mut merged: Vec<Option<Mos>> = vec![None; count];
-    let mut dummies = Vec::new();
-    let mut dummy_number = 0;
-    for strip in &strips {
-        let (devices, last) = mos::devices(strip, &strip_params, &nets, &names, "MDUMMY", dummy_number);
-        dummy_number = last;
-        for device in devices {
-            match names.iter().position(|n| *n == device.name) {
-                Some(index) => mos::merge(&mut merged[index], device),
-                None => dummies.push(device),
-            }
-        }
-    }
-    let mut devices: Vec<Mos> = merged.into_iter().flatten().collect();
-    devices.extend(dummies);
+    let rows_drawn: Vec<&mos::Strip> = strips.iter().collect();
+    let devices = mos::devices_over_rows(&rows_drawn, &strip_params, &nets, &names, "MDUMMY");
     let mut ports = drain_nets.clone();
     ports.push(rail.to_string());
     cell.circuit = Circuit { name: params.name.clone(), ports, devices, ..Default::default() };

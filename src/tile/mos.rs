@@ -392,9 +392,28 @@ pub fn devices(strip: &Strip, params: &StripParams, nets: &StripNets, names: &[S
     (result, dummy_number)
 }
 
+/// Kit devices of several drawn rows: one device per name over every row,
+/// then the dummies of all rows, numbered on from row to row.
+pub fn devices_over_rows(strips: &[&Strip], params: &StripParams, nets: &StripNets, names: &[String], dummy_prefix: &str) -> Vec<Mos> {
+    let mut merged: Vec<Option<Mos>> = vec![None; names.len()];
+    let mut dummies = Vec::new();
+    let mut dummy_number = 0;
+    for strip in strips {
+        let (devices, last) = devices(strip, params, nets, names, dummy_prefix, dummy_number);
+        dummy_number = last;
+        for device in devices {
+            match names.iter().position(|n| *n == device.name) {
+                Some(index) => merge(&mut merged[index], device),
+                None => dummies.push(device),
+            }
+        }
+    }
+    merged.into_iter().flatten().chain(dummies).collect()
+}
+
 /// Adds one row's device to the same device of earlier rows: widths,
 /// fingers, areas and perimeters add up.
-pub fn merge(total: &mut Option<Mos>, device: Mos) {
+fn merge(total: &mut Option<Mos>, device: Mos) {
     match total {
         None => *total = Some(device),
         Some(sum) => {
