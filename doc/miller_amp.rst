@@ -217,9 +217,10 @@ matching.
 -----------
 
 Every primitive keeps its own guard ring. VSS is the only net that taps
-the substrate, and the pair's nwell is on tail, 8.74 um from the bias
-mirror's well against the 1.27 um of nwell.2a. Routes run on met1 to
-met3, and no met3 of the top cell lies over Cc's sheet. The table below
+the substrate. The pair's nwell is on tail, and in the layout of run L2
+it lies 8.74 um from the bias mirror's well against the 1.27 um of
+nwell.2a. Routes run on met1 to met3, and no met3 of the top cell lies
+over Cc's sheet. The table below
 gives the path of each net between the instances.
 
 .. list-table::
