@@ -14,7 +14,7 @@ LISMA          := target/release/lisma
 CONFIGS        := primitives miller
 SCHEMATICS     := miller_amp
 
-.PHONY: all cells views xschem check test signoff hand bench wiring wiring-read clean
+.PHONY: all cells views xschem check test compare signoff hand bench wiring wiring-read clean
 
 all: cells
 
@@ -73,6 +73,15 @@ check: cells
 test: cells xschem $(PYTEST_STAMP)
 	$(CARGO) test --release --locked
 	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(TEST_PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory compare
+
+# ---- Rust netlist against xschem --------------------------------------------
+
+# Lisma architecture, section 9.2: the ac bench on both netlists of
+# miller_amp at three corners without mismatch, then netgen on the flattened
+# Rust netlist against the xschem netlist.
+compare: cells xschem
+	$(PYTHON) checks/compare.py
 
 # ---- Sign-off ---------------------------------------------------------------
 

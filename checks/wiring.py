@@ -13,6 +13,7 @@ from typing import Dict, List, NamedTuple, Sequence, Tuple
 
 import check_command
 from check_command import EXIT_ERROR, EXIT_FAIL, EXIT_PASS, CheckError, Verdict
+from spice_text import device_nets, logical_lines, model_of
 
 # ---- Settings ---------------------------------------------------------------
 
@@ -87,31 +88,6 @@ class Netlist(NamedTuple):
     nets:       Dict[str, str]   # every net of the subcircuit, lower case to as written
     capacitors: List[Capacitor]  # parasitic C lines, nets lower case
     mim_units:  int
-
-
-def logical_lines(text: str) -> List[Tuple[int, str]]:
-    """Lines with their '+' continuations joined, each with its first line number."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+"):
-            if not joined:
-                raise CheckError(f"line {number} continues nothing")
-            first, before = joined[-1]
-            joined[-1] = (first, before + " " + line[1:])
-        else:
-            joined.append((number, line))
-    return joined
-
-
-def device_nets(fields: List[str]) -> List[str]:
-    """Nets of an X line: the fields between its name and its model."""
-    positional = [f for f in fields if "=" not in f]
-    return positional[1:-1]
-
-
-def model_of(fields: List[str]) -> str:
-    """Model or subcircuit of an X line: its last field that is no parameter."""
-    return [f for f in fields if "=" not in f][-1]
 
 
 def read_netlist(path: Path, subckt: str = SUBCKT) -> Netlist:
