@@ -141,7 +141,7 @@ def test_no_corner_is_an_error():
 # ---- ngspice output ---------------------------------------------------------
 
 def test_run_log_gives_every_figure():
-    values = compare.read_run_log(case("compare_run.log"))
+    values = compare.read_run_log(case("compare_run_log.txt"))
     assert values == {"idd_ua": 80.4675, "offset_mv": -0.205072,
                       "gain_db": 83.6631, "ugbw_mhz": 8.57575,
                       "pm_deg": 66.6726, "psrr_db": 89.3375}
@@ -159,7 +159,7 @@ def test_run_log_gives_every_figure():
      "ngspice reported"),
 ], ids=["missing", "garbled", "nan", "twice", "error", "failed_measure"])
 def test_bad_run_log_is_an_error(old, new, message):
-    text = case("compare_run.log")
+    text = case("compare_run_log.txt")
     assert old in text
     with pytest.raises(CheckError, match=message):
         compare.read_run_log(text.replace(old, new))
@@ -178,13 +178,13 @@ def write_run(folder, cells_text, log_text):
 
 def test_run_of_the_netlist_asked_for_is_read(tmp_path):
     netlist = case("compare_block.spice")
-    write_run(tmp_path / "run", netlist.lower(), case("compare_run.log"))
+    write_run(tmp_path / "run", netlist.lower(), case("compare_run_log.txt"))
     assert compare.read_run(tmp_path / "run", netlist)["gain_db"] == 83.6631
 
 
 def test_run_of_another_netlist_is_an_error(tmp_path):
     write_run(tmp_path / "run", case("compare_block_drawn.spice"),
-              case("compare_run.log"))
+              case("compare_run_log.txt"))
     with pytest.raises(CheckError, match="simulated subcircuits block_case, not"):
         compare.read_run(tmp_path / "run", case("compare_block.spice"))
 
