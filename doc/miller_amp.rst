@@ -269,7 +269,7 @@ lef/miller_amp.lef, whose obstructions are one box a layer.
 5. Runs that made the figures
 =============================
 
-Every figure in sections 6 to 12 names one of the runs below. The runs
+Every figure in sections 6 to 14 names one of the runs below. The runs
 S2, W1 to W4, T1, T2, N1 and O1 were made on commit 39755d8, and the
 sizing runs A0, A2, H4 and H5 on commit bf2a4a3, whose schematic and
 benches are the same. The runs A0 and A2 and the halved-capacitor runs H4
@@ -278,7 +278,10 @@ names. The wiring runs W5 and W6 were made on commit b5f9a39, which still
 had M6 at 24/1. The layout runs are L1 on commit b14dda5, with Cc right of
 both bands, and L2, W7, E1 and X1 on commit 94af833, whose cells are
 byte-identical to those of the later commits that add documents, the
-two-row mirror cell and the checks.
+two-row mirror cell and the checks. The runs S3, L3, C1 and C2 were made
+on commit a86d54a, whose cells are again the same. The fault runs F1 and
+F2 were made on copies of commit 0e2c352 and of commit cc4e344 of the
+faults' branch, which adds the two fault patches to the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +299,33 @@ two-row mirror cell and the checks.
      - drc, lvs, pex, lef and rebuilt on the built layout, and every row
        on the extracted netlist at the eight corners with 40 fixed-seed
        mismatch samples for the offset at each.
+   * - S3
+     - ``signoff sim signoff/miller.toml ac icmr noise --schematic
+       --samples 0``
+     - Every row of the three benches at schematic level at the eight
+       corners, without mismatch.
+   * - L3
+     - ``signoff run signoff/miller.toml``
+     - The run of L2 repeated, with the fault changed_driver_length.
+   * - C1
+     - ``make compare``
+     - The ac bench on the Rust netlist and on the xschem netlist at tt,
+       ss_hot and ff_cold without mismatch, then netgen on the flattened
+       Rust netlist against the xschem netlist.
+   * - C2
+     - ``make cells xschem compare`` on a copy with
+       tests/faults/changed_driver_length.patch applied
+     - The comparison with M6 drawn 0.6 um long in the generator alone.
+   * - F1
+     - ``signoff sim signoff/miller.toml ac --corner`` with the eight
+       corners and ``--samples 0``, on a copy with
+       tests/faults/halved_miller_cap.patch applied and built with
+       ``make cells xschem``
+     - The phase margin of the extracted layout with the halved Cc.
+   * - F2
+     - ``signoff run signoff/miller.toml``
+     - Every check with the faults halved_miller_cap and
+       removed_mirror_finger, both caught.
    * - W1 to W7
      - ``make wiring WIRING="..."``
      - The ac bench at ff_cold with capacitance to VSS added on named
@@ -436,13 +466,21 @@ level in run S2.
      - 4866.2 um2, met
      - bounding box
 
-The figures of the ac bench at each corner of run L2 are given below. The
-offset columns give the mean and the sigma of the 40 samples, taken from
-the ends of the three-sigma band that the run records.
+Every row at each corner is given below at schematic level and after
+extraction, each cell as the schematic figure, a slash and the extracted
+figure. The schematic figures come from run S3, which repeats run S2
+without mismatch on the same schematic. Its 48 ac figures equal those of
+run S2 to the two printed decimals. The extracted figures come from run
+L2. Run L3 repeated L2 on a later commit with the same cells, and its 96
+figures of the two tables below equal L2's to the two printed decimals.
+The offset columns give the mean and the sigma of the 40 samples, from
+run S2 at schematic level and from run L2 after extraction. Those of L2
+are taken from the ends of the three-sigma band that the run records. The
+table below gives the figures of the ac bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 11 11 11 11 11 11 10 10
+   :widths: 12 11 11 11 11 11 11 11 11
 
    * - Corner
      - Gain (dB)
@@ -454,77 +492,77 @@ the ends of the three-sigma band that the run records.
      - Offset mean (mV)
      - Offset sigma (mV)
    * - tt
-     - 83.66
-     - 8.17
-     - 65.35
-     - 80.47
-     - 89.34
-     - 77.21
-     - -0.09
-     - 1.32
+     - 83.66 / 83.66
+     - 8.57 / 8.17
+     - 66.65 / 65.35
+     - 80.47 / 80.47
+     - 89.35 / 89.34
+     - 77.23 / 77.21
+     - -0.28 / -0.09
+     - 1.22 / 1.32
    * - ss_hot
-     - 80.65
-     - 6.10
-     - 67.55
-     - 80.38
-     - 84.78
-     - 67.97
-     - -0.25
-     - 1.31
+     - 80.64 / 80.65
+     - 6.38 / 6.10
+     - 68.84 / 67.55
+     - 80.50 / 80.38
+     - 84.78 / 84.78
+     - 67.97 / 67.97
+     - -0.44 / -0.25
+     - 1.21 / 1.31
    * - ss_cold
-     - 86.32
-     - 8.17
-     - 66.37
-     - 77.13
-     - 66.87
-     - 66.29
-     - 0.03
-     - 1.29
+     - 86.31 / 86.32
+     - 8.55 / 8.17
+     - 67.65 / 66.37
+     - 77.31 / 77.13
+     - 66.87 / 66.87
+     - 66.28 / 66.29
+     - -0.16 / 0.03
+     - 1.21 / 1.29
    * - ff_cold
-     - 85.42
-     - 11.57
-     - 60.92
-     - 81.08
-     - 92.85
-     - 84.15
-     - 0.00
-     - 1.28
+     - 85.42 / 85.42
+     - 12.22 / 11.57
+     - 62.25 / 60.92
+     - 80.89 / 81.08
+     - 92.86 / 92.85
+     - 84.21 / 84.15
+     - -0.18 / 0.00
+     - 1.20 / 1.28
    * - ff_hot
-     - 79.86
-     - 8.08
-     - 63.16
-     - 82.98
-     - 89.72
-     - 68.71
-     - -0.26
-     - 1.31
+     - 79.86 / 79.86
+     - 8.53 / 8.08
+     - 64.53 / 63.16
+     - 82.84 / 82.98
+     - 89.73 / 89.72
+     - 68.72 / 68.71
+     - -0.45 / -0.26
+     - 1.22 / 1.31
    * - ff_hot_low
-     - 79.76
-     - 7.82
-     - 63.44
-     - 80.79
-     - 85.37
-     - 68.59
-     - -0.25
-     - 1.32
+     - 79.76 / 79.76
+     - 8.26 / 7.82
+     - 64.80 / 63.44
+     - 80.66 / 80.79
+     - 85.37 / 85.37
+     - 68.60 / 68.59
+     - -0.44 / -0.25
+     - 1.22 / 1.32
    * - ss_lowrc
-     - 84.19
-     - 9.38
-     - 62.35
-     - 81.49
-     - 91.75
-     - 77.33
-     - -0.10
-     - 1.30
+     - 84.18 / 84.19
+     - 9.93 / 9.38
+     - 63.70 / 62.35
+     - 81.64 / 81.49
+     - 91.78 / 91.75
+     - 77.32 / 77.33
+     - -0.28 / -0.10
+     - 1.21 / 1.30
    * - ff_highrc
-     - 83.00
-     - 7.09
-     - 67.99
-     - 79.29
-     - 83.81
-     - 75.88
-     - -0.08
-     - 1.33
+     - 82.99 / 83.00
+     - 7.39 / 7.09
+     - 69.22 / 67.99
+     - 79.13 / 79.29
+     - 83.81 / 83.81
+     - 75.91 / 75.88
+     - -0.27 / -0.08
+     - 1.22 / 1.33
 
 The unity-gain frequency falls by 4 to 6 % from the schematic at every
 corner, 8.57 to 8.17 MHz at tt. The coupling of 63.71 fF between first_out
@@ -535,12 +573,12 @@ The extracted netlist holds the dummies that the schematic leaves out, so
 the fixed seeds draw mismatch on a different set of devices, and the two
 figures are not a like-for-like comparison of the layout.
 
-The icmr rows at each corner of run L2 are given below with the input
-noise.
+The icmr rows and the input noise at each corner are given below in the
+same form, run S3 before the slash and run L2 after it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 14 14 14 14 16
+   :widths: 12 15 15 15 15 14 14
 
    * - Corner
      - Gain at 0.30 V (dB)
@@ -550,61 +588,61 @@ noise.
      - PSRR at 0.45 V (dB)
      - Noise (nV/rtHz)
    * - tt
-     - 80.81
-     - 84.61
-     - 8.17
-     - 8.15
-     - 88.55
-     - 83.52
+     - 80.80 / 80.81
+     - 84.61 / 84.61
+     - 8.58 / 8.17
+     - 8.56 / 8.15
+     - 88.57 / 88.55
+     - 83.47 / 83.52
    * - ss_hot
-     - 76.78
-     - 81.91
-     - 6.08
-     - 6.09
-     - 83.94
-     - 88.88
+     - 76.76 / 76.78
+     - 81.90 / 81.91
+     - 6.36 / 6.08
+     - 6.37 / 6.09
+     - 83.93 / 83.94
+     - 88.80 / 88.88
    * - ss_cold
-     - 83.95
-     - 86.87
-     - 8.57
-     - 7.05
-     - 55.51
-     - 76.15
+     - 83.94 / 83.95
+     - 86.87 / 86.87
+     - 8.97 / 8.57
+     - 7.38 / 7.05
+     - 55.52 / 55.51
+     - 76.05 / 76.15
    * - ff_cold
-     - 83.13
-     - 86.19
-     - 11.58
-     - 11.55
-     - 92.34
-     - 73.49
+     - 83.12 / 83.13
+     - 86.19 / 86.19
+     - 12.24 / 11.58
+     - 12.20 / 11.55
+     - 92.35 / 92.34
+     - 73.47 / 73.49
    * - ff_hot
-     - 76.22
-     - 81.05
-     - 8.04
-     - 8.08
-     - 89.81
-     - 87.34
+     - 76.21 / 76.22
+     - 81.05 / 81.05
+     - 8.49 / 8.04
+     - 8.54 / 8.08
+     - 89.82 / 89.81
+     - 87.33 / 87.34
    * - ff_hot_low
-     - 76.22
-     - 80.91
-     - 7.80
-     - 7.81
-     - 84.66
-     - 88.34
+     - 76.20 / 76.22
+     - 80.91 / 80.91
+     - 8.23 / 7.80
+     - 8.25 / 7.81
+     - 84.66 / 84.66
+     - 88.33 / 88.34
    * - ss_lowrc
-     - 81.17
-     - 85.20
-     - 9.37
-     - 9.37
-     - 91.49
-     - 83.11
+     - 81.16 / 81.17
+     - 85.19 / 85.20
+     - 9.92 / 9.37
+     - 9.92 / 9.37
+     - 91.51 / 91.49
+     - 83.02 / 83.11
    * - ff_highrc
-     - 80.33
-     - 83.87
-     - 7.12
-     - 7.04
-     - 80.24
-     - 84.12
+     - 80.33 / 80.33
+     - 83.87 / 83.87
+     - 7.42 / 7.12
+     - 7.34 / 7.04
+     - 80.22 / 80.24
+     - 84.11 / 84.12
 
 8. Results at schematic level
 =============================
@@ -695,95 +733,8 @@ extraction.
      - not measured
      - no layout at schematic level
 
-The figures of the ac bench at each corner of run S2 are given below. The
-offset columns give the mean and the sigma of the 40 samples, which were
-read from the runs' logs.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 11 11 11 11 11 11 10 10
-
-   * - Corner
-     - Gain (dB)
-     - UGBW (MHz)
-     - PM (deg)
-     - IDD (uA)
-     - PSRR (dB)
-     - CMRR (dB)
-     - Offset mean (mV)
-     - Offset sigma (mV)
-   * - tt
-     - 83.66
-     - 8.57
-     - 66.65
-     - 80.47
-     - 89.35
-     - 77.23
-     - -0.28
-     - 1.22
-   * - ss_hot
-     - 80.64
-     - 6.38
-     - 68.84
-     - 80.50
-     - 84.78
-     - 67.97
-     - -0.44
-     - 1.21
-   * - ss_cold
-     - 86.31
-     - 8.55
-     - 67.65
-     - 77.31
-     - 66.87
-     - 66.28
-     - -0.16
-     - 1.21
-   * - ff_cold
-     - 85.42
-     - 12.22
-     - 62.25
-     - 80.89
-     - 92.86
-     - 84.21
-     - -0.18
-     - 1.20
-   * - ff_hot
-     - 79.86
-     - 8.53
-     - 64.53
-     - 82.84
-     - 89.73
-     - 68.72
-     - -0.45
-     - 1.22
-   * - ff_hot_low
-     - 79.76
-     - 8.26
-     - 64.80
-     - 80.66
-     - 85.37
-     - 68.60
-     - -0.44
-     - 1.22
-   * - ss_lowrc
-     - 84.18
-     - 9.93
-     - 63.70
-     - 81.64
-     - 91.78
-     - 77.32
-     - -0.28
-     - 1.21
-   * - ff_highrc
-     - 82.99
-     - 7.39
-     - 69.22
-     - 79.13
-     - 83.81
-     - 75.91
-     - -0.27
-     - 1.22
+Section 7 gives every row at each corner at schematic level beside the
+figure after extraction.
 
 The offset sigma of about 1.2 mV is the figure that the Lisma
 architecture, section 7.2, expects from the 80/1 pair and the 4/4 load.
@@ -1023,7 +974,301 @@ by the closed form, and its DC gain of 60.00 dB matches. A loop with
 positive feedback at DC makes the probe report an error and print no
 figure.
 
-12. Noise and common-mode rejection
+12. Rust netlist against the xschem netlist
+===========================================
+
+The generator writes the amplifier's netlist, build/spice/miller_amp.spice,
+as one subcircuit for each primitive cell and one for the block, with every
+dummy device that the layout draws. The xschem netlist,
+build/xschem/miller_amp.spice, is drawn by hand as eleven devices with no
+dummies. ``make compare`` runs checks/compare.py, which proves the two to
+be the same amplifier in two ways, and ``make test`` ends with it.
+
+First, the ac bench runs on each netlist through ``signoff sim
+signoff/miller.toml ac --schematic --samples 0``, with the netlist's folder
+given as netlist_folder, at tt, ss_hot and ff_cold. These are six runs. The
+runs have no mismatch, because the Rust netlist holds twelve dummies that
+the xschem netlist lacks, and fixed seeds would then draw mismatch on
+different devices (design review R12). The compared offset is therefore the
+systematic one. The check reads each run's ngspice log and requires that
+the run simulated the subcircuits of the netlist that it was given. The
+table below gives the tolerance of each figure. A relative tolerance is
+taken of the xschem figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Figure
+     - Bench name
+     - Tolerance
+   * - DC loop gain
+     - gain_db
+     - 0.1 dB
+   * - Unity-gain frequency
+     - ugbw_mhz
+     - 1 %
+   * - Phase margin
+     - pm_deg
+     - 0.5 deg
+   * - Supply current
+     - idd_ua
+     - 1 %
+   * - Systematic offset
+     - offset_mv
+     - 0.05 mV
+   * - PSRR at 1 kHz
+     - psrr_db
+     - 0.5 dB
+
+Second, the Rust netlist is flattened, and every MOS whose drain, gate and
+source share one net and every MIM unit whose plates share one net is
+dropped. A switch dummy is written ``S S S VSS`` in its subcircuit, so the
+flattening comes first and names every net as the block ties it (design
+review R10). netgen with the kit's setup,
+sky130A/libs.tech/netgen/sky130A_setup.tcl, must then match the flat
+netlist to the xschem netlist uniquely, without property, pin or port
+errors. netgen on the hierarchical netlist as written, with its dummies, reports
+14 devices against 11 and fails pin matching, as a test case of the
+comparison keeps it.
+
+Run C1 gives the figures below, each netlist's figure at each corner. Every
+difference lies inside its tolerance, and the largest is 0.034 % of the
+unity-gain frequency at ff_cold. Most of the small differences come from
+the drain and source areas, which the generator writes as numbers from the
+drawn diffusion and xschem as the kit's formulas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Figure
+     - Corner
+     - Rust netlist
+     - xschem netlist
+     - Difference
+     - Tolerance
+   * - gain_db
+     - tt
+     - 83.6631 dB
+     - 83.6571 dB
+     - 0.0060 dB
+     - 0.1 dB
+   * - gain_db
+     - ss_hot
+     - 80.6474 dB
+     - 80.6387 dB
+     - 0.0087 dB
+     - 0.1 dB
+   * - gain_db
+     - ff_cold
+     - 85.4216 dB
+     - 85.4176 dB
+     - 0.0040 dB
+     - 0.1 dB
+   * - ugbw_mhz
+     - tt
+     - 8.57575 MHz
+     - 8.57358 MHz
+     - 0.0253 %
+     - 1 %
+   * - ugbw_mhz
+     - ss_hot
+     - 6.37789 MHz
+     - 6.37662 MHz
+     - 0.0199 %
+     - 1 %
+   * - ugbw_mhz
+     - ff_cold
+     - 12.2275 MHz
+     - 12.2233 MHz
+     - 0.0344 %
+     - 1 %
+   * - pm_deg
+     - tt
+     - 66.6726 deg
+     - 66.6538 deg
+     - 0.0188 deg
+     - 0.5 deg
+   * - pm_deg
+     - ss_hot
+     - 68.8452 deg
+     - 68.8367 deg
+     - 0.0085 deg
+     - 0.5 deg
+   * - pm_deg
+     - ff_cold
+     - 62.2807 deg
+     - 62.2475 deg
+     - 0.0332 deg
+     - 0.5 deg
+   * - idd_ua
+     - tt
+     - 80.4675 uA
+     - 80.4656 uA
+     - 0.0024 %
+     - 1 %
+   * - idd_ua
+     - ss_hot
+     - 80.5034 uA
+     - 80.5021 uA
+     - 0.0016 %
+     - 1 %
+   * - idd_ua
+     - ff_cold
+     - 80.8881 uA
+     - 80.8852 uA
+     - 0.0036 %
+     - 1 %
+   * - offset_mv
+     - tt
+     - -0.20507 mV
+     - -0.20451 mV
+     - 0.00056 mV
+     - 0.05 mV
+   * - offset_mv
+     - ss_hot
+     - -0.36899 mV
+     - -0.36786 mV
+     - 0.00113 mV
+     - 0.05 mV
+   * - offset_mv
+     - ff_cold
+     - -0.11195 mV
+     - -0.11147 mV
+     - 0.00048 mV
+     - 0.05 mV
+   * - psrr_db
+     - tt
+     - 89.3375 dB
+     - 89.3522 dB
+     - 0.0147 dB
+     - 0.5 dB
+   * - psrr_db
+     - ss_hot
+     - 84.7787 dB
+     - 84.7795 dB
+     - 0.0008 dB
+     - 0.5 dB
+   * - psrr_db
+     - ff_cold
+     - 92.8418 dB
+     - 92.8645 dB
+     - 0.0227 dB
+     - 0.5 dB
+
+In run C1 the flat Rust netlist keeps 19 devices and drops 12 shorted
+ones. They are the twelve dummies of the mirrors, the pair and the switch,
+and cap_miller has no dummy units. netgen merges the nine MIM units into
+one device on each side and reports that the circuits match uniquely.
+
+The fault changed_driver_length guards the comparison. Its patch,
+tests/faults/changed_driver_length.patch, draws M6 0.6 um long in
+cells.toml and leaves the schematic at 0.5 um. In run C2 the comparison
+then fails on both counts. The DC gain differs by up to 1.782 dB at
+ff_cold and the phase margin by up to 0.863 deg at ff_cold, and netgen
+reports the length of M6 as 0.6 against 0.5 um, a property error. The
+comparison prints ``compare FAIL: figures, netgen``, which is the text
+that the fault entry requires. Run L3 shows the fault caught.
+
+tests/test_compare.py holds the comparison's tests. They take each figure
+just inside and just past its tolerance at one corner, both orders of two
+unequal differences at two corners for the worst corner, and the xschem
+figure as the reference of a relative tolerance. They read a trimmed run
+log and its missing, garbled, repeated, not-a-number, error and failed
+measure variants, each of which must fail, and a run of another netlist.
+They flatten a case block whose switch dummy is tied to S inside its
+subcircuit, once with S on VSS and once on a signal net, and run netgen on
+it against a drawn flat block, which must match, and against a copy with
+one switch longer, which must fail. They also read netgen reports of a
+match, a property error and a device mismatch, and reports with no final
+result, two of them or an empty one. A stand-in signoff or netgen that
+exits non-zero or writes nothing must fail, as must a missing tool.
+
+13. Planted faults
+==================
+
+Three faults of the Miller configuration are planted in a copy of the
+project by ``signoff run signoff/miller.toml``, each of which must turn a
+passing check into a failing one. The table below names them with the
+check that each must fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - halved_miller_cap
+     - cap_miller drawn as a 2 x 2 array of four 8.95 um units in place of
+       3 x 3, 668 fF in place of 1503 fF at typical, and the xschem Cc
+       given the same four units, built with ``make cells xschem``
+     - spec:phase_margin
+   * - removed_mirror_finger
+     - the mirror generator drops the right finger of M4 in mirror_n_load
+       from the layout and from the cell's netlist, after the tiler's
+       checks, built with ``make cells``
+     - lvs, against the xschem netlist
+   * - changed_driver_length
+     - M6 drawn 0.6 um long in cells.toml alone, built with
+       ``make cells``
+     - ``make compare``, which prints
+       ``compare FAIL: figures, netgen``
+
+The halved capacitor keeps the block clean in DRC and LVS, because the
+schematic's Cc is halved alike and the block places Cc from its pins. Run
+F1 gives its phase margin on the extracted layout at each corner below.
+It misses 55 deg at all eight corners, by 5.0 deg at ff_highrc and by
+16.4 deg at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Faulted, run F1 (deg)
+     - Clean, run L2 (deg)
+   * - tt
+     - 45.52
+     - 65.35
+   * - ss_hot
+     - 49.54
+     - 67.55
+   * - ss_cold
+     - 47.32
+     - 66.37
+   * - ff_cold
+     - 38.63
+     - 60.92
+   * - ff_hot
+     - 42.22
+     - 63.16
+   * - ff_hot_low
+     - 42.59
+     - 63.44
+   * - ss_lowrc
+     - 40.73
+     - 62.35
+   * - ff_highrc
+     - 49.98
+     - 67.99
+
+The other way to halve Cc, nine units of 6.33 um, was also built on a
+copy. It was clean in DRC and LVS and gave 42.65 to 53.87 deg on the
+extracted layout, so its best corner lies only 1.1 deg under the row.
+Four whole units leave at least 5.0 deg, so the patch draws those.
+
+M4 is the output device of the load mirror. One of its two fingers is
+half its width, far past the 1 % size tolerance of LVS, where one finger
+of M7 would be 2.1 % of its 48. In run F2 the Miller LVS of the faulted
+copy reports XM4 as W=4 L=4 in the schematic and W=2 L=4 in the layout.
+The primitives LVS of mirror_n_load still passes on that copy, because
+the cell's own netlist loses the finger too. The fault
+removed_finger_layout of the primitives configuration is the variant
+that changes the layout alone.
+
+14. Noise and common-mode rejection
 ===================================
 
 The stretch row input_noise is missed at every corner, with 73.47 to
@@ -1038,7 +1283,7 @@ The stretch row cmrr is missed at four corners, with 66.28 dB at ss_cold
 as the least in run S2 and 66.29 dB in run L2. Both stretch rows are printed by every run and gate
 nothing.
 
-13. Benches
+15. Benches
 ===========
 
 The three benches run the amplifier as a unity-gain follower with the
@@ -1073,14 +1318,20 @@ from the follower's output, which carries the supply ripple divided by
 the PSRR, and the common-mode signal divided by the CMRR when INP and the
 probe's series source move together.
 
-14. Open items
+16. Open items
 ==============
 
 Every binding row holds after extraction in run L2, and no row of the
-specification is left in signoff/pending. The stretch rows input_noise and cmrr are
-missed, as section 12 gives, and the stretch row area is met. The faults
-halved_miller_cap and removed_mirror_finger and the comparison of the
-Rust netlist with the xschem netlist are step 6, and each stands in
-signoff/pending. The sizes of section 3 differ from the Lisma
-architecture, section 7.2, in M6 alone, and the floorplan of section 4
-differs from its section 7.4 in the place of Cc.
+specification is left in signoff/pending. The stretch rows input_noise
+and cmrr are missed, as section 14 gives, and the stretch row area is
+met. The three faults of section 13 are caught, and the comparison of
+section 12 passes, so none of them stands in signoff/pending. The sizes
+of section 3 differ from the Lisma architecture, section 7.2, in M6
+alone, and the floorplan of section 4 differs from its section 7.4 in the
+place of Cc.
+
+The patch of removed_mirror_finger acts on the cell named mirror_n_load
+and on a right output finger that ends its diffusion island. A renamed
+cell or a new finger pattern leaves the fault uncaught, which the run
+reports as a failure of the faults check, so the patch is then to be
+written again.
