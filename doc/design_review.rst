@@ -10,10 +10,11 @@ worked through the Lisma architecture, together with its severity, the
 change it caused in the plan or the reason for leaving the plan as it
 was, and the test or run that guards against it. Rows R1 to R9 repeat
 the findings of the Design review of the first plan, and row N1 adds a
-case found on a later reading of the plan. Rows R13 and R14 repeat
-findings of the Review of the layout plan, whose other rows are added
-with step 6, which covers them. Rows N2 to N5 hold the cases found at the review after
-step 4, which led to the repair of the primitives' sign-off.
+case found on a later reading of the plan. Rows R10 to R14 repeat the
+findings of the Review of the layout plan. Rows N2 to N5 hold the cases
+found at the review after step 4, which led to the repair of the
+primitives' sign-off. Section 3 maps the brief's proof rows to the tests
+and fault entries that hold them.
 
 2. Findings
 ===========
@@ -131,8 +132,12 @@ layout in run L2 of the same datasheet.
        ``[[fault]]`` entry ``removed_finger_layout`` of the primitives
        configuration. Its patch drops one output finger from the mirror's
        layout after the tiler's checks, the build succeeds, and
-       ``signoff run`` reports it caught by LVS. The Miller variant, which
-       must fail the Miller LVS, is not built yet: step 5.
+       ``signoff run`` reports it caught by LVS. The Miller variant is
+       the ``[[fault]]`` entry ``removed_mirror_finger`` of the Miller
+       configuration, which drops one of M4's two fingers from both views
+       of mirror_n_load. Run F2 reports it caught by the Miller LVS
+       against the xschem netlist (datasheet Lisma miller_amp: two-stage
+       Miller error amplifier, section 13).
    * - R6
      - The dummy rule could not be kept with single-finger units. M3 and
        M4 drawn between two dummies leave drains at both ends of the row,
@@ -206,6 +211,54 @@ layout in run L2 of the same datasheet.
        ``pmos_tied_s`` expect wired rings to pass. The same file runs the
        check on every built cell, where each ring passes tied to VSS,
        VDD or the diff pair's common source S.
+   * - R10
+     - netgen on the Rust netlist, which keeps its dummies, against the
+       xschem netlist does not match, pfet 11 against 5 and MIM 25
+       against 9. With shorted devices ignored it still fails, because a
+       switch dummy written ``S S S VSS`` is shorted only once the block
+       ties S to VSS.
+     - High
+     - The comparison flattens the Rust netlist first and then drops
+       every MOS whose drain, gate and source share one net and every MIM
+       unit whose plates share one net (Lisma architecture, section 9.2).
+     - ``tests/test_compare.py`` flattens a case block whose switch
+       dummy is tied to S inside its subcircuit, with S on VSS in one
+       instance and on a signal net in the other. Both dummies are
+       dropped, the diode-connected mirror device is kept, and netgen
+       matches the result to a drawn flat block and fails a copy with one
+       switch longer. Run C1, ``make compare``, keeps 19 devices, drops
+       12 and reports a unique match, and the README's test command runs
+       it. The fault ``changed_driver_length`` draws M6 0.6 um long in
+       the generator alone, and run C2 fails the figures and netgen
+       (datasheet Lisma miller_amp: two-stage Miller error amplifier,
+       section 12).
+   * - R11
+     - The halved-cap patch drawing four of nine units in a 3 x 3
+       cap_miller is refused by the caparray's own check, and a failed
+       build is no catch.
+     - Medium-high
+     - The patch redraws cap_miller as a 2 x 2 array of four units, as
+       in run H4, halves the xschem Cc alike and builds with ``make cells
+       xschem``. The block places Cc from its pins (Lisma architecture,
+       section 8.5).
+     - The Miller fault ``halved_miller_cap`` with fails =
+       ``spec:phase_margin``. Run F1 gives 38.63 to 49.98 deg on the
+       extracted faulted layout, under 55 deg at all eight corners, and
+       run F2 reports the fault caught (datasheet Lisma miller_amp:
+       two-stage Miller error amplifier, section 13).
+   * - R12
+     - Comparing the two netlists with the offset row's 40 samples draws
+       mismatch on different devices, 12 dummies and 9 MIM lines more in
+       the Rust netlist, about 0.4 mV apart against a 0.05 mV tolerance,
+       in 246 runs.
+     - Medium
+     - The comparison runs without mismatch, ``--samples 0``, and
+       mismatch stays with the offset row (Lisma architecture, section
+       9.2).
+     - Run C1 makes six runs, tt, ss_hot and ff_cold on each netlist,
+       and its largest offset difference is 0.00113 mV at ss_hot against
+       0.05 mV. ``tests/test_compare.py`` holds the offset tolerance with
+       cases just inside and just past it.
    * - R13
      - A mirror bench that printed one name per output, and rows named
        mirror_ratio_error, would find no value against the locked rows
@@ -302,3 +355,37 @@ layout in run L2 of the same datasheet.
      - A run of ``make cells`` and then ``make test signoff hand`` in a
        fresh clone with an empty HOME and without the CI script, and the
        CI script itself, which no longer makes the venv.
+
+3. Proof rows of the brief
+==========================
+
+The brief asks two kinds of proof of the generated amplifier. The table
+below names, for each, the tests and fault entries that hold it and the
+runs that show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Proof row
+     - State
+     - Held by
+   * - Planted faults caught
+     - 3 of 3 kinds
+     - The halved Miller cap is the Miller fault ``halved_miller_cap``,
+       caught by spec:phase_margin. The removed mirror finger is the
+       Miller fault ``removed_mirror_finger``, caught by the Miller LVS,
+       and its layout-only variant ``removed_finger_layout`` of the
+       primitives configuration, caught by its LVS. The deleted
+       guard-ring segment is ``deleted_ring_segment`` of the primitives
+       configuration, caught by the guard-ring check. Run F2 shows both
+       Miller faults caught, and run S2 of the datasheet Lisma primitive
+       cells both primitives faults.
+   * - Generator netlist against hand schematic
+     - Figures and netgen
+     - ``make compare``, in the README's test command, compares the ac
+       figures of both netlists at three corners and runs netgen on the
+       flattened Rust netlist against the xschem netlist. Run C1 passes
+       both. ``tests/test_compare.py`` holds its tolerances, its
+       flattening and its inputs, and the fault ``changed_driver_length``
+       guards it (run C2).
