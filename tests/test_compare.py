@@ -206,23 +206,17 @@ def fake_tool(folder, name, code):
     return folder
 
 
-def test_failing_simulation_is_an_error(tmp_path, monkeypatch):
-    tools = fake_tool(tmp_path / "bin", "signoff", 1)
+@pytest.mark.parametrize("code, message", [
+    (1, "exited with 1"),
+    (0, "left no"),
+], ids=["exit_code", "no_run"])
+def test_stand_in_simulation_is_an_error(tmp_path, monkeypatch, code, message):
+    tools = fake_tool(tmp_path / "bin", "signoff", code)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}/usr/bin:/bin")
     netlist = tmp_path / "netlist" / "miller_amp.spice"
     netlist.parent.mkdir()
     netlist.write_text(case("compare_block.spice"), encoding="ascii")
-    with pytest.raises(CheckError, match="exited with 1"):
-        compare.simulate(netlist, "tt", tmp_path / "run")
-
-
-def test_simulation_that_leaves_no_run_is_an_error(tmp_path, monkeypatch):
-    tools = fake_tool(tmp_path / "bin", "signoff", 0)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}/usr/bin:/bin")
-    netlist = tmp_path / "netlist" / "miller_amp.spice"
-    netlist.parent.mkdir()
-    netlist.write_text(case("compare_block.spice"), encoding="ascii")
-    with pytest.raises(CheckError, match="left no"):
+    with pytest.raises(CheckError, match=message):
         compare.simulate(netlist, "tt", tmp_path / "run")
 
 
@@ -373,18 +367,14 @@ def test_missing_netgen_is_an_error(tmp_path, monkeypatch):
                            CASES / "compare_block_drawn.spice", tmp_path)
 
 
-def test_netgen_that_writes_no_report_is_an_error(tmp_path, monkeypatch):
-    tools = fake_tool(tmp_path / "bin", "netgen", 0)
+@pytest.mark.parametrize("code, message", [
+    (0, "wrote no report"),
+    (3, "netgen exited with 3"),
+], ids=["no_report", "exit_code"])
+def test_stand_in_netgen_is_an_error(tmp_path, monkeypatch, code, message):
+    tools = fake_tool(tmp_path / "bin", "netgen", code)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}/usr/bin:/bin")
-    with pytest.raises(CheckError, match="wrote no report"):
-        compare.run_netgen(CASES / "compare_block_drawn.spice",
-                           CASES / "compare_block_drawn.spice", tmp_path)
-
-
-def test_failing_netgen_is_an_error(tmp_path, monkeypatch):
-    tools = fake_tool(tmp_path / "bin", "netgen", 3)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}/usr/bin:/bin")
-    with pytest.raises(CheckError, match="netgen exited with 3"):
+    with pytest.raises(CheckError, match=message):
         compare.run_netgen(CASES / "compare_block_drawn.spice",
                            CASES / "compare_block_drawn.spice", tmp_path)
 
