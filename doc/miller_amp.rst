@@ -980,8 +980,8 @@ figure.
 The generator writes the amplifier's netlist, build/spice/miller_amp.spice,
 as one subcircuit for each primitive cell and one for the block, with every
 dummy device that the layout draws. The xschem netlist,
-build/xschem/miller_amp.spice, is drawn by hand as eleven devices with no
-dummies. ``make compare`` runs checks/compare.py, which proves the two to
+build/xschem/miller_amp.spice, is netlisted from the schematic
+xschem/miller_amp.sch, which holds eleven devices and no dummies. ``make compare`` runs checks/compare.py, which proves the two to
 be the same amplifier in two ways, and ``make test`` ends with it.
 
 First, the ac bench runs on each netlist through ``signoff sim
