@@ -14,7 +14,7 @@ LISMA          := target/release/lisma
 CONFIGS        := primitives miller
 SCHEMATICS     := miller_amp
 
-.PHONY: all cells views xschem check test signoff hand bench wiring wiring-read clean
+.PHONY: all cells views xschem check test signoff hand bench wiring wiring-read bode clean
 
 all: cells
 
@@ -106,6 +106,21 @@ hand: cells xschem
 wiring-read: cells xschem
 	signoff extract signoff/miller.toml miller_amp
 	$(PYTHON) checks/wiring.py build/extracted/miller_amp.spice
+
+# ---- Bode plot of the datasheet ---------------------------------------------
+
+# The bode bench at each corner on the extracted netlist, which signoff sim
+# extracts by itself, then the plot of both loop gains for doc/miller_amp.rst.
+BODE_CORNERS := tt ff_cold
+BODE_SVG     := doc/miller_amp_bode.svg
+
+bode: cells xschem
+	@for corner in $(BODE_CORNERS); do \
+		signoff sim signoff/miller.toml bode --corner $$corner --samples 0 \
+			--out build/bode/$$corner || exit 1; \
+	done
+	$(PYTHON) doc/bode_plot.py --command "make bode" --out $(BODE_SVG) \
+		$(foreach corner,$(BODE_CORNERS),$(corner)=build/bode/$(corner)/spec/bode/$(corner)/loop_gain.txt)
 
 # ---- Studies outside CI -----------------------------------------------------
 
