@@ -278,7 +278,8 @@ names. The wiring runs W5 and W6 were made on commit b5f9a39, which still
 had M6 at 24/1. The layout runs are L1 on commit b14dda5, with Cc right of
 both bands, and L2, W7, E1 and X1 on commit 94af833, whose cells are
 byte-identical to those of the later commits that add documents, the
-two-row mirror cell and the checks.
+two-row mirror cell and the checks. The Bode run B1 was made on commit
+f9a7211.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +310,11 @@ two-row mirror cell and the checks.
      - awk sum of the extracted netlist's capacitor lines between
        first_out and VSS or VDD
      - The second reading of one figure of E1.
+   * - B1
+     - ``make bode``
+     - The bode bench at tt and at ff_cold on the extracted netlist, and
+       the Bode plot of section 7.1, drawn from its files by
+       doc/bode_plot.py.
    * - A0, A2, H4, H5
      - ``signoff sim signoff/miller.toml ac icmr --schematic`` with
        ``-D netlist_folder=FOLDER``, where FOLDER holds a copy of the
@@ -605,6 +611,74 @@ noise.
      - 7.04
      - 80.24
      - 84.12
+
+7.1 Loop gain against frequency
+-------------------------------
+
+The figure below is the Bode plot of the loop gain of the extracted
+miller_amp in the unity-gain follower of the ac bench, at tt and at
+ff_cold, the corner of the least phase margin in run L2. The upper panel
+gives the magnitude in dB and the lower panel the phase in degrees, from
+0.1 Hz to 1 GHz. The dashed lines mark 0 dB and -125 deg, the phase at
+which the margin equals the 55 deg of the row phase_margin, and the dots
+mark each corner's unity crossing.
+
+.. figure:: miller_amp_bode.svg
+   :alt: Magnitude and phase of the loop gain of miller_amp at tt and ff_cold
+   :width: 100%
+
+   Loop gain of the extracted miller_amp at tt and ff_cold in run B1.
+
+Run B1 is ``make bode`` on commit f9a7211. It runs the bode bench of
+section 13 with ``signoff sim`` at each corner on the extracted netlist,
+which ``signoff sim`` extracts by itself, and doc/bode_plot.py draws the
+figure from the two files that the bench writes. The script takes the DC
+loop gain at 0.1 Hz, finds the first fall through 0 dB and reads the
+phase there, interpolating linearly in frequency as the probe's measure
+does. An XML comment in the SVG names the script, the command and the
+commit of the run.
+
+The table below gives the three figures at both corners as the script
+reads them from the plot's data and as the bench prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Corner
+     - Figure
+     - From the plot's data
+     - Printed by the bench
+   * - tt
+     - DC loop gain
+     - 83.663 dB
+     - 83.663 dB
+   * - tt
+     - Unity-gain frequency
+     - 8.1662 MHz
+     - 8.1662 MHz
+   * - tt
+     - Phase margin
+     - 65.352 deg
+     - 65.352 deg
+   * - ff_cold
+     - DC loop gain
+     - 85.421 dB
+     - 85.421 dB
+   * - ff_cold
+     - Unity-gain frequency
+     - 11.573 MHz
+     - 11.573 MHz
+   * - ff_cold
+     - Phase margin
+     - 60.924 deg
+     - 60.924 deg
+
+The two readings agree to the digits given, and they equal the ac
+bench's figures at the same corners in the table of run L2 above. At
+ff_cold the loop gain crosses 0 dB at a higher frequency, where the
+phase is 4.43 deg lower than at tt, which gives the least margin of the
+eight corners.
 
 8. Results at schematic level
 =============================
@@ -1041,7 +1115,7 @@ nothing.
 13. Benches
 ===========
 
-The three benches run the amplifier as a unity-gain follower with the
+The four benches run the amplifier as a unity-gain follower with the
 2 pF load, INP at 0.40 V and 5 uA into IBIAS from a source on VDD. They
 share benches/loop_probe.inc, which puts the double-injection probe of
 Tian between OUT and INN and computes the loop gain from its two AC runs.
@@ -1065,6 +1139,11 @@ The table below gives what each bench prints.
    * - noise
      - ``noise`` of the follower, referred to INP at 10 kHz
      - vn_nv
+   * - bode
+     - the probe's two AC runs at 0.40 V, and the loop gain's frequency,
+       magnitude in dB and phase in degrees written to loop_gain.txt in
+       the run's folder by ``wrdata``
+     - gain_db, ugbw_mhz, pm_deg
 
 The DC gain is the loop gain at 0.1 Hz, the probe's first frequency. The
 phase margin is 180 deg plus the phase of the loop gain where it falls
@@ -1072,6 +1151,10 @@ through 0 dB. The supply and common-mode rejections are read at 1 kHz
 from the follower's output, which carries the supply ripple divided by
 the PSRR, and the common-mode signal divided by the CMRR when INP and the
 probe's series source move together.
+
+No row of the specification reads the bode bench, so ``signoff run``
+notes it as not run. ``make bode`` runs it at tt and at ff_cold for the
+figure of section 7.1.
 
 14. Open items
 ==============
