@@ -20,6 +20,8 @@ After the sign-off, `make hand` compares two kinds of figure that `signoff` does
 
 `make xschem` netlists the hand-drawn schematic of the Miller amplifier, xschem/miller_amp.sch, into build/xschem/miller_amp.spice with the kit's xschemrc. The Miller configuration, signoff/miller.toml, takes the built GDS of miller_amp as its layout and that netlist as its LVS schematic, and simulates the extracted netlist at every corner. `make signoff` prints the time of each configuration's run. `make test` also runs the loop-gain probe of the benches against behavioural two-pole loops (tests/test_loop_probe.py) and compares the Miller ac bench at tt with a second simulation of the same netlist with its loop broken by an inductor (tests/test_miller_second_simulation.py). `make wiring` is a study outside CI that adds capacitance to named nets of a copy of the netlist and runs the ac bench at ff_cold, for example `make wiring WIRING="first_out:60f OUT:150f"`. Its default puts 60 fF on first_out and load_gate and 150 fF on OUT together. `make wiring-read` extracts miller_amp and reads its wiring per net (checks/wiring.py): capacitance to VSS and VDD on first_out, load_gate and OUT against 60, 60 and 150 fF, tail reported only, INP against INN within 10 % or 1 fF, and the first_out-OUT coupling reported apart because it adds to Cc.
 
+`make bode` draws the Bode plot of the Miller datasheet. It runs the bode bench, benches/bode.sp, with `signoff sim signoff/miller.toml bode --corner CORNER --samples 0` at tt and at ff_cold on the extracted netlist, which `signoff sim` extracts by itself, and doc/bode_plot.py draws doc/miller_amp_bode.svg from the loop gain files that the bench writes. An XML comment in the SVG names the script, the command and the commit of the run. No row of the specification reads the bench, so `signoff run` notes it as not run. `make test` holds the script to a two-pole loop whose crossing and margin follow from the closed form, and to refused inputs (tests/test_bode_plot.py).
+
 `signoff sim signoff/primitives.toml gate_cap --corner tt` gives the boost switch's gate capacitance and gate charge on its extracted netlist. No row of the specification judges them, so `signoff run` notes the bench as not run.
 
 `make views` copies the built LEF into lef/, where it is committed. `make test` has OpenROAD read every committed view after the kit's technology LEF, through checks/lef_read.py. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
@@ -53,4 +55,4 @@ Only a last line of SIGNOFF PASS from `signoff run` means that a configuration i
 | benches/ | ngspice testbenches that `signoff` runs, and the loop-gain probe that they include |
 | tests/ | cargo and pytest tests; tests/cases holds inputs written here |
 | lef/ | committed LEF views |
-| doc/ | datasheets (primitives, miller_amp) and the design review table |
+| doc/ | datasheets (primitives, miller_amp), the design review table, and the Bode plot's script and SVG |
