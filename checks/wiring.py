@@ -9,7 +9,7 @@ import re
 import sys
 import textwrap
 from pathlib import Path
-from typing import Dict, List, NamedTuple, Sequence, Tuple
+from typing import Dict, List, NamedTuple, Sequence
 
 import check_command
 from check_command import EXIT_ERROR, EXIT_FAIL, EXIT_PASS, CheckError, Verdict

@@ -296,6 +296,14 @@ def panel(elements: List[str], top: float, base: float, low: float,
                     f'transform="rotate(-90 18 {number(middle)})">{title}</text>')
 
 
+def curve_style(colour: str, dash: str) -> str:
+    """Stroke attributes of one corner's curve and its legend line."""
+    style = f'fill="none" stroke="{colour}" stroke-width="1.5"'
+    if dash:
+        style += f' stroke-dasharray="{dash}"'
+    return style
+
+
 def marked_line(elements: List[str], y: float, label: str) -> None:
     """A dashed line across the panel, labelled at its left end, where the
     curves stay far from both marked levels."""
@@ -347,9 +355,7 @@ def svg_text(curves: Dict[str, Curve], found: Dict[str, Figures],
     for (corner, curve), (colour, dash) in zip(curves.items(), STYLES):
         drawn = decimated(curve)
         xs    = [x_of(f) for f in drawn.frequency_hz]
-        style = f'fill="none" stroke="{colour}" stroke-width="1.5"'
-        if dash:
-            style += f' stroke-dasharray="{dash}"'
+        style = curve_style(colour, dash)
         elements.append(f'<polyline {style} points="'
                         f'{points_text(xs, [y_db(v) for v in drawn.magnitude_db])}"/>')
         elements.append(f'<polyline {style} points="'
@@ -363,9 +369,7 @@ def svg_text(curves: Dict[str, Curve], found: Dict[str, Figures],
     # Legend
     for row, ((corner, figure), (colour, dash)) in enumerate(zip(found.items(), STYLES)):
         y     = LEGEND_TOP + row * LINE_SPACE
-        style = f'fill="none" stroke="{colour}" stroke-width="1.5"'
-        if dash:
-            style += f' stroke-dasharray="{dash}"'
+        style = curve_style(colour, dash)
         elements.append(f'<path d="M{PLOT_LEFT} {y - 4}h36" {style}/>')
         elements.append(
             f'<text x="{PLOT_LEFT + 44}" y="{y}">{escape(corner)}: DC gain '
