@@ -14,7 +14,7 @@ LISMA          := target/release/lisma
 CONFIGS        := primitives miller
 SCHEMATICS     := miller_amp
 
-.PHONY: all cells views xschem check test compare signoff hand bench wiring wiring-read bode clean
+.PHONY: all cells views xschem check test compare signoff hand bench wiring wiring-read bode sweep clean
 
 all: cells
 
@@ -148,6 +148,15 @@ wiring: build/xschem/miller_amp.spice
 	grep '^Cwiring_' build/wiring/miller_amp.spice
 	signoff sim signoff/miller.toml ac --schematic --corner $(WIRING_CORNER) \
 		--samples 0 -D netlist_folder=build/wiring --out build/wiring/sim
+
+# Every case of the mirror and pair sweeps of the cargo tests that the
+# generators accept, built into build/sweep and run through DRC and LVS.
+SWEEP := build/sweep
+
+sweep: $(LISMA)
+	rm -rf $(SWEEP)
+	$(CARGO) run --release --locked --example sweep -- $(SWEEP)
+	signoff run $(SWEEP)/sweep.toml --only drc,lvs
 
 clean:
 	rm -rf build target $(VENV)

@@ -4,11 +4,11 @@
 
 mod common;
 
-use common::{assert_named_errors, figure};
+use common::{assert_named_errors, figure, sweep};
 
 use lisma::config::{self, CellEntry};
 use lisma::geom::GRID;
-use lisma::prim::diffpair::{diffpair, DiffPairParams};
+use lisma::prim::diffpair::{diffpair, rows, DiffPairParams};
 use lisma::tech::{DeviceKind, Layer};
 use lisma::tile::array::{check_common_centroid, CentroidError};
 
@@ -41,6 +41,55 @@ fn common_centroid_in_one_two_and_four_rows() {
             }
         }
     }
+}
+
+// ---- Sweep of sizes ---------------------------------------------------------
+
+/// Counts a side and row counts that have no drawing: an odd count a side in
+/// one row, and counts that do not split evenly over the rows, since every
+/// row holds the same share of each side.
+const REFUSED: [(u32, u32); 14] = [
+    (1, 1), (3, 1), (5, 1), (7, 1),
+    (1, 2), (3, 2), (5, 2), (7, 2),
+    (1, 4), (2, 4), (3, 4), (5, 4), (6, 4), (7, 4),
+];
+
+#[test]
+fn pair_sweep() {
+    let mut accepted = 0;
+    let mut refused = Vec::new();
+    for p in sweep::pair_cases() {
+        let label = format!("{} {} fingers a side, {} rows, {} dummies", p.kind.name(), p.fingers_per_side, p.rows, p.dummies);
+        let cell = match diffpair(&p) {
+            Ok(cell) => cell,
+            Err(e) => {
+                assert_eq!(e.parameter, "fingers", "{label}: {e}");
+                refused.push((p.fingers_per_side, p.rows));
+                continue;
+            }
+        };
+        accepted += 1;
+        for device in ["A", "B"] {
+            for axis in ["x", "y"] {
+                let error = figure(&cell, &format!("centroid_error_nm.{device}.{axis}"));
+                assert!(error <= GRID as f64, "{label}: {device} off by {error} nm in {axis}");
+            }
+        }
+        for row in rows(&p).unwrap() {
+            if let Err(e) = common::runs_end_on_sources(&row) {
+                panic!("{label}: {e}");
+            }
+        }
+        let sides: Vec<u32> = cell.circuit.devices.iter().filter(|d| !d.is_dummy()).map(|d| d.fingers).collect();
+        assert_eq!(sides, vec![p.fingers_per_side; 2], "{label}");
+    }
+    refused.sort();
+    refused.dedup();
+    let mut listed = REFUSED.to_vec();
+    listed.sort();
+    println!("pair sweep: {accepted} accepted, refused counts {refused:?}");
+    assert_eq!(accepted, 60);
+    assert_eq!(refused, listed);
 }
 
 #[test]
@@ -140,8 +189,9 @@ fn named_errors() {
     let cases: Vec<(CellEntry, &str)> = vec![
         (entry(|e| e.rows = Some(0)), "rows"),
         (entry(|e| e.fingers = Some(0)), "fingers"),
-        (entry(|e| e.fingers = Some(6)), "fingers"),
+        (entry(|e| { e.fingers = Some(6); e.rows = Some(4) }), "fingers"),
         (entry(|e| e.fingers = Some(5)), "fingers"),
+        (entry(|e| { e.fingers = Some(3); e.rows = Some(1) }), "fingers"),
         (entry(|e| e.dummies = Some(0)), "dummies"),
         (entry(|e| e.dummies = Some(5)), "dummies"),
         (entry(|e| e.w = Some(0.41)), "w"),
@@ -149,7 +199,7 @@ fn named_errors() {
         (entry(|e| e.fingers = None), "fingers"),
         (entry(|e| e.pattern = Some("DAABBD".to_string())), "pattern"),
         (entry(|e| e.pattern = Some("DAABBBD/DBBAAD".to_string())), "pattern"),
-        (entry(|e| e.pattern = Some("DAA|BBD/DBB|AAD".to_string())), "pattern"),
+        (entry(|e| e.pattern = Some("DAA|BBD/DAA|BBD".to_string())), "pattern"),
         (entry(|e| e.pattern = Some("AABBD/DBBAAD".to_string())), "pattern"),
         (entry(|e| e.pattern = Some("DABBAD/DBAABD".to_string())), "fingers"),
     ];
@@ -157,6 +207,9 @@ fn named_errors() {
     // the least legal sizes and an explicit cross-coupled pattern pass
     assert!(config::build(&entry(|e| { e.w = Some(0.42); e.l = Some(0.15) })).is_ok());
     assert!(config::build(&entry(|e| e.pattern = Some("DAABBD/DBBAAD".to_string()))).is_ok());
+    // breaks are drawn where a given pattern asks for them
+    assert!(config::build(&entry(|e| e.pattern = Some("DAA|BBD/DBB|AAD".to_string()))).is_ok());
+    assert!(config::build(&entry(|e| { e.fingers = Some(6); e.rows = Some(2) })).is_ok());
     // a mirror splits its fingers over the same two rows
     let mirror = config::build(&entry(|e| { e.primitive = "mirror".to_string(); e.ratio = Some(vec![1, 1]) })).unwrap();
     assert_eq!(mirror.circuit.devices.iter().map(|d| d.fingers).take(2).collect::<Vec<_>>(), vec![4, 4]);

@@ -4,6 +4,8 @@
 
 mod common;
 
+use common::sweep;
+
 use common::{all_cells_toml, assert_named_errors, assert_on_grid};
 
 use lisma::cell::Cell;
@@ -12,7 +14,7 @@ use lisma::geom::Rect;
 use lisma::prim::mirror::{mirror, rows, MirrorParams};
 use lisma::tech::{check_kit, DeviceKind, Layer, RULES};
 use lisma::tile::mos::{self, StripParams};
-use lisma::tile::pattern::{self, Slot, Terminal};
+use lisma::tile::pattern::{self, Slot};
 
 fn params(kind: DeviceKind, width: i64, length: i64, fingers: u32, ratios: Vec<u32>, pattern: Option<&str>) -> MirrorParams {
     MirrorParams {
@@ -117,6 +119,40 @@ fn odd_run_without_break_rejected() {
     assert_eq!(cell.circuit.devices.iter().filter(|d| d.name == "M1").count(), 1);
 }
 
+// ---- Mirrors without dummies ------------------------------------------------
+
+/// Span along x of the li1 on the gate bar's height, which must be one piece.
+fn bar_span(cell: &Cell, y0: i64, y1: i64) -> (i64, i64) {
+    let mut pieces: Vec<(i64, i64)> = cell.shapes_on(Layer::Li).filter(|r| r.y0 == y0 && r.y1 == y1).map(|r| (r.x0, r.x1)).collect();
+    pieces.sort();
+    let mut span = pieces[0];
+    for (x0, x1) in &pieces[1..] {
+        assert!(*x0 <= span.1, "{}: li1 on the gate bar is broken between {} and {x0}", cell.name, span.1);
+        span.1 = span.1.max(*x1);
+    }
+    span
+}
+
+#[test]
+fn bare_strip_ties_end_drains_to_the_gates() {
+    // AB and ABBA put the reference's drains at the strip's ends, past the gates
+    for (kind, fingers) in [(DeviceKind::Nfet, 2), (DeviceKind::NfetLvt, 1), (DeviceKind::Pfet, 1)] {
+        let p = MirrorParams { dummies: 0, ..params(kind, 1000, 500, fingers, vec![1, 1], None) };
+        let cell = mirror(&p).unwrap();
+        let gates: Vec<&Rect> = cell.shapes_on(Layer::Poly).filter(|r| r.width() == 500).collect();
+        let bar = cell.shapes_on(Layer::Npc).next().unwrap();
+        let licon = cell.shapes_on(Layer::Licon).find(|r| r.y0 > bar.y0 && r.y1 < bar.y1).unwrap();
+        let (x0, x1) = bar_span(&cell, licon.y0, licon.y1);
+        let mcons: Vec<&Rect> = cell.shapes_on(Layer::Mcon).filter(|r| r.y0 == licon.y0).collect();
+        assert_eq!(mcons.len(), fingers as usize, "{kind:?}: one tie a reference drain");
+        for mcon in mcons {
+            assert!(mcon.x0 >= x0 && mcon.x1 <= x1, "{kind:?}: the tie at {} lies off the bar's li1 {x0} to {x1}", mcon.x0);
+        }
+        let left = gates.iter().map(|g| g.x0).min().unwrap();
+        assert!(x0 < left, "{kind:?}: the reference's end drain lies left of every gate");
+    }
+}
+
 // ---- Centroids --------------------------------------------------------------
 
 fn centroid_errors(cell: &Cell) -> (Vec<f64>, f64) {
@@ -156,87 +192,55 @@ fn lopsided_pattern_reports_its_error() {
 // ---- Automatic pattern sweep ------------------------------------------------
 
 /// Sweep cases whose outputs miss the reference's centroid by more than one
-/// finger pitch. Two single fingers with different drains cannot share a
-/// diffusion, so a break always lies between them.
-const LISTED_MISSES: [(&str, &[u32], u32); 6] = [
-    ("nfet_01v8",     &[1, 1],    1),
-    ("nfet_01v8",     &[1, 1, 1], 1),
-    ("nfet_01v8_lvt", &[1, 1],    1),
-    ("nfet_01v8_lvt", &[1, 1, 1], 1),
-    ("pfet_01v8",     &[1, 1],    1),
-    ("pfet_01v8",     &[1, 1, 1], 1),
+/// finger pitch, as kind, ratio list, fingers a unit and dummies. Of three
+/// single fingers at most two can share a diffusion, so a break always
+/// lies between the reference and one of its outputs.
+const LISTED_MISSES: [(&str, &[u32], u32, u32); 9] = [
+    ("nfet_01v8",     &[1, 1, 1], 1, 0),
+    ("nfet_01v8",     &[1, 1, 1], 1, 1),
+    ("nfet_01v8",     &[1, 1, 1], 1, 2),
+    ("nfet_01v8_lvt", &[1, 1, 1], 1, 0),
+    ("nfet_01v8_lvt", &[1, 1, 1], 1, 1),
+    ("nfet_01v8_lvt", &[1, 1, 1], 1, 2),
+    ("pfet_01v8",     &[1, 1, 1], 1, 0),
+    ("pfet_01v8",     &[1, 1, 1], 1, 1),
+    ("pfet_01v8",     &[1, 1, 1], 1, 2),
 ];
-
-/// Every run of one device ends on a source, or on a drain against a break.
-fn runs_end_on_sources(row: &[Slot]) -> Result<(), String> {
-    let parts = pattern::islands(row).map_err(|e| e.to_string())?;
-    let last = parts.len() - 1;
-    for (index, island) in parts.iter().enumerate() {
-        let n = island.gates.len();
-        let mut start = 0;
-        while start < n {
-            let mut end = start;
-            while end < n && island.gates[end] == island.gates[start] {
-                end += 1;
-            }
-            if let Slot::Finger(device) = island.gates[start] {
-                for edge in [start, end] {
-                    let against_break = (edge == 0 && index > 0) || (edge == n && index < last);
-                    if island.terminals[edge] != Terminal::Source && !against_break {
-                        return Err(format!("device {} ends on a drain at terminal {edge} of island {index}", pattern::letter(device)));
-                    }
-                }
-            }
-            start = end;
-        }
-    }
-    Ok(())
-}
 
 #[test]
 fn automatic_pattern_sweep() {
-    let mut lists: Vec<Vec<u32>> = (1..=4).map(|k| vec![1, k]).collect();
-    for j in 1..=4 {
-        for k in 1..=4 {
-            lists.push(vec![1, j, k]);
-        }
-    }
-    let sizes = [(DeviceKind::Nfet, 1000, 500), (DeviceKind::NfetLvt, 420, 150), (DeviceKind::Pfet, 2000, 1000)];
     let mut cases = 0;
     let mut misses = Vec::new();
-    for (kind, width, length) in sizes {
-        for ratios in &lists {
-            for fingers in 1..=4 {
-                cases += 1;
-                let p = params(kind, width, length, fingers, ratios.clone(), None);
-                let label = format!("{} {:?} {} fingers a unit", kind.name(), ratios, fingers);
-                let cell = mirror(&p).unwrap_or_else(|e| panic!("{label}: {e}"));
-                let row = rows(&p).unwrap().remove(0);
+    for p in sweep::mirror_cases() {
+        cases += 1;
+        let label = format!("{} {:?} {} fingers a unit, {} dummies", p.kind.name(), p.ratios, p.fingers_per_unit, p.dummies);
+        let cell = mirror(&p).unwrap_or_else(|e| panic!("{label}: {e}"));
+        let row = rows(&p).unwrap().remove(0);
 
-                // dummies at the ends only
-                assert!(row.starts_with(&[Slot::Dummy]) && row.ends_with(&[Slot::Dummy]), "{label}");
-                assert_eq!(row.iter().filter(|s| **s == Slot::Dummy).count(), 2, "{label}");
-                if let Err(e) = runs_end_on_sources(&row) {
-                    panic!("{label}: {e}");
-                }
+        // dummies at the ends only
+        let dummies = p.dummies as usize;
+        assert!(row.iter().take(dummies).all(|s| *s == Slot::Dummy), "{label}");
+        assert!(row.iter().rev().take(dummies).all(|s| *s == Slot::Dummy), "{label}");
+        assert_eq!(row.iter().filter(|s| **s == Slot::Dummy).count(), 2 * dummies, "{label}");
+        if let Err(e) = common::runs_end_on_sources(&row) {
+            panic!("{label}: {e}");
+        }
 
-                // outputs against the reference, from the built cell
-                let offset = |letter: char| common::figure(&cell, &format!("centroid_offset_nm.{letter}"));
-                let pitch = common::figure(&cell, "finger_pitch_nm");
-                let spread = (1..ratios.len())
-                    .map(|i| (offset(pattern::letter(i)) - offset('A')).abs())
-                    .fold(0.0, f64::max);
-                if spread > pitch {
-                    misses.push((kind.name().to_string(), ratios.clone(), fingers));
-                    println!("miss: {label}, pattern {}, outputs {spread:.0} nm from the reference, pitch {pitch:.0} nm", pattern::format(&[row]));
-                }
-            }
+        // outputs against the reference, from the built cell
+        let offset = |letter: char| common::figure(&cell, &format!("centroid_offset_nm.{letter}"));
+        let pitch = common::figure(&cell, "finger_pitch_nm");
+        let spread = (1..p.ratios.len())
+            .map(|i| (offset(pattern::letter(i)) - offset('A')).abs())
+            .fold(0.0, f64::max);
+        if spread > pitch {
+            misses.push((p.kind.name().to_string(), p.ratios.clone(), p.fingers_per_unit, p.dummies));
+            println!("miss: {label}, pattern {}, outputs {spread:.0} nm from the reference, pitch {pitch:.0} nm", pattern::format(&[row]));
         }
     }
-    let listed: Vec<(String, Vec<u32>, u32)> =
-        LISTED_MISSES.iter().map(|(kind, ratios, fingers)| (kind.to_string(), ratios.to_vec(), *fingers)).collect();
+    let listed: Vec<(String, Vec<u32>, u32, u32)> =
+        LISTED_MISSES.iter().map(|(kind, ratios, fingers, dummies)| (kind.to_string(), ratios.to_vec(), *fingers, *dummies)).collect();
     println!("automatic pattern sweep: {cases} cases, {} misses, {} listed", misses.len(), listed.len());
-    assert_eq!(cases, 240);
+    assert_eq!(cases, 720);
     assert_eq!(misses, listed, "the misses differ from the listed ones");
 }
 

@@ -123,9 +123,6 @@ pub fn rows(params: &DiffPairParams) -> Result<Vec<Vec<Slot>>, Error> {
                 format!("'{}' must hold exactly {dummies} dummies at each end of every row and none inside", pattern::format(&rows)),
             ));
         }
-        if row.contains(&Slot::Break) {
-            return Err(Error::new("pattern", format!("'{}' has a break; a pair's rows share one source", pattern::format(&rows))));
-        }
     }
     Ok(rows)
 }

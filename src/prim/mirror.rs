@@ -241,7 +241,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
                     span.0 = span.0.min(contact.centre);
                     span.1 = span.1.max(contact.centre);
                     if device == 0 {
-                        route::mcon(&mut cell, contact.centre, li_bars[index].centre().1);
+                        diode_tie(&mut cell, contact.centre, li_bars[index]);
                     }
                 }
             }
@@ -286,6 +286,18 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
     }
     cell.figures.push(("finger_pitch_nm".to_string(), (mos::TERMINAL_WIDTH + params.length) as f64));
     Ok(cell)
+}
+
+/// Ties a reference drain to the gates' li1 bar through an mcon on its strap.
+/// Without dummies a drain can lie at the strip's end, past the bar, so the
+/// bar's li1 is drawn out over the mcon; a short gap there would leave the
+/// gates open and break li.3 and li.6.
+fn diode_tie(cell: &mut Cell, x: i64, bar: Rect) {
+    route::mcon(cell, x, bar.centre().1);
+    let half = RULES.mcon_size / 2;
+    if x - half < bar.x0 || x + half > bar.x1 {
+        cell.add(Layer::Li, Rect::new(bar.x0.min(x - half), bar.y0, bar.x1.max(x + half), bar.y1));
+    }
 }
 
 /// Signed centroid of each device across the rows, in nm, from the middle

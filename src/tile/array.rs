@@ -8,9 +8,24 @@ use crate::Error;
 
 // ---- Cross-coupled pattern --------------------------------------------------
 
-/// Builds the rows of a two-device array from pairs of fingers. Row 0 takes
-/// the pair order ABBA ABBA ... and every odd row swaps A and B (BAAB), so
-/// that each device's runs are even and end on shared sources.
+/// Finger order of one row, repeated from its start.
+const ORDER: [usize; 4] = [0, 1, 1, 0];
+
+/// Builds the rows of a two-device array. Every row holds the same share of
+/// each side, and every odd row swaps A and B, so that over two rows each
+/// device sits on the centre whatever one row holds. A row is drawn in one
+/// of two ways:
+///
+/// - in pairs (AABBBBAA), whose runs are even and end on shared sources,
+///   for an even count a side in the row;
+/// - in singles (ABBAABBA), whose end fingers put their drains at the
+///   island's ends, with a diffusion break between the island and the
+///   dummies, for any count.
+///
+/// An odd row count leaves one row unswapped, so that row must be common-
+/// centroid on its own: pairs for a multiple of four a side, singles for
+/// any other even count. An odd count a side in one row of an odd row
+/// count has no such drawing and is refused.
 pub fn cross_coupled(fingers_per_side: usize, rows: usize, dummies: usize) -> Result<Vec<Vec<Slot>>, Error> {
     if rows == 0 {
         return Err(Error::new("rows", "0 rows; at least 1 is needed".to_string()));
@@ -18,24 +33,40 @@ pub fn cross_coupled(fingers_per_side: usize, rows: usize, dummies: usize) -> Re
     if fingers_per_side == 0 || fingers_per_side % rows != 0 {
         return Err(Error::new(
             "fingers",
-            format!("{fingers_per_side} fingers per side do not split evenly into {rows} rows"),
+            format!("{fingers_per_side} fingers per side do not split evenly into {rows} rows; every row holds the same share of each side"),
         ));
     }
     let per_row = fingers_per_side / rows;
-    if per_row % 2 != 0 {
+    let in_pairs = if rows % 2 == 0 {
+        per_row % 2 == 0
+    } else if per_row % 4 == 0 {
+        true
+    } else if per_row % 2 == 0 {
+        false
+    } else {
         return Err(Error::new(
             "fingers",
-            format!("{per_row} fingers per side in each row; runs need an even count, so give an even number per row"),
+            format!(
+                "{per_row} fingers per side in each of {rows} rows: an odd row count needs each row common-centroid on its own, which an odd count a side cannot be"
+            ),
         ));
-    }
-    let pairs = per_row; // pairs of both sides together in one row
-    let order = [0usize, 1, 1, 0];
+    };
+
     let mut result = Vec::new();
     for row in 0..rows {
+        let swap = row % 2;
+        let fingers: Vec<Slot> = if in_pairs {
+            (0..per_row).flat_map(|k| vec![Slot::Finger(ORDER[k % 4] ^ swap); 2]).collect()
+        } else {
+            (0..2 * per_row).map(|k| Slot::Finger(ORDER[k % 4] ^ swap)).collect()
+        };
         let mut slots = vec![Slot::Dummy; dummies];
-        for k in 0..pairs {
-            let device = order[k % 4] ^ (row % 2);
-            slots.extend([Slot::Finger(device), Slot::Finger(device)]);
+        if !in_pairs && dummies > 0 {
+            slots.push(Slot::Break);
+        }
+        slots.extend(fingers);
+        if !in_pairs && dummies > 0 {
+            slots.push(Slot::Break);
         }
         slots.extend(vec![Slot::Dummy; dummies]);
         result.push(slots);
@@ -109,21 +140,41 @@ pub fn check_common_centroid(errors: &[CentroidError], limit: f64, rows_text: &s
 mod tests {
     use super::*;
 
+    fn drawn(fingers: usize, rows: usize, dummies: usize) -> String {
+        pattern::format(&cross_coupled(fingers, rows, dummies).unwrap())
+    }
+
     #[test]
-    fn cross_coupled_rows() {
-        let rows = cross_coupled(8, 2, 1).unwrap();
-        assert_eq!(pattern::format(&rows), "DAABBBBAAD/DBBAAAABBD");
-        let rows = cross_coupled(4, 2, 1).unwrap();
-        assert_eq!(pattern::format(&rows), "DAABBD/DBBAAD");
-        let rows = cross_coupled(8, 1, 2).unwrap();
-        assert_eq!(pattern::format(&rows), "DDAABBBBAAAABBBBAADD");
+    fn cross_coupled_rows_in_pairs() {
+        assert_eq!(drawn(8, 2, 1), "DAABBBBAAD/DBBAAAABBD");
+        assert_eq!(drawn(4, 2, 1), "DAABBD/DBBAAD");
+        assert_eq!(drawn(8, 1, 2), "DDAABBBBAAAABBBBAADD");
+        assert_eq!(drawn(4, 1, 1), "DAABBBBAAD");
+    }
+
+    #[test]
+    fn cross_coupled_rows_in_singles() {
+        // two a side in one row: A's drains at the island's ends, B's pair in the middle
+        assert_eq!(drawn(2, 1, 1), "D|ABBA|D");
+        assert_eq!(drawn(6, 1, 1), "D|ABBAABBAABBA|D");
+        assert_eq!(drawn(2, 2, 1), "D|AB|D/D|BA|D");
+        assert_eq!(drawn(6, 2, 2), "DD|ABBAAB|DD/DD|BAABBA|DD");
+        assert_eq!(drawn(4, 4, 1), "D|AB|D/D|BA|D/D|AB|D/D|BA|D");
+        // without dummies the strip's ends take the drains, so no break is drawn
+        assert_eq!(drawn(2, 1, 0), "ABBA");
     }
 
     #[test]
     fn cross_coupled_refusals() {
         assert_eq!(cross_coupled(8, 0, 1).unwrap_err().parameter, "rows");
         assert_eq!(cross_coupled(8, 3, 1).unwrap_err().parameter, "fingers");
-        assert_eq!(cross_coupled(6, 2, 1).unwrap_err().parameter, "fingers");
+        assert_eq!(cross_coupled(6, 4, 1).unwrap_err().parameter, "fingers");
         assert_eq!(cross_coupled(0, 1, 1).unwrap_err().parameter, "fingers");
+        for odd in [1, 3, 5, 7] {
+            let err = cross_coupled(odd, 1, 1).unwrap_err();
+            assert_eq!(err.parameter, "fingers");
+            assert!(err.to_string().contains("common-centroid on its own"), "{err}");
+        }
+        assert_eq!(cross_coupled(3, 3, 1).unwrap_err().parameter, "fingers");
     }
 }

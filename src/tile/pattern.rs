@@ -153,7 +153,7 @@ pub const CENTRE_ORDER_LIMIT: usize = 5040;
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Edge {
     Pairs, // a half-row of pairs, beside which a break may be drawn
-    Dummy, // a dummy, which must share a source, so no break
+    Dummy, // a dummy, beside which a break may be drawn
     End,   // the strip's end, where a drain may lie without a break
 }
 
@@ -308,7 +308,7 @@ fn break_choices(sequence: &[usize], shells: usize, edge: Edge) -> Vec<Vec<bool>
         forced[k + 1] = true;
         forced[length - 1 - k] = true;
     }
-    let allowed = |gap: usize| -> bool { (gap != 0 && gap != length) || edge == Edge::Pairs };
+    let allowed = |gap: usize| -> bool { (gap != 0 && gap != length) || edge != Edge::End };
     let open = |gap: usize| -> bool { forced[gap] || ((gap == 0 || gap == length) && edge == Edge::End) };
 
     // odd runs and the gaps that could end them
@@ -501,7 +501,10 @@ mod tests {
     fn automatic_one_to_one() {
         assert_eq!(automatic(&[2, 2], 1), "DA|BB|AD");
         assert_eq!(automatic(&[1, 2], 1), "DB|A|BD");
-        assert_eq!(automatic(&[1, 1], 1), "DA|BD");
+        // two singles share their source, with breaks beside the dummies,
+        // rather than sit a break apart
+        assert_eq!(automatic(&[1, 1], 1), "D|AB|D");
+        assert_eq!(automatic(&[1, 1], 2), "DD|AB|DD");
         // without dummies the strip's ends take the drains, so no break is drawn
         assert_eq!(automatic(&[1, 1], 0), "AB");
     }

@@ -5,8 +5,11 @@
 // Each test crate uses only some of these helpers.
 #![allow(dead_code)]
 
+pub mod sweep;
+
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry};
+use lisma::tile::pattern::{self, Slot, Terminal};
 
 /// One cell of cells.toml, built.
 pub fn from_cells_toml(name: &str) -> Cell {
@@ -45,4 +48,30 @@ pub fn assert_named_errors(cases: Vec<(CellEntry, &str)>) {
         let err = config::build(&entry).unwrap_err();
         assert_eq!(err.parameter, parameter, "{err}");
     }
+}
+
+/// Every run of one device ends on a source, or on a drain at its island's
+/// end, which is a diffusion break or a strip's end without a dummy.
+pub fn runs_end_on_sources(row: &[Slot]) -> Result<(), String> {
+    let parts = pattern::islands(row).map_err(|e| e.to_string())?;
+    for (index, island) in parts.iter().enumerate() {
+        let n = island.gates.len();
+        let mut start = 0;
+        while start < n {
+            let mut end = start;
+            while end < n && island.gates[end] == island.gates[start] {
+                end += 1;
+            }
+            if let Slot::Finger(device) = island.gates[start] {
+                for edge in [start, end] {
+                    let at_island_end = edge == 0 || edge == n;
+                    if island.terminals[edge] != Terminal::Source && !at_island_end {
+                        return Err(format!("device {} ends on a drain at terminal {edge} of island {index}", pattern::letter(device)));
+                    }
+                }
+            }
+            start = end;
+        }
+    }
+    Ok(())
 }

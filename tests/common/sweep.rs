@@ -1,0 +1,87 @@
+// -----------------------------------------------------------------------------
+// tests/common/sweep.rs   Parameter sweeps of the mirror and the pair
+// -----------------------------------------------------------------------------
+
+// The cargo tests and the sweep study outside CI draw the same cases from
+// here, so that `make sweep` signs off exactly what the tests accept.
+
+use lisma::prim::diffpair::DiffPairParams;
+use lisma::prim::mirror::MirrorParams;
+use lisma::tech::DeviceKind;
+
+/// Finger width and gate length of each device kind, nm.
+pub const SIZES: [(DeviceKind, i64, i64); 3] = [
+    (DeviceKind::Nfet,    1000,  500),
+    (DeviceKind::NfetLvt,  420,  150),
+    (DeviceKind::Pfet,    2000, 1000),
+];
+
+// ---- Mirror -----------------------------------------------------------------
+
+/// Ratio lists 1:k and 1:j:k for j and k from 1 to 4.
+pub fn mirror_ratios() -> Vec<Vec<u32>> {
+    let mut lists: Vec<Vec<u32>> = (1..=4).map(|k| vec![1, k]).collect();
+    for j in 1..=4 {
+        for k in 1..=4 {
+            lists.push(vec![1, j, k]);
+        }
+    }
+    lists
+}
+
+/// Every kind, ratio list, 1 to 4 fingers a unit and 0 to 2 dummies, in
+/// one row with the automatic pattern.
+pub fn mirror_cases() -> Vec<MirrorParams> {
+    let mut cases = Vec::new();
+    for (kind, width, length) in SIZES {
+        for ratios in mirror_ratios() {
+            for fingers in 1..=4 {
+                for dummies in 0..=2 {
+                    let ratio_text: Vec<String> = ratios.iter().map(u32::to_string).collect();
+                    cases.push(MirrorParams {
+                        name: format!("sweep_mirror_{}_r{}_f{fingers}_d{dummies}", kind.name(), ratio_text.join("_")),
+                        kind,
+                        width,
+                        length,
+                        fingers_per_unit: fingers,
+                        ratios: ratios.clone(),
+                        rows: 1,
+                        dummies,
+                        pattern: None,
+                    });
+                }
+            }
+        }
+    }
+    cases
+}
+
+// ---- Differential pair ------------------------------------------------------
+
+/// Row counts of the pair sweep.
+pub const PAIR_ROWS: [u32; 3] = [1, 2, 4];
+
+/// Every kind, 1 to 8 fingers a side, 1, 2 and 4 rows, and 1 or 2 dummies,
+/// with the default cross-coupled pattern.
+pub fn pair_cases() -> Vec<DiffPairParams> {
+    let mut cases = Vec::new();
+    for (kind, width, length) in SIZES {
+        for fingers in 1..=8 {
+            for rows in PAIR_ROWS {
+                for dummies in 1..=2 {
+                    cases.push(DiffPairParams {
+                        name: format!("sweep_pair_{}_f{fingers}_r{rows}_d{dummies}", kind.name()),
+                        kind,
+                        width,
+                        length,
+                        fingers_per_side: fingers,
+                        rows,
+                        dummies,
+                        pattern: None,
+                    });
+                }
+            }
+        }
+    }
+    cases
+}
