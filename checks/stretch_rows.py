@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# stretch_rows.py   Reported stretch rows against the pending list
+# -----------------------------------------------------------------------------
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+from typing import Dict, List, NamedTuple, Optional, Sequence, Tuple
+
+import check_command
+from check_command import Verdict
+
+# ---- Settings ---------------------------------------------------------------
+
+FAMILY        = "stretch"
+LICENCE_KEY   = "stretch:*"
+SPEC_CHECK    = "spec"
+MET           = "met"
+MISSED        = "missed"
+
+# signoff writes each stretch row as one note of its spec check, for example
+# "stretch row cmrr, missed: 66.2859 dB (at least 70) at ss_cold; ...".
+# Every note that starts with NOTE_PREFIX must match NOTE_PATTERN, so a
+# changed wording fails instead of hiding a row.
+NOTE_PREFIX   = "stretch row"
+NOTE_PATTERN  = re.compile(r"stretch row (?P<row>[A-Za-z0-9_.\-]+), "
+                           r"(?P<state>[a-z][a-z ]*?): (?P<text>.*)")
+
+NAME_PATTERN  = re.compile(r"[A-Za-z0-9_.\-]+")
+
+
+class StretchRow(NamedTuple):
+    configuration: str
+    row:           str
+    state:         str
+    text:          str
+
+
+class PendingRow(NamedTuple):
+    line_number:   int
+    configuration: str
+    row:           str
+
+
+class Report(NamedTuple):
+    path:          Path
+    configuration: str
+    rows:          Optional[List[StretchRow]]
+    faults:        List[str]
+
+
+class Pending(NamedTuple):
+    rows:          Optional[List[PendingRow]]
+    faults:        List[str]
+
+
+# ---- Report -----------------------------------------------------------------
+
+def folder_name(path: Path) -> str:
+    """Configuration name from build/signoff/NAME/report.json."""
+    return path.resolve().parent.name
+
+
+def read_report(path: Path) -> Report:
+    """The stretch rows of one report.json, or the faults that stop it."""
+    fallback = folder_name(path)
+
+    def failed(message: str, name: str = fallback) -> Report:
+        return Report(path, name, None, [f"report {path}: {message}"])
+
+    if not path.is_file():
+        return failed("does not exist")
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        return failed(f"is not readable JSON: {error}")
+    if not isinstance(data, dict):
+        return failed("is not a JSON object")
+
+    # name
+    name = data.get("name", fallback)
+    if not isinstance(name, str) or not NAME_PATTERN.fullmatch(name):
+        return failed(f"has the name {name!r}, which is no configuration name")
+
+    # spec check notes
+    checks = data.get("checks")
+    if not isinstance(checks, dict):
+        return failed("has no checks section", name)
+    spec = checks.get(SPEC_CHECK)
+    if not isinstance(spec, dict):
+        return failed(f"has no {SPEC_CHECK} check", name)
+    notes = spec.get("notes")
+    if not isinstance(notes, list):
+        return failed(f"has no notes in its {SPEC_CHECK} check", name)
+
+    rows: List[StretchRow] = []
+    faults: List[str] = []
+    seen = set()
+    for note in notes:
+        if not isinstance(note, str):
+            faults.append(f"report {path}: {SPEC_CHECK} note {note!r} is not text")
+            continue
+        if not note.startswith(NOTE_PREFIX):
+            continue
+        match = NOTE_PATTERN.fullmatch(note)
+        if match is None:
+            faults.append(f"report {path}: stretch note not understood: {note!r}")
+            continue
+        row, state = match.group("row"), match.group("state")
+        if state not in (MET, MISSED):
+            faults.append(f"report {path}: stretch row {row} is {state!r}, "
+                          f"neither {MET} nor {MISSED}")
+            continue
+        if row in seen:
+            faults.append(f"report {path}: stretch row {row} is reported twice")
+            continue
+        seen.add(row)
+        rows.append(StretchRow(name, row, state, match.group("text")))
+    if faults:
+        return Report(path, name, None, faults)
+    return Report(path, name, rows, [])
+
+
+# ---- Pending list -----------------------------------------------------------
+
+def read_pending(path: Path) -> Pending:
+    """The stretch:NAME:ROW rows of the pending list, and its unparsed lines."""
+    if not path.is_file():
+        return Pending(None, [f"pending list {path} does not exist"])
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        return Pending(None, [f"pending list {path} is not readable: {error}"])
+
+    rows: List[PendingRow] = []
+    faults: List[str] = []
+    first_line: Dict[Tuple[str, str], int] = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        where  = f"{path} line {number}"
+        fields = line.split(None, 1)
+        key    = fields[0]
+        reason = fields[1].strip() if len(fields) > 1 else ""
+
+        # every family: NAME:CHECK or NAME:CHECK:ITEM
+        parts = key.split(":")
+        if len(parts) < 2 or not all(parts):
+            faults.append(f"{where}: key {key!r} is not NAME:CHECK or "
+                          f"NAME:CHECK:ITEM")
+            continue
+        if parts[0] != FAMILY or key == LICENCE_KEY:
+            continue
+
+        # stretch family: stretch:NAME:ROW with a reason
+        if len(parts) != 3 or not all(NAME_PATTERN.fullmatch(part)
+                                      for part in parts[1:]):
+            faults.append(f"{where}: key {key!r} is not stretch:NAME:ROW")
+            continue
+        if not reason:
+            faults.append(f"{where}: row {key} gives no figure or run")
+            continue
+        configuration, row = parts[1], parts[2]
+        if (configuration, row) in first_line:
+            faults.append(f"{where}: row {key} repeats line "
+                          f"{first_line[(configuration, row)]}")
+            continue
+        first_line[(configuration, row)] = number
+        rows.append(PendingRow(number, configuration, row))
+    return Pending(rows, faults)
+
+
+# ---- Judging ----------------------------------------------------------------
+
+def counted(count: int, noun: str) -> str:
+    return f"{count} {noun}" + ("" if count == 1 else "s")
+
+
+def judge(pending: Pending, reports: Sequence[Report]) -> Verdict:
+    """Each reported stretch row against the pending list, and back."""
+    faults: List[str] = list(pending.faults)
+    lines:  List[str] = []
+
+    # reports by configuration
+    by_name: Dict[str, Report] = {}
+    for report in reports:
+        faults.extend(report.faults)
+        if report.configuration in by_name:
+            faults.append(f"report {report.path}: configuration "
+                          f"{report.configuration} is also given by "
+                          f"{by_name[report.configuration].path}")
+            continue
+        by_name[report.configuration] = report
+
+    listed = {(row.configuration, row.row): row
+              for row in (pending.rows or [])}
+
+    # reported rows
+    table: List[Tuple[str, str, str, str]] = []
+    for report in by_name.values():
+        for row in report.rows or []:
+            key = f"{FAMILY}:{row.configuration}:{row.row}"
+            if pending.rows is None:
+                standing = "not judged"
+            elif (row.configuration, row.row) in listed:
+                standing = "listed"
+            else:
+                standing = "not listed"
+            table.append((key, row.state, standing, row.text))
+            if pending.rows is None:
+                continue
+            if row.state == MISSED and standing == "not listed":
+                faults.append(f"{key} is reported {MISSED} and the pending "
+                              f"list has no row for it")
+            if row.state == MET and standing == "listed":
+                line_number = listed[(row.configuration, row.row)].line_number
+                faults.append(f"{key} is reported {MET}, so its pending row "
+                              f"(line {line_number}) must go")
+
+    # pending rows that no report holds
+    for row in pending.rows or []:
+        key = f"{FAMILY}:{row.configuration}:{row.row}"
+        report = by_name.get(row.configuration)
+        if report is None:
+            faults.append(f"{key} (pending line {row.line_number}) names a "
+                          f"configuration whose report was not given")
+        elif report.rows is None:
+            table.append((key, "unread", "listed",
+                          f"the report of {row.configuration} was not read"))
+        elif not any(found.row == row.row for found in report.rows):
+            faults.append(f"{key} (pending line {row.line_number}) names no "
+                          f"stretch row of the report of {row.configuration}")
+
+    # table
+    if table:
+        widths = [max(len(entry[column]) for entry in table) for column in range(3)]
+        for entry in table:
+            lines.append("  ".join(field.ljust(width) for field, width
+                                   in zip(entry[:3], widths)) + "  " + entry[3])
+    else:
+        lines.append("no stretch row was reported")
+    lines.extend(f"fault: {fault}" for fault in faults)
+
+    # verdict
+    if faults:
+        lines.append(f"stretch rows FAIL: {counted(len(faults), 'fault')}")
+        return Verdict(False, lines)
+    missed = sum(1 for entry in table if entry[1] == MISSED)
+    lines.append(f"stretch rows PASS: {counted(len(table), 'row')} in "
+                 f"{counted(len(by_name), 'report')}, {missed} {MISSED} and listed")
+    return Verdict(True, lines)
+
+
+# ---- Command line -----------------------------------------------------------
+
+DESCRIPTION = ("Hold the stretch rows that signoff reports against the "
+               "stretch:NAME:ROW rows of the pending list.")
+
+EPILOG = """\
+Each report is one configuration's build/signoff/NAME/report.json. Its name
+is the report's name key, or else the folder NAME. The stretch rows are the
+notes of its spec check that begin with "stretch row", each met or missed as
+signoff judged it. A missed row needs a stretch:NAME:ROW row in the pending
+list, and such a row must name a missed stretch row of a given report. A
+missing, garbled or incomplete report and an unparsed pending line fail.
+Rows of other families are parsed as NAME:CHECK[:ITEM] and left alone.
+Exit 0 on PASS, 1 on FAIL, 2 on a usage error."""
+
+
+def argument_parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(
+        prog="stretch_rows.py", description=DESCRIPTION, epilog=EPILOG,
+        formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("pending", type=Path,
+                        help="pending list, for example signoff/pending")
+    parser.add_argument("reports", type=Path, nargs="+",
+                        help="signoff reports, for example build/signoff/miller/report.json")
+    return parser
+
+
+def check(arguments: argparse.Namespace) -> Verdict:
+    pending = read_pending(arguments.pending)
+    reports = [read_report(path) for path in arguments.reports]
+    return judge(pending, reports)
+
+
+def main(argv: Sequence[str]) -> int:
+    return check_command.run("stretch_rows", argument_parser(), argv, check)
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
