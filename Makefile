@@ -14,7 +14,7 @@ LISMA          := target/release/lisma
 CONFIGS        := primitives miller
 SCHEMATICS     := miller_amp
 
-.PHONY: all cells views xschem check test compare signoff hand bench wiring wiring-read bode clean
+.PHONY: all cells views xschem check test compare signoff hand bench wiring wiring-read bode picture clean
 
 all: cells
 
@@ -130,6 +130,20 @@ bode: cells xschem
 	done
 	$(PYTHON) doc/bode_plot.py --command "make bode" --out $(BODE_SVG) \
 		$(foreach corner,$(BODE_CORNERS),$(corner)=build/bode/$(corner)/spec/bode/$(corner)/loop_gain.txt)
+
+# ---- Layout picture of the README -------------------------------------------
+
+# The built GDS of miller_amp drawn in the kit's KLayout layer colours. The
+# layer properties file is read from the kit and never copied here.
+PICTURE_CELL       := miller_amp
+PICTURE_PNG        := doc/miller_amp_layout.png
+PICTURE_WIDTH      := 1000
+LAYER_PROPERTIES   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+picture: cells
+	$(KLAYOUT_PYTHON) doc/layout_picture.py build/gds/$(PICTURE_CELL).gds \
+		--cell $(PICTURE_CELL) --out $(PICTURE_PNG) --width $(PICTURE_WIDTH) \
+		--layer-properties $(LAYER_PROPERTIES) --command "make picture"
 
 # ---- Studies outside CI -----------------------------------------------------
 

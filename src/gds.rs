@@ -77,6 +77,7 @@ pub fn library(cell: &Cell) -> GdsLibrary {
     lib
 }
 
+/// Writes the cell and every cell placed in it as one GDS file.
 pub fn write(cell: &Cell, path: &Path) -> Result<(), String> {
     library(cell).save(path).map_err(|e| format!("{}: {e:?}", path.display()))
 }

@@ -116,6 +116,7 @@ pub fn text(cell: &Cell) -> Result<String, String> {
     Ok(lines.join("\n") + "\n")
 }
 
+/// Writes the cell's abstract as one LEF file.
 pub fn write(cell: &Cell, path: &Path) -> Result<(), String> {
     let contents = text(cell)?;
     std::fs::write(path, contents).map_err(|e| format!("{}: {e}", path.display()))

@@ -12,6 +12,8 @@ use crate::tile::mos::{self, StripNets, StripParams, BAR_HEIGHT};
 use crate::tile::pattern::{self, Slot, Terminal};
 use crate::Error;
 
+/// Parameters of a ratioed current mirror, lengths in nanometres. The first
+/// entry of `ratios` is the reference and each further entry an output.
 #[derive(Clone, Debug)]
 pub struct MirrorParams {
     pub name:             String,
@@ -145,6 +147,7 @@ pub fn rows(params: &MirrorParams) -> Result<Vec<Vec<Slot>>, Error> {
 
 // ---- Generator --------------------------------------------------------------
 
+/// The mirror cell, or the first parameter that it refuses.
 pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
     check(params)?;
     let rows = rows(params)?;

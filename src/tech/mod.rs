@@ -95,6 +95,7 @@ pub fn lef_name(layer: Layer) -> Option<&'static str> {
 
 // ---- Devices ----------------------------------------------------------------
 
+/// MOS device of the kit: nfet_01v8, nfet_01v8_lvt or pfet_01v8.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum DeviceKind {
     Nfet,

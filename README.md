@@ -26,7 +26,95 @@ After the sign-off, `make hand` compares two kinds of figure that `signoff` does
 
 `make views` copies the built LEF into lef/, where it is committed. `make test` has OpenROAD read every committed view after the kit's technology LEF, through checks/lef_read.py. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
 
-## 2. Tools
+## 2. Use from Rust
+
+The crate can be used as a library by another Cargo project. It is not published on a registry, so that project names a clone of it as a path dependency or a git repository as a git dependency, with one of the two lines below in the [dependencies] table of its Cargo.toml.
+
+| Source | Line in [dependencies] |
+|---|---|
+| a clone on the same machine | `lisma = { path = "../lisma" }` |
+| a git repository | `lisma = { git = "GIT_URL", rev = "COMMIT" }` |
+
+GIT_URL is the address of a repository that holds Lisma, which for a repository on the same machine is a file:// URL, and COMMIT is the commit to build. Cargo reads the lock file of the top project only, so the other project's own Cargo.lock pins gds21, lef21 and the other crates that Lisma uses. The crate is written in Rust edition 2024, which needs Rust 1.85 or later.
+
+A generator takes a parameter struct, with every length in nanometres, and returns a `Cell`. The three writers emit that one cell, `lisma::gds::write` as GDS, `lisma::lef::write` as LEF and `Cell::spice` as the SPICE subcircuits. The example below builds a 1:1 NMOS mirror of two fingers a device, each 2 um wide and 4 um long, and writes its GDS, SPICE and LEF into a new folder under the system's temporary folder. It moves the cell's lower left corner to the origin first, as the `lisma` command does. The example is also the doc test of the crate, which `cargo test` runs within `make test`, and tests/readme.rs holds this copy equal to the one in the crate documentation. `cargo doc --no-deps` writes that documentation to target/doc/lisma.
+
+```rust
+use std::error::Error;
+use std::fs;
+use std::time::{SystemTime, UNIX_EPOCH};
+
+use lisma::config::normalise;
+use lisma::prim::mirror::{mirror, MirrorParams};
+use lisma::tech::DeviceKind;
+
+fn main() -> Result<(), Box<dyn Error>> {
+    // Mirror cell
+    let params = MirrorParams {
+        name:             "mirror_example".to_string(),
+        kind:             DeviceKind::Nfet,
+        width:            2000,
+        length:           4000,
+        fingers_per_unit: 2,
+        ratios:           vec![1, 1],
+        rows:             1,
+        dummies:          1,
+        pattern:          None,
+    };
+    let mut cell = mirror(&params)?;
+    normalise(&mut cell);
+
+    // Own folder
+    // create_dir refuses a folder that exists, so two runs never share one.
+    let stamp  = SystemTime::now().duration_since(UNIX_EPOCH)?.as_nanos();
+    let folder = std::env::temp_dir().join(format!("lisma_example_{}_{stamp}", std::process::id()));
+    fs::create_dir(&folder)?;
+
+    // Three writers
+    let gds   = folder.join("mirror_example.gds");
+    let spice = folder.join("mirror_example.spice");
+    let lef   = folder.join("mirror_example.lef");
+    lisma::gds::write(&cell, &gds)?;
+    fs::write(&spice, cell.spice())?;
+    lisma::lef::write(&cell, &lef)?;
+
+    // Written files
+    for path in [&gds, &spice, &lef] {
+        assert!(path.is_file(), "{} was not written", path.display());
+    }
+    fs::remove_dir_all(&folder)?;
+    Ok(())
+}
+```
+
+## 3. Miller amplifier
+
+### 3.1 Results after extraction
+
+The datasheet *Lisma miller_amp: two-stage Miller error amplifier*, section 7, gives the results of the Miller amplifier on its extracted layout. Run L2 is `signoff run signoff/miller.toml` on commit 94af833 and ended in SIGNOFF PASS. Run L3 repeated it with the fault changed_driver_length on commit a86d54a, whose cells are the same, and its figures of the ac, icmr and noise benches equal those of L2 to the two printed decimals. The offset is the end of the three-sigma band over 40 fixed-seed mismatch samples, and the datasheet gives it for run L2 alone. The limits are those of the locked specification, signoff/miller.limits.toml. Its rows input_noise, cmrr and area are stretch rows, which `signoff` prints and which gate nothing.
+
+The table below gives each row's worst figure over the eight corners after extraction, with the run and the corner that gave it.
+
+| Row | Limit | Worst after extraction | Run | Corner | Result |
+|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | 79.76 dB | L2, L3 | ff_hot_low | met |
+| ugbw | at least 5 MHz | 6.10 MHz | L2, L3 | ss_hot | met |
+| phase_margin | at least 55 deg | 60.92 deg | L2, L3 | ff_cold | met |
+| supply_current | at most 100 uA | 82.98 uA | L2, L3 | ff_hot | met |
+| psrr | at least 50 dB | 66.87 dB | L2, L3 | ss_cold | met |
+| gain_cm_low | at least 60 dB | 76.22 dB | L2, L3 | ff_hot_low | met |
+| gain_cm_high | at least 60 dB | 80.91 dB | L2, L3 | ff_hot_low | met |
+| ugbw_cm_low | at least 5 MHz | 6.08 MHz | L2, L3 | ss_hot | met |
+| ugbw_cm_high | at least 5 MHz | 6.09 MHz | L2, L3 | ss_hot | met |
+| psrr_cm_high | at least 50 dB | 55.51 dB | L2, L3 | ss_cold | met |
+| offset | -6 to 6 mV, mean plus and minus three sigma | -4.21 mV | L2 | ff_hot_low | met |
+| input_noise (stretch) | at most 50 nV/rtHz | 88.88 nV/rtHz | L2, L3 | ss_hot | missed |
+| cmrr (stretch) | at least 70 dB | 66.29 dB | L2, L3 | ss_cold | missed |
+| area (stretch) | at most 5000 um2 | 4866.2 um2 | L2 | bounding box, no corner | met |
+
+Both missed stretch rows stand on the pending list, signoff/pending, with these figures.
+
+## 4. Tools
 
 The project needs the tools below. The Makefile installs pytest itself, and CI fails when any other tool is missing.
 
@@ -35,7 +123,7 @@ The project needs the tools below. The Makefile installs pytest itself, and CI f
 | Rust stable with cargo | the library and the `lisma` command |
 | `signoff` | sign-off: the kit's DRC in KLayout and Magic, extraction, LVS in netgen, and the testbenches |
 | ngspice, Magic, netgen, KLayout | run by `signoff` and by the own checks |
-| Python with the klayout module, named by $PYTHON_EXE | the guard-ring check and its tests |
+| Python with the klayout module, named by $PYTHON_EXE | the guard-ring check, the layout picture of section 3.2 and their tests |
 | OpenROAD (`openroad`) | the test that reads every committed LEF view after the kit's technology LEF |
 | xschem | netlisting the amplifier schematics in batch |
 | Python 3 with its venv module | the own checks, and the venv in which pytest runs their tests |
@@ -43,7 +131,9 @@ The project needs the tools below. The Makefile installs pytest itself, and CI f
 
 Only a last line of SIGNOFF PASS from `signoff run` means that a configuration is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints. No release is cut while that list holds a row.
 
-## 3. Layout of the repository
+## 5. Layout of the repository
+
+The table below gives what each folder of the repository holds.
 
 | Path | Contents |
 |---|---|
@@ -55,4 +145,4 @@ Only a last line of SIGNOFF PASS from `signoff run` means that a configuration i
 | benches/ | ngspice testbenches that `signoff` runs, and the loop-gain probe that they include |
 | tests/ | cargo and pytest tests; tests/cases holds inputs written here |
 | lef/ | committed LEF views |
-| doc/ | datasheets (primitives, miller_amp), the design review table, and the Bode plot's script and SVG |
+| doc/ | datasheets (primitives, miller_amp), the design review table, the Bode plot's script and SVG, and the layout picture's script and PNG |
