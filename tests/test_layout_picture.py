@@ -180,3 +180,13 @@ def test_missing_klayout_module_fails(klayout_python, tmp_path):
     assert "the klayout module cannot be imported" in done.stderr
     assert not out.exists()
 
+
+# ---- Committed picture ------------------------------------------------------
+
+def test_committed_picture_names_its_run():
+    assert COMMITTED_PNG.is_file(), f"{COMMITTED_PNG} does not exist; make picture draws it"
+    width, _, texts = size_and_texts(COMMITTED_PNG)
+    assert width == 1000
+    assert "from cell miller_amp of build/gds/miller_amp.gds" in texts["Description"]
+    assert "Command: make picture." in texts["Description"]
+    assert "uncommitted" not in texts["Description"]
