@@ -13,7 +13,8 @@ the findings of the Design review of the first plan, and row N1 adds a
 case found on a later reading of the plan. Rows R10 to R14 repeat the
 findings of the Review of the layout plan. Rows N2 to N5 hold the cases
 found at the review after step 4, which led to the repair of the
-primitives' sign-off. Section 3 maps the brief's proof rows to the tests
+primitives' sign-off, and rows N6 to N8 the cases found at the review
+after step 6. Section 3 maps the brief's proof rows to the tests
 and fault entries that hold them.
 
 2. Findings
@@ -273,7 +274,7 @@ layout in run L2 of the same datasheet.
        names, with cases just inside and past each row's limits. Run M1
        and run S2, ``signoff run signoff/primitives.toml``, hold both rows
        at all eight corners over 40 samples each (datasheet Lisma
-       primitive cells, section 5.3).
+       primitive cells, section 5.4).
    * - R14
      - A per-net wiring reader that sums every capacitor on first_out
        spends the 60 fF on cap_miller's own fringe to its sheet, about
@@ -355,6 +356,60 @@ layout in run L2 of the same datasheet.
      - A run of ``make cells`` and then ``make test signoff hand`` in a
        fresh clone with an empty HOME and without the CI script, and the
        CI script itself, which no longer makes the venv.
+
+   * - N6
+     - A 1:1 mirror without dummies, for example nfet_01v8_lvt at W 4.1 um
+       and L 2.5 um with one finger a unit, failed DRC on li.3, li.6 and
+       li.c2 at the strip's end, and LVS reported port IN without its two
+       gates. The reference's drain lay at the strip's end, past the
+       gates' li1 bar, so its diode tie stood 60 nm from the bar. The
+       fault held for all three device kinds with one or two fingers a
+       unit.
+     - High
+     - The bar's li1 is drawn out over the tie of a reference drain that
+       lies past the gates (datasheet Lisma primitive cells, section 5.3).
+       A break may now stand beside a dummy, so a 1:1 mirror of one
+       finger a unit is drawn ``D|AB|D``.
+     - The cargo test ``bare_strip_ties_end_drains_to_the_gates`` in
+       ``tests/mirror.rs`` fails without the repair. The sweep
+       ``automatic_pattern_sweep`` now draws 0, 1 and 2 dummies, 720
+       cases. The edge cells mirror_n_bare, mirror_lvt_bare, mirror_p_bare
+       and mirror_p_three_outputs pass drc, lvs, pex, lef and rebuilt in
+       run S4, and run SW1, ``make sweep``, passes all 720 mirrors in drc
+       and lvs (datasheet Lisma primitive cells, section 10).
+   * - N7
+     - A pair of two fingers a side in one row, for example pfet_01v8 at
+       W 5.95 um and L 1 um, was refused as ``DAABBD``, which is not
+       common-centroid, although ``ABBA`` with A's drains at the island's
+       ends is.
+     - Medium
+     - A row is drawn in pairs for an even count a side over an even
+       number of rows, or a multiple of four in an odd number, and
+       otherwise in singles, ``D|ABBA|D``, with a break beside each
+       dummy. An odd count a side in one row, and a count that does not
+       split evenly over the rows, are refused with an error that names
+       fingers (datasheet Lisma primitive cells, section 6.2).
+     - The unit tests ``tile::array::tests::cross_coupled_rows_in_pairs``,
+       ``cross_coupled_rows_in_singles`` and ``cross_coupled_refusals``,
+       and the cargo test ``pair_sweep`` in ``tests/diffpair.rs`` over 1
+       to 8 fingers a side in 1, 2 and 4 rows on three kinds (run P1). The
+       cell diffpair_p_two_fingers passes drc, lvs, pex, lef and rebuilt in
+       run S4, and run SW1 passes all 60 accepted pairs in drc and lvs.
+   * - N8
+     - The pending list held no row for the Miller amplifier's stretch
+       rows input_noise and cmrr, which ``signoff run`` reports missed, nor
+       for the listed misses of the pattern sweep and the mirror ratio
+       check, so CI printed a list that left out figures not yet met.
+     - Medium
+     - The lock licenses the families stretch:BLOCK:ROW and
+       miss:TEST:CASE (Lisma architecture, section 8.4), and the pending
+       list holds a row for each unmet stretch row and each listed miss.
+       An own check, checks/stretch_rows.py, compares the stretch rows of
+       every configuration's specification and report with the list.
+     - ``make hand`` runs the check in CI after ``make signoff``, and
+       ``tests/test_stretch_rows.py`` holds a missed row without its
+       pending row, a stale row, two rows in both orders, and missing and
+       garbled reports, each of which must fail.
 
 3. Proof rows of the brief
 ==========================

@@ -401,9 +401,12 @@ spread along it. The fingers left over, up to three a device, fill the
 centre. The generator tries every order of them, with every choice of
 break sides that ends each odd run on a break, and keeps the order that
 puts the outputs' centroids nearest the reference's. Ties go to the
-least offset of any device and then to the fewest breaks. No break is
-drawn next to a dummy, so the dummies stay at the strip's ends and share
-diffusion only with a source.
+least offset of any device and then to the fewest breaks. A break may
+be drawn between a dummy and the centre, where it brings an output
+nearer the reference. A 1:1 mirror of one finger a unit is therefore
+drawn ``D|AB|D``, with the two fingers on one shared source, and its
+dummies share diffusion with no other device. Every dummy stays at the
+strip's end and shares diffusion only with a source or with nothing.
 
 The search is bounded by count. A centre with more than 5040 orders
 has each leftover pair split into two single fingers that flank it
@@ -454,45 +457,89 @@ and mirror_p_bias_two_rows come from run B4 and the others from run B2.
      - 790
 
 The cargo test ``automatic_pattern_sweep`` in ``tests/mirror.rs`` builds
-240 mirrors without a pattern. They are the ratio lists 1:k and 1:j:k
-for j and k from 1 to 4, with 1 to 4 fingers a unit, on nfet_01v8 at
-1/0.5 um, nfet_01v8_lvt at 0.42/0.15 um and pfet_01v8 at 2/1 um a finger.
-Every case builds, holds one dummy at each end and none inside, and ends
-every run on a source or on a drain against a break. In 234 cases every
-output's centroid lies within one finger pitch of the reference's. The
-six misses are listed in the test, which fails if the misses change.
-They are the mirrors 1:1 and 1:1:1 with one finger a unit, on each of the
-three device kinds. Two single fingers with different drains cannot
-share a diffusion, so a break always lies between them. The table below
-gives their distance from the reference from run W1.
+720 mirrors without a pattern. They are the ratio lists 1:k and 1:j:k
+for j and k from 1 to 4, with 1 to 4 fingers a unit and 0, 1 or 2
+dummies at each end, on nfet_01v8 at 1/0.5 um, nfet_01v8_lvt at
+0.42/0.15 um and pfet_01v8 at 2/1 um a finger. Every case builds, holds
+its dummies at the ends and none inside, and ends every run on a source
+or on a drain at its island's end, which is a break or a strip's end
+without a dummy. In 711 cases every output's centroid lies within one
+finger pitch of the reference's (run W2). The nine misses are listed in
+the test, which fails if the misses change, and stand on the pending
+list as one row. They are the mirrors 1:1:1 with one finger a unit, with
+each of 0, 1 and 2 dummies, on each of the three device kinds. Of three
+single fingers at most two can share a diffusion, so a break always lies
+between the reference and one of its outputs. The table below gives the
+pattern with one dummy and the distance of the farther output from run
+W2.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 22 28 28
 
    * - Device
-     - Pattern of 1:1
+     - Pattern of 1:1:1
      - Output to reference (nm)
      - Finger pitch (nm)
    * - nfet_01v8
-     - ``DA|BD``
+     - ``D|B|AC|D``
      - 1350
      - 790
    * - nfet_01v8_lvt
-     - ``DA|BD``
+     - ``D|B|AC|D``
      - 1000
      - 440
    * - pfet_01v8
-     - ``DA|BD``
+     - ``D|B|AC|D``
      - 1850
      - 1290
 
-The 1:1:1 mirrors draw ``DB|A|CD``, whose outputs lie the same distance
-from the reference on either side. A designer who needs these mirrors
-matched gives each unit two fingers, which the generator draws with all
-centroids on the centre.
+The nearer output, C, lies one finger pitch from the reference. A
+designer who needs these mirrors matched gives each unit two fingers,
+which the generator draws with all centroids on the centre. Until commit
+ab600bc no break was drawn beside a dummy, and the 1:1 mirrors of one
+finger a unit were drawn ``DA|BD``, with the output one break further
+from the reference (run W1).
 
-5.3 Output currents
+5.3 Mirrors without dummies
+---------------------------
+
+With dummies = 0 the strip's ends take drains, which then need no
+break. A 1:1 mirror is drawn ``AB`` with one finger a unit and ``ABBA``
+with two, so the reference's drain lies at the strip's end, beyond the
+gates' poly bar. The drain's met1 strap reaches the bar through an mcon,
+and the bar's li1 is drawn out over that mcon. Until commit ab600bc the
+li1 stopped at the last gate. The mcon's own li1 then lay 60 nm from the
+bar, which broke li.3 and li.6 and left every gate of the mirror open,
+so LVS reported port IN without its gates. The cargo test
+``bare_strip_ties_end_drains_to_the_gates`` draws 1:1 mirrors of one and
+two fingers a unit without dummies on all three device kinds, and
+requires the bar's li1 to be one piece that holds every tie of a
+reference drain. The edge cells of the table below pass drc, lvs, pex,
+lef and rebuilt in run S4, and every mirror of the sweep without dummies
+passes drc and lvs in run SW1 (section 11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - Cell
+     - Pattern
+     - Edge that it signs off
+   * - mirror_n_bare
+     - ``ABBA``
+     - the reference's drains at both ends
+   * - mirror_lvt_bare
+     - ``AB``
+     - the reference's drain at the left end, the output's at the right
+   * - mirror_p_bare
+     - ``AB``
+     - the same in pfet_01v8, in its nwell
+   * - mirror_p_three_outputs
+     - ``AB|CEEC|BA``
+     - three outputs, with the reference's drains at both ends
+
+5.4 Output currents
 -------------------
 
 The mirror bench draws 5 uA out of the diode IN of mirror_p_bias to
@@ -586,7 +633,7 @@ enter the figures, and ff_hot and ff_hot_low give equal figures. Sample
 k uses the same seed at every corner, so the means, all between -0.47 %
 and -0.92 %, come from one draw of mismatch.
 
-5.4 Two rows against one
+5.5 Two rows against one
 ------------------------
 
 No row of the specification judges mirror_p_bias_two_rows, and the mirror
@@ -595,7 +642,7 @@ as measured by no bench. Its output currents were measured on commit
 5be09f2, where mirror_p_bias was drawn in two rows as
 mirror_p_bias_two_rows is now. The table below gives the errors of OUT1
 and OUT2 at each corner from run M2 on that extracted cell, in the form
-of section 5.3.
+of section 5.4.
 
 .. list-table::
    :header-rows: 1
@@ -716,13 +763,107 @@ distance between fingers of one device.
 6. Differential pair
 ====================
 
-A pair is drawn in rows of cross-coupled finger pairs, ABBA over BAAB.
-The generator refuses a pattern whose centroids lie more than one grid
-step from the array centre in x or in y. Both drains and the common
-source have their own met2 track in each row, and met1 columns beside
-the array join the rows. A PMOS pair sits in an nwell with an N+ ring on
-its common source S, so it has no body effect. An NMOS pair has a P+ ring
-on VSS.
+6.1 Design
+----------
+
+A pair is drawn in rows of cross-coupled fingers, ABBA over BAAB.
+Every row holds the same share of each side, and every second row swaps
+A and B. The generator refuses a pattern whose centroids lie more than
+one grid step from the array centre in x or in y. Both drains and the
+common source have their own met2 track in each row, and met1 columns
+beside the array join the rows. A PMOS pair sits in an nwell with an N+
+ring on its common source S, so it has no body effect. An NMOS pair has a
+P+ ring on VSS. Dummies close both ends of every row and are tied to S.
+
+6.2 Row drawings
+----------------
+
+A row is drawn in one of two ways, chosen from the count of fingers a
+side in the row and the number of rows. The table below gives both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Drawing
+     - Example row
+     - Used for
+   * - pairs
+     - ``DAABBBBAAD``
+     - an even count a side in a row. Every run is even and ends on a
+       source shared with its neighbour or with a dummy.
+   * - singles
+     - ``D|ABBA|D``
+     - any other count that has a drawing. The end fingers put their
+       drains at the island's ends, the sources are shared at the middle
+       joints, and a diffusion break separates the island from each
+       dummy.
+
+Over an even number of rows the swapped rows bring both centroids onto
+the centre whatever one row holds, so the pairs drawing serves an even
+count a side and the singles drawing an odd one. An odd number of rows
+leaves one row unswapped, which must then be common-centroid on its own.
+That takes a mirrored row, the pairs drawing for a multiple of four a
+side and the singles drawing for any other even count. The cases below
+are refused with an error that names fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Reason
+   * - fingers a side that do not split evenly over the rows
+     - every row holds the same share of each side
+   * - an odd count a side in each row of an odd number of rows
+     - such a row cannot be mirrored, so it has no common centroid
+
+A pattern given in cells.toml is drawn as it is, diffusion breaks
+included, and held to the same centroid limit. In the singles drawing
+the two sides differ in drain junction. In ``D|ABBA|D`` A owns two drain
+regions at the island's ends, and B one that its two fingers share, so
+the netlist gives D1 twice the drain area and perimeter of D2. The
+sources and the gates are the same on both sides.
+
+diffpair_p_two_fingers is the pair of 2 fingers a side in one row,
+pfet_01v8 at W = 5.95 um and L = 1 um, drawn ``D|ABBA|D``. The generator
+reports 0 nm of centroid error for both sides in x and in y (run B5).
+
+6.3 Sweep
+---------
+
+The cargo test ``pair_sweep`` in ``tests/diffpair.rs`` draws 144 pairs
+with the default pattern. They are 1 to 8 fingers a side in 1, 2 and 4
+rows, with 1 and 2 dummies, on nfet_01v8 at 1/0.5 um, nfet_01v8_lvt at
+0.42/0.15 um and pfet_01v8 at 2/1 um a finger. The test requires every
+accepted pair to hold both centroids within one grid step in x and in
+y, to end every run on a source or at its island's end, and to give each
+side its whole finger count in the netlist. It requires every refused
+pair to name fingers, and the refused counts to be the listed ones. Run
+P1 accepted 60 pairs and refused 84. The table below gives the counts
+a side that each number of rows refuses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Rows
+     - Refused fingers a side
+     - Reason
+   * - 1
+     - 1, 3, 5, 7
+     - an odd count in one row
+   * - 2
+     - 1, 3, 5, 7
+     - the count does not split evenly over 2 rows
+   * - 4
+     - 1, 2, 3, 5, 6, 7
+     - the count does not split evenly over 4 rows
+
+Of these, 2 and 6 a side in 4 rows have a common-centroid drawing with
+rows of unequal shares, such as one finger a row in the order A, B, B, A
+from the bottom. The primitive does not draw rows of unequal shares, so
+these counts are refused although a drawing exists.
 
 7. Switch
 =========
@@ -1052,7 +1193,44 @@ case just past each tolerance. The AC run of cap_hand.py was compared
 once with the area and perimeter formula on one 10 um unit, where it
 gave 206.0 fF against 207.6 fF from the formula.
 
-10. Open items
+10. Sweep of the generators
+===========================
+
+``make sweep`` is a study outside CI. It builds every case of both
+cargo sweeps that the generators accept, the 720 mirrors of section 5.2
+and the 60 accepted pairs of section 6.3, with examples/sweep.rs, which
+reads the same case lists as the tests. It then runs ``signoff run
+--only drc,lvs`` on all of them in one configuration, written into
+build/sweep. The table below gives the counts of run SW1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 18 18
+
+   * - Sweep
+     - Cases
+     - Built
+     - Refused
+     - drc passed
+     - lvs passed
+   * - mirror
+     - 720
+     - 720
+     - 0
+     - 720
+     - 720
+   * - pair
+     - 144
+     - 60
+     - 84
+     - 60
+     - 60
+
+Every parameter set of both sweeps therefore either passes drc and lvs
+or is refused with an error that names fingers. The run took 297 s of
+drc and 129 s of lvs on four cores.
+
+11. Open items
 ==============
 
 The primitives configuration holds no row on the pending list, and run
@@ -1065,15 +1243,23 @@ in the check's tests. The mirror bench holds the outputs at V(IN) in the
 same way, so it cannot see that fault either, and its rows never see the
 output voltages that M5 and M7 have in the Miller amplifier.
 
-The automatic pattern leaves the outputs of a 1:1 or 1:1:1 mirror with
-one finger a unit more than one finger pitch from the reference. These
-are the six listed misses of section 5.2.
+The automatic pattern leaves the outputs of a 1:1:1 mirror with one
+finger a unit more than one finger pitch from the reference. These are
+the nine listed misses of section 5.2, which stand on the pending list
+as the row miss:mirror_pattern_sweep:one_finger_equal_units.
+
+The pair refuses 2 and 6 fingers a side in 4 rows, although rows of
+unequal shares would draw them common-centroid (section 6.3).
+
+The sweep of section 10 signs off the generators in drc and lvs only,
+and only at the sizes of its three device kinds. Its cells pass no pex,
+lef or bench.
 
 The mirror rows judge the band of 40 fixed seeds, and that band moves
 with the draw. At ff_cold mirror_p_bias gives -11.00 % with 40 samples
 in run S3 and -9.95 % with 200 in run M4, while the two-row drawing gave
 -7.35 % with 40 samples in run M2 and +10.13 % with 200 in run M3
-(section 5.4). A 40-sample figure can thus lie on either side of the
+(section 5.5). A 40-sample figure can thus lie on either side of the
 spread that 200 samples find.
 
 No bench measures mirror_p_bias_two_rows, so run S3 passes its drc,

@@ -1,6 +1,6 @@
 # Lisma
 
-Lisma is a Rust library of parameterised analog layout primitives for the sky130A process: current mirror, common-centroid differential pair, cap_mim_m3_1 unit array, switch array in nfet_01v8_lvt or nfet_01v8, guard ring and tap strap. Two error amplifiers for the regulation loop of an indoor-photovoltaic power management unit are built only from these primitives. Each cell is written as GDS (through gds21), LEF (through lef21) and a SPICE subcircuit from the crate's own netlister, all three from one cell description.
+Lisma is a Rust library of parameterised analog layout primitives for the sky130A process: current mirror, common-centroid differential pair, cap_mim_m3_1 unit array, switch array in nfet_01v8_lvt or nfet_01v8, guard ring and tap strap. Two error amplifiers for the regulation loop of an indoor-photovoltaic power management unit are built only from these primitives: the two-stage Miller amplifier, which is laid out and signed off, and a folded cascode, which is not built yet and stands on the pending list. Each cell is written as GDS (through gds21), LEF (through lef21) and a SPICE subcircuit from the crate's own netlister, all three from one cell description.
 
 ## 1. Use
 
@@ -23,6 +23,8 @@ After the sign-off, `make hand` compares two kinds of figure that `signoff` does
 `make bode` draws the Bode plot of the Miller datasheet. It runs the bode bench, benches/bode.sp, with `signoff sim signoff/miller.toml bode --corner CORNER --samples 0` at tt and at ff_cold on the extracted netlist, which `signoff sim` extracts by itself, and doc/bode_plot.py draws doc/miller_amp_bode.svg from the loop gain files that the bench writes. An XML comment in the SVG names the script, the command and the commit of the run. No row of the specification reads the bench, so `signoff run` notes it as not run. `make test` holds the script to a two-pole loop whose crossing and margin follow from the closed form, and to refused inputs (tests/test_bode_plot.py).
 
 `signoff sim signoff/primitives.toml gate_cap --corner tt` gives the boost switch's gate capacitance and gate charge on its extracted netlist. No row of the specification judges them, so `signoff run` notes the bench as not run.
+
+`make sweep` is a study outside CI. It builds every mirror and pair of the generators' cargo sweeps that the generators accept, 720 mirrors and 60 pairs, into build/sweep with examples/sweep.rs, and runs `signoff run --only drc,lvs` on them in one configuration that it writes there. It takes about seven minutes on four cores, and the primitives datasheet gives the counts of its last run.
 
 `make views` copies the built LEF into lef/, where it is committed. `make test` has OpenROAD read every committed view after the kit's technology LEF, through checks/lef_read.py. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
 
