@@ -24,8 +24,9 @@ cell of taps alone holds no device for LVS.
 
 Every figure in sections 4 to 10 comes from one of the runs below. Runs
 B2, S2 and H2 were made on commit 5e60d30, runs B4, S3 and H3 on commit
-87548ad, and runs W1, M1, G1, B3 and M2 to M4 on the commits that they
-name. The design attempts of sections 7.2 and 8.2 were made in a scratch
+87548ad, runs B5, W2, P1 and SW1 on commit ab600bc, run S4 on commit
+4830ddb, and runs W1, M1, G1, B3 and M2 to M4 on the commits that they
+name. Commit 4830ddb changes no generator and no cell of commit ab600bc. The design attempts of sections 7.2 and 8.2 were made in a scratch
 copy or a working tree with ``signoff extract`` and ngspice at tt and
 27 C, on the commits that they name. Runs B4, S3 and H3 give the same
 figures as runs B2, S2 and H2 for every cell that commits 8219cca and
@@ -106,6 +107,29 @@ figures as runs B2, S2 and H2 for every cell that commits 8219cca and
        and switch_boost. Its last step, ``make wiring-read``, reads the
        wiring of the extracted Miller amplifier, whose figures this
        datasheet does not give.
+   * - B5
+     - ``lisma build`` (``make cells``)
+     - No corner, on commit ab600bc. Patterns, centroid errors and offsets
+       of the edge cells of sections 5.3 and 6.2.
+   * - W2
+     - ``cargo test --release --test mirror automatic_pattern_sweep --
+       --nocapture``
+     - No corner, on commit ab600bc. Patterns and centroid spreads of the
+       720 mirrors of the automatic pattern's sweep.
+   * - P1
+     - ``cargo test --release --test diffpair pair_sweep -- --nocapture``
+     - No corner, on commit ab600bc. Accepted and refused pairs of the
+       144 cases of the pair's sweep.
+   * - SW1
+     - ``make sweep``, pinned to four cores
+     - No corner, on commit ab600bc. drc and lvs of every accepted case of
+       both sweeps, 780 cells. The run ended in SIGNOFF PARTIAL with both
+       checks passed.
+   * - S4
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit 4830ddb, seventeen cells. Extraction at
+       typical gives area and wiring capacitance, and the benches run as
+       in run S3. The run ended in SIGNOFF PASS.
 
 3. Cells
 ========
@@ -153,6 +177,26 @@ signed off as a primitive size, and no block uses it.
      - mirror
      - nfet_01v8_lvt
      - W 1 um, L 0.5 um, 1 finger a unit, ratio 1:3, automatic pattern
+   * - mirror_n_bare
+     - mirror
+     - nfet_01v8
+     - W 1 um, L 0.5 um, 2 fingers a unit, ratio 1:1, no dummies,
+       automatic pattern
+   * - mirror_lvt_bare
+     - mirror
+     - nfet_01v8_lvt
+     - W 4.1 um, L 2.5 um, 1 finger a unit, ratio 1:1, no dummies,
+       automatic pattern
+   * - mirror_p_bare
+     - mirror
+     - pfet_01v8
+     - W 2 um, L 1 um, 1 finger a unit, ratio 1:1, no dummies, automatic
+       pattern
+   * - mirror_p_three_outputs
+     - mirror
+     - pfet_01v8
+     - W 2 um, L 1 um, 2 fingers a unit, ratio 1:1:1:1, no dummies,
+       automatic pattern
    * - diffpair_p_input
      - diffpair
      - pfet_01v8
@@ -161,6 +205,10 @@ signed off as a primitive size, and no block uses it.
      - diffpair
      - nfet_01v8
      - W 2 um, L 0.5 um, 4 fingers a side in 2 rows
+   * - diffpair_p_two_fingers
+     - diffpair
+     - pfet_01v8
+     - W 5.95 um, L 1 um, 2 fingers a side in 1 row
    * - switch_boost
      - switch
      - nfet_01v8_lvt
@@ -182,11 +230,11 @@ signed off as a primitive size, and no block uses it.
 =========================
 
 Every cell passed drc (the kit's KLayout deck and Magic's full rules),
-lvs, pex, lef and rebuilt in run S3, which also caught both faults of the
-configuration. Runs S2 and M2 had passed the same checks on the cells of
-their commits. The table below gives each cell's size from its LEF, its
-area, and the wiring capacitance that extraction found, all from run
-S3.
+lvs, pex, lef and rebuilt in run S4, which also caught both faults of the
+configuration. Runs S2, S3 and M2 had passed the same checks on the cells
+of their commits. The table below gives each cell's size from its LEF,
+its area, and the wiring capacitance that extraction found, all from run
+S4. Run S3 gave the same figures for the twelve cells that it held.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +275,26 @@ S3.
      - 43.7
      - 2.8
      - IN OUT VSS
+   * - mirror_n_bare
+     - 5.52 x 5.68
+     - 31.4
+     - 2.7
+     - IN OUT VSS
+   * - mirror_lvt_bare
+     - 7.94 x 8.78
+     - 69.7
+     - 4.1
+     - IN OUT VSS
+   * - mirror_p_bare
+     - 5.05 x 6.79
+     - 34.3
+     - 7.7
+     - IN OUT VDD
+   * - mirror_p_three_outputs
+     - 13.91 x 7.99
+     - 111.1
+     - 26.5
+     - IN OUT1 OUT2 OUT3 VDD
    * - diffpair_p_input
      - 18.06 x 30.17
      - 544.9
@@ -237,6 +305,11 @@ S3.
      - 137.6
      - 16.2
      - D1 D2 G1 G2 S VSS
+   * - diffpair_p_two_fingers
+     - 14.02 x 12.00
+     - 168.2
+     - 34.0
+     - D1 D2 G1 G2 S
    * - switch_boost
      - 14.68 x 12.95
      - 190.1
@@ -260,7 +333,11 @@ S3.
 
 The generator's centroid error is 0 nm for every device of every pair,
 for every group of both arrays and for every device of every mirror but
-mirror_lvt_x3, whose offsets section 5.2 gives (runs B2 and B4). The
+mirror_lvt_x3, whose offsets section 5.2 gives (runs B2 and B4), and
+mirror_lvt_bare and mirror_p_bare. Their ``AB`` puts each device half a
+finger pitch off the centre, -1395 and +1395 nm at a pitch of 2790 nm
+and -645 and +645 nm at 1290 nm, so each output lies one finger pitch
+from its reference (run B5). The
 devices of mirror_p_bias_two_rows are also 0 nm off the centre in x and
 in y (run B4), as those of mirror_p_bias in two rows were in run B3.
 
@@ -1234,7 +1311,7 @@ drc and 129 s of lvs on four cores.
 ==============
 
 The primitives configuration holds no row on the pending list, and run
-S3 ended in SIGNOFF PASS. The items below are known weaknesses that no
+S4 ended in SIGNOFF PASS. The items below are known weaknesses that no
 row or check of this configuration catches.
 
 The mirror ratio check passes an output whose gate sits on its own drain,
@@ -1250,6 +1327,12 @@ as the row miss:mirror_pattern_sweep:one_finger_equal_units.
 
 The pair refuses 2 and 6 fingers a side in 4 rows, although rows of
 unequal shares would draw them common-centroid (section 6.3).
+
+No bench measures the four mirrors without dummies, so run S4 passes
+their drc, lvs, pex, lef and rebuilt items but measures none of their
+output currents. Their strips have no dummy at either end, so the end
+fingers see other surroundings than the inner ones, which the kit's
+models do not simulate.
 
 The sweep of section 10 signs off the generators in drc and lvs only,
 and only at the sizes of its three device kinds. Its cells pass no pex,
