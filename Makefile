@@ -97,8 +97,10 @@ signoff: cells xschem
 # The ron check reads the figure of the last primitives sign-off, so it runs
 # after `make signoff`; the capacitor check extracts its cells itself. The
 # wiring reader of the amplifier's extracted nets follows. The stretch-row
-# check runs last and reads the report of every configuration in CONFIGS.
+# check runs last and reads the configuration and the report of every
+# configuration in CONFIGS.
 CAP_CELLS       := cap_miller cap_2x2
+STRETCH_CONFIGS := $(CONFIGS:%=--config signoff/%.toml)
 STRETCH_REPORTS := $(CONFIGS:%=build/signoff/%/report.json)
 
 hand: cells xschem
@@ -109,7 +111,7 @@ hand: cells xschem
 		$(PYTHON) checks/cap_hand.py build/report/$$cell.txt build/extracted/$$cell.spice || exit 1; \
 	done
 	$(MAKE) --no-print-directory wiring-read
-	$(PYTHON) checks/stretch_rows.py signoff/pending $(STRETCH_REPORTS)
+	$(PYTHON) checks/stretch_rows.py $(STRETCH_CONFIGS) signoff/pending $(STRETCH_REPORTS)
 
 # ---- Wiring of the extracted layout -----------------------------------------
 

@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# stretch_rows.py   Reported stretch rows against the pending list
+# stretch_rows.py   Stretch rows of specification, report and pending list
 # -----------------------------------------------------------------------------
 
 import argparse
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
-from typing import Dict, List, NamedTuple, Optional, Sequence, Tuple
+from typing import Dict, List, NamedTuple, Optional, Sequence, Set, Tuple
 
 import check_command
 from check_command import Verdict
@@ -54,6 +55,13 @@ class Report(NamedTuple):
 
 class Pending(NamedTuple):
     rows:          Optional[List[PendingRow]]
+    faults:        List[str]
+
+
+class Configuration(NamedTuple):
+    path:          Path
+    configuration: str
+    rows:          Optional[List[str]]
     faults:        List[str]
 
 
@@ -124,6 +132,118 @@ def read_report(path: Path) -> Report:
     return Report(path, name, rows, [])
 
 
+# ---- Specification ----------------------------------------------------------
+
+def read_toml(path: Path) -> Tuple[Optional[dict], Optional[str]]:
+    """One TOML file as a table, or the reason it can't be read."""
+    if not path.is_file():
+        return None, "does not exist"
+    try:
+        return tomllib.loads(path.read_text(encoding="utf-8")), None
+    except (OSError, UnicodeDecodeError) as error:
+        return None, f"is not readable: {error}"
+    except tomllib.TOMLDecodeError as error:
+        return None, f"is not readable TOML: {error}"
+
+
+def included_paths(data: dict) -> Tuple[List[str], Optional[str]]:
+    """The include key as a list of paths, or the reason it is no such list."""
+    include = data.get("include", [])
+    if isinstance(include, str):
+        include = [include]
+    if not isinstance(include, list) or not all(isinstance(entry, str) and entry
+                                                for entry in include):
+        return [], f"has the include {include!r}, which is no path or list of paths"
+    return include, None
+
+
+def stretch_rows_of(data: dict) -> Tuple[List[str], List[str]]:
+    """Names of the [[spec]] rows of one file that have stretch = true."""
+    spec = data.get("spec", [])
+    if not isinstance(spec, list) or not all(isinstance(row, dict) for row in spec):
+        return [], ["has a spec key that is no list of [[spec]] tables"]
+    names:  List[str] = []
+    faults: List[str] = []
+    for number, row in enumerate(spec, start=1):
+        stretch = row.get("stretch", False)
+        if not isinstance(stretch, bool):
+            faults.append(f"has stretch = {stretch!r} in spec row {number}, "
+                          f"which is neither true nor false")
+            continue
+        if not stretch:
+            continue
+        name = row.get("name")
+        if not isinstance(name, str) or not NAME_PATTERN.fullmatch(name):
+            faults.append(f"has the name {name!r} in stretch row {number}, "
+                          f"which is no row name")
+            continue
+        names.append(name)
+    return names, faults
+
+
+def read_configuration(path: Path, root: Optional[Path] = None) -> Configuration:
+    """The stretch rows of one configuration and of every file it includes."""
+    root     = Path.cwd() if root is None else root
+    fallback = path.stem
+
+    def failed(messages: List[str], name: str = fallback) -> Configuration:
+        return Configuration(path, name, None,
+                             [f"configuration {path}: {message}" for message in messages])
+
+    top, reason = read_toml(path)
+    if top is None:
+        return failed([reason])
+
+    # name
+    name = top.get("name", fallback)
+    if not isinstance(name, str) or not NAME_PATTERN.fullmatch(name):
+        return failed([f"has the name {name!r}, which is no configuration name"])
+
+    # files, depth first in include order
+    rows:   List[str]              = []
+    faults: List[str]              = []
+    holder: Dict[str, str]         = {}
+    read:   Set[Path]              = {path.resolve()}
+    stack:  List[Tuple[str, dict]] = [(str(path), top)]
+    while stack:
+        label, data = stack.pop()
+        subject = "" if label == str(path) else f"{label} "
+
+        # stretch rows
+        names, row_faults = stretch_rows_of(data)
+        faults.extend(subject + fault for fault in row_faults)
+        for row in names:
+            if row in holder:
+                faults.append(f"holds stretch row {row} in {holder[row]} "
+                              f"and again in {label}")
+                continue
+            holder[row] = label
+            rows.append(row)
+
+        # included files
+        include, include_fault = included_paths(data)
+        if include_fault is not None:
+            faults.append(subject + include_fault)
+            continue
+        children: List[Tuple[str, dict]] = []
+        for entry in include:
+            included = root / entry
+            if included.resolve() in read:
+                faults.append(f"{subject}includes {entry}, which is read already")
+                continue
+            read.add(included.resolve())
+            data_included, reason = read_toml(included)
+            if data_included is None:
+                faults.append(f"{subject}includes {entry}, which {reason}")
+                continue
+            children.append((entry, data_included))
+        stack.extend(reversed(children))
+
+    if faults:
+        return failed(faults, name)
+    return Configuration(path, name, rows, [])
+
+
 # ---- Pending list -----------------------------------------------------------
 
 def read_pending(path: Path) -> Pending:
@@ -179,10 +299,22 @@ def counted(count: int, noun: str) -> str:
     return f"{count} {noun}" + ("" if count == 1 else "s")
 
 
-def judge(pending: Pending, reports: Sequence[Report]) -> Verdict:
-    """Each reported stretch row against the pending list, and back."""
+def judge(pending: Pending, reports: Sequence[Report],
+          configurations: Sequence[Configuration]) -> Verdict:
+    """Each specified and reported stretch row against the pending list."""
     faults: List[str] = list(pending.faults)
     lines:  List[str] = []
+
+    # configurations by name
+    configured: Dict[str, Configuration] = {}
+    for configuration in configurations:
+        faults.extend(configuration.faults)
+        if configuration.configuration in configured:
+            faults.append(f"configuration {configuration.path}: configuration "
+                          f"{configuration.configuration} is also given by "
+                          f"{configured[configuration.configuration].path}")
+            continue
+        configured[configuration.configuration] = configuration
 
     # reports by configuration
     by_name: Dict[str, Report] = {}
@@ -234,6 +366,33 @@ def judge(pending: Pending, reports: Sequence[Report]) -> Verdict:
             faults.append(f"{key} (pending line {row.line_number}) names no "
                           f"stretch row of the report of {row.configuration}")
 
+    # specification against report
+    # An unread configuration or report is a fault of its own and is left
+    # uncompared, so that one bad file gives one fault.
+    for name, configuration in configured.items():
+        report = by_name.get(name)
+        if configuration.rows is None or (report is not None and report.rows is None):
+            continue
+        if report is None:
+            faults.append(f"configuration {configuration.path}: {name} has no "
+                          f"report among those given")
+            continue
+        noted = [row.row for row in report.rows]
+        for row in configuration.rows:
+            if row not in noted:
+                faults.append(f"{FAMILY}:{name}:{row} is a stretch row of "
+                              f"{configuration.path} and the report {report.path} "
+                              f"does not note it")
+        for row in noted:
+            if row not in configuration.rows:
+                faults.append(f"{FAMILY}:{name}:{row} is noted by the report "
+                              f"{report.path} and is no stretch row of "
+                              f"{configuration.path}")
+    for name, report in by_name.items():
+        if report.rows is not None and name not in configured:
+            faults.append(f"report {report.path}: {name} has no configuration "
+                          f"file among those given")
+
     # table
     if table:
         widths = [max(len(entry[column]) for entry in table) for column in range(3)]
@@ -256,35 +415,54 @@ def judge(pending: Pending, reports: Sequence[Report]) -> Verdict:
 
 # ---- Command line -----------------------------------------------------------
 
-DESCRIPTION = ("Hold the stretch rows that signoff reports against the "
-               "stretch:NAME:ROW rows of the pending list.")
+USAGE = ("stretch_rows.py [-h] --config CONFIG [--config CONFIG ...] "
+         "pending report [report ...]")
+
+DESCRIPTION = """\
+Hold the stretch rows of each configuration's specification against the
+stretch rows that signoff reports, and the missed ones against the
+stretch:NAME:ROW rows of the pending list."""
 
 EPILOG = """\
+Each configuration is one signoff/NAME.toml, read with every file that its
+include key names, and further files that those include, by paths from the
+current folder. Its name is the file's name key, or else its stem. Its
+stretch rows are the [[spec]] rows with stretch = true.
+
 Each report is one configuration's build/signoff/NAME/report.json. Its name
-is the report's name key, or else the folder NAME. The stretch rows are the
+is the report's name key, or else the folder NAME. Its stretch rows are the
 notes of its spec check that begin with "stretch row", each met or missed as
-signoff judged it. A missed row needs a stretch:NAME:ROW row in the pending
-list, and such a row must name a missed stretch row of a given report. A
-missing, garbled or incomplete report and an unparsed pending line fail.
-Rows of other families are parsed as NAME:CHECK[:ITEM] and left alone.
-Exit 0 on PASS, 1 on FAIL, 2 on a usage error."""
+signoff judged it.
+
+Each configuration needs one report and each report one configuration, and
+the report must note every stretch row of the specification and no other.
+A missed row needs a stretch:NAME:ROW row in the pending list, and such a
+row must name a missed stretch row of a given report. A missing, garbled or
+incomplete configuration, included file or report and an unparsed pending
+line fail. Rows of other families are parsed as NAME:CHECK[:ITEM] and left
+alone. Exit 0 on PASS, 1 on FAIL, 2 on a usage error."""
 
 
 def argument_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
-        prog="stretch_rows.py", description=DESCRIPTION, epilog=EPILOG,
+        prog="stretch_rows.py", usage=USAGE, description=DESCRIPTION, epilog=EPILOG,
         formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--config", type=Path, action="append", required=True,
+                        metavar="CONFIG", dest="configurations",
+                        help="one configuration, for example signoff/miller.toml; "
+                             "given once for each configuration")
     parser.add_argument("pending", type=Path,
                         help="pending list, for example signoff/pending")
-    parser.add_argument("reports", type=Path, nargs="+",
+    parser.add_argument("reports", type=Path, nargs="+", metavar="report",
                         help="signoff reports, for example build/signoff/miller/report.json")
     return parser
 
 
 def check(arguments: argparse.Namespace) -> Verdict:
-    pending = read_pending(arguments.pending)
-    reports = [read_report(path) for path in arguments.reports]
-    return judge(pending, reports)
+    pending        = read_pending(arguments.pending)
+    reports        = [read_report(path) for path in arguments.reports]
+    configurations = [read_configuration(path) for path in arguments.configurations]
+    return judge(pending, reports, configurations)
 
 
 def main(argv: Sequence[str]) -> int:

@@ -1,10 +1,12 @@
 # -----------------------------------------------------------------------------
-# test_stretch_rows.py   Reports, pending lines and judging of stretch_rows
+# test_stretch_rows.py   Specifications, reports and pending lines of stretch_rows
 # -----------------------------------------------------------------------------
 
 # The inputs are tests/cases/stretch_rows_*, written here. The reports follow
 # the shape of signoff's report.json, whose spec check lists each stretch row
-# as a note. A pending list has no comment syntax, so the cases' own rows say
+# as a note. The configurations and limits files are small TOML files whose
+# includes are paths from the project's root, so they are read from there. A
+# pending list has no comment syntax, so the cases' own rows say
 # "(test input)" in their reasons.
 
 import json
@@ -22,16 +24,37 @@ PRIMITIVES   = CASES / "stretch_rows_primitives.json"
 MET_FIRST    = CASES / "stretch_rows_miller_met_first.json"
 MISSED_FIRST = CASES / "stretch_rows_miller_missed_first.json"
 CLEAN        = CASES / "stretch_rows_clean.pending"
+UNLISTED     = CASES / "stretch_rows_unlisted.pending"
+
+PRIMITIVES_CONFIGURATION = CASES / "stretch_rows_primitives.toml"
+MILLER_CONFIGURATION     = CASES / "stretch_rows_miller.toml"
+UNNAMED_CONFIGURATION    = CASES / "stretch_rows_unnamed" / "miller.toml"
+UNREPORTED_ROW           = CASES / "stretch_rows_unreported_row.toml"
+AREA_BINDING             = CASES / "stretch_rows_area_binding.toml"
+CASE_CONFIGURATIONS      = {"primitives": PRIMITIVES_CONFIGURATION,
+                            "miller":     MILLER_CONFIGURATION}
 
 sys.path.insert(0, str(SCRIPT.parent))
 import stretch_rows  # noqa: E402
 
 
-def run(pending, *reports):
-    """Judge one pending list against the given reports."""
-    return stretch_rows.judge(stretch_rows.read_pending(Path(pending)),
-                              [stretch_rows.read_report(Path(report))
-                               for report in reports])
+def configuration(path):
+    """One configuration, its includes read from the project's root."""
+    return stretch_rows.read_configuration(Path(path), PROJECT_ROOT)
+
+
+def run(pending, *reports, configurations=None):
+    """Judge one pending list against the given reports and configurations.
+
+    Without configurations, the case configuration of each configuration
+    that the reports name is given once."""
+    read = [stretch_rows.read_report(Path(report)) for report in reports]
+    if configurations is None:
+        names = dict.fromkeys(report.configuration for report in read)
+        configurations = [CASE_CONFIGURATIONS[name] for name in names
+                          if name in CASE_CONFIGURATIONS]
+    return stretch_rows.judge(stretch_rows.read_pending(Path(pending)), read,
+                              [configuration(path) for path in configurations])
 
 
 def faults(verdict):
@@ -185,7 +208,7 @@ def test_name_comes_from_the_folder_when_the_report_has_none():
     report = stretch_rows.read_report(CASES / "stretch_rows_unnamed" / "miller" / "report.json")
     assert report.configuration == "miller"
     assert [(row.row, row.state) for row in report.rows] == [("cmrr", "missed")]
-    assert run(CLEAN, report.path).passed
+    assert run(CLEAN, report.path, configurations=[UNNAMED_CONFIGURATION]).passed
 
 
 def test_name_of_the_report_comes_before_the_folder(tmp_path):
@@ -239,10 +262,178 @@ def test_row_reported_twice_fails(tmp_path):
 def test_report_without_stretch_rows_passes_an_empty_list(tmp_path):
     path    = tmp_path / "pending"
     path.write_text("folded:*   not built yet\n")
-    verdict = run(path, miller_report(tmp_path, ["not run, as no row uses them: bode"]))
+    empty   = tmp_path / "miller.toml"
+    empty.write_text("")
+    verdict = run(path, miller_report(tmp_path, ["not run, as no row uses them: bode"]),
+                  configurations=[empty])
     assert verdict.passed
     assert verdict.lines == ["no stretch row was reported",
                              "stretch rows PASS: 0 rows in 1 report, 0 missed and listed"]
+
+
+# ---- Specification against report ------------------------------------------
+
+def test_case_configurations_hold_their_stretch_rows():
+    primitives = configuration(PRIMITIVES_CONFIGURATION)
+    miller     = configuration(MILLER_CONFIGURATION)
+    assert (primitives.configuration, primitives.rows, primitives.faults) == \
+        ("primitives", ["switch_ron"], [])
+    # cmrr in the included limits, then area in the file that they include
+    assert (miller.configuration, miller.rows, miller.faults) == ("miller", ["cmrr", "area"], [])
+
+
+def test_configuration_name_comes_from_the_stem_without_a_name_key():
+    unnamed = configuration(UNNAMED_CONFIGURATION)
+    assert (unnamed.configuration, unnamed.rows) == ("miller", ["cmrr"])
+
+
+@pytest.mark.parametrize("report", [MET_FIRST, MISSED_FIRST])
+def test_stretch_row_that_the_report_does_not_note_fails(report):
+    verdict = run(CLEAN, PRIMITIVES, report,
+                  configurations=[PRIMITIVES_CONFIGURATION, UNREPORTED_ROW])
+    assert not verdict.passed
+    assert faults(verdict) == [f"fault: stretch:miller:input_noise is a stretch row of "
+                               f"{UNREPORTED_ROW} and the report {report} does not note it"]
+
+
+@pytest.mark.parametrize("report", [MET_FIRST, MISSED_FIRST])
+def test_reported_row_that_the_specification_does_not_hold_fails(report):
+    verdict = run(CLEAN, PRIMITIVES, report,
+                  configurations=[PRIMITIVES_CONFIGURATION, AREA_BINDING])
+    assert not verdict.passed
+    assert faults(verdict) == [f"fault: stretch:miller:area is noted by the report "
+                               f"{report} and is no stretch row of {AREA_BINDING}"]
+
+
+@pytest.mark.parametrize("report", [MET_FIRST, MISSED_FIRST])
+@pytest.mark.parametrize("limits, rows", [("area_first", ["area", "cmrr"]),
+                                          ("cmrr_first", ["cmrr", "area"])])
+def test_two_stretch_rows_pass_in_either_order(report, limits, rows):
+    path = CASES / f"stretch_rows_{limits}.toml"
+    assert configuration(path).rows == rows
+    verdict = run(CLEAN, report, configurations=[path])
+    assert verdict.passed
+    assert verdict.lines[-1] == ("stretch rows PASS: 2 rows in 1 report, "
+                                 "1 missed and listed")
+
+
+def test_configuration_without_report_fails():
+    verdict = run(UNLISTED, PRIMITIVES,
+                  configurations=[PRIMITIVES_CONFIGURATION, MILLER_CONFIGURATION])
+    assert not verdict.passed
+    assert faults(verdict) == [f"fault: configuration {MILLER_CONFIGURATION}: miller "
+                               f"has no report among those given"]
+
+
+def test_report_without_configuration_fails():
+    verdict = run(CLEAN, PRIMITIVES, MET_FIRST, configurations=[PRIMITIVES_CONFIGURATION])
+    assert not verdict.passed
+    assert faults(verdict) == [f"fault: report {MET_FIRST}: miller has no "
+                               f"configuration file among those given"]
+
+
+def test_two_configurations_of_one_name_fail():
+    verdict = run(CLEAN, PRIMITIVES, MET_FIRST,
+                  configurations=[PRIMITIVES_CONFIGURATION, MILLER_CONFIGURATION,
+                                  CASES / "stretch_rows_area_first.toml"])
+    assert not verdict.passed
+    assert len(faults(verdict)) == 1
+    assert "configuration miller is also given by" in faults(verdict)[0]
+
+
+# ---- Configurations ---------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("stretch_rows_absent.toml",           ": does not exist"),
+    ("stretch_rows_garbled.toml",          ": is not readable TOML"),
+    ("stretch_rows_missing_include.toml",  ": includes tests/cases/stretch_rows_absent."
+                                           "limits.toml, which does not exist"),
+    ("stretch_rows_garbled_include.toml",  ": includes tests/cases/stretch_rows_garbled."
+                                           "toml, which is not readable TOML"),
+])
+def test_bad_configuration_fails(case, message):
+    path    = CASES / case
+    verdict = run(CLEAN, PRIMITIVES, MET_FIRST,
+                  configurations=[PRIMITIVES_CONFIGURATION, path])
+    assert not verdict.passed
+    assert faults(verdict)[0].startswith(f"fault: configuration {path}{message}")
+    assert verdict.lines[-1].startswith("stretch rows FAIL")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('include = 5',                                   "which is no path or list of paths"),
+    ('include = [""]',                                "which is no path or list of paths"),
+    ('include = ["a.toml", 5]',                       "which is no path or list of paths"),
+    ('name = 7',                                      "no configuration name"),
+    ('name = "mil ler"',                              "no configuration name"),
+    ('spec = 5',                                      "no list of [[spec]] tables"),
+    ('spec = [5]',                                    "no list of [[spec]] tables"),
+    ('[[spec]]\nname = "cmrr"\nstretch = "yes"',      "neither true nor false"),
+    ('[[spec]]\nname = "cmrr"\nstretch = 1',          "neither true nor false"),
+    ('[[spec]]\nstretch = true',                      "which is no row name"),
+    ('[[spec]]\nname = "cm rr"\nstretch = true',      "which is no row name"),
+    ('[[spec]]\nname = "cmrr"\nstretch = true\n'
+     '[[spec]]\nname = "cmrr"\nstretch = true',       "and again in"),
+])
+def test_configuration_that_is_not_understood_fails(tmp_path, text, message):
+    path = tmp_path / "miller.toml"
+    path.write_text(text + "\n")
+    read = configuration(path)
+    assert read.rows is None
+    assert message in read.faults[0]
+
+
+def test_unreadable_configuration_fails(tmp_path):
+    path = tmp_path / "miller.toml"
+    path.write_bytes(b'name = "miller"\xff\n')
+    read = configuration(path)
+    assert read.rows is None
+    assert read.configuration == "miller"
+    assert "is not readable" in read.faults[0]
+
+
+def test_configuration_that_includes_itself_fails(tmp_path):
+    path = tmp_path / "miller.toml"
+    path.write_text(f'include = "{path}"\n')
+    read = configuration(path)
+    assert read.rows is None
+    assert read.faults == [f"configuration {path}: includes {path}, which is read already"]
+
+
+def test_include_cycle_fails(tmp_path):
+    first, second = tmp_path / "first.toml", tmp_path / "second.toml"
+    first.write_text(f'include = "{second}"\n')
+    second.write_text(f'include = "{first}"\n')
+    assert configuration(first).faults == [f"configuration {first}: {second} includes "
+                                           f"{first}, which is read already"]
+
+
+def test_missing_file_included_by_an_included_file_fails(tmp_path):
+    top, middle = tmp_path / "miller.toml", tmp_path / "miller.limits.toml"
+    top.write_text(f'include = "{middle}"\n')
+    middle.write_text(f'include = ["{CASES / "stretch_rows_miller_area.limits.toml"}", '
+                      f'"{tmp_path / "absent.toml"}"]\n')
+    read = configuration(top)
+    assert read.rows is None
+    assert read.faults == [f"configuration {top}: {middle} includes "
+                           f"{tmp_path / 'absent.toml'}, which does not exist"]
+
+
+def test_stretch_row_held_by_two_files_fails(tmp_path):
+    path = tmp_path / "miller.toml"
+    path.write_text(f'include = "tests/cases/stretch_rows_miller.limits.toml"\n\n'
+                    f'[[spec]]\nname = "area"\nstretch = true\n')
+    read = configuration(path)
+    assert read.faults == [f"configuration {path}: holds stretch row area in {path} "
+                           f"and again in tests/cases/stretch_rows_miller_area.limits.toml"]
+
+
+def test_unread_configuration_is_not_compared():
+    # miller's configuration fails on its include, so its report is not compared
+    verdict = run(CLEAN, PRIMITIVES, MET_FIRST,
+                  configurations=[PRIMITIVES_CONFIGURATION,
+                                  CASES / "stretch_rows_garbled_include.toml"])
+    assert len(faults(verdict)) == 1
 
 
 # ---- Pending lines ----------------------------------------------------------
@@ -293,19 +484,24 @@ def test_blank_lines_are_skipped(tmp_path):
 
 # ---- Command line -----------------------------------------------------------
 
+CASE_OPTIONS = ["--config", PRIMITIVES_CONFIGURATION, "--config", MILLER_CONFIGURATION]
+
+
 def command(*arguments):
+    # The includes of the cases are paths from the project's root.
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True, timeout=60,
+                          cwd=PROJECT_ROOT)
 
 
 def test_command_passes_the_clean_case():
-    result = command(CLEAN, PRIMITIVES, MET_FIRST)
+    result = command(*CASE_OPTIONS, CLEAN, PRIMITIVES, MET_FIRST)
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1].startswith("stretch rows PASS")
 
 
 def test_command_fails_with_one_line_per_fault():
-    result = command(CASES / "stretch_rows_unlisted.pending", PRIMITIVES,
+    result = command(*CASE_OPTIONS, CASES / "stretch_rows_unlisted.pending", PRIMITIVES,
                      MET_FIRST, CASES / "stretch_rows_garbled.json")
     lines  = result.stdout.splitlines()
     assert result.returncode == 1
@@ -314,4 +510,15 @@ def test_command_fails_with_one_line_per_fault():
 
 
 def test_command_without_a_report_is_a_usage_error():
-    assert command(CLEAN).returncode == 2
+    assert command(*CASE_OPTIONS, CLEAN).returncode == 2
+
+
+def test_command_without_a_configuration_is_a_usage_error():
+    assert command(CLEAN, PRIMITIVES, MET_FIRST).returncode == 2
+
+
+def test_command_fails_on_a_stretch_row_that_the_report_does_not_note():
+    result = command("--config", PRIMITIVES_CONFIGURATION, "--config", UNREPORTED_ROW,
+                     CLEAN, PRIMITIVES, MET_FIRST)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == "stretch rows FAIL: 1 fault"

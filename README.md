@@ -14,7 +14,7 @@ The tests and the sign-off run with:
 
 On its first run `make test` makes a Python environment in .venv and installs pytest there from PyPI, because the system Python refuses pip installs. A Python that already has pytest can be named instead with `TEST_PYTHON=/path/to/python`.
 
-After the sign-off, `make hand` compares two kinds of figure that `signoff` does not simulate again with hand calculations. The capacitance that the generator reports for each MIM array group is held within 10% of an ngspice AC run of the extracted cell (checks/cap_hand.py). The boost switch's on-resistance from the ron bench is held within 20% of its channel resistance from the kit model plus its diffusion contacts (checks/ron_hand.py). `make hand` then runs `make wiring-read`, described below, and ends with the stretch-row check (checks/stretch_rows.py). It reads each stretch row that the last `signoff run` of every configuration in the Makefile's CONFIGS reports as met or missed, and fails when a missed row has no row `stretch:NAME:ROW` in signoff/pending, when such a row names a met row, a row that the report does not hold or a configuration without a report, or when a report or a pending line can't be read. This is the command that the tests and CI run:
+After the sign-off, `make hand` compares two kinds of figure that `signoff` does not simulate again with hand calculations. The capacitance that the generator reports for each MIM array group is held within 10% of an ngspice AC run of the extracted cell (checks/cap_hand.py). The boost switch's on-resistance from the ron bench is held within 20% of its channel resistance from the kit model plus its diffusion contacts (checks/ron_hand.py). `make hand` then runs `make wiring-read`, described below, and ends with the stretch-row check (checks/stretch_rows.py). For every configuration in the Makefile's CONFIGS it reads the stretch rows of the specification, which are the rows with `stretch = true` in signoff/NAME.toml and in every file that it includes, and compares them with the stretch rows that the last `signoff run` reports as met or missed. It fails when the report leaves out a stretch row of the specification or notes one that the specification does not hold, when a configuration has no report or a report has no configuration, when a missed row has no row `stretch:NAME:ROW` in signoff/pending, and when such a row names a met row, a row that the report does not hold or a configuration without a report. It also fails when a configuration, a file that it includes, a report or a pending line can't be read. This is the command that the tests and CI run:
 
     make test signoff hand
 
