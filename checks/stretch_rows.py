@@ -299,33 +299,28 @@ def counted(count: int, noun: str) -> str:
     return f"{count} {noun}" + ("" if count == 1 else "s")
 
 
+def by_configuration(kind: str, inputs: Sequence, faults: List[str]) -> Dict:
+    """Inputs by their configuration's name, each name given once."""
+    named: Dict = {}
+    for given in inputs:
+        faults.extend(given.faults)
+        if given.configuration in named:
+            faults.append(f"{kind} {given.path}: configuration "
+                          f"{given.configuration} is also given by "
+                          f"{named[given.configuration].path}")
+            continue
+        named[given.configuration] = given
+    return named
+
+
 def judge(pending: Pending, reports: Sequence[Report],
           configurations: Sequence[Configuration]) -> Verdict:
     """Each specified and reported stretch row against the pending list."""
     faults: List[str] = list(pending.faults)
     lines:  List[str] = []
 
-    # configurations by name
-    configured: Dict[str, Configuration] = {}
-    for configuration in configurations:
-        faults.extend(configuration.faults)
-        if configuration.configuration in configured:
-            faults.append(f"configuration {configuration.path}: configuration "
-                          f"{configuration.configuration} is also given by "
-                          f"{configured[configuration.configuration].path}")
-            continue
-        configured[configuration.configuration] = configuration
-
-    # reports by configuration
-    by_name: Dict[str, Report] = {}
-    for report in reports:
-        faults.extend(report.faults)
-        if report.configuration in by_name:
-            faults.append(f"report {report.path}: configuration "
-                          f"{report.configuration} is also given by "
-                          f"{by_name[report.configuration].path}")
-            continue
-        by_name[report.configuration] = report
+    configured = by_configuration("configuration", configurations, faults)
+    by_name    = by_configuration("report", reports, faults)
 
     listed = {(row.configuration, row.row): row
               for row in (pending.rows or [])}
