@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// examples/sweep.rs   Builds the mirror and pair sweeps for sign-off
+// examples/sweep.rs   Builds the mirror and pair sweeps for DRC and LVS
 // -----------------------------------------------------------------------------
 
 #[path = "../tests/common/sweep.rs"]
@@ -55,7 +55,7 @@ fn main() -> ExitCode {
         let cells: Vec<String> = mirrors.built.iter().chain(&pairs.built).map(|name| format!("\"{name}\"")).collect();
         let folder = out.display();
         let config = format!(
-            "# Written by examples/sweep.rs for make sweep; not committed.\n\
+            "# Written by examples/sweep.rs for make sweep, and not committed.\n\
              include = \"signoff/primitives.limits.toml\"\n\
              name    = \"sweep\"\n\n\
              [library]\n\

@@ -293,7 +293,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
 
 /// Ties a reference drain to the gates' li1 bar through an mcon on its strap.
 /// Without dummies a drain can lie at the strip's end, past the bar, so the
-/// bar's li1 is drawn out over the mcon; a short gap there would leave the
+/// bar's li1 is drawn out over the mcon. A short gap there would leave the
 /// gates open and break li.3 and li.6.
 fn diode_tie(cell: &mut Cell, x: i64, bar: Rect) {
     route::mcon(cell, x, bar.centre().1);

@@ -3,7 +3,8 @@
 // -----------------------------------------------------------------------------
 
 // The cargo tests and the sweep study outside CI draw the same cases from
-// here, so that `make sweep` signs off exactly what the tests accept.
+// here, so that `make sweep` runs DRC and LVS on exactly the cases that
+// the tests accept.
 
 use lisma::prim::diffpair::DiffPairParams;
 use lisma::prim::mirror::MirrorParams;
