@@ -463,5 +463,6 @@ def check(arguments: argparse.Namespace) -> Verdict:
 def main(argv: Sequence[str]) -> int:
     return check_command.run("stretch_rows", argument_parser(), argv, check)
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
