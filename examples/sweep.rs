@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// examples/sweep.rs   Builds the mirror and pair sweeps for DRC and LVS
+// examples/sweep.rs   Builds the mirror, pair and cascode sweeps for DRC and LVS
 // -----------------------------------------------------------------------------
 
 #[path = "../tests/common/sweep.rs"]
@@ -50,9 +50,10 @@ fn main() -> ExitCode {
         }
         let mirrors = run(sweep::mirror_cases(), |p| p.name.clone(), mirror, &out)?;
         let pairs = run(sweep::pair_cases(), |p| p.name.clone(), diffpair, &out)?;
+        let cascodes = run(sweep::cascode_cases(), |p| p.name.clone(), mirror, &out)?;
 
         // configuration of every built cell, for signoff run --only drc,lvs
-        let cells: Vec<String> = mirrors.built.iter().chain(&pairs.built).map(|name| format!("\"{name}\"")).collect();
+        let cells: Vec<String> = mirrors.built.iter().chain(&pairs.built).chain(&cascodes.built).map(|name| format!("\"{name}\"")).collect();
         let folder = out.display();
         let config = format!(
             "# Written by examples/sweep.rs for make sweep, and not committed.\n\
@@ -66,7 +67,7 @@ fn main() -> ExitCode {
         );
         fs::write(out.join("sweep.toml"), config).map_err(|e| e.to_string())?;
 
-        for (label, tally) in [("mirror", &mirrors), ("pair", &pairs)] {
+        for (label, tally) in [("mirror", &mirrors), ("pair", &pairs), ("cascode", &cascodes)] {
             for line in &tally.refused {
                 println!("refused {line}");
             }

@@ -10,6 +10,7 @@ use crate::block::miller::{miller, MillerParts};
 use crate::cell::Cell;
 use crate::prim::caparray::{caparray, CapArrayParams, CapGroup};
 use crate::prim::diffpair::{diffpair, DiffPairParams};
+use crate::prim::cascode::CascodeParams;
 use crate::prim::mirror::{mirror, MirrorParams};
 use crate::prim::switch::{self, switch, SwitchParams};
 use crate::tech::{check_kit, DeviceKind};
@@ -27,21 +28,26 @@ pub struct Config {
 #[derive(Clone, Debug, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellEntry {
-    pub name:      String,
+    pub name:                String,
     #[serde(default)]
-    pub primitive: String,
-    pub block:     Option<String>,
-    pub instances: Option<BTreeMap<String, String>>,
-    pub device:    Option<String>,
-    pub w:         Option<f64>,
-    pub l:         Option<f64>,
-    pub fingers:   Option<u32>,
-    pub ratio:     Option<Vec<u32>>,
-    pub rows:      Option<u32>,
-    pub dummies:   Option<u32>,
-    pub pattern:   Option<String>,
-    pub columns:   Option<u32>,
-    pub groups:    Option<Vec<GroupEntry>>,
+    pub primitive:           String,
+    pub block:               Option<String>,
+    pub instances:           Option<BTreeMap<String, String>>,
+    pub device:              Option<String>,
+    pub w:                   Option<f64>,
+    pub l:                   Option<f64>,
+    pub fingers:             Option<u32>,
+    pub ratio:               Option<Vec<u32>>,
+    pub rows:                Option<u32>,
+    pub dummies:             Option<u32>,
+    pub pattern:             Option<String>,
+    pub columns:             Option<u32>,
+    pub groups:              Option<Vec<GroupEntry>>,
+    pub cascode_device:      Option<String>,
+    pub cascode_w:           Option<f64>,
+    pub cascode_l:           Option<f64>,
+    pub stack_lower_fingers: Option<u32>,
+    pub stack_diode_fingers: Option<u32>,
 }
 
 /// One top-plate net of a capacitor array and its count of units.
@@ -135,6 +141,31 @@ fn unused(parameter: &str, given: bool, primitive: &str) -> Result<(), Error> {
     Ok(())
 }
 
+/// Refuses the cascode keys in a primitive other than the mirror.
+fn unused_cascode(entry: &CellEntry, primitive: &str) -> Result<(), Error> {
+    unused("cascode_device", entry.cascode_device.is_some(), primitive)?;
+    unused("cascode_w", entry.cascode_w.is_some(), primitive)?;
+    unused("cascode_l", entry.cascode_l.is_some(), primitive)?;
+    unused("stack_lower_fingers", entry.stack_lower_fingers.is_some(), primitive)?;
+    unused("stack_diode_fingers", entry.stack_diode_fingers.is_some(), primitive)
+}
+
+/// The cascode row of a mirror entry: none without cascode_device, whose
+/// other keys are then refused, and every key needed with it.
+fn cascode(entry: &CellEntry) -> Result<Option<CascodeParams>, Error> {
+    let Some(device) = &entry.cascode_device else {
+        unused_cascode(entry, "mirror without cascode_device")?;
+        return Ok(None);
+    };
+    Ok(Some(CascodeParams {
+        kind:                DeviceKind::parse(device).map_err(|e| Error::new("cascode_device", e.message))?,
+        width:               nanometres("cascode_w", required("cascode_w", &entry.cascode_w)?)?,
+        length:              nanometres("cascode_l", required("cascode_l", &entry.cascode_l)?)?,
+        stack_lower_fingers: required("stack_lower_fingers", &entry.stack_lower_fingers)?,
+        stack_diode_fingers: required("stack_diode_fingers", &entry.stack_diode_fingers)?,
+    }))
+}
+
 /// Builds one primitive cell from its entry.
 pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
     if entry.block.is_some() || entry.instances.is_some() {
@@ -154,6 +185,7 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
                 rows:             entry.rows.unwrap_or(1),
                 dummies:          entry.dummies.unwrap_or(1),
                 pattern:          entry.pattern.clone(),
+                cascode:          cascode(entry)?,
             };
             let mut cell = mirror(&params)?;
             normalise(&mut cell);
@@ -162,6 +194,7 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
         "diffpair" => {
             unused("columns", entry.columns.is_some(), "diffpair")?;
             unused("groups", entry.groups.is_some(), "diffpair")?;
+            unused_cascode(entry, "diffpair")?;
             let params = DiffPairParams {
                 name:             entry.name.clone(),
                 kind:             DeviceKind::parse(&required("device", &entry.device)?)?,
@@ -182,6 +215,7 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
             unused("pattern", entry.pattern.is_some(), "switch")?;
             unused("columns", entry.columns.is_some(), "switch")?;
             unused("groups", entry.groups.is_some(), "switch")?;
+            unused_cascode(entry, "switch")?;
             let kind = match &entry.device {
                 Some(name) => DeviceKind::parse(name)?,
                 None => switch::DEFAULT_KIND,
@@ -203,6 +237,7 @@ pub fn build(entry: &CellEntry) -> Result<Cell, Error> {
             unused("fingers", entry.fingers.is_some(), "caparray")?;
             unused("ratio", entry.ratio.is_some(), "caparray")?;
             unused("pattern", entry.pattern.is_some(), "caparray")?;
+            unused_cascode(entry, "caparray")?;
             let groups = required("groups", &entry.groups)?;
             let params = CapArrayParams {
                 name:    entry.name.clone(),

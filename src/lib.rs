@@ -46,6 +46,7 @@
 //!         rows:             1,
 //!         dummies:          1,
 //!         pattern:          None,
+//!         cascode:          None,
 //!     };
 //!     let mut cell = mirror(&params)?;
 //!     normalise(&mut cell);

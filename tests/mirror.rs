@@ -27,6 +27,7 @@ fn params(kind: DeviceKind, width: i64, length: i64, fingers: u32, ratios: Vec<u
         rows: 1,
         dummies: 1,
         pattern: pattern.map(str::to_string),
+        cascode: None,
     }
 }
 

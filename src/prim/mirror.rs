@@ -5,6 +5,7 @@
 use crate::cell::Cell;
 use crate::geom::Rect;
 use crate::netlist::Circuit;
+use crate::prim::cascode::{cascode_mirror, CascodeParams};
 use crate::prim::guardring::{guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
@@ -13,7 +14,8 @@ use crate::tile::pattern::{self, Slot, Terminal};
 use crate::Error;
 
 /// Parameters of a ratioed current mirror, lengths in nanometres. The first
-/// entry of `ratios` is the reference and each further entry an output.
+/// entry of `ratios` is the reference and each further entry an output. With
+/// a cascode row the mirror is drawn in its cascode form (prim/cascode.rs).
 #[derive(Clone, Debug)]
 pub struct MirrorParams {
     pub name:             String,
@@ -25,6 +27,7 @@ pub struct MirrorParams {
     pub rows:             u32,
     pub dummies:          u32,
     pub pattern:          Option<String>,
+    pub cascode:          Option<CascodeParams>,
 }
 
 // ---- Vertical plan ----------------------------------------------------------
@@ -149,6 +152,9 @@ pub fn rows(params: &MirrorParams) -> Result<Vec<Vec<Slot>>, Error> {
 
 /// The mirror cell, or the first parameter that it refuses.
 pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
+    if let Some(cascode) = &params.cascode {
+        return cascode_mirror(params, cascode);
+    }
     check(params)?;
     let rows = rows(params)?;
     let count = params.ratios.len();

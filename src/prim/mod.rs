@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 pub mod caparray;
+pub mod cascode;
 pub mod diffpair;
 pub mod guardring;
 pub mod mirror;

@@ -6,7 +6,7 @@ use crate::cell::Cell;
 use crate::geom::Rect;
 use crate::netlist::Mos;
 use crate::tech::{DeviceKind, Layer, RULES};
-use crate::tile::pattern::{islands, RowGeometry, Slot, Terminal};
+use crate::tile::pattern::{islands, Island, RowGeometry, Slot, Terminal};
 use crate::Error;
 
 /// Gate edge to diffusion contact, 5 nm over licon.11.
@@ -88,36 +88,65 @@ pub fn check_params(params: &StripParams) -> Result<(), Error> {
 pub fn draw_row(cell: &mut Cell, params: &StripParams, row: &[Slot], x0: i64, y0: i64) -> Result<Strip, Error> {
     check_params(params)?;
     let parts = islands(row)?;
+    let pitch = TERMINAL_WIDTH + params.length;
+    let mut placed = Vec::new();
+    let mut x = x0;
+    for (index, island) in parts.into_iter().enumerate() {
+        if index > 0 {
+            x += RULES.diff_space;
+        }
+        let width = island.gates.len() as i64 * pitch + TERMINAL_WIDTH;
+        placed.push(PlacedIsland { x0: x, terminal_width: TERMINAL_WIDTH, island });
+        x += width;
+    }
+    draw_islands(cell, params, &placed, y0)
+}
+
+/// An island with its left end and the width of its terminal regions.
+#[derive(Clone, Debug)]
+pub struct PlacedIsland {
+    pub x0:             i64,
+    pub terminal_width: i64,
+    pub island:         Island,
+}
+
+/// Draws islands at given places with their diffusion bottom at `y0`. A
+/// terminal region wider than TERMINAL_WIDTH keeps its contact centred, so
+/// that rows of unequal gate length can share one gate pitch.
+pub fn draw_islands(cell: &mut Cell, params: &StripParams, placed: &[PlacedIsland], y0: i64) -> Result<Strip, Error> {
+    check_params(params)?;
     let w = params.width;
     let l = params.length;
     let y1 = y0 + w;
 
     let mut gates = Vec::new();
     let mut contacts = Vec::new();
-    let mut x = x0;
-    let mut first_x = None;
     let mut islands_drawn = Vec::new();
-    for (index, island) in parts.iter().enumerate() {
-        if index > 0 {
-            x += RULES.diff_space;
+    let mut span: Option<Rect> = None;
+    for part in placed {
+        let island = &part.island;
+        let terminal_width = part.terminal_width;
+        if terminal_width < TERMINAL_WIDTH || terminal_width % (2 * crate::geom::GRID) != 0 {
+            return Err(Error::new("pitch", format!("terminal width {terminal_width} nm is under {TERMINAL_WIDTH} nm or off the 10 nm grid")));
         }
-        let island_x0 = x;
+        let mut x = part.x0;
         islands_drawn.push((contacts.len(), gates.len(), island.gates.len()));
         for (k, terminal) in island.terminals.iter().enumerate() {
-            let centre = x + TERMINAL_WIDTH / 2;
+            let centre = x + terminal_width / 2;
             let (li, strap) = terminal_contacts(cell, centre, y0, y1);
             contacts.push(Contact { centre, terminal: *terminal, strap, li });
-            x += TERMINAL_WIDTH;
+            x += terminal_width;
             if k < island.gates.len() {
                 gates.push(Gate { x0: x, x1: x + l, slot: island.gates[k] });
                 cell.add(Layer::Poly, Rect::new(x, y0 - RULES.poly_past_diff, x + l, y1 + RULES.poly_past_diff));
                 x += l;
             }
         }
-        cell.add(Layer::Diff, Rect::new(island_x0, y0, x, y1));
-        first_x.get_or_insert(island_x0);
+        let rect = Rect::new(part.x0, y0, x, y1);
+        cell.add(Layer::Diff, rect);
+        span = Some(span.map_or(rect, |s| s.union(&rect)));
     }
-    let diff = Rect::new(first_x.unwrap_or(x0), y0, x, y1);
+    let diff = span.ok_or_else(|| Error::new("pattern", "a row needs at least one island".to_string()))?;
 
     // implants and threshold marker
     let implant = if params.kind.is_pmos() { Layer::Psdm } else { Layer::Nsdm };
@@ -128,6 +157,30 @@ pub fn draw_row(cell: &mut Cell, params: &StripParams, row: &[Slot], x0: i64, y0
     }
 
     Ok(Strip { gates, contacts, diff, islands: islands_drawn, bottom: y0, top: y1 })
+}
+
+// ---- Region nets ------------------------------------------------------------
+
+/// Refuses a drawn row in which one source or drain region would carry two
+/// nets. Each region belongs to the gates on either side of it, and `net`
+/// names the net that a gate's device puts on a region of that terminal.
+pub fn check_region_nets(strip: &Strip, net: impl Fn(Slot, Terminal) -> Option<String>) -> Result<(), Error> {
+    for (island, &(c0, g0, n)) in strip.islands.iter().enumerate() {
+        for k in 0..=n {
+            let terminal = strip.contacts[c0 + k].terminal;
+            let owners = [(k > 0).then(|| g0 + k - 1), (k < n).then(|| g0 + k)];
+            let mut nets: Vec<String> = owners.iter().flatten().filter_map(|&g| net(strip.gates[g].slot, terminal)).collect();
+            nets.sort();
+            nets.dedup();
+            if nets.len() > 1 {
+                return Err(Error::new(
+                    "pattern",
+                    format!("region {k} of island {} carries nets {}; every region must carry one", island + 1, nets.join(" and ")),
+                ));
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Licon, li1, mcon and a met1 strap over one terminal region.

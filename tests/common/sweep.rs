@@ -1,11 +1,12 @@
 // -----------------------------------------------------------------------------
-// tests/common/sweep.rs   Parameter sweeps of the mirror and the pair
+// tests/common/sweep.rs   Parameter sweeps of the mirrors and the pair
 // -----------------------------------------------------------------------------
 
 // The cargo tests and the sweep study outside CI draw the same cases from
 // here, so that `make sweep` runs DRC and LVS on exactly the cases that
 // the tests accept.
 
+use lisma::prim::cascode::CascodeParams;
 use lisma::prim::diffpair::DiffPairParams;
 use lisma::prim::mirror::MirrorParams;
 use lisma::tech::DeviceKind;
@@ -49,7 +50,67 @@ pub fn mirror_cases() -> Vec<MirrorParams> {
                         rows: 1,
                         dummies,
                         pattern: None,
+                        cascode: None,
                     });
+                }
+            }
+        }
+    }
+    cases
+}
+
+// ---- Cascode mirror ---------------------------------------------------------
+
+/// Mirror row and cascode row of each cascode sweep: kind, finger width and
+/// gate length, nm. The first draws the longer gate in the mirror row, the
+/// second in the cascode row, and the third both at the least size.
+pub const CASCODE_SIZES: [((DeviceKind, i64, i64), (DeviceKind, i64, i64)); 3] = [
+    ((DeviceKind::Nfet,    1000, 1000), (DeviceKind::NfetLvt, 1000,  500)),
+    ((DeviceKind::Pfet,    2000,  500), (DeviceKind::Pfet,    1000, 1000)),
+    ((DeviceKind::NfetLvt,  420,  150), (DeviceKind::NfetLvt,  420,  150)),
+];
+
+/// Ratio lists of the cascode sweep.
+pub fn cascode_ratios() -> Vec<Vec<u32>> {
+    vec![vec![1, 1], vec![1, 2], vec![1, 2, 2], vec![1, 1, 1, 1]]
+}
+
+/// Stack sizes of the cascode sweep: lower fingers and diode fingers.
+pub const STACK_FINGERS: [(u32, u32); 2] = [(1, 1), (2, 5)];
+
+/// Every pair of rows, ratio list, 1 to 3 fingers a unit, 0 to 2 dummies
+/// and both stacks, with the automatic pattern.
+pub fn cascode_cases() -> Vec<MirrorParams> {
+    let mut cases = Vec::new();
+    for ((kind, width, length), (cascode_kind, cascode_width, cascode_length)) in CASCODE_SIZES {
+        for ratios in cascode_ratios() {
+            for fingers in 1..=3 {
+                for dummies in 0..=2 {
+                    for (lower, diode) in STACK_FINGERS {
+                        let ratio_text: Vec<String> = ratios.iter().map(u32::to_string).collect();
+                        cases.push(MirrorParams {
+                            name: format!(
+                                "sweep_cascode_{}_r{}_f{fingers}_d{dummies}_s{lower}_{diode}",
+                                kind.name(),
+                                ratio_text.join("_")
+                            ),
+                            kind,
+                            width,
+                            length,
+                            fingers_per_unit: fingers,
+                            ratios: ratios.clone(),
+                            rows: 1,
+                            dummies,
+                            pattern: None,
+                            cascode: Some(CascodeParams {
+                                kind:                cascode_kind,
+                                width:               cascode_width,
+                                length:              cascode_length,
+                                stack_lower_fingers: lower,
+                                stack_diode_fingers: diode,
+                            }),
+                        });
+                    }
                 }
             }
         }

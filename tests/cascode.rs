@@ -1,0 +1,325 @@
+// -----------------------------------------------------------------------------
+// tests/cascode.rs   Cascode mirror: regions, centroids, pins and errors
+// -----------------------------------------------------------------------------
+
+mod common;
+
+use common::sweep;
+use common::{assert_named_errors, assert_on_grid, figure};
+
+use lisma::cell::Cell;
+use lisma::config::CellEntry;
+use lisma::prim::cascode::{self, CascodeParams};
+use lisma::prim::mirror::{mirror, MirrorParams};
+use lisma::tech::{DeviceKind, Layer};
+use lisma::tile::mos::{self, StripParams};
+use lisma::tile::pattern::{self, Slot, Terminal};
+
+fn params(ratios: Vec<u32>, fingers: u32, dummies: u32, lower: u32, diode: u32) -> MirrorParams {
+    MirrorParams {
+        name: "test_cascode".to_string(),
+        kind: DeviceKind::Nfet,
+        width: 2000,
+        length: 1000,
+        fingers_per_unit: fingers,
+        ratios,
+        rows: 1,
+        dummies,
+        pattern: None,
+        cascode: Some(CascodeParams {
+            kind:                DeviceKind::NfetLvt,
+            width:               2000,
+            length:              500,
+            stack_lower_fingers: lower,
+            stack_diode_fingers: diode,
+        }),
+    }
+}
+
+fn device<'a>(cell: &'a Cell, name: &str) -> &'a lisma::netlist::Mos {
+    cell.circuit.devices.iter().find(|d| d.name == name).unwrap_or_else(|| panic!("{}: no device {name}", cell.name))
+}
+
+// ---- Regions ----------------------------------------------------------------
+
+/// Nets that a cascode row puts on its regions: sources on each device's
+/// middle node, drains on its own drain net.
+fn cascode_net(slot: Slot, terminal: Terminal) -> Option<String> {
+    match (slot, terminal) {
+        (Slot::Finger(device), Terminal::Source) => Some(format!("MIDDLE_{device}")),
+        (Slot::Finger(device), Terminal::Drain(_)) => Some(format!("DRAIN_{device}")),
+        (Slot::Dummy, _) => Some("VSS".to_string()),
+        (Slot::Break, _) => None,
+    }
+}
+
+#[test]
+fn shared_cascode_diffusion_is_refused() {
+    // Review R18: drawn like a mirror row, ABBA shares the regions between A
+    // and B, which would join two middle nodes or two drains.
+    let strip_params = StripParams { kind: DeviceKind::NfetLvt, width: 1000, length: 500 };
+    for text in ["AABB", "DAABBAAD", "ABBA"] {
+        let row = pattern::parse(text, 2).unwrap().remove(0);
+        let mut cell = Cell::new("row");
+        let strip = mos::draw_row(&mut cell, &strip_params, &row, 0, 0).unwrap();
+        let err = mos::check_region_nets(&strip, cascode_net).unwrap_err();
+        assert_eq!(err.parameter, "pattern", "{text}: {err}");
+        assert!(err.message.contains("carries nets"), "{text}: {err}");
+    }
+    // a run a device, each island broken off, carries one net a region
+    let row = pattern::parse("A|BB|A", 2).unwrap().remove(0);
+    let mut cell = Cell::new("row");
+    let strip = mos::draw_row(&mut cell, &strip_params, &row, 0, 0).unwrap();
+    // the lone A fingers end on their drains, the BB run on its sources
+    assert!(mos::check_region_nets(&strip, cascode_net).is_ok());
+}
+
+#[test]
+fn mirror_row_sharing_sources_passes_the_region_check() {
+    let row = pattern::parse("DAABBAAD", 2).unwrap().remove(0);
+    let mut cell = Cell::new("row");
+    let strip = mos::draw_row(&mut cell, &StripParams { kind: DeviceKind::Nfet, width: 1000, length: 500 }, &row, 0, 0).unwrap();
+    let mirror_net = |slot: Slot, terminal: Terminal| match (slot, terminal) {
+        (Slot::Finger(device), Terminal::Drain(_)) => Some(format!("DRAIN_{device}")),
+        (Slot::Break, _) => None,
+        _ => Some("VSS".to_string()),
+    };
+    assert!(mos::check_region_nets(&strip, mirror_net).is_ok());
+}
+
+#[test]
+fn every_run_is_an_island_of_its_own() {
+    let p = params(vec![1, 2, 2], 2, 1, 1, 3);
+    let runs = cascode::runs(&p, p.cascode.as_ref().unwrap()).unwrap();
+    for pair in runs.windows(2) {
+        assert_ne!(pair[0].slot, pair[1].slot, "two neighbouring runs of one device");
+    }
+    let cell = mirror(&p).unwrap();
+    // one diffusion a run in each row
+    assert_eq!(cell.shapes_on(Layer::Diff).count(), 2 * runs.len());
+    let stack = runs.last().unwrap();
+    assert_eq!((stack.slot, stack.mirror_gates, stack.cascode_gates), (Slot::Finger(3), 1, 3));
+}
+
+// ---- Netlist ----------------------------------------------------------------
+
+#[test]
+fn netlist_holds_every_device_and_dummy() {
+    for dummies in 0..=2 {
+        let cell = mirror(&params(vec![1, 2, 2], 2, dummies, 1, 3)).unwrap();
+        let ports: Vec<&str> = cell.circuit.ports.iter().map(String::as_str).collect();
+        assert_eq!(ports, ["IN", "OUT1", "OUT2", "MIDDLE1", "MIDDLE2", "CG", "VSS"]);
+        // mirror row under the cascode row, one cascode over each device
+        for (name, fingers, nets) in [
+            ("M1",      2, ["REFERENCE_MIDDLE", "IN", "VSS"]),
+            ("M2",      4, ["MIDDLE1", "IN", "VSS"]),
+            ("M3",      4, ["MIDDLE2", "IN", "VSS"]),
+            ("MSTACK",  1, ["STACK_MIDDLE", "CG", "VSS"]),
+            ("M1C",     2, ["IN", "CG", "REFERENCE_MIDDLE"]),
+            ("M2C",     4, ["OUT1", "CG", "MIDDLE1"]),
+            ("M3C",     4, ["OUT2", "CG", "MIDDLE2"]),
+            ("MSTACKC", 3, ["CG", "CG", "STACK_MIDDLE"]),
+        ] {
+            let mos = device(&cell, name);
+            assert_eq!(mos.fingers, fingers, "{name}");
+            assert_eq!([mos.drain.as_str(), mos.gate.as_str(), mos.source.as_str()], nets, "{name}");
+            assert_eq!(mos.body, "VSS");
+            let lvt = name.ends_with('C');
+            assert_eq!(mos.model.contains("lvt"), lvt, "{name}: {}", mos.model);
+            assert_eq!(mos.length, if lvt { 500 } else { 1000 }, "{name}");
+        }
+        // dummies of both rows, each wholly on the rail
+        let dummy_count = cell.circuit.devices.iter().filter(|d| d.is_dummy()).count();
+        assert_eq!(dummy_count, 4 * dummies as usize);
+        assert!(cell.circuit.devices.iter().filter(|d| d.is_dummy()).all(|d| d.source == "VSS" && d.body == "VSS"));
+        assert_eq!(cell.circuit.devices.len(), 8 + dummy_count);
+    }
+}
+
+#[test]
+fn pmos_cascode_sits_on_vdd_with_one_output() {
+    let mut p = params(vec![1, 1], 2, 1, 1, 2);
+    p.kind = DeviceKind::Pfet;
+    p.cascode.as_mut().unwrap().kind = DeviceKind::Pfet;
+    let cell = mirror(&p).unwrap();
+    let ports: Vec<&str> = cell.circuit.ports.iter().map(String::as_str).collect();
+    assert_eq!(ports, ["IN", "OUT", "MIDDLE", "CG", "VDD"]);
+    assert_eq!(device(&cell, "M2C").drain, "OUT");
+    assert_eq!(device(&cell, "M2").drain, "MIDDLE");
+    assert!(cell.circuit.devices.iter().all(|d| d.body == "VDD" && d.model.contains("pfet")));
+    assert!(cell.shapes_on(Layer::Nwell).count() > 0);
+}
+
+// ---- Rows and centroids -----------------------------------------------------
+
+/// Centres of the contacts of each row's diffusion, from the licons.
+fn contact_columns(cell: &Cell, y0: i64, y1: i64) -> Vec<i64> {
+    let mut xs: Vec<i64> =
+        cell.shapes_on(Layer::Licon).filter(|r| r.y0 >= y0 && r.y1 <= y1 && r.height() == 170).map(|r| (r.x0 + r.x1) / 2).collect();
+    xs.sort();
+    xs.dedup();
+    xs
+}
+
+#[test]
+fn each_cascode_sits_over_its_device() {
+    for case in sweep::cascode_cases() {
+        let cell = mirror(&case).unwrap();
+        for device in 0..case.ratios.len() {
+            let letter = pattern::letter(device);
+            let lower = figure(&cell, &format!("centroid_offset_nm.{letter}"));
+            let upper = figure(&cell, &format!("cascode_centroid_offset_nm.{letter}"));
+            assert!((lower - upper).abs() <= lisma::geom::GRID as f64, "{}: {letter} at {lower} nm, its cascode at {upper} nm", case.name);
+        }
+    }
+}
+
+/// Ratio lists and fingers a unit of the cascode sweep cases whose outputs
+/// miss the reference's centroid by more than one finger pitch, at every
+/// size, dummy count and stack, found by running the sweep. Every run is an
+/// island of its own, so the break between two runs moves them apart, and
+/// equal units of an odd finger count cannot all share one centre.
+const LISTED_MISSES: [(&[u32], u32); 3] = [
+    (&[1, 1],       1),
+    (&[1, 1, 1, 1], 1),
+    (&[1, 1, 1, 1], 3),
+];
+
+#[test]
+fn cascode_pattern_sweep() {
+    let mut misses = Vec::new();
+    let mut listed = Vec::new();
+    let cases = sweep::cascode_cases();
+    for case in &cases {
+        let cell = mirror(case).unwrap();
+        let pitch = figure(&cell, "finger_pitch_nm");
+        let offset = |device: usize| figure(&cell, &format!("centroid_offset_nm.{}", pattern::letter(device)));
+        let spread = (1..case.ratios.len()).map(|i| (offset(i) - offset(0)).abs()).fold(0.0, f64::max);
+        if spread > pitch {
+            println!("miss: {}, outputs {spread:.0} nm from the reference, pitch {pitch:.0} nm", case.name);
+            misses.push(case.name.clone());
+        }
+        if LISTED_MISSES.iter().any(|(ratios, fingers)| *ratios == case.ratios.as_slice() && *fingers == case.fingers_per_unit) {
+            listed.push(case.name.clone());
+        }
+    }
+    println!("cascode pattern sweep: {} cases, {} misses, {} listed", cases.len(), misses.len(), listed.len());
+    assert_eq!(cases.len(), 216);
+    assert_eq!(misses, listed, "the misses differ from the listed ones");
+}
+
+#[test]
+fn rows_share_one_pitch() {
+    // the mirror row's longer gates set the pitch, and the cascode row's
+    // terminals widen by the difference
+    let cell = mirror(&params(vec![1, 1], 2, 1, 1, 1)).unwrap();
+    assert_eq!(figure(&cell, "finger_pitch_nm"), (mos::TERMINAL_WIDTH + 1000) as f64);
+    let diffs: Vec<_> = cell.shapes_on(Layer::Diff).cloned().collect();
+    let lower_top = diffs.iter().map(|r| r.y1).min().unwrap();
+    let upper_bottom = diffs.iter().map(|r| r.y0).max().unwrap();
+    let lower = contact_columns(&cell, 0, lower_top);
+    let upper = contact_columns(&cell, upper_bottom, i64::MAX);
+    // every mirror contact but the stack's has a cascode contact over it
+    let stack_lower = diffs.iter().filter(|r| r.y1 == lower_top).map(|r| r.x0).max().unwrap();
+    for x in lower.iter().filter(|x| **x < stack_lower) {
+        assert!(upper.contains(x), "no cascode contact over the mirror contact at {x}");
+    }
+}
+
+// ---- Pins -------------------------------------------------------------------
+
+#[test]
+fn middle_nodes_are_pins_on_their_tracks() {
+    let cell = mirror(&params(vec![1, 2, 2], 2, 1, 1, 3)).unwrap();
+    for net in ["IN", "OUT1", "OUT2", "MIDDLE1", "MIDDLE2", "CG"] {
+        let pins: Vec<_> = cell.pins.iter().filter(|p| p.net == net).collect();
+        assert_eq!(pins.len(), 1, "{net}");
+        assert_eq!(pins[0].layer, Layer::Met2, "{net}");
+        // the pin lies on drawn met2 with a via1 on it
+        let rect = pins[0].rect;
+        assert!(cell.shapes_on(Layer::Met2).any(|r| *r == rect), "{net}: pin on no track");
+        assert!(cell.shapes_on(Layer::Via1).any(|v| v.x0 >= rect.x0 && v.x1 <= rect.x1 && v.y0 >= rect.y0 && v.y1 <= rect.y1), "{net}: no via on its track");
+    }
+    // middle tracks lie between the rows, drain tracks above the cascode row
+    let y = |net: &str| cell.pins.iter().find(|p| p.net == net).unwrap().rect.centre().1;
+    let diffs: Vec<_> = cell.shapes_on(Layer::Diff).cloned().collect();
+    let lower_top = diffs.iter().map(|r| r.y1).min().unwrap();
+    let upper_bottom = diffs.iter().map(|r| r.y0).max().unwrap();
+    let upper_top = diffs.iter().map(|r| r.y1).max().unwrap();
+    for net in ["MIDDLE1", "MIDDLE2"] {
+        assert!(y(net) > lower_top && y(net) < upper_bottom, "{net}");
+    }
+    for net in ["IN", "OUT1", "OUT2", "CG"] {
+        assert!(y(net) > upper_top, "{net}");
+    }
+    assert!(cell.pins.iter().filter(|p| p.net == "VSS").all(|p| p.layer == Layer::Met1));
+}
+
+#[test]
+fn sweep_cells_on_grid() {
+    for case in sweep::cascode_cases() {
+        let mut cell = mirror(&case).unwrap();
+        lisma::config::normalise(&mut cell);
+        assert_on_grid(&cell);
+    }
+}
+
+// ---- Refusals ---------------------------------------------------------------
+
+fn entry() -> CellEntry {
+    CellEntry {
+        name: "cascode_case".to_string(),
+        primitive: "mirror".to_string(),
+        device: Some("nfet_01v8".to_string()),
+        w: Some(2.0),
+        l: Some(1.0),
+        fingers: Some(2),
+        ratio: Some(vec![1, 2]),
+        cascode_device: Some("nfet_01v8_lvt".to_string()),
+        cascode_w: Some(2.0),
+        cascode_l: Some(0.5),
+        stack_lower_fingers: Some(1),
+        stack_diode_fingers: Some(2),
+        ..Default::default()
+    }
+}
+
+#[test]
+fn entry_builds() {
+    let cell = lisma::config::build(&entry()).unwrap();
+    assert_eq!(cell.circuit.ports.len(), 5);
+}
+
+#[test]
+fn named_errors() {
+    assert_named_errors(vec![
+        (CellEntry { cascode_device: Some("pfet_01v8".to_string()), ..entry() }, "cascode_device"),
+        (CellEntry { cascode_device: Some("nokit_fet".to_string()), ..entry() }, "cascode_device"),
+        (CellEntry { cascode_w: Some(0.3), ..entry() }, "cascode_w"),
+        (CellEntry { cascode_w: None, ..entry() }, "cascode_w"),
+        (CellEntry { cascode_w: Some(1.0001), ..entry() }, "cascode_w"),
+        (CellEntry { cascode_l: Some(0.1), ..entry() }, "cascode_l"),
+        (CellEntry { cascode_l: None, ..entry() }, "cascode_l"),
+        // a length difference of 15 nm leaves half of it off the grid
+        (CellEntry { cascode_l: Some(0.985), ..entry() }, "cascode_l"),
+        (CellEntry { stack_lower_fingers: Some(0), ..entry() }, "stack_lower_fingers"),
+        (CellEntry { stack_lower_fingers: None, ..entry() }, "stack_lower_fingers"),
+        (CellEntry { stack_diode_fingers: Some(0), ..entry() }, "stack_diode_fingers"),
+        (CellEntry { stack_diode_fingers: None, ..entry() }, "stack_diode_fingers"),
+        (CellEntry { rows: Some(2), ratio: Some(vec![2, 2]), ..entry() }, "rows"),
+        (CellEntry { ratio: Some(vec![1]), ..entry() }, "ratio"),
+        (CellEntry { w: Some(0.2), ..entry() }, "w"),
+        // cascode keys without a cascode row
+        (CellEntry { cascode_device: None, ..entry() }, "cascode_w"),
+        (CellEntry { cascode_device: None, cascode_w: None, cascode_l: None, stack_lower_fingers: None, ..entry() }, "stack_diode_fingers"),
+        // and in other primitives
+        (CellEntry { primitive: "diffpair".to_string(), ratio: None, ..entry() }, "cascode_device"),
+        (CellEntry { primitive: "switch".to_string(), ratio: None, ..entry() }, "cascode_device"),
+    ]);
+}
+
+#[test]
+fn lengths_ten_nanometres_apart_are_drawn() {
+    let cell = lisma::config::build(&CellEntry { cascode_l: Some(0.99), ..entry() }).unwrap();
+    assert_on_grid(&cell);
+}

@@ -62,6 +62,7 @@ fn main() -> Result<(), Box<dyn Error>> {
         rows:             1,
         dummies:          1,
         pattern:          None,
+        cascode:          None,
     };
     let mut cell = mirror(&params)?;
     normalise(&mut cell);
