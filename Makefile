@@ -96,15 +96,25 @@ signoff: cells xschem
 
 # The ron check reads the figure of the last primitives sign-off, so it runs
 # after `make signoff`; the capacitor check extracts its cells itself. The
-# wiring reader of the amplifier's extracted nets follows. The stretch-row
-# check runs last and reads the configuration and the report of every
-# configuration in CONFIGS.
+# cascode mirrors' benches are read by no row, so `signoff run` leaves them
+# out and the output-resistance check runs them itself with `signoff sim`,
+# on the extracted cells. Each bench has its cell's name. The wiring reader
+# of the amplifier's extracted nets follows. The stretch-row check runs last
+# and reads the configuration and the report of every configuration in
+# CONFIGS.
 CAP_CELLS       := cap_miller cap_2x2
+CASCODE_CELLS   := mirror_n_cascode mirror_p_cascode
+CASCODE_CORNERS := tt,ss_hot,ff_cold
+CASCODE_RUNS    := build/hand/output_resistance
 STRETCH_CONFIGS := $(CONFIGS:%=--config signoff/%.toml)
 STRETCH_REPORTS := $(CONFIGS:%=build/signoff/%/report.json)
 
 hand: cells xschem
 	$(PYTHON) checks/ron_hand.py build/signoff/primitives/report.json build/spice/switch_boost.spice
+	signoff sim signoff/primitives.toml $(CASCODE_CELLS) --corner $(CASCODE_CORNERS) \
+		--out $(CASCODE_RUNS)
+	$(PYTHON) checks/output_resistance.py --runs $(CASCODE_RUNS) \
+		--corners $(CASCODE_CORNERS) $(CASCODE_CELLS)
 	signoff extract signoff/primitives.toml $(CAP_CELLS)
 	@for cell in $(CAP_CELLS); do \
 		echo "$$cell"; \
