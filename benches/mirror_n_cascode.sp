@@ -68,20 +68,18 @@ echo "out2_error_pct = $&out2_error_pct"
 
 * ---- Slope between the two levels -------------------------------------------
 
-* Vectors belong to the plot that made them, so the low currents are kept as
-* variables for the second operating point.
+* The slope is a difference of nanoamperes between microamperes, so the low
+* currents are read from their own plot at full precision, never through a
+* printed variable.
 alter vhold1 dc = $low_v
 alter vhold2 dc = $low_v
 op
-let out1_low_a = i(vout1)
-let out2_low_a = i(vout2)
-set out1_low_a = "$&out1_low_a"
-set out2_low_a = "$&out2_low_a"
+set low_plot = $curplot
 alter vhold1 dc = $high_v
 alter vhold2 dc = $high_v
 op
-let out1_rout_dc_mohm = ($high_v - $low_v) / (i(vout1) - $out1_low_a) / 1e6
-let out2_rout_dc_mohm = ($high_v - $low_v) / (i(vout2) - $out2_low_a) / 1e6
+let out1_rout_dc_mohm = ($high_v - $low_v) / (i(vout1) - {$low_plot}.i(vout1)) / 1e6
+let out2_rout_dc_mohm = ($high_v - $low_v) / (i(vout2) - {$low_plot}.i(vout2)) / 1e6
 echo "out1_rout_dc_mohm = $&out1_rout_dc_mohm"
 echo "out2_rout_dc_mohm = $&out2_rout_dc_mohm"
 

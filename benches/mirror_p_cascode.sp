@@ -62,16 +62,16 @@ echo "out_error_pct = $&out_error_pct"
 
 * ---- Slope between the two levels -------------------------------------------
 
-* Vectors belong to the plot that made them, so the low current is kept as a
-* variable for the second operating point. The current leaves the output, so
-* it falls as the output rises.
+* The slope is a difference of nanoamperes between microamperes, so the low
+* current is read from its own plot at full precision, never through a
+* printed variable. The current leaves the output, so it falls as the output
+* rises.
 alter vhold dc = $low_v
 op
-let out_low_a = i(vout)
-set out_low_a = "$&out_low_a"
+set low_plot = $curplot
 alter vhold dc = $high_v
 op
-let out_rout_dc_mohm = ($high_v - $low_v) / ($out_low_a - i(vout)) / 1e6
+let out_rout_dc_mohm = ($high_v - $low_v) / ({$low_plot}.i(vout) - i(vout)) / 1e6
 echo "out_rout_dc_mohm = $&out_rout_dc_mohm"
 
 * ---- Impedance at 10 Hz -----------------------------------------------------

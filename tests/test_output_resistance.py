@@ -25,7 +25,6 @@ N_CELL   = "mirror_n_cascode"
 P_CELL   = "mirror_p_cascode"
 N_LOG    = "output_resistance_n_tt.out"
 P_LOG    = "output_resistance_p_tt.out"
-CORNERS  = ["tt", "ss_hot"]
 
 
 def project(tmp_path: Path, logs: Dict[str, Dict[str, str]]) -> Path:
