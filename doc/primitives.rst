@@ -130,6 +130,11 @@ figures as runs B2, S2 and H2 for every cell that commits 8219cca and
      - Every check on commit 4830ddb, seventeen cells. Extraction at
        typical gives area and wiring capacitance, and the benches run as
        in run S3. The run ended in SIGNOFF PASS.
+   * - SW2
+     - ``make sweep``, pinned to four cores
+     - No corner, on commit 6a18ca6. drc and lvs of every accepted case of
+       the three sweeps, 996 cells. The run ended in SIGNOFF PARTIAL with
+       both checks passed.
 
 3. Cells
 ========
@@ -837,6 +842,174 @@ holds no gradient across the die, so it shows neither what the second
 row gains against a gradient in y nor what it loses to the longer
 distance between fingers of one device.
 
+5.6 Cascode form
+----------------
+
+A mirror with a cascode row is drawn in its cascode form (Lisma
+architecture, section 7.5). The mirror row lies at the bottom, and one
+cascode device sits over each mirror device in a second row inside the
+same ring. The cascode row has its own device kind, of the mirror's
+polarity, and its own W and L, and each cascode device has as many
+fingers as the device under it. Every cascode gate is on one net, CG.
+The reference is of the wide-swing kind: the mirror gates are on IN, and
+IN is the drain of the reference's cascode, so the reference's mirror
+device sits at the same drain voltage as every output's.
+
+CG comes from a bias stack in the same cell. Its diode is of the
+cascode's kind, with drain and gate on CG, over a device of the mirror's
+kind whose gate is also on CG. The lower device works in triode and holds
+the stack's middle node near the saturation voltage of a mirror device.
+One current fed into CG from outside sets the stack: into CG from the
+supply for an NMOS cell, out of CG to ground for a PMOS cell. cells.toml
+gives the diode's finger count as stack_diode_fingers, in fingers of the
+cascode's W and L, and the lower device's as stack_lower_fingers, in
+fingers of the mirror's W and L.
+
+The ports and inner nets are listed below in the port order, for a
+mirror with outputs OUT1 to OUTn. A mirror with one output names them
+OUT and MIDDLE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Net
+     - Kind
+     - Connection
+   * - IN
+     - port
+     - mirror gates and the reference cascode's drain
+   * - OUT1 to OUTn
+     - port
+     - drain of each output's cascode
+   * - MIDDLE1 to MIDDLEn
+     - port
+     - each output's middle node, the mirror device's drain and its
+       cascode's source
+   * - CG
+     - port
+     - every cascode gate, the stack's diode and the stack's lower gate
+   * - VSS or VDD
+     - port
+     - sources and bodies, the rail of the mirror's polarity
+   * - REFERENCE_MIDDLE
+     - inner net
+     - the reference's middle node
+   * - STACK_MIDDLE
+     - inner net
+     - the stack's middle node
+
+Every cascode device has a source and a drain of its own, so no two of
+them may share diffusion (design review, row R18). Each run of one device
+in the mirror's pattern is therefore drawn as an island of its own in
+both rows, with a break at every change of device, dummies included.
+Both rows share one gate pitch, the least terminal width plus the longer
+of the two gate lengths, and the row with the shorter gates draws wider
+terminal regions. Each island is centred on its run's place, so every
+contact of a cascode island lies over a contact of the mirror island
+under it. The mirror row starts each island on a source and the cascode
+row on a drain, so a cascode source lies over every mirror drain, and one
+met1 strap joins the two. The mirror sources run down to the ring, and
+the cascode drains run up to their tracks. The stack takes the last
+place at the right end, beyond the dummies.
+
+The table below gives the vertical plan of the cascode form from the
+bottom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Place
+   * - Mirror dummy bar
+     - 0.30 um below the mirror row's diffusion
+   * - Mirror row
+     - W high
+   * - Mirror gate bars
+     - 0.35 um above the mirror row, one bar on IN over the mirror's
+       gates and one on CG over the stack's lower gates
+   * - Middle tracks
+     - from 0.40 um above the gate bars, one met2 track for each mirror
+       device's middle node on a pitch of 0.60 um
+   * - Cascode gate bar
+     - 0.40 um above the last middle track, on CG over every cascode gate
+       and the stack's diode
+   * - Cascode row
+     - 0.35 um above its gate bar, cascode W high
+   * - Cascode dummy bar
+     - 0.30 um above the cascode row
+   * - Drain tracks
+     - from 0.40 um above the cascode row, one met2 track for IN, each
+       output and CG
+
+The mirror gate bar on IN is drawn out in li1 to a met1 riser 0.40 um
+left of the diffusion, which climbs to the IN track. The stack's lower
+gate bar and the cascode gate bar are drawn out to a second riser 0.40 um
+right of the diffusion, which climbs to the CG track. The stack's lower
+drains reach the lowest middle track and its diode's sources the highest
+one, and a met2 plate joins the two over the stack's place. The dummies
+of each row are tied to their island's outer contact, below the mirror
+row and above the cascode row.
+
+The tiler checks both rows as they are drawn. For every source or drain
+region it takes the gates on either side, asks which net each gate's
+device puts on that region, and refuses the row with an error that names
+pattern when a region would carry two nets. A cascode row drawn like a
+mirror row, for example ``ABBA`` in one island, joins two middle nodes or
+two drains there, and the check refuses it.
+
+The netlist writes the mirror devices M1 to Mn, then MSTACK, the cascodes
+M1C to MnC and MSTACKC, and then the dummies of the mirror row (MDUMMY1
+and on) and of the cascode row (MDUMMYC1 and on), each wholly on the
+rail. The generator reports the centroid offsets and errors of the
+mirror row as ``centroid_offset_nm.A`` and on, and those of the cascode
+row as ``cascode_centroid_offset_nm.A`` and on, both without the stack,
+together with the shared pitch as ``finger_pitch_nm`` and the distance of
+the rows as ``row_pitch_nm``.
+
+The parameters below are refused with an error that names them. A
+cascode key other than cascode_device in a mirror without cascode_device
+is refused by its name, and so is every cascode key in a pair, a switch
+or a MIM array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 22 36
+
+   * - Case
+     - Parameter
+     - Reason
+   * - a cascode kind of the other polarity, or an unknown kind
+     - cascode_device
+     - both rows need one polarity of a kit device
+   * - cascode W or L missing, under the kit's least size or off the grid
+     - cascode_w, cascode_l
+     - the cascode row is drawn as a strip of its own kind
+   * - lengths that differ by an odd multiple of 5 nm
+     - cascode_l
+     - half the difference of the terminal widths must lie on the grid
+   * - a stack count of 0 or missing
+     - stack_lower_fingers, stack_diode_fingers
+     - the stack needs both devices
+   * - rows = 2
+     - rows
+     - the cascode form is one mirror row under one cascode row
+
+The cargo tests of ``tests/cascode.rs`` hold the region check on shared
+cascode rows, the netlist with every device, net and dummy, the PMOS
+form's ports and rail, the shared pitch with a cascode contact over every
+mirror contact, the pins of the middle nodes and the drains on their
+tracks, and each refusal above. Over the 216 cases of the cascode sweep
+(section 10) they require each cascode's centroid to lie within 5 nm of
+its device's. They also list the cases whose outputs lie more than one
+pitch from the reference's centroid: 1:1 with one finger a unit, and
+1:1:1:1 with one or three, 54 of the 216 cases at every size, dummy
+count and stack. A single finger is an island of its own, so single
+fingers of equal units cannot interleave, and four equal units of an odd
+finger count cannot all share one centre. These stand on the pending
+list as miss:cascode_pattern_sweep:odd_equal_units.
+
 6. Differential pair
 ====================
 
@@ -1273,12 +1446,18 @@ gave 206.0 fF against 207.6 fF from the formula.
 10. Sweep of the generators
 ===========================
 
-``make sweep`` is a study outside CI. It builds every case of both
-cargo sweeps that the generators accept, the 720 mirrors of section 5.2
-and the 60 accepted pairs of section 6.3, with examples/sweep.rs, which
-reads the same case lists as the tests. It then runs ``signoff run
---only drc,lvs`` on all of them in one configuration, written into
-build/sweep. The table below gives the counts of run SW1.
+``make sweep`` is a study outside CI. It builds every case of the three
+cargo sweeps that the generators accept, the 720 mirrors of section 5.2,
+the 60 accepted pairs of section 6.3 and the 216 cascode mirrors of
+section 5.6, with examples/sweep.rs, which reads the same case lists as
+the tests. It then runs ``signoff run --only drc,lvs`` on all of them in
+one configuration, written into build/sweep. The cascode sweep draws
+three pairs of rows: nfet_01v8 at 1/1 um under nfet_01v8_lvt at 1/0.5 um,
+pfet_01v8 at 2/0.5 um under pfet_01v8 at 1/1 um, and nfet_01v8_lvt at
+0.42/0.15 um in both rows. Each takes the ratios 1:1, 1:2, 1:2:2 and
+1:1:1:1, 1 to 3 fingers a unit, 0 to 2 dummies, and stacks of 1 lower
+finger under 1 diode finger and of 2 under 5. The table below gives the
+counts of run SW2.
 
 .. list-table::
    :header-rows: 1
@@ -1302,10 +1481,17 @@ build/sweep. The table below gives the counts of run SW1.
      - 84
      - 60
      - 60
+   * - cascode
+     - 216
+     - 216
+     - 0
+     - 216
+     - 216
 
-Every parameter set of both sweeps therefore either passes drc and lvs
-or is refused with an error that names fingers. The run took 297 s of
-drc and 129 s of lvs on four cores.
+Every parameter set of the three sweeps therefore either passes drc and
+lvs or is refused with an error that names fingers. Run SW2 took 513 s of
+drc and 166 s of lvs on four cores. Run SW1 had passed the 780 mirrors
+and pairs alike on commit ab600bc.
 
 11. Open items
 ==============
