@@ -323,3 +323,16 @@ fn lengths_ten_nanometres_apart_are_drawn() {
     let cell = lisma::config::build(&CellEntry { cascode_l: Some(0.99), ..entry() }).unwrap();
     assert_on_grid(&cell);
 }
+
+// ---- Latch-up ---------------------------------------------------------------
+
+#[test]
+fn rows_too_far_from_the_ring_are_refused() {
+    // A 24 um finger in either row puts the row's middle more than 14.5 um
+    // from the ring, against the kit's latch-up rules LU.2 and LU.3.
+    assert_named_errors(vec![
+        (CellEntry { w: Some(24.0), ..entry() }, "w"),
+        (CellEntry { cascode_w: Some(24.0), ..entry() }, "cascode_w"),
+    ]);
+    assert!(lisma::config::build(&CellEntry { w: Some(12.0), cascode_w: Some(8.0), ..entry() }).is_ok());
+}

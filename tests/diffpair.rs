@@ -188,6 +188,8 @@ fn entry(edit: impl Fn(&mut CellEntry)) -> CellEntry {
 fn named_errors() {
     let cases: Vec<(CellEntry, &str)> = vec![
         (entry(|e| e.rows = Some(0)), "rows"),
+        // the middle rows of four 4 um rows lie 15.2 um from the ring
+        (entry(|e| { e.rows = Some(4); e.w = Some(4.0) }), "w"),
         (entry(|e| e.fingers = Some(0)), "fingers"),
         (entry(|e| { e.fingers = Some(6); e.rows = Some(4) }), "fingers"),
         (entry(|e| e.fingers = Some(5)), "fingers"),

@@ -427,6 +427,8 @@ fn named_errors() {
         (entry(|e| e.ratio = None), "ratio"),
         (entry(|e| e.rows = Some(3)), "rows"),
         (entry(|e| { e.rows = Some(2); e.fingers = Some(1); e.ratio = Some(vec![1, 3]) }), "rows"),
+        // a 26 um finger lies 14.8 um from the ring, past the latch-up distance
+        (entry(|e| e.w = Some(26.0)), "w"),
     ];
     assert_named_errors(cases);
     // the least legal values pass

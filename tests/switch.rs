@@ -175,6 +175,8 @@ fn named_errors() {
         (entry(|e| e.w = Some(0.415)), "w"),
         (entry(|e| e.w = None), "w"),
         (entry(|e| e.w = Some(1.0001)), "w"),
+        // a 24 um finger lies 15.4 um from the ring, past the latch-up distance
+        (entry(|e| e.w = Some(24.0)), "w"),
         (entry(|e| e.l = Some(0.145)), "l"),
         (entry(|e| e.dummies = Some(0)), "dummies"),
         (entry(|e| e.dummies = Some(5)), "dummies"),

@@ -5,7 +5,7 @@
 use crate::cell::Cell;
 use crate::geom::{snap_down, Rect};
 use crate::netlist::{Circuit, Mos};
-use crate::prim::guardring::{guard_ring, TapKind};
+use crate::prim::guardring::{check_latchup, guard_ring, TapKind};
 use crate::prim::mirror::{self, output_names, rail, MirrorParams};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
@@ -198,9 +198,17 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
         if index > 0 {
             x += RULES.diff_space;
         }
-        let mirror_width = run.mirror_gates as i64 * pitch + mirror_terminal;
-        let cascode_width = run.cascode_gates as i64 * pitch + cascode_terminal;
-        let place = run.mirror_gates.max(run.cascode_gates) as i64 * pitch + widest_terminal;
+        // The stack's two devices are joined by a met2 plate, not by
+        // straps, so each of its islands keeps its own row's least pitch.
+        let (mirror_terminal, cascode_terminal, place) = if run.slot == Slot::Finger(stack) {
+            let mirror_width = run.mirror_gates as i64 * (TERMINAL_WIDTH + params.length) + TERMINAL_WIDTH;
+            let cascode_width = run.cascode_gates as i64 * (TERMINAL_WIDTH + cascode.length) + TERMINAL_WIDTH;
+            (TERMINAL_WIDTH, TERMINAL_WIDTH, mirror_width.max(cascode_width))
+        } else {
+            (mirror_terminal, cascode_terminal, run.mirror_gates.max(run.cascode_gates) as i64 * pitch + widest_terminal)
+        };
+        let mirror_width = run.mirror_gates as i64 * (mirror_terminal + params.length) + mirror_terminal;
+        let cascode_width = run.cascode_gates as i64 * (cascode_terminal + cascode.length) + cascode_terminal;
         mirror_islands.push(PlacedIsland {
             x0:             x + snap_down((place - mirror_width) / 2),
             terminal_width: mirror_terminal,
@@ -297,6 +305,8 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
         cg_x + riser_half + RING_CLEARANCE,
         highest.max(top_tracks) + RING_CLEARANCE,
     );
+    check_latchup(lower.bottom, lower.top, inner, "w")?;
+    check_latchup(upper.bottom, upper.top, inner, "cascode_w")?;
     let tap_kind = if params.kind.is_pmos() { TapKind::Well } else { TapKind::Substrate };
     let ring = guard_ring(&mut cell, inner, tap_kind);
     let ring_bottom = ring.met1[0];
@@ -379,11 +389,11 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
     names.push("MSTACK".to_string());
     let mut devices = Vec::new();
     let mut dummies = Vec::new();
-    let lower_devices = row_devices(&lower, &mirror_params, mirror_terminal, &names, "MDUMMY", rail, |device| {
+    let lower_devices = row_devices(&lower, &mirror_islands, &mirror_params, &names, "MDUMMY", rail, |device| {
         (middle_nets[device].clone(), gate_nets(device), rail.to_string())
     });
     let cascode_names: Vec<String> = names.iter().map(|n| format!("{n}C")).collect();
-    let upper_devices = row_devices(&upper, &cascode_params, cascode_terminal, &cascode_names, "MDUMMYC", rail, |device| {
+    let upper_devices = row_devices(&upper, &cascode_islands, &cascode_params, &cascode_names, "MDUMMYC", rail, |device| {
         (drain_nets[device].clone(), "CG".to_string(), middle_nets[device].clone())
     });
     for device in lower_devices.into_iter().chain(upper_devices) {
@@ -458,20 +468,19 @@ fn tie_dummy_islands(cell: &mut Cell, strip: &mos::Strip, mirror_part: Rect, abo
     outermost
 }
 
-/// Kit devices of one row whose every island is one run. `nets` gives a
-/// device's drain, gate and source; dummies sit wholly on the rail.
+/// Kit devices of one row whose every island is one run, with each island's
+/// terminal width. `nets` gives a device's drain, gate and source; dummies
+/// sit wholly on the rail.
 fn row_devices(
     strip: &mos::Strip,
+    placed: &[PlacedIsland],
     params: &StripParams,
-    terminal_width: i64,
     names: &[String],
     dummy_prefix: &str,
     rail: &str,
     nets: impl Fn(usize) -> (String, String, String),
 ) -> Vec<Mos> {
     let w = params.width;
-    let area = terminal_width * w;
-    let perimeter = 2 * (terminal_width + w);
     let mut devices: Vec<Option<Mos>> = vec![None; names.len()];
     let mut dummies: Vec<Mos> = Vec::new();
     let blank = |name: String, drain: String, gate: String, source: String| Mos {
@@ -489,7 +498,9 @@ fn row_devices(
         drain_perimeter: 0,
         source_perimeter: 0,
     };
-    for &(c0, g0, n) in &strip.islands {
+    for (&(c0, g0, n), part) in strip.islands.iter().zip(placed) {
+        let area = part.terminal_width * w;
+        let perimeter = 2 * (part.terminal_width + w);
         match strip.gates[g0].slot {
             Slot::Finger(device) => {
                 let (drain, gate, source) = nets(device);

@@ -5,7 +5,7 @@
 use crate::cell::Cell;
 use crate::geom::{Rect, GRID};
 use crate::netlist::Circuit;
-use crate::prim::guardring::{guard_ring, TapKind};
+use crate::prim::guardring::{check_latchup, guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
 use crate::tile::array::{self, CentroidError};
@@ -250,6 +250,9 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
         drawn.x1 + RING_CLEARANCE,
         drawn.y1 + RING_CLEARANCE,
     );
+    for (strip, _) in &strips {
+        check_latchup(strip.bottom, strip.top, inner, "w")?;
+    }
     let tap_kind = if params.kind.is_pmos() { TapKind::Well } else { TapKind::Substrate };
     let ring = guard_ring(&mut cell, inner, tap_kind);
 

@@ -23,6 +23,38 @@ pub const TAP_LI_WIDTH: i64 = 250;
 /// Width of the met1 over a tap: one mcon with m1.5 on both sides.
 pub const TAP_MET1_WIDTH: i64 = RULES.mcon_size + 2 * RULES.met1_mcon_encl_end;
 
+/// Least distance from any diffusion to its body tap that the kit's
+/// latch-up rules LU.2 and LU.3 leave, 15 um, less 0.5 um of margin for
+/// Magic's own measure from the tap's edge.
+pub const LATCHUP_DISTANCE: i64 = 14_500;
+
+/// Refuses a row of diffusion between `bottom` and `top` whose farthest
+/// point lies LATCHUP_DISTANCE or more from the ring's bottom and top
+/// sides, where `inner` is the ring's inner edge. The error names the
+/// parameter that sets the row's height.
+pub fn check_latchup(bottom: i64, top: i64, inner: Rect, parameter: &str) -> Result<(), crate::Error> {
+    let middle = (inner.y0 + inner.y1) / 2;
+    let farthest = if bottom <= middle && middle <= top {
+        (inner.y1 - inner.y0) / 2
+    } else if top < middle {
+        top - inner.y0
+    } else {
+        inner.y1 - bottom
+    };
+    if farthest >= LATCHUP_DISTANCE {
+        return Err(crate::Error::new(
+            parameter,
+            format!(
+                "a row of {} um lies {} um from its ring's tap, at or past the {} um that latch-up allows; draw narrower fingers",
+                crate::netlist::um(top - bottom),
+                crate::netlist::um(farthest),
+                crate::netlist::um(LATCHUP_DISTANCE)
+            ),
+        ));
+    }
+    Ok(())
+}
+
 /// The four sides of a drawn ring, as met1 rectangles.
 #[derive(Clone, Debug)]
 pub struct Ring {
@@ -152,5 +184,30 @@ fn cuts_along(cell: &mut Cell, layer: Layer, from: i64, to: i64, line: i64, size
             Rect::new(line - size / 2, a, line - size / 2 + size, b)
         };
         cell.add(layer, rect);
+    }
+}
+
+// ---- Tests ------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn latchup_distance_from_the_nearer_side() {
+        // a ring from 0 to 40 um: the middle lies 20 um from both sides
+        let inner = Rect::new(0, 0, 10_000, 40_000);
+        assert_eq!(check_latchup(19_000, 21_000, inner, "w").unwrap_err().parameter, "w");
+        // below the middle the row's top edge is the farthest point
+        assert!(check_latchup(1_000, 14_499, inner, "w").is_ok());
+        assert_eq!(check_latchup(1_000, 14_500, inner, "w").unwrap_err().parameter, "w");
+        // above the middle its bottom edge is
+        assert!(check_latchup(25_501, 39_000, inner, "cascode_w").is_ok());
+        assert_eq!(check_latchup(25_500, 39_000, inner, "cascode_w").unwrap_err().parameter, "cascode_w");
+        // a ring of 28.998 um puts its middle 14.499 um from both sides
+        let low = Rect::new(0, 0, 10_000, 28_998);
+        assert!(check_latchup(10_000, 20_000, low, "w").is_ok());
+        let high = Rect::new(0, 0, 10_000, 29_000);
+        assert!(check_latchup(10_000, 20_000, high, "w").is_err());
     }
 }

@@ -6,7 +6,7 @@ use crate::cell::Cell;
 use crate::geom::Rect;
 use crate::netlist::Circuit;
 use crate::prim::cascode::{cascode_mirror, CascodeParams};
-use crate::prim::guardring::{guard_ring, TapKind};
+use crate::prim::guardring::{check_latchup, guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
 use crate::tile::mos::{self, StripNets, StripParams, BAR_HEIGHT};
@@ -219,6 +219,9 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
     // the ring, clear of everything drawn
     let diff = strips[0].diff;
     let inner = Rect::new(diff.x0 - RING_CLEARANCE, lowest - RING_CLEARANCE, diff.x1 + RING_CLEARANCE, highest + RING_CLEARANCE);
+    for strip in &strips {
+        check_latchup(strip.bottom, strip.top, inner, "w")?;
+    }
     let tap_kind = if params.kind.is_pmos() { TapKind::Well } else { TapKind::Substrate };
     let ring = guard_ring(&mut cell, inner, tap_kind);
     let ring_bottom = ring.met1[0];

@@ -5,7 +5,7 @@
 use crate::cell::Cell;
 use crate::geom::Rect;
 use crate::netlist::Circuit;
-use crate::prim::guardring::{guard_ring, TapKind};
+use crate::prim::guardring::{check_latchup, guard_ring, TapKind};
 use crate::route::{self, TRACK_SPACE};
 use crate::tech::{DeviceKind, Layer, RULES};
 use crate::tile::mos::{self, StripNets, StripParams, BAR_HEIGHT};
@@ -164,6 +164,7 @@ pub fn switch(params: &SwitchParams) -> Result<Cell, Error> {
         strip.diff.x1 + RING_CLEARANCE,
         drawn.y1 + RING_CLEARANCE,
     );
+    check_latchup(strip.bottom, strip.top, inner, "w")?;
     let ring = guard_ring(&mut cell, inner, TapKind::Substrate);
 
     // pins
