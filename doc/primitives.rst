@@ -15,6 +15,18 @@ both ends of every strip and share diffusion only with a source. Ports are
 labelled on met1 or met2 in the top cell, and VSS is the one substrate net
 of every cell.
 
+The kit's latch-up rules LU.2 and LU.3 keep every diffusion less than
+15 um from a tap of its body. The ring is each device's only tap, so the
+mirror, the cascode mirror, the pair and the switch refuse a row whose
+farthest point lies 14.5 um or more from the ring's bottom and top sides,
+with an error that names w (cascode_w for a cascode row). The 0.5 um
+margin leaves room for Magic's own measure from the tap's edge. Magic
+had reported LU.2 on a trial cascode mirror of 16 um mirror fingers,
+whose mirror row reached 15.9 um from the ring, before the check
+existed. One row of a plain mirror is refused from a finger of about
+26 um, a pair in four rows from about 4 um, a pair in two rows from about
+12 um, and a switch from about 24 um.
+
 The guard ring is drawn inside every MOS cell, and the tap strap inside
 the MIM arrays. Neither is signed off as a cell of its own, because a
 cell of taps alone holds no device for LVS.
