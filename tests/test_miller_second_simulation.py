@@ -15,6 +15,7 @@ CASES         = Path(__file__).resolve().parent / "cases"
 CHECKS        = PROJECT_ROOT / "checks"
 NETLIST       = PROJECT_ROOT / "build" / "xschem" / "miller_amp.spice"
 BENCH         = PROJECT_ROOT / "benches" / "ac.sp"
+BENCH_SHARED  = PROJECT_ROOT / "benches" / "ac.inc"
 PROBE         = PROJECT_ROOT / "benches" / "loop_probe.inc"
 OPEN_LOOP_AC  = CASES / "miller_open_loop_ac.sp"
 OPEN_LOOP_DC  = CASES / "miller_open_loop_dc.sp"
@@ -269,7 +270,7 @@ def digest():
 @pytest.fixture(scope="module")
 def bench(digest):
     """The ac bench's figures at tt, run as sign-off runs it."""
-    return simulate(BENCH, "ac", BENCH_FIGURES, digest, files=[PROBE])[0]
+    return simulate(BENCH, "ac", BENCH_FIGURES, digest, files=[BENCH_SHARED, PROBE])[0]
 
 
 @pytest.fixture(scope="module")

@@ -152,7 +152,7 @@ The table below gives what each folder of the repository holds.
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | checks/ | the project's own checks |
 | xschem/ | hand-drawn amplifier schematics and their symbols |
-| benches/ | ngspice testbenches that `signoff` runs, and the loop-gain probe that they include |
+| benches/ | ngspice testbenches that `signoff` runs, the shared parts of the ac, icmr and noise benches that each block's deck includes, and the loop-gain probe that they include |
 | tests/ | cargo and pytest tests; tests/cases holds inputs written here |
 | lef/ | committed LEF views |
 | doc/ | datasheets (primitives, miller_amp), the design review table, the Bode plot's script and SVG, and the layout picture's script and PNG |
