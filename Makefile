@@ -153,20 +153,26 @@ picture: cells
 # ---- Studies outside CI -----------------------------------------------------
 
 # Design review R2: wiring capacitance to VSS on named nodes of a copy of the
-# xschem netlist, with the ac bench at one corner. Each entry is NODE:VALUE.
+# xschem netlist, with one bench at one corner. Each entry is NODE:VALUE. The
+# block, its configuration and the bench are variables, so that the same
+# study runs on folded_amp.
 WIRING        ?= first_out:60f load_gate:60f OUT:150f
 WIRING_CORNER ?= ff_cold
+WIRING_CELL   ?= miller_amp
+WIRING_CONFIG ?= miller
+WIRING_BENCH  ?= ac
 
-wiring: build/xschem/miller_amp.spice
+wiring: build/xschem/$(WIRING_CELL).spice
 	@mkdir -p build/wiring
 	awk -v wiring="$(WIRING)" \
 		'/^\.ends/ { n = split(wiring, entries, " "); \
 		  for (i = 1; i <= n; i++) { split(entries[i], part, ":"); \
 		    print "Cwiring_" part[1] " " part[1] " VSS " part[2] } } { print }' \
-		$< > build/wiring/miller_amp.spice
-	grep '^Cwiring_' build/wiring/miller_amp.spice
-	signoff sim signoff/miller.toml ac --schematic --corner $(WIRING_CORNER) \
-		--samples 0 -D netlist_folder=build/wiring --out build/wiring/sim
+		$< > build/wiring/$(WIRING_CELL).spice
+	grep '^Cwiring_' build/wiring/$(WIRING_CELL).spice
+	signoff sim signoff/$(WIRING_CONFIG).toml $(WIRING_BENCH) --schematic \
+		--corner $(WIRING_CORNER) --samples 0 -D netlist_folder=build/wiring \
+		--out build/wiring/sim
 
 # Every case of the mirror and pair sweeps of the cargo tests that the
 # generators accept, built into build/sweep and run through DRC and LVS.
