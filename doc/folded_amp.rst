@@ -1,0 +1,991 @@
+=====================================================
+Lisma folded_amp: folded-cascode error amplifier
+=====================================================
+
+This is a draft written at the end of the sizing at schematic level. The
+layout is not drawn yet, so every figure below is taken on the xschem
+netlist, and none is taken after extraction.
+
+1. Design
+=========
+
+folded_amp is the second error amplifier of the regulation loop, with the
+interface of miller_amp. It compares the reference on INP with the divided
+output on INN and drives a 2 pF load. It has one stage. The PMOS input
+pair M1 and M2 is that of miller_amp, and its nwell is tied to its common
+source, the net tail. The pair's drains X1 and X2 fold into the sources of
+the NMOS cascodes M3C and M4C, which sit on the current sinks M3 and M4. A
+wide-swing PMOS cascode mirror, M11 and M11C on the reference side and M12
+and M12C on the output side, turns the two branches into one output. The
+2 pF load is the only compensation, so the cell holds no capacitor.
+
+IBIAS sinks 5 uA into the NMOS diode M9. M10 copies that current into the
+PMOS diode M8, and M13 pulls a copy of it out of the PMOS bias stack of
+PCG. M8 feeds the tail M5 with 12 uA, the NMOS bias stack of NCG with
+3 uA through M15 and the reference of the NMOS cascode mirror, nref, with
+3 uA through M16. The sinks carry three times the reference, 9 uA each.
+Each pair device carries 6 uA, so each cascode and each load device
+carries 3 uA. The amplifier draws 39 uA from VDD by design, with the bias
+branch included.
+
+Each cascode gate comes from a bias stack that one current sets. The
+stack of NCG is the diode MNSC, an nfet_01v8_lvt of the cascodes' finger
+and current density, over MNS, an nfet_01v8 finger of the sinks whose
+gate is also on NCG. MNS works in triode and holds the node ncg_middle,
+and with it the sinks' drains X1 and X2, near the saturation voltage of a
+sink. The stack of PCG is the PMOS diode MPSC over MPS in the same way,
+and it sets the drains of M11 and M12. The reference MNR and its cascode
+MNRC form the wide-swing input of the NMOS mirror, with the gate of MNR on
+the cascode's drain nref.
+
+The schematic is xschem/folded_amp.sch with its symbol
+xschem/folded_amp.sym, drawn with the kit's xschem symbols. ``make
+xschem`` writes its netlist to build/xschem/folded_amp.spice, which
+signoff/folded.toml simulates and which will be the LVS schematic of the
+layout.
+
+2. Ports
+========
+
+The ports are listed below in their netlist order, which the symbol
+shares and the layout will share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - INP
+     - input
+     - non-inverting input, the reference side
+   * - INN
+     - input
+     - inverting input, the divider side
+   * - OUT
+     - output
+     - drives 2 pF
+   * - IBIAS
+     - input
+     - 5 uA sunk from a source tied to VDD
+
+3. Devices
+==========
+
+Each device is drawn with the total width W, the length L and the finger
+count nf that its primitive will draw, as the table below gives. The
+currents are those that the mirror ratios set from 5 uA in IBIAS.
+Dummies are left out of the schematic, because LVS drops them. The NMOS
+bodies are on VSS, the PMOS bodies on VDD, and the bodies of M1 and M2 on
+tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 16 12 12 30
+
+   * - Device
+     - Model
+     - W / L (um)
+     - Fingers
+     - Current
+     - Role
+   * - M9
+     - nfet_01v8
+     - 4 / 2
+     - 2
+     - 5 uA
+     - IBIAS diode
+   * - M10
+     - nfet_01v8
+     - 4 / 2
+     - 2
+     - 5 uA
+     - feed of the PMOS bias diode
+   * - M13
+     - nfet_01v8
+     - 4 / 2
+     - 2
+     - 5 uA
+     - pull of the PCG stack
+   * - M8
+     - pfet_01v8
+     - 40 / 1
+     - 5
+     - 5 uA
+     - PMOS bias diode
+   * - M5
+     - pfet_01v8
+     - 96 / 1
+     - 12
+     - 12 uA
+     - tail
+   * - M15
+     - pfet_01v8
+     - 24 / 1
+     - 3
+     - 3 uA
+     - feed of the NCG stack
+   * - M16
+     - pfet_01v8
+     - 24 / 1
+     - 3
+     - 3 uA
+     - feed of nref
+   * - M1, M2
+     - pfet_01v8
+     - 80 / 1 each
+     - 8 each
+     - 6 uA
+     - input pair
+   * - MNR
+     - nfet_01v8
+     - 80 / 4
+     - 5
+     - 3 uA
+     - reference of the NMOS cascode mirror
+   * - M3, M4
+     - nfet_01v8
+     - 240 / 4 each
+     - 15 each
+     - 9 uA
+     - current sinks at the fold
+   * - MNRC
+     - nfet_01v8_lvt
+     - 40 / 1
+     - 5
+     - 3 uA
+     - cascode of the reference
+   * - M3C, M4C
+     - nfet_01v8_lvt
+     - 120 / 1 each
+     - 15 each
+     - 3 uA
+     - NMOS cascodes
+   * - MNSC
+     - nfet_01v8_lvt
+     - 120 / 1
+     - 15
+     - 3 uA
+     - diode of the NCG stack
+   * - MNS
+     - nfet_01v8
+     - 32 / 4
+     - 2
+     - 3 uA
+     - triode device of the NCG stack
+   * - M11, M12
+     - pfet_01v8
+     - 12 / 1.5 each
+     - 8 each
+     - 3 uA
+     - PMOS load
+   * - M11C, M12C
+     - pfet_01v8
+     - 12 / 1.5 each
+     - 8 each
+     - 3 uA
+     - PMOS cascodes of the load
+   * - MPSC
+     - pfet_01v8
+     - 19.5 / 1.5
+     - 13
+     - 5 uA
+     - diode of the PCG stack
+   * - MPS
+     - pfet_01v8
+     - 1.5 / 1.5
+     - 1
+     - 5 uA
+     - triode device of the PCG stack
+
+The sizes differ from the starting sizes of the Lisma architecture,
+section 7.5, in the tail of 12 uA, the sinks of 9 uA and their length of
+4 um, and the load of 12/1.5. Section 11 records the attempts behind them.
+MNS is 0.4 of the NMOS mirror's unit W/L, near the third that the
+architecture names. MPS is an eighth of the PMOS unit's W/L, because the
+third left M11 and M12 at the edge of saturation, as section 11 gives,
+and the PMOS side has headroom to spare. MNSC runs at the current density
+of M3C and M4C, 3 uA in 15 fingers, and MPSC at about that of M11C and
+M12C, 5 uA in 13 fingers against 3 uA in 8.
+
+4. Primitive cells
+==================
+
+The devices fall into four primitive cells and the input pair, which the
+layout will place. The table below gives the parameters of each cell in
+the form of cells.toml, with w and l the width and length of one finger
+in um and fingers the fingers of one unit of the ratio. The keys of the
+cascode form are those that this document proposes for the cascode
+mirror, which is still being drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 52
+
+   * - Instance
+     - Devices
+     - Parameters
+   * - bias_n
+     - M9, M10, M13
+     - device nfet_01v8, w 2.0, l 2.0, fingers 2, ratio [1, 1, 1]
+   * - bias_p
+     - M8, M5, M15, M16
+     - device pfet_01v8, w 8.0, l 1.0, fingers 1, ratio [5, 12, 3, 3]
+   * - pair
+     - M1, M2
+     - diffpair_p_input as miller_amp uses it
+   * - mirror_n_cascode
+     - MNR, M3, M4 under MNRC, M3C, M4C, and MNSC over MNS
+     - device nfet_01v8, w 16.0, l 4.0, fingers 5, ratio [1, 3, 3],
+       cascode_device nfet_01v8_lvt, cascode_w 8.0, cascode_l 1.0,
+       stack_fingers 2, stack_diode_fingers 15
+   * - mirror_p_cascode
+     - M11, M12 under M11C, M12C, and MPSC over MPS
+     - device pfet_01v8, w 1.5, l 1.5, fingers 8, ratio [1, 1],
+       cascode_device pfet_01v8, cascode_w 1.5, cascode_l 1.5,
+       stack_fingers 1, stack_diode_fingers 13
+
+The devices hold 3240 um2 of gate together, 2368 um2 of it in the mirror
+row of mirror_n_cascode, which is 37 fingers 4 um long. The stretch row
+area allows 5000 um2 for the bounding box with its rings.
+
+5. Runs that made the figures
+=============================
+
+Every figure in sections 6 to 11 names one of the runs below. The sizing
+attempts F1 to F12 simulate copies of the xschem netlist with edited
+sizes through ``-D netlist_folder=FOLDER``. F1 is the netlist of commit
+e7eb4db as it is and F9 the netlist of commit df932ca, whose sizes
+section 3 gives. Each other attempt is a copy of one of the two with the
+sizes of section 11. Runs R1 and U1 were made on commit 1651512, and S1, N1,
+W1 and W2 on commit 7987e2f, whose schematic is the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command
+     - What it gives
+   * - R1
+     - ``signoff run signoff/folded.toml``
+     - Every row on the schematic at the eight corners, and the offset
+       over 40 fixed-seed mismatch samples at tt.
+   * - S1
+     - ``signoff sim signoff/folded.toml saturation --schematic --corner
+       CORNER --samples 0`` at the eight corners
+     - The saturation margins of section 7.
+   * - U1
+     - ``signoff sim signoff/folded.toml startup --schematic --corner
+       CORNER --samples 0`` at tt, ss_cold and ff_hot
+     - The start-up of section 8.
+   * - W1, W2
+     - ``make wiring WIRING_CELL=folded_amp WIRING_CONFIG=folded
+       WIRING_BENCH=BENCH WIRING_CORNER=CORNER WIRING="..."`` with the
+       ac and icmr benches at ss_hot, ff_cold and ff_hot_low
+     - The rows of section 9 with capacitance to VSS added on named nets
+       of a copy of the netlist.
+   * - N1
+     - ``signoff sim signoff/folded.toml noise_parts --schematic --corner
+       CORNER --samples 0`` at the eight corners
+     - The sources of the input noise in section 10.
+   * - F1 to F12
+     - ``signoff sim signoff/folded.toml BENCH --schematic --corner
+       CORNER --samples 0 -D netlist_folder=FOLDER``
+     - The icmr bench at the eight corners, the ac bench at tt, ss_hot
+       and ff_cold, the noise bench at tt and ss_hot, and in every
+       attempt but F3 the saturation bench at ss_hot, ff_hot_low and
+       ss_cold.
+
+6. Results at schematic level
+=============================
+
+Run R1 ended in SIGNOFF OPEN. The binding row supply_current holds on the
+schematic at the eight corners, and its item on the extracted netlist is
+open because no layout exists, which signoff/pending lists. Every other
+row is a stretch row, printed and gating nothing. The table below gives
+each row's worst and best figure over the eight corners in run R1 with
+the corner where it falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 16 13 16 13 8
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Best
+     - Corner
+     - Result
+   * - dc_gain
+     - at least 60 dB
+     - 66.88 dB
+     - ss_hot
+     - 70.97 dB
+     - ff_cold
+     - met
+   * - ugbw
+     - at least 5 MHz
+     - 5.38 MHz
+     - ss_hot
+     - 8.27 MHz
+     - ff_cold
+     - met
+   * - phase_margin
+     - at least 55 deg
+     - 58.09 deg
+     - ss_hot
+     - 61.54 deg
+     - ff_highrc
+     - met
+   * - supply_current
+     - at most 100 uA
+     - 40.66 uA
+     - ff_hot
+     - 37.99 uA
+     - ss_cold
+     - met
+   * - psrr
+     - at least 50 dB
+     - 69.76 dB
+     - ss_hot
+     - 73.79 dB
+     - ff_cold
+     - met
+   * - gain_cm_low
+     - at least 60 dB
+     - 61.79 dB
+     - ff_hot
+     - 68.85 dB
+     - ff_cold
+     - met
+   * - gain_cm_high
+     - at least 60 dB
+     - 67.69 dB
+     - ss_hot
+     - 71.44 dB
+     - ff_cold
+     - met
+   * - ugbw_cm_low
+     - at least 5 MHz
+     - 5.29 MHz
+     - ss_hot
+     - 8.24 MHz
+     - ff_cold
+     - met
+   * - ugbw_cm_high
+     - at least 5 MHz
+     - 5.38 MHz
+     - ss_hot
+     - 8.26 MHz
+     - ff_cold
+     - met
+   * - psrr_cm_high
+     - at least 50 dB
+     - 64.98 dB
+     - ss_cold
+     - 73.75 dB
+     - ff_cold
+     - met
+   * - input_noise
+     - at most 50 nV/rtHz
+     - 66.83 nV/rtHz
+     - ss_hot
+     - 49.28 nV/rtHz
+     - ff_cold
+     - missed
+   * - cmrr
+     - at least 70 dB
+     - 99.13 dB
+     - ss_cold
+     - 122.17 dB
+     - ff_hot
+     - met
+
+The offset row runs at tt alone, as the locked specification gives. Over
+the 40 samples of run R1 the offset has a mean of 0.25 mV and a sigma of
+1.17 mV, so the band of the mean plus and minus three sigma runs from
+-3.24 to 3.75 mV against the limits of -6 and 6 mV. The stretch row area
+is not measured, because the layout is not drawn. The input noise is met
+at ff_cold alone, and section 10 gives its analysis.
+
+7. Saturation margins
+=====================
+
+The saturation bench prints |vds| less |vdsat| of each device of the
+signal path in the follower, with INP at 0.30 V and at 0.45 V. The first
+table below gives the margins in mV of run S1 with INP at 0.30 V, where
+OUT leaves least room for M4 and M4C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - Device
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - ff_hot_low
+     - ss_lowrc
+     - ff_highrc
+   * - M1
+     - 1064
+     - 876
+     - 1228
+     - 1189
+     - 837
+     - 839
+     - 1080
+     - 1047
+   * - M2
+     - 1069
+     - 882
+     - 1230
+     - 1196
+     - 847
+     - 845
+     - 1088
+     - 1051
+   * - M5
+     - 439
+     - 403
+     - 138
+     - 520
+     - 786
+     - 429
+     - 604
+     - 273
+   * - M3
+     - 104
+     - 97
+     - 97
+     - 113
+     - 113
+     - 109
+     - 101
+     - 108
+   * - M4
+     - 99
+     - 91
+     - 96
+     - 107
+     - 103
+     - 103
+     - 94
+     - 104
+   * - M3C
+     - 535
+     - 472
+     - 269
+     - 636
+     - 840
+     - 486
+     - 706
+     - 365
+   * - M4C
+     - 103
+     - 79
+     - 128
+     - 117
+     - 67
+     - 67
+     - 108
+     - 98
+   * - M11
+     - 144
+     - 163
+     - 125
+     - 126
+     - 160
+     - 157
+     - 149
+     - 138
+   * - M12
+     - 144
+     - 164
+     - 125
+     - 126
+     - 161
+     - 157
+     - 149
+     - 138
+   * - M11C
+     - 683
+     - 472
+     - 848
+     - 829
+     - 458
+     - 462
+     - 686
+     - 680
+   * - M12C
+     - 1120
+     - 871
+     - 991
+     - 1354
+     - 1240
+     - 885
+     - 1291
+     - 951
+
+The second table gives the margins in mV of run S1 with INP at 0.45 V,
+where the tail has least headroom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - Device
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - ff_hot_low
+     - ss_lowrc
+     - ff_highrc
+   * - M1
+     - 1214
+     - 1026
+     - 1378
+     - 1339
+     - 987
+     - 989
+     - 1230
+     - 1197
+   * - M2
+     - 1217
+     - 1029
+     - 1378
+     - 1344
+     - 994
+     - 993
+     - 1235
+     - 1198
+   * - M5
+     - 289
+     - 254
+     - -5
+     - 371
+     - 637
+     - 280
+     - 455
+     - 124
+   * - M3
+     - 104
+     - 96
+     - 92
+     - 113
+     - 112
+     - 108
+     - 100
+     - 107
+   * - M4
+     - 101
+     - 93
+     - 92
+     - 108
+     - 105
+     - 105
+     - 95
+     - 106
+   * - M3C
+     - 535
+     - 472
+     - 261
+     - 635
+     - 839
+     - 485
+     - 705
+     - 364
+   * - M4C
+     - 251
+     - 227
+     - 281
+     - 265
+     - 215
+     - 216
+     - 256
+     - 246
+   * - M11
+     - 142
+     - 161
+     - 105
+     - 125
+     - 159
+     - 155
+     - 147
+     - 135
+   * - M12
+     - 142
+     - 161
+     - 105
+     - 125
+     - 159
+     - 155
+     - 148
+     - 135
+   * - M11C
+     - 684
+     - 474
+     - 864
+     - 830
+     - 459
+     - 463
+     - 687
+     - 682
+   * - M12C
+     - 970
+     - 721
+     - 843
+     - 1204
+     - 1090
+     - 736
+     - 1141
+     - 801
+
+Every margin is positive except that of the tail M5 at ss_cold with INP
+at 0.45 V, which is -5 mV. At ss, -40 C and 1.62 V the pair needs about
+1.11 V from source to gate at the 4.8 uA a side that the tail then
+delivers, so tail sits near 1.56 V and leaves M5 about 57 mV from source
+to drain. That is under the saturation voltage
+of any size of M5, because the pair is in weak inversion there and its
+source-gate voltage falls little with its current. Attempt F11 drew the
+PMOS bias mirror twice as wide and turned the margin to 5 mV with 56 mV
+across M5, so it bought no real margin and was not taken. The upper edge of
+the window is set by this headroom, as the Lisma architecture, section
+7.1, gives. The rows at that point still hold, with ugbw_cm_high at
+6.72 MHz and psrr_cm_high at 64.98 dB at ss_cold in run R1.
+
+8. Start-up
+===========
+
+The startup bench ramps VDD from 0 V to the corner's supply in 10 us with
+INP at 0.40 V, the follower closed and 5 uA into IBIAS, and reads OUT and
+the cascode gates at 50 us. It also prints the DC operating point at the
+full supply. The table below gives both for run U1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - OUT at 50 us (V)
+     - OUT, DC (V)
+     - NCG at 50 us (V)
+     - NCG, DC (V)
+     - PCG at 50 us (V)
+     - PCG, DC (V)
+   * - tt
+     - 0.4001
+     - 0.4001
+     - 0.5678
+     - 0.5678
+     - 0.4153
+     - 0.4153
+   * - ss_cold
+     - 0.4000
+     - 0.4000
+     - 0.6290
+     - 0.6290
+     - 0.1660
+     - 0.1660
+   * - ff_hot
+     - 0.4002
+     - 0.4002
+     - 0.4901
+     - 0.4901
+     - 0.7090
+     - 0.7090
+
+Both cascode gates come up from their feeds to their DC values at the
+three corners, and OUT follows INP, so the cell needs no start-up device.
+
+9. Phase margin and wiring
+==========================
+
+The nets X1, X2, load_in and OUT carry the high impedances of the signal
+path. Runs W1 and W2 add capacitance to VSS on them in a copy of the
+netlist. W1 puts 30 fF on each of X1, X2 and load_in and 150 fF on OUT,
+and W2 puts 20 fF on each of the first three and 60 fF on OUT. The table
+below gives the rows that move, at ss_hot, where the unity-gain frequency
+is least, and at ff_cold, where it is greatest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Row
+     - R1, ss_hot
+     - W1, ss_hot
+     - W2, ss_hot
+     - R1, ff_cold
+     - W1, ff_cold
+     - W2, ff_cold
+   * - ugbw (MHz)
+     - 5.38
+     - 5.05
+     - 5.24
+     - 8.27
+     - 7.75
+     - 8.04
+   * - ugbw_cm_low (MHz)
+     - 5.29
+     - 4.97
+     - 5.15
+     - 8.24
+     - 7.72
+     - 8.01
+   * - ugbw_cm_high (MHz)
+     - 5.38
+     - 5.05
+     - 5.24
+     - 8.26
+     - 7.74
+     - 8.03
+   * - phase_margin (deg)
+     - 58.09
+     - 58.66
+     - 58.03
+     - 59.75
+     - 60.25
+     - 59.64
+
+The unity-gain frequency at ss_hot is the row with least room. With the
+wiring of W1 the frequency at VCM 0.30 V falls to 4.97 MHz, under the
+5 MHz of the row, and with that of W2 it holds at 5.15 MHz. The layout
+should therefore keep OUT near 60 fF of wiring to VSS and VDD. The tail
+may not grow past 12 uA, and the pair's gm at ss_hot, about 85 uS, sets
+the frequency with the 2 pF load. The phase margin changes by less than
+1 deg with either wiring. At ff_hot_low the frequencies are 5.08 MHz in
+W1 and 5.27 MHz in W2 at VCM 0.30 V.
+
+10. Noise
+=========
+
+The stretch row input_noise is missed at seven corners, with 49.28 to
+66.83 nV/rtHz in run R1. Run N1 gives each device's share at 10 kHz,
+referred to INP. The table below gives them at ss_hot, where the noise
+is greatest, and at tt, for one device of each symmetric pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Device
+     - Flicker, ss_hot
+     - Thermal, ss_hot
+     - Flicker, tt
+     - Thermal, tt
+   * - M1 (and M2)
+     - 17.52 nV/rtHz
+     - 13.31 nV/rtHz
+     - 16.25 nV/rtHz
+     - 10.29 nV/rtHz
+   * - M3 (and M4)
+     - 25.27 nV/rtHz
+     - 27.54 nV/rtHz
+     - 24.27 nV/rtHz
+     - 22.43 nV/rtHz
+   * - M11 (and M12)
+     - 15.78 nV/rtHz
+     - 10.28 nV/rtHz
+     - 13.85 nV/rtHz
+     - 8.15 nV/rtHz
+
+At ss_hot the channel thermal noise of the six devices alone comes to
+45.6 nV/rtHz, and the flicker noise of the pair alone to 24.8 nV/rtHz,
+which together already pass 50 nV/rtHz. The sinks give most of it. They
+work in weak inversion so that M4 and M4C both stay saturated in the
+0.30 V that OUT leaves at VCM 0.30 V, and there their gm of about
+1/(n UT) per unit of current is greatest, so their thermal noise is
+greatest too. Sinks in moderate inversion have less gm but less gate
+area, and attempt F8 gave 80.26 nV/rtHz with them, with the NCG stack of
+F9 unchanged, and lost the gain at the window's lower edge. The three recorded attempts for this row are
+F3, F7 and F8 of section 11. F7 gave the least noise, 61.38 nV/rtHz at
+ss_hot, with sinks of 8 uA, and lost 8 deg of phase margin. The row
+stands in signoff/pending with the figure of run R1.
+
+11. Sizing attempts
+===================
+
+The starting sizes of the Lisma architecture, section 7.5, missed
+gain_cm_low and ugbw at the hot corners and input_noise everywhere, so
+the attempts below moved the sizes. The table gives each attempt's least
+gain at VCM 0.30 V, least unity-gain frequency and least phase margin
+over the benches that the attempt ran, its greatest input noise, and the
+corner of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 12 12 12 12 12
+
+   * - Run
+     - Change
+     - gain_cm_low (dB)
+     - Least ugbw (MHz)
+     - Least PM (deg)
+     - Noise (nV/rtHz)
+     - Outcome
+   * - F1
+     - the starting sizes of section 7.5, tail 10 uA, sinks 128/2 in 16
+       fingers at 10 uA, cascodes 128/1 in 16, load 16/2 under 16/2, MNS
+       24/2 in 3, MPS 4/2 in 1
+     - 56.61, ff_hot_low
+     - 4.70, ss_hot
+     - 68.15, ss_cold
+     - 109.57, ss_hot
+     - M11 and M12 at -9 mV at ss_cold, VCM 0.45 V
+   * - F2
+     - F1 with the tail at 12 uA, the PMOS bias mirror in fingers of
+       3.2/1
+     - 57.89, ff_hot_low
+     - 5.46, ss_hot
+     - 63.06, ss_cold
+     - 94.00, ss_hot
+     - not taken
+   * - F3
+     - F2 with sinks 256/4 in 32 fingers, MNR 128/4 in 16, MNS 40/4 in
+       5, cascodes 128/1 in 32, MNRC 64/1 in 16, MNSC 160/1 in 40, and
+       the PMOS rows in fingers of 2/2 with MPS 2/2
+     - 60.19, ff_hot
+     - 5.34, ss_hot
+     - 58.80, ss_cold
+     - 69.24, ss_hot
+     - not taken
+   * - F4
+     - F3 with sinks in 16 fingers of 16/4, cascodes in 16 fingers of
+       8/1, MNS 64/4 in 4, MNSC 160/1 in 20
+     - 59.99, ss_hot
+     - 5.25, ss_hot
+     - 57.20, ss_hot
+     - 69.31, ss_hot
+     - not taken
+   * - F5
+     - F4 with cascodes, MNRC and MNSC 2 um long, MNS 32/4 in 2
+     - 61.68, ff_hot
+     - 5.02, ss_hot
+     - 50.58, ff_cold
+     - 69.18, ss_hot
+     - margin lost
+   * - F6
+     - F4 with the PMOS bias mirror in fingers of 8/1
+     - 59.96, ss_hot
+     - 5.27, ss_hot
+     - 57.25, ss_hot
+     - 69.33, ss_hot
+     - not taken
+   * - F7
+     - F6 with sinks of 8 uA, M15 and M16 at 2 uA, MNR 64/4 in 4, M3
+       and M4 256/4 in 16, MNS 32/4 in 2, MNRC 32/1 in 4, MNSC 128/1 in
+       16, the load 12/1.5 as in section 3 with MPSC 12/1.5 in 8
+     - 63.17, ff_hot
+     - 5.00, ss_hot
+     - 49.87, ss_hot
+     - 61.38, ss_hot
+     - margin lost
+   * - F8
+     - F9 with sinks in moderate inversion, MNR 20/4, M3 and M4 60/4,
+       MNS 8/4
+     - 47.15, ff_hot
+     - 5.10, ss_hot
+     - 65.83, ff_cold
+     - 80.26, ss_hot
+     - M4C at -9 mV at ff_hot_low
+   * - F9
+     - the sizes of section 3
+     - 61.79, ff_hot
+     - 5.29, ss_hot
+     - 58.09, ss_hot
+     - 66.83, ss_hot
+     - adopted
+   * - F10
+     - F9 with cascodes, MNRC and MNSC 1.5 um long
+     - 62.98, ff_hot
+     - 5.14, ss_hot
+     - 53.25, ss_cold
+     - 66.86, ss_hot
+     - margin lost
+   * - F11
+     - F9 with the PMOS bias mirror in fingers of 16/1
+     - 61.78, ff_hot
+     - 5.30, ss_hot
+     - 58.13, ss_hot
+     - 66.83, ss_hot
+     - not taken, section 7
+   * - F12
+     - F9 with the PMOS load and cascodes 8/1 in 8 fingers of 1/1, MPSC
+       8/1 in 8, MPS 1/1
+     - 61.78, ff_hot
+     - 5.32, ss_hot
+     - 60.38, ss_hot
+     - 70.76, ss_hot
+     - not taken
+
+The tail of 12 uA raises the pair's gm, which the unity-gain frequency at
+ss_hot needs. The gain at VCM 0.30 V is set by the 0.30 V that OUT leaves
+for M4 and M4C at 125 C. Both devices are in weak inversion, where the
+output conductance grows as the drain voltage nears a few thermal
+voltages, so the gain follows the ratio of the pair's current to the
+sink's current and the devices' length. The sinks of 9 uA under cascodes
+of 3 uA raise that ratio from F4's 0.6 to 0.67, and F9 keeps a phase
+margin of 58 deg, where F7's sinks of 8 uA and F10's longer cascodes
+raise the gain further but take the margin under 55 deg. The load of
+12/1.5 holds the mirror's poles high enough for that margin with less
+noise and offset than F12's 8/1. The attempts F1 to F8 screened sizes on
+fewer corners than run R1, as section 5 gives.
+
+12. Benches
+===========
+
+The ac, icmr and noise benches of folded_amp are benches/folded_ac.sp,
+benches/folded_icmr.sp and benches/folded_noise.sp. Each holds its title
+line and the instance of folded_amp, and includes benches/ac.inc,
+benches/icmr.inc or benches/noise.inc, which miller_amp's benches include
+too. The follower, its sources, its probe and its analyses are therefore
+those of the datasheet of miller_amp, section 15. The three benches below
+are read by no row, so ``signoff run`` notes them as not run, and each
+runs with ``signoff sim signoff/folded.toml BENCH --schematic``, because
+they read device vectors or inner nets of the schematic netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Bench
+     - Analyses
+     - Figures
+   * - saturation
+     - op of the follower with INP at 0.30 V and at 0.45 V
+     - margin_DEVICE_low_mv and margin_DEVICE_high_mv for M1, M2, M5, M3,
+       M4, M3C, M4C, M11, M12, M11C and M12C
+   * - noise_parts
+     - ``noise`` of the follower at 10 kHz with each device's
+       contributions
+     - vn_nv, noise_DEVICE_flicker_nv and noise_DEVICE_thermal_nv for M1,
+       M2, M3, M4, M11 and M12
+   * - startup
+     - op at the full supply, then a transient from a 10 us supply ramp
+     - out_op_v, ncg_op_v, pcg_op_v, out_50us_v, ncg_50us_v, pcg_50us_v
+
+13. Open items
+==============
+
+The layout of folded_amp is not drawn, so signoff/pending holds the row
+folded:spec:supply_current for the item on the extracted netlist, and
+drc, lvs, pex and lef are not applicable in run R1. The stretch row
+input_noise is missed and stands in signoff/pending with its analysis in
+section 10. The unity-gain frequency at ss_hot leaves room for about
+60 fF of wiring on OUT, as section 9 gives, and the gate area of section
+4 puts the stretch row area at risk. Every figure here is taken on the
+schematic and is to be taken again after extraction.

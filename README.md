@@ -155,4 +155,4 @@ The table below gives what each folder of the repository holds.
 | benches/ | ngspice testbenches that `signoff` runs, the shared parts of the ac, icmr and noise benches that each block's deck includes, and the loop-gain probe that they include |
 | tests/ | cargo and pytest tests; tests/cases holds inputs written here |
 | lef/ | committed LEF views |
-| doc/ | datasheets (primitives, miller_amp), the design review table, the Bode plot's script and SVG, and the layout picture's script and PNG |
+| doc/ | datasheets (primitives, miller_amp, and the draft of folded_amp at schematic level), the design review table, the Bode plot's script and SVG, and the layout picture's script and PNG |
