@@ -3,8 +3,9 @@
 * The follower of the ac bench with its loop closed directly, OUT on INN, a
 * 2 pF load and 5 uA into IBIAS from a source on VDD. For each device of the
 * signal path the operating point gives |vds| less |vdsat| in mV, with INP at
-* 0.30 V (low) and at 0.45 V (high), the edges of the input window. The
-* device vectors exist only in the schematic netlist, so the bench runs with
+* 0.30 V (low) and at 0.45 V (high), the edges of the input window, with the
+* tail's voltage and current, which set the headroom of M5. The device
+* vectors exist only in the schematic netlist, so the bench runs with
 * signoff sim --schematic, and no row of the specification reads it.
 
 Xamp     vdd  0  inp  out  out  ibias  folded_amp
@@ -42,6 +43,10 @@ echo "margin_m11_low_mv = $&margin_m11_low_mv"
 echo "margin_m12_low_mv = $&margin_m12_low_mv"
 echo "margin_m11c_low_mv = $&margin_m11c_low_mv"
 echo "margin_m12c_low_mv = $&margin_m12c_low_mv"
+let tail_low_v  = v(xamp.tail)
+let tail_low_ua = abs(@m.xamp.xm5.msky130_fd_pr__pfet_01v8[id]) * 1e6
+echo "tail_low_v = $&tail_low_v"
+echo "tail_low_ua = $&tail_low_ua"
 
 * ---- INP at 0.45 V ----------------------------------------------------------
 
@@ -69,6 +74,10 @@ echo "margin_m11_high_mv = $&margin_m11_high_mv"
 echo "margin_m12_high_mv = $&margin_m12_high_mv"
 echo "margin_m11c_high_mv = $&margin_m11c_high_mv"
 echo "margin_m12c_high_mv = $&margin_m12c_high_mv"
+let tail_high_v  = v(xamp.tail)
+let tail_high_ua = abs(@m.xamp.xm5.msky130_fd_pr__pfet_01v8[id]) * 1e6
+echo "tail_high_v = $&tail_high_v"
+echo "tail_high_ua = $&tail_high_ua"
 .endc
 
 .end
