@@ -260,12 +260,12 @@ area allows 5000 um2 for the bounding box with its rings.
 =============================
 
 Every figure in sections 6 to 11 names one of the runs below. The sizing
-attempts F1 to F12 simulate copies of the xschem netlist with edited
-sizes through ``-D netlist_folder=FOLDER``. F1 is the netlist of commit
-e7eb4db as it is and F9 the netlist of commit df932ca, whose sizes
-section 3 gives. Each other attempt is a copy of one of the two with the
-sizes of section 11. Runs R1 and U1 were made on commit 1651512, and S1, N1,
-W1 and W2 on commit 7987e2f, whose schematic is the same.
+attempts F1 to F12 simulate copies of the xschem netlist with edited sizes
+through ``-D netlist_folder=FOLDER``. F1 is the netlist of commit e7eb4db
+as it is and F9 the netlist of commit df932ca, whose sizes section 3
+gives. Each other attempt is a copy of one of the two with the sizes of
+section 11. Runs R1 and U1 were made on commit 1651512, N1, W1 and W2 on
+commit 7987e2f and S1 on commit 8ea4bdd, whose schematics are the same.
 
 .. list-table::
    :header-rows: 1
@@ -654,18 +654,18 @@ where the tail has least headroom.
      - 1141
      - 801
 
-Every margin is positive except that of the tail M5 at ss_cold with INP
-at 0.45 V, which is -5 mV. At ss, -40 C and 1.62 V the pair needs about
-1.11 V from source to gate at the 4.8 uA a side that the tail then
-delivers, so tail sits near 1.56 V and leaves M5 about 57 mV from source
-to drain. That is under the saturation voltage
-of any size of M5, because the pair is in weak inversion there and its
-source-gate voltage falls little with its current. Attempt F11 drew the
-PMOS bias mirror twice as wide and turned the margin to 5 mV with 56 mV
-across M5, so it bought no real margin and was not taken. The upper edge of
-the window is set by this headroom, as the Lisma architecture, section
-7.1, gives. The rows at that point still hold, with ugbw_cm_high at
-6.72 MHz and psrr_cm_high at 64.98 dB at ss_cold in run R1.
+Every margin is positive except that of the tail M5 at ss_cold with INP at
+0.45 V, which is -5 mV. There run S1 puts tail at 1.563 V, so the pair
+needs 1.113 V from source to gate and leaves M5 57 mV from source to
+drain, and the tail delivers 9.61 uA of its 12 uA. That is under the
+saturation voltage of any size of M5, because the pair is in weak
+inversion there and its source-gate voltage falls little with its current.
+Attempt F11 drew the PMOS bias mirror twice as wide and turned the margin
+to 5 mV with 56 mV across M5 and 9.93 uA in the tail, so it bought no real
+margin and was not taken. The upper edge of the window is set by this
+headroom, as the Lisma architecture, section 7.1, gives. The rows at that
+point still hold, with ugbw_cm_high at 6.72 MHz and psrr_cm_high at 64.98
+dB at ss_cold in run R1.
 
 8. Start-up
 ===========
@@ -762,13 +762,13 @@ is least, and at ff_cold, where it is greatest.
      - 59.64
 
 The unity-gain frequency at ss_hot is the row with least room. With the
-wiring of W1 the frequency at VCM 0.30 V falls to 4.97 MHz, under the
-5 MHz of the row, and with that of W2 it holds at 5.15 MHz. The layout
+wiring of W1 the frequency at VCM 0.30 V falls to 4.97 MHz, under the 5
+MHz of the row, and with that of W2 it holds at 5.15 MHz. The layout
 should therefore keep OUT near 60 fF of wiring to VSS and VDD. The tail
-may not grow past 12 uA, and the pair's gm at ss_hot, about 85 uS, sets
-the frequency with the 2 pF load. The phase margin changes by less than
-1 deg with either wiring. At ff_hot_low the frequencies are 5.08 MHz in
-W1 and 5.27 MHz in W2 at VCM 0.30 V.
+may not grow past 12 uA, and the pair's transconductance at 6 uA and 125 C
+sets the frequency with the 2 pF load. The phase margin changes by less
+than 1 deg with either wiring. At ff_hot_low the frequencies are 5.08 MHz
+in W1 and 5.27 MHz in W2 at VCM 0.30 V.
 
 10. Noise
 =========
@@ -803,18 +803,18 @@ is greatest, and at tt, for one device of each symmetric pair.
      - 13.85 nV/rtHz
      - 8.15 nV/rtHz
 
-At ss_hot the channel thermal noise of the six devices alone comes to
-45.6 nV/rtHz, and the flicker noise of the pair alone to 24.8 nV/rtHz,
-which together already pass 50 nV/rtHz. The sinks give most of it. They
-work in weak inversion so that M4 and M4C both stay saturated in the
-0.30 V that OUT leaves at VCM 0.30 V, and there their gm of about
-1/(n UT) per unit of current is greatest, so their thermal noise is
-greatest too. Sinks in moderate inversion have less gm but less gate
-area, and attempt F8 gave 80.26 nV/rtHz with them, with the NCG stack of
-F9 unchanged, and lost the gain at the window's lower edge. The three recorded attempts for this row are
-F3, F7 and F8 of section 11. F7 gave the least noise, 61.38 nV/rtHz at
-ss_hot, with sinks of 8 uA, and lost 8 deg of phase margin. The row
-stands in signoff/pending with the figure of run R1.
+At ss_hot the channel thermal noise of the six devices alone comes to 45.6
+nV/rtHz, and the flicker noise of the pair alone to 24.8 nV/rtHz, which
+together already pass 50 nV/rtHz. The sinks give most of it. They work in
+weak inversion so that M4 and M4C both stay saturated in the 0.30 V that
+OUT leaves at VCM 0.30 V, and there their gm of about 1/(n UT) per unit of
+current is greatest, so their thermal noise is greatest too. Sinks in
+moderate inversion have less gm but less gate area, and attempt F8 gave
+80.26 nV/rtHz with them, with the NCG stack of F9 unchanged, and lost the
+gain at the window's lower edge. The three recorded attempts for this row
+are F3, F7 and F8 of section 11. F7 gave the least noise, 61.38 nV/rtHz at
+ss_hot, with sinks of 8 uA, and lost 8 deg of phase margin. The row stands
+in signoff/pending with the figure of run R1.
 
 11. Sizing attempts
 ===================
