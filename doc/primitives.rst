@@ -923,7 +923,26 @@ under it. The mirror row starts each island on a source and the cascode
 row on a drain, so a cascode source lies over every mirror drain, and one
 met1 strap joins the two. The mirror sources run down to the ring, and
 the cascode drains run up to their tracks. The stack takes the last
-place at the right end, beyond the dummies.
+place at the right end, beyond the dummies, and each of its two islands
+keeps its own row's least pitch, because a met2 plate and not a strap
+joins them.
+
+At the shared pitch, the row with the shorter gates has terminal regions
+wider than the least by the difference of the lengths. Where the cascode
+row is the shorter one, those regions would sit on the middle nodes and
+the outputs, the fold nodes and OUT of the folded amplifier, whose
+junction capacitance loads them. For mirror_n_cascode, with 4 um mirror
+gates under 1 um cascodes, the regions would be 3.29 um wide, and M3C's
+drain on OUT would carry 378 um2 of diffusion against 34.8 um2 in split
+islands. Where twice the pitch leaves room for three least terminals,
+two cascode gates and the diffusion spacing, the cascode row is therefore
+split: one island of two fingers is centred on each mirror drain with its
+source over the drain, and one island of one finger stands against the
+drain at the end of an odd run. Every cascode region is then one least
+terminal wide. A split row moves the single finger at an odd run's end
+by half the difference of the lengths towards its drain. The dummies of
+a split cascode row keep the least terminal width and stand centred over
+the mirror's dummies.
 
 The table below gives the vertical plan of the cascode form from the
 bottom.
@@ -1010,17 +1029,20 @@ or a MIM array.
 
 The cargo tests of ``tests/cascode.rs`` hold the region check on shared
 cascode rows, the netlist with every device, net and dummy, the PMOS
-form's ports and rail, the shared pitch with a cascode contact over every
-mirror contact, the pins of the middle nodes and the drains on their
-tracks, and each refusal above. Over the 216 cases of the cascode sweep
-(section 10) they require each cascode's centroid to lie within 5 nm of
-its device's. They also list the cases whose outputs lie more than one
-pitch from the reference's centroid: 1:1 with one finger a unit, and
-1:1:1:1 with one or three, 54 of the 216 cases at every size, dummy
-count and stack. A single finger is an island of its own, so single
-fingers of equal units cannot interleave, and four equal units of an odd
-finger count cannot all share one centre. These stand on the pending
-list as miss:cascode_pattern_sweep:odd_equal_units.
+form's ports and rail, the shared pitch with one joining strap over every
+mirror drain, the split cascode row with its least terminals, the pins of
+the middle nodes and the drains on their tracks, and each refusal above.
+Over the 216 cases of the cascode sweep (section 10) they require each
+cascode's centroid to lie within 5 nm of its device's, or within half the
+difference of the lengths in a split row. They also list the cases whose outputs lie more than one
+pitch from the reference's centroid, 48 of the 216 cases, at every dummy
+count and stack: 1:1 and 1:1:1:1 with one finger a unit in all three
+pairs of rows, and 1:1:1:1 with three fingers a unit in the two pairs
+whose cascode rows are not split. Their outputs lie 667 to 4700 nm from
+the reference. A single finger is an island of its own, so single fingers
+of equal units cannot interleave, and four equal units of an odd finger
+count cannot all share one centre. These stand on the pending list
+as miss:cascode_pattern_sweep:odd_equal_units.
 
 6. Differential pair
 ====================

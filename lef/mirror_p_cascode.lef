@@ -3,13 +3,13 @@ MACRO mirror_p_cascode
     CLASS BLOCK  ;
     FOREIGN mirror_p_cascode 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 38.39 BY 15.79 ;
+    SIZE 64.06 BY 10.79 ;
     PIN IN 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 1.06 13.2 24.215 13.5 ; 
+                RECT 1.06 8.2 36.275 8.5 ; 
         END 
     END IN 
     PIN OUT 
@@ -17,7 +17,7 @@ MACRO mirror_p_cascode
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 9.595 13.8 19.075 14.1 ; 
+                RECT 8.095 8.8 32.135 9.1 ; 
         END 
     END OUT 
     PIN MIDDLE 
@@ -25,7 +25,7 @@ MACRO mirror_p_cascode
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 11.885 7.42 16.785 7.72 ; 
+                RECT 9.885 4.92 30.345 5.22 ; 
         END 
     END MIDDLE 
     PIN CG 
@@ -33,7 +33,7 @@ MACRO mirror_p_cascode
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 27.305 14.4 37.33 14.7 ; 
+                RECT 38.865 9.4 63 9.7 ; 
         END 
     END CG 
     PIN VDD 
@@ -41,148 +41,252 @@ MACRO mirror_p_cascode
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 0.24 0.24 38.15 0.53 ; 
-                RECT 0.24 15.26 38.15 15.55 ; 
-                RECT 0.24 0.24 0.53 15.55 ; 
-                RECT 37.86 0.24 38.15 15.55 ; 
+                RECT 0.24 0.24 63.82 0.53 ; 
+                RECT 0.24 10.26 63.82 10.55 ; 
+                RECT 0.24 0.24 0.53 10.55 ; 
+                RECT 63.53 0.24 63.82 10.55 ; 
         END 
     END VDD 
     OBS 
         LAYER li1 ;
-            RECT 1.68 1.87 1.85 5.61 ; 
-            RECT 3.97 1.87 4.14 5.61 ; 
-            RECT 4.53 1.87 4.7 5.61 ; 
-            RECT 6.82 1.87 6.99 5.61 ; 
-            RECT 9.11 1.87 9.28 5.61 ; 
-            RECT 9.67 1.87 9.84 5.61 ; 
-            RECT 11.96 1.87 12.13 5.61 ; 
-            RECT 14.25 1.87 14.42 5.61 ; 
-            RECT 16.54 1.87 16.71 5.61 ; 
-            RECT 18.83 1.87 19 5.61 ; 
-            RECT 19.39 1.87 19.56 5.61 ; 
-            RECT 21.68 1.87 21.85 5.61 ; 
-            RECT 23.97 1.87 24.14 5.61 ; 
-            RECT 24.53 1.87 24.7 5.61 ; 
-            RECT 26.82 1.87 26.99 5.61 ; 
-            RECT 30.815 1.87 30.985 5.61 ; 
-            RECT 33.105 1.87 33.275 5.61 ; 
-            RECT 1.68 8.93 1.85 12.67 ; 
-            RECT 3.97 8.93 4.14 12.67 ; 
-            RECT 4.53 8.93 4.7 12.67 ; 
-            RECT 6.82 8.93 6.99 12.67 ; 
-            RECT 9.11 8.93 9.28 12.67 ; 
-            RECT 9.67 8.93 9.84 12.67 ; 
-            RECT 11.96 8.93 12.13 12.67 ; 
-            RECT 14.25 8.93 14.42 12.67 ; 
-            RECT 16.54 8.93 16.71 12.67 ; 
-            RECT 18.83 8.93 19 12.67 ; 
-            RECT 19.39 8.93 19.56 12.67 ; 
-            RECT 21.68 8.93 21.85 12.67 ; 
-            RECT 23.97 8.93 24.14 12.67 ; 
-            RECT 24.53 8.93 24.7 12.67 ; 
-            RECT 26.82 8.93 26.99 12.67 ; 
-            RECT 27.38 8.93 27.55 12.67 ; 
-            RECT 29.67 8.93 29.84 12.67 ; 
-            RECT 31.96 8.93 32.13 12.67 ; 
-            RECT 34.25 8.93 34.42 12.67 ; 
-            RECT 36.54 8.93 36.71 12.67 ; 
-            RECT 4.76 6.17 23.91 6.34 ; 
-            RECT 31.045 6.17 33.045 6.34 ; 
-            RECT 4.76 8.2 36.48 8.37 ; 
-            RECT 1.68 1.105 1.85 5.61 ; 
-            RECT 26.82 1.105 26.99 5.61 ; 
-            RECT 1.68 8.93 1.85 13.435 ; 
-            RECT 26.82 8.93 26.99 13.435 ; 
-            RECT 1.135 6.17 23.91 6.34 ; 
-            RECT 1.135 6.17 1.305 6.34 ; 
-            RECT 31.045 6.17 37.255 6.34 ; 
-            RECT 4.76 8.2 37.255 8.37 ; 
-            RECT 37.085 6.17 37.255 6.34 ; 
-            RECT 37.085 8.2 37.255 8.37 ; 
-            RECT 0.26 0.26 38.13 0.51 ; 
-            RECT 0.26 15.28 38.13 15.53 ; 
-            RECT 0.26 0.26 0.51 15.53 ; 
-            RECT 37.88 0.26 38.13 15.53 ; 
+            RECT 1.68 1.81 1.85 3.17 ; 
+            RECT 3.47 1.81 3.64 3.17 ; 
+            RECT 4.03 1.81 4.2 3.17 ; 
+            RECT 5.82 1.81 5.99 3.17 ; 
+            RECT 7.61 1.81 7.78 3.17 ; 
+            RECT 8.17 1.81 8.34 3.17 ; 
+            RECT 9.96 1.81 10.13 3.17 ; 
+            RECT 11.75 1.81 11.92 3.17 ; 
+            RECT 12.31 1.81 12.48 3.17 ; 
+            RECT 14.1 1.81 14.27 3.17 ; 
+            RECT 15.89 1.81 16.06 3.17 ; 
+            RECT 16.45 1.81 16.62 3.17 ; 
+            RECT 18.24 1.81 18.41 3.17 ; 
+            RECT 20.03 1.81 20.2 3.17 ; 
+            RECT 21.82 1.81 21.99 3.17 ; 
+            RECT 23.61 1.81 23.78 3.17 ; 
+            RECT 24.17 1.81 24.34 3.17 ; 
+            RECT 25.96 1.81 26.13 3.17 ; 
+            RECT 27.75 1.81 27.92 3.17 ; 
+            RECT 28.31 1.81 28.48 3.17 ; 
+            RECT 30.1 1.81 30.27 3.17 ; 
+            RECT 31.89 1.81 32.06 3.17 ; 
+            RECT 32.45 1.81 32.62 3.17 ; 
+            RECT 34.24 1.81 34.41 3.17 ; 
+            RECT 36.03 1.81 36.2 3.17 ; 
+            RECT 36.59 1.81 36.76 3.17 ; 
+            RECT 38.38 1.81 38.55 3.17 ; 
+            RECT 49.68 1.81 49.85 3.17 ; 
+            RECT 51.47 1.81 51.64 3.17 ; 
+            RECT 1.68 6.37 1.85 7.73 ; 
+            RECT 3.47 6.37 3.64 7.73 ; 
+            RECT 4.03 6.37 4.2 7.73 ; 
+            RECT 5.82 6.37 5.99 7.73 ; 
+            RECT 7.61 6.37 7.78 7.73 ; 
+            RECT 8.17 6.37 8.34 7.73 ; 
+            RECT 9.96 6.37 10.13 7.73 ; 
+            RECT 11.75 6.37 11.92 7.73 ; 
+            RECT 12.31 6.37 12.48 7.73 ; 
+            RECT 14.1 6.37 14.27 7.73 ; 
+            RECT 15.89 6.37 16.06 7.73 ; 
+            RECT 16.45 6.37 16.62 7.73 ; 
+            RECT 18.24 6.37 18.41 7.73 ; 
+            RECT 20.03 6.37 20.2 7.73 ; 
+            RECT 21.82 6.37 21.99 7.73 ; 
+            RECT 23.61 6.37 23.78 7.73 ; 
+            RECT 24.17 6.37 24.34 7.73 ; 
+            RECT 25.96 6.37 26.13 7.73 ; 
+            RECT 27.75 6.37 27.92 7.73 ; 
+            RECT 28.31 6.37 28.48 7.73 ; 
+            RECT 30.1 6.37 30.27 7.73 ; 
+            RECT 31.89 6.37 32.06 7.73 ; 
+            RECT 32.45 6.37 32.62 7.73 ; 
+            RECT 34.24 6.37 34.41 7.73 ; 
+            RECT 36.03 6.37 36.2 7.73 ; 
+            RECT 36.59 6.37 36.76 7.73 ; 
+            RECT 38.38 6.37 38.55 7.73 ; 
+            RECT 38.94 6.37 39.11 7.73 ; 
+            RECT 40.73 6.37 40.9 7.73 ; 
+            RECT 42.52 6.37 42.69 7.73 ; 
+            RECT 44.31 6.37 44.48 7.73 ; 
+            RECT 46.1 6.37 46.27 7.73 ; 
+            RECT 47.89 6.37 48.06 7.73 ; 
+            RECT 49.68 6.37 49.85 7.73 ; 
+            RECT 51.47 6.37 51.64 7.73 ; 
+            RECT 53.26 6.37 53.43 7.73 ; 
+            RECT 55.05 6.37 55.22 7.73 ; 
+            RECT 56.84 6.37 57.01 7.73 ; 
+            RECT 58.63 6.37 58.8 7.73 ; 
+            RECT 60.42 6.37 60.59 7.73 ; 
+            RECT 62.21 6.37 62.38 7.73 ; 
+            RECT 4.26 3.67 35.97 3.84 ; 
+            RECT 49.91 3.67 51.41 3.84 ; 
+            RECT 4.26 5.7 62.15 5.87 ; 
+            RECT 1.68 1.105 1.85 3.17 ; 
+            RECT 38.38 1.105 38.55 3.17 ; 
+            RECT 1.68 6.37 1.85 8.435 ; 
+            RECT 38.38 6.37 38.55 8.435 ; 
+            RECT 1.135 3.67 35.97 3.84 ; 
+            RECT 1.135 3.67 1.305 3.84 ; 
+            RECT 49.91 3.67 62.925 3.84 ; 
+            RECT 4.26 5.7 62.925 5.87 ; 
+            RECT 62.755 3.67 62.925 3.84 ; 
+            RECT 62.755 5.7 62.925 5.87 ; 
+            RECT 0.26 0.26 63.8 0.51 ; 
+            RECT 0.26 10.28 63.8 10.53 ; 
+            RECT 0.26 0.26 0.51 10.53 ; 
+            RECT 63.55 0.26 63.8 10.53 ; 
         LAYER met1 ;
-            RECT 1.105 6.11 1.335 6.4 ; 
-            RECT 1.09 6.11 1.35 13.51 ; 
-            RECT 1.09 13.19 1.35 13.51 ; 
-            RECT 37.055 6.11 37.285 6.4 ; 
-            RECT 37.055 8.14 37.285 8.43 ; 
-            RECT 37.04 6.11 37.3 14.71 ; 
-            RECT 37.04 14.39 37.3 14.71 ; 
-            RECT 1.635 0.24 1.895 5.505 ; 
-            RECT 3.925 0.24 4.185 5.505 ; 
-            RECT 4.485 0.24 4.745 5.505 ; 
-            RECT 6.775 1.975 7.035 12.565 ; 
-            RECT 6.775 6.81 7.035 7.13 ; 
-            RECT 9.065 0.24 9.325 5.505 ; 
-            RECT 9.625 0.24 9.885 5.505 ; 
-            RECT 11.915 1.975 12.175 12.565 ; 
-            RECT 11.915 7.41 12.175 7.73 ; 
-            RECT 14.205 0.24 14.465 5.505 ; 
-            RECT 16.495 1.975 16.755 12.565 ; 
-            RECT 16.495 7.41 16.755 7.73 ; 
-            RECT 18.785 0.24 19.045 5.505 ; 
-            RECT 19.345 0.24 19.605 5.505 ; 
-            RECT 21.635 1.975 21.895 12.565 ; 
-            RECT 21.635 6.81 21.895 7.13 ; 
-            RECT 23.925 0.24 24.185 5.505 ; 
-            RECT 24.485 0.24 24.745 5.505 ; 
-            RECT 26.775 0.24 27.035 5.505 ; 
-            RECT 30.77 0.24 31.03 5.505 ; 
-            RECT 33.06 1.975 33.32 7.13 ; 
-            RECT 33.06 6.81 33.32 7.13 ; 
-            RECT 1.635 9.035 1.895 15.55 ; 
-            RECT 3.925 9.035 4.185 15.55 ; 
-            RECT 4.485 9.035 4.745 13.51 ; 
-            RECT 4.485 13.19 4.745 13.51 ; 
-            RECT 9.065 9.035 9.325 13.51 ; 
-            RECT 9.065 13.19 9.325 13.51 ; 
-            RECT 9.625 9.035 9.885 14.11 ; 
-            RECT 9.625 13.79 9.885 14.11 ; 
-            RECT 14.205 9.035 14.465 14.11 ; 
-            RECT 14.205 13.79 14.465 14.11 ; 
-            RECT 18.785 9.035 19.045 14.11 ; 
-            RECT 18.785 13.79 19.045 14.11 ; 
-            RECT 19.345 9.035 19.605 13.51 ; 
-            RECT 19.345 13.19 19.605 13.51 ; 
-            RECT 23.925 9.035 24.185 13.51 ; 
-            RECT 23.925 13.19 24.185 13.51 ; 
-            RECT 24.485 9.035 24.745 15.55 ; 
-            RECT 26.775 9.035 27.035 15.55 ; 
-            RECT 27.335 9.035 27.595 14.71 ; 
-            RECT 27.335 14.39 27.595 14.71 ; 
-            RECT 29.625 7.41 29.885 12.565 ; 
-            RECT 29.625 7.41 29.885 7.73 ; 
-            RECT 31.915 9.035 32.175 14.71 ; 
-            RECT 31.915 14.39 32.175 14.71 ; 
-            RECT 34.205 7.41 34.465 12.565 ; 
-            RECT 34.205 7.41 34.465 7.73 ; 
-            RECT 36.495 9.035 36.755 14.71 ; 
-            RECT 36.495 14.39 36.755 14.71 ; 
+            RECT 1.105 3.61 1.335 3.9 ; 
+            RECT 1.09 3.61 1.35 8.51 ; 
+            RECT 1.09 8.19 1.35 8.51 ; 
+            RECT 62.725 3.61 62.955 3.9 ; 
+            RECT 62.725 5.64 62.955 5.93 ; 
+            RECT 62.71 3.61 62.97 9.71 ; 
+            RECT 62.71 9.39 62.97 9.71 ; 
+            RECT 1.635 0.24 1.895 3.175 ; 
+            RECT 3.425 0.24 3.685 3.175 ; 
+            RECT 3.985 0.24 4.245 3.175 ; 
+            RECT 5.775 1.805 6.035 7.735 ; 
+            RECT 5.775 4.31 6.035 4.63 ; 
+            RECT 7.565 0.24 7.825 3.175 ; 
+            RECT 8.125 0.24 8.385 3.175 ; 
+            RECT 9.915 1.805 10.175 7.735 ; 
+            RECT 9.915 4.91 10.175 5.23 ; 
+            RECT 11.705 0.24 11.965 3.175 ; 
+            RECT 12.265 0.24 12.525 3.175 ; 
+            RECT 14.055 1.805 14.315 7.735 ; 
+            RECT 14.055 4.31 14.315 4.63 ; 
+            RECT 15.845 0.24 16.105 3.175 ; 
+            RECT 16.405 0.24 16.665 3.175 ; 
+            RECT 18.195 1.805 18.455 7.735 ; 
+            RECT 18.195 4.91 18.455 5.23 ; 
+            RECT 19.985 0.24 20.245 3.175 ; 
+            RECT 21.775 1.805 22.035 7.735 ; 
+            RECT 21.775 4.91 22.035 5.23 ; 
+            RECT 23.565 0.24 23.825 3.175 ; 
+            RECT 24.125 0.24 24.385 3.175 ; 
+            RECT 25.915 1.805 26.175 7.735 ; 
+            RECT 25.915 4.31 26.175 4.63 ; 
+            RECT 27.705 0.24 27.965 3.175 ; 
+            RECT 28.265 0.24 28.525 3.175 ; 
+            RECT 30.055 1.805 30.315 7.735 ; 
+            RECT 30.055 4.91 30.315 5.23 ; 
+            RECT 31.845 0.24 32.105 3.175 ; 
+            RECT 32.405 0.24 32.665 3.175 ; 
+            RECT 34.195 1.805 34.455 7.735 ; 
+            RECT 34.195 4.31 34.455 4.63 ; 
+            RECT 35.985 0.24 36.245 3.175 ; 
+            RECT 36.545 0.24 36.805 3.175 ; 
+            RECT 38.335 0.24 38.595 3.175 ; 
+            RECT 49.635 0.24 49.895 3.175 ; 
+            RECT 51.425 1.805 51.685 4.63 ; 
+            RECT 51.425 4.31 51.685 4.63 ; 
+            RECT 1.635 6.365 1.895 10.55 ; 
+            RECT 3.425 6.365 3.685 10.55 ; 
+            RECT 3.985 6.365 4.245 8.51 ; 
+            RECT 3.985 8.19 4.245 8.51 ; 
+            RECT 7.565 6.365 7.825 8.51 ; 
+            RECT 7.565 8.19 7.825 8.51 ; 
+            RECT 8.125 6.365 8.385 9.11 ; 
+            RECT 8.125 8.79 8.385 9.11 ; 
+            RECT 11.705 6.365 11.965 9.11 ; 
+            RECT 11.705 8.79 11.965 9.11 ; 
+            RECT 12.265 6.365 12.525 8.51 ; 
+            RECT 12.265 8.19 12.525 8.51 ; 
+            RECT 15.845 6.365 16.105 8.51 ; 
+            RECT 15.845 8.19 16.105 8.51 ; 
+            RECT 16.405 6.365 16.665 9.11 ; 
+            RECT 16.405 8.79 16.665 9.11 ; 
+            RECT 19.985 6.365 20.245 9.11 ; 
+            RECT 19.985 8.79 20.245 9.11 ; 
+            RECT 23.565 6.365 23.825 9.11 ; 
+            RECT 23.565 8.79 23.825 9.11 ; 
+            RECT 24.125 6.365 24.385 8.51 ; 
+            RECT 24.125 8.19 24.385 8.51 ; 
+            RECT 27.705 6.365 27.965 8.51 ; 
+            RECT 27.705 8.19 27.965 8.51 ; 
+            RECT 28.265 6.365 28.525 9.11 ; 
+            RECT 28.265 8.79 28.525 9.11 ; 
+            RECT 31.845 6.365 32.105 9.11 ; 
+            RECT 31.845 8.79 32.105 9.11 ; 
+            RECT 32.405 6.365 32.665 8.51 ; 
+            RECT 32.405 8.19 32.665 8.51 ; 
+            RECT 35.985 6.365 36.245 8.51 ; 
+            RECT 35.985 8.19 36.245 8.51 ; 
+            RECT 36.545 6.365 36.805 10.55 ; 
+            RECT 38.335 6.365 38.595 10.55 ; 
+            RECT 38.895 6.365 39.155 9.71 ; 
+            RECT 38.895 9.39 39.155 9.71 ; 
+            RECT 40.685 4.91 40.945 7.735 ; 
+            RECT 40.685 4.91 40.945 5.23 ; 
+            RECT 42.475 6.365 42.735 9.71 ; 
+            RECT 42.475 9.39 42.735 9.71 ; 
+            RECT 44.265 4.91 44.525 7.735 ; 
+            RECT 44.265 4.91 44.525 5.23 ; 
+            RECT 46.055 6.365 46.315 9.71 ; 
+            RECT 46.055 9.39 46.315 9.71 ; 
+            RECT 47.845 4.91 48.105 7.735 ; 
+            RECT 47.845 4.91 48.105 5.23 ; 
+            RECT 49.635 6.365 49.895 9.71 ; 
+            RECT 49.635 9.39 49.895 9.71 ; 
+            RECT 51.425 4.91 51.685 7.735 ; 
+            RECT 51.425 4.91 51.685 5.23 ; 
+            RECT 53.215 6.365 53.475 9.71 ; 
+            RECT 53.215 9.39 53.475 9.71 ; 
+            RECT 55.005 4.91 55.265 7.735 ; 
+            RECT 55.005 4.91 55.265 5.23 ; 
+            RECT 56.795 6.365 57.055 9.71 ; 
+            RECT 56.795 9.39 57.055 9.71 ; 
+            RECT 58.585 4.91 58.845 7.735 ; 
+            RECT 58.585 4.91 58.845 5.23 ; 
+            RECT 60.375 6.365 60.635 9.71 ; 
+            RECT 60.375 9.39 60.635 9.71 ; 
+            RECT 62.165 4.91 62.425 7.735 ; 
+            RECT 62.165 4.91 62.425 5.23 ; 
         LAYER met2 ;
-            RECT 1.06 13.22 1.38 13.48 ; 
-            RECT 37.01 14.42 37.33 14.68 ; 
-            RECT 6.745 6.84 7.065 7.1 ; 
-            RECT 11.885 7.44 12.205 7.7 ; 
-            RECT 16.465 7.44 16.785 7.7 ; 
-            RECT 21.605 6.84 21.925 7.1 ; 
-            RECT 33.03 6.84 33.35 7.1 ; 
-            RECT 4.455 13.22 4.775 13.48 ; 
-            RECT 9.035 13.22 9.355 13.48 ; 
-            RECT 9.595 13.82 9.915 14.08 ; 
-            RECT 14.175 13.82 14.495 14.08 ; 
-            RECT 18.755 13.82 19.075 14.08 ; 
-            RECT 19.315 13.22 19.635 13.48 ; 
-            RECT 23.895 13.22 24.215 13.48 ; 
-            RECT 27.305 14.42 27.625 14.68 ; 
-            RECT 29.595 7.44 29.915 7.7 ; 
-            RECT 31.885 14.42 32.205 14.68 ; 
-            RECT 34.175 7.44 34.495 7.7 ; 
-            RECT 36.465 14.42 36.785 14.68 ; 
-            RECT 6.745 6.82 21.925 7.12 ; 
-            RECT 29.595 6.82 34.495 7.72 ; 
+            RECT 1.06 8.22 1.38 8.48 ; 
+            RECT 62.68 9.42 63 9.68 ; 
+            RECT 5.745 4.34 6.065 4.6 ; 
+            RECT 9.885 4.94 10.205 5.2 ; 
+            RECT 14.025 4.34 14.345 4.6 ; 
+            RECT 18.165 4.94 18.485 5.2 ; 
+            RECT 21.745 4.94 22.065 5.2 ; 
+            RECT 25.885 4.34 26.205 4.6 ; 
+            RECT 30.025 4.94 30.345 5.2 ; 
+            RECT 34.165 4.34 34.485 4.6 ; 
+            RECT 51.395 4.34 51.715 4.6 ; 
+            RECT 3.955 8.22 4.275 8.48 ; 
+            RECT 7.535 8.22 7.855 8.48 ; 
+            RECT 8.095 8.82 8.415 9.08 ; 
+            RECT 11.675 8.82 11.995 9.08 ; 
+            RECT 12.235 8.22 12.555 8.48 ; 
+            RECT 15.815 8.22 16.135 8.48 ; 
+            RECT 16.375 8.82 16.695 9.08 ; 
+            RECT 19.955 8.82 20.275 9.08 ; 
+            RECT 23.535 8.82 23.855 9.08 ; 
+            RECT 24.095 8.22 24.415 8.48 ; 
+            RECT 27.675 8.22 27.995 8.48 ; 
+            RECT 28.235 8.82 28.555 9.08 ; 
+            RECT 31.815 8.82 32.135 9.08 ; 
+            RECT 32.375 8.22 32.695 8.48 ; 
+            RECT 35.955 8.22 36.275 8.48 ; 
+            RECT 38.865 9.42 39.185 9.68 ; 
+            RECT 40.655 4.94 40.975 5.2 ; 
+            RECT 42.445 9.42 42.765 9.68 ; 
+            RECT 44.235 4.94 44.555 5.2 ; 
+            RECT 46.025 9.42 46.345 9.68 ; 
+            RECT 47.815 4.94 48.135 5.2 ; 
+            RECT 49.605 9.42 49.925 9.68 ; 
+            RECT 51.395 4.94 51.715 5.2 ; 
+            RECT 53.185 9.42 53.505 9.68 ; 
+            RECT 54.975 4.94 55.295 5.2 ; 
+            RECT 56.765 9.42 57.085 9.68 ; 
+            RECT 58.555 4.94 58.875 5.2 ; 
+            RECT 60.345 9.42 60.665 9.68 ; 
+            RECT 62.135 4.94 62.455 5.2 ; 
+            RECT 5.745 4.32 34.485 4.62 ; 
+            RECT 40.655 4.32 62.455 5.22 ; 
     END 
 END mirror_p_cascode 
 END LIBRARY 

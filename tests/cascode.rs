@@ -152,37 +152,39 @@ fn pmos_cascode_sits_on_vdd_with_one_output() {
 
 // ---- Rows and centroids -----------------------------------------------------
 
-/// Centres of the contacts of each row's diffusion, from the licons.
-fn contact_columns(cell: &Cell, y0: i64, y1: i64) -> Vec<i64> {
-    let mut xs: Vec<i64> =
-        cell.shapes_on(Layer::Licon).filter(|r| r.y0 >= y0 && r.y1 <= y1 && r.height() == 170).map(|r| (r.x0 + r.x1) / 2).collect();
-    xs.sort();
-    xs.dedup();
-    xs
-}
-
 #[test]
 fn each_cascode_sits_over_its_device() {
     for case in sweep::cascode_cases() {
         let cell = mirror(&case).unwrap();
+        // A split cascode row puts the lone finger at an odd run's end half
+        // the difference of the lengths nearer the drain than its device.
+        let cascode_length = case.cascode.as_ref().unwrap().length;
+        let bound = ((case.length - cascode_length) as f64 / 2.0).max(lisma::geom::GRID as f64);
         for device in 0..case.ratios.len() {
             let letter = pattern::letter(device);
             let lower = figure(&cell, &format!("centroid_offset_nm.{letter}"));
             let upper = figure(&cell, &format!("cascode_centroid_offset_nm.{letter}"));
-            assert!((lower - upper).abs() <= lisma::geom::GRID as f64, "{}: {letter} at {lower} nm, its cascode at {upper} nm", case.name);
+            assert!((lower - upper).abs() <= bound, "{}: {letter} at {lower} nm, its cascode at {upper} nm", case.name);
         }
     }
 }
 
-/// Ratio lists and fingers a unit of the cascode sweep cases whose outputs
-/// miss the reference's centroid by more than one finger pitch, at every
-/// size, dummy count and stack, found by running the sweep. Every run is an
-/// island of its own, so the break between two runs moves them apart, and
-/// equal units of an odd finger count cannot all share one centre.
-const LISTED_MISSES: [(&[u32], u32); 3] = [
-    (&[1, 1],       1),
-    (&[1, 1, 1, 1], 1),
-    (&[1, 1, 1, 1], 3),
+/// Mirror kinds, ratio lists and fingers a unit of the cascode sweep cases
+/// whose outputs miss the reference's centroid by more than one finger
+/// pitch, at every dummy count and stack, found by running the sweep. Every
+/// run is an island of its own, so the break between two runs moves them
+/// apart, and equal units of an odd finger count cannot all share one
+/// centre. The nfet_01v8 rows split their cascodes, which narrows the
+/// breaks enough to bring 1:1:1:1 with three fingers within one pitch.
+const LISTED_MISSES: [(&str, &[u32], u32); 8] = [
+    ("nfet_01v8",     &[1, 1],       1),
+    ("nfet_01v8",     &[1, 1, 1, 1], 1),
+    ("pfet_01v8",     &[1, 1],       1),
+    ("pfet_01v8",     &[1, 1, 1, 1], 1),
+    ("pfet_01v8",     &[1, 1, 1, 1], 3),
+    ("nfet_01v8_lvt", &[1, 1],       1),
+    ("nfet_01v8_lvt", &[1, 1, 1, 1], 1),
+    ("nfet_01v8_lvt", &[1, 1, 1, 1], 3),
 ];
 
 #[test]
@@ -199,7 +201,10 @@ fn cascode_pattern_sweep() {
             println!("miss: {}, outputs {spread:.0} nm from the reference, pitch {pitch:.0} nm", case.name);
             misses.push(case.name.clone());
         }
-        if LISTED_MISSES.iter().any(|(ratios, fingers)| *ratios == case.ratios.as_slice() && *fingers == case.fingers_per_unit) {
+        if LISTED_MISSES
+            .iter()
+            .any(|(kind, ratios, fingers)| *kind == case.kind.name() && *ratios == case.ratios.as_slice() && *fingers == case.fingers_per_unit)
+        {
             listed.push(case.name.clone());
         }
     }
@@ -208,22 +213,63 @@ fn cascode_pattern_sweep() {
     assert_eq!(misses, listed, "the misses differ from the listed ones");
 }
 
-#[test]
-fn rows_share_one_pitch() {
-    // the mirror row's longer gates set the pitch, and the cascode row's
-    // terminals widen by the difference
-    let cell = mirror(&params(vec![1, 1], 2, 1, 1, 1)).unwrap();
-    assert_eq!(figure(&cell, "finger_pitch_nm"), (mos::TERMINAL_WIDTH + 1000) as f64);
+/// Every met1 strap that joins a mirror drain to the cascode source over it,
+/// found as met1 over the diffusion, the risers beside it left out, that
+/// runs from the mirror row's top to the cascode row's bottom, with the
+/// cell's two row edges.
+fn joining_straps(cell: &Cell) -> (Vec<lisma::geom::Rect>, i64, i64) {
     let diffs: Vec<_> = cell.shapes_on(Layer::Diff).cloned().collect();
     let lower_top = diffs.iter().map(|r| r.y1).min().unwrap();
     let upper_bottom = diffs.iter().map(|r| r.y0).max().unwrap();
-    let lower = contact_columns(&cell, 0, lower_top);
-    let upper = contact_columns(&cell, upper_bottom, i64::MAX);
-    // every mirror contact but the stack's has a cascode contact over it
-    let stack_lower = diffs.iter().filter(|r| r.y1 == lower_top).map(|r| r.x0).max().unwrap();
-    for x in lower.iter().filter(|x| **x < stack_lower) {
-        assert!(upper.contains(x), "no cascode contact over the mirror contact at {x}");
+    let left = diffs.iter().map(|r| r.x0).min().unwrap();
+    let right = diffs.iter().map(|r| r.x1).max().unwrap();
+    let straps = cell
+        .shapes_on(Layer::Met1)
+        .filter(|r| r.y0 < lower_top && r.y1 > upper_bottom && r.x0 >= left && r.x1 <= right)
+        .cloned()
+        .collect();
+    (straps, lower_top, upper_bottom)
+}
+
+#[test]
+fn rows_share_one_pitch() {
+    // the mirror row's longer gates set the pitch
+    let p = params(vec![1, 2], 2, 1, 1, 1);
+    let cell = mirror(&p).unwrap();
+    assert_eq!(figure(&cell, "finger_pitch_nm"), (mos::TERMINAL_WIDTH + 1000) as f64);
+    // one joining strap over each mirror drain: A's 2 fingers and B's 4
+    // have 1 and 2 drains in each run of two
+    let (straps, _, _) = joining_straps(&cell);
+    let drains: usize = ["M1", "M2"].iter().map(|n| device(&cell, n).fingers as usize / 2).sum();
+    assert_eq!(straps.len(), drains);
+}
+
+#[test]
+fn split_cascode_rows_keep_the_least_terminals() {
+    // L 1 um under 0.5 um splits the cascode row into islands of two
+    // fingers, so every cascode region is one least terminal wide
+    let cell = mirror(&params(vec![1, 2], 2, 1, 1, 1)).unwrap();
+    let region = (mos::TERMINAL_WIDTH * 2000) as i64;
+    for name in ["M1C", "M2C"] {
+        let mos = device(&cell, name);
+        assert_eq!(mos.source_area, region * mos.fingers as i64 / 2, "{name}");
+        assert_eq!(mos.drain_area, region * mos.fingers as i64, "{name}");
     }
+    // equal lengths keep one island a run in both rows
+    let islands = |cell: &Cell| -> (usize, usize) {
+        let diffs: Vec<_> = cell.shapes_on(Layer::Diff).cloned().collect();
+        let lower_top = diffs.iter().map(|r| r.y1).min().unwrap();
+        let lower = diffs.iter().filter(|r| r.y1 == lower_top).count();
+        (lower, diffs.len() - lower)
+    };
+    // a run of eight fingers holds four drains
+    let mut p = params(vec![1, 2], 4, 1, 1, 1);
+    p.pattern = Some("DAABBBBBBBBAAD".to_string());
+    let (lower, upper) = islands(&mirror(&p).unwrap());
+    assert_eq!((lower, upper), (6, 9));
+    p.cascode.as_mut().unwrap().length = 1000;
+    let (lower, upper) = islands(&mirror(&p).unwrap());
+    assert_eq!(lower, upper);
 }
 
 // ---- Pins -------------------------------------------------------------------

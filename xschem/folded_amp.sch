@@ -59,42 +59,42 @@ C {lab_pin.sym} 420 -70 0 1 {name=l33 lab=X2}
 C {lab_pin.sym} 380 -100 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 420 -130 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 420 -100 0 1 {name=l36 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MNR L=4 W=80 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MNR L=4 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l37 lab=nref_middle}
 C {lab_pin.sym} 580 500 0 0 {name=l38 lab=nref}
 C {lab_pin.sym} 620 530 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 500 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M3 L=4 W=240 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M3 L=4 W=240 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l41 lab=X1}
 C {lab_pin.sym} 780 500 0 0 {name=l42 lab=nref}
 C {lab_pin.sym} 820 530 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 500 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M4 L=4 W=240 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M4 L=4 W=240 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 1 {name=l45 lab=X2}
 C {lab_pin.sym} 980 500 0 0 {name=l46 lab=nref}
 C {lab_pin.sym} 1020 530 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1020 500 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MNS L=4 W=32 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MNS L=4 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l49 lab=ncg_middle}
 C {lab_pin.sym} 1180 500 0 0 {name=l50 lab=NCG}
 C {lab_pin.sym} 1220 530 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1220 500 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MNRC L=1 W=40 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MNRC L=1 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l53 lab=nref}
 C {lab_pin.sym} 580 300 0 0 {name=l54 lab=NCG}
 C {lab_pin.sym} 620 330 0 1 {name=l55 lab=nref_middle}
 C {lab_pin.sym} 620 300 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M3C L=1 W=120 nf=15 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M3C L=1 W=120 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l57 lab=load_in}
 C {lab_pin.sym} 780 300 0 0 {name=l58 lab=NCG}
 C {lab_pin.sym} 820 330 0 1 {name=l59 lab=X1}
 C {lab_pin.sym} 820 300 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=M4C L=1 W=120 nf=15 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=M4C L=1 W=120 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l61 lab=OUT}
 C {lab_pin.sym} 980 300 0 0 {name=l62 lab=NCG}
 C {lab_pin.sym} 1020 330 0 1 {name=l63 lab=X2}
 C {lab_pin.sym} 1020 300 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MNSC L=1 W=120 nf=15 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MNSC L=1 W=120 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l65 lab=NCG}
 C {lab_pin.sym} 1180 300 0 0 {name=l66 lab=NCG}
 C {lab_pin.sym} 1220 330 0 1 {name=l67 lab=ncg_middle}

@@ -190,6 +190,14 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
     let cascode_terminal = pitch - cascode.length;
     let widest_terminal = mirror_terminal.max(cascode_terminal);
 
+    // Where the mirror's gates are much longer than the cascodes', a
+    // cascode row at the shared pitch would draw wide terminal regions on
+    // the middle nodes and the outputs, whose junction capacitance loads
+    // them. The cascode row is then split into islands of two fingers, one
+    // over each mirror drain, with terminals of the least width.
+    let split_cascodes = params.length > cascode.length
+        && 2 * pitch - (3 * TERMINAL_WIDTH + 2 * cascode.length) >= RULES.diff_space;
+
     // islands of both rows, each centred in its run's place
     let mut mirror_islands = Vec::new();
     let mut cascode_islands = Vec::new();
@@ -204,6 +212,8 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
             let mirror_width = run.mirror_gates as i64 * (TERMINAL_WIDTH + params.length) + TERMINAL_WIDTH;
             let cascode_width = run.cascode_gates as i64 * (TERMINAL_WIDTH + cascode.length) + TERMINAL_WIDTH;
             (TERMINAL_WIDTH, TERMINAL_WIDTH, mirror_width.max(cascode_width))
+        } else if split_cascodes {
+            (mirror_terminal, TERMINAL_WIDTH, run.mirror_gates as i64 * pitch + mirror_terminal)
         } else {
             (mirror_terminal, cascode_terminal, run.mirror_gates.max(run.cascode_gates) as i64 * pitch + widest_terminal)
         };
@@ -214,11 +224,16 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
             terminal_width: mirror_terminal,
             island:         island(run.slot, run.mirror_gates, false),
         });
-        cascode_islands.push(PlacedIsland {
-            x0:             x + snap_down((place - cascode_width) / 2),
-            terminal_width: cascode_terminal,
-            island:         island(run.slot, run.cascode_gates, true),
-        });
+        let mirror_x0 = x + snap_down((place - mirror_width) / 2);
+        if split_cascodes && matches!(run.slot, Slot::Finger(device) if device < stack) {
+            cascode_islands.extend(split_islands(run.slot, run.mirror_gates, mirror_x0, pitch, cascode.length));
+        } else {
+            cascode_islands.push(PlacedIsland {
+                x0:             x + snap_down((place - cascode_width) / 2),
+                terminal_width: cascode_terminal,
+                island:         island(run.slot, run.cascode_gates, true),
+            });
+        }
         x += place;
     }
 
@@ -422,6 +437,25 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
 }
 
 // ---- Helpers ----------------------------------------------------------------
+
+/// Cascode islands over one mirror island that starts at `mirror_x0`: one
+/// island of two fingers centred on each mirror drain, its source over the
+/// drain, and one finger against the drain at the end of an odd run.
+fn split_islands(slot: Slot, gates: usize, mirror_x0: i64, pitch: i64, length: i64) -> Vec<PlacedIsland> {
+    let mut islands = Vec::new();
+    let mut k = 1;
+    while k <= gates {
+        let drain_x = mirror_x0 + TERMINAL_WIDTH / 2 + k as i64 * pitch;
+        let fingers = if k < gates { 2 } else { 1 };
+        islands.push(PlacedIsland {
+            x0:             drain_x - TERMINAL_WIDTH / 2 - (TERMINAL_WIDTH + length),
+            terminal_width: TERMINAL_WIDTH,
+            island:         island(slot, fingers, true),
+        });
+        k += 2;
+    }
+    islands
+}
 
 /// The row without the stack's gates, for the centroids of the mirror's devices.
 fn without_stack(strip: &mos::Strip, stack: usize) -> mos::Strip {
