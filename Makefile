@@ -11,7 +11,7 @@ PDK_ROOT       ?= /opt/pdk
 XSCHEM         ?= xschem
 XSCHEM_RC      ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LISMA          := target/release/lisma
-CONFIGS        := primitives miller
+CONFIGS        := primitives miller folded
 SCHEMATICS     := miller_amp folded_amp
 
 .PHONY: all cells views xschem check test compare signoff hand bench wiring wiring-read bode picture sweep clean

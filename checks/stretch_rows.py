@@ -22,6 +22,14 @@ SPEC_CHECK    = "spec"
 MET           = "met"
 MISSED        = "missed"
 
+# A configuration whose layout is not drawn yet is judged on its schematic,
+# and a row that needs the layout, such as the area, is not measured.
+MET_SCHEMATIC    = "met on the schematic"
+MISSED_SCHEMATIC = "missed on the schematic"
+NOT_MEASURED     = "not measured"
+STATES           = (MET, MISSED, MET_SCHEMATIC, MISSED_SCHEMATIC, NOT_MEASURED)
+MISSED_STATES    = (MISSED, MISSED_SCHEMATIC)
+
 # signoff writes each stretch row as one note of its spec check, for example
 # "stretch row cmrr, missed: 66.2859 dB (at least 70) at ss_cold; ...".
 # Every note that starts with NOTE_PREFIX must match NOTE_PATTERN, so a
@@ -118,9 +126,9 @@ def read_report(path: Path) -> Report:
             faults.append(f"report {path}: stretch note not understood: {note!r}")
             continue
         row, state = match.group("row"), match.group("state")
-        if state not in (MET, MISSED):
+        if state not in STATES:
             faults.append(f"report {path}: stretch row {row} is {state!r}, "
-                          f"neither {MET} nor {MISSED}")
+                          f"not one of {', '.join(STATES)}")
             continue
         if row in seen:
             faults.append(f"report {path}: stretch row {row} is reported twice")
@@ -339,13 +347,16 @@ def judge(pending: Pending, reports: Sequence[Report],
             table.append((key, row.state, standing, row.text))
             if pending.rows is None:
                 continue
-            if row.state == MISSED and standing == "not listed":
-                faults.append(f"{key} is reported {MISSED} and the pending "
+            if row.state in MISSED_STATES and standing == "not listed":
+                faults.append(f"{key} is reported {row.state} and the pending "
                               f"list has no row for it")
-            if row.state == MET and standing == "listed":
+            # A row met on the schematic alone may stay until the layout
+            # meets it, because a stretch row leaves only when it is met
+            # after extraction (Lisma architecture, section 8.4).
+            if row.state in (MET, NOT_MEASURED) and standing == "listed":
                 line_number = listed[(row.configuration, row.row)].line_number
-                faults.append(f"{key} is reported {MET}, so its pending row "
-                              f"(line {line_number}) must go")
+                faults.append(f"{key} is reported {row.state}, so its pending "
+                              f"row (line {line_number}) must go")
 
     # pending rows that no report holds
     for row in pending.rows or []:
@@ -402,7 +413,7 @@ def judge(pending: Pending, reports: Sequence[Report],
     if faults:
         lines.append(f"stretch rows FAIL: {counted(len(faults), 'fault')}")
         return Verdict(False, lines)
-    missed = sum(1 for entry in table if entry[1] == MISSED)
+    missed = sum(1 for entry in table if entry[1] in MISSED_STATES)
     lines.append(f"stretch rows PASS: {counted(len(table), 'row')} in "
                  f"{counted(len(by_name), 'report')}, {missed} {MISSED} and listed")
     return Verdict(True, lines)
@@ -426,13 +437,16 @@ stretch rows are the [[spec]] rows with stretch = true.
 
 Each report is one configuration's build/signoff/NAME/report.json. Its name
 is the report's name key, or else the folder NAME. Its stretch rows are the
-notes of its spec check that begin with "stretch row", each met or missed as
-signoff judged it.
+notes of its spec check that begin with "stretch row", each met, missed,
+met on the schematic, missed on the schematic or not measured, as signoff
+judged it.
 
 Each configuration needs one report and each report one configuration, and
 the report must note every stretch row of the specification and no other.
-A missed row needs a stretch:NAME:ROW row in the pending list, and such a
-row must name a missed stretch row of a given report. A missing, garbled or
+A row missed, on the layout or on the schematic, needs a stretch:NAME:ROW
+row in the pending list, and such a row must name a stretch row of a given
+report. A row met after extraction or not measured may hold no such row,
+and a row met on the schematic alone may hold one or none. A missing, garbled or
 incomplete configuration, included file or report and an unparsed pending
 line fail. Rows of other families are parsed as NAME:CHECK[:ITEM] and left
 alone. Exit 0 on PASS, 1 on FAIL, 2 on a usage error."""

@@ -136,6 +136,44 @@ def test_missed_row_is_caught_in_either_report_order(report):
     assert [fault.split()[1] for fault in faults(verdict)] == ["stretch:miller:cmrr"]
 
 
+# ---- Rows judged on the schematic -------------------------------------------
+
+# The notes that signoff writes for a configuration without a layout.
+SCHEMATIC_MET    = "stretch row cmrr, met on the schematic: 72 dB (at least 70) at tt"
+SCHEMATIC_MISSED = "stretch row cmrr, missed on the schematic: 66 dB (at least 70) at tt"
+AREA_MET         = "stretch row area, met: 4800 um2 (at most 5000)"
+AREA_UNMEASURED  = "stretch row area, not measured: miller_amp has no layout yet"
+
+
+def test_row_missed_on_the_schematic_needs_its_row(tmp_path):
+    report  = miller_report(tmp_path, [AREA_MET, SCHEMATIC_MISSED])
+    verdict = run(UNLISTED, report)
+    assert faults(verdict) == ["fault: stretch:miller:cmrr is reported missed on "
+                               "the schematic and the pending list has no row for it"]
+    verdict = run(CLEAN, report)
+    assert verdict.passed
+    assert verdict.lines[-1] == ("stretch rows PASS: 2 rows in 1 report, "
+                                 "1 missed and listed")
+
+
+@pytest.mark.parametrize("pending", [CLEAN, UNLISTED])
+def test_row_met_on_the_schematic_may_keep_its_row_or_not(tmp_path, pending):
+    verdict = run(pending, miller_report(tmp_path, [AREA_MET, SCHEMATIC_MET]))
+    assert verdict.passed, verdict.lines
+    assert verdict.lines[-1] == ("stretch rows PASS: 2 rows in 1 report, "
+                                 "0 missed and listed")
+
+
+def test_row_not_measured_holds_no_row(tmp_path):
+    notes = [AREA_UNMEASURED, SCHEMATIC_MET]
+    assert run(UNLISTED, miller_report(tmp_path, notes)).passed
+    listed  = pending_with(tmp_path, "stretch:miller:area  unmet: 5200 um2 (test input)")
+    verdict = run(listed, miller_report(tmp_path, notes))
+    assert not verdict.passed
+    assert faults(verdict)[0].startswith("fault: stretch:miller:area is reported not "
+                                         "measured, so its pending row")
+
+
 # ---- Rows that no report holds ----------------------------------------------
 
 def test_row_of_a_configuration_without_report_fails():
@@ -232,8 +270,9 @@ def test_unread_report_leaves_its_pending_rows_unjudged(tmp_path):
 # ---- Notes ------------------------------------------------------------------
 
 @pytest.mark.parametrize("note, message", [
-    ("stretch row cmrr, unmet: 66 dB (at least 70) at tt",   "neither met nor missed"),
-    ("stretch row cmrr, not run: no bench",                 "neither met nor missed"),
+    ("stretch row cmrr, unmet: 66 dB (at least 70) at tt",   "not one of met, missed"),
+    ("stretch row cmrr, not run: no bench",                 "not one of met, missed"),
+    ("stretch row cmrr, met on the layout: 72 dB",           "not one of met, missed"),
     ("stretch row cmrr, Met: 72 dB (at least 70) at tt",    "not understood"),
     ("stretch row cmrr missed 66 dB",                       "not understood"),
     ("stretch rows cmrr and area, missed: see the log",      "not understood"),
