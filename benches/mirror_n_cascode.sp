@@ -1,11 +1,13 @@
 * mirror_n_cascode   Output currents and resistances of the NMOS cascode mirror
 * -----------------------------------------------------------------------------
-* A 5 uA source feeds the reference into IN from the supply through the sense
-* source Vreference, and a second 5 uA source feeds the bias stack into CG.
+* A 3 uA source feeds the reference into IN from the supply through the sense
+* source Vreference, and a second 3 uA source feeds the bias stack into CG,
+* the currents of M16 and M15 in the folded amplifier (Lisma folded_amp
+* datasheet, section 1).
 * Each output is held by its holding source Vhold through a 0 V sense source
 * Vout, which reads the current that flows into the output.
 *
-* The deck assumes the cell ratio 1:2:2 of mirror_n_cascode, set as
+* The deck assumes the cell ratio 1:3:3 of mirror_n_cascode, set as
 * out1_ratio and out2_ratio at the top of the control block. It prints, for
 * each output:
 *
@@ -24,9 +26,9 @@
 Xmirror     in         out1       out2     middle1  middle2  cg  0  mirror_n_cascode
 
 Vsupply     vdd        0          {vdd}
-Ireference  vdd        reference  dc 5u
+Ireference  vdd        reference  dc 3u
 Vreference  reference  in         0
-Istack      vdd        cg         dc 5u
+Istack      vdd        cg         dc 3u
 
 * ---- Outputs held by their sources ------------------------------------------
 
@@ -41,9 +43,9 @@ Vout2       hold2      out2       0
 
 * ---- Ratios and output levels -----------------------------------------------
 
-* Change these with the cell's sizes: outputs of mirror_n_cascode at 1:2:2.
-let out1_ratio = 2
-let out2_ratio = 2
+* Change these with the cell's sizes: outputs of mirror_n_cascode at 1:3:3.
+let out1_ratio = 3
+let out2_ratio = 3
 set low_v      = 0.30
 set high_v     = 0.45
 set middle_v   = 0.375

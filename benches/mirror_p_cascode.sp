@@ -1,8 +1,9 @@
 * mirror_p_cascode   Output current and resistance of the PMOS cascode mirror
 * -----------------------------------------------------------------------------
-* A 5 uA source draws the reference out of IN to ground through the sense
-* source Vreference, and a second 5 uA source draws the bias stack's current
-* out of CG. The output is held by the holding source Vhold through a 0 V
+* A 3 uA source draws the reference out of IN to ground through the sense
+* source Vreference, and a 5 uA source draws the bias stack's current out of
+* CG, the currents of M3C and M13 in the folded amplifier (Lisma folded_amp
+* datasheet, section 1). The output is held by the holding source Vhold through a 0 V
 * sense source Vout, which reads the current that flows out of the output.
 *
 * The deck assumes the cell ratio 1:1 of mirror_p_cascode, set as out_ratio
@@ -25,7 +26,7 @@ Xmirror     in         out        middle  cg  vdd  mirror_p_cascode
 
 Vsupply     vdd        0          {vdd}
 Vreference  in         reference  0
-Ireference  reference  0          dc 5u
+Ireference  reference  0          dc 3u
 Istack      cg         0          dc 5u
 
 * ---- Output held by its source ----------------------------------------------

@@ -14,7 +14,8 @@ case found on a later reading of the plan. Rows R10 to R14 repeat the
 findings of the Review of the layout plan. Rows N2 to N5 hold the cases
 found at the review after step 4, which led to the repair of the
 primitives' sign-off, and rows N6 to N8 the cases found at the review
-after step 6. Section 3 maps the brief's proof rows to the tests
+after step 6. Rows R15 to R20 repeat the findings of the Review of the
+folded-cascode plan, with the tests and runs of step 7a that cover them. Section 3 maps the brief's proof rows to the tests
 and fault entries that hold them.
 
 2. Findings
@@ -410,6 +411,87 @@ layout in run L2 of the same datasheet.
        ``tests/test_stretch_rows.py`` holds a missed row without its
        pending row, a stale row, two rows in both orders, and missing and
        garbled reports, each of which must fail.
+
+   * - R15
+     - Every row of the locked folded configuration was stretch, and
+       ``signoff`` refuses an analog configuration with no binding row
+       measured by a bench, so folded could never pass.
+     - High
+     - supply_current is binding in the folded lock at the same 100 uA as
+       the Miller amplifier's, the PMU's quiescent budget (Lisma
+       architecture, section 8.1). Every other folded row stays stretch.
+     - ``signoff run signoff/folded.toml`` in CI judges supply_current at
+       the eight corners on the xschem netlist, and run R2 of the datasheet
+       Lisma folded_amp holds it there (SIGNOFF OPEN, with the layout's
+       item folded:spec:supply_current on the pending list). Step 7b judges
+       it after extraction.
+   * - R16
+     - A cascode-gate bias branch fed by a PMOS copy into a diode stacked on
+       a mirror output is a current source in series with a current sink,
+       so a 2 % high feed lifts NCG by about 0.17 V and M4C falls into
+       triode. PCG's branch had no NMOS sink at all and floated.
+     - High
+     - Each bias stack is a diode of the cascode's kind over a device of
+       the mirror's kind whose gate is also on CG, in triode, so one current
+       sets it. NCG is fed by the PMOS copy M15 and PCG pulled by the NMOS
+       copy M13 of IBIAS (datasheet Lisma folded_amp, section 1). The
+       primitive draws the stack inside each cascode mirror (datasheet Lisma
+       primitive cells, section 5.6).
+     - The cargo test ``netlist_holds_every_device_and_dummy`` in
+       ``tests/cascode.rs`` holds MSTACK's gate and MSTACKC's drain on CG.
+       The folded sizing run R2 at eight corners with 40 offset samples,
+       the saturation margins of run S2 at both edges of the window, and
+       the start-up run U2, in which NCG and PCG reach their operating
+       points from their feeds.
+   * - R17
+     - At ss, 125 C, 1.62 V and OUT = 0.30 V a 32/4 sink and a 32/1 LVT
+       cascode need about 0.36 V together, so the output cascode leaves
+       saturation and the gain at the lower edge fell to 49 dB.
+     - Medium
+     - The sinks M3 and M4 (240/4 at 9 uA) and the cascodes M3C and M4C
+       (120/1 LVT at 3 uA) work in weak inversion, and the NCG stack is
+       sized for the cascodes' current (sizing attempt F9 of the datasheet
+       Lisma folded_amp).
+     - The icmr bench at eight corners in run R2 gives gain_cm_low of
+       61.21 dB at worst (ff_hot) on the schematic, so no
+       stretch:folded:gain_cm_low row is needed. Run S2 gives M4 and M4C
+       positive margins at INP = 0.30 V at every corner.
+   * - R18
+     - A cascode row drawn like the mirror row shares diffusion between
+       neighbouring devices, so X1 shorts to X2 and primitives LVS fails.
+       A quarter-width bias diode is also an odd run.
+     - High
+     - Every run is an island of its own in both rows, with a break at
+       every change of device, and the rows share one gate pitch. The tiler
+       refuses a row in which one region would carry two nets (datasheet
+       Lisma primitive cells, section 5.6).
+     - The cargo tests ``shared_cascode_diffusion_is_refused``,
+       ``every_run_is_an_island_of_its_own`` and
+       ``cascode_pattern_sweep``, the primitives sign-off S5 of
+       mirror_n_cascode and mirror_p_cascode in drc, lvs, pex, lef and
+       rebuilt, and run SW3, which passes all 216 cases of the cascode
+       sweep in drc and lvs.
+   * - R19
+     - No release may be cut while signoff/pending holds a row, and the
+       stretch:, miss: and release2: rows had no stated way out, so the
+       first release could never be cut.
+     - Medium
+     - Lisma architecture, section 8.4, gives each family its exit: met or
+       passed, or out of reach with analysis and three recorded attempts.
+       The release2: rows go when those blocks are signed off.
+     - CI prints the pending list. checks/stretch_rows.py in ``make hand``
+       fails on a missed stretch row without its row and on a row whose
+       figure is met after extraction, and lets a row met on the schematic
+       alone stay (``tests/test_stretch_rows.py``). The release check comes
+       with step 9.
+   * - R20
+     - The CI budget of Lisma architecture, section 10, left out the
+       primitives' 320 mismatch runs and the folded comparison, so it
+       understated the load by about 60 percent.
+     - Low
+     - Section 10 gives the measured times and the folded share.
+     - ``make signoff`` prints the time of each configuration's run in CI,
+       and the closing note of step 7a gives the times of its final run.
 
 3. Proof rows of the brief
 ==========================

@@ -1,6 +1,6 @@
 # Lisma
 
-Lisma is a Rust library of parameterised analog layout primitives for the sky130A process: current mirror, common-centroid differential pair, cap_mim_m3_1 unit array, switch array in nfet_01v8_lvt or nfet_01v8, guard ring and tap strap. Two error amplifiers for the regulation loop of an indoor-photovoltaic power management unit are built only from these primitives: the two-stage Miller amplifier, which is laid out and signed off, and a folded cascode, which is not built yet and stands on the pending list. Each cell is written as GDS (through gds21), LEF (through lef21) and a SPICE subcircuit from the crate's own netlister, all three from one cell description.
+Lisma is a Rust library of parameterised analog layout primitives for the sky130A process: current mirror, with a cascode form, common-centroid differential pair, cap_mim_m3_1 unit array, switch array in nfet_01v8_lvt or nfet_01v8, guard ring and tap strap. Two error amplifiers for the regulation loop of an indoor-photovoltaic power management unit are built only from these primitives: the two-stage Miller amplifier, which is laid out and signed off, and a folded cascode, whose schematic is sized and held to its rows at the eight corners and whose layout is not built yet and stands on the pending list. Each cell is written as GDS (through gds21), LEF (through lef21) and a SPICE subcircuit from the crate's own netlister, all three from one cell description.
 
 ## 1. Use
 
@@ -14,7 +14,7 @@ The tests and the sign-off run with:
 
 On its first run `make test` makes a Python environment in .venv and installs pytest there from PyPI, because the system Python refuses pip installs. A Python that already has pytest can be named instead with `TEST_PYTHON=/path/to/python`.
 
-After the sign-off, `make hand` compares two kinds of figure that `signoff` does not simulate again with hand calculations. The capacitance that the generator reports for each MIM array group is held within 10% of an ngspice AC run of the extracted cell (checks/cap_hand.py). The boost switch's on-resistance from the ron bench is held within 20% of its channel resistance from the kit model plus its diffusion contacts (checks/ron_hand.py). For each output of the cascode mirrors mirror_n_cascode and mirror_p_cascode, the output resistance from the DC slope between the output at 0.30 V and at 0.45 V is held within 10% of the one from an AC run at 10 Hz with the output at 0.375 V (checks/output_resistance.py). No row of the specification reads the two benches, benches/mirror_n_cascode.sp and benches/mirror_p_cascode.sp, so `make hand` runs them itself with `signoff sim` at tt, ss_hot and ff_cold on the extracted cells, and the check reads the run logs that it leaves in build/hand/output_resistance. The benches also print each output's current error against its ratio times the 5 uA reference, with the output held at the voltage of IN. `make hand` then runs `make wiring-read`, described below, and ends with the stretch-row check (checks/stretch_rows.py). For every configuration in the Makefile's CONFIGS it reads the stretch rows of the specification, which are the rows with `stretch = true` in signoff/NAME.toml and in every file that it includes, and compares them with the stretch rows that the last `signoff run` reports as met or missed. It fails when the report leaves out a stretch row of the specification or notes one that the specification does not hold, when a configuration has no report or a report has no configuration, when a missed row has no row `stretch:NAME:ROW` in signoff/pending, and when such a row names a met row, a row that the report does not hold or a configuration without a report. It also fails when a configuration, a file that it includes, a report or a pending line can't be read. This is the command that the tests and CI run:
+After the sign-off, `make hand` compares two kinds of figure that `signoff` does not simulate again with hand calculations. The capacitance that the generator reports for each MIM array group is held within 10% of an ngspice AC run of the extracted cell (checks/cap_hand.py). The boost switch's on-resistance from the ron bench is held within 20% of its channel resistance from the kit model plus its diffusion contacts (checks/ron_hand.py). For each output of the cascode mirrors mirror_n_cascode and mirror_p_cascode, the output resistance from the DC slope between the output at 0.30 V and at 0.45 V is held within 10% of the one from an AC run at 10 Hz with the output at 0.375 V (checks/output_resistance.py). No row of the specification reads the two benches, benches/mirror_n_cascode.sp and benches/mirror_p_cascode.sp, so `make hand` runs them itself with `signoff sim` at tt, ss_hot and ff_cold on the extracted cells, and the check reads the run logs that it leaves in build/hand/output_resistance. The benches feed each cell with the reference and stack currents that it has in the folded amplifier, 3 uA into both of mirror_n_cascode and 3 uA out of IN and 5 uA out of CG of mirror_p_cascode, and also print each output's current error against its ratio times the reference, with the output held at the voltage of IN. `make hand` then runs `make wiring-read`, described below, and ends with the stretch-row check (checks/stretch_rows.py). For every configuration in the Makefile's CONFIGS it reads the stretch rows of the specification, which are the rows with `stretch = true` in signoff/NAME.toml and in every file that it includes, and compares them with the stretch rows that the last `signoff run` reports as met or missed, after extraction or, for a configuration without a layout, on the schematic, or as not measured. It fails when the report leaves out a stretch row of the specification or notes one that the specification does not hold, when a configuration has no report or a report has no configuration, when a missed row has no row `stretch:NAME:ROW` in signoff/pending, and when such a row names a row met after extraction, a row not measured, a row that the report does not hold or a configuration without a report. A row met on the schematic alone may keep its row until the layout meets it. It also fails when a configuration, a file that it includes, a report or a pending line can't be read. This is the command that the tests and CI run:
 
     make test signoff hand
 
