@@ -37,8 +37,8 @@ cell of taps alone holds no device for LVS.
 Every figure in sections 4 to 10 comes from one of the runs below. Runs
 B2, S2 and H2 were made on commit 5e60d30, runs B4, S3 and H3 on commit
 87548ad, runs B5, W2, P1 and SW1 on commit ab600bc, run S4 on commit
-4830ddb, and runs W1, M1, G1, B3 and M2 to M4 on the commits that they
-name. Commit 4830ddb changes no generator and no cell of commit ab600bc. The design attempts of sections 7.2 and 8.2 were made in a scratch
+4830ddb, and runs W1, M1, G1, B3, M2 to M4, SW2, SW3, S5 and H4 on the
+commits that they name. Commit 4830ddb changes no generator and no cell of commit ab600bc. The design attempts of sections 7.2 and 8.2 were made in a scratch
 copy or a working tree with ``signoff extract`` and ngspice at tt and
 27 C, on the commits that they name. Runs B4, S3 and H3 give the same
 figures as runs B2, S2 and H2 for every cell that commits 8219cca and
@@ -144,9 +144,26 @@ figures as runs B2, S2 and H2 for every cell that commits 8219cca and
        in run S3. The run ended in SIGNOFF PASS.
    * - SW2
      - ``make sweep``, pinned to four cores
-     - No corner, on commit 6a18ca6. drc and lvs of every accepted case of
-       the three sweeps, 996 cells. The run ended in SIGNOFF PARTIAL with
-       both checks passed.
+     - No corner, on commit 6a18ca6, before the cascode rows were split.
+       drc and lvs of every accepted case of the three sweeps, 996 cells.
+       The run ended in SIGNOFF PARTIAL with both checks passed.
+   * - SW3
+     - ``make sweep``, pinned to four cores
+     - No corner, on commit abbefeb. The cases of run SW2 with the cascode
+       rows of section 5.6 as they are now drawn. The run ended in SIGNOFF
+       PARTIAL with both checks passed.
+   * - S5
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit c0a4989, nineteen cells. Extraction at
+       typical gives area and wiring capacitance, and the benches run as
+       in run S3. The run ended in SIGNOFF PASS.
+   * - H4
+     - ``signoff sim signoff/primitives.toml mirror_n_cascode
+       mirror_p_cascode --corner tt,ss_hot,ff_cold`` and
+       checks/output_resistance.py, the cascode step of ``make hand``
+     - tt, ss_hot and ff_cold on commit ba6708c, on the cells of run S5
+       extracted. Output-current errors and output resistances of both
+       cascode mirrors (section 5.7).
 
 3. Cells
 ========
@@ -158,7 +175,11 @@ a pair in 2 rows splits these fingers evenly over the rows. A MIM array
 with one dummy ring draws a ring of dummy units around its active
 units, and one with no dummy ring draws the active units alone.
 mirror_p_bias_two_rows is the two-row drawing of mirror_p_bias. It is
-signed off as a primitive size, and no block uses it.
+signed off as a primitive size, and no block uses it. mirror_n_cascode and
+mirror_p_cascode hold the sinks and the load of the folded-cascode
+amplifier at the sizes of its sizing attempt F9 (datasheet Lisma
+folded_amp), drawn in fingers that keep every row within the latch-up
+distance of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +235,18 @@ signed off as a primitive size, and no block uses it.
      - pfet_01v8
      - W 2 um, L 1 um, 2 fingers a unit, ratio 1:1:1:1, no dummies,
        automatic pattern
+   * - mirror_n_cascode
+     - mirror, cascode form
+     - nfet_01v8 under nfet_01v8_lvt
+     - W 10 um, L 4 um, 8 fingers a unit, ratio 1:3:3, automatic pattern,
+       cascode W 5 um, L 1 um, stack of 3 lower fingers under 24 diode
+       fingers
+   * - mirror_p_cascode
+     - mirror, cascode form
+     - pfet_01v8 under pfet_01v8
+     - W 1.5 um, L 1.5 um, 8 fingers a unit, ratio 1:1, automatic
+       pattern, cascode W 1.5 um, L 1.5 um, stack of 1 lower finger under
+       13 diode fingers
    * - diffpair_p_input
      - diffpair
      - pfet_01v8
@@ -247,11 +280,12 @@ signed off as a primitive size, and no block uses it.
 =========================
 
 Every cell passed drc (the kit's KLayout deck and Magic's full rules),
-lvs, pex, lef and rebuilt in run S4, which also caught both faults of the
-configuration. Runs S2, S3 and M2 had passed the same checks on the cells
-of their commits. The table below gives each cell's size from its LEF,
-its area, and the wiring capacitance that extraction found, all from run
-S4. Run S3 gave the same figures for the twelve cells that it held.
+lvs, pex, lef and rebuilt in run S5, which also caught both faults of the
+configuration and ended in SIGNOFF PASS. Runs S2, S3, S4 and M2 had
+passed the same checks on the cells of their commits. The table below
+gives each cell's size from its LEF, its area, and the wiring capacitance
+that extraction found, all from run S5. Run S4 gave the same figures for
+the seventeen cells that it held, and run S3 for its twelve.
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +346,16 @@ S4. Run S3 gave the same figures for the twelve cells that it held.
      - 111.1
      - 26.5
      - IN OUT1 OUT2 OUT3 VDD
+   * - mirror_n_cascode
+     - 299.44 x 23.88
+     - 7150.6
+     - 485.3
+     - IN OUT1 OUT2 MIDDLE1 MIDDLE2 CG VSS
+   * - mirror_p_cascode
+     - 64.06 x 10.79
+     - 691.2
+     - 150.7
+     - IN OUT MIDDLE CG VDD
    * - diffpair_p_input
      - 18.06 x 30.17
      - 544.9
@@ -1044,6 +1088,90 @@ of equal units cannot interleave, and four equal units of an odd finger
 count cannot all share one centre. These stand on the pending list
 as miss:cascode_pattern_sweep:odd_equal_units.
 
+5.7 Output currents and resistance of the cascode form
+------------------------------------------------------
+
+Each cascode mirror has a bench of its own, benches/mirror_n_cascode.sp
+and benches/mirror_p_cascode.sp, which feeds the cell with the currents
+that it has in the folded amplifier. The NMOS bench feeds 3 uA into IN and
+3 uA into CG from the supply. The PMOS bench draws 3 uA out of IN and
+5 uA out of CG to ground. Each output is held by a voltage source through
+a 0 V sense source. Each bench prints the output's current error against
+its ratio times the reference with the output held at V(IN), and its
+output resistance in two ways: from the DC slope between the output at
+0.30 V and at 0.45 V, the ends of the folded amplifier's output swing,
+and as 1/|i| of an AC run at 10 Hz with the output at 0.375 V. No row of
+the specification reads the benches, so ``signoff run`` leaves them out,
+and ``make hand`` runs them with ``signoff sim`` on the extracted cells.
+checks/output_resistance.py then requires the two resistances of every
+output to agree within 10 %, which is the second simulation of the
+output resistance that Lisma architecture, section 9.3, asks for.
+
+The table below gives the figures of run H4. The errors are those of one
+cell without mismatch, so they show only the systematic part, which the
+wide-swing reference removes: each output sees its reference's own drain
+voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 14 14 14 14
+
+   * - Cell
+     - Corner
+     - Output
+     - Error (%)
+     - DC slope (Mohm)
+     - AC (Mohm)
+     - AC over DC (%)
+   * - mirror_n_cascode
+     - tt
+     - OUT1, OUT2
+     - 0.000
+     - 17.02
+     - 17.36
+     - 1.98
+   * - mirror_n_cascode
+     - ss_hot
+     - OUT1, OUT2
+     - 0.000
+     - 12.75
+     - 13.19
+     - 3.40
+   * - mirror_n_cascode
+     - ff_cold
+     - OUT1, OUT2
+     - 0.000
+     - 18.66
+     - 18.92
+     - 1.41
+   * - mirror_p_cascode
+     - tt
+     - OUT
+     - 0.000
+     - 4407.6
+     - 4413.3
+     - 0.13
+   * - mirror_p_cascode
+     - ss_hot
+     - OUT
+     - -0.001
+     - 4016.3
+     - 4025.7
+     - 0.23
+   * - mirror_p_cascode
+     - ff_cold
+     - OUT
+     - 0.000
+     - 4400.5
+     - 4404.0
+     - 0.08
+
+Both outputs of mirror_n_cascode give the same figures at each corner.
+The NMOS output resistance is the lower one by more than two orders, so
+it sets the folded amplifier's output resistance. The slope and the AC
+run agree within 3.4 %, with the AC figure above the slope at every
+corner.
+
 6. Differential pair
 ====================
 
@@ -1449,10 +1577,10 @@ so that one via3 still fits under its patch.
 9. Hand checks
 ==============
 
-Two kinds of figure that ``signoff`` does not simulate again are held
-against hand calculations in ``make hand``, which CI runs after the
-sign-off. The table below gives their tolerances and the cells that they
-judge.
+Three kinds of figure that ``signoff`` does not simulate again are held
+against hand calculations or a second simulation in ``make hand``, which
+CI runs after the sign-off. The table below gives their tolerances and
+the cells that they judge.
 
 .. list-table::
    :header-rows: 1
@@ -1471,9 +1599,14 @@ judge.
        channel plus contacts
      - 20 %
      - switch_boost
+   * - checks/output_resistance.py
+     - each output's resistance from the DC slope with the one from the
+       AC run (section 5.7)
+     - 10 %
+     - mirror_n_cascode, mirror_p_cascode
 
-Both checks fail on a missing or garbled input, and their tests include a
-case just past each tolerance. The AC run of cap_hand.py was compared
+Each check fails on a missing or garbled input, and their tests include a
+case just past each tolerance, in both orders for the output resistance. The AC run of cap_hand.py was compared
 once with the area and perimeter formula on one 10 um unit, where it
 gave 206.0 fF against 207.6 fF from the formula.
 
@@ -1491,7 +1624,7 @@ pfet_01v8 at 2/0.5 um under pfet_01v8 at 1/1 um, and nfet_01v8_lvt at
 0.42/0.15 um in both rows. Each takes the ratios 1:1, 1:2, 1:2:2 and
 1:1:1:1, 1 to 3 fingers a unit, 0 to 2 dummies, and stacks of 1 lower
 finger under 1 diode finger and of 2 under 5. The table below gives the
-counts of run SW2.
+counts of run SW3.
 
 .. list-table::
    :header-rows: 1
@@ -1523,15 +1656,16 @@ counts of run SW2.
      - 216
 
 Every parameter set of the three sweeps therefore either passes drc and
-lvs or is refused with an error that names fingers. Run SW2 took 513 s of
-drc and 166 s of lvs on four cores. Run SW1 had passed the 780 mirrors
-and pairs alike on commit ab600bc.
+lvs or is refused with an error that names fingers. Run SW3 took 498 s of
+drc and 144 s of lvs on four cores. Run SW2 had passed the same cases,
+with the cascode rows not yet split, and run SW1 the 780 mirrors and
+pairs, on the commits that they name.
 
 11. Open items
 ==============
 
 The primitives configuration holds no row on the pending list, and run
-S4 ended in SIGNOFF PASS. The items below are known weaknesses that no
+S5 ended in SIGNOFF PASS. The items below are known weaknesses that no
 row or check of this configuration catches.
 
 The mirror ratio check passes an output whose gate sits on its own drain,
@@ -1544,6 +1678,31 @@ The automatic pattern leaves the outputs of a 1:1:1 mirror with one
 finger a unit more than one finger pitch from the reference. These are
 the nine listed misses of section 5.2, which stand on the pending list
 as the row miss:mirror_pattern_sweep:one_finger_equal_units.
+
+The cascode form leaves the outputs of 48 of the 216 cases of its sweep
+more than one finger pitch from the reference (section 5.6). These stand
+on the pending list as miss:cascode_pattern_sweep:odd_equal_units. The
+automatic pattern of the plain mirror orders the runs, and no pattern of
+the cascode form's own weighs the break that every run boundary costs.
+
+The cascode benches run without mismatch, and no row judges the cascode
+mirrors' output currents, so their mismatch band is not measured.
+
+mirror_n_cascode is 299.44 um long, because its 56 mirror fingers of
+4 um gates lie in one row. Its middle nodes, which are the fold nodes X1
+and X2 of the folded amplifier, and its outputs run the length of the
+cell on met2 tracks. Summing the extracted capacitors of each net of
+``signoff extract signoff/primitives.toml mirror_n_cascode`` on commit
+ba6708c gives 85.5 fF on MIDDLE1, 73.7 fF on MIDDLE2, 70.0 fF on OUT1 and
+58.9 fF on OUT2, against the 20 to 30 fF on each fold node that the
+folded amplifier's wiring study tolerates (datasheet Lisma folded_amp).
+That sum is a reading outside the project's checks, and the layout step
+reads these nets with the wiring reader.
+
+The latch-up check measures each row against the ring's bottom and top
+sides only. The ring's left and right sides can only bring a tap nearer,
+so the check passes no row that lies too far, but it refuses a short,
+tall row that those sides would bring within the distance.
 
 The pair refuses 2 and 6 fingers a side in 4 rows, although rows of
 unequal shares would draw them common-centroid (section 6.3).
