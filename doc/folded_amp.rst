@@ -2,9 +2,9 @@
 Lisma folded_amp: folded-cascode error amplifier
 =====================================================
 
-This is a draft written at the end of the sizing at schematic level. The
-layout is not drawn yet, so every figure below is taken on the xschem
-netlist, and none is taken after extraction.
+This datasheet gives folded_amp at schematic level. The layout is not
+drawn yet, so every figure below is taken on the xschem netlist, and none
+is taken after extraction.
 
 1. Design
 =========
@@ -30,7 +30,7 @@ branch included.
 
 Each cascode gate comes from a bias stack that one current sets. The
 stack of NCG is the diode MNSC, an nfet_01v8_lvt of the cascodes' finger
-and current density, over MNS, an nfet_01v8 finger of the sinks whose
+and current density, over MNS, an nfet_01v8 in fingers of the sinks whose
 gate is also on NCG. MNS works in triode and holds the node ncg_middle,
 and with it the sinks' drains X1 and X2, near the saturation voltage of a
 sink. The stack of PCG is the PMOS diode MPSC over MPS in the same way,
@@ -80,25 +80,27 @@ shares and the layout will share.
 ==========
 
 Each device is drawn with the total width W, the length L and the finger
-count nf that its primitive will draw, as the table below gives. The
-currents are those that the mirror ratios set from 5 uA in IBIAS.
-Dummies are left out of the schematic, because LVS drops them. The NMOS
-bodies are on VSS, the PMOS bodies on VDD, and the bodies of M1 and M2 on
-tail.
+count nf that its primitive will draw, as the table below gives with the
+width of one finger. The currents are those that the mirror ratios set
+from 5 uA in IBIAS. Dummies are left out of the schematic, because LVS
+drops them. The NMOS bodies are on VSS, the PMOS bodies on VDD, and the
+bodies of M1 and M2 on tail.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 16 12 12 30
+   :widths: 11 16 14 9 10 9 31
 
    * - Device
      - Model
      - W / L (um)
      - Fingers
+     - Finger W (um)
      - Current
      - Role
    * - M9
      - nfet_01v8
      - 4 / 2
+     - 2
      - 2
      - 5 uA
      - IBIAS diode
@@ -106,11 +108,13 @@ tail.
      - nfet_01v8
      - 4 / 2
      - 2
+     - 2
      - 5 uA
      - feed of the PMOS bias diode
    * - M13
      - nfet_01v8
      - 4 / 2
+     - 2
      - 2
      - 5 uA
      - pull of the PCG stack
@@ -118,154 +122,188 @@ tail.
      - pfet_01v8
      - 40 / 1
      - 5
+     - 8
      - 5 uA
      - PMOS bias diode
    * - M5
      - pfet_01v8
      - 96 / 1
      - 12
+     - 8
      - 12 uA
      - tail
    * - M15
      - pfet_01v8
      - 24 / 1
      - 3
+     - 8
      - 3 uA
      - feed of the NCG stack
    * - M16
      - pfet_01v8
      - 24 / 1
      - 3
+     - 8
      - 3 uA
      - feed of nref
    * - M1, M2
      - pfet_01v8
      - 80 / 1 each
      - 8 each
+     - 10
      - 6 uA
      - input pair
    * - MNR
      - nfet_01v8
      - 80 / 4
-     - 5
+     - 8
+     - 10
      - 3 uA
      - reference of the NMOS cascode mirror
    * - M3, M4
      - nfet_01v8
      - 240 / 4 each
-     - 15 each
+     - 24 each
+     - 10
      - 9 uA
      - current sinks at the fold
    * - MNRC
      - nfet_01v8_lvt
      - 40 / 1
+     - 8
      - 5
      - 3 uA
      - cascode of the reference
    * - M3C, M4C
      - nfet_01v8_lvt
      - 120 / 1 each
-     - 15 each
+     - 24 each
+     - 5
      - 3 uA
      - NMOS cascodes
    * - MNSC
      - nfet_01v8_lvt
      - 120 / 1
-     - 15
+     - 24
+     - 5
      - 3 uA
      - diode of the NCG stack
    * - MNS
      - nfet_01v8
-     - 32 / 4
-     - 2
+     - 30 / 4
+     - 3
+     - 10
      - 3 uA
      - triode device of the NCG stack
    * - M11, M12
      - pfet_01v8
      - 12 / 1.5 each
      - 8 each
+     - 1.5
      - 3 uA
      - PMOS load
    * - M11C, M12C
      - pfet_01v8
      - 12 / 1.5 each
      - 8 each
+     - 1.5
      - 3 uA
      - PMOS cascodes of the load
    * - MPSC
      - pfet_01v8
      - 19.5 / 1.5
      - 13
+     - 1.5
      - 5 uA
      - diode of the PCG stack
    * - MPS
      - pfet_01v8
      - 1.5 / 1.5
      - 1
+     - 1.5
      - 5 uA
      - triode device of the PCG stack
 
 The sizes differ from the starting sizes of the Lisma architecture,
 section 7.5, in the tail of 12 uA, the sinks of 9 uA and their length of
 4 um, and the load of 12/1.5. Section 11 records the attempts behind them.
-MNS is 0.4 of the NMOS mirror's unit W/L, near the third that the
-architecture names. MPS is an eighth of the PMOS unit's W/L, because the
-third left M11 and M12 at the edge of saturation, as section 11 gives,
-and the PMOS side has headroom to spare. MNSC runs at the current density
-of M3C and M4C, 3 uA in 15 fingers, and MPSC at about that of M11C and
-M12C, 5 uA in 13 fingers against 3 uA in 8.
+The NMOS mirror row and the cascodes over it are drawn in fingers of
+10 um and 5 um, because fingers of 16 um put the mirror row of
+mirror_n_cascode past the kit's latch-up distance of 15 um from a tap,
+rules LU.2 and LU.3. MNS is 30/4 in three fingers of the sinks' 10 um,
+which is 0.375 of the NMOS mirror's unit W/L of 80/4, near the third that
+the architecture names. MPS is an eighth of the PMOS unit's W/L, because
+the third left M11 and M12 at the edge of saturation, as section 11
+gives, and the PMOS side has headroom to spare. MNSC runs at the current
+density of M3C and M4C, 3 uA in 24 fingers, and MPSC at about that of
+M11C and M12C, 5 uA in 13 fingers against 3 uA in 8.
 
 4. Primitive cells
 ==================
 
-The devices fall into four primitive cells and the input pair, which the
-layout will place. The table below gives the parameters of each cell in
-the form of cells.toml, with w and l the width and length of one finger
-in um and fingers the fingers of one unit of the ratio. The keys of the
-cascode form are those that this document proposes for the cascode
-mirror, which is still being drawn.
+The devices fall into two cascode mirror cells, the input pair and two
+bias mirrors, which the layout will place. The table below gives the
+parameters of each cell in the form of cells.toml, with w and l the width
+and length of one finger in um and fingers the fingers of one unit of the
+ratio, and the size of each cell's LEF at commit c0a4989.
+mirror_n_cascode, mirror_p_cascode and diffpair_p_input are cells of
+cells.toml with these parameters. The bias mirrors bias_n and bias_p are
+not cells yet, and the layout step builds them. Their rows give the
+parameters that the devices of section 3 imply.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 28 52
+   :widths: 17 23 44 16
 
    * - Instance
      - Devices
      - Parameters
+     - LEF size (um)
    * - bias_n
      - M9, M10, M13
      - device nfet_01v8, w 2.0, l 2.0, fingers 2, ratio [1, 1, 1]
+     - not a cell yet
    * - bias_p
      - M8, M5, M15, M16
      - device pfet_01v8, w 8.0, l 1.0, fingers 1, ratio [5, 12, 3, 3]
+     - not a cell yet
    * - pair
      - M1, M2
-     - diffpair_p_input as miller_amp uses it
+     - diffpair_p_input as miller_amp uses it, device pfet_01v8, w 10.0,
+       l 1.0, fingers 8, rows 2, dummies 1
+     - 18.06 x 30.17
    * - mirror_n_cascode
      - MNR, M3, M4 under MNRC, M3C, M4C, and MNSC over MNS
-     - device nfet_01v8, w 16.0, l 4.0, fingers 5, ratio [1, 3, 3],
-       cascode_device nfet_01v8_lvt, cascode_w 8.0, cascode_l 1.0,
-       stack_fingers 2, stack_diode_fingers 15
+     - device nfet_01v8, w 10.0, l 4.0, fingers 8, ratio [1, 3, 3],
+       dummies 1, cascode_device nfet_01v8_lvt, cascode_w 5.0,
+       cascode_l 1.0, stack_lower_fingers 3, stack_diode_fingers 24
+     - 299.44 x 23.88
    * - mirror_p_cascode
      - M11, M12 under M11C, M12C, and MPSC over MPS
      - device pfet_01v8, w 1.5, l 1.5, fingers 8, ratio [1, 1],
-       cascode_device pfet_01v8, cascode_w 1.5, cascode_l 1.5,
-       stack_fingers 1, stack_diode_fingers 13
+       dummies 1, cascode_device pfet_01v8, cascode_w 1.5,
+       cascode_l 1.5, stack_lower_fingers 1, stack_diode_fingers 13
+     - 64.06 x 10.79
 
-The devices hold 3240 um2 of gate together, 2368 um2 of it in the mirror
-row of mirror_n_cascode, which is 37 fingers 4 um long. The stretch row
-area allows 5000 um2 for the bounding box with its rings.
+The devices hold 3232 um2 of gate together, 2360 um2 of it in the mirror
+row of mirror_n_cascode, which is 59 fingers 10 um wide and 4 um long.
+mirror_n_cascode alone takes about 7150 um2 with its ring, while the
+stretch row area allows 5000 um2 for the bounding box of folded_amp with
+its rings. The layout step measures that row, and it will be missed
+unless the sinks shrink.
 
 5. Runs that made the figures
 =============================
 
-Every figure in sections 6 to 11 names one of the runs below. The sizing
-attempts F1 to F12 simulate copies of the xschem netlist with edited sizes
-through ``-D netlist_folder=FOLDER``. F1 is the netlist of commit e7eb4db
-as it is and F9 the netlist of commit df932ca, whose sizes section 3
-gives. Each other attempt is a copy of one of the two with the sizes of
-section 11. Runs R1 and U1 were made on commit 1651512, N1, W1 and W2 on
-commit 7987e2f and S1 on commit 8ea4bdd, whose schematics are the same.
+Every figure in sections 6 to 11 names one of the runs below. Runs R2,
+S2, U2, N2, W3 and W4 were made on commit c0a4989, whose schematic is
+that of commit abbefeb, and they repeat on it the runs R1, S1, U1, N1, W1
+and W2 of the schematic before that commit, whose figures this datasheet
+no longer gives. The sizing attempts F1 to F12 simulate copies of the
+xschem netlist with edited sizes through ``-D netlist_folder=FOLDER``. F1
+is the netlist of commit e7eb4db as it is and F9 the netlist of commit
+df932ca, whose sizes section 11 gives. Each other attempt is a copy of
+one of the two with the sizes of section 11.
 
 .. list-table::
    :header-rows: 1
@@ -274,27 +312,27 @@ commit 7987e2f and S1 on commit 8ea4bdd, whose schematics are the same.
    * - Run
      - Command
      - What it gives
-   * - R1
-     - ``signoff run signoff/folded.toml``
+   * - R2
+     - ``signoff run signoff/folded.toml -j 4``
      - Every row on the schematic at the eight corners, and the offset
        over 40 fixed-seed mismatch samples at tt.
-   * - S1
+   * - S2
      - ``signoff sim signoff/folded.toml saturation --schematic --corner
-       CORNER --samples 0`` at the eight corners
+       CORNERS --samples 0`` with the eight corners
      - The saturation margins of section 7.
-   * - U1
+   * - U2
      - ``signoff sim signoff/folded.toml startup --schematic --corner
-       CORNER --samples 0`` at tt, ss_cold and ff_hot
+       tt,ss_cold,ff_hot --samples 0``
      - The start-up of section 8.
-   * - W1, W2
+   * - W3, W4
      - ``make wiring WIRING_CELL=folded_amp WIRING_CONFIG=folded
-       WIRING_BENCH=BENCH WIRING_CORNER=CORNER WIRING="..."`` with the
-       ac and icmr benches at ss_hot, ff_cold and ff_hot_low
+       WIRING_BENCH="ac icmr" WIRING_CORNER=ss_hot,ff_cold,ff_hot_low
+       WIRING="..."``
      - The rows of section 9 with capacitance to VSS added on named nets
        of a copy of the netlist.
-   * - N1
+   * - N2
      - ``signoff sim signoff/folded.toml noise_parts --schematic --corner
-       CORNER --samples 0`` at the eight corners
+       CORNERS --samples 0`` with the eight corners
      - The sources of the input noise in section 10.
    * - F1 to F12
      - ``signoff sim signoff/folded.toml BENCH --schematic --corner
@@ -307,11 +345,11 @@ commit 7987e2f and S1 on commit 8ea4bdd, whose schematics are the same.
 6. Results at schematic level
 =============================
 
-Run R1 ended in SIGNOFF OPEN. The binding row supply_current holds on the
+Run R2 ended in SIGNOFF OPEN. The binding row supply_current holds on the
 schematic at the eight corners, and its item on the extracted netlist is
 open because no layout exists, which signoff/pending lists. Every other
 row is a stretch row, printed and gating nothing. The table below gives
-each row's worst and best figure over the eight corners in run R1 with
+each row's worst and best figure over the eight corners in run R2 with
 the corner where it falls.
 
 .. list-table::
@@ -327,102 +365,222 @@ the corner where it falls.
      - Result
    * - dc_gain
      - at least 60 dB
-     - 66.88 dB
+     - 66.45 dB
      - ss_hot
-     - 70.97 dB
+     - 69.97 dB
      - ff_cold
      - met
    * - ugbw
      - at least 5 MHz
-     - 5.38 MHz
+     - 5.42 MHz
      - ss_hot
-     - 8.27 MHz
+     - 8.28 MHz
      - ff_cold
      - met
    * - phase_margin
      - at least 55 deg
-     - 58.09 deg
+     - 58.88 deg
      - ss_hot
-     - 61.54 deg
+     - 62.01 deg
      - ff_highrc
      - met
    * - supply_current
      - at most 100 uA
-     - 40.66 uA
+     - 40.64 uA
      - ff_hot
      - 37.99 uA
      - ss_cold
      - met
    * - psrr
      - at least 50 dB
-     - 69.76 dB
-     - ss_hot
-     - 73.79 dB
+     - 68.79 dB
+     - ss_cold
+     - 72.97 dB
      - ff_cold
      - met
    * - gain_cm_low
      - at least 60 dB
-     - 61.79 dB
+     - 61.21 dB
      - ff_hot
-     - 68.85 dB
+     - 67.91 dB
      - ff_cold
      - met
    * - gain_cm_high
      - at least 60 dB
-     - 67.69 dB
+     - 67.25 dB
      - ss_hot
-     - 71.44 dB
+     - 70.46 dB
      - ff_cold
      - met
    * - ugbw_cm_low
      - at least 5 MHz
-     - 5.29 MHz
+     - 5.32 MHz
      - ss_hot
      - 8.24 MHz
      - ff_cold
      - met
    * - ugbw_cm_high
      - at least 5 MHz
-     - 5.38 MHz
+     - 5.43 MHz
      - ss_hot
-     - 8.26 MHz
+     - 8.27 MHz
      - ff_cold
      - met
    * - psrr_cm_high
      - at least 50 dB
-     - 64.98 dB
+     - 63.99 dB
      - ss_cold
-     - 73.75 dB
+     - 72.94 dB
      - ff_cold
      - met
    * - input_noise
      - at most 50 nV/rtHz
-     - 66.83 nV/rtHz
+     - 66.81 nV/rtHz
      - ss_hot
-     - 49.28 nV/rtHz
+     - 49.29 nV/rtHz
      - ff_cold
      - missed
    * - cmrr
      - at least 70 dB
-     - 99.13 dB
+     - 98.10 dB
      - ss_cold
-     - 122.17 dB
-     - ff_hot
+     - 116.66 dB
+     - ff_hot_low
      - met
 
-The offset row runs at tt alone, as the locked specification gives. Over
-the 40 samples of run R1 the offset has a mean of 0.25 mV and a sigma of
-1.17 mV, so the band of the mean plus and minus three sigma runs from
--3.24 to 3.75 mV against the limits of -6 and 6 mV. The stretch row area
-is not measured, because the layout is not drawn. The input noise is met
-at ff_cold alone, and section 10 gives its analysis.
+The offset row runs at tt alone, as the locked specification gives. Run
+R2 records the band of the mean plus and minus three sigma over its 40
+samples, from -3.23 to 3.75 mV against the limits of -6 and 6 mV, so the
+offset has a mean of 0.26 mV and a sigma of 1.16 mV. The stretch row
+area is not measured, because the layout is not drawn. The input noise is
+met at ff_cold alone, and section 10 gives its analysis.
+
+The table below sets each row's worst figure of folded_amp in run R2
+beside that of miller_amp in run L2, the sign-off of miller_amp after
+extraction on commit 94af833 (datasheet Lisma miller_amp: two-stage
+Miller error amplifier, section 7). The figures of miller_amp are taken
+on the extracted netlist and those of folded_amp on the schematic. Each
+offset is the end of the three-sigma band farther from zero, over the
+eight corners for miller_amp and at tt alone for folded_amp. In miller_amp
+every row but input_noise, cmrr and area is binding, and in folded_amp
+supply_current alone is binding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 12 18 12 6
+
+   * - Row
+     - Limit
+     - miller_amp, L2, extracted
+     - Corner
+     - folded_amp, R2, schematic
+     - Corner
+     - Result
+   * - dc_gain
+     - at least 60 dB
+     - 79.76 dB
+     - ff_hot_low
+     - 66.45 dB
+     - ss_hot
+     - both met
+   * - ugbw
+     - at least 5 MHz
+     - 6.10 MHz
+     - ss_hot
+     - 5.42 MHz
+     - ss_hot
+     - both met
+   * - phase_margin
+     - at least 55 deg
+     - 60.92 deg
+     - ff_cold
+     - 58.88 deg
+     - ss_hot
+     - both met
+   * - supply_current
+     - at most 100 uA
+     - 82.98 uA
+     - ff_hot
+     - 40.64 uA
+     - ff_hot
+     - both met
+   * - psrr
+     - at least 50 dB
+     - 66.87 dB
+     - ss_cold
+     - 68.79 dB
+     - ss_cold
+     - both met
+   * - gain_cm_low
+     - at least 60 dB
+     - 76.22 dB
+     - ff_hot_low
+     - 61.21 dB
+     - ff_hot
+     - both met
+   * - gain_cm_high
+     - at least 60 dB
+     - 80.91 dB
+     - ff_hot_low
+     - 67.25 dB
+     - ss_hot
+     - both met
+   * - ugbw_cm_low
+     - at least 5 MHz
+     - 6.08 MHz
+     - ss_hot
+     - 5.32 MHz
+     - ss_hot
+     - both met
+   * - ugbw_cm_high
+     - at least 5 MHz
+     - 6.09 MHz
+     - ss_hot
+     - 5.43 MHz
+     - ss_hot
+     - both met
+   * - psrr_cm_high
+     - at least 50 dB
+     - 55.51 dB
+     - ss_cold
+     - 63.99 dB
+     - ss_cold
+     - both met
+   * - offset
+     - -6 to 6 mV
+     - -4.21 mV
+     - ff_hot_low
+     - 3.75 mV
+     - tt
+     - both met
+   * - input_noise
+     - at most 50 nV/rtHz
+     - 88.88 nV/rtHz
+     - ss_hot
+     - 66.81 nV/rtHz
+     - ss_hot
+     - both missed
+   * - cmrr
+     - at least 70 dB
+     - 66.29 dB
+     - ss_cold
+     - 98.10 dB
+     - ss_cold
+     - miller_amp missed
+   * - area
+     - at most 5000 um2
+     - 4866.2 um2
+     - bounding box
+     - not measured
+     - no layout
+     - miller_amp met
 
 7. Saturation margins
 =====================
 
-The saturation bench prints |vds| less |vdsat| of each device of the
-signal path in the follower, with INP at 0.30 V and at 0.45 V. The first
-table below gives the margins in mV of run S1 with INP at 0.30 V, where
+The saturation bench prints the magnitude of vds less that of vdsat of
+each device of the signal path in the follower, with INP at 0.30 V and at 0.45 V. The first
+table below gives the margins in mV of run S2 with INP at 0.30 V, where
 OUT leaves least room for M4 and M4C.
 
 .. list-table::
@@ -439,23 +597,23 @@ OUT leaves least room for M4 and M4C.
      - ss_lowrc
      - ff_highrc
    * - M1
-     - 1064
-     - 876
-     - 1228
-     - 1189
-     - 837
-     - 839
-     - 1080
-     - 1047
+     - 1060
+     - 871
+     - 1227
+     - 1187
+     - 831
+     - 834
+     - 1077
+     - 1044
    * - M2
-     - 1069
-     - 882
-     - 1230
-     - 1196
-     - 847
-     - 845
-     - 1088
-     - 1051
+     - 1066
+     - 877
+     - 1229
+     - 1194
+     - 842
+     - 841
+     - 1085
+     - 1048
    * - M5
      - 439
      - 403
@@ -466,44 +624,44 @@ OUT leaves least room for M4 and M4C.
      - 604
      - 273
    * - M3
-     - 104
-     - 97
-     - 97
-     - 113
-     - 113
-     - 109
-     - 101
      - 108
-   * - M4
+     - 102
      - 99
-     - 91
+     - 115
+     - 119
+     - 114
+     - 104
+     - 111
+   * - M4
+     - 102
+     - 96
+     - 96
+     - 108
+     - 108
+     - 108
      - 96
      - 107
-     - 103
-     - 103
-     - 94
-     - 104
    * - M3C
-     - 535
-     - 472
-     - 269
-     - 636
-     - 840
-     - 486
-     - 706
-     - 365
+     - 532
+     - 468
+     - 268
+     - 634
+     - 835
+     - 481
+     - 703
+     - 362
    * - M4C
-     - 103
-     - 79
+     - 100
+     - 75
      - 128
-     - 117
-     - 67
-     - 67
-     - 108
-     - 98
+     - 116
+     - 63
+     - 63
+     - 106
+     - 95
    * - M11
      - 144
-     - 163
+     - 164
      - 125
      - 126
      - 160
@@ -516,8 +674,8 @@ OUT leaves least room for M4 and M4C.
      - 125
      - 126
      - 161
-     - 157
-     - 149
+     - 158
+     - 150
      - 138
    * - M11C
      - 683
@@ -525,12 +683,12 @@ OUT leaves least room for M4 and M4C.
      - 848
      - 829
      - 458
-     - 462
+     - 461
      - 686
      - 680
    * - M12C
      - 1120
-     - 871
+     - 870
      - 991
      - 1354
      - 1240
@@ -538,7 +696,7 @@ OUT leaves least room for M4 and M4C.
      - 1291
      - 951
 
-The second table gives the margins in mV of run S1 with INP at 0.45 V,
+The second table gives the margins in mV of run S2 with INP at 0.45 V,
 where the tail has least headroom.
 
 .. list-table::
@@ -555,23 +713,23 @@ where the tail has least headroom.
      - ss_lowrc
      - ff_highrc
    * - M1
-     - 1214
-     - 1026
-     - 1378
-     - 1339
-     - 987
-     - 989
-     - 1230
-     - 1197
+     - 1210
+     - 1021
+     - 1377
+     - 1337
+     - 981
+     - 984
+     - 1227
+     - 1194
    * - M2
-     - 1217
-     - 1029
-     - 1378
-     - 1344
-     - 994
-     - 993
-     - 1235
-     - 1198
+     - 1214
+     - 1024
+     - 1377
+     - 1342
+     - 989
+     - 988
+     - 1232
+     - 1195
    * - M5
      - 289
      - 254
@@ -582,57 +740,57 @@ where the tail has least headroom.
      - 455
      - 124
    * - M3
-     - 104
-     - 96
-     - 92
-     - 113
-     - 112
-     - 108
-     - 100
      - 107
-   * - M4
-     - 101
+     - 102
      - 93
-     - 92
-     - 108
-     - 105
-     - 105
-     - 95
-     - 106
+     - 115
+     - 118
+     - 114
+     - 104
+     - 110
+   * - M4
+     - 104
+     - 98
+     - 93
+     - 110
+     - 111
+     - 110
+     - 98
+     - 109
    * - M3C
-     - 535
-     - 472
-     - 261
-     - 635
-     - 839
-     - 485
-     - 705
-     - 364
+     - 532
+     - 467
+     - 260
+     - 634
+     - 834
+     - 480
+     - 702
+     - 361
    * - M4C
-     - 251
-     - 227
+     - 248
+     - 223
      - 281
-     - 265
-     - 215
-     - 216
-     - 256
-     - 246
+     - 264
+     - 210
+     - 211
+     - 254
+     - 243
    * - M11
      - 142
-     - 161
+     - 162
      - 105
      - 125
      - 159
      - 155
-     - 147
+     - 148
      - 135
    * - M12
-     - 142
-     - 161
+     - 143
+     - 162
      - 105
      - 125
-     - 159
-     - 155
+     - 160
+     - 156
      - 148
      - 135
    * - M11C
@@ -655,17 +813,19 @@ where the tail has least headroom.
      - 801
 
 Every margin is positive except that of the tail M5 at ss_cold with INP at
-0.45 V, which is -5 mV. There run S1 puts tail at 1.563 V, so the pair
+0.45 V, which is -5 mV. There run S2 puts tail at 1.563 V, so the pair
 needs 1.113 V from source to gate and leaves M5 57 mV from source to
-drain, and the tail delivers 9.61 uA of its 12 uA. That is under the
+drain, and the tail delivers 9.60 uA of its 12 uA. That is under the
 saturation voltage of any size of M5, because the pair is in weak
 inversion there and its source-gate voltage falls little with its current.
 Attempt F11 drew the PMOS bias mirror twice as wide and turned the margin
 to 5 mV with 56 mV across M5 and 9.93 uA in the tail, so it bought no real
 margin and was not taken. The upper edge of the window is set by this
 headroom, as the Lisma architecture, section 7.1, gives. The rows at that
-point still hold, with ugbw_cm_high at 6.72 MHz and psrr_cm_high at 64.98
-dB at ss_cold in run R1.
+point still hold, with ugbw_cm_high at 6.73 MHz and psrr_cm_high at 63.99
+dB at ss_cold in run R2. The least margin of the NMOS cascodes is that
+of M4C at ff_hot with INP at 0.30 V, 63 mV, and the least of the sinks
+are those of M3 and M4 at ss_cold with INP at 0.45 V, 93 mV each.
 
 8. Start-up
 ===========
@@ -673,7 +833,7 @@ dB at ss_cold in run R1.
 The startup bench ramps VDD from 0 V to the corner's supply in 10 us with
 INP at 0.40 V, the follower closed and 5 uA into IBIAS, and reads OUT and
 the cascode gates at 50 us. It also prints the DC operating point at the
-full supply. The table below gives both for run U1.
+full supply. The table below gives both for run U2.
 
 .. list-table::
    :header-rows: 1
@@ -689,22 +849,22 @@ full supply. The table below gives both for run U1.
    * - tt
      - 0.4001
      - 0.4001
-     - 0.5678
-     - 0.5678
+     - 0.5712
+     - 0.5712
      - 0.4153
      - 0.4153
    * - ss_cold
      - 0.4000
      - 0.4000
-     - 0.6290
-     - 0.6290
+     - 0.6319
+     - 0.6319
      - 0.1660
      - 0.1660
    * - ff_hot
      - 0.4002
      - 0.4002
-     - 0.4901
-     - 0.4901
+     - 0.4942
+     - 0.4942
      - 0.7090
      - 0.7090
 
@@ -715,66 +875,69 @@ three corners, and OUT follows INP, so the cell needs no start-up device.
 ==========================
 
 The nets X1, X2, load_in and OUT carry the high impedances of the signal
-path. Runs W1 and W2 add capacitance to VSS on them in a copy of the
-netlist. W1 puts 30 fF on each of X1, X2 and load_in and 150 fF on OUT,
-and W2 puts 20 fF on each of the first three and 60 fF on OUT. The table
+path. Runs W3 and W4 add capacitance to VSS on them in a copy of the
+netlist. W3 puts 30 fF on each of X1, X2 and load_in and 150 fF on OUT,
+and W4 puts 20 fF on each of the first three and 60 fF on OUT. The table
 below gives the rows that move, at ss_hot, where the unity-gain frequency
-is least, and at ff_cold, where it is greatest.
+is least, and at ff_cold, where it is greatest. The figure of W3 for
+ugbw_cm_low at ss_hot is given to three decimals, because it lies within
+5 kHz of the limit.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
    * - Row
-     - R1, ss_hot
-     - W1, ss_hot
-     - W2, ss_hot
-     - R1, ff_cold
-     - W1, ff_cold
-     - W2, ff_cold
+     - R2, ss_hot
+     - W3, ss_hot
+     - W4, ss_hot
+     - R2, ff_cold
+     - W3, ff_cold
+     - W4, ff_cold
    * - ugbw (MHz)
-     - 5.38
-     - 5.05
-     - 5.24
+     - 5.42
+     - 5.09
+     - 5.27
+     - 8.28
+     - 7.76
+     - 8.05
+   * - ugbw_cm_low (MHz)
+     - 5.32
+     - 4.997
+     - 5.18
+     - 8.24
+     - 7.73
+     - 8.01
+   * - ugbw_cm_high (MHz)
+     - 5.43
+     - 5.09
+     - 5.28
      - 8.27
      - 7.75
      - 8.04
-   * - ugbw_cm_low (MHz)
-     - 5.29
-     - 4.97
-     - 5.15
-     - 8.24
-     - 7.72
-     - 8.01
-   * - ugbw_cm_high (MHz)
-     - 5.38
-     - 5.05
-     - 5.24
-     - 8.26
-     - 7.74
-     - 8.03
    * - phase_margin (deg)
-     - 58.09
-     - 58.66
-     - 58.03
-     - 59.75
-     - 60.25
-     - 59.64
+     - 58.88
+     - 59.41
+     - 58.80
+     - 59.98
+     - 60.46
+     - 59.86
 
 The unity-gain frequency at ss_hot is the row with least room. With the
-wiring of W1 the frequency at VCM 0.30 V falls to 4.97 MHz, under the 5
-MHz of the row, and with that of W2 it holds at 5.15 MHz. The layout
-should therefore keep OUT near 60 fF of wiring to VSS and VDD. The tail
-may not grow past 12 uA, and the pair's transconductance at 6 uA and 125 C
-sets the frequency with the 2 pF load. The phase margin changes by less
-than 1 deg with either wiring. At ff_hot_low the frequencies are 5.08 MHz
-in W1 and 5.27 MHz in W2 at VCM 0.30 V.
+wiring of W3 the frequency at VCM 0.30 V falls to 4.997 MHz, under the 5
+MHz of the row, and with that of W4 it holds at 5.18 MHz. The layout
+should therefore keep its wiring to VSS and VDD near that of W4, with
+OUT near 60 fF. The tail may not grow past 12 uA, and the pair's
+transconductance at 6 uA and 125 C sets the frequency with the 2 pF load.
+The phase margin changes by less than 1 deg with either wiring. At
+ff_hot_low the frequencies at VCM 0.30 V are 5.10 MHz in W3 and 5.29 MHz
+in W4.
 
 10. Noise
 =========
 
-The stretch row input_noise is missed at seven corners, with 49.28 to
-66.83 nV/rtHz in run R1. Run N1 gives each device's share at 10 kHz,
+The stretch row input_noise is missed at seven corners, with 49.29 to
+66.81 nV/rtHz in run R2. Run N2 gives each device's share at 10 kHz,
 referred to INP. The table below gives them at ss_hot, where the noise
 is greatest, and at tt, for one device of each symmetric pair.
 
@@ -793,15 +956,15 @@ is greatest, and at tt, for one device of each symmetric pair.
      - 16.25 nV/rtHz
      - 10.29 nV/rtHz
    * - M3 (and M4)
-     - 25.27 nV/rtHz
-     - 27.54 nV/rtHz
-     - 24.27 nV/rtHz
-     - 22.43 nV/rtHz
+     - 25.30 nV/rtHz
+     - 27.55 nV/rtHz
+     - 24.30 nV/rtHz
+     - 22.45 nV/rtHz
    * - M11 (and M12)
-     - 15.78 nV/rtHz
-     - 10.28 nV/rtHz
-     - 13.85 nV/rtHz
-     - 8.15 nV/rtHz
+     - 15.69 nV/rtHz
+     - 10.24 nV/rtHz
+     - 13.82 nV/rtHz
+     - 8.13 nV/rtHz
 
 At ss_hot the channel thermal noise of the six devices alone comes to 45.6
 nV/rtHz, and the flicker noise of the pair alone to 24.8 nV/rtHz, which
@@ -814,7 +977,7 @@ moderate inversion have less gm but less gate area, and attempt F8 gave
 gain at the window's lower edge. The three recorded attempts for this row
 are F3, F7 and F8 of section 11. F7 gave the least noise, 61.38 nV/rtHz at
 ss_hot, with sinks of 8 uA, and lost 8 deg of phase margin. The row stands
-in signoff/pending with the figure of run R1.
+in signoff/pending with the figure of run R2.
 
 11. Sizing attempts
 ===================
@@ -903,7 +1066,9 @@ corner of each.
      - 80.26, ss_hot
      - M4C at -9 mV at ff_hot_low
    * - F9
-     - the sizes of section 3
+     - the sizes of section 3 in fingers of 16 um and 8 um, MNR 80/4 in
+       5, M3 and M4 240/4 in 15, MNS 32/4 in 2, MNRC 40/1 in 5, M3C, M4C
+       and MNSC 120/1 in 15
      - 61.79, ff_hot
      - 5.29, ss_hot
      - 58.09, ss_hot
@@ -943,7 +1108,12 @@ margin of 58 deg, where F7's sinks of 8 uA and F10's longer cascodes
 raise the gain further but take the margin under 55 deg. The load of
 12/1.5 holds the mirror's poles high enough for that margin with less
 noise and offset than F12's 8/1. The attempts F1 to F8 screened sizes on
-fewer corners than run R1, as section 5 gives.
+fewer corners than run R2, as section 5 gives.
+
+F9's sizes were drawn again in 10 um fingers at commit abbefeb, with MNS
+at 30/4, because 16 um fingers put the mirror row of mirror_n_cascode past
+the kit's latch-up distance of 15 um from a tap, rules LU.2 and LU.3, and
+runs R2 and on were made on that schematic.
 
 12. Benches
 ===========
@@ -953,10 +1123,11 @@ benches/folded_icmr.sp and benches/folded_noise.sp. Each holds its title
 line and the instance of folded_amp, and includes benches/ac.inc,
 benches/icmr.inc or benches/noise.inc, which miller_amp's benches include
 too. The follower, its sources, its probe and its analyses are therefore
-those of the datasheet of miller_amp, section 15. The three benches below
-are read by no row, so ``signoff run`` notes them as not run, and each
-runs with ``signoff sim signoff/folded.toml BENCH --schematic``, because
-they read device vectors or inner nets of the schematic netlist.
+those of the datasheet Lisma miller_amp: two-stage Miller error
+amplifier, section 15. The three benches below are read by no row, so
+``signoff run`` notes them as not run, and each runs with ``signoff sim
+signoff/folded.toml BENCH --schematic``, because they read device vectors
+or inner nets of the schematic netlist.
 
 .. list-table::
    :header-rows: 1
@@ -983,9 +1154,10 @@ they read device vectors or inner nets of the schematic netlist.
 
 The layout of folded_amp is not drawn, so signoff/pending holds the row
 folded:spec:supply_current for the item on the extracted netlist, and
-drc, lvs, pex and lef are not applicable in run R1. The stretch row
+drc, lvs, pex and lef are not applicable in run R2. The stretch row
 input_noise is missed and stands in signoff/pending with its analysis in
-section 10. The unity-gain frequency at ss_hot leaves room for about
-60 fF of wiring on OUT, as section 9 gives, and the gate area of section
-4 puts the stretch row area at risk. Every figure here is taken on the
+section 10. The unity-gain frequency at ss_hot leaves room for the wiring
+of W4 and not for that of W3, as section 9 gives. mirror_n_cascode alone
+takes about 7150 um2, so the stretch row area will be missed unless the
+sinks shrink, as section 4 gives. Every figure here is taken on the
 schematic and is to be taken again after extraction.
