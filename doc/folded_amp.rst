@@ -927,11 +927,62 @@ The unity-gain frequency at ss_hot is the row with least room. With the
 wiring of W3 the frequency at VCM 0.30 V falls to 4.997 MHz, under the 5
 MHz of the row, and with that of W4 it holds at 5.18 MHz. The layout
 should therefore keep its wiring to VSS and VDD near that of W4, with
-OUT near 60 fF. The tail may not grow past 12 uA, and the pair's
-transconductance at 6 uA and 125 C sets the frequency with the 2 pF load.
+OUT near 60 fF. Lisma architecture, section 7.5, lets the tail grow to
+12 uA, which it now carries, and the pair's transconductance at 6 uA and
+125 C sets the frequency with the 2 pF load.
 The phase margin changes by less than 1 deg with either wiring. At
 ff_hot_low the frequencies at VCM 0.30 V are 5.10 MHz in W3 and 5.29 MHz
 in W4.
+
+The primitive cells bring wiring of their own. Summing the extracted
+capacitors of each net of mirror_n_cascode and mirror_p_cascode, from
+``signoff extract signoff/primitives.toml mirror_n_cascode
+mirror_p_cascode`` on commit ba6708c, gives 85.5 fF on X1 and 73.7 fF on
+X2, the middle nodes of mirror_n_cascode, 92.5 fF on load_in (70.0 fF on
+OUT1 and 22.5 fF on the PMOS cell's IN) and 66.2 fF on OUT (58.9 fF and
+7.3 fF). That sum is a reading outside the project's checks, and it
+counts coupling to every net, not only to VSS and VDD. Run W5 put those
+figures on the four nets in a copy of the netlist, as runs W3 and W4 do,
+and ran the ac and icmr benches at ss_hot and ff_cold on commit d145de5,
+whose schematic is that of run R2. The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row
+     - R2, ss_hot
+     - W5, ss_hot
+     - R2, ff_cold
+     - W5, ff_cold
+   * - ugbw (MHz)
+     - 5.42
+     - 5.18
+     - 8.28
+     - 7.90
+   * - ugbw_cm_low (MHz)
+     - 5.32
+     - 5.08
+     - 8.24
+     - 7.87
+   * - phase_margin (deg)
+     - 58.88
+     - 56.47
+     - 59.98
+     - 57.40
+   * - gain_cm_low (dB)
+     - 61.52
+     - 61.52
+     - 67.91
+     - 67.91
+
+The two cascode cells alone therefore leave 80 kHz of room on
+ugbw_cm_low at ss_hot and 1.5 deg on the phase margin, before the
+block's own routing adds to them. mirror_n_cascode is 299.44 um long, and
+its middle tracks and output tracks run its whole length, so the layout
+step has the choice of shorter sinks, which cost gain at the window's
+lower edge (sizing attempts F1 and F8), or of a sink row folded in two,
+which the cascode form does not draw yet.
 
 10. Noise
 =========
