@@ -330,6 +330,14 @@ one of the two with the sizes of section 11.
        WIRING="..."``
      - The rows of section 9 with capacitance to VSS added on named nets
        of a copy of the netlist.
+   * - W5
+     - ``signoff sim signoff/folded.toml BENCH --schematic --corner CORNER
+       --samples 0 -D netlist_folder=FOLDER`` for the ac and icmr benches
+       at ss_hot and ff_cold, on commit d145de5, with FOLDER holding a copy
+       of the netlist to which capacitors to VSS were added as ``make
+       wiring`` adds them
+     - The rows of section 9 with the wiring of the two cascode cells on
+       X1, X2, load_in and OUT.
    * - N2
      - ``signoff sim signoff/folded.toml noise_parts --schematic --corner
        CORNERS --samples 0`` with the eight corners
@@ -454,6 +462,132 @@ samples, from -3.23 to 3.75 mV against the limits of -6 and 6 mV, so the
 offset has a mean of 0.26 mV and a sigma of 1.16 mV. The stretch row
 area is not measured, because the layout is not drawn. The input noise is
 met at ff_cold alone, and section 10 gives its analysis.
+
+The table below gives every row that runs at the eight corners, at each
+corner, from the file spec/values.csv that run R2 wrote. The corners are
+those of Lisma architecture, section 8.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 10
+
+   * - Row (unit)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - ff_hot_low
+     - ss_lowrc
+     - ff_highrc
+   * - dc_gain (dB)
+     - 68.52
+     - 66.45
+     - 68.59
+     - 69.97
+     - 67.37
+     - 67.27
+     - 68.12
+     - 68.79
+   * - ugbw (MHz)
+     - 6.58
+     - 5.42
+     - 7.46
+     - 8.28
+     - 5.77
+     - 5.57
+     - 6.64
+     - 6.49
+   * - phase_margin (deg)
+     - 60.70
+     - 58.88
+     - 60.03
+     - 59.98
+     - 60.79
+     - 60.94
+     - 59.58
+     - 62.01
+   * - supply_current (uA)
+     - 39.43
+     - 39.48
+     - 37.99
+     - 39.65
+     - 40.64
+     - 39.65
+     - 39.90
+     - 38.90
+   * - psrr (dB)
+     - 71.16
+     - 69.36
+     - 68.79
+     - 72.97
+     - 71.97
+     - 70.46
+     - 71.51
+     - 70.52
+   * - gain_cm_low (dB)
+     - 65.68
+     - 61.52
+     - 67.17
+     - 67.91
+     - 61.21
+     - 61.23
+     - 65.48
+     - 65.76
+   * - gain_cm_high (dB)
+     - 69.08
+     - 67.25
+     - 67.65
+     - 70.46
+     - 68.31
+     - 68.18
+     - 68.68
+     - 69.34
+   * - ugbw_cm_low (MHz)
+     - 6.53
+     - 5.32
+     - 7.62
+     - 8.24
+     - 5.61
+     - 5.43
+     - 6.59
+     - 6.45
+   * - ugbw_cm_high (MHz)
+     - 6.58
+     - 5.43
+     - 6.73
+     - 8.27
+     - 5.78
+     - 5.58
+     - 6.64
+     - 6.47
+   * - psrr_cm_high (dB)
+     - 71.12
+     - 69.31
+     - 63.99
+     - 72.94
+     - 71.98
+     - 70.42
+     - 71.49
+     - 70.42
+   * - input_noise (nV/rtHz)
+     - 58.63
+     - 66.81
+     - 51.68
+     - 49.29
+     - 65.71
+     - 66.55
+     - 58.19
+     - 59.32
+   * - cmrr (dB)
+     - 107.20
+     - 108.25
+     - 98.10
+     - 106.46
+     - 113.89
+     - 116.66
+     - 105.14
+     - 111.25
 
 The table below sets each row's worst figure of folded_amp in run R2
 beside that of miller_amp in run L2, the sign-off of miller_amp after
