@@ -1100,9 +1100,10 @@ a 0 V sense source. Each bench prints the output's current error against
 its ratio times the reference with the output held at V(IN), and its
 output resistance in two ways: from the DC slope between the output at
 0.30 V and at 0.45 V, the ends of the folded amplifier's output swing,
-and as the inverse of the current's magnitude in an AC run at 10 Hz with the output at 0.375 V. No row of
-the specification reads the benches, so ``signoff run`` leaves them out,
-and ``make hand`` runs them with ``signoff sim`` on the extracted cells.
+and as the inverse of the current's magnitude in an AC run at 10 Hz with
+the output at 0.375 V. No row of the specification reads the benches, so
+``signoff run`` leaves them out, and ``make hand`` runs them with
+``signoff sim`` on the extracted cells.
 checks/output_resistance.py then requires the two resistances of every
 output to agree within 10 %, which is the second simulation of the
 output resistance that Lisma architecture, section 9.3, asks for.
