@@ -184,8 +184,8 @@ wiring: build/xschem/$(WIRING_CELL).spice
 		--corner $(WIRING_CORNER) --samples 0 -D netlist_folder=build/wiring \
 		--out build/wiring/sim
 
-# Every case of the mirror and pair sweeps of the cargo tests that the
-# generators accept, built into build/sweep and run through DRC and LVS.
+# Every case of the mirror, pair and cascode sweeps of the cargo tests that
+# the generators accept, built into build/sweep and run through DRC and LVS.
 SWEEP := build/sweep
 
 sweep: $(LISMA)
