@@ -4,10 +4,10 @@
 
 use std::rc::Rc;
 
-use crate::cell::{Cell, Instance, Pin};
+use crate::cell::{Cell, Instance};
 use crate::geom::{bounding_box, snap_down, Rect};
 use crate::netlist::{Circuit, Subcircuit};
-use crate::route;
+use crate::route::{self, free_x, free_y, instance_pin as pin, mid, missing, place, shapes, via2, wire, CLEARANCE, VIA_OFFSET, WIRE, WIRE_END};
 use crate::tech::{Layer, RULES};
 use crate::Error;
 
@@ -40,115 +40,6 @@ const CHANNEL: i64 = 2_000;
 
 /// Pair to the capacitor, and the capacitor to the OUT drop beside it.
 const CAP_GAP: i64 = 1_000;
-
-// ---- Wires ------------------------------------------------------------------
-
-/// Width of every signal wire on met2 and met3. Each is as wide as the via
-/// pads on it, so that no pad leaves a jog beside a wire.
-const WIRE: i64 = 340;
-
-/// Reach of a wire past its end points, over the longest via pad.
-const WIRE_END: i64 = 190;
-
-/// Clearance kept from other metal when a via or a wire is placed.
-const CLEARANCE: i64 = 300;
-
-/// Search step for free places on a pin.
-const STEP: i64 = 10;
-
-/// Offset of a via2 from the via1 that it continues, so that no cuts stack.
-const VIA_OFFSET: i64 = 600;
-
-// ---- Drawing helpers --------------------------------------------------------
-
-/// A straight wire between two points on one layer, with square ends.
-fn wire(cell: &mut Cell, layer: Layer, from: (i64, i64), to: (i64, i64)) -> Rect {
-    assert!(from.0 == to.0 || from.1 == to.1, "wires are straight");
-    let (half_x, half_y) = if from.1 == to.1 { (WIRE_END, WIRE / 2) } else { (WIRE / 2, WIRE_END) };
-    let rect = Rect::new(from.0.min(to.0) - half_x, from.1.min(to.1) - half_y, from.0.max(to.0) + half_x, from.1.max(to.1) + half_y);
-    cell.add(layer, rect);
-    rect
-}
-
-/// One via2 cut centred on a point, with met2 and met3 around it. A
-/// horizontal pad keeps its met2 inside a 300 nm track.
-fn via2(cell: &mut Cell, cx: i64, cy: i64, horizontal: bool) {
-    let r = &RULES;
-    let (long, short) = (r.via2_size + 2 * r.met2_via2_encl_end, r.via2_size + 2 * r.met2_via2_encl);
-    let met2 = if horizontal { Rect::centred(cx, cy, long, short) } else { Rect::centred(cx, cy, RULES.via1_size + 2 * RULES.met2_via1_encl_end, long) };
-    cell.add(Layer::Via2, Rect::centred(cx, cy, r.via2_size, r.via2_size));
-    cell.add(Layer::Met2, met2);
-    cell.add(Layer::Met3, Rect::centred(cx, cy, r.via2_size + 2 * r.met3_via2_encl, r.via2_size + 2 * r.met3_via2_encl));
-}
-
-/// Centre of a rectangle on the manufacturing grid.
-fn mid(rect: &Rect) -> (i64, i64) {
-    let (x, y) = rect.centre();
-    (snap_down(x), snap_down(y))
-}
-
-/// True when no obstacle comes within `space` of the rectangle.
-fn clear(obstacles: &[Rect], rect: &Rect, space: i64) -> bool {
-    let grown = rect.grow(space, space);
-    obstacles.iter().all(|o| o.x1 <= grown.x0 || o.x0 >= grown.x1 || o.y1 <= grown.y0 || o.y0 >= grown.y1)
-}
-
-/// The free height nearest `start` for a band from `x0` to `x1`, searched
-/// between `low` and `high`.
-fn free_y(obstacles: &[Rect], x0: i64, x1: i64, start: i64, low: i64, high: i64, what: &str) -> Result<i64, Error> {
-    let half = WIRE / 2;
-    let start = snap_down(start);
-    let mut offset = 0;
-    while start - offset >= low || start + offset <= high {
-        for y in [start - offset, start + offset] {
-            if y >= low && y <= high && clear(obstacles, &Rect::new(x0, y - half, x1, y + half), CLEARANCE) {
-                return Ok(y);
-            }
-        }
-        offset += STEP;
-    }
-    Err(Error::new("floorplan", format!("no free height for {what} between {low} and {high} nm")))
-}
-
-/// The free place along a track nearest `start`, clear of the cuts given.
-fn free_x(cuts: &[Rect], track: &Rect, start: i64, what: &str) -> Result<i64, Error> {
-    let reach = RULES.via2_size / 2 + RULES.met2_via2_encl_end;
-    let low = snap_down(track.x0 + reach + 4);
-    let high = snap_down(track.x1 - reach);
-    let start = snap_down(start);
-    let cy = mid(&track).1;
-    let mut offset = 0;
-    while start - offset >= low || start + offset <= high {
-        for x in [start - offset, start + offset] {
-            if x >= low && x <= high && clear(cuts, &Rect::centred(x, cy, RULES.via2_size, RULES.via2_size), RULES.via2_space) {
-                return Ok(x);
-            }
-        }
-        offset += STEP;
-    }
-    Err(Error::new("floorplan", format!("no free place on the {what} track")))
-}
-
-/// One pin of a placed instance on a given layer.
-fn pin(instance: &Instance, net: &str, layer: Layer) -> Result<Rect, Error> {
-    let pins: Vec<Pin> = instance.pins(net).into_iter().filter(|p| p.layer == layer).collect();
-    match pins.as_slice() {
-        [one] => Ok(one.rect),
-        _ => Err(Error::new(
-            "instances",
-            format!("{} ({}) has {} pins {net} on {:?}; one is needed", instance.name, instance.cell.name, pins.len(), layer),
-        )),
-    }
-}
-
-/// Placed shapes of an instance on one layer.
-fn shapes(instance: &Instance, layer: Layer) -> Vec<Rect> {
-    instance.cell.flattened().iter().filter(|s| s.layer == layer).map(|s| instance.place(&s.rect)).collect()
-}
-
-fn place(name: &str, cell: &Cell, x: i64, y: i64) -> Instance {
-    Instance { name: name.to_string(), cell: Rc::new(cell.clone()), origin: (x, y), flip_x: false, flip_y: false }
-}
 
 // ---- Generator --------------------------------------------------------------
 
@@ -416,8 +307,4 @@ fn parts_ring_top(cell: &Cell) -> Result<i64, Error> {
         .min_by_key(|r| r.y0)
         .map(|r| r.y1)
         .ok_or_else(|| Error::new("instances", format!("{} has no VSS ring", cell.name)))
-}
-
-fn missing(instance: &Instance, net: &str) -> Error {
-    Error::new("instances", format!("{} ({}) has no pin {net}", instance.name, instance.cell.name))
 }
