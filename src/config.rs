@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 
 use serde::Deserialize;
 
+use crate::block::folded::{folded, FoldedParts};
 use crate::block::miller::{miller, MillerParts};
 use crate::cell::Cell;
 use crate::prim::caparray::{caparray, CapArrayParams, CapGroup};
@@ -113,6 +114,22 @@ pub fn build_cell(config: &Config, entry: &CellEntry) -> Result<Cell, Error> {
                 cc:     part("cc")?,
             };
             let mut cell = miller(&entry.name, &parts)?;
+            normalise(&mut cell);
+            Ok(cell)
+        }
+        "folded" => {
+            const ROLES: [&str; 5] = ["bias_n", "bias_p", "pair", "sinks", "load"];
+            if let Some(extra) = instances.keys().find(|k| !ROLES.contains(&k.as_str())) {
+                return Err(Error::new("instances", format!("block folded has no instance {extra}")));
+            }
+            let parts = FoldedParts {
+                bias_n: part("bias_n")?,
+                bias_p: part("bias_p")?,
+                pair:   part("pair")?,
+                sinks:  part("sinks")?,
+                load:   part("load")?,
+            };
+            let mut cell = folded(&entry.name, &parts)?;
             normalise(&mut cell);
             Ok(cell)
         }
