@@ -50,8 +50,25 @@ const DROP_PITCH: i64 = 2_000;
 
 // ---- Generator --------------------------------------------------------------
 
+/// Nets joined to each instance's ports, in their order.
+const NETS: [(&str, &[&str]); 5] = [
+    ("bias_n", &["IBIAS", "pbias", "PCG", "VSS"]),
+    ("bias_p", &["pbias", "tail", "NCG", "nref", "VDD"]),
+    ("pair",   &["X1", "X2", "INP", "INN", "tail"]),
+    ("sinks",  &["nref", "load_in", "OUT", "X1", "X2", "NCG", "VSS"]),
+    ("load",   &["load_in", "OUT", "out_middle", "PCG", "VDD"]),
+];
+
 pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
     let r = &RULES;
+    for (part, (role, nets)) in [&parts.bias_n, &parts.bias_p, &parts.pair, &parts.sinks, &parts.load].into_iter().zip(NETS) {
+        if part.circuit.ports.len() != nets.len() {
+            return Err(Error::new(
+                "instances",
+                format!("{role} is {}, with ports {:?}; the amplifier joins {} nets to it", part.name, part.circuit.ports, nets.len()),
+            ));
+        }
+    }
     let mut cell = Cell::new(name);
     let size = |c: &Cell| {
         let b = c.boundary();
@@ -287,21 +304,8 @@ pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
     route::pin(&mut cell, "VSS", Layer::Met2, vss_rail);
 
     // ---- Instances and circuit ----
-    let instances = [
-        (bias_n, vec!["IBIAS", "pbias", "PCG", "VSS"]),
-        (bias_p, vec!["pbias", "tail", "NCG", "nref", "VDD"]),
-        (pair, vec!["X1", "X2", "INP", "INN", "tail"]),
-        (sinks, vec!["nref", "load_in", "OUT", "X1", "X2", "NCG", "VSS"]),
-        (load, vec!["load_in", "OUT", "out_middle", "PCG", "VDD"]),
-    ];
     let mut subcircuits = Vec::new();
-    for (instance, nets) in instances {
-        if instance.cell.circuit.ports.len() != nets.len() {
-            return Err(Error::new(
-                "instances",
-                format!("{} has ports {:?}; the amplifier joins {} nets to it", instance.cell.name, instance.cell.circuit.ports, nets.len()),
-            ));
-        }
+    for (instance, (_, nets)) in [bias_n, bias_p, pair, sinks, load].into_iter().zip(NETS) {
         subcircuits.push(Subcircuit {
             name:    instance.name.clone(),
             circuit: instance.cell.name.clone(),
