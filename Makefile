@@ -134,17 +134,23 @@ wiring-read: cells xschem
 # ---- Bode plot of the datasheet ---------------------------------------------
 
 # The bode bench at each corner on the extracted netlist, which signoff sim
-# extracts by itself, then the plot of both loop gains for doc/miller_amp.rst.
+# extracts by itself, then the plot of both loop gains for the block's
+# datasheet. BODE_CELL and BODE_CONFIG name the other block, for example
+# `make bode BODE_CELL=folded_amp BODE_CONFIG=folded`.
 BODE_CORNERS := tt ff_cold
-BODE_SVG     := doc/miller_amp_bode.svg
+BODE_CELL    ?= miller_amp
+BODE_CONFIG  ?= miller
+BODE_SVG     ?= doc/$(BODE_CELL)_bode.svg
+BODE_RUNS    := build/bode/$(BODE_CELL)
 
 bode: cells xschem
 	@for corner in $(BODE_CORNERS); do \
-		signoff sim signoff/miller.toml bode --corner $$corner --samples 0 \
-			--out build/bode/$$corner || exit 1; \
+		signoff sim signoff/$(BODE_CONFIG).toml bode --corner $$corner --samples 0 \
+			--out $(BODE_RUNS)/$$corner || exit 1; \
 	done
-	$(PYTHON) doc/bode_plot.py --command "make bode" --out $(BODE_SVG) \
-		$(foreach corner,$(BODE_CORNERS),$(corner)=build/bode/$(corner)/spec/bode/$(corner)/loop_gain.txt)
+	$(PYTHON) doc/bode_plot.py --command "make bode$(if $(filter-out miller_amp,$(BODE_CELL)), BODE_CELL=$(BODE_CELL) BODE_CONFIG=$(BODE_CONFIG))" \
+		--cell $(BODE_CELL) --out $(BODE_SVG) \
+		$(foreach corner,$(BODE_CORNERS),$(corner)=$(BODE_RUNS)/$(corner)/spec/bode/$(corner)/loop_gain.txt)
 
 # ---- Layout picture of the README -------------------------------------------
 

@@ -43,7 +43,8 @@ RUN_SOURCES     = ["benches", "signoff", "src", "xschem", "cells.toml",
                    "Cargo.toml", "Cargo.lock", "Makefile", SCRIPT]
 
 # Words of the drawing
-TITLE           = "Loop gain of the extracted miller_amp, unity-gain follower, 2 pF load"
+TITLE           = "Loop gain of the extracted {cell}, unity-gain follower, 2 pF load"
+CELL            = "miller_amp"
 FOOTNOTE        = ("Dots mark each corner's unity crossing. Double-injection probe "
                    "between OUT and INN, bench bode.")
 
@@ -293,7 +294,7 @@ def marked_line(elements: List[str], y: float, label: str) -> None:
 
 
 def svg_text(curves: Dict[str, Curve], found: Dict[str, Figures],
-             provenance: str) -> str:
+             provenance: str, cell: str = CELL) -> str:
     """The whole SVG: title, two panels, curves, marked lines and legend."""
     margin_line = -180.0 + MARGIN_LIMIT
     magnitudes  = [v for c in curves.values() for v in c.magnitude_db]
@@ -312,7 +313,7 @@ def svg_text(curves: Dict[str, Curve], found: Dict[str, Figures],
         f'viewBox="0 0 {WIDTH} {height}" font-family="sans-serif" font-size="11">',
         f'<rect width="{WIDTH}" height="{height}" fill="#ffffff"/>',
         f'<text x="{WIDTH / 2:g}" y="24" text-anchor="middle" font-size="13">'
-        f"{escape(TITLE)}</text>",
+        f"{escape(TITLE.format(cell=cell))}</text>",
         '<g fill="#000000">',
     ]
 
@@ -398,6 +399,8 @@ def argument_parser() -> argparse.ArgumentParser:
                              f"at most {len(STYLES)}")
     parser.add_argument("--out", type=Path, required=True,
                         help="SVG to write, for example doc/miller_amp_bode.svg")
+    parser.add_argument("--cell", default=CELL,
+                        help=f"amplifier named in the title, default {CELL}")
     parser.add_argument("--command", required=True,
                         help="the command of the run, named in the SVG, "
                              "for example 'make bode'")
@@ -428,7 +431,7 @@ def check(arguments: argparse.Namespace) -> Verdict:
         f"Inputs: {inputs}.")
 
     # Write
-    text = svg_text(curves, found, provenance)
+    text = svg_text(curves, found, provenance, arguments.cell)
     try:
         arguments.out.parent.mkdir(parents=True, exist_ok=True)
         arguments.out.write_text(text, encoding="utf-8")

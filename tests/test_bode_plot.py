@@ -33,10 +33,11 @@ def figures(case):
     return bode_plot.figures(bode_plot.read_curve(CASES / f"bode_{case}.txt"))
 
 
-def plot(tmp_path, *inputs, command="make bode"):
+def plot(tmp_path, *inputs, command="make bode", cell=None):
     """Exit code of the command line and the SVG path it was given."""
     out  = tmp_path / "plot.svg"
     argv = ["--command", command, "--out", str(out)]
+    argv += ["--cell", cell] if cell else []
     argv += [f"{corner}={CASES / f'bode_{case}.txt'}" for corner, case in inputs]
     return bode_plot.main(argv), out
 
@@ -182,6 +183,18 @@ def test_plot_of_two_corners(tmp_path, capsys):
 
     lines = capsys.readouterr().out.splitlines()
     assert lines[1] == "ff_cold gain_db = 40.0000, ugbw_mhz = 1.50000, pm_deg = 60.0000"
+
+
+@pytest.mark.parametrize("cell, title", [
+    (None,         "Loop gain of the extracted miller_amp, unity-gain follower, 2 pF load"),
+    ("folded_amp", "Loop gain of the extracted folded_amp, unity-gain follower, 2 pF load"),
+])
+def test_title_names_the_amplifier(tmp_path, cell, title):
+    code, out = plot(tmp_path, ("tt", "two_pole"), cell=cell)
+    assert code == bode_plot.EXIT_PASS
+    root  = ElementTree.fromstring(out.read_bytes())
+    texts = [t.text for t in root.iter("{http://www.w3.org/2000/svg}text")]
+    assert texts[0] == title
 
 
 @pytest.mark.parametrize("case", ["edge_no_crossing", "garbled", "empty", "nan"])
