@@ -19,7 +19,9 @@ def git(*arguments: str) -> str:
         raise CheckError(f"git {' '.join(arguments)} could not run: {error}") from None
     if run.returncode != 0:
         raise CheckError(f"git {' '.join(arguments)} failed: {run.stderr.strip()}")
-    return run.stdout.strip()
+    # Only the end is stripped, because a status line starts with a space
+    # where the index holds no change.
+    return run.stdout.rstrip()
 
 
 def run_commit(sources: Sequence[str]) -> str:
