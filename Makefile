@@ -156,15 +156,16 @@ bode: cells xschem
 
 # The built GDS of miller_amp drawn in the kit's KLayout layer colours. The
 # layer properties file is read from the kit and never copied here.
-PICTURE_CELL       := miller_amp
-PICTURE_PNG        := doc/miller_amp_layout.png
-PICTURE_WIDTH      := 1000
+PICTURE_CELL       ?= miller_amp
+PICTURE_PNG        ?= doc/$(PICTURE_CELL)_layout.png
+PICTURE_WIDTH      ?= 1000
 LAYER_PROPERTIES   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 picture: cells
 	$(KLAYOUT_PYTHON) doc/layout_picture.py build/gds/$(PICTURE_CELL).gds \
 		--cell $(PICTURE_CELL) --out $(PICTURE_PNG) --width $(PICTURE_WIDTH) \
-		--layer-properties $(LAYER_PROPERTIES) --command "make picture"
+		--layer-properties $(LAYER_PROPERTIES) \
+		--command "make picture$(if $(filter-out miller_amp,$(PICTURE_CELL)), PICTURE_CELL=$(PICTURE_CELL) PICTURE_PNG=$(PICTURE_PNG) PICTURE_WIDTH=$(PICTURE_WIDTH))"
 
 # ---- Studies outside CI -----------------------------------------------------
 
