@@ -37,7 +37,7 @@ cell of taps alone holds no device for LVS.
 Every figure in sections 4 to 10 comes from one of the runs below. Runs
 B2, S2 and H2 were made on commit 5e60d30, runs B4, S3 and H3 on commit
 87548ad, runs B5, W2, P1 and SW1 on commit ab600bc, run S4 on commit
-4830ddb, and runs W1, M1, G1, B3, M2 to M4, SW2, SW3, S5 and H4 on the
+4830ddb, and runs W1, M1, G1, B3, M2 to M4, SW2, SW3, S5, S6 and H4 on the
 commits that they name. Commit 4830ddb changes no generator and no cell of commit ab600bc. The design attempts of sections 7.2 and 8.2 were made in a scratch
 copy or a working tree with ``signoff extract`` and ngspice at tt and
 27 C, on the commits that they name. Runs B4, S3 and H3 give the same
@@ -157,6 +157,11 @@ figures as runs B2, S2 and H2 for every cell that commits 8219cca and
      - Every check on commit c0a4989, nineteen cells. Extraction at
        typical gives area and wiring capacitance, and the benches run as
        in run S3. The run ended in SIGNOFF PASS.
+   * - S6
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit 153f144, twenty-one cells. Extraction at
+       typical gives area and wiring capacitance, and the benches run as
+       in run S3. The run ended in SIGNOFF PASS.
    * - H4
      - ``signoff sim signoff/primitives.toml mirror_n_cascode
        mirror_p_cascode --corner tt,ss_hot,ff_cold`` and
@@ -179,7 +184,8 @@ signed off as a primitive size, and no block uses it. mirror_n_cascode and
 mirror_p_cascode hold the sinks and the load of the folded-cascode
 amplifier at the sizes of its sizing attempt F9 (datasheet Lisma
 folded_amp), drawn in fingers that keep every row within the latch-up
-distance of section 1.
+distance of section 1, and mirror_n_folded_bias and mirror_p_folded_bias
+hold its two bias mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +241,14 @@ distance of section 1.
      - pfet_01v8
      - W 2 um, L 1 um, 2 fingers a unit, ratio 1:1:1:1, no dummies,
        automatic pattern
+   * - mirror_n_folded_bias
+     - mirror
+     - nfet_01v8
+     - W 2 um, L 2 um, 2 fingers a unit, ratio 1:1:1, automatic pattern
+   * - mirror_p_folded_bias
+     - mirror
+     - pfet_01v8
+     - W 8 um, L 1 um, 1 finger a unit, ratio 5:12:3:3, automatic pattern
    * - mirror_n_cascode
      - mirror, cascode form
      - nfet_01v8 under nfet_01v8_lvt
@@ -280,12 +294,13 @@ distance of section 1.
 =========================
 
 Every cell passed drc (the kit's KLayout deck and Magic's full rules),
-lvs, pex, lef and rebuilt in run S5, which also caught both faults of the
-configuration and ended in SIGNOFF PASS. Runs S2, S3, S4 and M2 had
-passed the same checks on the cells of their commits. The table below
-gives each cell's size from its LEF, its area, and the wiring capacitance
-that extraction found, all from run S5. Run S4 gave the same figures for
-the seventeen cells that it held, and run S3 for its twelve.
+lvs, pex, lef and rebuilt in run S6, which also caught both faults of the
+configuration and ended in SIGNOFF PASS. Runs S2 to S5 and M2 had passed
+the same checks on the cells of their commits. The table below gives each
+cell's size from its LEF, its area, and the wiring capacitance that
+extraction found, all from run S6. Run S5 gave the same figures for the
+nineteen cells that it held, run S4 for its seventeen and run S3 for its
+twelve.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +360,16 @@ the seventeen cells that it held, and run S3 for its twelve.
      - 13.91 x 7.99
      - 111.1
      - 26.5
+     - IN OUT1 OUT2 OUT3 VDD
+   * - mirror_n_folded_bias
+     - 21.80 x 7.30
+     - 159.1
+     - 9.6
+     - IN OUT1 OUT2 VSS
+   * - mirror_p_folded_bias
+     - 36.40 x 14.01
+     - 510.0
+     - 110.7
      - IN OUT1 OUT2 OUT3 VDD
    * - mirror_n_cascode
      - 299.44 x 23.88
@@ -1666,7 +1691,7 @@ pairs, on the commits that they name.
 ==============
 
 The primitives configuration holds no row on the pending list, and run
-S5 ended in SIGNOFF PASS. The items below are known weaknesses that no
+S6 ended in SIGNOFF PASS. The items below are known weaknesses that no
 row or check of this configuration catches.
 
 The mirror ratio check passes an output whose gate sits on its own drain,
