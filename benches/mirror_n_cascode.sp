@@ -7,7 +7,7 @@
 * Each output is held by its holding source Vhold through a 0 V sense source
 * Vout, which reads the current that flows into the output.
 *
-* The deck assumes the cell ratio 1:3:3 of mirror_n_cascode, set as
+* The deck assumes the cell ratio 7:24:24 of mirror_n_cascode, set as
 * out1_ratio and out2_ratio at the top of the control block. It prints, for
 * each output:
 *
@@ -43,9 +43,10 @@ Vout2       hold2      out2       0
 
 * ---- Ratios and output levels -----------------------------------------------
 
-* Change these with the cell's sizes: outputs of mirror_n_cascode at 1:3:3.
-let out1_ratio = 3
-let out2_ratio = 3
+* Change these with the cell's sizes: outputs of mirror_n_cascode at 7:24:24,
+* each 24/7 of the reference, written to eight digits.
+let out1_ratio = 3.4285714
+let out2_ratio = 3.4285714
 set low_v      = 0.30
 set high_v     = 0.45
 set middle_v   = 0.375

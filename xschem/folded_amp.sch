@@ -7,7 +7,7 @@ E {}
 T {folded_amp   Folded-cascode error amplifier, PMOS input pair} -200 -720 0 0 0.5 0.5 {}
 T {Topology of the Lisma architecture, section 7.5. W is the total width in um, nf the finger count.} -200 -670 0 0 0.3 0.3 {}
 T {Each cascode has the finger count of the device under it. MNS and MPS work in triode and set the drains of the mirror devices.} -200 640 0 0 0.3 0.3 {}
-T {Currents: tail 12 uA, sinks 9 uA, cascodes and load 3 uA, NCG and nref feeds 3 uA, PCG pull 5 uA, IBIAS 5 uA.} -200 680 0 0 0.3 0.3 {}
+T {Currents: tail 13 uA, sinks 10.3 uA, cascodes and load 3.8 uA, NCG and nref feeds 3 uA, PCG pull 5 uA, IBIAS 5 uA.} -200 680 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -520 0 0 {name=p3 lab=INP}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 -470 0 1 {name=l13 lab=pbias}
 C {lab_pin.sym} -20 -500 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 20 -530 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 20 -500 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M5 L=1 W=96 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M5 L=1 W=104 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 180 -500 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 220 -530 0 1 {name=l19 lab=VDD}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 420 -70 0 1 {name=l33 lab=X2}
 C {lab_pin.sym} 380 -100 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 420 -130 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 420 -100 0 1 {name=l36 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MNR L=4 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MNR L=4 W=70 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l37 lab=nref_middle}
 C {lab_pin.sym} 580 500 0 0 {name=l38 lab=nref}
 C {lab_pin.sym} 620 530 0 1 {name=l39 lab=VSS}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1220 470 0 1 {name=l49 lab=ncg_middle}
 C {lab_pin.sym} 1180 500 0 0 {name=l50 lab=NCG}
 C {lab_pin.sym} 1220 530 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1220 500 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MNRC L=1 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MNRC L=1 W=35 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l53 lab=nref}
 C {lab_pin.sym} 580 300 0 0 {name=l54 lab=NCG}
 C {lab_pin.sym} 620 330 0 1 {name=l55 lab=nref_middle}
