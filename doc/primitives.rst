@@ -37,7 +37,7 @@ cell of taps alone holds no device for LVS.
 Every figure in sections 4 to 10 comes from one of the runs below. Runs
 B2, S2 and H2 were made on commit 5e60d30, runs B4, S3 and H3 on commit
 87548ad, runs B5, W2, P1 and SW1 on commit ab600bc, run S4 on commit
-4830ddb, and runs W1, M1, G1, B3, M2 to M4, SW2, SW3, S5, S6 and H4 on the
+4830ddb, and runs W1, M1, G1, B3, M2 to M4, SW2, SW3, S5 to S7, H4 and H5 on the
 commits that they name. Commit 4830ddb changes no generator and no cell of commit ab600bc. The design attempts of sections 7.2 and 8.2 were made in a scratch
 copy or a working tree with ``signoff extract`` and ngspice at tt and
 27 C, on the commits that they name. Runs B4, S3 and H3 give the same
@@ -162,11 +162,20 @@ figures as runs B2, S2 and H2 for every cell that commits 8219cca and
      - Every check on commit 153f144, twenty-one cells. Extraction at
        typical gives area and wiring capacitance, and the benches run as
        in run S3. The run ended in SIGNOFF PASS.
+   * - S7
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit b48ec70, twenty-one cells, with
+       mirror_n_cascode and mirror_p_folded_bias at the sizes of sizing
+       attempt F13. The run ended in SIGNOFF PASS.
    * - H4
      - ``signoff sim signoff/primitives.toml mirror_n_cascode
        mirror_p_cascode --corner tt,ss_hot,ff_cold`` and
        checks/output_resistance.py, the cascode step of ``make hand``
      - tt, ss_hot and ff_cold on commit ba6708c, on the cells of run S5
+       extracted, mirror_n_cascode at 1:3:3.
+   * - H5
+     - the command of run H4
+     - tt, ss_hot and ff_cold on commit b48ec70, on the cells of run S7
        extracted. Output-current errors and output resistances of both
        cascode mirrors (section 5.7).
 
@@ -182,7 +191,7 @@ units, and one with no dummy ring draws the active units alone.
 mirror_p_bias_two_rows is the two-row drawing of mirror_p_bias. It is
 signed off as a primitive size, and no block uses it. mirror_n_cascode and
 mirror_p_cascode hold the sinks and the load of the folded-cascode
-amplifier at the sizes of its sizing attempt F9 (datasheet Lisma
+amplifier at the sizes of its sizing attempt F13 (datasheet Lisma
 folded_amp), drawn in fingers that keep every row within the latch-up
 distance of section 1, and mirror_n_folded_bias and mirror_p_folded_bias
 hold its two bias mirrors.
@@ -248,11 +257,11 @@ hold its two bias mirrors.
    * - mirror_p_folded_bias
      - mirror
      - pfet_01v8
-     - W 8 um, L 1 um, 1 finger a unit, ratio 5:12:3:3, automatic pattern
+     - W 8 um, L 1 um, 1 finger a unit, ratio 5:13:3:3, automatic pattern
    * - mirror_n_cascode
      - mirror, cascode form
      - nfet_01v8 under nfet_01v8_lvt
-     - W 10 um, L 4 um, 8 fingers a unit, ratio 1:3:3, automatic pattern,
+     - W 10 um, L 4 um, 1 finger a unit, ratio 7:24:24, automatic pattern,
        cascode W 5 um, L 1 um, stack of 3 lower fingers under 24 diode
        fingers
    * - mirror_p_cascode
@@ -294,13 +303,14 @@ hold its two bias mirrors.
 =========================
 
 Every cell passed drc (the kit's KLayout deck and Magic's full rules),
-lvs, pex, lef and rebuilt in run S6, which also caught both faults of the
-configuration and ended in SIGNOFF PASS. Runs S2 to S5 and M2 had passed
+lvs, pex, lef and rebuilt in run S7, which also caught both faults of the
+configuration and ended in SIGNOFF PASS. Runs S2 to S6 and M2 had passed
 the same checks on the cells of their commits. The table below gives each
 cell's size from its LEF, its area, and the wiring capacitance that
-extraction found, all from run S6. Run S5 gave the same figures for the
-nineteen cells that it held, run S4 for its seventeen and run S3 for its
-twelve.
+extraction found, all from run S7. Run S6 gave the same figures for its
+cells but mirror_n_cascode and mirror_p_folded_bias, which it held at the
+sizes of sizing attempt F9, run S4 the same for its seventeen and run S3
+for its twelve.
 
 .. list-table::
    :header-rows: 1
@@ -367,14 +377,14 @@ twelve.
      - 9.6
      - IN OUT1 OUT2 VSS
    * - mirror_p_folded_bias
-     - 36.40 x 14.01
-     - 510.0
-     - 110.7
+     - 37.69 x 14.01
+     - 528.0
+     - 115.3
      - IN OUT1 OUT2 OUT3 VDD
    * - mirror_n_cascode
-     - 299.44 x 23.88
-     - 7150.6
-     - 485.3
+     - 295.15 x 23.88
+     - 7048.2
+     - 473.6
      - IN OUT1 OUT2 MIDDLE1 MIDDLE2 CG VSS
    * - mirror_p_cascode
      - 64.06 x 10.79
@@ -1133,7 +1143,7 @@ checks/output_resistance.py then requires the two resistances of every
 output to agree within 10 %, which is the second simulation of the
 output resistance that Lisma architecture, section 9.3, asks for.
 
-The table below gives the figures of run H4. The errors are those of one
+The table below gives the figures of run H5. The errors are those of one
 cell without mismatch, so they show only the systematic part, which the
 wide-swing reference removes: each output sees its reference's own drain
 voltage.
@@ -1153,23 +1163,23 @@ voltage.
      - tt
      - OUT1, OUT2
      - 0.000
-     - 17.02
-     - 17.36
-     - 1.98
+     - 13.22
+     - 13.47
+     - 1.90
    * - mirror_n_cascode
      - ss_hot
      - OUT1, OUT2
-     - 0.000
-     - 12.75
-     - 13.19
-     - 3.40
+     - -0.006
+     - 9.53
+     - 9.60
+     - 0.69
    * - mirror_n_cascode
      - ff_cold
      - OUT1, OUT2
      - 0.000
-     - 18.66
-     - 18.92
-     - 1.41
+     - 15.11
+     - 15.31
+     - 1.33
    * - mirror_p_cascode
      - tt
      - OUT
@@ -1195,8 +1205,10 @@ voltage.
 Both outputs of mirror_n_cascode give the same figures at each corner.
 The NMOS output resistance is the lower one by more than two orders, so
 it sets the folded amplifier's output resistance. The slope and the AC
-run agree within 3.4 %, with the AC figure above the slope at every
-corner.
+run agree within 1.9 %, with the AC figure above the slope at every
+corner. Run H4 had given 17.02, 12.75 and 18.66 Mohm by the slope on the
+1:3:3 cell of sizing attempt F9, whose sinks carried 9 uA against the
+10.3 uA of attempt F13.
 
 6. Differential pair
 ====================
@@ -1714,16 +1726,15 @@ the cascode form's own weighs the break that every run boundary costs.
 The cascode benches run without mismatch, and no row judges the cascode
 mirrors' output currents, so their mismatch band is not measured.
 
-mirror_n_cascode is 299.44 um long, because its 56 mirror fingers of
+mirror_n_cascode is 295.15 um long, because its 55 mirror fingers of
 4 um gates lie in one row. Its middle nodes, which are the fold nodes X1
 and X2 of the folded amplifier, and its outputs run the length of the
 cell on met2 tracks. Summing the extracted capacitors of each net of
 ``signoff extract signoff/primitives.toml mirror_n_cascode`` on commit
-ba6708c gives 85.5 fF on MIDDLE1, 73.7 fF on MIDDLE2, 70.0 fF on OUT1 and
-58.9 fF on OUT2, against the 20 to 30 fF on each fold node that the
-folded amplifier's wiring study tolerates (datasheet Lisma folded_amp).
-That sum is a reading outside the project's checks, and the layout step
-reads these nets with the wiring reader.
+b48ec70 gives 82.9 fF on MIDDLE1, 73.0 fF on MIDDLE2, 68.2 fF on OUT1 and
+58.4 fF on OUT2. That sum is a reading outside the project's checks. The
+folded amplifier's datasheet reads these nets in the block with the
+wiring reader.
 
 The latch-up check measures each row against the ring's bottom and top
 sides only. The ring's left and right sides can only bring a tap nearer,
