@@ -77,11 +77,18 @@ test: cells xschem $(PYTEST_STAMP)
 
 # ---- Rust netlist against xschem --------------------------------------------
 
-# Lisma architecture, section 9.2: the ac bench on both netlists of
-# miller_amp at three corners without mismatch, then netgen on the flattened
-# Rust netlist against the xschem netlist.
+# Lisma architecture, section 9.2: the ac bench on both netlists of each
+# amplifier at three corners without mismatch, then netgen on the flattened
+# Rust netlist against the xschem netlist. Both blocks run even when the
+# first fails, so that one run shows every difference, and the target fails
+# when either does.
+COMPARE_CELLS := miller_amp folded_amp
+
 compare: cells xschem
-	$(PYTHON) checks/compare.py
+	@status=0; for cell in $(COMPARE_CELLS); do \
+		echo "$(PYTHON) checks/compare.py --cell $$cell"; \
+		$(PYTHON) checks/compare.py --cell $$cell || status=1; \
+	done; exit $$status
 
 # ---- Sign-off ---------------------------------------------------------------
 
@@ -126,10 +133,20 @@ hand: cells xschem
 # ---- Wiring of the extracted layout -----------------------------------------
 
 # Design review R14: capacitance to VSS and VDD on each named net of the
-# extracted miller_amp, against the R2 study's limits (section 7.4).
+# extracted amplifiers. miller_amp's nets are held to the R2 study's limits
+# (section 7.4). folded_amp's fold nodes X1 and X2, load_in, OUT and tail are
+# reported with no limit, because the rows after extraction judge their
+# effect (section 7.6). Both hold INP and INN as a matched pair.
+WIRING_MILLER := --subckt miller_amp --net first_out:60 --net load_gate:60 \
+	--net OUT:150 --net tail --coupled first_out OUT --matched INP INN
+WIRING_FOLDED := --subckt folded_amp --net X1 --net X2 --net load_in \
+	--net OUT --net tail --matched INP INN
+
 wiring-read: cells xschem
 	signoff extract signoff/miller.toml miller_amp
-	$(PYTHON) checks/wiring.py build/extracted/miller_amp.spice
+	$(PYTHON) checks/wiring.py build/extracted/miller_amp.spice $(WIRING_MILLER)
+	signoff extract signoff/folded.toml folded_amp
+	$(PYTHON) checks/wiring.py build/extracted/folded_amp.spice $(WIRING_FOLDED)
 
 # ---- Bode plot of the datasheet ---------------------------------------------
 

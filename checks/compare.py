@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# compare.py   Rust netlist of miller_amp against its xschem netlist
+# compare.py   Rust netlist of an amplifier against its xschem netlist
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -20,17 +20,35 @@ from spice_text import device_nets, logical_lines, model_of
 
 # ---- Settings ---------------------------------------------------------------
 
-CELL            = "miller_amp"
-CONFIG          = Path("signoff/miller.toml")
-BENCH           = "ac"
 CORNERS         = ("tt", "ss_hot", "ff_cold")
-RUST_NETLIST    = Path("build/spice/miller_amp.spice")
-XSCHEM_NETLIST  = Path("build/xschem/miller_amp.spice")
-WORK_FOLDER     = Path("build/compare")
 PDK_ROOT        = "/opt/pdk"
 NETGEN_SETUP    = "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 TIMEOUT_S       = 300
 MAX_DEPTH       = 8
+
+
+class Block(NamedTuple):
+    cell:    str
+    config:  Path
+    bench:   str
+    rust:    Path
+    xschem:  Path
+    work:    Path
+
+
+# The two amplifiers of the Lisma architecture, section 9.2. The Miller
+# amplifier's runs stay in build/compare, as before the folded amplifier
+# joined, so that its command and output are unchanged.
+BLOCKS = {block.cell: block for block in (
+    Block("miller_amp", Path("signoff/miller.toml"), "ac",
+          Path("build/spice/miller_amp.spice"),
+          Path("build/xschem/miller_amp.spice"), Path("build/compare")),
+    Block("folded_amp", Path("signoff/folded.toml"), "ac",
+          Path("build/spice/folded_amp.spice"),
+          Path("build/xschem/folded_amp.spice"), Path("build/compare/folded_amp")),
+)}
+CELL            = "miller_amp"    # block of a run without --cell
+MILLER          = BLOCKS[CELL]
 
 
 class Tolerance(NamedTuple):
@@ -149,20 +167,21 @@ def subcircuit_names(text: str) -> List[str]:
     return sorted(names)
 
 
-def simulate(netlist: Path, corner: str, folder: Path) -> Dict[str, float]:
-    """Run the ac bench on one netlist at one corner, without mismatch."""
+def simulate(netlist: Path, corner: str, folder: Path,
+             block: Block = MILLER) -> Dict[str, float]:
+    """Run the block's bench on one netlist at one corner, without mismatch."""
     if not netlist.is_file():
         raise CheckError(f"netlist {netlist} does not exist")
-    # The configuration names its schematic $netlist_folder/miller_amp.spice.
-    if netlist.name != f"{CELL}.spice":
-        raise CheckError(f"netlist {netlist} is not named {CELL}.spice")
+    # The configuration names its schematic $netlist_folder/CELL.spice.
+    if netlist.name != f"{block.cell}.spice":
+        raise CheckError(f"netlist {netlist} is not named {block.cell}.spice")
     signoff = shutil.which("signoff")
     if signoff is None:
         raise CheckError("signoff is not on PATH")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    command = [signoff, "sim", str(CONFIG), BENCH, "--schematic",
+    command = [signoff, "sim", str(block.config), block.bench, "--schematic",
                "--corner", corner, "--samples", "0",
                "-D", f"netlist_folder={netlist.parent}", "--out", str(folder)]
     try:
@@ -174,9 +193,9 @@ def simulate(netlist: Path, corner: str, folder: Path) -> Dict[str, float]:
             from None
     (folder / "sim.out").write_text(run.stdout + run.stderr, encoding="utf-8")
     if run.returncode != 0:
-        raise CheckError(f"signoff sim {BENCH} at {corner} on {netlist} "
+        raise CheckError(f"signoff sim {block.bench} at {corner} on {netlist} "
                          f"exited with {run.returncode}, see {folder}/sim.out")
-    run_folder = folder / "spec" / BENCH / corner
+    run_folder = folder / "spec" / block.bench / corner
     return read_run(run_folder, netlist.read_text(encoding="ascii",
                                                   errors="replace"))
 
@@ -389,11 +408,11 @@ def run_netgen(layout: Path, schematic: Path, folder: Path,
 
 # ---- Check ------------------------------------------------------------------
 
-DESCRIPTION = "Compare the Rust netlist of miller_amp with its xschem netlist."
+DESCRIPTION = "Compare the Rust netlist of an amplifier with its xschem netlist."
 
 EPILOG = textwrap.fill(
-    f"The ac bench runs on both netlists through `signoff sim {CONFIG} "
-    f"{BENCH} --schematic --samples 0` at {', '.join(CORNERS)}, without "
+    f"The block's bench runs on both netlists through `signoff sim CONFIG "
+    f"BENCH --schematic --samples 0` at {', '.join(CORNERS)}, without "
     f"mismatch. Each figure must agree within its tolerance: "
     + ", ".join(f"{t.figure} {t.limit:g} {'%' if t.relative else t.unit}"
                 for t in TOLERANCES)
@@ -405,44 +424,56 @@ EPILOG = textwrap.fill(
     f"file or figure, a failed or garbled run or an unread line is an error. "
     f"Exit 0 on PASS, 1 on FAIL, 2 on any error.", width=76)
 
+BLOCK_TABLE = "blocks (--cell), with their configuration, bench and defaults:\n" + "\n".join(
+    f"  {b.cell:<11} {str(b.config):<20} {b.bench:<4} --rust {b.rust} "
+    f"--xschem {b.xschem} --work {b.work}" for b in BLOCKS.values())
+
 
 def argument_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
-        prog="compare.py", description=DESCRIPTION, epilog=EPILOG,
+        prog="compare.py", description=DESCRIPTION,
+        epilog=EPILOG + "\n\n" + BLOCK_TABLE,
         formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--rust", type=Path, default=RUST_NETLIST,
-                        help=f"Rust netlist, default {RUST_NETLIST}")
-    parser.add_argument("--xschem", type=Path, default=XSCHEM_NETLIST,
-                        help=f"xschem netlist, default {XSCHEM_NETLIST}")
-    parser.add_argument("--work", type=Path, default=WORK_FOLDER,
-                        help=f"folder of the runs, default {WORK_FOLDER}")
+    parser.add_argument("--cell", choices=sorted(BLOCKS), default=CELL,
+                        help=f"block to compare, default {CELL}")
+    parser.add_argument("--rust", type=Path,
+                        help="Rust netlist, default the block's")
+    parser.add_argument("--xschem", type=Path,
+                        help="xschem netlist, default the block's")
+    parser.add_argument("--work", type=Path,
+                        help="folder of the runs, default the block's")
     return parser
 
 
 def check(arguments: argparse.Namespace) -> Verdict:
-    work = arguments.work
+    block          = BLOCKS[arguments.cell]
+    rust_netlist   = arguments.rust or block.rust
+    xschem_netlist = arguments.xschem or block.xschem
+    work           = arguments.work or block.work
     work.mkdir(parents=True, exist_ok=True)
 
     # Figures of both netlists
     rust: Figures   = {}
     xschem: Figures = {}
     for corner in CORNERS:
-        rust[corner]   = simulate(arguments.rust, corner, work / "rust" / corner)
-        xschem[corner] = simulate(arguments.xschem, corner,
-                                  work / "xschem" / corner)
+        rust[corner]   = simulate(rust_netlist, corner, work / "rust" / corner,
+                                  block)
+        xschem[corner] = simulate(xschem_netlist, corner,
+                                  work / "xschem" / corner, block)
     figures = judge_figures(rust, xschem)
 
     # Flat netlist and netgen
     flat, kept, dropped = flat_netlist(
-        arguments.rust.read_text(encoding="ascii", errors="replace"))
-    flat_path = work / f"{CELL}_flat.spice"
+        rust_netlist.read_text(encoding="ascii", errors="replace"), block.cell)
+    flat_path = work / f"{block.cell}_flat.spice"
     flat_path.write_text(flat, encoding="ascii")
-    netgen = judge_netgen(run_netgen(flat_path, arguments.xschem, work))
+    netgen = judge_netgen(run_netgen(flat_path, xschem_netlist, work,
+                                     block.cell))
 
     # Verdict
     failed = [name for name, verdict in (("figures", figures), ("netgen", netgen))
               if not verdict.passed]
-    lines  = [f"compare {arguments.rust} with {arguments.xschem}"]
+    lines  = [f"compare {rust_netlist} with {xschem_netlist}"]
     lines += figures.lines
     lines.append(f"flat Rust netlist {flat_path}: {kept} devices kept, "
                  f"{dropped} shorted devices dropped")
