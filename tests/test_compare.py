@@ -398,3 +398,230 @@ def test_longer_switch_fails_netgen(tmp_path):
     verdict = netgen_on("compare_block_longer.spice", tmp_path)
     assert not verdict.passed
     assert any("circuit1: 0.6" in line for line in verdict.lines)
+
+
+# ---- Folded amplifier -------------------------------------------------------
+
+FOLDED = compare.BLOCKS["folded_amp"]
+
+# Figures of the first run of `checks/compare.py --cell folded_amp` on commit
+# 7ed4a36, the Rust netlist's first and the xschem netlist's second.
+FOLDED_RUN = {
+    "gain_db":   {"tt": (68.5185, 68.5168), "ss_hot": (66.4510, 66.4482),
+                  "ff_cold": (69.9714, 69.9693)},
+    "ugbw_mhz":  {"tt": (6.51076, 6.58368), "ss_hot": (5.35197, 5.42256),
+                  "ff_cold": (8.20598, 8.28055)},
+    "pm_deg":    {"tt": (60.5135, 60.7043), "ss_hot": (58.6628, 58.8772),
+                  "ff_cold": (59.8233, 59.9816)},
+    "idd_ua":    {"tt": (39.4339, 39.4327), "ss_hot": (39.4841, 39.4824),
+                  "ff_cold": (39.6470, 39.6453)},
+    "offset_mv": {"tt": (0.1076, 0.10759), "ss_hot": (0.11716, 0.11749),
+                  "ff_cold": (0.11272, 0.11272)},
+    "psrr_db":   {"tt": (71.1563, 71.1551), "ss_hot": (69.3594, 69.3578),
+                  "ff_cold": (72.9735, 72.9716)},
+}
+
+
+def folded_figures(side):
+    """The first folded run's figures of one netlist, 0 for Rust, 1 for xschem."""
+    return {corner: {figure: values[corner][side]
+                     for figure, values in FOLDED_RUN.items()}
+            for corner in compare.CORNERS}
+
+
+def test_folded_block_names_its_configuration_and_netlists():
+    assert FOLDED == compare.Block(
+        "folded_amp", Path("signoff/folded.toml"), "ac",
+        Path("build/spice/folded_amp.spice"), Path("build/xschem/folded_amp.spice"),
+        Path("build/compare/folded_amp"))
+    assert compare.BLOCKS["miller_amp"].work == Path("build/compare")
+    assert compare.argument_parser().parse_args([]).cell == "miller_amp"
+
+
+@pytest.mark.parametrize("tolerance", compare.TOLERANCES, ids=lambda t: t.figure)
+@pytest.mark.parametrize("share, passed", [(0.99, True), (-0.99, True),
+                                           (1.01, False), (-1.01, False)],
+                         ids=["inside_above", "inside_below", "past_above",
+                              "past_below"])
+def test_folded_tolerances(tolerance, share, passed):
+    # Each figure of the folded xschem run moved at ff_cold by a share of its
+    # tolerance, above and below.
+    xschem = folded_figures(1)
+    rust   = folded_figures(1)
+    base   = xschem["ff_cold"][tolerance.figure]
+    step   = abs(base) * tolerance.limit / 100 if tolerance.relative \
+        else tolerance.limit
+    rust["ff_cold"][tolerance.figure] = base + share * step
+    verdict = compare.judge_figures(rust, xschem)
+    assert verdict.passed is passed
+    differs = [line.split()[:2] for line in verdict.lines if line.endswith("DIFFERS")]
+    assert differs == ([] if passed else [[tolerance.figure, "ff_cold"]])
+
+
+def test_folded_first_run_differs_in_unity_gain_frequency():
+    verdict = compare.judge_figures(folded_figures(0), folded_figures(1))
+    assert not verdict.passed
+    differs = [line.split()[:2] for line in verdict.lines if line.endswith("DIFFERS")]
+    assert differs == [["ugbw_mhz", "tt"], ["ugbw_mhz", "ss_hot"]]
+    assert worst_line(verdict, "ugbw_mhz") == \
+        "worst ugbw_mhz at ss_hot: 1.30178 % of 1 %"
+    assert worst_line(verdict, "pm_deg") == \
+        "worst pm_deg at ss_hot: 0.21440 deg of 0.5 deg"
+
+
+def test_folded_run_of_the_miller_netlist_is_an_error(tmp_path):
+    write_run(tmp_path / "run", case("compare_block.spice"),
+              case("compare_run_log.txt"))
+    with pytest.raises(CheckError, match="simulated subcircuits block_case"):
+        compare.read_run(tmp_path / "run", case("compare_folded.spice"))
+
+
+def test_folded_netlist_of_another_name_is_an_error(tmp_path):
+    netlist = tmp_path / "miller_amp.spice"
+    netlist.write_text(case("compare_folded.spice"), encoding="ascii")
+    with pytest.raises(CheckError, match="is not named folded_amp.spice"):
+        compare.simulate(netlist, "tt", tmp_path / "run", FOLDED)
+
+
+def test_folded_simulation_runs_the_folded_configuration(tmp_path, monkeypatch):
+    # A stand-in signoff that writes its arguments and leaves no run.
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    signoff = tools / "signoff"
+    signoff.write_text(f'#!/bin/sh\necho "$@" > {tmp_path}/arguments\nexit 0\n',
+                       encoding="ascii")
+    signoff.chmod(signoff.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}/usr/bin:/bin")
+    netlist = tmp_path / "netlist" / "folded_amp.spice"
+    netlist.parent.mkdir()
+    netlist.write_text(case("compare_folded.spice"), encoding="ascii")
+    with pytest.raises(CheckError, match="left no"):
+        compare.simulate(netlist, "ss_hot", tmp_path / "run", FOLDED)
+    arguments = (tmp_path / "arguments").read_text(encoding="ascii").split()
+    assert arguments[:8] == ["sim", "signoff/folded.toml", "ac", "--schematic",
+                             "--corner", "ss_hot", "--samples", "0"]
+    assert f"netlist_folder={netlist.parent}" in arguments
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--cell", "folded"], "invalid choice"),
+    (["--cell"], "expected one argument"),
+], ids=["unknown_cell", "no_cell"])
+def test_bad_cell_is_an_error(arguments, message, capsys):
+    assert compare.main(arguments) == compare.check_command.EXIT_ERROR
+    assert message in capsys.readouterr().err
+
+
+# ---- Folded flattening ------------------------------------------------------
+
+def test_folded_cascode_cells_flatten_with_their_inner_nets():
+    pins, devices = flat_devices(case("compare_folded.spice"), "folded_amp")
+    assert pins == ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+    nets = {name: device.nets for name, device in devices.items()}
+    assert nets["Xsinks_M1"]      == ("sinks/REFERENCE_MIDDLE", "nref", "VSS", "VSS")
+    assert nets["Xsinks_M1C"]     == ("nref", "NCG", "sinks/REFERENCE_MIDDLE", "VSS")
+    assert nets["Xsinks_M2"]      == ("X1", "nref", "VSS", "VSS")
+    assert nets["Xsinks_M2C"]     == ("load_in", "NCG", "X1", "VSS")
+    assert nets["Xsinks_M3C"]     == ("OUT", "NCG", "X2", "VSS")
+    assert nets["Xsinks_MSTACK"]  == ("sinks/STACK_MIDDLE", "NCG", "VSS", "VSS")
+    assert nets["Xsinks_MSTACKC"] == ("NCG", "NCG", "sinks/STACK_MIDDLE", "VSS")
+    assert nets["Xload_M1"]       == ("load/REFERENCE_MIDDLE", "load_in", "VDD", "VDD")
+    assert nets["Xload_M1C"]      == ("load_in", "PCG", "load/REFERENCE_MIDDLE", "VDD")
+    assert nets["Xload_M2"]       == ("out_middle", "load_in", "VDD", "VDD")
+    assert nets["Xload_M2C"]      == ("OUT", "PCG", "out_middle", "VDD")
+    assert nets["Xload_MSTACK"]   == ("load/STACK_MIDDLE", "PCG", "VDD", "VDD")
+    assert nets["Xload_MSTACKC"]  == ("PCG", "PCG", "load/STACK_MIDDLE", "VDD")
+    assert nets["Xpair_M1"]       == ("X1", "INP", "tail", "tail")
+    assert nets["Xbias_p_M4"]     == ("nref", "pbias", "VDD", "VDD")
+    assert nets["Xbias_n_M3"]     == ("PCG", "IBIAS", "VSS", "VSS")
+    assert len(devices) == 39
+
+
+def test_folded_cascode_dummies_are_on_the_rail_and_dropped():
+    _, devices = flat_devices(case("compare_folded.spice"), "folded_amp")
+    rails = {"sinks": "VSS", "load": "VDD", "bias_n": "VSS", "bias_p": "VDD",
+             "pair": "tail"}
+    dummies = [device for name, device in devices.items() if "_MDUMMY" in name]
+    cascode = sorted(device.name for device in dummies
+                     if device.name.split("_MDUMMY")[1].startswith("C"))
+    assert cascode == ["Xload_MDUMMYC1", "Xload_MDUMMYC2",
+                       "Xsinks_MDUMMYC1", "Xsinks_MDUMMYC2"]
+    assert len(dummies) == 16
+    for device in dummies:
+        rail = rails[device.name[1:].split("_MDUMMY")[0]]
+        assert device.nets == (rail,) * 4, device.name
+        assert compare.shorted(device), device.name
+    # Diode-connected devices share drain and gate only, so they stay.
+    for name in ("Xsinks_MSTACKC", "Xload_MSTACKC", "Xbias_n_M1", "Xbias_p_M1"):
+        assert not compare.shorted(devices[name]), name
+
+
+def test_folded_flat_netlist_counts_kept_and_dropped():
+    text, kept, dropped = compare.flat_netlist(case("compare_folded.spice"),
+                                               "folded_amp")
+    assert (kept, dropped) == (23, 16)
+    assert "MDUMMY" not in text
+    assert text.splitlines()[1] == ".subckt folded_amp VDD VSS INP INN OUT IBIAS"
+    assert "Xsinks_M1 sinks/REFERENCE_MIDDLE nref VSS VSS sky130_fd_pr__nfet_01v8" \
+        in text
+
+
+def test_folded_dummy_off_the_rail_is_kept():
+    # A cascode dummy whose gate is on CG is no shorted device, so it stays
+    # in the flat netlist and netgen must see it.
+    text = case("compare_folded.spice")
+    old  = "XMDUMMYC1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt"
+    assert text.count(old) == 1
+    _, kept, dropped = compare.flat_netlist(
+        text.replace(old, "XMDUMMYC1 VSS CG VSS VSS sky130_fd_pr__nfet_01v8_lvt"),
+        "folded_amp")
+    assert (kept, dropped) == (24, 15)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Xsinks nref load_in OUT X1 X2 NCG VSS mirror_n_cascode",
+     "Xsinks nref load_in OUT X1 X2 VSS mirror_n_cascode",
+     "gives 6 nets to mirror_n_cascode, which has 7 pins"),
+    (".ends mirror_p_cascode", "", ".subckt inside mirror_p_cascode"),
+    ("Xload load_in OUT out_middle PCG VDD mirror_p_cascode",
+     "Xload load_in OUT out_middle PCG VDD mirror_p_cascade",
+     "neither a MOS nor a MIM"),
+], ids=["pin_count", "no_ends", "unknown_cell"])
+def test_garbled_folded_netlist_is_an_error(old, new, message):
+    text = case("compare_folded.spice")
+    assert old in text
+    with pytest.raises(CheckError, match=message):
+        compare.flat_netlist(text.replace(old, new), "folded_amp")
+
+
+# ---- Folded netgen ----------------------------------------------------------
+
+def folded_netgen(text, tmp_path):
+    """netgen on a flattened folded netlist against the drawn one."""
+    flat, _, _ = compare.flat_netlist(text, "folded_amp")
+    path = tmp_path / "folded_amp_flat.spice"
+    path.write_text(flat, encoding="ascii")
+    return compare.judge_netgen(compare.run_netgen(
+        path, CASES / "compare_folded_drawn.spice", tmp_path, "folded_amp"))
+
+
+def test_flattened_folded_amp_matches_drawn_folded_amp(tmp_path):
+    verdict = folded_netgen(case("compare_folded.spice"), tmp_path)
+    assert verdict.passed, verdict.lines
+
+
+def test_longer_load_cascode_fails_netgen(tmp_path):
+    # The output cascode of the load drawn 2 um long in the Rust netlist alone.
+    text = case("compare_folded.spice")
+    old  = "XM2C OUT CG MIDDLE VDD sky130_fd_pr__pfet_01v8 W=12 L=1.5"
+    assert text.count(old) == 1
+    verdict = folded_netgen(text.replace(old, old.replace("L=1.5", "L=2")), tmp_path)
+    assert not verdict.passed
+    assert any("circuit1: 2" in line for line in verdict.lines), verdict.lines
+
+
+def test_folded_dummy_off_the_rail_fails_netgen(tmp_path):
+    text = case("compare_folded.spice").replace(
+        "XMDUMMYC1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt",
+        "XMDUMMYC1 VSS CG VSS VSS sky130_fd_pr__nfet_01v8_lvt")
+    assert not folded_netgen(text, tmp_path).passed
