@@ -81,8 +81,9 @@ test: cells xschem $(PYTEST_STAMP)
 # amplifier at three corners without mismatch, then netgen on the flattened
 # Rust netlist against the xschem netlist. Both blocks run even when the
 # first fails, so that one run shows every difference, and the target fails
-# when either does.
-COMPARE_CELLS := miller_amp folded_amp
+# when either does. COMPARE_CELLS may name one block, so that a fault of one
+# block is judged on that block alone.
+COMPARE_CELLS ?= miller_amp folded_amp
 
 compare: cells xschem
 	@status=0; for cell in $(COMPARE_CELLS); do \
