@@ -53,7 +53,7 @@ class Block(NamedTuple):
 def parse_net(text: str) -> Tuple[str, Optional[float]]:
     """A net argument NAME or NAME:LIMIT, the limit in fF."""
     name, colon, limit = text.partition(":")
-    if not name or any(c.isspace() for c in name):
+    if not name or any(character.isspace() for character in name):
         raise CheckError(f"net argument {text!r} names no net")
     if not colon:
         return name, None
@@ -79,7 +79,7 @@ def block_of(subckt: str, nets: Sequence[str],
     seen = set()
 
     def report(net: str, role: str) -> None:
-        if net.lower() in {s.lower() for s in SUPPLY_NETS}:
+        if net.lower() in {supply.lower() for supply in SUPPLY_NETS}:
             raise CheckError(f"{role} {net} is a supply net, whose wiring "
                              f"to the supplies is not read")
         if net.lower() not in seen:
