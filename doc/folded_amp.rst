@@ -2,9 +2,11 @@
 Lisma folded_amp: folded-cascode error amplifier
 =====================================================
 
-This datasheet gives folded_amp at schematic level. The layout is not
-drawn yet, so every figure below is taken on the xschem netlist, and none
-is taken after extraction.
+This datasheet gives folded_amp as laid out and signed off after
+extraction, together with the sizing at schematic level that led to it.
+Section 6 gives every row on the extracted netlist beside the same row on
+the xschem netlist, and sections 7 to 12 give the studies at schematic
+level.
 
 1. Design
 =========
@@ -41,14 +43,15 @@ the cascode's drain nref.
 The schematic is xschem/folded_amp.sch with its symbol
 xschem/folded_amp.sym, drawn with the kit's xschem symbols. ``make
 xschem`` writes its netlist to build/xschem/folded_amp.spice, which
-signoff/folded.toml simulates and which will be the LVS schematic of the
-layout.
+is the LVS schematic of the layout. signoff/folded.toml simulates the
+extracted layout for every row, and the xschem netlist for the runs at
+schematic level.
 
 2. Ports
 ========
 
-The ports are listed below in their netlist order, which the symbol
-shares and the layout will share.
+The ports are listed below in their netlist order, which the symbol and
+the layout share.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +83,7 @@ shares and the layout will share.
 ==========
 
 Each device is drawn with the total width W, the length L and the finger
-count nf that its primitive will draw, as the table below gives with the
+count nf that its primitive draws, as the table below gives with the
 width of one finger. The currents are those that the mirror ratios set
 from 5 uA in IBIAS. Dummies are left out of the schematic, because LVS
 drops them. The NMOS bodies are on VSS, the PMOS bodies on VDD, and the
@@ -226,60 +229,224 @@ bodies of M1 and M2 on tail.
 
 The sizes differ from the starting sizes of the Lisma architecture,
 section 7.5, in the tail of 12 uA, the sinks of 9 uA and their length of
-4 um, and the load of 12/1.5. Section 11 records the attempts behind them.
+4 um, and the load of 12/1.5. Section 12 records the attempts behind them.
 The NMOS mirror row and the cascodes over it are drawn in fingers of
 10 um and 5 um, because fingers of 16 um put the mirror row of
 mirror_n_cascode past the kit's latch-up distance of 15 um from a tap,
 rules LU.2 and LU.3. MNS is 30/4 in three fingers of the sinks' 10 um,
 which is 0.375 of the NMOS mirror's unit W/L of 80/4, near the third that
 the architecture names. MPS is an eighth of the PMOS unit's W/L, because
-the third left M11 and M12 at the edge of saturation, as section 11
+the third left M11 and M12 at the edge of saturation, as section 12
 gives, and the PMOS side has headroom to spare. MNSC runs at the current
 density of M3C and M4C, 3 uA in 24 fingers, and MPSC at about that of
 M11C and M12C, 5 uA in 13 fingers against 3 uA in 8.
 
-4. Primitive cells
-==================
+4. Layout
+=========
 
-The devices fall into two cascode mirror cells, the input pair and two
-bias mirrors, which the layout will place. The table below gives the
-parameters of each cell in the form of cells.toml, with w and l the width
-and length of one finger in um and fingers the fingers of one unit of the
-ratio, and the size of each cell's LEF at commit c0a4989.
-mirror_n_cascode, mirror_p_cascode and diffpair_p_input are cells of
-cells.toml with these parameters. The bias mirrors bias_n and bias_p are
-not cells yet, and the layout step builds them. Their rows give the
-parameters that the devices of section 3 imply.
+4.1 Floorplan
+-------------
+
+The generator src/block/folded.rs builds folded_amp from five primitive
+instances, each a GDS subcell of its own, and routes them. The cell is
+322.24 um wide and 60.05 um tall, 19350.51 um2, in run L1, and its LEF
+view has the same size. The NMOS band sits on the VSS rail along the
+bottom edge, with the IBIAS mirror at the left edge next to the IBIAS
+port and the cascode sinks beside it. The sinks are 299.44 um long and
+set the width of the cell. Above the NMOS band a channel 4 um high
+carries the bias lines pbias and PCG, which pass under the pair. The
+upper band holds the input pair in its own well 30 um from the left edge,
+where the input ports are, the PMOS bias mirror 12 um right of the pair,
+and the PMOS cascode load at the right edge. The bias mirror and the load
+sit under the VDD rail along the top edge, and the tops of the pair, the
+bias mirror and the load lie on one line.
+
+The picture below shows the built layout in the kit's KLayout layer
+colours. Only the cell's own port labels are drawn.
+
+.. figure:: folded_amp_layout.png
+   :alt: Layout of folded_amp, the NMOS band on the VSS rail and the pair, the bias mirror and the load under the VDD rail
+   :width: 100%
+
+   Layout of folded_amp from the built GDS in run P1.
+
+Run P1 is ``make picture PICTURE_CELL=folded_amp
+PICTURE_PNG=doc/folded_amp_layout.png PICTURE_WIDTH=1200`` on commit
+8a84134. It writes doc/folded_amp_layout.png, 1200 by 296 pixels, with
+doc/layout_picture.py and KLayout 0.30.12, and the PNG text chunk named
+Description records the command and the commit.
+
+The table below gives each instance with its place, the lower left corner
+of its placed outline and its size, as run G1 reads them from the built
+GDS. Every instance is placed as drawn, without a turn or a mirror.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 17 20 26 14 14
+
+   * - Instance
+     - Cell
+     - Devices
+     - Place
+     - Corner (um)
+     - Size (um)
+   * - bias_n
+     - mirror_n_folded_bias
+     - M9, M10, M13
+     - NMOS band, left edge, next to the IBIAS port
+     - 0, 1.00
+     - 21.80 x 7.30
+   * - sinks
+     - mirror_n_cascode
+     - MNR, M3, M4 under MNRC, M3C, M4C, and MNSC over MNS
+     - NMOS band, from bias_n to the right edge
+     - 22.80, 1.00
+     - 299.44 x 23.88
+   * - pair
+     - diffpair_p_input
+     - M1, M2
+     - upper band, 30 um from the left edge, between the input ports and
+       bias_p
+     - 30.00, 28.88
+     - 18.06 x 30.17
+   * - bias_p
+     - mirror_p_folded_bias
+     - M8, M5, M15, M16
+     - upper band under the VDD rail, 12 um right of the pair
+     - 60.06, 45.04
+     - 36.40 x 14.01
+   * - load
+     - mirror_p_cascode
+     - M11, M12 under M11C, M12C, and MPSC over MPS
+     - upper band under the VDD rail, at the right edge
+     - 258.18, 48.26
+     - 64.06 x 10.79
+
+Every MOS primitive keeps its own guard ring. In run K1 the guard-ring
+check finds 90 MOS devices in the cell, each inside a closed ring, the
+NMOS devices in P+ rings on VSS, the pair in its N+ ring on tail and the
+other PMOS devices in N+ rings on VDD, so VSS is the only net that taps
+the substrate. The pair's nwell is on tail, and in run G1 it lies
+12.00 um from the bias mirror's well against the 1.27 um of nwell.2a.
+
+4.2 Routing
+-----------
+
+Routes run on met2 and met3 between the instances, with met2 along the
+cell and met3 across it. The table below gives the path of each net
+between the instances, with the length of each top-level wire as run G1
+reads it from the built GDS, via pads included. The lines named x are
+measured from the cell's left edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Net
+     - Path
+   * - VDD
+     - met1 over the top ring sides of bias_p and the load, and a met2
+       rail above them from x = 60.06 um to the right edge, joined by
+       via1, which is the port at the top edge
+   * - VSS
+     - met1 over the bottom ring sides of the NMOS band, and a met2 rail
+       under it along the whole width, joined by via1, which is the port
+       at the bottom edge
+   * - IBIAS
+     - met2 from the input track of bias_n to the port at the left edge,
+       5.94 um
+   * - pbias
+     - a met3 riser of 19.21 um from the first output of bias_n up to the
+       channel, met2 along the channel for 60.52 um under the pair, and a
+       met3 riser of 31.04 um up to the input track of bias_p
+   * - PCG
+     - a met3 riser of 19.09 um from the second output of bias_n up to
+       the channel, met2 along the channel for 287.07 um under the pair,
+       and a met3 riser of 32.16 um at x = 297.59 um up to the CG track of
+       the load
+   * - INP, INN
+     - met2 from the pair's gate columns to the ports at the left edge,
+       31.91 um each, crossing no other route of the cell
+   * - tail
+     - met2 of 17.83 um from the pair's S column to a met3 riser of
+       11.41 um onto the first output track of bias_p
+   * - X1
+     - met2 of 3.31 um from the pair's D1 column to a met3 drop of
+       30.16 um at x = 48.74 um, straight onto the MIDDLE1 track of the
+       sinks
+   * - X2
+     - met2 of 3.83 um from the pair's D2 column to a met3 drop of
+       30.21 um at x = 49.76 um, straight onto the MIDDLE2 track of the
+       sinks
+   * - nref
+     - a met3 drop of 36.30 um at x = 81.95 um from the third output track
+       of bias_p straight onto the IN track of the sinks
+   * - NCG
+     - a met3 drop of 28.03 um at x = 73.85 um from the second output
+       track of bias_p, met2 of 237.16 um under bias_p and the load, and
+       a met3 drop of 6.25 um at x = 310.63 um onto the CG track of the
+       sinks
+   * - load_in
+     - a met3 drop of 34.50 um at x = 259.78 um from the IN track of the
+       load straight onto the OUT1 track of the sinks
+   * - OUT
+     - a met3 drop of 34.49 um at x = 266.82 um from the OUT track of the
+       load straight onto the OUT2 track of the sinks, and met2 of
+       55.62 um from the drop to the port at the right edge
+
+The middle nodes of the two bias stacks and of the mirrors, ncg_middle,
+nref_middle, pcg_middle and out_middle, stay inside their cells, and the
+block routes none of them. Inside the sinks the tracks that the drops
+land on run along the mirror row. In the LEF view of mirror_n_cascode
+MIDDLE1 is 246.54 um long, MIDDLE2 228.26 um, OUT1 249.12 um and OUT2
+230.84 um, so X1, X2, load_in and OUT each carry a track of 228 to 249 um
+inside the cell and a drop of about 30 to 35 um outside it.
+
+The six ports are pins on met2 at the cell's edge, labelled in the top
+cell, in the order of section 2. The generator also writes the Rust
+netlist build/spice/folded_amp.spice, in which the amplifier
+instantiates the five primitive subcircuits with their dummies, and the
+LEF view lef/folded_amp.lef.
+
+4.3 Primitive cells
+-------------------
+
+The table below gives the parameters of each instance's cell in the form
+of cells.toml, with w and l the width and length of one finger in um and
+fingers the fingers of one unit of the ratio, and the size of each cell's
+LEF view at commit 153f144.
 
 .. list-table::
    :header-rows: 1
    :widths: 17 23 44 16
 
    * - Instance
-     - Devices
+     - Cell
      - Parameters
      - LEF size (um)
    * - bias_n
-     - M9, M10, M13
-     - device nfet_01v8, w 2.0, l 2.0, fingers 2, ratio [1, 1, 1]
-     - not a cell yet
+     - mirror_n_folded_bias
+     - device nfet_01v8, w 2.0, l 2.0, fingers 2, ratio [1, 1, 1],
+       dummies 1
+     - 21.8 x 7.3
    * - bias_p
-     - M8, M5, M15, M16
-     - device pfet_01v8, w 8.0, l 1.0, fingers 1, ratio [5, 12, 3, 3]
-     - not a cell yet
+     - mirror_p_folded_bias
+     - device pfet_01v8, w 8.0, l 1.0, fingers 1, ratio [5, 12, 3, 3],
+       dummies 1
+     - 36.4 x 14.01
    * - pair
-     - M1, M2
-     - diffpair_p_input as miller_amp uses it, device pfet_01v8, w 10.0,
-       l 1.0, fingers 8, rows 2, dummies 1
+     - diffpair_p_input
+     - as miller_amp uses it, device pfet_01v8, w 10.0, l 1.0, fingers 8,
+       rows 2, dummies 1
      - 18.06 x 30.17
-   * - mirror_n_cascode
-     - MNR, M3, M4 under MNRC, M3C, M4C, and MNSC over MNS
+   * - sinks
+     - mirror_n_cascode
      - device nfet_01v8, w 10.0, l 4.0, fingers 8, ratio [1, 3, 3],
        dummies 1, cascode_device nfet_01v8_lvt, cascode_w 5.0,
        cascode_l 1.0, stack_lower_fingers 3, stack_diode_fingers 24
      - 299.44 x 23.88
-   * - mirror_p_cascode
-     - M11, M12 under M11C, M12C, and MPSC over MPS
+   * - load
+     - mirror_p_cascode
      - device pfet_01v8, w 1.5, l 1.5, fingers 8, ratio [1, 1],
        dummies 1, cascode_device pfet_01v8, cascode_w 1.5,
        cascode_l 1.5, stack_lower_fingers 1, stack_diode_fingers 13
@@ -287,23 +454,50 @@ parameters that the devices of section 3 imply.
 
 The devices hold 3232 um2 of gate together, 2360 um2 of it in the mirror
 row of mirror_n_cascode, which is 59 fingers 10 um wide and 4 um long.
-mirror_n_cascode alone takes about 7150 um2 with its ring, while the
-stretch row area allows 5000 um2 for the bounding box of folded_amp with
-its rings. The layout step measures that row, and it will be missed
-unless the sinks shrink.
+
+4.4 Area
+--------
+
+The stretch row area is missed. Run L1 measures the bounding box of
+folded_amp, guard rings included, at 19350.51 um2 against at most
+5000 um2. mirror_n_cascode alone is 299.44 by 23.88 um, 7150.63 um2,
+which is more than the row allows for the whole cell, and 2360 um2 of it
+is the gate of its mirror row. The sinks set the cell's width, so the
+upper band is as wide as they are. The pair, the bias mirror and the load
+cover 118.52 um of its 322.24 um, and the stretch between the bias
+mirror's right edge at x = 96.46 um and the load's left edge at
+x = 258.18 um, 161.72 um or half the cell's width, holds only the NCG
+line and the VDD rails.
+
+The sink row's length comes from the sizes of section 3, which the
+window's lower edge needs. Sizing attempts F1 and F8 of section 12 show
+that shorter or narrower sinks lose gain at VCM 0.30 V, and a sink row
+folded in two is not a form that the cascode mirror draws yet. No
+layout attempt on the area has been run, so the row stands in
+signoff/pending with the figure of run L1 and is not shown out of reach.
 
 5. Runs that made the figures
 =============================
 
-Every figure in sections 6 to 11 names one of the runs below. Runs R2,
-S2, U2, N2, W3 and W4 were made on commit c0a4989, whose schematic is
-that of commit abbefeb, and they repeat on it the runs R1, S1, U1, N1, W1
-and W2 of the schematic before that commit, whose figures this datasheet
-no longer gives. The sizing attempts F1 to F12 simulate copies of the
+Every figure in sections 4 to 15 names one of the runs below. The
+layout runs L1 and E1 were made on commit 3ed7a1a, the Bode run B1 on
+commit 671c083, the picture run P1 on commit 8a84134 and the guard-ring
+run K1 on commit 153f144. ``lisma build folded_amp`` writes the same
+bytes of build/gds/folded_amp.gds on all four commits, which ``cmp``
+shows, so the four runs share one layout, and run G1 read that GDS. The
+schematic and the ac, icmr and noise benches of these commits are those
+of run R2.
+
+Runs R2, S2, U2, N2, W3 and W4 were made on commit c0a4989, whose
+schematic is that of commit abbefeb, and they repeat on it the runs R1,
+S1, U1, N1, W1 and W2 of the schematic before that commit, whose figures
+this datasheet no longer gives. The sizing attempts F1 to F12 simulate copies of the
 xschem netlist with edited sizes through ``-D netlist_folder=FOLDER``. F1
 is the netlist of commit e7eb4db as it is and F9 the netlist of commit
-df932ca, whose sizes section 11 gives. Each other attempt is a copy of
-one of the two with the sizes of section 11.
+df932ca, whose sizes section 12 gives. Each other attempt is a copy of
+one of the two with the sizes of section 12. The comparison of section 13
+and the faults of section 14 are not run yet, so the table names no run
+of theirs.
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +506,35 @@ one of the two with the sizes of section 11.
    * - Run
      - Command
      - What it gives
+   * - L1
+     - ``signoff run signoff/folded.toml``
+     - The lock, drc in the kit's KLayout deck and in Magic, lvs of the
+       extracted layout against the xschem netlist, pex, lef and rebuilt,
+       and every row on the extracted netlist at the eight corners, with
+       the offset over 40 fixed-seed mismatch samples at tt.
+   * - E1
+     - ``signoff extract signoff/folded.toml folded_amp``, then a sum of
+       the extracted netlist's capacitor lines for each net, made outside
+       the project's checks
+     - The wiring per net of section 6.4.
+   * - G1
+     - KLayout's Python module on build/gds/folded_amp.gds
+     - The places and sizes of the instances, the lengths of the routes
+       and the distance between the wells in section 4.
+   * - K1
+     - ``checks/guard_ring.py build/gds/folded_amp.gds`` under
+       $PYTHON_EXE, the check that ``make check`` runs on every MOS cell
+     - The guard rings of section 4.1.
+   * - B1
+     - ``make bode BODE_CELL=folded_amp BODE_CONFIG=folded``
+     - The bode bench at tt and at ff_cold on the extracted netlist, and
+       the Bode plot of section 6.3, drawn from its files by
+       doc/bode_plot.py.
+   * - P1
+     - ``make picture PICTURE_CELL=folded_amp
+       PICTURE_PNG=doc/folded_amp_layout.png PICTURE_WIDTH=1200``
+     - The layout picture of section 4.1, drawn from the built GDS by
+       doc/layout_picture.py.
    * - R2
      - ``signoff run signoff/folded.toml -j 4``
      - Every row on the schematic at the eight corners, and the offset
@@ -319,16 +542,16 @@ one of the two with the sizes of section 11.
    * - S2
      - ``signoff sim signoff/folded.toml saturation --schematic --corner
        CORNERS --samples 0`` with the eight corners
-     - The saturation margins of section 7.
+     - The saturation margins of section 8.
    * - U2
      - ``signoff sim signoff/folded.toml startup --schematic --corner
        tt,ss_cold,ff_hot --samples 0``
-     - The start-up of section 8.
+     - The start-up of section 9.
    * - W3, W4
      - ``make wiring WIRING_CELL=folded_amp WIRING_CONFIG=folded
        WIRING_BENCH="ac icmr" WIRING_CORNER=ss_hot,ff_cold,ff_hot_low
        WIRING="..."``
-     - The rows of section 9 with capacitance to VSS added on named nets
+     - The rows of section 10 with capacitance to VSS added on named nets
        of a copy of the netlist.
    * - W5
      - ``signoff sim signoff/folded.toml BENCH --schematic --corner CORNER
@@ -336,12 +559,12 @@ one of the two with the sizes of section 11.
        at ss_hot and ff_cold, on commit d145de5, with FOLDER holding a copy
        of the netlist to which capacitors to VSS were added as ``make
        wiring`` adds them
-     - The rows of section 9 with the wiring of the two cascode cells on
+     - The rows of section 10 with the wiring of the two cascode cells on
        X1, X2, load_in and OUT.
    * - N2
      - ``signoff sim signoff/folded.toml noise_parts --schematic --corner
        CORNERS --samples 0`` with the eight corners
-     - The sources of the input noise in section 10.
+     - The sources of the input noise in section 11.
    * - F1 to F12
      - ``signoff sim signoff/folded.toml BENCH --schematic --corner
        CORNER --samples 0 -D netlist_folder=FOLDER``
@@ -350,372 +573,543 @@ one of the two with the sizes of section 11.
        attempt but F3 the saturation bench at ss_hot, ff_hot_low and
        ss_cold.
 
-6. Results at schematic level
-=============================
+6. Results after extraction
+===========================
 
-Run R2 ended in SIGNOFF OPEN. The binding row supply_current holds on the
-schematic at the eight corners, and its item on the extracted netlist is
-open because no layout exists, which signoff/pending lists. Every other
-row is a stretch row, printed and gating nothing. The table below gives
-each row's worst and best figure over the eight corners in run R2 with
-the corner where it falls.
+Run L1, ``signoff run signoff/folded.toml`` on commit 3ed7a1a, ends in
+SIGNOFF PASS. The lock holds, the layout is clean in the kit's KLayout
+and Magic DRC, and netgen matches its extraction to the xschem netlist,
+both cascode cells included. pex and lef pass, and the rebuilt LEF equals
+the committed one. The binding row supply_current holds at every corner
+on the extracted netlist. Every other row is a stretch row, which the run
+prints and which gates nothing. The table below gives each row's worst
+figure over the eight corners after extraction beside the worst figure
+on the schematic in run R2. The worst corner of every row is the same in
+both runs. The frequencies are given to three decimals, because two of
+them lie within 5 kHz of the 5 MHz of their rows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 16 13 16 13 8
+   :widths: 18 17 17 17 15 16
 
    * - Row
      - Limit
-     - Worst
+     - R2, schematic
+     - L1, extracted
      - Corner
-     - Best
-     - Corner
-     - Result
+     - Result after extraction
    * - dc_gain
      - at least 60 dB
      - 66.45 dB
+     - 66.41 dB
      - ss_hot
-     - 69.97 dB
-     - ff_cold
      - met
    * - ugbw
      - at least 5 MHz
-     - 5.42 MHz
+     - 5.423 MHz
+     - 4.998 MHz
      - ss_hot
-     - 8.28 MHz
-     - ff_cold
-     - met
+     - missed
    * - phase_margin
      - at least 55 deg
      - 58.88 deg
+     - 55.69 deg
      - ss_hot
-     - 62.01 deg
-     - ff_highrc
      - met
-   * - supply_current
+   * - supply_current (binding)
      - at most 100 uA
      - 40.64 uA
+     - 40.64 uA
      - ff_hot
-     - 37.99 uA
-     - ss_cold
      - met
    * - psrr
      - at least 50 dB
      - 68.79 dB
+     - 68.71 dB
      - ss_cold
-     - 72.97 dB
-     - ff_cold
      - met
    * - gain_cm_low
      - at least 60 dB
      - 61.21 dB
+     - 61.20 dB
      - ff_hot
-     - 67.91 dB
-     - ff_cold
      - met
    * - gain_cm_high
      - at least 60 dB
      - 67.25 dB
+     - 67.21 dB
      - ss_hot
-     - 70.46 dB
-     - ff_cold
      - met
    * - ugbw_cm_low
      - at least 5 MHz
-     - 5.32 MHz
+     - 5.320 MHz
+     - 4.907 MHz
      - ss_hot
-     - 8.24 MHz
-     - ff_cold
-     - met
+     - missed
    * - ugbw_cm_high
      - at least 5 MHz
-     - 5.43 MHz
+     - 5.426 MHz
+     - 5.001 MHz
      - ss_hot
-     - 8.27 MHz
-     - ff_cold
      - met
    * - psrr_cm_high
      - at least 50 dB
      - 63.99 dB
+     - 63.86 dB
      - ss_cold
-     - 72.94 dB
-     - ff_cold
+     - met
+   * - offset, mean plus and minus three sigma
+     - -6 to 6 mV
+     - -3.23 to 3.75 mV
+     - -4.44 to 4.69 mV
+     - tt, 40 samples
      - met
    * - input_noise
      - at most 50 nV/rtHz
      - 66.81 nV/rtHz
+     - 66.83 nV/rtHz
      - ss_hot
-     - 49.29 nV/rtHz
-     - ff_cold
      - missed
    * - cmrr
      - at least 70 dB
      - 98.10 dB
+     - 97.50 dB
      - ss_cold
-     - 116.66 dB
-     - ff_hot_low
      - met
+   * - area
+     - at most 5000 um2
+     - not measured
+     - 19350.51 um2
+     - bounding box
+     - missed
 
-The offset row runs at tt alone, as the locked specification gives. Run
-R2 records the band of the mean plus and minus three sigma over its 40
-samples, from -3.23 to 3.75 mV against the limits of -6 and 6 mV, so the
-offset has a mean of 0.26 mV and a sigma of 1.16 mV. The stretch row
-area is not measured, because the layout is not drawn. The input noise is
-met at ff_cold alone, and section 10 gives its analysis.
+Four stretch rows are missed after extraction, ugbw, ugbw_cm_low,
+input_noise and area, and section 6.2 gives each with its cause. The
+other nine stretch rows are met at every corner where they run. On the
+schematic only input_noise was missed.
 
-The table below gives every row that runs at the eight corners, at each
-corner, from the file spec/values.csv that run R2 wrote. The corners are
-those of Lisma architecture, section 8.2.
+The offset row runs at tt alone, as the locked specification gives. The
+band of run L1, from -4.44 to 4.69 mV, gives a mean of 0.13 mV and a
+sigma of 1.52 mV, against 0.26 mV and 1.16 mV in run R2. The extracted
+netlist holds the dummies that the schematic leaves out and lists its
+devices in another order, so the fixed seeds do not draw the same
+mismatch on the same devices, and the two bands are no like-for-like
+comparison of the layout.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 10 10 10 10 10 10 10 10
+6.1 Rows at each corner
+-----------------------
 
-   * - Row (unit)
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - ff_hot
-     - ff_hot_low
-     - ss_lowrc
-     - ff_highrc
-   * - dc_gain (dB)
-     - 68.52
-     - 66.45
-     - 68.59
-     - 69.97
-     - 67.37
-     - 67.27
-     - 68.12
-     - 68.79
-   * - ugbw (MHz)
-     - 6.58
-     - 5.42
-     - 7.46
-     - 8.28
-     - 5.77
-     - 5.57
-     - 6.64
-     - 6.49
-   * - phase_margin (deg)
-     - 60.70
-     - 58.88
-     - 60.03
-     - 59.98
-     - 60.79
-     - 60.94
-     - 59.58
-     - 62.01
-   * - supply_current (uA)
-     - 39.43
-     - 39.48
-     - 37.99
-     - 39.65
-     - 40.64
-     - 39.65
-     - 39.90
-     - 38.90
-   * - psrr (dB)
-     - 71.16
-     - 69.36
-     - 68.79
-     - 72.97
-     - 71.97
-     - 70.46
-     - 71.51
-     - 70.52
-   * - gain_cm_low (dB)
-     - 65.68
-     - 61.52
-     - 67.17
-     - 67.91
-     - 61.21
-     - 61.23
-     - 65.48
-     - 65.76
-   * - gain_cm_high (dB)
-     - 69.08
-     - 67.25
-     - 67.65
-     - 70.46
-     - 68.31
-     - 68.18
-     - 68.68
-     - 69.34
-   * - ugbw_cm_low (MHz)
-     - 6.53
-     - 5.32
-     - 7.62
-     - 8.24
-     - 5.61
-     - 5.43
-     - 6.59
-     - 6.45
-   * - ugbw_cm_high (MHz)
-     - 6.58
-     - 5.43
-     - 6.73
-     - 8.27
-     - 5.78
-     - 5.58
-     - 6.64
-     - 6.47
-   * - psrr_cm_high (dB)
-     - 71.12
-     - 69.31
-     - 63.99
-     - 72.94
-     - 71.98
-     - 70.42
-     - 71.49
-     - 70.42
-   * - input_noise (nV/rtHz)
-     - 58.63
-     - 66.81
-     - 51.68
-     - 49.29
-     - 65.71
-     - 66.55
-     - 58.19
-     - 59.32
-   * - cmrr (dB)
-     - 107.20
-     - 108.25
-     - 98.10
-     - 106.46
-     - 113.89
-     - 116.66
-     - 105.14
-     - 111.25
-
-The table below sets each row's worst figure of folded_amp in run R2
-beside that of miller_amp in run L2, the sign-off of miller_amp after
-extraction on commit 94af833 (datasheet Lisma miller_amp: two-stage
-Miller error amplifier, section 7). The figures of miller_amp are taken
-on the extracted netlist and those of folded_amp on the schematic. Each
-offset is the end of the three-sigma band farther from zero, over the
-eight corners for miller_amp and at tt alone for folded_amp. In miller_amp
-every row but input_noise, cmrr and area is binding, and in folded_amp
-supply_current alone is binding.
+Every row at each corner is given below on the schematic and after
+extraction, each cell as the figure of run R2, a slash and the figure of
+run L1, both from the values file spec/values.csv of each run. The
+corners are those of Lisma architecture, section 8.2. The table below
+gives the figures of the ac bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 18 12 18 12 6
+   :widths: 12 15 15 15 15 14 14
+
+   * - Corner
+     - Gain (dB)
+     - UGBW (MHz)
+     - PM (deg)
+     - IDD (uA)
+     - PSRR (dB)
+     - CMRR (dB)
+   * - tt
+     - 68.52 / 68.51
+     - 6.584 / 6.086
+     - 60.70 / 57.43
+     - 39.43 / 39.43
+     - 71.16 / 71.14
+     - 107.20 / 107.01
+   * - ss_hot
+     - 66.45 / 66.41
+     - 5.423 / 4.998
+     - 58.88 / 55.69
+     - 39.48 / 39.49
+     - 69.36 / 69.29
+     - 108.25 / 107.81
+   * - ss_cold
+     - 68.59 / 68.55
+     - 7.458 / 6.887
+     - 60.03 / 57.23
+     - 37.99 / 37.99
+     - 68.79 / 68.71
+     - 98.10 / 97.50
+   * - ff_cold
+     - 69.97 / 70.00
+     - 8.281 / 7.667
+     - 59.98 / 56.57
+     - 39.65 / 39.65
+     - 72.97 / 73.00
+     - 106.46 / 106.40
+   * - ff_hot
+     - 67.37 / 67.39
+     - 5.769 / 5.338
+     - 60.79 / 57.27
+     - 40.64 / 40.64
+     - 71.97 / 71.99
+     - 113.89 / 112.75
+   * - ff_hot_low
+     - 67.27 / 67.29
+     - 5.572 / 5.156
+     - 60.94 / 57.52
+     - 39.65 / 39.65
+     - 70.46 / 70.48
+     - 116.66 / 114.94
+   * - ss_lowrc
+     - 68.12 / 68.08
+     - 6.643 / 6.127
+     - 59.58 / 56.35
+     - 39.90 / 39.90
+     - 71.51 / 71.45
+     - 105.14 / 104.93
+   * - ff_highrc
+     - 68.79 / 68.82
+     - 6.491 / 6.016
+     - 62.01 / 58.72
+     - 38.90 / 38.90
+     - 70.52 / 70.55
+     - 111.25 / 110.61
+
+The icmr rows and the input noise at each corner are given below in the
+same form, run R2 before the slash and run L1 after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 15 15 15 14 14
+
+   * - Corner
+     - Gain at 0.30 V (dB)
+     - Gain at 0.45 V (dB)
+     - UGBW at 0.30 V (MHz)
+     - UGBW at 0.45 V (MHz)
+     - PSRR at 0.45 V (dB)
+     - Noise (nV/rtHz)
+   * - tt
+     - 65.68 / 65.68
+     - 69.08 / 69.08
+     - 6.531 / 6.038
+     - 6.580 / 6.083
+     - 71.12 / 71.10
+     - 58.63 / 58.63
+   * - ss_hot
+     - 61.52 / 61.51
+     - 67.25 / 67.21
+     - 5.320 / 4.907
+     - 5.426 / 5.001
+     - 69.31 / 69.25
+     - 66.81 / 66.83
+   * - ss_cold
+     - 67.17 / 67.13
+     - 67.65 / 67.59
+     - 7.624 / 7.029
+     - 6.729 / 6.257
+     - 63.99 / 63.86
+     - 51.68 / 51.71
+   * - ff_cold
+     - 67.91 / 67.93
+     - 70.46 / 70.49
+     - 8.244 / 7.633
+     - 8.274 / 7.662
+     - 72.94 / 72.97
+     - 49.29 / 49.25
+   * - ff_hot
+     - 61.21 / 61.20
+     - 68.31 / 68.34
+     - 5.613 / 5.199
+     - 5.781 / 5.349
+     - 71.98 / 71.99
+     - 65.71 / 65.67
+   * - ff_hot_low
+     - 61.23 / 61.21
+     - 68.18 / 68.21
+     - 5.433 / 5.032
+     - 5.577 / 5.162
+     - 70.42 / 70.45
+     - 66.55 / 66.51
+   * - ss_lowrc
+     - 65.48 / 65.45
+     - 68.68 / 68.64
+     - 6.589 / 6.078
+     - 6.644 / 6.128
+     - 71.49 / 71.42
+     - 58.19 / 58.21
+   * - ff_highrc
+     - 65.76 / 65.78
+     - 69.34 / 69.37
+     - 6.449 / 5.977
+     - 6.469 / 5.998
+     - 70.42 / 70.45
+     - 59.32 / 59.28
+
+The unity-gain frequency falls by 7.3 to 7.8 % from the schematic at
+every corner and at both edges of the window, 6.584 to 6.086 MHz at tt,
+and the phase margin falls by 2.80 to 3.52 deg. The DC gains, the supply
+rejections and the supply current move by less than 0.14 dB or 0.1 %, and
+so does the input noise. The common-mode rejection falls by at most
+1.72 dB, at ff_hot_low, and its least figure of 97.50 dB at ss_cold lies
+27.50 dB above the row.
+
+6.2 Missed stretch rows
+-----------------------
+
+The table below gives each stretch row that run L1 reports missed, with
+its figure, its corner, the next least figure where one corner alone
+misses, and the section that gives its cause. Each of them stands in
+signoff/pending as stretch:folded:ROW with the figure of run L1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 17 17 13 22 16
 
    * - Row
      - Limit
-     - miller_amp, L2, extracted
+     - L1, extracted
      - Corner
-     - folded_amp, R2, schematic
-     - Corner
-     - Result
-   * - dc_gain
-     - at least 60 dB
-     - 79.76 dB
-     - ff_hot_low
-     - 66.45 dB
-     - ss_hot
-     - both met
+     - Other corners
+     - Cause
    * - ugbw
      - at least 5 MHz
-     - 6.10 MHz
+     - 4.998 MHz
      - ss_hot
-     - 5.42 MHz
-     - ss_hot
-     - both met
-   * - phase_margin
-     - at least 55 deg
-     - 60.92 deg
-     - ff_cold
-     - 58.88 deg
-     - ss_hot
-     - both met
-   * - supply_current
-     - at most 100 uA
-     - 82.98 uA
-     - ff_hot
-     - 40.64 uA
-     - ff_hot
-     - both met
-   * - psrr
-     - at least 50 dB
-     - 66.87 dB
-     - ss_cold
-     - 68.79 dB
-     - ss_cold
-     - both met
-   * - gain_cm_low
-     - at least 60 dB
-     - 76.22 dB
-     - ff_hot_low
-     - 61.21 dB
-     - ff_hot
-     - both met
-   * - gain_cm_high
-     - at least 60 dB
-     - 80.91 dB
-     - ff_hot_low
-     - 67.25 dB
-     - ss_hot
-     - both met
+     - met, least 5.156 MHz at ff_hot_low
+     - wiring, this section
    * - ugbw_cm_low
      - at least 5 MHz
-     - 6.08 MHz
+     - 4.907 MHz
      - ss_hot
-     - 5.32 MHz
-     - ss_hot
-     - both met
-   * - ugbw_cm_high
-     - at least 5 MHz
-     - 6.09 MHz
-     - ss_hot
-     - 5.43 MHz
-     - ss_hot
-     - both met
-   * - psrr_cm_high
-     - at least 50 dB
-     - 55.51 dB
-     - ss_cold
-     - 63.99 dB
-     - ss_cold
-     - both met
-   * - offset
-     - -6 to 6 mV
-     - -4.21 mV
-     - ff_hot_low
-     - 3.75 mV
-     - tt
-     - both met
+     - met, least 5.032 MHz at ff_hot_low
+     - wiring, this section
    * - input_noise
      - at most 50 nV/rtHz
-     - 88.88 nV/rtHz
+     - 66.83 nV/rtHz
      - ss_hot
-     - 66.81 nV/rtHz
-     - ss_hot
-     - both missed
-   * - cmrr
-     - at least 70 dB
-     - 66.29 dB
-     - ss_cold
-     - 98.10 dB
-     - ss_cold
-     - miller_amp missed
+     - missed at six more, met at ff_cold with 49.25 nV/rtHz
+     - the sinks, section 11
    * - area
      - at most 5000 um2
-     - 4866.2 um2
+     - 19350.51 um2
      - bounding box
-     - not measured
-     - no layout
-     - miller_amp met
+     - no corner
+     - the sink row, section 4.4
 
-7. Saturation margins
+The unity-gain frequency at ss_hot misses ugbw by 2.4 kHz and ugbw_cm_low
+by 93 kHz, and ugbw_cm_high holds by 1.4 kHz. The cause is the wiring on
+the nodes of the signal path. In run E1 the fold nodes X1 and X2 and the
+nodes load_in and OUT each carry 74 to 107 fF of extracted capacitance,
+as section 6.4 gives, and most of it lies in the sinks' middle and output
+tracks, which run 228 to 249 um along the mirror row of mirror_n_cascode
+(section 4.2). The sum over the two cascode cells extracted alone gave
+85.5, 73.7, 92.5 and 66.2 fF on the same four nets (section 10), 76 to
+96 % of the sums on the block. Capacitance on X1 and X2 lowers the poles
+at the sources of the NMOS cascodes, and capacitance on load_in the pole
+of the load mirror, which costs frequency and margin near the crossing,
+and capacitance on OUT adds to the 2 pF load.
+
+The schematic had shown this. Run W3, with 30 fF to VSS on each of X1,
+X2 and load_in and 150 fF on OUT, took ugbw_cm_low at ss_hot to
+4.997 MHz, under the 5 MHz of the row, and run W5, with the two cells'
+own wiring on the four nets, left 80 kHz. The table below gives the
+three runs beside run L1 at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row
+     - R2, schematic
+     - W3, schematic
+     - W5, schematic
+     - L1, extracted
+   * - ugbw (MHz)
+     - 5.423
+     - 5.09
+     - 5.18
+     - 4.998
+   * - ugbw_cm_low (MHz)
+     - 5.320
+     - 4.997
+     - 5.08
+     - 4.907
+   * - phase_margin (deg)
+     - 58.88
+     - 59.41
+     - 56.47
+     - 55.69
+
+Run W5 already takes 2.41 deg of the 3.19 deg that the phase margin loses
+at ss_hot after extraction, where run W3, whose capacitance is to VSS
+alone and weighs most on OUT, raises it. The tail carries the 12 uA that
+Lisma architecture, section 7.5, allows, and the pair's transconductance
+at 6 uA and 125 C sets the frequency with the 2 pF load. No attempt to
+recover either row after extraction has been run, so both stand in
+signoff/pending with the figures of run L1 and are not shown out of
+reach.
+
+The input noise moves by less than 0.1 % with the layout, and section 11
+gives its analysis with the three recorded attempts F3, F7 and F8. The
+area is missed because of the sink row, as section 4.4 gives.
+
+6.3 Loop gain against frequency
+-------------------------------
+
+The figure below is the Bode plot of the loop gain of the extracted
+folded_amp in the unity-gain follower of the ac bench, at tt and at
+ff_cold, the corner of the greatest unity-gain frequency. The upper panel
+gives the magnitude in dB and the lower panel the phase in degrees, from
+0.1 Hz to 1 GHz. The dashed lines mark 0 dB and -125 deg, the phase at
+which the margin equals the 55 deg of the row phase_margin, and the dots
+mark each corner's unity crossing.
+
+.. figure:: folded_amp_bode.svg
+   :alt: Magnitude and phase of the loop gain of folded_amp at tt and ff_cold
+   :width: 100%
+
+   Loop gain of the extracted folded_amp at tt and ff_cold in run B1.
+
+Run B1 is ``make bode BODE_CELL=folded_amp BODE_CONFIG=folded`` on commit
+671c083. It runs the bode bench of section 16 with ``signoff sim`` at
+each corner on the extracted netlist, which ``signoff sim`` extracts by
+itself, and doc/bode_plot.py draws the figure from the two files that the
+bench writes, as the datasheet Lisma miller_amp: two-stage Miller error
+amplifier, section 7.1, describes. An XML comment in the SVG names the
+script, the command and the commit of the run.
+
+The table below gives the three figures at both corners as the plot's
+legend prints them and as the ac bench prints them in run L1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Corner
+     - Figure
+     - Plot, run B1
+     - ac bench, run L1
+   * - tt
+     - DC loop gain
+     - 68.51 dB
+     - 68.51 dB
+   * - tt
+     - Unity-gain frequency
+     - 6.086 MHz
+     - 6.086 MHz
+   * - tt
+     - Phase margin
+     - 57.43 deg
+     - 57.43 deg
+   * - ff_cold
+     - DC loop gain
+     - 70.00 dB
+     - 70.00 dB
+   * - ff_cold
+     - Unity-gain frequency
+     - 7.667 MHz
+     - 7.667 MHz
+   * - ff_cold
+     - Phase margin
+     - 56.57 deg
+     - 56.57 deg
+
+The two readings agree to the digits given. The least phase margin after
+extraction falls at ss_hot, 55.69 deg in run L1, a corner that ``make
+bode`` does not draw.
+
+6.4 Wiring per net
+------------------
+
+Run E1 extracts folded_amp as ``signoff`` does and sums the capacitor
+lines of the extracted netlist for each net. The sum is a reading outside
+the project's checks, and it counts the capacitance to every other net,
+where the wiring reader checks/wiring.py counts the capacitance to VSS and
+VDD alone. The wiring reader does not read folded_amp yet, so its column
+below is not run yet, and its figures are to replace the sums of run E1
+as the wiring of record. The table below gives the sum for the nets of
+the signal path and the input pair, its share to VSS and to VDD, and the
+largest couplings to other nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 13 12 12 32 20
+
+   * - Net
+     - Sum, E1 (fF)
+     - To VSS, E1 (fF)
+     - To VDD, E1 (fF)
+     - Largest couplings, E1 (fF)
+     - Wiring reader (fF)
+   * - X1
+     - 106.57
+     - 11.11
+     - 0.00
+     - X2 25.64, nref 22.23, nref_middle 18.35
+     - not run yet
+   * - X2
+     - 96.39
+     - 13.88
+     - 0.00
+     - X1 25.64, nref 22.90, tail 11.01
+     - not run yet
+   * - load_in
+     - 96.08
+     - 15.85
+     - 12.91
+     - OUT 26.22, nref 20.96
+     - not run yet
+   * - OUT
+     - 74.14
+     - 22.56
+     - 2.38
+     - load_in 26.22, NCG 8.66, X2 6.58
+     - not run yet
+   * - INP
+     - 19.59
+     - 2.65
+     - 0.00
+     - tail 10.55, X1 4.91
+     - not run yet
+   * - INN
+     - 19.77
+     - 2.69
+     - 0.00
+     - tail 11.19, X2 4.39
+     - not run yet
+
+X1 carries 10.18 fF more than X2. X1 couples 18.35 fF to nref_middle,
+the middle node of the sinks' reference, where X2 couples 0.90 fF. INP
+and INN differ by 0.18 fF in the sum and by 0.04 fF to VSS, and they
+couple 1.24 fF to each other.
+
+7. Results at schematic level
+=============================
+
+Run R2, ``signoff run signoff/folded.toml -j 4`` on commit c0a4989, was
+made before the layout was drawn and ended in SIGNOFF OPEN. The binding
+row supply_current held on the schematic at the eight corners, and its
+item on the extracted netlist stood open in signoff/pending, because no
+layout existed. Run L1 closes that item, and the row has left the list.
+drc, lvs, pex and lef were not applicable in run R2, and the stretch row
+area was not measured.
+
+Section 6 gives the worst figure of every row in run R2 beside that of
+run L1, and section 6.1 every figure of run R2 at each corner. On the
+schematic every stretch row but input_noise was met at every corner. The
+figures nearest their rows were ugbw_cm_low with 5.320 MHz and ugbw with
+5.423 MHz, both at ss_hot, and gain_cm_low with 61.21 dB at ff_hot. The
+input noise was met at ff_cold alone, with 49.29 nV/rtHz, and section 11
+gives its analysis.
+
+8. Saturation margins
 =====================
 
 The saturation bench prints the magnitude of vds less that of vdsat of
-each device of the signal path in the follower, with INP at 0.30 V and at 0.45 V. The first
-table below gives the margins in mV of run S2 with INP at 0.30 V, where
-OUT leaves least room for M4 and M4C.
+each device of the signal path in the follower, with INP at 0.30 V and
+at 0.45 V. It reads device vectors that only the schematic netlist holds,
+so the margins are taken at schematic level and none is taken after
+extraction. The first table below gives the margins in mV of run S2 with
+INP at 0.30 V, where OUT leaves least room for M4 and M4C.
 
 .. list-table::
    :header-rows: 1
@@ -961,7 +1355,7 @@ dB at ss_cold in run R2. The least margin of the NMOS cascodes is that
 of M4C at ff_hot with INP at 0.30 V, 63 mV, and the least of the sinks
 are those of M3 and M4 at ss_cold with INP at 0.45 V, 93 mV each.
 
-8. Start-up
+9. Start-up
 ===========
 
 The startup bench ramps VDD from 0 V to the corner's supply in 10 us with
@@ -1005,8 +1399,8 @@ full supply. The table below gives both for run U2.
 Both cascode gates come up from their feeds to their DC values at the
 three corners, and OUT follows INP, so the cell needs no start-up device.
 
-9. Phase margin and wiring
-==========================
+10. Phase margin and wiring
+===========================
 
 The nets X1, X2, load_in and OUT carry the high impedances of the signal
 path. Runs W3 and W4 add capacitance to VSS on them in a copy of the
@@ -1059,9 +1453,11 @@ ugbw_cm_low at ss_hot is given to three decimals, because it lies within
 
 The unity-gain frequency at ss_hot is the row with least room. With the
 wiring of W3 the frequency at VCM 0.30 V falls to 4.997 MHz, under the 5
-MHz of the row, and with that of W4 it holds at 5.18 MHz. The layout
-should therefore keep its wiring to VSS and VDD near that of W4, with
-OUT near 60 fF. Lisma architecture, section 7.5, lets the tail grow to
+MHz of the row, and with that of W4 it holds at 5.18 MHz. The layout was
+therefore to keep its wiring to VSS and VDD near that of W4, with OUT
+near 60 fF. In run E1 OUT carries 24.94 fF to VSS and VDD and each fold
+node 11 to 14 fF, but the sums over every net lie between 74 and 107 fF,
+as section 6.4 gives. Lisma architecture, section 7.5, lets the tail grow to
 12 uA, which it now carries, and the pair's transconductance at 6 uA and
 125 C sets the frequency with the 2 pF load.
 The phase margin changes by less than 1 deg with either wiring. At
@@ -1112,13 +1508,14 @@ whose schematic is that of run R2. The table below gives its figures.
 
 The two cascode cells alone therefore leave 80 kHz of room on
 ugbw_cm_low at ss_hot and 1.5 deg on the phase margin, before the
-block's own routing adds to them. mirror_n_cascode is 299.44 um long, and
-its middle tracks and output tracks run its whole length, so the layout
-step has the choice of shorter sinks, which cost gain at the window's
-lower edge (sizing attempts F1 and F8), or of a sink row folded in two,
-which the cascode form does not draw yet.
+block's own routing adds to them. After extraction run L1 gives
+4.907 MHz and 55.69 deg there, as section 6.2 gives. mirror_n_cascode is
+299.44 um long, and its middle and output tracks run 228 to 249 um of
+that length, so shorter tracks need either shorter sinks, which cost gain
+at the window's lower edge (sizing attempts F1 and F8), or a sink row
+folded in two, which the cascode form does not draw yet.
 
-10. Noise
+11. Noise
 =========
 
 The stretch row input_noise is missed at seven corners, with 49.29 to
@@ -1160,11 +1557,13 @@ current is greatest, so their thermal noise is greatest too. Sinks in
 moderate inversion have less gm but less gate area, and attempt F8 gave
 80.26 nV/rtHz with them, with the NCG stack of F9 unchanged, and lost the
 gain at the window's lower edge. The three recorded attempts for this row
-are F3, F7 and F8 of section 11. F7 gave the least noise, 61.38 nV/rtHz at
-ss_hot, with sinks of 8 uA, and lost 8 deg of phase margin. The row stands
-in signoff/pending with the figure of run R2.
+are F3, F7 and F8 of section 12. F7 gave the least noise, 61.38 nV/rtHz at
+ss_hot, with sinks of 8 uA, and lost 8 deg of phase margin. After
+extraction run L1 gives 49.25 to 66.83 nV/rtHz, within 0.1 % of run R2
+at every corner, and the row stands in signoff/pending with the figure of
+run L1.
 
-11. Sizing attempts
+12. Sizing attempts
 ===================
 
 The starting sizes of the Lisma architecture, section 7.5, missed
@@ -1300,7 +1699,349 @@ at 30/4, because 16 um fingers put the mirror row of mirror_n_cascode past
 the kit's latch-up distance of 15 um from a tap, rules LU.2 and LU.3, and
 runs R2 and on were made on that schematic.
 
-12. Benches
+13. Rust netlist against the xschem netlist
+===========================================
+
+The generator writes the amplifier's netlist,
+build/spice/folded_amp.spice, as one subcircuit for each primitive cell
+and one for the block, with every dummy device that the layout draws.
+The xschem netlist, build/xschem/folded_amp.spice, is netlisted from
+xschem/folded_amp.sch, which holds no dummies. The comparison of Lisma
+architecture, section 9.2, runs the ac bench on each netlist at tt,
+ss_hot and ff_cold without mismatch, so the compared offset is the
+systematic one, and then runs netgen on the flattened Rust netlist
+against the xschem netlist, after the shorted dummies are dropped. The
+table below gives the tolerance of each figure, the same as for
+miller_amp. A relative tolerance is taken of the xschem figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Figure
+     - Bench name
+     - Tolerance
+   * - DC loop gain
+     - gain_db
+     - 0.1 dB
+   * - Unity-gain frequency
+     - ugbw_mhz
+     - 1 %
+   * - Phase margin
+     - pm_deg
+     - 0.5 deg
+   * - Supply current
+     - idd_ua
+     - 1 %
+   * - Systematic offset
+     - offset_mv
+     - 0.05 mV
+   * - PSRR at 1 kHz
+     - psrr_db
+     - 0.5 dB
+
+``make compare`` on commit 153f144 compares miller_amp alone, so the
+comparison of folded_amp is not run yet. The table below holds its
+figures, each netlist's figure at each corner, and every cell whose run
+has not been made reads not run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Figure
+     - Corner
+     - Rust netlist
+     - xschem netlist
+     - Difference
+     - Tolerance
+   * - gain_db
+     - tt
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.1 dB
+   * - gain_db
+     - ss_hot
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.1 dB
+   * - gain_db
+     - ff_cold
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.1 dB
+   * - ugbw_mhz
+     - tt
+     - not run yet
+     - not run yet
+     - not run yet
+     - 1 %
+   * - ugbw_mhz
+     - ss_hot
+     - not run yet
+     - not run yet
+     - not run yet
+     - 1 %
+   * - ugbw_mhz
+     - ff_cold
+     - not run yet
+     - not run yet
+     - not run yet
+     - 1 %
+   * - pm_deg
+     - tt
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.5 deg
+   * - pm_deg
+     - ss_hot
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.5 deg
+   * - pm_deg
+     - ff_cold
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.5 deg
+   * - idd_ua
+     - tt
+     - not run yet
+     - not run yet
+     - not run yet
+     - 1 %
+   * - idd_ua
+     - ss_hot
+     - not run yet
+     - not run yet
+     - not run yet
+     - 1 %
+   * - idd_ua
+     - ff_cold
+     - not run yet
+     - not run yet
+     - not run yet
+     - 1 %
+   * - offset_mv
+     - tt
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.05 mV
+   * - offset_mv
+     - ss_hot
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.05 mV
+   * - offset_mv
+     - ff_cold
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.05 mV
+   * - psrr_db
+     - tt
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.5 dB
+   * - psrr_db
+     - ss_hot
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.5 dB
+   * - psrr_db
+     - ff_cold
+     - not run yet
+     - not run yet
+     - not run yet
+     - 0.5 dB
+
+The count of devices that the flat Rust netlist keeps and drops, and
+netgen's result on the two netlists, are not run yet either.
+
+14. Planted faults
+==================
+
+Lisma architecture, section 8.5, gives the folded amplifier two faults
+of its own, each of which must turn a passing check into a failing one,
+and the guard-ring check judges the cell as it judges every other MOS
+cell. The table below names each fault with the check that it must fail
+and its result. signoff/folded.toml on commit 153f144 holds no fault
+entry, so neither folded fault is run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 20 18
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - removed mirror finger, folded
+     - the cascode mirror generator drops one output finger of the PMOS
+       load mirror_p_cascode, in both its rows and in both writers
+     - lvs of folded_amp, against the xschem netlist
+     - not run yet
+   * - changed device, folded
+     - the generator alone draws one folded device at another length,
+       and the schematic keeps its length
+     - the comparison of section 13 on folded_amp
+     - not run yet
+   * - deleted guard-ring segment
+     - the guard-ring generator omits one side, as the fault of the
+       primitives configuration does
+     - the guard-ring check
+     - caught in the primitives configuration, see below
+
+The deleted guard-ring segment is a fault of the primitives
+configuration, and the datasheet Lisma primitive cells gives its catch.
+``make check`` runs the same check on every built MOS cell, folded_amp
+among them, and run K1 passes folded_amp's 90 devices, as section 4.1
+gives. The halved Miller cap has no counterpart here, because the only
+compensation of folded_amp is the bench's 2 pF load. The figures of each
+folded fault's run, the checks that it fails and the text that the run
+reports, are not run yet.
+
+15. Both amplifiers side by side
+================================
+
+The table below sets each row's worst figure of folded_amp after
+extraction in run L1 beside that of miller_amp in run L2, the sign-off
+of miller_amp after extraction on commit 94af833 (datasheet Lisma
+miller_amp: two-stage Miller error amplifier, section 7). Both columns
+are taken on the extracted netlist. Each offset is the end of the
+three-sigma band farther from zero, over the eight corners for miller_amp
+and at tt alone for folded_amp. In miller_amp every row but input_noise,
+cmrr and area is binding, and in folded_amp supply_current alone is
+binding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 12 17 12 9
+
+   * - Row
+     - Limit
+     - miller_amp, L2, extracted
+     - Corner
+     - folded_amp, L1, extracted
+     - Corner
+     - Result
+   * - dc_gain
+     - at least 60 dB
+     - 79.76 dB
+     - ff_hot_low
+     - 66.41 dB
+     - ss_hot
+     - both met
+   * - ugbw
+     - at least 5 MHz
+     - 6.10 MHz
+     - ss_hot
+     - 4.998 MHz
+     - ss_hot
+     - folded_amp missed
+   * - phase_margin
+     - at least 55 deg
+     - 60.92 deg
+     - ff_cold
+     - 55.69 deg
+     - ss_hot
+     - both met
+   * - supply_current
+     - at most 100 uA
+     - 82.98 uA
+     - ff_hot
+     - 40.64 uA
+     - ff_hot
+     - both met
+   * - psrr
+     - at least 50 dB
+     - 66.87 dB
+     - ss_cold
+     - 68.71 dB
+     - ss_cold
+     - both met
+   * - gain_cm_low
+     - at least 60 dB
+     - 76.22 dB
+     - ff_hot_low
+     - 61.20 dB
+     - ff_hot
+     - both met
+   * - gain_cm_high
+     - at least 60 dB
+     - 80.91 dB
+     - ff_hot_low
+     - 67.21 dB
+     - ss_hot
+     - both met
+   * - ugbw_cm_low
+     - at least 5 MHz
+     - 6.08 MHz
+     - ss_hot
+     - 4.907 MHz
+     - ss_hot
+     - folded_amp missed
+   * - ugbw_cm_high
+     - at least 5 MHz
+     - 6.09 MHz
+     - ss_hot
+     - 5.001 MHz
+     - ss_hot
+     - both met
+   * - psrr_cm_high
+     - at least 50 dB
+     - 55.51 dB
+     - ss_cold
+     - 63.86 dB
+     - ss_cold
+     - both met
+   * - offset
+     - -6 to 6 mV
+     - -4.21 mV
+     - ff_hot_low
+     - 4.69 mV
+     - tt
+     - both met
+   * - input_noise
+     - at most 50 nV/rtHz
+     - 88.88 nV/rtHz
+     - ss_hot
+     - 66.83 nV/rtHz
+     - ss_hot
+     - both missed
+   * - cmrr
+     - at least 70 dB
+     - 66.29 dB
+     - ss_cold
+     - 97.50 dB
+     - ss_cold
+     - miller_amp missed
+   * - area
+     - at most 5000 um2
+     - 4866.2 um2
+     - bounding box
+     - 19350.51 um2
+     - bounding box
+     - folded_amp missed
+
+folded_amp draws half the supply current of miller_amp, 40.64 uA against
+82.98 uA at ff_hot, and its common-mode rejection is 31 dB higher at
+ss_cold. miller_amp has 13 to 15 dB more gain, 1.1 to 1.2 MHz more
+unity-gain frequency at ss_hot and 5.23 deg more phase margin at the
+worst corner of each, and it is a quarter of folded_amp's area. Both miss
+input_noise, miller_amp by 38.88 nV/rtHz and folded_amp by
+16.83 nV/rtHz.
+
+16. Benches
 ===========
 
 The ac, icmr and noise benches of folded_amp are benches/folded_ac.sp,
@@ -1309,10 +2050,13 @@ line and the instance of folded_amp, and includes benches/ac.inc,
 benches/icmr.inc or benches/noise.inc, which miller_amp's benches include
 too. The follower, its sources, its probe and its analyses are therefore
 those of the datasheet Lisma miller_amp: two-stage Miller error
-amplifier, section 15. The three benches below are read by no row, so
-``signoff run`` notes them as not run, and each runs with ``signoff sim
-signoff/folded.toml BENCH --schematic``, because they read device vectors
-or inner nets of the schematic netlist.
+amplifier, section 15. The four benches below are read by no row, so
+``signoff run`` notes them as not run. The first three run with
+``signoff sim signoff/folded.toml BENCH --schematic``, because they read
+device vectors or inner nets of the schematic netlist. The bode bench,
+benches/folded_bode.sp, includes benches/bode.inc, which miller_amp's
+bode bench includes too, and ``make bode`` runs it on the extracted
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -1333,16 +2077,28 @@ or inner nets of the schematic netlist.
    * - startup
      - op at the full supply, then a transient from a 10 us supply ramp
      - out_op_v, ncg_op_v, pcg_op_v, out_50us_v, ncg_50us_v, pcg_50us_v
+   * - bode
+     - the probe's two AC runs at 0.40 V, and the loop gain's frequency,
+       magnitude in dB and phase in degrees written to loop_gain.txt in
+       the run's folder by ``wrdata``
+     - gain_db, ugbw_mhz, pm_deg
 
-13. Open items
+17. Open items
 ==============
 
-The layout of folded_amp is not drawn, so signoff/pending holds the row
-folded:spec:supply_current for the item on the extracted netlist, and
-drc, lvs, pex and lef are not applicable in run R2. The stretch row
-input_noise is missed and stands in signoff/pending with its analysis in
-section 10. The unity-gain frequency at ss_hot leaves room for the wiring
-of W4 and not for that of W3, as section 9 gives. mirror_n_cascode alone
-takes about 7150 um2, so the stretch row area will be missed unless the
-sinks shrink, as section 4 gives. Every figure here is taken on the
-schematic and is to be taken again after extraction.
+Run L1 ends in SIGNOFF PASS after extraction, and the binding row
+supply_current holds at every corner, so no folded: row is left in
+signoff/pending. Four stretch rows are missed after extraction and stand
+there as stretch:folded rows with the figures of run L1. ugbw and
+ugbw_cm_low miss at ss_hot by 2.4 kHz and 93 kHz through the wiring of
+the sinks' tracks, as section 6.2 gives, and area misses by 14350.51 um2
+through the sink row, as section 4.4 gives. No attempt on these three
+rows has been run after extraction, so none of them is shown out of
+reach. input_noise is missed at seven corners, with its analysis in
+section 11 and the three recorded attempts F3, F7 and F8 of section 12.
+
+The saturation margins of section 8, the start-up of section 9 and the
+noise sources of section 11 are taken at schematic level alone, because
+their benches read the schematic netlist. The comparison of section 13,
+the two folded faults of section 14 and the wiring reader's figures of
+section 6.4 are not run yet.
