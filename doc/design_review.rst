@@ -15,8 +15,9 @@ findings of the Review of the layout plan. Rows N2 to N5 hold the cases
 found at the review after step 4, which led to the repair of the
 primitives' sign-off, and rows N6 to N8 the cases found at the review
 after step 6. Rows R15 to R20 repeat the findings of the Review of the
-folded-cascode plan, with the tests and runs of step 7a that cover them. Section 3 maps the brief's proof rows to the tests
-and fault entries that hold them.
+folded-cascode plan, with the tests and runs of steps 7a and 7b that
+cover them. Section 3 maps the brief's proof rows to the tests and fault
+entries that hold them.
 
 2. Findings
 ===========
@@ -421,10 +422,12 @@ layout in run L2 of the same datasheet.
        the Miller amplifier's, the PMU's quiescent budget (Lisma
        architecture, section 8.1). Every other folded row stays stretch.
      - ``signoff run signoff/folded.toml`` in CI judges supply_current at
-       the eight corners on the xschem netlist, and run R2 of the datasheet
-       Lisma folded_amp holds it there (SIGNOFF OPEN, with the layout's
-       item folded:spec:supply_current on the pending list). Step 7b judges
-       it after extraction.
+       the eight corners. Run R2 of the datasheet Lisma folded_amp held it
+       on the xschem netlist (SIGNOFF OPEN, with the layout's item
+       folded:spec:supply_current on the pending list). Run L1 holds it on
+       the extracted layout at every corner, with 40.64 uA at ff_hot at
+       worst, and ends in SIGNOFF PASS, so that item has left the list
+       (datasheet Lisma folded_amp, section 6).
    * - R16
      - A cascode-gate bias branch fed by a PMOS copy into a diode stacked on
        a mirror output is a current source in series with a current sink,
@@ -442,7 +445,14 @@ layout in run L2 of the same datasheet.
        The folded sizing run R2 at eight corners with 40 offset samples,
        the saturation margins of run S2 at both edges of the window, and
        the start-up run U2, in which NCG and PCG reach their operating
-       points from their feeds.
+       points from their feeds. In the layout run L1 of the datasheet
+       Lisma folded_amp, lvs matches folded_amp with both cascode cells
+       and their bias stacks to the xschem netlist. After extraction every
+       row is met except the stretch rows ugbw, ugbw_cm_low, input_noise
+       and area, and gain_cm_low is 61.20 dB at ff_hot at worst
+       (datasheet section 6). The saturation margins and the
+       start-up are still those of runs S2 and U2 at schematic level,
+       because their benches read the schematic netlist.
    * - R17
      - At ss, 125 C, 1.62 V and OUT = 0.30 V a 32/4 sink and a 32/1 LVT
        cascode need about 0.36 V together, so the output cascode leaves
@@ -453,9 +463,12 @@ layout in run L2 of the same datasheet.
        sized for the cascodes' current (sizing attempt F9 of the datasheet
        Lisma folded_amp).
      - The icmr bench at eight corners in run R2 gives gain_cm_low of
-       61.21 dB at worst (ff_hot) on the schematic, so no
+       61.21 dB at worst (ff_hot) on the schematic, and in the layout run
+       L1 61.20 dB at ff_hot on the extracted netlist, so no
        stretch:folded:gain_cm_low row is needed. Run S2 gives M4 and M4C
-       positive margins at INP = 0.30 V at every corner.
+       positive margins at INP = 0.30 V at every corner, at schematic
+       level, and no margin is taken after extraction (datasheet Lisma
+       folded_amp, sections 6 and 8).
    * - R18
      - A cascode row drawn like the mirror row shares diffusion between
        neighbouring devices, so X1 shorts to X2 and primitives LVS fails.
@@ -470,7 +483,10 @@ layout in run L2 of the same datasheet.
        ``cascode_pattern_sweep``, the primitives sign-off S5 of
        mirror_n_cascode and mirror_p_cascode in drc, lvs, pex, lef and
        rebuilt, and run SW3, which passes all 216 cases of the cascode
-       sweep in drc and lvs.
+       sweep in drc and lvs. In the layout run L1 of the datasheet Lisma
+       folded_amp, drc is clean and lvs matches folded_amp with both
+       cascode cells to the xschem netlist, so X1 and X2 stay apart in
+       the block (datasheet section 6).
    * - R19
      - No release may be cut while signoff/pending holds a row, and the
        stretch:, miss: and release2: rows had no stated way out, so the
