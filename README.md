@@ -1,6 +1,6 @@
 # Lisma
 
-Lisma is a Rust library of parameterised analog layout primitives for the sky130A process: current mirror, with a cascode form, common-centroid differential pair, cap_mim_m3_1 unit array, switch array in nfet_01v8_lvt or nfet_01v8, guard ring and tap strap. Two error amplifiers for the regulation loop of an indoor-photovoltaic power management unit are built only from these primitives: the two-stage Miller amplifier, which is laid out and signed off, and a folded cascode, whose schematic is sized and held to its rows at the eight corners and whose layout is not built yet and stands on the pending list. Each cell is written as GDS (through gds21), LEF (through lef21) and a SPICE subcircuit from the crate's own netlister, all three from one cell description.
+Lisma is a Rust library of parameterised analog layout primitives for the sky130A process: current mirror, with a cascode form, common-centroid differential pair, cap_mim_m3_1 unit array, switch array in nfet_01v8_lvt or nfet_01v8, guard ring and tap strap. Two error amplifiers for the regulation loop of an indoor-photovoltaic power management unit are built only from these primitives, the two-stage Miller amplifier and a folded cascode, and both are laid out and signed off after extraction. The folded cascode misses four of its stretch rows, which stand on the pending list. Each cell is written as GDS (through gds21), LEF (through lef21) and a SPICE subcircuit from the crate's own netlister, all three from one cell description.
 
 ## 1. Use
 
@@ -18,9 +18,9 @@ After the sign-off, `make hand` compares two kinds of figure that `signoff` does
 
     make test signoff hand
 
-`make xschem` netlists the hand-drawn schematics of the Miller amplifier, xschem/miller_amp.sch, and of the folded cascode, xschem/folded_amp.sch, into build/xschem/miller_amp.spice and build/xschem/folded_amp.spice with the kit's xschemrc. The folded configuration, signoff/folded.toml, has no layout yet, so `signoff run` holds its rows on that netlist and leaves the layout's items open. Its saturation, noise_parts and startup benches are read by no row and are run with `signoff sim signoff/folded.toml BENCH --schematic --corner CORNER --samples 0`. The Miller configuration, signoff/miller.toml, takes the built GDS of miller_amp as its layout and that netlist as its LVS schematic, and simulates the extracted netlist at every corner. Its run also plants three faults in copies of the project, a halved Miller cap, a removed finger of the load mirror and a longer output driver in the generator alone, and each must be caught. `make signoff` prints the time of each configuration's run. `make test` ends with `make compare`, which compares the Rust netlist of the amplifier, build/spice/miller_amp.spice, with the hand-drawn one (checks/compare.py). It runs the ac bench on both netlists through `signoff sim` at tt, ss_hot and ff_cold without mismatch and requires gain within 0.1 dB, unity-gain frequency within 1 %, phase margin within 0.5 deg, supply current within 1 %, offset within 0.05 mV and PSRR within 0.5 dB. It then flattens the Rust netlist, drops its shorted dummies and requires netgen with the kit's setup to match it to the xschem netlist. `make test` also runs the loop-gain probe of the benches against behavioural two-pole loops (tests/test_loop_probe.py) and compares the Miller ac bench at tt with a second simulation of the same netlist with its loop broken by an inductor (tests/test_miller_second_simulation.py). It runs both cascode mirror benches on behavioural mirrors with set gains and output resistances, and requires the printed errors and both resistances to equal the set values (tests/test_cascode_bench.py). `make wiring` is a study outside CI that adds capacitance to named nets of a copy of the netlist and runs the ac bench at ff_cold, for example `make wiring WIRING="first_out:60f OUT:150f"`. Its default puts 60 fF on first_out and load_gate and 150 fF on OUT together. WIRING_CELL, WIRING_CONFIG and WIRING_BENCH name another block, its configuration and its bench, for example `make wiring WIRING_CELL=folded_amp WIRING_CONFIG=folded WIRING_BENCH=icmr WIRING_CORNER=ss_hot WIRING="X1:30f X2:30f load_in:30f OUT:150f"`. `make wiring-read` extracts miller_amp and reads its wiring per net (checks/wiring.py): capacitance to VSS and VDD on first_out, load_gate and OUT against 60, 60 and 150 fF, tail reported only, INP against INN within 10 % or 1 fF, and the first_out-OUT coupling reported apart because it adds to Cc.
+`make xschem` netlists the hand-drawn schematics of the Miller amplifier, xschem/miller_amp.sch, and of the folded cascode, xschem/folded_amp.sch, into build/xschem/miller_amp.spice and build/xschem/folded_amp.spice with the kit's xschemrc. The folded configuration, signoff/folded.toml, takes the built GDS of folded_amp as its layout and that netlist as its LVS schematic, and simulates the extracted netlist at every corner. Its saturation, noise_parts and startup benches are read by no row and are run with `signoff sim signoff/folded.toml BENCH --schematic --corner CORNER --samples 0`. The Miller configuration, signoff/miller.toml, takes the built GDS of miller_amp as its layout and that netlist as its LVS schematic, and simulates the extracted netlist at every corner. Its run also plants three faults in copies of the project, a halved Miller cap, a removed finger of the load mirror and a longer output driver in the generator alone, and each must be caught. `make signoff` prints the time of each configuration's run. `make test` ends with `make compare`, which compares the Rust netlist of the amplifier, build/spice/miller_amp.spice, with the hand-drawn one (checks/compare.py). It runs the ac bench on both netlists through `signoff sim` at tt, ss_hot and ff_cold without mismatch and requires gain within 0.1 dB, unity-gain frequency within 1 %, phase margin within 0.5 deg, supply current within 1 %, offset within 0.05 mV and PSRR within 0.5 dB. It then flattens the Rust netlist, drops its shorted dummies and requires netgen with the kit's setup to match it to the xschem netlist. `make test` also runs the loop-gain probe of the benches against behavioural two-pole loops (tests/test_loop_probe.py) and compares the Miller ac bench at tt with a second simulation of the same netlist with its loop broken by an inductor (tests/test_miller_second_simulation.py). It runs both cascode mirror benches on behavioural mirrors with set gains and output resistances, and requires the printed errors and both resistances to equal the set values (tests/test_cascode_bench.py). `make wiring` is a study outside CI that adds capacitance to named nets of a copy of the netlist and runs the ac bench at ff_cold, for example `make wiring WIRING="first_out:60f OUT:150f"`. Its default puts 60 fF on first_out and load_gate and 150 fF on OUT together. WIRING_CELL, WIRING_CONFIG and WIRING_BENCH name another block, its configuration and its bench, for example `make wiring WIRING_CELL=folded_amp WIRING_CONFIG=folded WIRING_BENCH=icmr WIRING_CORNER=ss_hot WIRING="X1:30f X2:30f load_in:30f OUT:150f"`. `make wiring-read` extracts miller_amp and reads its wiring per net (checks/wiring.py): capacitance to VSS and VDD on first_out, load_gate and OUT against 60, 60 and 150 fF, tail reported only, INP against INN within 10 % or 1 fF, and the first_out-OUT coupling reported apart because it adds to Cc.
 
-`make bode` draws the Bode plot of the Miller datasheet. It runs the bode bench, benches/bode.sp, with `signoff sim signoff/miller.toml bode --corner CORNER --samples 0` at tt and at ff_cold on the extracted netlist, which `signoff sim` extracts by itself, and doc/bode_plot.py draws doc/miller_amp_bode.svg from the loop gain files that the bench writes. An XML comment in the SVG names the script, the command and the commit of the run. No row of the specification reads the bench, so `signoff run` notes it as not run. `make test` holds the script to a two-pole loop whose crossing and margin follow from the closed form, and to refused inputs (tests/test_bode_plot.py).
+`make bode` draws the Bode plot of the Miller datasheet, and `make bode BODE_CELL=folded_amp BODE_CONFIG=folded` that of the folded datasheet, doc/folded_amp_bode.svg. For miller_amp it runs the bode bench, benches/bode.sp, with `signoff sim signoff/miller.toml bode --corner CORNER --samples 0` at tt and at ff_cold on the extracted netlist, which `signoff sim` extracts by itself, and doc/bode_plot.py draws doc/miller_amp_bode.svg from the loop gain files that the bench writes. An XML comment in the SVG names the script, the command and the commit of the run. No row of the specification reads the bench, so `signoff run` notes it as not run. `make test` holds the script to a two-pole loop whose crossing and margin follow from the closed form, and to refused inputs (tests/test_bode_plot.py).
 
 `signoff sim signoff/primitives.toml gate_cap --corner tt` gives the boost switch's gate capacitance and gate charge on its extracted netlist. No row of the specification judges them, so `signoff run` notes the bench as not run.
 
@@ -125,28 +125,40 @@ The picture below shows the built layout of miller_amp in the kit's KLayout laye
 
 The picture is generated by `make picture`, which first builds the cells as `make cells` does. The target then runs doc/layout_picture.py under $PYTHON_EXE on build/gds/miller_amp.gds and writes doc/miller_amp_layout.png, 1000 by 737 pixels and 62388 bytes. It reads the kit's layer properties file from $PDK_ROOT/sky130A/libs.tech/klayout/tech at run time. The committed picture was made by `make picture` on commit 236a0db with KLayout 0.30.12, and its PNG text chunk named Description records the command and that commit. `make test` holds the script to drawn cases and refused inputs (tests/test_layout_picture.py).
 
-## 4. Folded cascode at schematic level
+## 4. Folded cascode after extraction
 
-The datasheet *Lisma folded_amp: folded-cascode error amplifier* gives the design, the sizes and the results of the folded cascode on its xschem netlist. Its layout is not drawn yet, so `signoff run signoff/folded.toml` holds every row on the schematic and ends in SIGNOFF OPEN, with the layout's item folded:spec:supply_current on the pending list. Run R2 of that datasheet is that command on commit c0a4989. The table below gives each row's worst figure over the eight corners on the schematic, with its corner.
+### 4.1 Results after extraction
 
-| Row | Limit | Worst on the schematic | Corner | Result |
-|---|---|---|---|---|
-| dc_gain (stretch) | at least 60 dB | 66.45 dB | ss_hot | met |
-| ugbw (stretch) | at least 5 MHz | 5.42 MHz | ss_hot | met |
-| phase_margin (stretch) | at least 55 deg | 58.88 deg | ss_hot | met |
-| supply_current | at most 100 uA | 40.64 uA | ff_hot | met |
-| psrr (stretch) | at least 50 dB | 68.79 dB | ss_cold | met |
-| gain_cm_low (stretch) | at least 60 dB | 61.21 dB | ff_hot | met |
-| gain_cm_high (stretch) | at least 60 dB | 67.25 dB | ss_hot | met |
-| ugbw_cm_low (stretch) | at least 5 MHz | 5.32 MHz | ss_hot | met |
-| ugbw_cm_high (stretch) | at least 5 MHz | 5.43 MHz | ss_hot | met |
-| psrr_cm_high (stretch) | at least 50 dB | 63.99 dB | ss_cold | met |
-| offset (stretch) | -6 to 6 mV, mean plus and minus three sigma | 3.75 mV | tt | met |
-| input_noise (stretch) | at most 50 nV/rtHz | 66.81 nV/rtHz | ss_hot | missed |
-| cmrr (stretch) | at least 70 dB | 98.10 dB | ss_cold | met |
-| area (stretch) | at most 5000 um2 | not measured | no layout | open |
+The datasheet *Lisma folded_amp: folded-cascode error amplifier*, section 6, gives the results of the folded cascode on its extracted layout beside those on its xschem netlist. Run L1 is `signoff run signoff/folded.toml` on commit 3ed7a1a and ended in SIGNOFF PASS. The offset is the band of the mean plus and minus three sigma over 40 fixed-seed mismatch samples at tt, as the locked specification gives. The limits are those of the locked specification, signoff/folded.limits.toml. Its row supply_current is binding, and every other row is a stretch row, which `signoff` prints and which gates nothing.
 
-The missed input_noise row stands on the pending list with this figure. The datasheet gives the saturation margin of every signal-path device at every corner and both edges of the input window, the start-up from a supply ramp, and the wiring that the unity-gain frequency at ss_hot tolerates.
+The table below gives each row's worst figure over the eight corners after extraction, with the run and the corner that gave it.
+
+| Row | Limit | Worst after extraction | Run | Corner | Result |
+|---|---|---|---|---|---|
+| dc_gain (stretch) | at least 60 dB | 66.41 dB | L1 | ss_hot | met |
+| ugbw (stretch) | at least 5 MHz | 4.998 MHz | L1 | ss_hot | missed |
+| phase_margin (stretch) | at least 55 deg | 55.69 deg | L1 | ss_hot | met |
+| supply_current | at most 100 uA | 40.64 uA | L1 | ff_hot | met |
+| psrr (stretch) | at least 50 dB | 68.71 dB | L1 | ss_cold | met |
+| gain_cm_low (stretch) | at least 60 dB | 61.20 dB | L1 | ff_hot | met |
+| gain_cm_high (stretch) | at least 60 dB | 67.21 dB | L1 | ss_hot | met |
+| ugbw_cm_low (stretch) | at least 5 MHz | 4.907 MHz | L1 | ss_hot | missed |
+| ugbw_cm_high (stretch) | at least 5 MHz | 5.001 MHz | L1 | ss_hot | met |
+| psrr_cm_high (stretch) | at least 50 dB | 63.86 dB | L1 | ss_cold | met |
+| offset (stretch) | -6 to 6 mV, mean plus and minus three sigma | -4.44 to 4.69 mV | L1 | tt, 40 samples | met |
+| input_noise (stretch) | at most 50 nV/rtHz | 66.83 nV/rtHz | L1 | ss_hot | missed |
+| cmrr (stretch) | at least 70 dB | 97.50 dB | L1 | ss_cold | met |
+| area (stretch) | at most 5000 um2 | 19350.51 um2 | L1 | bounding box, no corner | missed |
+
+The four missed stretch rows stand on the pending list, signoff/pending, with these figures. ugbw and ugbw_cm_low miss at ss_hot alone. In run E1 of the datasheet, a sum of the extracted netlist's capacitors made outside the project's checks, the fold nodes X1 and X2, load_in and OUT each carry 74 to 107 fF of wiring, most of it in the middle and output tracks of the NMOS cascode sinks, which run 228 to 249 um along their cell in its LEF view. The area is missed because the sink cell mirror_n_cascode alone is 299.44 by 23.88 um in its LEF view, and it sets the cell's width of 322.24 um. input_noise is missed at seven corners, as on the schematic. The datasheet also gives every row at every corner against the schematic, the wiring per net, the Bode plot of the extracted loop gain at tt and ff_cold, and the saturation margins and the start-up at schematic level.
+
+### 4.2 Layout
+
+The picture below shows the built layout of folded_amp in the kit's KLayout layer colours. The NMOS band sits on the VSS rail along the bottom edge, with the IBIAS mirror at the left end and the cascode sinks across the rest of the width. Above a channel for two bias lines, the input pair stands in its own well near the input ports at the left, and the PMOS bias mirror and the PMOS cascode load sit under the VDD rail along the top edge. The fold nodes, load_in and OUT drop straight from the upper band onto the sinks on met3. Only the cell's own port labels are drawn.
+
+![Layout of folded_amp](doc/folded_amp_layout.png)
+
+The picture is generated by `make picture PICTURE_CELL=folded_amp PICTURE_PNG=doc/folded_amp_layout.png PICTURE_WIDTH=1200`, which writes doc/folded_amp_layout.png, 1200 by 296 pixels and 16782 bytes, in the way of section 3.2. The committed picture was made by that command on commit 8a84134 with KLayout 0.30.12, and its PNG text chunk named Description records the command and that commit.
 
 ## 5. Tools
 
@@ -157,7 +169,7 @@ The project needs the tools below. The Makefile installs pytest itself, and CI f
 | Rust stable with cargo | the library and the `lisma` command |
 | `signoff` | sign-off: the kit's DRC in KLayout and Magic, extraction, LVS in netgen, and the testbenches |
 | ngspice, Magic, netgen, KLayout | run by `signoff` and by the own checks |
-| Python with the klayout module, named by $PYTHON_EXE | the guard-ring check, the layout picture of section 3.2 and their tests |
+| Python with the klayout module, named by $PYTHON_EXE | the guard-ring check, the layout pictures of sections 3.2 and 4.2 and their tests |
 | OpenROAD (`openroad`) | the test that reads every committed LEF view after the kit's technology LEF |
 | xschem | netlisting the amplifier schematics in batch |
 | Python 3 with its venv module | the own checks, and the venv in which pytest runs their tests |
@@ -179,4 +191,4 @@ The table below gives what each folder of the repository holds.
 | benches/ | ngspice testbenches that `signoff` runs, the shared parts of the ac, icmr and noise benches that each block's deck includes, and the loop-gain probe that they include |
 | tests/ | cargo and pytest tests; tests/cases holds inputs written here |
 | lef/ | committed LEF views |
-| doc/ | datasheets (primitives, miller_amp, and folded_amp at schematic level), the design review table, the Bode plot's script and SVG, and the layout picture's script and PNG |
+| doc/ | datasheets (primitives, miller_amp, and folded_amp after extraction), the design review table, the Bode plot's script and the SVG of each amplifier, and the layout picture's script and the PNG of each amplifier |
