@@ -249,8 +249,8 @@ M11C and M12C, 5 uA in 13 fingers against 3 uA in 8.
 
 The generator src/block/folded.rs builds folded_amp from five primitive
 instances, each a GDS subcell of its own, and routes them. The cell is
-322.24 um wide and 60.05 um tall, 19350.51 um2, in run L1, and its LEF
-view has the same size. The NMOS band sits on the VSS rail along the
+322.24 um wide and 60.05 um tall in run G1, as its LEF view is, and run
+L1 measures its area at 19350.51 um2. The NMOS band sits on the VSS rail along the
 bottom edge, with the IBIAS mirror at the left edge next to the IBIAS
 port and the cascode sinks beside it. The sinks are 299.44 um long and
 set the width of the cell. Above the NMOS band a channel 4 um high
@@ -335,8 +335,8 @@ the substrate. The pair's nwell is on tail, and in run G1 it lies
 Routes run on met2 and met3 between the instances, with met2 along the
 cell and met3 across it. The table below gives the path of each net
 between the instances, with the length of each top-level wire as run G1
-reads it from the built GDS, via pads included. The lines named x are
-measured from the cell's left edge.
+reads it from the built GDS, via pads included. Each x is measured from
+the cell's left edge.
 
 .. list-table::
    :header-rows: 1
@@ -394,9 +394,9 @@ measured from the cell's left edge.
        load straight onto the OUT2 track of the sinks, and met2 of
        55.62 um from the drop to the port at the right edge
 
-The middle nodes of the two bias stacks and of the mirrors, ncg_middle,
-nref_middle, pcg_middle and out_middle, stay inside their cells, and the
-block routes none of them. Inside the sinks the tracks that the drops
+The middle nodes of the two cascode cells, ncg_middle, nref_middle,
+pcg_middle, load_middle and out_middle in the extracted netlist, stay
+inside their cells, and the block routes none of them. Inside the sinks the tracks that the drops
 land on run along the mirror row. In the LEF view of mirror_n_cascode
 MIDDLE1 is 246.54 um long, MIDDLE2 228.26 um, OUT1 249.12 um and OUT2
 230.84 um, so X1, X2, load_in and OUT each carry a track of 228 to 249 um
@@ -479,7 +479,8 @@ signoff/pending with the figure of run L1 and is not shown out of reach.
 5. Runs that made the figures
 =============================
 
-Every figure in sections 4 to 15 names one of the runs below. The
+Every figure of folded_amp in sections 4 to 15 names one of the runs
+below. The
 layout runs L1 and E1 were made on commit 3ed7a1a, the Bode run B1 on
 commit 671c083, the picture run P1 on commit 8a84134 and the guard-ring
 run K1 on commit 153f144. ``lisma build folded_amp`` writes the same
@@ -491,13 +492,13 @@ of run R2.
 Runs R2, S2, U2, N2, W3 and W4 were made on commit c0a4989, whose
 schematic is that of commit abbefeb, and they repeat on it the runs R1,
 S1, U1, N1, W1 and W2 of the schematic before that commit, whose figures
-this datasheet no longer gives. The sizing attempts F1 to F12 simulate copies of the
-xschem netlist with edited sizes through ``-D netlist_folder=FOLDER``. F1
-is the netlist of commit e7eb4db as it is and F9 the netlist of commit
-df932ca, whose sizes section 12 gives. Each other attempt is a copy of
-one of the two with the sizes of section 12. The comparison of section 13
-and the faults of section 14 are not run yet, so the table names no run
-of theirs.
+this datasheet no longer gives. The sizing attempts F1 to F12 simulate
+copies of the xschem netlist with edited sizes through ``-D
+netlist_folder=FOLDER``. F1 is the netlist of commit e7eb4db as it is and
+F9 the netlist of commit df932ca, whose sizes section 12 gives. Each
+other attempt is a copy of one of the two with the sizes of section 12.
+The comparison of section 13 and the faults of section 14 are not run
+yet, so the table names no run of theirs.
 
 .. list-table::
    :header-rows: 1
@@ -905,8 +906,8 @@ tracks, which run 228 to 249 um along the mirror row of mirror_n_cascode
 85.5, 73.7, 92.5 and 66.2 fF on the same four nets (section 10), 76 to
 96 % of the sums on the block. Capacitance on X1 and X2 lowers the poles
 at the sources of the NMOS cascodes, and capacitance on load_in the pole
-of the load mirror, which costs frequency and margin near the crossing,
-and capacitance on OUT adds to the 2 pF load.
+of the load mirror. Those poles cost frequency and margin near the
+crossing, and the capacitance on OUT adds to the 2 pF load.
 
 The schematic had shown this. Run W3, with 30 fF to VSS on each of X1,
 X2 and load_in and 150 fF on OUT, took ugbw_cm_low at ss_hot to
