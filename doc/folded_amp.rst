@@ -1900,16 +1900,15 @@ entry, so neither folded fault is run yet.
      - the guard-ring generator omits one side, as the fault of the
        primitives configuration does
      - the guard-ring check
-     - caught in the primitives configuration, see below
+     - caught in run S2 of the datasheet Lisma primitive cells
 
 The deleted guard-ring segment is a fault of the primitives
-configuration, and the datasheet Lisma primitive cells gives its catch.
-``make check`` runs the same check on every built MOS cell, folded_amp
-among them, and run K1 passes folded_amp's 90 devices, as section 4.1
-gives. The halved Miller cap has no counterpart here, because the only
-compensation of folded_amp is the bench's 2 pF load. The figures of each
-folded fault's run, the checks that it fails and the text that the run
-reports, are not run yet.
+configuration. ``make check`` runs the same check on every built MOS
+cell, folded_amp among them, and run K1 passes folded_amp's 90 devices,
+as section 4.1 gives. The halved Miller cap has no counterpart here,
+because the only compensation of folded_amp is the bench's 2 pF load.
+The run of each folded fault, with the checks that it fails and the text
+that it reports, is not run yet.
 
 15. Both amplifiers side by side
 ================================
