@@ -8,6 +8,7 @@ T {folded_amp   Folded-cascode error amplifier, PMOS input pair} -200 -720 0 0 0
 T {Topology of the Lisma architecture, section 7.5. W is the total width in um, nf the finger count.} -200 -670 0 0 0.3 0.3 {}
 T {Each cascode has the finger count of the device under it. MNS and MPS work in triode and set the drains of the mirror devices.} -200 640 0 0 0.3 0.3 {}
 T {Currents: tail 13 uA, sinks 10.3 uA, cascodes and load 3.8 uA, NCG and nref feeds 3 uA, PCG pull 5 uA, IBIAS 5 uA.} -200 680 0 0 0.3 0.3 {}
+T {The NMOS cascodes are drawn in islands of two fingers, one over each drain of the device under it, so each finger has a drain of its own. Their ad, as, pd and ps are those areas and perimeters in um2 and um.} -200 720 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -520 0 0 {name=p3 lab=INP}
@@ -79,22 +80,22 @@ C {lab_pin.sym} 1220 470 0 1 {name=l49 lab=ncg_middle}
 C {lab_pin.sym} 1180 500 0 0 {name=l50 lab=NCG}
 C {lab_pin.sym} 1220 530 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1220 500 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MNRC L=1 W=35 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MNRC L=1 W=35 nf=7 ad=10.15 as=5.8 pd=74.06 ps=42.32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l53 lab=nref}
 C {lab_pin.sym} 580 300 0 0 {name=l54 lab=NCG}
 C {lab_pin.sym} 620 330 0 1 {name=l55 lab=nref_middle}
 C {lab_pin.sym} 620 300 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M3C L=1 W=120 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M3C L=1 W=120 nf=24 ad=34.8 as=17.4 pd=253.92 ps=126.96 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l57 lab=load_in}
 C {lab_pin.sym} 780 300 0 0 {name=l58 lab=NCG}
 C {lab_pin.sym} 820 330 0 1 {name=l59 lab=X1}
 C {lab_pin.sym} 820 300 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=M4C L=1 W=120 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=M4C L=1 W=120 nf=24 ad=34.8 as=17.4 pd=253.92 ps=126.96 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l61 lab=OUT}
 C {lab_pin.sym} 980 300 0 0 {name=l62 lab=NCG}
 C {lab_pin.sym} 1020 330 0 1 {name=l63 lab=X2}
 C {lab_pin.sym} 1020 300 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MNSC L=1 W=120 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MNSC L=1 W=120 nf=24 ad=18.85 as=17.4 pd=137.54 ps=126.96 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l65 lab=NCG}
 C {lab_pin.sym} 1180 300 0 0 {name=l66 lab=NCG}
 C {lab_pin.sym} 1220 330 0 1 {name=l67 lab=ncg_middle}
