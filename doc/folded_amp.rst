@@ -23,12 +23,13 @@ and M12C on the output side, turns the two branches into one output. The
 
 IBIAS sinks 5 uA into the NMOS diode M9. M10 copies that current into the
 PMOS diode M8, and M13 pulls a copy of it out of the PMOS bias stack of
-PCG. M8 feeds the tail M5 with 12 uA, the NMOS bias stack of NCG with
+PCG. M8 feeds the tail M5 with 13 uA, the NMOS bias stack of NCG with
 3 uA through M15 and the reference of the NMOS cascode mirror, nref, with
-3 uA through M16. The sinks carry three times the reference, 9 uA each.
-Each pair device carries 6 uA, so each cascode and each load device
-carries 3 uA. The amplifier draws 39 uA from VDD by design, with the bias
-branch included.
+3 uA through M16. The sinks carry 24/7 times the reference, 10.29 uA
+each. Each pair device carries 6.5 uA, so each cascode and each load
+device carries 3.79 uA. The amplifier draws 41.6 uA from VDD by design,
+with the bias branch included. These are the sizes of sizing attempt
+F13, which section 12 records.
 
 Each cascode gate comes from a bias stack that one current sets. The
 stack of NCG is the diode MNSC, an nfet_01v8_lvt of the cascodes' finger
@@ -130,10 +131,10 @@ bodies of M1 and M2 on tail.
      - PMOS bias diode
    * - M5
      - pfet_01v8
-     - 96 / 1
-     - 12
+     - 104 / 1
+     - 13
      - 8
-     - 12 uA
+     - 13 uA
      - tail
    * - M15
      - pfet_01v8
@@ -154,12 +155,12 @@ bodies of M1 and M2 on tail.
      - 80 / 1 each
      - 8 each
      - 10
-     - 6 uA
+     - 6.5 uA
      - input pair
    * - MNR
      - nfet_01v8
-     - 80 / 4
-     - 8
+     - 70 / 4
+     - 7
      - 10
      - 3 uA
      - reference of the NMOS cascode mirror
@@ -168,12 +169,12 @@ bodies of M1 and M2 on tail.
      - 240 / 4 each
      - 24 each
      - 10
-     - 9 uA
+     - 10.29 uA
      - current sinks at the fold
    * - MNRC
      - nfet_01v8_lvt
-     - 40 / 1
-     - 8
+     - 35 / 1
+     - 7
      - 5
      - 3 uA
      - cascode of the reference
@@ -182,7 +183,7 @@ bodies of M1 and M2 on tail.
      - 120 / 1 each
      - 24 each
      - 5
-     - 3 uA
+     - 3.79 uA
      - NMOS cascodes
    * - MNSC
      - nfet_01v8_lvt
@@ -203,14 +204,14 @@ bodies of M1 and M2 on tail.
      - 12 / 1.5 each
      - 8 each
      - 1.5
-     - 3 uA
+     - 3.79 uA
      - PMOS load
    * - M11C, M12C
      - pfet_01v8
      - 12 / 1.5 each
      - 8 each
      - 1.5
-     - 3 uA
+     - 3.79 uA
      - PMOS cascodes of the load
    * - MPSC
      - pfet_01v8
@@ -228,18 +229,65 @@ bodies of M1 and M2 on tail.
      - triode device of the PCG stack
 
 The sizes differ from the starting sizes of the Lisma architecture,
-section 7.5, in the tail of 12 uA, the sinks of 9 uA and their length of
-4 um, and the load of 12/1.5. Section 12 records the attempts behind them.
+section 7.5, in the tail of 13 uA, the sinks of 10.29 uA and their length
+of 4 um, and the load of 12/1.5. Section 12 records the attempts behind
+them.
 The NMOS mirror row and the cascodes over it are drawn in fingers of
 10 um and 5 um, because fingers of 16 um put the mirror row of
 mirror_n_cascode past the kit's latch-up distance of 15 um from a tap,
-rules LU.2 and LU.3. MNS is 30/4 in three fingers of the sinks' 10 um,
-which is 0.375 of the NMOS mirror's unit W/L of 80/4, near the third that
-the architecture names. MPS is an eighth of the PMOS unit's W/L, because
-the third left M11 and M12 at the edge of saturation, as section 12
-gives, and the PMOS side has headroom to spare. MNSC runs at the current
-density of M3C and M4C, 3 uA in 24 fingers, and MPSC at about that of
-M11C and M12C, 5 uA in 13 fingers against 3 uA in 8.
+rules LU.2 and LU.3. MNS is 30/4 in three fingers of the sinks' 10 um.
+That was 0.375 of the reference's W/L of 80/4 in sizing attempt F9, near
+the third that the architecture names, and attempt F13 keeps MNS while
+the reference shrinks to 70/4, so MNS is now 3/7 of it. MPS is an eighth
+of the PMOS unit's W/L, because the third left M11 and M12 at the edge of
+saturation, as section 12 gives, and the PMOS side has headroom to spare.
+MNSC carries 3 uA in 24 fingers, 0.79 of the current density of M3C and
+M4C at 3.79 uA in 24, and MPSC carries 5 uA in 13 fingers against
+3.79 uA in 8 of M11C and M12C.
+
+The schematic gives the four NMOS cascodes M3C, M4C, MNRC and MNSC the
+drain and source areas and perimeters that the layout draws, as the
+instance parameters ad, as, pd and ps. The cascode row of
+mirror_n_cascode is split (datasheet Lisma primitive cells, section 5.6),
+so every finger of M3C, M4C and MNRC has a drain of its own, where the
+kit's symbol formula takes two fingers to share each drain. The stack's
+diode MNSC is one island of 24 fingers with 13 drain regions on NCG and
+12 source regions. Every region is 5 um by 0.29 um, 1.45 um2 with a
+perimeter of 10.58 um. The table below gives the drawn figures of
+commit 633a2f5 beside those of the kit's formula, ad = int((nf + 1)/2)
+W/nf 0.29 and as = int((nf + 2)/2) W/nf 0.29, with the perimeters
+taken alike. Section 13 gives the reason for the annotation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 19 19 19 19
+
+   * - Device
+     - Fingers
+     - ad, as drawn (um2)
+     - pd, ps drawn (um)
+     - ad, as by formula (um2)
+     - pd, ps by formula (um)
+   * - M3C, M4C
+     - 24 each
+     - 34.8, 17.4
+     - 253.92, 126.96
+     - 17.4, 18.85
+     - 126.96, 137.54
+   * - MNRC
+     - 7
+     - 10.15, 5.8
+     - 74.06, 42.32
+     - 5.8, 5.8
+     - 42.32, 42.32
+   * - MNSC
+     - 24
+     - 18.85, 17.4
+     - 137.54, 126.96
+     - 17.4, 18.85
+     - 126.96, 137.54
+
+The other devices keep the kit's formula.
 
 4. Layout
 =========
@@ -249,10 +297,10 @@ M11C and M12C, 5 uA in 13 fingers against 3 uA in 8.
 
 The generator src/block/folded.rs builds folded_amp from five primitive
 instances, each a GDS subcell of its own, and routes them. The cell is
-322.24 um wide and 60.05 um tall in run G1, as its LEF view is, and run
-L1 measures its area at 19350.51 um2. The NMOS band sits on the VSS rail along the
+317.95 um wide and 60.05 um tall in run G2, as its LEF view is, and run
+L2 measures its area at 19092.90 um2. The NMOS band sits on the VSS rail along the
 bottom edge, with the IBIAS mirror at the left edge next to the IBIAS
-port and the cascode sinks beside it. The sinks are 299.44 um long and
+port and the cascode sinks beside it. The sinks are 295.15 um long and
 set the width of the cell. Above the NMOS band a channel 4 um high
 carries the bias lines pbias and PCG, which pass under the pair. The
 upper band holds the input pair in its own well 30 um from the left edge,
@@ -268,16 +316,17 @@ colours. Only the cell's own port labels are drawn.
    :alt: Layout of folded_amp, the NMOS band on the VSS rail and the pair, the bias mirror and the load under the VDD rail
    :width: 100%
 
-   Layout of folded_amp from the built GDS in run P1.
+   Layout of folded_amp from the built GDS in run P2.
 
-Run P1 is ``make picture PICTURE_CELL=folded_amp
-PICTURE_PNG=doc/folded_amp_layout.png PICTURE_WIDTH=1200`` on commit
-8a84134. It writes doc/folded_amp_layout.png, 1200 by 296 pixels, with
-doc/layout_picture.py and KLayout 0.30.12, and the PNG text chunk named
-Description records the command and the commit.
+Run P2 is ``make picture PICTURE_CELL=folded_amp PICTURE_WIDTH=1200`` on
+commit c95626b, whose cells are those of sizing attempt F13. It writes
+doc/folded_amp_layout.png, 1200 by 299 pixels, with
+doc/layout_picture.py and KLayout 0.30.12. The PNG text chunk named
+Description records the command, with the default
+PICTURE_PNG=doc/folded_amp_layout.png written out, and the commit.
 
 The table below gives each instance with its place, the lower left corner
-of its placed outline and its size, as run G1 reads them from the built
+of its placed outline and its size, as run G2 reads them from the built
 GDS. Every instance is placed as drawn, without a turn or a mirror.
 
 .. list-table::
@@ -301,7 +350,7 @@ GDS. Every instance is placed as drawn, without a turn or a mirror.
      - MNR, M3, M4 under MNRC, M3C, M4C, and MNSC over MNS
      - NMOS band, from bias_n to the right edge
      - 22.80, 1.00
-     - 299.44 x 23.88
+     - 295.15 x 23.88
    * - pair
      - diffpair_p_input
      - M1, M2
@@ -314,27 +363,28 @@ GDS. Every instance is placed as drawn, without a turn or a mirror.
      - M8, M5, M15, M16
      - upper band under the VDD rail, 12 um right of the pair
      - 60.06, 45.04
-     - 36.40 x 14.01
+     - 37.69 x 14.01
    * - load
      - mirror_p_cascode
      - M11, M12 under M11C, M12C, and MPSC over MPS
      - upper band under the VDD rail, at the right edge
-     - 258.18, 48.26
+     - 253.89, 48.26
      - 64.06 x 10.79
 
-Every MOS primitive keeps its own guard ring. In run K1 the guard-ring
+Every MOS primitive keeps its own guard ring. In run K2 the guard-ring
 check finds 90 MOS devices in the cell, each inside a closed ring, the
-NMOS devices in P+ rings on VSS, the pair in its N+ ring on tail and the
-other PMOS devices in N+ rings on VDD, so VSS is the only net that taps
-the substrate. The pair's nwell is on tail, and in run G1 it lies
-12.00 um from the bias mirror's well against the 1.27 um of nwell.2a.
+64 NMOS devices in P+ rings on VSS, the 2 devices of the pair in its N+
+ring on tail and the other 24 PMOS devices in N+ rings on VDD, so VSS is
+the only net that taps the substrate. The pair's nwell is on tail, and
+in run G2 it lies 12.00 um from the bias mirror's well against the
+1.27 um of nwell.2a.
 
 4.2 Routing
 -----------
 
 Routes run on met2 and met3 between the instances, with met2 along the
 cell and met3 across it. The table below gives the path of each net
-between the instances, with the length of each top-level wire as run G1
+between the instances, with the length of each top-level wire as run G2
 reads it from the built GDS, via pads included. Each x is measured from
 the cell's left edge.
 
@@ -361,8 +411,8 @@ the cell's left edge.
        met3 riser of 31.04 um up to the input track of bias_p
    * - PCG
      - a met3 riser of 19.09 um from the second output of bias_n up to
-       the channel, met2 along the channel for 287.07 um under the pair,
-       and a met3 riser of 32.16 um at x = 297.59 um up to the CG track of
+       the channel, met2 along the channel for 282.78 um under the pair,
+       and a met3 riser of 32.16 um at x = 293.30 um up to the CG track of
        the load
    * - INP, INN
      - met2 from the pair's gate columns to the ports at the left edge,
@@ -379,28 +429,29 @@ the cell's left edge.
        30.21 um at x = 49.76 um, straight onto the MIDDLE2 track of the
        sinks
    * - nref
-     - a met3 drop of 36.30 um at x = 81.95 um from the third output track
+     - a met3 drop of 36.30 um at x = 83.24 um from the third output track
        of bias_p straight onto the IN track of the sinks
    * - NCG
-     - a met3 drop of 28.03 um at x = 73.85 um from the second output
-       track of bias_p, met2 of 237.16 um under bias_p and the load, and
-       a met3 drop of 6.25 um at x = 310.63 um onto the CG track of the
+     - a met3 drop of 28.03 um at x = 74.58 um from the second output
+       track of bias_p, met2 of 232.14 um under bias_p and the load, and
+       a met3 drop of 6.25 um at x = 306.34 um onto the CG track of the
        sinks
    * - load_in
-     - a met3 drop of 34.50 um at x = 259.78 um from the IN track of the
+     - a met3 drop of 34.50 um at x = 255.49 um from the IN track of the
        load straight onto the OUT1 track of the sinks
    * - OUT
-     - a met3 drop of 34.49 um at x = 266.82 um from the OUT track of the
+     - a met3 drop of 34.49 um at x = 262.53 um from the OUT track of the
        load straight onto the OUT2 track of the sinks, and met2 of
        55.62 um from the drop to the port at the right edge
 
 The middle nodes of the two cascode cells, ncg_middle, nref_middle,
 pcg_middle, load_middle and out_middle in the extracted netlist, stay
 inside their cells, and the block routes none of them. Inside the sinks the tracks that the drops
-land on run along the mirror row. In the LEF view of mirror_n_cascode
-MIDDLE1 is 246.54 um long, MIDDLE2 228.26 um, OUT1 249.12 um and OUT2
-230.84 um, so X1, X2, load_in and OUT each carry a track of 228 to 249 um
-inside the cell and a drop of about 30 to 35 um outside it.
+land on run along the mirror row. In the LEF view of mirror_n_cascode at
+commit b48ec70 MIDDLE1 is 242.25 um long, MIDDLE2 223.97 um, OUT1
+244.83 um and OUT2 226.55 um, so X1, X2, load_in and OUT each carry a
+track of 224 to 245 um inside the cell and a drop of about 30 to 35 um
+outside it.
 
 The six ports are pins on met2 at the cell's edge, labelled in the top
 cell, in the order of section 2. The generator also writes the Rust
@@ -414,7 +465,8 @@ LEF view lef/folded_amp.lef.
 The table below gives the parameters of each instance's cell in the form
 of cells.toml, with w and l the width and length of one finger in um and
 fingers the fingers of one unit of the ratio, and the size of each cell's
-LEF view at commit 153f144.
+LEF view at commit b48ec70, as run S7 of the datasheet Lisma primitive
+cells, section 4, gives them.
 
 .. list-table::
    :header-rows: 1
@@ -431,9 +483,9 @@ LEF view at commit 153f144.
      - 21.8 x 7.3
    * - bias_p
      - mirror_p_folded_bias
-     - device pfet_01v8, w 8.0, l 1.0, fingers 1, ratio [5, 12, 3, 3],
+     - device pfet_01v8, w 8.0, l 1.0, fingers 1, ratio [5, 13, 3, 3],
        dummies 1
-     - 36.4 x 14.01
+     - 37.69 x 14.01
    * - pair
      - diffpair_p_input
      - as miller_amp uses it, device pfet_01v8, w 10.0, l 1.0, fingers 8,
@@ -441,10 +493,10 @@ LEF view at commit 153f144.
      - 18.06 x 30.17
    * - sinks
      - mirror_n_cascode
-     - device nfet_01v8, w 10.0, l 4.0, fingers 8, ratio [1, 3, 3],
+     - device nfet_01v8, w 10.0, l 4.0, fingers 1, ratio [7, 24, 24],
        dummies 1, cascode_device nfet_01v8_lvt, cascode_w 5.0,
        cascode_l 1.0, stack_lower_fingers 3, stack_diode_fingers 24
-     - 299.44 x 23.88
+     - 295.15 x 23.88
    * - load
      - mirror_p_cascode
      - device pfet_01v8, w 1.5, l 1.5, fingers 8, ratio [1, 1],
@@ -452,53 +504,45 @@ LEF view at commit 153f144.
        cascode_l 1.5, stack_lower_fingers 1, stack_diode_fingers 13
      - 64.06 x 10.79
 
-The devices hold 3232 um2 of gate together, 2360 um2 of it in the mirror
-row of mirror_n_cascode, which is 59 fingers 10 um wide and 4 um long.
+The devices of section 3 hold 3194.5 um2 of gate together, 2320 um2 of
+it in the mirror row of mirror_n_cascode, which is 58 fingers 10 um wide
+and 4 um long.
 
 4.4 Area
 --------
 
-The stretch row area is missed. Run L1 measures the bounding box of
-folded_amp, guard rings included, at 19350.51 um2 against at most
-5000 um2. mirror_n_cascode alone is 299.44 by 23.88 um, 7150.63 um2,
-which is more than the row allows for the whole cell, and 2360 um2 of it
-is the gate of its mirror row. The sinks set the cell's width, so the
-upper band is as wide as they are. The pair, the bias mirror and the load
-cover 118.52 um of its 322.24 um, and the stretch between the bias
-mirror's right edge at x = 96.46 um and the load's left edge at
-x = 258.18 um, 161.72 um or half the cell's width, holds only the NCG
-line and the VDD rails.
+The stretch row area is missed. Run L2 measures the bounding box of
+folded_amp, guard rings included, at 19092.90 um2 against at most
+5000 um2. mirror_n_cascode alone is 295.15 by 23.88 um, 7048.2 um2 in
+run S7 of the datasheet Lisma primitive cells, which is more than the row
+allows for the whole cell, and 2320 um2 of it is the gate of its mirror
+row. The sinks set the cell's width, so the upper band is as wide as
+they are. The pair, the bias mirror and the load cover 119.81 um of its
+317.95 um, and the stretch between the bias mirror's right edge at
+x = 97.75 um and the load's left edge at x = 253.89 um, 156.14 um or
+about half the cell's width, holds only the NCG line and the VDD rails.
 
 The sink row's length comes from the sizes of section 3, which the
 window's lower edge needs. Sizing attempts F1 and F8 of section 12 show
 that shorter or narrower sinks lose gain at VCM 0.30 V, and a sink row
-folded in two is not a form that the cascode mirror draws yet. No
-layout attempt on the area has been run, so the row stands in
-signoff/pending with the figure of run L1 and is not shown out of reach.
+folded in two is not a form that the cascode mirror draws yet. Attempt
+F13 shortened the row by one reference finger, 4.29 um, against the
+299.44 um of attempt F9. No layout attempt on the area has been run, so
+the row stands in signoff/pending with the figure of run L2 and is not
+shown out of reach.
 
 5. Runs that made the figures
 =============================
 
 Every figure of folded_amp in sections 4 to 15 names one of the runs
-below. The
-layout runs L1 and E1 were made on commit 3ed7a1a, the Bode run B1 on
-commit 671c083, the picture run P1 on commit 8a84134 and the guard-ring
-run K1 on commit 153f144. ``lisma build folded_amp`` writes the same
-bytes of build/gds/folded_amp.gds on all four commits, which ``cmp``
-shows, so the four runs share one layout, and run G1 read that GDS. The
-schematic and the ac, icmr and noise benches of these commits are those
-of run R2.
-
-Runs R2, S2, U2, N2, W3 and W4 were made on commit c0a4989, whose
-schematic is that of commit abbefeb, and they repeat on it the runs R1,
-S1, U1, N1, W1 and W2 of the schematic before that commit, whose figures
-this datasheet no longer gives. The sizing attempts F1 to F12 simulate
-copies of the xschem netlist with edited sizes through ``-D
-netlist_folder=FOLDER``. F1 is the netlist of commit e7eb4db as it is and
-F9 the netlist of commit df932ca, whose sizes section 12 gives. Each
-other attempt is a copy of one of the two with the sizes of section 12.
-The comparison of section 13 and the faults of section 14 are not run
-yet, so the table names no run of theirs.
+below. The runs of sizing attempt F13 come first. Run L2 was made on
+commit b48ec70, the Bode run B2 and the picture run P2 on commit c95626b,
+and runs R3, S3, U3, N3, W6, C1, G2 and K2 on commit 633a2f5. The three
+commits hold the same cells.toml and the same generator, so they draw one
+layout, and commit 633a2f5 changes only the schematic's diffusion figures
+of section 3, which LVS does not compare and the extracted netlist does
+not read. The schematic runs R3, S3, U3 and N3 simulate the schematic of
+commit 633a2f5 with those figures.
 
 .. list-table::
    :header-rows: 1
@@ -507,65 +551,116 @@ yet, so the table names no run of theirs.
    * - Run
      - Command
      - What it gives
-   * - L1
+   * - L2
      - ``signoff run signoff/folded.toml``
      - The lock, drc in the kit's KLayout deck and in Magic, lvs of the
        extracted layout against the xschem netlist, pex, lef and rebuilt,
        and every row on the extracted netlist at the eight corners, with
        the offset over 40 fixed-seed mismatch samples at tt.
-   * - E1
-     - ``signoff extract signoff/folded.toml folded_amp``, then a sum of
-       the extracted netlist's capacitor lines for each net, made outside
-       the project's checks
-     - The wiring per net of section 6.4.
-   * - G1
-     - KLayout's Python module on build/gds/folded_amp.gds
-     - The places and sizes of the instances, the lengths of the routes
-       and the distance between the wells in section 4.
-   * - K1
-     - ``checks/guard_ring.py build/gds/folded_amp.gds`` under
-       $PYTHON_EXE, the check that ``make check`` runs on every MOS cell
-     - The guard rings of section 4.1.
-   * - B1
+   * - R3
+     - ``signoff sim signoff/folded.toml BENCH --schematic --corner
+       CORNERS --samples 0`` for the ac, icmr and noise benches with the
+       eight corners, and the ac bench at tt with ``--samples 40``
+     - Every row on the schematic at the eight corners, and the offset
+       over 40 fixed-seed mismatch samples at tt.
+   * - S3
+     - ``signoff sim signoff/folded.toml saturation --schematic --corner
+       CORNERS --samples 0`` with the eight corners
+     - The saturation margins of section 8.
+   * - U3
+     - ``signoff sim signoff/folded.toml startup --schematic --corner
+       tt,ss_cold,ff_hot --samples 0``
+     - The start-up of section 9.
+   * - N3
+     - ``signoff sim signoff/folded.toml noise_parts --schematic --corner
+       CORNERS --samples 0`` with the eight corners
+     - The sources of the input noise in section 11.
+   * - B2
      - ``make bode BODE_CELL=folded_amp BODE_CONFIG=folded``
      - The bode bench at tt and at ff_cold on the extracted netlist, and
        the Bode plot of section 6.3, drawn from its files by
        doc/bode_plot.py.
-   * - P1
-     - ``make picture PICTURE_CELL=folded_amp
-       PICTURE_PNG=doc/folded_amp_layout.png PICTURE_WIDTH=1200``
+   * - P2
+     - ``make picture PICTURE_CELL=folded_amp PICTURE_WIDTH=1200``
      - The layout picture of section 4.1, drawn from the built GDS by
        doc/layout_picture.py.
+   * - W6
+     - ``make wiring-read``
+     - The wiring reader's figures of folded_amp in section 6.4.
+   * - C1
+     - ``make compare COMPARE_CELLS=folded_amp``
+     - The comparison of section 13.
+   * - G2
+     - ``target/release/lisma build folded_amp --out FOLDER`` into a
+       scratch folder, then KLayout's Python module on the GDS that it
+       writes, made outside the project's checks
+     - The places and sizes of the instances, the lengths and places of
+       the routes and the distance between the wells in section 4.
+   * - K2
+     - ``checks/guard_ring.py FOLDER/gds/folded_amp.gds`` under
+       $PYTHON_EXE on the GDS of run G2, the check that ``make check``
+       runs on every MOS cell
+     - The guard rings of section 4.1.
+   * - E1 to E4
+     - ``signoff sim signoff/folded.toml BENCH --schematic --corner
+       CORNER --samples 0 -D netlist_folder=FOLDER``, with FOLDER holding
+       a copy of the xschem netlist of commit 153f144 with edited sizes
+       and with capacitors to VSS added as ``make wiring`` adds them,
+       107 fF on X1, 96 fF on X2, 96 fF on load_in and 74 fF on OUT, the
+       per-net capacitor sums of the extracted netlist of run L1
+     - The study of section 10. E1 and E3 ran the ac and icmr benches at
+       ss_hot, and E2 and E4 at the eight corners. E4 also ran the
+       saturation bench at the eight corners, the noise bench at tt and
+       ss_hot, and the ac bench at tt with ``--samples 40``.
+
+The runs below were made on sizing attempt F9, the sizes before F13, and
+their figures are history. The datasheet keeps those of run L1, of the
+capacitor sums on its extracted netlist and of the sizing attempts,
+because they show how F13 was reached. Runs L1 and G1 were made on
+commit 3ed7a1a. Runs R2, S2, U2, N2, W3 and W4 were made on commit
+c0a4989, whose schematic is that of commit abbefeb, and run W5 on commit
+d145de5 with the same schematic. The sizing attempts F1 to F12 simulate
+copies of the xschem netlist with edited sizes through ``-D
+netlist_folder=FOLDER``. F1 is the netlist of commit e7eb4db as it is and
+F9 the netlist of commit df932ca, whose sizes section 12 gives. Each
+other attempt to F12 is a copy of one of the two with the sizes of
+section 12, and F13 is run E4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command
+     - What it gave
+   * - L1
+     - ``signoff run signoff/folded.toml``, then a sum of the extracted
+       netlist's capacitor lines for each net, made outside the project's
+       checks
+     - Every row on the extracted netlist of F9 in SIGNOFF PASS, with
+       ugbw and ugbw_cm_low missed at ss_hot, and the capacitor sums that
+       the study E1 to E4 puts on the schematic.
+   * - G1
+     - KLayout's Python module on build/gds/folded_amp.gds
+     - The places and sizes of the instances of F9.
    * - R2
      - ``signoff run signoff/folded.toml -j 4``
-     - Every row on the schematic at the eight corners, and the offset
-       over 40 fixed-seed mismatch samples at tt.
-   * - S2
-     - ``signoff sim signoff/folded.toml saturation --schematic --corner
-       CORNERS --samples 0`` with the eight corners
-     - The saturation margins of section 8.
-   * - U2
-     - ``signoff sim signoff/folded.toml startup --schematic --corner
-       tt,ss_cold,ff_hot --samples 0``
-     - The start-up of section 9.
+     - Every row of F9 on the schematic at the eight corners.
+   * - S2, U2, N2
+     - the commands of runs S3, U3 and N3
+     - The saturation margins, the start-up and the noise sources of F9.
    * - W3, W4
      - ``make wiring WIRING_CELL=folded_amp WIRING_CONFIG=folded
        WIRING_BENCH="ac icmr" WIRING_CORNER=ss_hot,ff_cold,ff_hot_low
        WIRING="..."``
-     - The rows of section 10 with capacitance to VSS added on named nets
-       of a copy of the netlist.
+     - The rows of F9 with capacitance to VSS on X1, X2, load_in and OUT.
    * - W5
      - ``signoff sim signoff/folded.toml BENCH --schematic --corner CORNER
        --samples 0 -D netlist_folder=FOLDER`` for the ac and icmr benches
-       at ss_hot and ff_cold, on commit d145de5, with FOLDER holding a copy
-       of the netlist to which capacitors to VSS were added as ``make
+       at ss_hot and ff_cold, with capacitors to VSS added as ``make
        wiring`` adds them
-     - The rows of section 10 with the wiring of the two cascode cells on
-       X1, X2, load_in and OUT.
-   * - N2
-     - ``signoff sim signoff/folded.toml noise_parts --schematic --corner
-       CORNERS --samples 0`` with the eight corners
-     - The sources of the input noise in section 11.
+     - The rows of F9 with the wiring of the two cascode cells on X1, X2,
+       load_in and OUT.
    * - F1 to F12
      - ``signoff sim signoff/folded.toml BENCH --schematic --corner
        CORNER --samples 0 -D netlist_folder=FOLDER``
@@ -574,10 +669,13 @@ yet, so the table names no run of theirs.
        attempt but F3 the saturation bench at ss_hot, ff_hot_low and
        ss_cold.
 
+The faults of section 14 are not run yet, so the table names no run of
+theirs.
+
 6. Results after extraction
 ===========================
 
-Run L1, ``signoff run signoff/folded.toml`` on commit 3ed7a1a, ends in
+Run L2, ``signoff run signoff/folded.toml`` on commit b48ec70, ends in
 SIGNOFF PASS. The lock holds, the layout is clean in the kit's KLayout
 and Magic DRC, and netgen matches its extraction to the xschem netlist,
 both cascode cells included. pex and lef pass, and the rebuilt LEF equals
@@ -585,9 +683,9 @@ the committed one. The binding row supply_current holds at every corner
 on the extracted netlist. Every other row is a stretch row, which the run
 prints and which gates nothing. The table below gives each row's worst
 figure over the eight corners after extraction beside the worst figure
-on the schematic in run R2. The worst corner of every row is the same in
-both runs. The frequencies are given to three decimals, because two of
-them lie within 5 kHz of the 5 MHz of their rows.
+on the schematic in run R3. The worst corner of every row is the same in
+both runs. The frequencies are given to three decimals, as in the runs
+of sizing attempt F9 that section 10 gives.
 
 .. list-table::
    :header-rows: 1
@@ -595,103 +693,104 @@ them lie within 5 kHz of the 5 MHz of their rows.
 
    * - Row
      - Limit
-     - R2, schematic
-     - L1, extracted
+     - R3, schematic
+     - L2, extracted
      - Corner
      - Result after extraction
    * - dc_gain
      - at least 60 dB
-     - 66.45 dB
-     - 66.41 dB
+     - 64.77 dB
+     - 64.72 dB
      - ss_hot
      - met
    * - ugbw
      - at least 5 MHz
-     - 5.423 MHz
-     - 4.998 MHz
+     - 5.763 MHz
+     - 5.397 MHz
      - ss_hot
-     - missed
+     - met
    * - phase_margin
      - at least 55 deg
-     - 58.88 deg
-     - 55.69 deg
+     - 59.81 deg
+     - 57.16 deg
      - ss_hot
      - met
    * - supply_current (binding)
      - at most 100 uA
-     - 40.64 uA
-     - 40.64 uA
+     - 43.39 uA
+     - 43.39 uA
      - ff_hot
      - met
    * - psrr
      - at least 50 dB
-     - 68.79 dB
-     - 68.71 dB
+     - 67.23 dB
+     - 67.15 dB
      - ss_cold
      - met
    * - gain_cm_low
      - at least 60 dB
-     - 61.21 dB
-     - 61.20 dB
-     - ff_hot
+     - 60.46 dB
+     - 60.44 dB
+     - ss_hot
      - met
    * - gain_cm_high
      - at least 60 dB
-     - 67.25 dB
-     - 67.21 dB
+     - 65.52 dB
+     - 65.47 dB
      - ss_hot
      - met
    * - ugbw_cm_low
      - at least 5 MHz
-     - 5.320 MHz
-     - 4.907 MHz
+     - 5.664 MHz
+     - 5.309 MHz
      - ss_hot
-     - missed
+     - met
    * - ugbw_cm_high
      - at least 5 MHz
-     - 5.426 MHz
-     - 5.001 MHz
+     - 5.766 MHz
+     - 5.400 MHz
      - ss_hot
      - met
    * - psrr_cm_high
      - at least 50 dB
-     - 63.99 dB
-     - 63.86 dB
+     - 61.63 dB
+     - 61.49 dB
      - ss_cold
      - met
    * - offset, mean plus and minus three sigma
      - -6 to 6 mV
-     - -3.23 to 3.75 mV
-     - -4.44 to 4.69 mV
+     - -3.35 to 3.94 mV
+     - -3.22 to 3.27 mV
      - tt, 40 samples
      - met
    * - input_noise
      - at most 50 nV/rtHz
-     - 66.81 nV/rtHz
-     - 66.83 nV/rtHz
+     - 68.06 nV/rtHz
+     - 68.08 nV/rtHz
      - ss_hot
      - missed
    * - cmrr
      - at least 70 dB
-     - 98.10 dB
-     - 97.50 dB
+     - 93.02 dB
+     - 92.62 dB
      - ss_cold
      - met
    * - area
      - at most 5000 um2
      - not measured
-     - 19350.51 um2
+     - 19092.90 um2
      - bounding box
      - missed
 
-Four stretch rows are missed after extraction, ugbw, ugbw_cm_low,
-input_noise and area, and section 6.2 gives each with its cause. The
-other nine stretch rows are met at every corner where they run. On the
-schematic only input_noise was missed.
+Two stretch rows are missed after extraction, input_noise and area, and
+section 6.2 gives each with its cause. The other eleven stretch rows are
+met at every corner where they run. On the schematic only input_noise is
+missed. The least room is that of gain_cm_low, 0.44 dB at ss_hot after
+extraction.
 
 The offset row runs at tt alone, as the locked specification gives. The
-band of run L1, from -4.44 to 4.69 mV, gives a mean of 0.13 mV and a
-sigma of 1.52 mV, against 0.26 mV and 1.16 mV in run R2. The extracted
+band of run L2, from -3.22 to 3.27 mV, gives a mean of 0.02 mV and a
+sigma of 1.08 mV, against 0.29 mV and 1.21 mV in run R3. The extracted
 netlist holds the dummies that the schematic leaves out and lists its
 devices in another order, so the fixed seeds do not draw the same
 mismatch on the same devices, and the two bands are no like-for-like
@@ -701,8 +800,8 @@ comparison of the layout.
 -----------------------
 
 Every row at each corner is given below on the schematic and after
-extraction, each cell as the figure of run R2, a slash and the figure of
-run L1, both from the values file spec/values.csv of each run. The
+extraction, each cell as the figure of run R3, a slash and the figure of
+run L2, both from the values file spec/values.csv of each run. The
 corners are those of Lisma architecture, section 8.2. The table below
 gives the figures of the ac bench.
 
@@ -718,64 +817,64 @@ gives the figures of the ac bench.
      - PSRR (dB)
      - CMRR (dB)
    * - tt
-     - 68.52 / 68.51
-     - 6.584 / 6.086
-     - 60.70 / 57.43
-     - 39.43 / 39.43
-     - 71.16 / 71.14
-     - 107.20 / 107.01
+     - 67.23 / 67.23
+     - 7.046 / 6.604
+     - 61.75 / 58.97
+     - 42.07 / 42.07
+     - 69.77 / 69.76
+     - 104.77 / 104.67
    * - ss_hot
-     - 66.45 / 66.41
-     - 5.423 / 4.998
-     - 58.88 / 55.69
-     - 39.48 / 39.49
-     - 69.36 / 69.29
-     - 108.25 / 107.81
+     - 64.77 / 64.72
+     - 5.763 / 5.397
+     - 59.81 / 57.16
+     - 42.16 / 42.16
+     - 67.51 / 67.45
+     - 103.89 / 103.70
    * - ss_cold
-     - 68.59 / 68.55
-     - 7.458 / 6.887
-     - 60.03 / 57.23
-     - 37.99 / 37.99
-     - 68.79 / 68.71
-     - 98.10 / 97.50
+     - 67.32 / 67.27
+     - 7.943 / 7.443
+     - 61.06 / 58.69
+     - 40.51 / 40.51
+     - 67.23 / 67.15
+     - 93.02 / 92.62
    * - ff_cold
-     - 69.97 / 70.00
-     - 8.281 / 7.667
-     - 59.98 / 56.57
-     - 39.65 / 39.65
-     - 72.97 / 73.00
-     - 106.46 / 106.40
+     - 68.93 / 68.96
+     - 8.887 / 8.327
+     - 61.15 / 58.20
+     - 42.29 / 42.29
+     - 71.85 / 71.88
+     - 104.79 / 104.78
    * - ff_hot
-     - 67.37 / 67.39
-     - 5.769 / 5.338
-     - 60.79 / 57.27
-     - 40.64 / 40.64
-     - 71.97 / 71.99
-     - 113.89 / 112.75
+     - 65.99 / 66.02
+     - 6.161 / 5.774
+     - 61.84 / 58.86
+     - 43.39 / 43.39
+     - 70.45 / 70.48
+     - 118.04 / 116.77
    * - ff_hot_low
-     - 67.27 / 67.29
-     - 5.572 / 5.156
-     - 60.94 / 57.52
-     - 39.65 / 39.65
-     - 70.46 / 70.48
-     - 116.66 / 114.94
+     - 65.88 / 65.91
+     - 5.948 / 5.576
+     - 61.91 / 59.04
+     - 42.32 / 42.32
+     - 68.87 / 68.91
+     - 109.16 / 108.95
    * - ss_lowrc
-     - 68.12 / 68.08
-     - 6.643 / 6.127
-     - 59.58 / 56.35
-     - 39.90 / 39.90
-     - 71.51 / 71.45
-     - 105.14 / 104.93
+     - 66.72 / 66.68
+     - 7.097 / 6.646
+     - 60.64 / 57.89
+     - 42.58 / 42.58
+     - 70.04 / 69.98
+     - 102.42 / 102.27
    * - ff_highrc
-     - 68.79 / 68.82
-     - 6.491 / 6.016
-     - 62.01 / 58.72
-     - 38.90 / 38.90
-     - 70.52 / 70.55
-     - 111.25 / 110.61
+     - 67.61 / 67.64
+     - 6.958 / 6.528
+     - 63.02 / 60.22
+     - 41.49 / 41.49
+     - 69.20 / 69.23
+     - 109.57 / 109.15
 
 The icmr rows and the input noise at each corner are given below in the
-same form, run R2 before the slash and run L1 after it.
+same form, run R3 before the slash and run L2 after it.
 
 .. list-table::
    :header-rows: 1
@@ -789,77 +888,81 @@ same form, run R2 before the slash and run L1 after it.
      - PSRR at 0.45 V (dB)
      - Noise (nV/rtHz)
    * - tt
-     - 65.68 / 65.68
-     - 69.08 / 69.08
-     - 6.531 / 6.038
-     - 6.580 / 6.083
-     - 71.12 / 71.10
-     - 58.63 / 58.63
+     - 64.64 / 64.64
+     - 67.78 / 67.78
+     - 6.993 / 6.556
+     - 7.042 / 6.600
+     - 69.73 / 69.72
+     - 59.60 / 59.59
    * - ss_hot
-     - 61.52 / 61.51
-     - 67.25 / 67.21
-     - 5.320 / 4.907
-     - 5.426 / 5.001
-     - 69.31 / 69.25
-     - 66.81 / 66.83
+     - 60.46 / 60.44
+     - 65.52 / 65.47
+     - 5.664 / 5.309
+     - 5.766 / 5.400
+     - 67.46 / 67.39
+     - 68.06 / 68.08
    * - ss_cold
-     - 67.17 / 67.13
-     - 67.65 / 67.59
-     - 7.624 / 7.029
-     - 6.729 / 6.257
-     - 63.99 / 63.86
-     - 51.68 / 51.71
+     - 66.03 / 65.99
+     - 66.16 / 66.10
+     - 8.149 / 7.627
+     - 7.062 / 6.655
+     - 61.63 / 61.49
+     - 52.69 / 52.71
    * - ff_cold
-     - 67.91 / 67.93
-     - 70.46 / 70.49
-     - 8.244 / 7.633
-     - 8.274 / 7.662
-     - 72.94 / 72.97
-     - 49.29 / 49.25
+     - 67.00 / 67.02
+     - 69.41 / 69.44
+     - 8.849 / 8.293
+     - 8.880 / 8.321
+     - 71.81 / 71.85
+     - 50.15 / 50.11
    * - ff_hot
-     - 61.21 / 61.20
-     - 68.31 / 68.34
-     - 5.613 / 5.199
-     - 5.781 / 5.349
-     - 71.98 / 71.99
-     - 65.71 / 65.67
+     - 60.65 / 60.65
+     - 66.86 / 66.89
+     - 6.010 / 5.638
+     - 6.173 / 5.785
+     - 70.45 / 70.48
+     - 66.93 / 66.89
    * - ff_hot_low
-     - 61.23 / 61.21
-     - 68.18 / 68.21
-     - 5.433 / 5.032
-     - 5.577 / 5.162
-     - 70.42 / 70.45
-     - 66.55 / 66.51
+     - 60.64 / 60.65
+     - 66.72 / 66.75
+     - 5.815 / 5.456
+     - 5.953 / 5.580
+     - 68.83 / 68.86
+     - 67.77 / 67.74
    * - ss_lowrc
-     - 65.48 / 65.45
-     - 68.68 / 68.64
-     - 6.589 / 6.078
-     - 6.644 / 6.128
-     - 71.49 / 71.42
-     - 58.19 / 58.21
+     - 64.29 / 64.26
+     - 67.26 / 67.22
+     - 7.042 / 6.597
+     - 7.099 / 6.648
+     - 70.01 / 69.95
+     - 59.16 / 59.18
    * - ff_highrc
-     - 65.76 / 65.78
-     - 69.34 / 69.37
-     - 6.449 / 5.977
-     - 6.469 / 5.998
-     - 70.42 / 70.45
-     - 59.32 / 59.28
+     - 64.86 / 64.88
+     - 68.13 / 68.16
+     - 6.917 / 6.491
+     - 6.932 / 6.505
+     - 69.08 / 69.11
+     - 60.28 / 60.25
 
-The unity-gain frequency falls by 7.3 to 7.8 % from the schematic at
-every corner and at both edges of the window, 6.584 to 6.086 MHz at tt,
-and the phase margin falls by 2.80 to 3.52 deg. The DC gains, the supply
-rejections and the supply current move by less than 0.14 dB or 0.1 %, and
-so does the input noise. The common-mode rejection falls by at most
-1.72 dB, at ff_hot_low, and its least figure of 97.50 dB at ss_cold lies
-27.50 dB above the row.
+The unity-gain frequency falls by 5.8 to 6.4 % from the schematic at
+every corner and at both edges of the window, 7.046 to 6.604 MHz at tt,
+and the phase margin falls by 2.37 to 2.98 deg. On sizing attempt F9 the
+same falls were 7.3 to 7.8 % and 2.80 to 3.52 deg, from run R2 to run
+L1. The two falls are no like-for-like comparison, because the schematic
+of run R3 carries the drawn diffusion of the cascodes of section 3 and
+that of run R2 did not. The
+DC gains and the supply rejections move by less than 0.14 dB, and the
+supply current and the input noise by less than 0.1 %. The common-mode
+rejection falls by at most 1.27 dB, at ff_hot, and its least figure of
+92.62 dB at ss_cold lies 22.62 dB above the row.
 
 6.2 Missed stretch rows
 -----------------------
 
-The table below gives each stretch row that run L1 reports missed, with
-its figure, its corner, the next least figure where one corner alone
-misses, and the section that gives its cause. Each of them stands in
-signoff/pending as stretch:folded:ROW with the figure of run L1.
+The table below gives each stretch row that run L2 reports missed, with
+its figure, its corner, the other corners and the section that gives its
+cause. Each of them stands in signoff/pending as stretch:folded:ROW with
+the figure of run L2.
 
 .. list-table::
    :header-rows: 1
@@ -867,91 +970,31 @@ signoff/pending as stretch:folded:ROW with the figure of run L1.
 
    * - Row
      - Limit
-     - L1, extracted
+     - L2, extracted
      - Corner
      - Other corners
      - Cause
-   * - ugbw
-     - at least 5 MHz
-     - 4.998 MHz
-     - ss_hot
-     - met, least 5.156 MHz at ff_hot_low
-     - wiring, this section
-   * - ugbw_cm_low
-     - at least 5 MHz
-     - 4.907 MHz
-     - ss_hot
-     - met, least 5.032 MHz at ff_hot_low
-     - wiring, this section
    * - input_noise
      - at most 50 nV/rtHz
-     - 66.83 nV/rtHz
+     - 68.08 nV/rtHz
      - ss_hot
-     - missed at six more, met at ff_cold with 49.25 nV/rtHz
+     - missed at all seven, least 50.11 nV/rtHz at ff_cold
      - the sinks, section 11
    * - area
      - at most 5000 um2
-     - 19350.51 um2
+     - 19092.90 um2
      - bounding box
      - no corner
      - the sink row, section 4.4
 
-The unity-gain frequency at ss_hot misses ugbw by 2.4 kHz and ugbw_cm_low
-by 93 kHz, and ugbw_cm_high holds by 1.4 kHz. The cause is the wiring on
-the nodes of the signal path. In run E1 the fold nodes X1 and X2 and the
-nodes load_in and OUT each carry 74 to 107 fF of extracted capacitance,
-as section 6.4 gives, and most of it lies in the sinks' middle and output
-tracks, which run 228 to 249 um along the mirror row of mirror_n_cascode
-(section 4.2). The sum over the two cascode cells extracted alone gave
-85.5, 73.7, 92.5 and 66.2 fF on the same four nets (section 10), 76 to
-96 % of the sums on the block. Capacitance on X1 and X2 lowers the poles
-at the sources of the NMOS cascodes, and capacitance on load_in the pole
-of the load mirror. Those poles cost frequency and margin near the
-crossing, and the capacitance on OUT adds to the 2 pF load.
-
-The schematic had shown this. Run W3, with 30 fF to VSS on each of X1,
-X2 and load_in and 150 fF on OUT, took ugbw_cm_low at ss_hot to
-4.997 MHz, under the 5 MHz of the row, and run W5, with the two cells'
-own wiring on the four nets, left 80 kHz. The table below gives the
-three runs beside run L1 at ss_hot.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Row
-     - R2, schematic
-     - W3, schematic
-     - W5, schematic
-     - L1, extracted
-   * - ugbw (MHz)
-     - 5.423
-     - 5.09
-     - 5.18
-     - 4.998
-   * - ugbw_cm_low (MHz)
-     - 5.320
-     - 4.997
-     - 5.08
-     - 4.907
-   * - phase_margin (deg)
-     - 58.88
-     - 59.41
-     - 56.47
-     - 55.69
-
-Run W5 already takes 2.41 deg of the 3.19 deg that the phase margin loses
-at ss_hot after extraction, where run W3, whose capacitance is to VSS
-alone and weighs most on OUT, raises it. The tail carries the 12 uA that
-Lisma architecture, section 7.5, allows, and the pair's transconductance
-at 6 uA and 125 C sets the frequency with the 2 pF load. No attempt to
-recover either row after extraction has been run, so both stand in
-signoff/pending with the figures of run L1 and are not shown out of
-reach.
-
-The input noise moves by less than 0.1 % with the layout, and section 11
-gives its analysis with the three recorded attempts F3, F7 and F8. The
-area is missed because of the sink row, as section 4.4 gives.
+ugbw and ugbw_cm_low, which run L1 missed at ss_hot on sizing attempt F9
+with 4.998 and 4.907 MHz, are met in run L2 on F13 with 5.397 and
+5.309 MHz, so their rows have left signoff/pending. Section 10 gives the
+study E1 to E4 that led from the one to the other. The input noise moves
+by less than 0.1 % with the layout, and section 11 gives its analysis
+with the three recorded attempts F3, F7 and F8. On F13 it misses at every
+corner, where on F9 it was met at ff_cold. The area is missed because of
+the sink row, as section 4.4 gives.
 
 6.3 Loop gain against frequency
 -------------------------------
@@ -968,10 +1011,10 @@ mark each corner's unity crossing.
    :alt: Magnitude and phase of the loop gain of folded_amp at tt and ff_cold
    :width: 100%
 
-   Loop gain of the extracted folded_amp at tt and ff_cold in run B1.
+   Loop gain of the extracted folded_amp at tt and ff_cold in run B2.
 
-Run B1 is ``make bode BODE_CELL=folded_amp BODE_CONFIG=folded`` on commit
-671c083. It runs the bode bench of section 16 with ``signoff sim`` at
+Run B2 is ``make bode BODE_CELL=folded_amp BODE_CONFIG=folded`` on commit
+c95626b. It runs the bode bench of section 16 with ``signoff sim`` at
 each corner on the extracted netlist, which ``signoff sim`` extracts by
 itself, and doc/bode_plot.py draws the figure from the two files that the
 bench writes, as the datasheet Lisma miller_amp: two-stage Miller error
@@ -979,7 +1022,7 @@ amplifier, section 7.1, describes. An XML comment in the SVG names the
 script, the command and the commit of the run.
 
 The table below gives the three figures at both corners as the plot's
-legend prints them and as the ac bench prints them in run L1.
+legend prints them and as the ac bench prints them in run L2.
 
 .. list-table::
    :header-rows: 1
@@ -987,120 +1030,132 @@ legend prints them and as the ac bench prints them in run L1.
 
    * - Corner
      - Figure
-     - Plot, run B1
-     - ac bench, run L1
+     - Plot, run B2
+     - ac bench, run L2
    * - tt
      - DC loop gain
-     - 68.51 dB
-     - 68.51 dB
+     - 67.23 dB
+     - 67.23 dB
    * - tt
      - Unity-gain frequency
-     - 6.086 MHz
-     - 6.086 MHz
+     - 6.604 MHz
+     - 6.604 MHz
    * - tt
      - Phase margin
-     - 57.43 deg
-     - 57.43 deg
+     - 58.97 deg
+     - 58.97 deg
    * - ff_cold
      - DC loop gain
-     - 70.00 dB
-     - 70.00 dB
+     - 68.96 dB
+     - 68.96 dB
    * - ff_cold
      - Unity-gain frequency
-     - 7.667 MHz
-     - 7.667 MHz
+     - 8.327 MHz
+     - 8.327 MHz
    * - ff_cold
      - Phase margin
-     - 56.57 deg
-     - 56.57 deg
+     - 58.20 deg
+     - 58.20 deg
 
 The two readings agree to the digits given. The least phase margin after
-extraction falls at ss_hot, 55.69 deg in run L1, a corner that ``make
+extraction falls at ss_hot, 57.16 deg in run L2, a corner that ``make
 bode`` does not draw.
 
 6.4 Wiring per net
 ------------------
 
-Run E1 extracts folded_amp as ``signoff`` does and sums the capacitor
-lines of the extracted netlist for each net. The sum is a reading outside
-the project's checks, and it counts the capacitance to every other net,
-where the wiring reader checks/wiring.py counts the capacitance to VSS and
-VDD alone. The wiring reader does not read folded_amp yet, so its column
-below is not run yet, and its figures are to replace the sums of run E1
-as the wiring of record. The table below gives the sum for the nets of
-the signal path and the input pair, its share to VSS and to VDD, and the
-largest couplings to other nets.
+Run W6 is ``make wiring-read`` on commit 633a2f5. It extracts folded_amp
+as ``signoff`` does and runs the wiring reader, checks/wiring.py, on the
+nets of the signal path, tail and the input pair. The reader counts as
+wiring the capacitance of each net to VSS and to VDD, and it reports the
+capacitance to every other net apart, as coupling that it does not
+count. The folded configuration gives no net a limit, so the reader
+reports the nets and judges only the match of INP and INN. The table
+below gives its figures, and the last column adds the counted wiring
+and the coupling of each net.
 
 .. list-table::
    :header-rows: 1
-   :widths: 11 13 12 12 32 20
+   :widths: 12 15 13 13 22 25
 
    * - Net
-     - Sum, E1 (fF)
-     - To VSS, E1 (fF)
-     - To VDD, E1 (fF)
-     - Largest couplings, E1 (fF)
-     - Wiring reader (fF)
+     - Wiring (fF)
+     - To VSS (fF)
+     - To VDD (fF)
+     - To other nets, not counted (fF)
+     - Wiring and coupling (fF)
    * - X1
-     - 106.57
-     - 11.11
+     - 11.60
+     - 11.60
      - 0.00
-     - X2 25.64, nref 22.23, nref_middle 18.35
-     - not run yet
+     - 92.33
+     - 103.93
    * - X2
-     - 96.39
-     - 13.88
+     - 13.74
+     - 13.74
      - 0.00
-     - X1 25.64, nref 22.90, tail 11.01
-     - not run yet
+     - 81.96
+     - 95.70
    * - load_in
-     - 96.08
-     - 15.85
+     - 29.03
+     - 16.12
      - 12.91
-     - OUT 26.22, nref 20.96
-     - not run yet
+     - 65.27
+     - 94.30
    * - OUT
-     - 74.14
-     - 22.56
+     - 24.78
+     - 22.40
      - 2.38
-     - load_in 26.22, NCG 8.66, X2 6.58
-     - not run yet
+     - 48.83
+     - 73.61
+   * - tail
+     - 74.33
+     - 64.46
+     - 9.86
+     - 54.16
+     - 128.49
    * - INP
-     - 19.59
+     - 2.65
      - 2.65
      - 0.00
-     - tail 10.55, X1 4.91
-     - not run yet
+     - 16.94
+     - 19.59
    * - INN
-     - 19.77
+     - 2.69
      - 2.69
      - 0.00
-     - tail 11.19, X2 4.39
-     - not run yet
+     - 17.07
+     - 19.76
 
-X1 carries 10.18 fF more than X2. X1 couples 18.35 fF to nref_middle,
-the middle node of the sinks' reference, where X2 couples 0.90 fF. INP
-and INN differ by 0.18 fF in the sum and by 0.04 fF to VSS, and they
-couple 1.24 fF to each other.
+INP and INN differ by 0.04 fF against the reader's bar of 1.00 fF, and
+the reader ends in wiring PASS. The fold nodes, load_in and OUT carry
+74 to 104 fF with their coupling, most of it coupling, and each of them
+lands on a track of 224 to 245 um inside the sinks (section 4.2). X1
+carries 8.23 fF more than X2 with its coupling. The reader
+gives the coupling of each net as one sum, so this datasheet does not
+name the nets that X1 and X2 couple to on the layout of F13.
 
 7. Results at schematic level
 =============================
 
-Run R2, ``signoff run signoff/folded.toml -j 4`` on commit c0a4989, was
-made before the layout was drawn and ended in SIGNOFF OPEN. The binding
-row supply_current held on the schematic at the eight corners, and its
-item on the extracted netlist stood open in signoff/pending, because no
-layout existed. Run L1 closes that item, and the row has left the list.
-drc, lvs, pex and lef were not applicable in run R2, and the stretch row
-area was not measured.
+Run R3 simulates the schematic of commit 633a2f5 with ``signoff sim``,
+the ac, icmr and noise benches at the eight corners and the ac bench at
+tt over 40 fixed-seed mismatch samples. ``signoff sim`` is no sign-off,
+and each report of the run says so. drc, lvs, pex and lef do not run in
+it, and the stretch row area is not measured.
 
-Section 6 gives the worst figure of every row in run R2 beside that of
-run L1, and section 6.1 every figure of run R2 at each corner. On the
-schematic every stretch row but input_noise was met at every corner. The
-figures nearest their rows were ugbw_cm_low with 5.320 MHz and ugbw with
-5.423 MHz, both at ss_hot, and gain_cm_low with 61.21 dB at ff_hot. The
-input noise was met at ff_cold alone, with 49.29 nV/rtHz, and section 11
-gives its analysis.
+Section 6 gives the worst figure of every row in run R3 beside that of
+run L2, and section 6.1 every figure of run R3 at each corner. On the
+schematic every stretch row but input_noise is met at every corner. The
+figures nearest their rows are gain_cm_low with 60.46 dB and ugbw_cm_low
+with 5.664 MHz, both at ss_hot, and the binding row supply_current holds
+with 43.39 uA at ff_hot. The input noise is missed at every corner, with
+50.15 nV/rtHz at ff_cold at least, and section 11 gives its analysis.
+
+Run R2 on sizing attempt F9, ``signoff run signoff/folded.toml -j 4`` on
+commit c0a4989, was made before the layout was drawn and ended in
+SIGNOFF OPEN, with the binding row's item on the extracted netlist open
+in signoff/pending. Run L1 closed that item.
 
 8. Saturation margins
 =====================
@@ -1109,7 +1164,7 @@ The saturation bench prints the magnitude of vds less that of vdsat of
 each device of the signal path in the follower, with INP at 0.30 V and
 at 0.45 V. It reads device vectors that only the schematic netlist holds,
 so the margins are taken at schematic level and none is taken after
-extraction. The first table below gives the margins in mV of run S2 with
+extraction. The first table below gives the margins in mV of run S3 with
 INP at 0.30 V, where OUT leaves least room for M4 and M4C.
 
 .. list-table::
@@ -1126,106 +1181,106 @@ INP at 0.30 V, where OUT leaves least room for M4 and M4C.
      - ss_lowrc
      - ff_highrc
    * - M1
-     - 1060
-     - 871
-     - 1227
-     - 1187
-     - 831
-     - 834
-     - 1077
-     - 1044
+     - 1071
+     - 884
+     - 1235
+     - 1196
+     - 844
+     - 847
+     - 1088
+     - 1054
    * - M2
-     - 1066
-     - 877
-     - 1229
-     - 1194
-     - 842
-     - 841
-     - 1085
-     - 1048
+     - 1077
+     - 890
+     - 1237
+     - 1203
+     - 855
+     - 854
+     - 1095
+     - 1058
    * - M5
-     - 439
-     - 403
-     - 138
-     - 520
-     - 786
-     - 429
-     - 604
-     - 273
+     - 434
+     - 398
+     - 134
+     - 516
+     - 781
+     - 424
+     - 600
+     - 269
    * - M3
-     - 108
-     - 102
      - 99
-     - 115
-     - 119
-     - 114
-     - 104
-     - 111
-   * - M4
-     - 102
-     - 96
-     - 96
+     - 91
+     - 91
      - 108
-     - 108
-     - 108
-     - 96
      - 107
-   * - M3C
-     - 532
-     - 468
-     - 268
-     - 634
-     - 835
-     - 481
-     - 703
-     - 362
-   * - M4C
-     - 100
-     - 75
-     - 128
-     - 116
-     - 63
-     - 63
-     - 106
+     - 103
      - 95
+     - 102
+   * - M4
+     - 93
+     - 85
+     - 89
+     - 101
+     - 97
+     - 97
+     - 87
+     - 98
+   * - M3C
+     - 522
+     - 455
+     - 260
+     - 626
+     - 823
+     - 469
+     - 692
+     - 352
+   * - M4C
+     - 107
+     - 83
+     - 133
+     - 121
+     - 71
+     - 71
+     - 112
+     - 101
    * - M11
-     - 144
-     - 164
-     - 125
-     - 126
-     - 160
-     - 157
-     - 149
-     - 138
+     - 120
+     - 134
+     - 104
+     - 105
+     - 131
+     - 129
+     - 124
+     - 114
    * - M12
-     - 144
-     - 164
-     - 125
-     - 126
-     - 161
-     - 158
-     - 150
-     - 138
+     - 120
+     - 135
+     - 104
+     - 106
+     - 132
+     - 129
+     - 124
+     - 114
    * - M11C
-     - 683
-     - 472
-     - 848
-     - 829
-     - 458
-     - 461
-     - 686
-     - 680
+     - 702
+     - 497
+     - 864
+     - 845
+     - 482
+     - 486
+     - 706
+     - 700
    * - M12C
-     - 1120
-     - 870
-     - 991
-     - 1354
-     - 1240
-     - 885
-     - 1291
-     - 951
+     - 1123
+     - 874
+     - 993
+     - 1356
+     - 1244
+     - 889
+     - 1293
+     - 953
 
-The second table gives the margins in mV of run S2 with INP at 0.45 V,
+The second table gives the margins in mV of run S3 with INP at 0.45 V,
 where the tail has least headroom.
 
 .. list-table::
@@ -1242,119 +1297,127 @@ where the tail has least headroom.
      - ss_lowrc
      - ff_highrc
    * - M1
-     - 1210
-     - 1021
-     - 1377
-     - 1337
-     - 981
-     - 984
-     - 1227
-     - 1194
+     - 1221
+     - 1034
+     - 1386
+     - 1346
+     - 994
+     - 997
+     - 1237
+     - 1204
    * - M2
-     - 1214
-     - 1024
-     - 1377
-     - 1342
-     - 989
-     - 988
-     - 1232
-     - 1195
+     - 1224
+     - 1037
+     - 1385
+     - 1350
+     - 1002
+     - 1001
+     - 1243
+     - 1206
    * - M5
-     - 289
-     - 254
-     - -5
-     - 371
-     - 637
-     - 280
-     - 455
-     - 124
+     - 285
+     - 249
+     - -7.6
+     - 367
+     - 632
+     - 275
+     - 450
+     - 120
    * - M3
+     - 98
+     - 90
+     - 85
+     - 107
      - 107
      - 102
-     - 93
-     - 115
-     - 118
-     - 114
-     - 104
-     - 110
+     - 95
+     - 102
    * - M4
-     - 104
-     - 98
-     - 93
-     - 110
-     - 111
-     - 110
-     - 98
-     - 109
+     - 95
+     - 87
+     - 86
+     - 103
+     - 99
+     - 99
+     - 89
+     - 100
    * - M3C
-     - 532
-     - 467
-     - 260
-     - 634
-     - 834
-     - 480
-     - 702
-     - 361
+     - 521
+     - 455
+     - 251
+     - 625
+     - 822
+     - 469
+     - 692
+     - 351
    * - M4C
-     - 248
-     - 223
-     - 281
-     - 264
-     - 210
-     - 211
-     - 254
-     - 243
+     - 255
+     - 231
+     - 286
+     - 269
+     - 218
+     - 219
+     - 260
+     - 250
    * - M11
-     - 142
-     - 162
-     - 105
-     - 125
-     - 159
-     - 155
-     - 148
-     - 135
+     - 118
+     - 132
+     - 83
+     - 104
+     - 130
+     - 127
+     - 123
+     - 111
    * - M12
-     - 143
-     - 162
-     - 105
-     - 125
-     - 160
-     - 156
-     - 148
-     - 135
+     - 118
+     - 132
+     - 83
+     - 104
+     - 131
+     - 127
+     - 123
+     - 112
    * - M11C
-     - 684
-     - 474
-     - 864
-     - 830
-     - 459
-     - 463
-     - 687
-     - 682
+     - 704
+     - 499
+     - 880
+     - 846
+     - 484
+     - 487
+     - 707
+     - 702
    * - M12C
-     - 970
-     - 721
-     - 843
-     - 1204
-     - 1090
-     - 736
-     - 1141
-     - 801
+     - 973
+     - 725
+     - 845
+     - 1206
+     - 1094
+     - 740
+     - 1143
+     - 804
 
-Every margin is positive except that of the tail M5 at ss_cold with INP at
-0.45 V, which is -5 mV. There run S2 puts tail at 1.563 V, so the pair
-needs 1.113 V from source to gate and leaves M5 57 mV from source to
-drain, and the tail delivers 9.60 uA of its 12 uA. That is under the
-saturation voltage of any size of M5, because the pair is in weak
-inversion there and its source-gate voltage falls little with its current.
-Attempt F11 drew the PMOS bias mirror twice as wide and turned the margin
-to 5 mV with 56 mV across M5 and 9.93 uA in the tail, so it bought no real
-margin and was not taken. The upper edge of the window is set by this
-headroom, as the Lisma architecture, section 7.1, gives. The rows at that
-point still hold, with ugbw_cm_high at 6.73 MHz and psrr_cm_high at 63.99
-dB at ss_cold in run R2. The least margin of the NMOS cascodes is that
-of M4C at ff_hot with INP at 0.30 V, 63 mV, and the least of the sinks
-are those of M3 and M4 at ss_cold with INP at 0.45 V, 93 mV each.
+Every margin is positive except that of the tail M5 at ss_cold with INP
+at 0.45 V, which is -7.6 mV. There VDD is 1.62 V and run S3 puts tail at
+1.5655 V, so the pair needs 1.1155 V from source to gate and leaves M5
+54.5 mV from source to drain, and the tail delivers 10.22 uA of its
+13 uA. That is under the saturation voltage of any size of M5, because
+the pair is in weak inversion there and its source-gate voltage falls
+little with its current. On sizing attempt F9 the same margin was -5 mV
+in run S2, with 9.60 uA of a 12 uA tail, and attempt F11 on F9 drew the
+PMOS bias mirror twice as wide and turned it to 5 mV with 56 mV across
+M5 and 9.93 uA in the tail, so it bought no real margin and was not
+taken. The larger tail of F13 needs a little more headroom than F9's,
+which deepens the margin, as the study's run E4 gave beforehand. The
+upper edge of the window is set by this headroom, as the Lisma
+architecture, section 7.1, gives. The rows at that point still hold,
+with ugbw_cm_high at 7.062 MHz and psrr_cm_high at 61.63 dB at ss_cold
+in run R3, and 6.655 MHz and 61.49 dB after extraction in run L2.
+
+The least margin of the NMOS cascodes is that of M4C at ff_hot with INP
+at 0.30 V, 71 mV. The least of the sinks is that of M4 at ss_hot with
+INP at 0.30 V, 85 mV, and M3 and M4 keep 85 and 86 mV at ss_cold with
+INP at 0.45 V. The least of the PMOS load is that of M11 and M12 at
+ss_cold with INP at 0.45 V, 83 mV each.
 
 9. Start-up
 ===========
