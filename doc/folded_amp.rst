@@ -1406,8 +1406,8 @@ little with its current. On sizing attempt F9 the same margin was -5 mV
 in run S2, with 9.60 uA of a 12 uA tail, and attempt F11 on F9 drew the
 PMOS bias mirror twice as wide and turned it to 5 mV with 56 mV across
 M5 and 9.93 uA in the tail, so it bought no real margin and was not
-taken. The larger tail of F13 needs a little more headroom than F9's,
-which deepens the margin, as the study's run E4 gave beforehand. The
+taken. In run S3 tail sits about 2.5 mV higher than the 1.563 V of run S2,
+and run E4 of the study had given the same -7.6 mV beforehand. The
 upper edge of the window is set by this headroom, as the Lisma
 architecture, section 7.1, gives. The rows at that point still hold,
 with ugbw_cm_high at 7.062 MHz and psrr_cm_high at 61.63 dB at ss_cold
@@ -1425,7 +1425,7 @@ ss_cold with INP at 0.45 V, 83 mV each.
 The startup bench ramps VDD from 0 V to the corner's supply in 10 us with
 INP at 0.40 V, the follower closed and 5 uA into IBIAS, and reads OUT and
 the cascode gates at 50 us. It also prints the DC operating point at the
-full supply. The table below gives both for run U2.
+full supply. The table below gives both for run U3.
 
 .. list-table::
    :header-rows: 1
@@ -1462,130 +1462,106 @@ full supply. The table below gives both for run U2.
 
 Both cascode gates come up from their feeds to their DC values at the
 three corners, and OUT follows INP, so the cell needs no start-up device.
+NCG and PCG equal those of run U2 on sizing attempt F9 to the four
+decimals given, because F13 changes neither bias stack nor its feed.
 
-10. Phase margin and wiring
-===========================
+10. Unity-gain frequency and wiring
+===================================
 
 The nets X1, X2, load_in and OUT carry the high impedances of the signal
-path. Runs W3 and W4 add capacitance to VSS on them in a copy of the
-netlist. W3 puts 30 fF on each of X1, X2 and load_in and 150 fF on OUT,
-and W4 puts 20 fF on each of the first three and 60 fF on OUT. The table
-below gives the rows that move, at ss_hot, where the unity-gain frequency
-is least, and at ff_cold, where it is greatest. The figure of W3 for
-ugbw_cm_low at ss_hot is given to three decimals, because it lies within
-5 kHz of the limit.
+path. Capacitance on X1 and X2 lowers the poles at the sources of the
+NMOS cascodes, and capacitance on load_in the pole of the load mirror.
+Those poles cost frequency and margin near the crossing, and the
+capacitance on OUT adds to the 2 pF load. Runs W3 to W5 on the schematic
+of sizing attempt F9 had shown before the layout that such wiring costs
+the frequency at ss_hot most.
+
+Run L1 on F9 then met every row on the schematic but missed ugbw and
+ugbw_cm_low after extraction at ss_hot, with 4.998 and 4.907 MHz against
+5.423 and 5.320 MHz on the schematic in run R2. The per-net capacitor
+sums of its extracted netlist, counted to every other net, were 107 fF on
+X1, 96 fF on X2, 96 fF on load_in and 74 fF on OUT. The study E1 to E4
+put those sums on the schematic as capacitors to VSS, in the way of
+``make wiring``, and moved the sizes. The table below gives its figures,
+each the least over the corners that the run simulated, with the corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 7 29 12 12 12 12 16
 
-   * - Row
-     - R2, ss_hot
-     - W3, ss_hot
-     - W4, ss_hot
-     - R2, ff_cold
-     - W3, ff_cold
-     - W4, ff_cold
-   * - ugbw (MHz)
-     - 5.42
-     - 5.09
-     - 5.27
-     - 8.28
-     - 7.76
-     - 8.05
-   * - ugbw_cm_low (MHz)
-     - 5.32
-     - 4.997
-     - 5.18
-     - 8.24
-     - 7.73
-     - 8.01
-   * - ugbw_cm_high (MHz)
-     - 5.43
-     - 5.09
-     - 5.28
-     - 8.27
-     - 7.75
-     - 8.04
-   * - phase_margin (deg)
-     - 58.88
-     - 59.41
-     - 58.80
-     - 59.98
-     - 60.46
-     - 59.86
+   * - Run
+     - Change from F9
+     - ugbw (MHz)
+     - ugbw_cm_low (MHz)
+     - Least PM (deg)
+     - gain_cm_low (dB)
+     - Corners
+   * - E1
+     - none, the sizes of F9 as drawn
+     - 5.149, ss_hot
+     - 5.054, ss_hot
+     - 56.15, ss_hot
+     - 61.52, ss_hot
+     - ss_hot
+   * - E2
+     - tail 13 uA with M5 104/1 in 13, sinks 280/4 in 28 at 10.5 uA,
+       M3C and M4C 140/1 in 28
+     - 5.529, ss_hot
+     - 5.418, ss_hot
+     - 57.04, ss_hot
+     - 60.65, ff_hot_low
+     - eight
+   * - E3
+     - tail 13 uA alone, cascodes at 2.5 uA
+     - 5.382, ss_hot
+     - 5.275, ss_hot
+     - 51.61, ss_hot
+     - 62.15, ss_hot
+     - ss_hot
+   * - E4
+     - tail 13 uA with M5 104/1 in 13, MNR 70/4 in 7 and MNRC 35/1 in
+       7, sinks 10.29 uA at the same sizes, cascodes 3.79 uA
+     - 5.555, ss_hot
+     - 5.464, ss_hot
+     - 57.54, ss_hot
+     - 60.46, ss_hot
+     - eight
 
-The unity-gain frequency at ss_hot is the row with least room. With the
-wiring of W3 the frequency at VCM 0.30 V falls to 4.997 MHz, under the 5
-MHz of the row, and with that of W4 it holds at 5.18 MHz. The layout was
-therefore to keep its wiring to VSS and VDD near that of W4, with OUT
-near 60 fF. In run E1 OUT carries 24.94 fF to VSS and VDD and each fold
-node 11 to 14 fF, but the sums over every net lie between 74 and 107 fF,
-as section 6.4 gives. Lisma architecture, section 7.5, lets the tail grow to
-12 uA, which it now carries, and the pair's transconductance at 6 uA and
-125 C sets the frequency with the 2 pF load.
-The phase margin changes by less than 1 deg with either wiring. At
-ff_hot_low the frequencies at VCM 0.30 V are 5.10 MHz in W3 and 5.29 MHz
-in W4.
+E1 reads 5.149 and 5.054 MHz where run L1 gave 4.998 and 4.907 MHz, so
+capacitors to VSS of the summed size read the frequency about 3 % high
+against extraction. E3 raises the tail alone, so each cascode carries
+2.5 uA and the phase margin falls to 51.61 deg, under the 55 deg of the
+row. E2 keeps the cascodes' current by widening the sinks with the tail,
+and it gives 65.30 dB of DC gain at ss_hot and 43.81 uA at ff_hot, but
+the sink row would grow by 9 fingers, about 39 um. E4 raises the sinks'
+current at their sizes by drawing the reference one finger shorter, so
+the sinks carry 24/7 times its 3 uA. It adds 8 % of tail current and
+14 % of sink current, keeps gain_cm_low above 60 dB, gives 64.77 dB of
+DC gain at ss_hot and 43.39 uA at ff_hot, and its sink row is one
+reference finger shorter than F9's. E4 is sizing attempt F13, the sizes
+of section 3. Run E4 also gave the tail's margin of -7.6 mV at ss_cold
+with INP at 0.45 V that section 8 gives.
 
-The primitive cells bring wiring of their own. Summing the extracted
-capacitors of each net of mirror_n_cascode and mirror_p_cascode, from
-``signoff extract signoff/primitives.toml mirror_n_cascode
-mirror_p_cascode`` on commit ba6708c, gives 85.5 fF on X1 and 73.7 fF on
-X2, the middle nodes of mirror_n_cascode, 92.5 fF on load_in (70.0 fF on
-OUT1 and 22.5 fF on the PMOS cell's IN) and 66.2 fF on OUT (58.9 fF and
-7.3 fF). That sum is a reading outside the project's checks, and it
-counts coupling to every net, not only to VSS and VDD. Run W5 put those
-figures on the four nets in a copy of the netlist, as runs W3 and W4 do,
-and ran the ac and icmr benches at ss_hot and ff_cold on commit d145de5,
-whose schematic is that of run R2. The table below gives its figures.
+After extraction run L2 gives 5.397 and 5.309 MHz at ss_hot, 2.9 % under
+the 5.555 and 5.464 MHz of run E4, as E1 had read F9 3 % high, 57.16 deg
+of phase margin against 57.54 deg, and 60.44 dB of gain_cm_low against
+60.46 dB. Section 6.4 gives the wiring per net of F13 in run W6, where
+the fold nodes, load_in and OUT carry 74 to 104 fF with their coupling,
+close to the sums of run L1 on F9.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Row
-     - R2, ss_hot
-     - W5, ss_hot
-     - R2, ff_cold
-     - W5, ff_cold
-   * - ugbw (MHz)
-     - 5.42
-     - 5.18
-     - 8.28
-     - 7.90
-   * - ugbw_cm_low (MHz)
-     - 5.32
-     - 5.08
-     - 8.24
-     - 7.87
-   * - phase_margin (deg)
-     - 58.88
-     - 56.47
-     - 59.98
-     - 57.40
-   * - gain_cm_low (dB)
-     - 61.52
-     - 61.52
-     - 67.91
-     - 67.91
-
-The two cascode cells alone therefore leave 80 kHz of room on
-ugbw_cm_low at ss_hot and 1.5 deg on the phase margin, before the
-block's own routing adds to them. After extraction run L1 gives
-4.907 MHz and 55.69 deg there, as section 6.2 gives. mirror_n_cascode is
-299.44 um long, and its middle and output tracks run 228 to 249 um of
-that length, so shorter tracks need either shorter sinks, which cost gain
-at the window's lower edge (sizing attempts F1 and F8), or a sink row
-folded in two, which the cascode form does not draw yet.
+The gain at VCM 0.30 V pays for the frequency. Each pair device carries
+6.5 uA against the sinks' 10.29 uA, a ratio of 0.63 against F9's 0.67,
+and gain_cm_low at ss_hot falls from 61.51 dB in run L1 to 60.44 dB in
+run L2. Section 12 gives why that ratio sets the gain.
 
 11. Noise
 =========
 
-The stretch row input_noise is missed at seven corners, with 49.29 to
-66.81 nV/rtHz in run R2. Run N2 gives each device's share at 10 kHz,
-referred to INP. The table below gives them at ss_hot, where the noise
-is greatest, and at tt, for one device of each symmetric pair.
+The stretch row input_noise is missed at every corner, with 50.15 to
+68.06 nV/rtHz in run R3 and 50.11 to 68.08 nV/rtHz after extraction in
+run L2. Run N3 gives each device's share at 10 kHz, referred to INP. The
+table below gives them at ss_hot, where the noise is greatest, and at tt,
+for one device of each symmetric pair.
 
 .. list-table::
    :header-rows: 1
@@ -1597,35 +1573,40 @@ is greatest, and at tt, for one device of each symmetric pair.
      - Flicker, tt
      - Thermal, tt
    * - M1 (and M2)
-     - 17.52 nV/rtHz
-     - 13.31 nV/rtHz
-     - 16.25 nV/rtHz
-     - 10.29 nV/rtHz
+     - 17.44 nV/rtHz
+     - 12.91 nV/rtHz
+     - 16.10 nV/rtHz
+     - 9.98 nV/rtHz
    * - M3 (and M4)
-     - 25.30 nV/rtHz
-     - 27.55 nV/rtHz
-     - 24.30 nV/rtHz
-     - 22.45 nV/rtHz
+     - 26.34 nV/rtHz
+     - 27.52 nV/rtHz
+     - 25.22 nV/rtHz
+     - 22.31 nV/rtHz
    * - M11 (and M12)
-     - 15.69 nV/rtHz
-     - 10.24 nV/rtHz
-     - 13.82 nV/rtHz
-     - 8.13 nV/rtHz
+     - 16.96 nV/rtHz
+     - 10.47 nV/rtHz
+     - 14.77 nV/rtHz
+     - 8.24 nV/rtHz
 
-At ss_hot the channel thermal noise of the six devices alone comes to 45.6
-nV/rtHz, and the flicker noise of the pair alone to 24.8 nV/rtHz, which
-together already pass 50 nV/rtHz. The sinks give most of it. They work in
-weak inversion so that M4 and M4C both stay saturated in the 0.30 V that
-OUT leaves at VCM 0.30 V, and there their gm of about 1/(n UT) per unit of
-current is greatest, so their thermal noise is greatest too. Sinks in
-moderate inversion have less gm but less gate area, and attempt F8 gave
-80.26 nV/rtHz with them, with the NCG stack of F9 unchanged, and lost the
-gain at the window's lower edge. The three recorded attempts for this row
-are F3, F7 and F8 of section 12. F7 gave the least noise, 61.38 nV/rtHz at
-ss_hot, with sinks of 8 uA, and lost 8 deg of phase margin. After
-extraction run L1 gives 49.25 to 66.83 nV/rtHz, within 0.1 % of run R2
-at every corner, and the row stands in signoff/pending with the figure of
-run L1.
+At ss_hot the channel thermal noise of the six devices alone comes to
+45.4 nV/rtHz, and the flicker noise of the pair alone to 24.7 nV/rtHz,
+which together already pass 50 nV/rtHz. The sinks give most of it. They
+work in weak inversion so that M4 and M4C both stay saturated in the
+0.30 V that OUT leaves at VCM 0.30 V, and there their gm of about
+1/(n UT) per unit of current is greatest, so their thermal noise is
+greatest too. Sinks in moderate inversion have less gm but less gate
+area, and attempt F8 on sizing attempt F9 gave 80.26 nV/rtHz with them,
+with the NCG stack of F9 unchanged, and lost the gain at the window's
+lower edge. The three recorded attempts for this row are F3, F7 and F8 of
+section 12. F7 gave the least noise, 61.38 nV/rtHz at ss_hot, with sinks
+of 8 uA, and lost 8 deg of phase margin.
+
+Sizing attempt F13 raises the sinks' current to 10.29 uA. The noise at
+ss_hot rises from 66.81 nV/rtHz in run R2 on F9 to 68.06 nV/rtHz in run
+R3, and at ff_cold, where F9 met the row with 49.29 nV/rtHz, F13 gives
+50.15 nV/rtHz. After extraction run L2 stays within 0.1 % of run R3 at
+every corner, and the row stands in signoff/pending with the figure of
+run L2.
 
 12. Sizing attempts
 ===================
@@ -1714,14 +1695,15 @@ corner of each.
      - 80.26, ss_hot
      - M4C at -9 mV at ff_hot_low
    * - F9
-     - the sizes of section 3 in fingers of 16 um and 8 um, MNR 80/4 in
-       5, M3 and M4 240/4 in 15, MNS 32/4 in 2, MNRC 40/1 in 5, M3C, M4C
-       and MNSC 120/1 in 15
+     - tail 12 uA with M5 96/1, sinks of 9 uA, the other sizes of
+       section 3, in fingers of 16 um and 8 um, MNR 80/4 in 5, M3 and M4
+       240/4 in 15, MNS 32/4 in 2, MNRC 40/1 in 5, M3C, M4C and MNSC
+       120/1 in 15
      - 61.79, ff_hot
      - 5.29, ss_hot
      - 58.09, ss_hot
      - 66.83, ss_hot
-     - adopted
+     - adopted, then replaced by F13
    * - F10
      - F9 with cascodes, MNRC and MNSC 1.5 um long
      - 62.98, ff_hot
@@ -1744,9 +1726,18 @@ corner of each.
      - 60.38, ss_hot
      - 70.76, ss_hot
      - not taken
+   * - F13
+     - F9 as drawn in 10 um fingers with tail 13 uA, M5 104/1 in 13,
+       MNR 70/4 in 7 and MNRC 35/1 in 7, the sizes of section 3, run E4
+       with the wiring capacitors of section 10
+     - 60.46, ss_hot
+     - 5.46, ss_hot
+     - 57.54, ss_hot
+     - 68.06, ss_hot
+     - adopted
 
-The tail of 12 uA raises the pair's gm, which the unity-gain frequency at
-ss_hot needs. The gain at VCM 0.30 V is set by the 0.30 V that OUT leaves
+The tail of 12 uA from F2 on raises the pair's gm, which the unity-gain
+frequency at ss_hot needs. The gain at VCM 0.30 V is set by the 0.30 V that OUT leaves
 for M4 and M4C at 125 C. Both devices are in weak inversion, where the
 output conductance grows as the drain voltage nears a few thermal
 voltages, so the gain follows the ratio of the pair's current to the
@@ -1758,10 +1749,20 @@ raise the gain further but take the margin under 55 deg. The load of
 noise and offset than F12's 8/1. The attempts F1 to F8 screened sizes on
 fewer corners than run R2, as section 5 gives.
 
+F13 raises the tail to 13 uA and the sinks to 10.29 uA for the
+unity-gain frequency after extraction, as section 10 gives. Its ratio of
+the pair's current to the sink's, 6.5 uA to 10.29 uA or 0.63, lies
+between those of F4 and F9, and gain_cm_low keeps 0.46 dB above the row
+at ss_hot in run E4. The figures of F13 in the table are those of run E4,
+which carries the wiring capacitors of section 10 that F1 to F12 lack, so
+its frequency and margin are no like-for-like comparison with theirs.
+
 F9's sizes were drawn again in 10 um fingers at commit abbefeb, with MNS
 at 30/4, because 16 um fingers put the mirror row of mirror_n_cascode past
 the kit's latch-up distance of 15 um from a tap, rules LU.2 and LU.3, and
-runs R2 and on were made on that schematic.
+runs R2 to W5 and L1 were made on that schematic. F13 keeps those
+fingers, and runs R3, S3, U3 and N3 were made on its schematic of commit
+633a2f5.
 
 13. Rust netlist against the xschem netlist
 ===========================================
@@ -1770,13 +1771,20 @@ The generator writes the amplifier's netlist,
 build/spice/folded_amp.spice, as one subcircuit for each primitive cell
 and one for the block, with every dummy device that the layout draws.
 The xschem netlist, build/xschem/folded_amp.spice, is netlisted from
-xschem/folded_amp.sch, which holds no dummies. The comparison of Lisma
-architecture, section 9.2, runs the ac bench on each netlist at tt,
-ss_hot and ff_cold without mismatch, so the compared offset is the
-systematic one, and then runs netgen on the flattened Rust netlist
-against the xschem netlist, after the shorted dummies are dropped. The
-table below gives the tolerance of each figure, the same as for
-miller_amp. A relative tolerance is taken of the xschem figure.
+xschem/folded_amp.sch, which holds the 23 devices of section 3 and no
+dummies. ``make compare`` runs checks/compare.py on both amplifiers, and
+``make compare COMPARE_CELLS=folded_amp`` on folded_amp alone. The check
+proves the two netlists to be the same amplifier in the two ways of the
+datasheet Lisma miller_amp: two-stage Miller error amplifier, section 12.
+
+First, the ac bench runs on each netlist through ``signoff sim
+signoff/folded.toml ac --schematic --samples 0``, with the netlist's
+folder given as netlist_folder, at tt, ss_hot and ff_cold. The runs have
+no mismatch, because the Rust netlist holds dummies that the xschem
+netlist lacks, and fixed seeds would then draw mismatch on different
+devices. The compared offset is therefore the systematic one. The table
+below gives the tolerance of each figure, the same as for miller_amp. A
+relative tolerance is taken of the xschem figure.
 
 .. list-table::
    :header-rows: 1
@@ -1804,10 +1812,16 @@ miller_amp. A relative tolerance is taken of the xschem figure.
      - psrr_db
      - 0.5 dB
 
-``make compare`` on commit 153f144 compares miller_amp alone, so the
-comparison of folded_amp is not run yet. The table below holds its
-figures, each netlist's figure at each corner, and every cell whose run
-has not been made reads not run yet.
+Second, the Rust netlist is flattened, and every MOS whose drain, gate
+and source share one net is dropped. netgen with the kit's setup must
+then match the flat netlist to the xschem netlist uniquely, without
+property, pin or port errors.
+
+Run C1, ``make compare COMPARE_CELLS=folded_amp`` on commit 633a2f5,
+gives the figures below, each netlist's figure at each corner. Every
+difference lies inside its tolerance, and the largest is 0.057 % of the
+unity-gain frequency at ss_hot. The xschem figures equal those of run R3
+at the same corners, which simulates the same schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1821,115 +1835,131 @@ has not been made reads not run yet.
      - Tolerance
    * - gain_db
      - tt
-     - not run yet
-     - not run yet
-     - not run yet
+     - 67.23610 dB
+     - 67.23450 dB
+     - 0.00160 dB
      - 0.1 dB
    * - gain_db
      - ss_hot
-     - not run yet
-     - not run yet
-     - not run yet
+     - 64.76900 dB
+     - 64.76730 dB
+     - 0.00170 dB
      - 0.1 dB
    * - gain_db
      - ff_cold
-     - not run yet
-     - not run yet
-     - not run yet
+     - 68.93290 dB
+     - 68.93100 dB
+     - 0.00190 dB
      - 0.1 dB
    * - ugbw_mhz
      - tt
-     - not run yet
-     - not run yet
-     - not run yet
+     - 7.04304 MHz
+     - 7.04615 MHz
+     - 0.04414 %
      - 1 %
    * - ugbw_mhz
      - ss_hot
-     - not run yet
-     - not run yet
-     - not run yet
+     - 5.75948 MHz
+     - 5.76277 MHz
+     - 0.05709 %
      - 1 %
    * - ugbw_mhz
      - ff_cold
-     - not run yet
-     - not run yet
-     - not run yet
+     - 8.88468 MHz
+     - 8.88717 MHz
+     - 0.02802 %
      - 1 %
    * - pm_deg
      - tt
-     - not run yet
-     - not run yet
-     - not run yet
+     - 61.71870 deg
+     - 61.74670 deg
+     - 0.02800 deg
      - 0.5 deg
    * - pm_deg
      - ss_hot
-     - not run yet
-     - not run yet
-     - not run yet
+     - 59.77760 deg
+     - 59.80600 deg
+     - 0.02840 deg
      - 0.5 deg
    * - pm_deg
      - ff_cold
-     - not run yet
-     - not run yet
-     - not run yet
+     - 61.11930 deg
+     - 61.14800 deg
+     - 0.02870 deg
      - 0.5 deg
    * - idd_ua
      - tt
-     - not run yet
-     - not run yet
-     - not run yet
+     - 42.07190 uA
+     - 42.07070 uA
+     - 0.00285 %
      - 1 %
    * - idd_ua
      - ss_hot
-     - not run yet
-     - not run yet
-     - not run yet
+     - 42.15980 uA
+     - 42.15830 uA
+     - 0.00356 %
      - 1 %
    * - idd_ua
      - ff_cold
-     - not run yet
-     - not run yet
-     - not run yet
+     - 42.28690 uA
+     - 42.28520 uA
+     - 0.00402 %
      - 1 %
    * - offset_mv
      - tt
-     - not run yet
-     - not run yet
-     - not run yet
+     - 0.11938 mV
+     - 0.11936 mV
+     - 0.00002 mV
      - 0.05 mV
    * - offset_mv
      - ss_hot
-     - not run yet
-     - not run yet
-     - not run yet
+     - 0.13416 mV
+     - 0.13443 mV
+     - 0.00027 mV
      - 0.05 mV
    * - offset_mv
      - ff_cold
-     - not run yet
-     - not run yet
-     - not run yet
+     - 0.12362 mV
+     - 0.12362 mV
+     - 0.00001 mV
      - 0.05 mV
    * - psrr_db
      - tt
-     - not run yet
-     - not run yet
-     - not run yet
+     - 69.77370 dB
+     - 69.77170 dB
+     - 0.00200 dB
      - 0.5 dB
    * - psrr_db
      - ss_hot
-     - not run yet
-     - not run yet
-     - not run yet
+     - 67.51090 dB
+     - 67.50970 dB
+     - 0.00120 dB
      - 0.5 dB
    * - psrr_db
      - ff_cold
-     - not run yet
-     - not run yet
-     - not run yet
+     - 71.84910 dB
+     - 71.84680 dB
+     - 0.00230 dB
      - 0.5 dB
 
-The count of devices that the flat Rust netlist keeps and drops, and
-netgen's result on the two netlists, are not run yet either.
+In run C1 the flat Rust netlist keeps 23 devices and drops 16 shorted
+ones, and netgen reports that the circuits match uniquely. The check
+prints figures PASS, netgen PASS and compare PASS.
+
+The generator writes the drain and source areas and perimeters of each
+device as numbers from the drawn diffusion, and xschem writes the kit's
+formula unless the schematic gives them. The formula takes two fingers
+to share each drain, but the split cascode row of mirror_n_cascode gives
+every finger of M3C, M4C and MNRC a drain of its own, so their drawn
+drain areas are about twice the formula's, and the diode MNSC has its
+drain and source counts the other way round from the formula's.
+Without the schematic's figures, ``make compare`` on folded_amp found
+the unity-gain frequencies of the two netlists 1.1 to 1.3 % apart at tt
+and ss_hot, against the tolerance of 1 %. Commit 633a2f5 therefore gives
+the schematic's M3C, M4C, MNRC and MNSC the drawn ad, as, pd and ps of
+section 3. LVS compares no diffusion figures, and the extracted netlist
+reads the layout, so the change moves no figure of run L2. It moves the
+schematic's figures, and the runs R3, S3, U3 and N3 were made on it.
 
 14. Planted faults
 ==================
@@ -1938,7 +1968,7 @@ Lisma architecture, section 8.5, gives the folded amplifier two faults
 of its own, each of which must turn a passing check into a failing one,
 and the guard-ring check judges the cell as it judges every other MOS
 cell. The table below names each fault with the check that it must fail
-and its result. signoff/folded.toml on commit 153f144 holds no fault
+and its result. signoff/folded.toml on commit 633a2f5 holds no fault
 entry, so neither folded fault is run yet.
 
 .. list-table::
@@ -1967,7 +1997,7 @@ entry, so neither folded fault is run yet.
 
 The deleted guard-ring segment is a fault of the primitives
 configuration. ``make check`` runs the same check on every built MOS
-cell, folded_amp among them, and run K1 passes folded_amp's 90 devices,
+cell, folded_amp among them, and run K2 passes folded_amp's 90 devices,
 as section 4.1 gives. The halved Miller cap has no counterpart here,
 because the only compensation of folded_amp is the bench's 2 pF load.
 The run of each folded fault, with the checks that it fails and the text
@@ -1977,7 +2007,7 @@ that it reports, is not run yet.
 ================================
 
 The table below sets each row's worst figure of folded_amp after
-extraction in run L1 beside that of miller_amp in run L2, the sign-off
+extraction in run L2 beside that of miller_amp in run L2, the sign-off
 of miller_amp after extraction on commit 94af833 (datasheet Lisma
 miller_amp: two-stage Miller error amplifier, section 7). Both columns
 are taken on the extracted netlist. Each offset is the end of the
@@ -1994,115 +2024,115 @@ binding.
      - Limit
      - miller_amp, L2, extracted
      - Corner
-     - folded_amp, L1, extracted
+     - folded_amp, L2, extracted
      - Corner
      - Result
    * - dc_gain
      - at least 60 dB
      - 79.76 dB
      - ff_hot_low
-     - 66.41 dB
+     - 64.72 dB
      - ss_hot
      - both met
    * - ugbw
      - at least 5 MHz
      - 6.10 MHz
      - ss_hot
-     - 4.998 MHz
+     - 5.397 MHz
      - ss_hot
-     - folded_amp missed
+     - both met
    * - phase_margin
      - at least 55 deg
      - 60.92 deg
      - ff_cold
-     - 55.69 deg
+     - 57.16 deg
      - ss_hot
      - both met
    * - supply_current
      - at most 100 uA
      - 82.98 uA
      - ff_hot
-     - 40.64 uA
+     - 43.39 uA
      - ff_hot
      - both met
    * - psrr
      - at least 50 dB
      - 66.87 dB
      - ss_cold
-     - 68.71 dB
+     - 67.15 dB
      - ss_cold
      - both met
    * - gain_cm_low
      - at least 60 dB
      - 76.22 dB
      - ff_hot_low
-     - 61.20 dB
-     - ff_hot
+     - 60.44 dB
+     - ss_hot
      - both met
    * - gain_cm_high
      - at least 60 dB
      - 80.91 dB
      - ff_hot_low
-     - 67.21 dB
+     - 65.47 dB
      - ss_hot
      - both met
    * - ugbw_cm_low
      - at least 5 MHz
      - 6.08 MHz
      - ss_hot
-     - 4.907 MHz
+     - 5.309 MHz
      - ss_hot
-     - folded_amp missed
+     - both met
    * - ugbw_cm_high
      - at least 5 MHz
      - 6.09 MHz
      - ss_hot
-     - 5.001 MHz
+     - 5.400 MHz
      - ss_hot
      - both met
    * - psrr_cm_high
      - at least 50 dB
      - 55.51 dB
      - ss_cold
-     - 63.86 dB
+     - 61.49 dB
      - ss_cold
      - both met
    * - offset
      - -6 to 6 mV
      - -4.21 mV
      - ff_hot_low
-     - 4.69 mV
+     - 3.27 mV
      - tt
      - both met
    * - input_noise
      - at most 50 nV/rtHz
      - 88.88 nV/rtHz
      - ss_hot
-     - 66.83 nV/rtHz
+     - 68.08 nV/rtHz
      - ss_hot
      - both missed
    * - cmrr
      - at least 70 dB
      - 66.29 dB
      - ss_cold
-     - 97.50 dB
+     - 92.62 dB
      - ss_cold
      - miller_amp missed
    * - area
      - at most 5000 um2
      - 4866.2 um2
      - bounding box
-     - 19350.51 um2
+     - 19092.90 um2
      - bounding box
      - folded_amp missed
 
-folded_amp draws half the supply current of miller_amp, 40.64 uA against
-82.98 uA at ff_hot, and its common-mode rejection is 31 dB higher at
-ss_cold. miller_amp has 13 to 15 dB more gain, 1.1 to 1.2 MHz more
-unity-gain frequency at ss_hot and 5.23 deg more phase margin at the
-worst corner of each, and it is a quarter of folded_amp's area. Both miss
-input_noise, miller_amp by 38.88 nV/rtHz and folded_amp by
-16.83 nV/rtHz.
+folded_amp draws about half the supply current of miller_amp,
+43.39 uA against 82.98 uA at ff_hot, and its common-mode rejection is
+26.33 dB higher at ss_cold. miller_amp has 15.0 to 15.8 dB more gain,
+0.69 to 0.77 MHz more unity-gain frequency at ss_hot and 3.76 deg more
+phase margin at the worst corner of each, and it is a quarter of
+folded_amp's area. Both miss input_noise, miller_amp by 38.88 nV/rtHz
+and folded_amp by 18.08 nV/rtHz.
 
 16. Benches
 ===========
@@ -2149,19 +2179,18 @@ netlist.
 17. Open items
 ==============
 
-Run L1 ends in SIGNOFF PASS after extraction, and the binding row
+Run L2 ends in SIGNOFF PASS after extraction, and the binding row
 supply_current holds at every corner, so no folded: row is left in
-signoff/pending. Four stretch rows are missed after extraction and stand
-there as stretch:folded rows with the figures of run L1. ugbw and
-ugbw_cm_low miss at ss_hot by 2.4 kHz and 93 kHz through the wiring of
-the sinks' tracks, as section 6.2 gives, and area misses by 14350.51 um2
-through the sink row, as section 4.4 gives. No attempt on these three
-rows has been run after extraction, so none of them is shown out of
-reach. input_noise is missed at seven corners, with its analysis in
-section 11 and the three recorded attempts F3, F7 and F8 of section 12.
+signoff/pending. Two stretch rows are missed after extraction and stand
+there as stretch:folded rows with the figures of run L2. area misses by
+14092.90 um2 through the sink row, as section 4.4 gives, and no attempt
+on it has been run after extraction, so it is not shown out of reach.
+input_noise is missed at every corner, with its analysis in section 11
+and the three recorded attempts F3, F7 and F8 of section 12. ugbw and
+ugbw_cm_low, missed in run L1 on sizing attempt F9, are met in run L2
+on F13 and have left the list.
 
 The saturation margins of section 8, the start-up of section 9 and the
 noise sources of section 11 are taken at schematic level alone, because
-their benches read the schematic netlist. The comparison of section 13,
-the two folded faults of section 14 and the wiring reader's figures of
-section 6.4 are not run yet.
+their benches read the schematic netlist. The two folded faults of
+section 14 are not run yet.
