@@ -442,30 +442,30 @@ layout in run L2 of the same datasheet.
        primitive cells, section 5.6).
      - The cargo test ``netlist_holds_every_device_and_dummy`` in
        ``tests/cascode.rs`` holds MSTACK's gate and MSTACKC's drain on CG.
-       The folded sizing run R2 at eight corners with 40 offset samples,
-       the saturation margins of run S2 at both edges of the window, and
-       the start-up run U2, in which NCG and PCG reach their operating
-       points from their feeds. In the layout run L1 of the datasheet
-       Lisma folded_amp, lvs matches folded_amp with both cascode cells
-       and their bias stacks to the xschem netlist. After extraction every
-       row is met except the stretch rows ugbw, ugbw_cm_low, input_noise
-       and area, and gain_cm_low is 61.20 dB at ff_hot at worst
-       (datasheet section 6). The saturation margins and the
-       start-up are still those of runs S2 and U2 at schematic level,
-       because their benches read the schematic netlist.
+       The folded schematic run R3 at eight corners with 40 offset
+       samples, the saturation margins of run S3 at both edges of the
+       window, and the start-up run U3, in which NCG and PCG reach their
+       operating points from their feeds. In the layout run L2 of the
+       datasheet Lisma folded_amp, lvs matches folded_amp with both
+       cascode cells and their bias stacks to the xschem netlist. After
+       extraction every row is met except the stretch rows input_noise
+       and area, and gain_cm_low is 60.44 dB at ss_hot at worst
+       (datasheet section 6). The saturation margins and the start-up
+       are those of runs S3 and U3 at schematic level, because their
+       benches read the schematic netlist.
    * - R17
      - At ss, 125 C, 1.62 V and OUT = 0.30 V a 32/4 sink and a 32/1 LVT
        cascode need about 0.36 V together, so the output cascode leaves
        saturation and the gain at the lower edge fell to 49 dB.
      - Medium
-     - The sinks M3 and M4 (240/4 at 9 uA) and the cascodes M3C and M4C
-       (120/1 LVT at 3 uA) work in weak inversion, and the NCG stack is
-       sized for the cascodes' current (sizing attempt F9 of the datasheet
-       Lisma folded_amp).
-     - The icmr bench at eight corners in run R2 gives gain_cm_low of
-       61.21 dB at worst (ff_hot) on the schematic, and in the layout run
-       L1 61.20 dB at ff_hot on the extracted netlist, so no
-       stretch:folded:gain_cm_low row is needed. Run S2 gives M4 and M4C
+     - The sinks M3 and M4 (240/4 at 10.29 uA) and the cascodes M3C and
+       M4C (120/1 LVT at 3.79 uA) work in weak inversion, and the NCG
+       stack's diode is drawn in the cascodes' fingers (sizing attempt
+       F13 of the datasheet Lisma folded_amp).
+     - The icmr bench at eight corners in run R3 gives gain_cm_low of
+       60.46 dB at worst (ss_hot) on the schematic, and in the layout run
+       L2 60.44 dB at ss_hot on the extracted netlist, so no
+       stretch:folded:gain_cm_low row is needed. Run S3 gives M4 and M4C
        positive margins at INP = 0.30 V at every corner, at schematic
        level, and no margin is taken after extraction (datasheet Lisma
        folded_amp, sections 6 and 8).
@@ -483,7 +483,7 @@ layout in run L2 of the same datasheet.
        ``cascode_pattern_sweep``, the primitives sign-off S5 of
        mirror_n_cascode and mirror_p_cascode in drc, lvs, pex, lef and
        rebuilt, and run SW3, which passes all 216 cases of the cascode
-       sweep in drc and lvs. In the layout run L1 of the datasheet Lisma
+       sweep in drc and lvs. In the layout run L2 of the datasheet Lisma
        folded_amp, drc is clean and lvs matches folded_amp with both
        cascode cells to the xschem netlist, so X1 and X2 stay apart in
        the block (datasheet section 6).
