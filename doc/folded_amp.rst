@@ -32,8 +32,8 @@ with the bias branch included. These are the sizes of sizing attempt
 F13, which section 12 records.
 
 Each cascode gate comes from a bias stack that one current sets. The
-stack of NCG is the diode MNSC, an nfet_01v8_lvt of the cascodes' finger
-and current density, over MNS, an nfet_01v8 in fingers of the sinks whose
+stack of NCG is the diode MNSC, an nfet_01v8_lvt in the cascodes'
+fingers, over MNS, an nfet_01v8 in fingers of the sinks whose
 gate is also on NCG. MNS works in triode and holds the node ncg_middle,
 and with it the sinks' drains X1 and X2, near the saturation voltage of a
 sink. The stack of PCG is the PMOS diode MPSC over MPS in the same way,
