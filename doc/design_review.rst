@@ -424,10 +424,11 @@ layout in run L2 of the same datasheet.
      - ``signoff run signoff/folded.toml`` in CI judges supply_current at
        the eight corners. Run R2 of the datasheet Lisma folded_amp held it
        on the xschem netlist (SIGNOFF OPEN, with the layout's item
-       folded:spec:supply_current on the pending list). Run L1 holds it on
-       the extracted layout at every corner, with 40.64 uA at ff_hot at
-       worst, and ends in SIGNOFF PASS, so that item has left the list
-       (datasheet Lisma folded_amp, section 6).
+       folded:spec:supply_current on the pending list). Run L2 holds it on
+       the extracted layout of sizing attempt F13 at every corner, with
+       43.39 uA at ff_hot at worst, and ends in SIGNOFF PASS, so that item
+       has left the list (datasheet Lisma folded_amp, section 6). Run L3
+       repeats it with the two folded faults caught.
    * - R16
      - A cascode-gate bias branch fed by a PMOS copy into a diode stacked on
        a mirror output is a current source in series with a current sink,
@@ -480,9 +481,9 @@ layout in run L2 of the same datasheet.
        Lisma primitive cells, section 5.6).
      - The cargo tests ``shared_cascode_diffusion_is_refused``,
        ``every_run_is_an_island_of_its_own`` and
-       ``cascode_pattern_sweep``, the primitives sign-off S5 of
-       mirror_n_cascode and mirror_p_cascode in drc, lvs, pex, lef and
-       rebuilt, and run SW3, which passes all 216 cases of the cascode
+       ``cascode_pattern_sweep``, the primitives sign-off S7 of
+       mirror_n_cascode and mirror_p_cascode at the sizes of sizing
+       attempt F13 in drc, lvs, pex, lef and rebuilt, and run SW3, which passes all 216 cases of the cascode
        sweep in drc and lvs. In the layout run L2 of the datasheet Lisma
        folded_amp, drc is clean and lvs matches folded_amp with both
        cascode cells to the xschem netlist, so X1 and X2 stay apart in

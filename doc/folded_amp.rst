@@ -557,6 +557,10 @@ commit 633a2f5 with those figures.
        extracted layout against the xschem netlist, pex, lef and rebuilt,
        and every row on the extracted netlist at the eight corners, with
        the offset over 40 fixed-seed mismatch samples at tt.
+   * - L3
+     - ``signoff run signoff/folded.toml``, on commit 27a6b42
+     - The checks of run L2 with the two faults of section 14, each
+       applied to a copy of the project. The run ended in SIGNOFF PASS.
    * - R3
      - ``signoff sim signoff/folded.toml BENCH --schematic --corner
        CORNERS --samples 0`` for the ac, icmr and noise benches with the
@@ -669,8 +673,7 @@ section 12, and F13 is run E4.
        attempt but F3 the saturation bench at ss_hot, ff_hot_low and
        ss_cold.
 
-The faults of section 14 are not run yet, so the table names no run of
-theirs.
+Run L3 of the table runs the two folded faults of section 14.
 
 6. Results after extraction
 ===========================
@@ -1540,7 +1543,11 @@ the sinks carry 24/7 times its 3 uA. It adds 8 % of tail current and
 DC gain at ss_hot and 43.39 uA at ff_hot, and its sink row is one
 reference finger shorter than F9's. E4 is sizing attempt F13, the sizes
 of section 3. Run E4 also gave the tail's margin of -7.6 mV at ss_cold
-with INP at 0.45 V that section 8 gives.
+with INP at 0.45 V that section 8 gives. Lisma architecture, section 7.5,
+lets the tail grow to 12 uA for margin on the unity-gain frequency at
+ss_hot. F13 takes it to 13 uA, because run L1 showed that the wiring of
+the drawn cells takes more than the margin that 12 uA left. The supply
+current stays at 43.39 uA at most, under the binding 100 uA.
 
 After extraction run L2 gives 5.397 and 5.309 MHz at ss_hot, 2.9 % under
 the 5.555 and 5.464 MHz of run E4, as E1 had read F9 3 % high, 57.16 deg
@@ -1967,9 +1974,10 @@ schematic's figures, and the runs R3, S3, U3 and N3 were made on it.
 Lisma architecture, section 8.5, gives the folded amplifier two faults
 of its own, each of which must turn a passing check into a failing one,
 and the guard-ring check judges the cell as it judges every other MOS
-cell. The table below names each fault with the check that it must fail
-and its result. signoff/folded.toml on commit 633a2f5 holds no fault
-entry, so neither folded fault is run yet.
+cell. signoff/folded.toml lists the two folded faults as [[fault]]
+entries, each a patch in tests/faults/ whose first lines say that it is
+a deliberate test bug. The table below names each fault with its patch,
+the check that it must fail and its result.
 
 .. list-table::
    :header-rows: 1
@@ -1979,29 +1987,48 @@ entry, so neither folded fault is run yet.
      - Patch
      - Must fail
      - Result
-   * - removed mirror finger, folded
-     - the cascode mirror generator drops one output finger of the PMOS
-       load mirror_p_cascode, in both its rows and in both writers
+   * - removed_cascode_finger (removed mirror finger, folded)
+     - the cascode mirror generator drops the last finger of M2, the
+       output device of mirror_p_cascode, and the cascode finger M2C
+       over it, from both the layout and the Rust netlist, after the
+       tiler's checks, so that M12 and M12C stand at 10.5/1.5 um in 7
+       fingers against 12/1.5 um in 8 in the xschem netlist
      - lvs of folded_amp, against the xschem netlist
-     - not run yet
-   * - changed device, folded
-     - the generator alone draws one folded device at another length,
-       and the schematic keeps its length
-     - the comparison of section 13 on folded_amp
-     - not run yet
+     - caught in run L3, on XM12 and XM12C
+   * - changed_cascode_length (changed device, folded)
+     - cells.toml draws the cascode row of mirror_n_cascode, M3C, M4C,
+       MNRC and MNSC, 1.2 um long in place of 1.0 um, and the schematic
+       keeps 1.0 um
+     - the comparison of section 13 on folded_amp, ``make compare
+       COMPARE_CELLS=folded_amp``
+     - caught in run L3, "compare FAIL: figures, netgen"
    * - deleted guard-ring segment
      - the guard-ring generator omits one side, as the fault of the
        primitives configuration does
      - the guard-ring check
      - caught in run S2 of the datasheet Lisma primitive cells
 
+Run L3 is ``signoff run signoff/folded.toml`` on commit 27a6b42, whose
+cells and schematic are those of commit 633a2f5. It passed every check
+with both faults caught and ended in SIGNOFF PASS. Under the first fault
+the patched primitive stays self-consistent, so the primitives' own drc
+and lvs of mirror_p_cascode pass with it, and the folded lvs against the
+xschem netlist reports XM12 and XM12C at W = 10.5 um in the layout
+against 12 um in the schematic. Under the second fault the comparison
+finds gain, phase margin and PSRR apart at all three corners and the
+unity-gain frequency at ss_hot, and netgen reports the four cascodes'
+lengths, 1.2 um against 1 um. On an edited copy of the xschem netlist at
+tt, ss_hot and ff_cold the longer cascodes moved the gain by 0.79 to
+0.93 dB, the phase margin by 2.0 to 2.2 deg and the PSRR by 0.54 to
+0.66 dB, each past the comparison's tolerance. A longer load, 1.8 um in
+place of 1.5 um, moved the gain by 0.02 dB at tt only, so the fault
+changes the cascodes.
+
 The deleted guard-ring segment is a fault of the primitives
 configuration. ``make check`` runs the same check on every built MOS
 cell, folded_amp among them, and run K2 passes folded_amp's 90 devices,
 as section 4.1 gives. The halved Miller cap has no counterpart here,
 because the only compensation of folded_amp is the bench's 2 pF load.
-The run of each folded fault, with the checks that it fails and the text
-that it reports, is not run yet.
 
 15. Both amplifiers side by side
 ================================
@@ -2192,5 +2219,5 @@ on F13 and have left the list.
 
 The saturation margins of section 8, the start-up of section 9 and the
 noise sources of section 11 are taken at schematic level alone, because
-their benches read the schematic netlist. The two folded faults of
-section 14 are not run yet.
+their benches read the schematic netlist. Run L3 caught both folded
+faults of section 14.

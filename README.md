@@ -18,7 +18,7 @@ After the sign-off, `make hand` compares two kinds of figure that `signoff` does
 
     make test signoff hand
 
-`make xschem` netlists the hand-drawn schematics of the Miller amplifier, xschem/miller_amp.sch, and of the folded cascode, xschem/folded_amp.sch, into build/xschem/miller_amp.spice and build/xschem/folded_amp.spice with the kit's xschemrc. The folded configuration, signoff/folded.toml, takes the built GDS of folded_amp as its layout and that netlist as its LVS schematic, and simulates the extracted netlist at every corner. Its saturation, noise_parts and startup benches are read by no row and are run with `signoff sim signoff/folded.toml BENCH --schematic --corner CORNER --samples 0`. The Miller configuration, signoff/miller.toml, takes the built GDS of miller_amp as its layout and that netlist as its LVS schematic, and simulates the extracted netlist at every corner. Its run also plants three faults in copies of the project, a halved Miller cap, a removed finger of the load mirror and a longer output driver in the generator alone, and each must be caught. `make signoff` prints the time of each configuration's run. `make test` ends with `make compare`, which compares the Rust netlist of each amplifier, build/spice/miller_amp.spice and build/spice/folded_amp.spice, with its hand-drawn one (checks/compare.py, run once for each block with `--cell`). It runs the ac bench of the block's configuration on both netlists through `signoff sim` at tt, ss_hot and ff_cold without mismatch and requires gain within 0.1 dB, unity-gain frequency within 1 %, phase margin within 0.5 deg, supply current within 1 %, offset within 0.05 mV and PSRR within 0.5 dB. It then flattens the Rust netlist, drops its shorted dummies, among them the cascode mirrors' dummies on the rails, and requires netgen with the kit's setup to match it to the xschem netlist. Both blocks are compared even when the first fails, and the target fails when either does. `make test` also runs the loop-gain probe of the benches against behavioural two-pole loops (tests/test_loop_probe.py) and compares the Miller ac bench at tt with a second simulation of the same netlist with its loop broken by an inductor (tests/test_miller_second_simulation.py). It runs both cascode mirror benches on behavioural mirrors with set gains and output resistances, and requires the printed errors and both resistances to equal the set values (tests/test_cascode_bench.py). `make wiring` is a study outside CI that adds capacitance to named nets of a copy of the netlist and runs the ac bench at ff_cold, for example `make wiring WIRING="first_out:60f OUT:150f"`. Its default puts 60 fF on first_out and load_gate and 150 fF on OUT together. WIRING_CELL, WIRING_CONFIG and WIRING_BENCH name another block, its configuration and its bench, for example `make wiring WIRING_CELL=folded_amp WIRING_CONFIG=folded WIRING_BENCH=icmr WIRING_CORNER=ss_hot WIRING="X1:30f X2:30f load_in:30f OUT:150f"`. `make wiring-read` extracts both amplifiers and reads their wiring per net (checks/wiring.py), which takes the subcircuit, the nets, their limits and the pairs from its command line. For miller_amp it holds the capacitance to VSS and VDD on first_out, load_gate and OUT to 60, 60 and 150 fF, reports tail only and reports the first_out-OUT coupling apart, because it adds to Cc. For folded_amp it reports X1, X2, load_in, OUT and tail with no limit, because the rows after extraction judge their effect. Both hold INP against INN within 10 % or 1 fF.
+`make xschem` netlists the hand-drawn schematics of the Miller amplifier, xschem/miller_amp.sch, and of the folded cascode, xschem/folded_amp.sch, into build/xschem/miller_amp.spice and build/xschem/folded_amp.spice with the kit's xschemrc. The folded configuration, signoff/folded.toml, takes the built GDS of folded_amp as its layout and that netlist as its LVS schematic, and simulates the extracted netlist at every corner. Its run also plants two faults of its own in copies of the project, a removed finger of the PMOS cascode load in both its views, which the folded LVS must catch, and a longer cascode row of the NMOS sinks in the generator alone, which `make compare COMPARE_CELLS=folded_amp` must catch. Its saturation, noise_parts and startup benches are read by no row and are run with `signoff sim signoff/folded.toml BENCH --schematic --corner CORNER --samples 0`. The Miller configuration, signoff/miller.toml, takes the built GDS of miller_amp as its layout and that netlist as its LVS schematic, and simulates the extracted netlist at every corner. Its run also plants three faults in copies of the project, a halved Miller cap, a removed finger of the load mirror and a longer output driver in the generator alone, and each must be caught. `make signoff` prints the time of each configuration's run. `make test` ends with `make compare`, which compares the Rust netlist of each amplifier, build/spice/miller_amp.spice and build/spice/folded_amp.spice, with its hand-drawn one (checks/compare.py, run once for each block with `--cell`). It runs the ac bench of the block's configuration on both netlists through `signoff sim` at tt, ss_hot and ff_cold without mismatch and requires gain within 0.1 dB, unity-gain frequency within 1 %, phase margin within 0.5 deg, supply current within 1 %, offset within 0.05 mV and PSRR within 0.5 dB. It then flattens the Rust netlist, drops its shorted dummies, among them the cascode mirrors' dummies on the rails, and requires netgen with the kit's setup to match it to the xschem netlist. Both blocks are compared even when the first fails, and the target fails when either does. `make test` also runs the loop-gain probe of the benches against behavioural two-pole loops (tests/test_loop_probe.py) and compares the Miller ac bench at tt with a second simulation of the same netlist with its loop broken by an inductor (tests/test_miller_second_simulation.py). It runs both cascode mirror benches on behavioural mirrors with set gains and output resistances, and requires the printed errors and both resistances to equal the set values (tests/test_cascode_bench.py). `make wiring` is a study outside CI that adds capacitance to named nets of a copy of the netlist and runs the ac bench at ff_cold, for example `make wiring WIRING="first_out:60f OUT:150f"`. Its default puts 60 fF on first_out and load_gate and 150 fF on OUT together. WIRING_CELL, WIRING_CONFIG and WIRING_BENCH name another block, its configuration and its bench, for example `make wiring WIRING_CELL=folded_amp WIRING_CONFIG=folded WIRING_BENCH=icmr WIRING_CORNER=ss_hot WIRING="X1:30f X2:30f load_in:30f OUT:150f"`. `make wiring-read` extracts both amplifiers and reads their wiring per net (checks/wiring.py), which takes the subcircuit, the nets, their limits and the pairs from its command line. For miller_amp it holds the capacitance to VSS and VDD on first_out, load_gate and OUT to 60, 60 and 150 fF, reports tail only and reports the first_out-OUT coupling apart, because it adds to Cc. For folded_amp it reports X1, X2, load_in, OUT and tail with no limit, because the rows after extraction judge their effect. Both hold INP against INN within 10 % or 1 fF.
 
 `make bode` draws the Bode plot of the Miller datasheet, and `make bode BODE_CELL=folded_amp BODE_CONFIG=folded` that of the folded datasheet, doc/folded_amp_bode.svg. For miller_amp it runs the bode bench, benches/bode.sp, with `signoff sim signoff/miller.toml bode --corner CORNER --samples 0` at tt and at ff_cold on the extracted netlist, which `signoff sim` extracts by itself, and doc/bode_plot.py draws doc/miller_amp_bode.svg from the loop gain files that the bench writes. An XML comment in the SVG names the script, the command and the commit of the run. No row of the specification reads the bench, so `signoff run` notes it as not run. `make test` holds the script to a two-pole loop whose crossing and margin follow from the closed form, and to refused inputs (tests/test_bode_plot.py).
 
