@@ -5,7 +5,8 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Instance, Pin};
-use crate::geom::{snap_down, Rect};
+use crate::geom::{bounding_box, snap_down, Rect};
+use crate::netlist::{Circuit, Subcircuit};
 use crate::tech::{Layer, RULES};
 use crate::tile::mos::column;
 use crate::Error;
@@ -186,4 +187,36 @@ pub fn place(name: &str, cell: &Cell, x: i64, y: i64) -> Instance {
 /// The error of an instance that lacks a pin.
 pub fn missing(instance: &Instance, net: &str) -> Error {
     Error::new("instances", format!("{} ({}) has no pin {net}", instance.name, instance.cell.name))
+}
+
+// ---- Block circuit ----------------------------------------------------------
+
+/// Places each instance in the block and writes the block's circuit, one
+/// subcircuit an instance with the nets joined to its ports in order.
+pub fn join_instances(cell: &mut Cell, ports: &[&str], instances: Vec<(Instance, &[&str])>) -> Result<(), Error> {
+    let mut subcircuits = Vec::new();
+    for (instance, nets) in instances {
+        if instance.cell.circuit.ports.len() != nets.len() {
+            return Err(Error::new(
+                "instances",
+                format!("{} has ports {:?}; the amplifier joins {} nets to it", instance.cell.name, instance.cell.circuit.ports, nets.len()),
+            ));
+        }
+        subcircuits.push(Subcircuit {
+            name:    instance.name.clone(),
+            circuit: instance.cell.name.clone(),
+            nets:    nets.iter().map(|n| n.to_string()).collect(),
+        });
+        cell.instances.push(instance);
+    }
+    cell.circuit = Circuit { name: cell.name.clone(), ports: ports.iter().map(|p| p.to_string()).collect(), subcircuits, ..Default::default() };
+    Ok(())
+}
+
+/// The block's drawn width, height and area as figures.
+pub fn size_figures(cell: &mut Cell) {
+    let bounds = bounding_box(cell.flattened().iter().map(|s| &s.rect)).unwrap_or(Rect::new(0, 0, 0, 0));
+    cell.figures.push(("width_um".to_string(), bounds.width() as f64 / 1000.0));
+    cell.figures.push(("height_um".to_string(), bounds.height() as f64 / 1000.0));
+    cell.figures.push(("area_um2".to_string(), bounds.area() as f64 / 1e6));
 }

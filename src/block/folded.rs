@@ -3,8 +3,7 @@
 // -----------------------------------------------------------------------------
 
 use crate::cell::{Cell, Instance};
-use crate::geom::{bounding_box, Rect};
-use crate::netlist::{Circuit, Subcircuit};
+use crate::geom::Rect;
 use crate::route::{self, free_x, free_y, instance_pin as pin, mid, missing, place, shapes, via2, wire, CLEARANCE, WIRE, WIRE_END};
 use crate::tech::{Layer, RULES};
 use crate::Error;
@@ -304,21 +303,8 @@ pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
     route::pin(&mut cell, "VSS", Layer::Met2, vss_rail);
 
     // ---- Instances and circuit ----
-    let mut subcircuits = Vec::new();
-    for (instance, (_, nets)) in [bias_n, bias_p, pair, sinks, load].into_iter().zip(NETS) {
-        subcircuits.push(Subcircuit {
-            name:    instance.name.clone(),
-            circuit: instance.cell.name.clone(),
-            nets:    nets.iter().map(|n| n.to_string()).collect(),
-        });
-        cell.instances.push(instance);
-    }
-    cell.circuit = Circuit { name: name.to_string(), ports: PORTS.iter().map(|p| p.to_string()).collect(), subcircuits, ..Default::default() };
-
-    // figures: drawn size
-    let bounds = bounding_box(cell.flattened().iter().map(|s| &s.rect)).unwrap_or(Rect::new(0, 0, 0, 0));
-    cell.figures.push(("width_um".to_string(), bounds.width() as f64 / 1000.0));
-    cell.figures.push(("height_um".to_string(), bounds.height() as f64 / 1000.0));
-    cell.figures.push(("area_um2".to_string(), bounds.area() as f64 / 1e6));
+    let instances: Vec<(Instance, &[&str])> = [bias_n, bias_p, pair, sinks, load].into_iter().zip(NETS).map(|(i, (_, nets))| (i, nets)).collect();
+    route::join_instances(&mut cell, &PORTS, instances)?;
+    route::size_figures(&mut cell);
     Ok(cell)
 }

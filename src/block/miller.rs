@@ -5,8 +5,7 @@
 use std::rc::Rc;
 
 use crate::cell::{Cell, Instance};
-use crate::geom::{bounding_box, snap_down, Rect};
-use crate::netlist::{Circuit, Subcircuit};
+use crate::geom::{snap_down, Rect};
 use crate::route::{self, free_x, free_y, instance_pin as pin, mid, missing, place, shapes, via2, wire, CLEARANCE, VIA_OFFSET, WIRE, WIRE_END};
 use crate::tech::{Layer, RULES};
 use crate::Error;
@@ -265,36 +264,16 @@ pub fn miller(name: &str, parts: &MillerParts) -> Result<Cell, Error> {
     route::pin(&mut cell, "VSS", Layer::Met2, vss_rail);
 
     // ---- Instances and circuit ----
-    let instances = [
-        (bias_n, vec!["IBIAS", "bias_gate", "VSS"]),
-        (bias_p, vec!["bias_gate", "tail", "OUT", "VDD"]),
-        (pair, vec!["first_out", "load_gate", "INP", "INN", "tail"]),
-        (load, vec!["load_gate", "first_out", "VSS"]),
-        (driver, vec!["OUT", "first_out", "VSS", "VSS"]),
-        (cc, vec!["first_out", "OUT", "VSS"]),
+    let instances: Vec<(Instance, &[&str])> = vec![
+        (bias_n, &["IBIAS", "bias_gate", "VSS"]),
+        (bias_p, &["bias_gate", "tail", "OUT", "VDD"]),
+        (pair, &["first_out", "load_gate", "INP", "INN", "tail"]),
+        (load, &["load_gate", "first_out", "VSS"]),
+        (driver, &["OUT", "first_out", "VSS", "VSS"]),
+        (cc, &["first_out", "OUT", "VSS"]),
     ];
-    let mut subcircuits = Vec::new();
-    for (instance, nets) in instances {
-        if instance.cell.circuit.ports.len() != nets.len() {
-            return Err(Error::new(
-                "instances",
-                format!("{} has ports {:?}; the amplifier joins {} nets to it", instance.cell.name, instance.cell.circuit.ports, nets.len()),
-            ));
-        }
-        subcircuits.push(Subcircuit {
-            name:    instance.name.clone(),
-            circuit: instance.cell.name.clone(),
-            nets:    nets.iter().map(|n| n.to_string()).collect(),
-        });
-        cell.instances.push(instance);
-    }
-    cell.circuit = Circuit { name: name.to_string(), ports: PORTS.iter().map(|p| p.to_string()).collect(), subcircuits, ..Default::default() };
-
-    // figures: drawn size
-    let bounds = bounding_box(cell.flattened().iter().map(|s| &s.rect)).unwrap_or(Rect::new(0, 0, 0, 0));
-    cell.figures.push(("width_um".to_string(), bounds.width() as f64 / 1000.0));
-    cell.figures.push(("height_um".to_string(), bounds.height() as f64 / 1000.0));
-    cell.figures.push(("area_um2".to_string(), bounds.area() as f64 / 1e6));
+    route::join_instances(&mut cell, &PORTS, instances)?;
+    route::size_figures(&mut cell);
     Ok(cell)
 }
 
