@@ -4,7 +4,7 @@
 
 mod common;
 
-use common::from_cells_toml;
+use common::{assert_ports_at_the_edge, from_cells_toml, input_line_length, instance_shapes, overlaps, placed};
 
 use lisma::cell::Cell;
 use lisma::config::{self, Config};
@@ -26,21 +26,6 @@ fn amplifier() -> Cell {
 
 fn cells_toml() -> Config {
     config::parse(&std::fs::read_to_string("cells.toml").unwrap()).unwrap()
-}
-
-/// The placed boundary of one instance, by role.
-fn placed(cell: &Cell, role: &str) -> Rect {
-    cell.instances.iter().find(|i| i.name == role).unwrap_or_else(|| panic!("no instance {role}")).boundary()
-}
-
-/// Flattened shapes of one instance on a layer, placed.
-fn instance_shapes(cell: &Cell, role: &str, layer: Layer) -> Vec<Rect> {
-    let instance = cell.instances.iter().find(|i| i.name == role).unwrap();
-    instance.cell.flattened().iter().filter(|s| s.layer == layer).map(|s| instance.place(&s.rect)).collect()
-}
-
-fn overlaps(a: &Rect, b: &Rect) -> bool {
-    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
 }
 
 // ---- Instances and circuit --------------------------------------------------
@@ -79,30 +64,13 @@ fn netlist_joins_the_instances() {
 
 #[test]
 fn each_port_is_one_met2_pin_at_the_edge() {
-    let cell = amplifier();
-    let bounds = cell.boundary();
-    assert_eq!((bounds.x0, bounds.y0), (0, 0));
-    for port in ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"] {
-        let pins: Vec<_> = cell.pins.iter().filter(|p| p.net == port).collect();
-        assert_eq!(pins.len(), 1, "{port}");
-        let rect = pins[0].rect;
-        assert_eq!(pins[0].layer, Layer::Met2, "{port}");
-        let at_edge = rect.x0 == bounds.x0 || rect.x1 == bounds.x1 || rect.y0 == bounds.y0 || rect.y1 == bounds.y1;
-        assert!(at_edge, "{port} at {rect:?} is not at the edge {bounds:?}");
-        assert!(cell.shapes.iter().any(|s| s.layer == Layer::Met2 && s.rect.x0 <= rect.x0 && s.rect.x1 >= rect.x1
-            && s.rect.y0 <= rect.y0 && s.rect.y1 >= rect.y1), "{port}: no met2 under the pin");
-    }
-    assert_eq!(cell.circuit.ports, vec!["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]);
+    assert_ports_at_the_edge(&amplifier());
 }
 
 #[test]
 fn input_lines_match_in_length() {
     let cell = amplifier();
-    let line = |port: &str| {
-        let pin = cell.pins.iter().find(|p| p.net == port).unwrap().rect;
-        cell.shapes.iter().filter(|s| s.layer == Layer::Met2 && s.rect.x0 == 0 && s.rect.y0 == pin.y0).map(|s| s.rect.width()).max().unwrap()
-    };
-    assert_eq!(line("INP"), line("INN"));
+    assert_eq!(input_line_length(&cell, "INP"), input_line_length(&cell, "INN"));
 }
 
 // ---- Floorplan --------------------------------------------------------------

@@ -9,6 +9,8 @@ pub mod sweep;
 
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry};
+use lisma::geom::Rect;
+use lisma::tech::Layer;
 use lisma::tile::pattern::{self, Slot, Terminal};
 
 /// One cell of cells.toml, built.
@@ -74,4 +76,45 @@ pub fn runs_end_on_sources(row: &[Slot]) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+// ---- Blocks -----------------------------------------------------------------
+
+/// The placed boundary of one instance of a block, by role.
+pub fn placed(cell: &Cell, role: &str) -> Rect {
+    cell.instances.iter().find(|i| i.name == role).unwrap_or_else(|| panic!("no instance {role}")).boundary()
+}
+
+/// Flattened shapes of one instance of a block on a layer, placed.
+pub fn instance_shapes(cell: &Cell, role: &str, layer: Layer) -> Vec<Rect> {
+    let instance = cell.instances.iter().find(|i| i.name == role).unwrap();
+    instance.cell.flattened().iter().filter(|s| s.layer == layer).map(|s| instance.place(&s.rect)).collect()
+}
+
+pub fn overlaps(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+}
+
+/// Every port of an amplifier is one met2 pin at the cell's edge, on met2,
+/// in the port order of the symbol.
+pub fn assert_ports_at_the_edge(cell: &Cell) {
+    let bounds = cell.boundary();
+    assert_eq!((bounds.x0, bounds.y0), (0, 0));
+    for port in ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"] {
+        let pins: Vec<_> = cell.pins.iter().filter(|p| p.net == port).collect();
+        assert_eq!(pins.len(), 1, "{port}");
+        let rect = pins[0].rect;
+        assert_eq!(pins[0].layer, Layer::Met2, "{port}");
+        let at_edge = rect.x0 == bounds.x0 || rect.x1 == bounds.x1 || rect.y0 == bounds.y0 || rect.y1 == bounds.y1;
+        assert!(at_edge, "{port} at {rect:?} is not at the edge {bounds:?}");
+        assert!(cell.shapes.iter().any(|s| s.layer == Layer::Met2 && s.rect.x0 <= rect.x0 && s.rect.x1 >= rect.x1
+            && s.rect.y0 <= rect.y0 && s.rect.y1 >= rect.y1), "{port}: no met2 under the pin");
+    }
+    assert_eq!(cell.circuit.ports, vec!["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]);
+}
+
+/// Length of the met2 line that runs from the left edge at a port's pin.
+pub fn input_line_length(cell: &Cell, port: &str) -> i64 {
+    let pin = cell.pins.iter().find(|p| p.net == port).unwrap().rect;
+    cell.shapes.iter().filter(|s| s.layer == Layer::Met2 && s.rect.x0 == 0 && s.rect.y0 == pin.y0).map(|s| s.rect.width()).max().unwrap()
 }
