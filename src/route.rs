@@ -189,6 +189,12 @@ pub fn missing(instance: &Instance, net: &str) -> Error {
     Error::new("instances", format!("{} ({}) has no pin {net}", instance.name, instance.cell.name))
 }
 
+/// Via1 cuts filling a met2 rail over the met1 under it.
+pub fn via1_field(cell: &mut Cell, field: Rect) {
+    let r = &RULES;
+    cut_array(cell, Layer::Via1, field.grow(-r.met1_via1_encl_end, -r.met1_via1_encl_end), r.via1_size, r.via1_space);
+}
+
 // ---- Block circuit ----------------------------------------------------------
 
 /// Places each instance in the block and writes the block's circuit, one

@@ -4,10 +4,10 @@
 
 mod common;
 
-use common::{assert_ports_at_the_edge, from_cells_toml, input_line_length, instance_shapes, overlaps, placed};
+use common::{assert_ports_at_the_edge, assert_primitive_instances, cells_toml, from_cells_toml, input_line_length, instance_shapes, overlaps, placed};
 
 use lisma::cell::Cell;
-use lisma::config::{self, Config};
+use lisma::config;
 use lisma::tech::{Layer, RULES};
 
 /// Role and cell of each instance, in the order of cells.toml.
@@ -24,20 +24,11 @@ fn amplifier() -> Cell {
     from_cells_toml("miller_amp")
 }
 
-fn cells_toml() -> Config {
-    config::parse(&std::fs::read_to_string("cells.toml").unwrap()).unwrap()
-}
-
 // ---- Instances and circuit --------------------------------------------------
 
 #[test]
 fn six_primitive_instances() {
-    let cell = amplifier();
-    let found: Vec<(&str, &str)> = cell.instances.iter().map(|i| (i.name.as_str(), i.cell.name.as_str())).collect();
-    assert_eq!(found, ROLES.to_vec());
-    for instance in &cell.instances {
-        assert!(instance.cell.instances.is_empty(), "{} is not a primitive", instance.cell.name);
-    }
+    assert_primitive_instances(&amplifier(), &ROLES);
 }
 
 #[test]

@@ -2,6 +2,7 @@
 // block/folded.rs   Folded-cascode error amplifier from five primitives
 // -----------------------------------------------------------------------------
 
+use crate::block::{BAND_GAP, PORTS, RAIL_HEIGHT};
 use crate::cell::{Cell, Instance};
 use crate::geom::Rect;
 use crate::route::{self, free_x, free_y, instance_pin as pin, mid, missing, place, shapes, via2, wire, CLEARANCE, WIRE, WIRE_END};
@@ -17,9 +18,6 @@ pub struct FoldedParts {
     pub load:   Cell, // M11, M12 under M11C, M12C, and the PCG stack
 }
 
-/// Port order of the symbol, the xschem netlist and the LEF.
-pub const PORTS: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"];
-
 // ---- Floorplan --------------------------------------------------------------
 
 // The NMOS band lies on the VSS rail: the IBIAS mirror at the left edge and
@@ -28,12 +26,6 @@ pub const PORTS: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"];
 // holds the pair in its own well near the input ports, the PMOS bias mirror
 // beside it and the PMOS cascode load at the right edge, both under the VDD
 // rail, so that the fold nodes and OUT reach the sinks in short drops.
-
-/// Height of each met2 rail outside the bands.
-const RAIL_HEIGHT: i64 = 1_000;
-
-/// Space between neighbouring cells of one band.
-const BAND_GAP: i64 = 1_000;
 
 /// NMOS band's top edge to the upper band, the channel of the bias lines.
 const CHANNEL: i64 = 4_000;
@@ -100,10 +92,6 @@ pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
     let top = upper_top + RAIL_HEIGHT;
 
     // ---- Rails ----
-    let via1_field = |cell: &mut Cell, field: Rect| {
-        route::cut_array(cell, Layer::Via1, field.grow(-r.met1_via1_encl_end, -r.met1_via1_encl_end), r.via1_size, r.via1_space);
-    };
-
     // VSS: met1 over both bottom ring sides, met2 under the band
     let ring_bottom = |instance: &Instance| -> Result<Rect, Error> {
         instance.pins("VSS").into_iter().filter(|p| p.layer == Layer::Met1).map(|p| p.rect).min_by_key(|q| q.y0).ok_or_else(|| missing(instance, "VSS"))
@@ -112,7 +100,7 @@ pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
     cell.add(Layer::Met1, Rect::new(0, 0, right, ring_top));
     let vss_rail = Rect::new(0, 0, right, RAIL_HEIGHT - CLEARANCE);
     cell.add(Layer::Met2, vss_rail);
-    via1_field(&mut cell, vss_rail);
+    route::via1_field(&mut cell, vss_rail);
 
     // VDD: met1 over the top ring sides of the bias mirror and the load
     let ring_high = |instance: &Instance| -> Result<Rect, Error> {
@@ -122,7 +110,7 @@ pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
     cell.add(Layer::Met1, Rect::new(bias_p_x, vdd_low, right, top));
     let vdd_rail = Rect::new(bias_p_x, upper_top + CLEARANCE, right, top);
     cell.add(Layer::Met2, vdd_rail);
-    via1_field(&mut cell, vdd_rail);
+    route::via1_field(&mut cell, vdd_rail);
 
     // ---- Obstacles for the searches ----
     let mut met2: Vec<Rect> = Vec::new();

@@ -4,6 +4,7 @@
 
 use std::rc::Rc;
 
+use crate::block::{BAND_GAP, PORTS, RAIL_HEIGHT};
 use crate::cell::{Cell, Instance};
 use crate::geom::{snap_down, Rect};
 use crate::route::{self, free_x, free_y, instance_pin as pin, mid, missing, place, shapes, via2, wire, CLEARANCE, VIA_OFFSET, WIRE, WIRE_END};
@@ -20,16 +21,7 @@ pub struct MillerParts {
     pub cc:     Cell, // Cc
 }
 
-/// Port order of the symbol, the xschem netlist and the LEF.
-pub const PORTS: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"];
-
 // ---- Floorplan --------------------------------------------------------------
-
-/// Height of each met2 rail outside the bands.
-const RAIL_HEIGHT: i64 = 1_000;
-
-/// Space between neighbouring cells of the NMOS band.
-const BAND_GAP: i64 = 1_000;
 
 /// Load's top edge to the pair's well.
 const PAIR_GAP: i64 = 2_000;
@@ -92,23 +84,19 @@ pub fn miller(name: &str, parts: &MillerParts) -> Result<Cell, Error> {
     }
 
     // ---- Rails ----
-    let via1_field = |cell: &mut Cell, field: Rect| {
-        route::cut_array(cell, Layer::Via1, field.grow(-r.met1_via1_encl_end, -r.met1_via1_encl_end), r.via1_size, r.via1_space);
-    };
-
     // VSS: met1 over every bottom ring side, met2 under the bands
     let ring_top = band_y + parts_ring_top(&parts.load)?;
     cell.add(Layer::Met1, Rect::new(0, 0, right, ring_top));
     let vss_rail = Rect::new(0, 0, right, RAIL_HEIGHT - CLEARANCE);
     cell.add(Layer::Met2, vss_rail);
-    via1_field(&mut cell, vss_rail);
+    route::via1_field(&mut cell, vss_rail);
 
     // VDD: met1 over the bias mirror's top ring side, met2 above it
     let vdd_ring = bias_p.pins("VDD").into_iter().map(|p| p.rect).max_by_key(|r| r.y0).ok_or_else(|| missing(&bias_p, "VDD"))?;
     cell.add(Layer::Met1, Rect::new(0, vdd_ring.y0, bias_p_w, top));
     let vdd_rail = Rect::new(0, bias_p_y + bias_p_h + CLEARANCE, bias_p_w, top);
     cell.add(Layer::Met2, vdd_rail);
-    via1_field(&mut cell, vdd_rail);
+    route::via1_field(&mut cell, vdd_rail);
 
     // driver source to its ring on both sides
     let source = pin(&driver, "S", Layer::Met2)?;

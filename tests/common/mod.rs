@@ -80,6 +80,21 @@ pub fn runs_end_on_sources(row: &[Slot]) -> Result<(), String> {
 
 // ---- Blocks -----------------------------------------------------------------
 
+/// cells.toml, read.
+pub fn cells_toml() -> config::Config {
+    config::parse(&std::fs::read_to_string("cells.toml").unwrap()).unwrap()
+}
+
+/// A block's instances are the given roles and cells, in order, each a
+/// primitive with no instances of its own.
+pub fn assert_primitive_instances(cell: &Cell, roles: &[(&str, &str)]) {
+    let found: Vec<(&str, &str)> = cell.instances.iter().map(|i| (i.name.as_str(), i.cell.name.as_str())).collect();
+    assert_eq!(found, roles.to_vec());
+    for instance in &cell.instances {
+        assert!(instance.cell.instances.is_empty(), "{} is not a primitive", instance.cell.name);
+    }
+}
+
 /// The placed boundary of one instance of a block, by role.
 pub fn placed(cell: &Cell, role: &str) -> Rect {
     cell.instances.iter().find(|i| i.name == role).unwrap_or_else(|| panic!("no instance {role}")).boundary()
