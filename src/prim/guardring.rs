@@ -33,19 +33,19 @@ pub const LATCHUP_DISTANCE: i64 = 14_500;
 /// sides, where `inner` is the ring's inner edge. The error names the
 /// parameter that sets the row's height.
 pub fn check_latchup(bottom: i64, top: i64, inner: Rect, parameter: &str) -> Result<(), crate::Error> {
-    let middle = (inner.y0 + inner.y1) / 2;
-    let farthest = if bottom <= middle && middle <= top {
-        (inner.y1 - inner.y0) / 2
-    } else if top < middle {
-        top - inner.y0
-    } else {
-        inner.y1 - bottom
-    };
+    check_latchup_between(bottom, top, inner.y0, inner.y1, parameter)
+}
+
+/// Refuses a row between `bottom` and `top` whose farthest point lies
+/// LATCHUP_DISTANCE or more from both taps that enclose it, the nearer
+/// edge of a tap below at `below` and of a tap above at `above`.
+pub fn check_latchup_between(bottom: i64, top: i64, below: i64, above: i64, parameter: &str) -> Result<(), crate::Error> {
+    let farthest = latchup_reach(bottom, top, below, above);
     if farthest >= LATCHUP_DISTANCE {
         return Err(crate::Error::new(
             parameter,
             format!(
-                "a row of {} um lies {} um from its ring's tap, at or past the {} um that latch-up allows; draw narrower fingers",
+                "a row of {} um lies {} um from its nearest tap, at or past the {} um that latch-up allows; draw narrower fingers",
                 crate::netlist::um(top - bottom),
                 crate::netlist::um(farthest),
                 crate::netlist::um(LATCHUP_DISTANCE)
@@ -53,6 +53,27 @@ pub fn check_latchup(bottom: i64, top: i64, inner: Rect, parameter: &str) -> Res
         ));
     }
     Ok(())
+}
+
+/// Distance from the farthest point of a row to the nearer of two taps.
+pub fn latchup_reach(bottom: i64, top: i64, below: i64, above: i64) -> i64 {
+    let middle = (below + above) / 2;
+    if bottom <= middle && middle <= top {
+        (above - below) / 2
+    } else if top < middle {
+        top - below
+    } else {
+        above - bottom
+    }
+}
+
+/// Tap edges that enclose a row: the highest top edge at or under `bottom`
+/// and the lowest bottom edge at or over `top`, among the ring's inner edge
+/// and the straps across it.
+pub fn enclosing_taps(bottom: i64, top: i64, inner: Rect, straps: &[Rect]) -> (i64, i64) {
+    let below = straps.iter().map(|s| s.y1).filter(|y| *y <= bottom).fold(inner.y0, i64::max);
+    let above = straps.iter().map(|s| s.y0).filter(|y| *y >= top).fold(inner.y1, i64::min);
+    (below, above)
 }
 
 /// The four sides of a drawn ring, as met1 rectangles.
@@ -161,6 +182,25 @@ pub fn tap_strap(cell: &mut Cell, tap: Rect, kind: TapKind) -> Rect {
     met1
 }
 
+/// A strap of taps across a ring's inside, from `y0` up by TAP_WIDTH, whose
+/// tap and li1 run into the ring's left and right sides. It carries no met1,
+/// so that the met1 straps of the rows may cross it. Returns the tap.
+pub fn strap_across(cell: &mut Cell, inner: Rect, y0: i64, kind: TapKind) -> Rect {
+    let r = &RULES;
+    let tap = Rect::new(inner.x0, y0, inner.x1, y0 + TAP_WIDTH);
+    cell.add(Layer::Tap, tap);
+    let implant = match kind {
+        TapKind::Substrate => Layer::Psdm,
+        TapKind::Well => Layer::Nsdm,
+    };
+    cell.add(implant, tap.grow(0, r.implant_tap_encl));
+    let cy = y0 + TAP_WIDTH / 2;
+    let ring_li = TAP_WIDTH / 2 + TAP_LI_WIDTH / 2;
+    cell.add(Layer::Li, Rect::new(inner.x0 - ring_li, cy - TAP_LI_WIDTH / 2, inner.x1 + ring_li, cy - TAP_LI_WIDTH / 2 + TAP_LI_WIDTH));
+    cuts_along(cell, Layer::Licon, inner.x0 + r.tap_licon_encl, inner.x1 - r.tap_licon_encl, cy, r.licon_size, r.licon_space, true);
+    tap
+}
+
 /// The four sides of a band of a given width along a centre-line box.
 fn band(centre: &Rect, width: i64) -> Vec<Rect> {
     let h = width / 2;
@@ -209,5 +249,28 @@ mod tests {
         assert!(check_latchup(10_000, 20_000, low, "w").is_ok());
         let high = Rect::new(0, 0, 10_000, 29_000);
         assert!(check_latchup(10_000, 20_000, high, "w").is_err());
+    }
+
+    #[test]
+    fn latchup_between_a_strap_and_the_ring() {
+        // a strap at 20 to 20.41 um halves a ring of 40 um
+        let inner = Rect::new(0, 0, 10_000, 40_000);
+        let strap = Rect::new(0, 20_000, 10_000, 20_410);
+        assert_eq!(enclosing_taps(1_000, 19_000, inner, &[strap]), (0, 20_000));
+        assert_eq!(enclosing_taps(21_000, 39_000, inner, &[strap]), (20_410, 40_000));
+        // a row that straddles the strap sees the ring alone
+        assert_eq!(enclosing_taps(19_000, 21_000, inner, &[strap]), (0, 40_000));
+        // the row's middle is 9.5 um from either tap, the ring alone leaves 20 um
+        assert!(check_latchup_between(1_000, 19_000, 0, 20_000, "w").is_ok());
+        assert!(check_latchup(1_000, 19_000, inner, "w").is_err());
+        // just inside and just past the limit, below and above the middle
+        assert!(check_latchup_between(100, 14_499, 0, 40_000, "w").is_ok());
+        assert!(check_latchup_between(100, 14_500, 0, 40_000, "w").is_err());
+        assert!(check_latchup_between(25_501, 39_000, 0, 40_000, "w").is_ok());
+        assert!(check_latchup_between(25_500, 39_000, 0, 40_000, "w").is_err());
+        // the nearer strap wins whichever is listed first
+        let lower = Rect::new(0, 10_000, 10_000, 10_410);
+        assert_eq!(enclosing_taps(12_000, 18_000, inner, &[lower, strap]), (10_410, 20_000));
+        assert_eq!(enclosing_taps(12_000, 18_000, inner, &[strap, lower]), (10_410, 20_000));
     }
 }
