@@ -2221,3 +2221,51 @@ The saturation margins of section 8, the start-up of section 9 and the
 noise sources of section 11 are taken at schematic level alone, because
 their benches read the schematic netlist. Run L3 caught both folded
 faults of section 14.
+
+18. Make targets for folded_amp
+===============================
+
+``make compare``, ``make wiring-read`` and ``make signoff`` run on both
+amplifiers, and the other targets below take variables that name
+folded_amp in place of miller_amp. The table below gives each command
+for folded_amp, what it does and the section that gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 46 18
+
+   * - Command
+     - What it does
+     - Section
+   * - ``make compare``
+     - Compares the Rust netlist with the xschem netlist of both
+       amplifiers. Each block is compared even when the other fails, so
+       that one run shows every difference, and the target fails when
+       either does.
+     - 13
+   * - ``make compare COMPARE_CELLS=folded_amp``
+     - Compares folded_amp alone, so that the fault
+       changed_cascode_length is judged on this block alone.
+     - 13, 14
+   * - ``make wiring-read``
+     - Extracts both amplifiers and runs checks/wiring.py on each. The
+       reader takes the subcircuit, the nets, their limits and the
+       coupled and matched pairs from its command line, and for
+       folded_amp it reports X1, X2, load_in, OUT and tail with no limit
+       and holds INP against INN.
+     - 6.4
+   * - ``make wiring WIRING_CELL=folded_amp WIRING_CONFIG=folded
+       WIRING_BENCH=icmr WIRING_CORNER=ss_hot WIRING="X1:30f X2:30f
+       load_in:30f OUT:150f"``
+     - A study outside CI. It adds each NET:VALUE of WIRING as a
+       capacitor to VSS on a copy of the xschem netlist and runs the
+       bench at the corner on that copy.
+     - 10
+   * - ``make bode BODE_CELL=folded_amp BODE_CONFIG=folded``
+     - Runs the bode bench at tt and ff_cold on the extracted netlist and
+       draws doc/folded_amp_bode.svg.
+     - 6.3
+   * - ``make picture PICTURE_CELL=folded_amp PICTURE_WIDTH=1200``
+     - Draws the built GDS into doc/folded_amp_layout.png, 1200 by 299
+       pixels and 14505 bytes in run P2.
+     - 4.1

@@ -1419,3 +1419,38 @@ and on a right output finger that ends its diffusion island. A renamed
 cell or a new finger pattern leaves the fault uncaught, which the run
 reports as a failure of the faults check, so the patch is then to be
 written again.
+
+17. Layout picture and figure scripts
+=====================================
+
+``make picture`` draws the built layout of miller_amp in the kit's
+KLayout layer colours into doc/miller_amp_layout.png, the picture that
+the project's README shows. The target first builds the cells as ``make
+cells`` does, then runs doc/layout_picture.py under $PYTHON_EXE on
+build/gds/miller_amp.gds. The script reads the kit's layer properties
+file from $PDK_ROOT/sky130A/libs.tech/klayout/tech at run time, and the
+project holds no copy of it. Only the cell's own port labels are drawn,
+because the pin labels of the primitives would cover the picture.
+
+The table below gives the run that made the committed picture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - Run
+     - Command
+     - What it gives
+   * - P1
+     - ``make picture``
+     - On commit 236a0db with KLayout 0.30.12, doc/miller_amp_layout.png
+       of 1000 by 737 pixels and 62388 bytes. Its PNG text chunk named
+       Description records the command and the commit.
+
+``make test`` holds both figure scripts of this datasheet to known
+cases. tests/test_layout_picture.py draws small cases with
+doc/layout_picture.py, requires each refused input to fail, and reads
+the committed picture's width and Description chunk.
+tests/test_bode_plot.py holds doc/bode_plot.py, the script of section
+7.1, to a two-pole loop whose crossing and margin follow from the closed
+form, and requires each refused input to fail without writing an SVG.

@@ -1766,3 +1766,97 @@ lvs, pex, lef and rebuilt items but measures none of its output
 currents. Those figures come from runs M2 and M3 on commit 5be09f2,
 whose two-row cell had the size, area and wiring that run S3 gives
 mirror_p_bias_two_rows.
+
+12. Steps of make hand
+======================
+
+``make hand`` runs after ``make signoff``, because its first check reads
+the switch_ron figure of the last primitives sign-off. Its steps run in
+the order of the table below, and the first step that fails stops the
+target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Step
+     - Command
+     - Reads
+   * - 1
+     - checks/ron_hand.py (section 7.2)
+     - build/signoff/primitives/report.json and
+       build/spice/switch_boost.spice
+   * - 2
+     - ``signoff sim signoff/primitives.toml mirror_n_cascode
+       mirror_p_cascode --corner tt,ss_hot,ff_cold --out
+       build/hand/output_resistance``
+     - the extracted cascode mirrors, with the benches of section 5.7
+   * - 3
+     - checks/output_resistance.py (section 5.7)
+     - the run logs that step 2 leaves in build/hand/output_resistance
+   * - 4
+     - ``signoff extract signoff/primitives.toml cap_miller cap_2x2``,
+       then checks/cap_hand.py on each array (section 8.2)
+     - build/report/CELL.txt and build/extracted/CELL.spice of each array
+   * - 5
+     - ``make wiring-read``
+     - the extracted amplifiers, as the datasheets of both amplifiers give
+   * - 6
+     - checks/stretch_rows.py (section 13)
+     - the configuration and the last report of primitives, miller and
+       folded, and signoff/pending
+
+``make test`` holds the arithmetic of both cascode benches.
+tests/test_cascode_bench.py runs each bench on a behavioural mirror with
+set gains and output resistances, and requires the printed current
+errors and both printed resistances to equal the set values.
+
+13. Stretch-row check
+=====================
+
+checks/stretch_rows.py holds the stretch rows of every configuration in
+the Makefile's CONFIGS against the pending list. The stretch rows of a
+configuration are its rows with ``stretch = true`` in signoff/NAME.toml
+and in every file that it includes. The check compares them with the
+stretch rows that the last ``signoff run`` of the configuration notes in
+build/signoff/NAME/report.json. The table below gives each state that a
+report can give a stretch row and what signoff/pending must then hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - State in the report
+     - Meaning
+     - Row stretch:NAME:ROW in signoff/pending
+   * - met
+     - met after extraction
+     - must not stand
+   * - missed
+     - missed after extraction
+     - must stand
+   * - met on the schematic
+     - met by a configuration without a layout
+     - may stand until the layout meets it
+   * - missed on the schematic
+     - missed by a configuration without a layout
+     - must stand
+   * - not measured
+     - a row that needs the layout, such as the area, in a configuration
+       without one
+     - must not stand
+
+A row met on the schematic alone may keep its pending row, because a
+stretch row leaves the list only when it is met after extraction (Lisma
+architecture, section 8.4). A pending row with nothing after its key
+fails, because each row gives its figure and run there, and so does a
+pending row that repeats another.
+
+The check also fails when the report leaves out a stretch row of the
+specification or notes one that the specification does not hold, when a
+configuration has no report or a report has no configuration, and when a
+pending row names a row that the report does not hold or a configuration
+without a report. It fails when two files of one configuration hold the
+same stretch row, and when a configuration, a file that it includes, a
+report or a pending line can't be read. tests/test_stretch_rows.py holds
+a case of each rule.
