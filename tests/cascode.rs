@@ -352,7 +352,8 @@ fn named_errors() {
         (CellEntry { stack_lower_fingers: None, ..entry() }, "stack_lower_fingers"),
         (CellEntry { stack_diode_fingers: Some(0), ..entry() }, "stack_diode_fingers"),
         (CellEntry { stack_diode_fingers: None, ..entry() }, "stack_diode_fingers"),
-        (CellEntry { rows: Some(2), ratio: Some(vec![2, 2]), ..entry() }, "rows"),
+        (CellEntry { rows: Some(0), ..entry() }, "rows"),
+        (CellEntry { rows: Some(4), ..entry() }, "rows"),
         (CellEntry { ratio: Some(vec![1]), ..entry() }, "ratio"),
         (CellEntry { w: Some(0.2), ..entry() }, "w"),
         // cascode keys without a cascode row

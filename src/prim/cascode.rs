@@ -5,6 +5,7 @@
 use crate::cell::Cell;
 use crate::geom::{snap_down, Rect};
 use crate::netlist::{Circuit, Mos};
+use crate::prim::cascode_pairs::cascode_pairs;
 use crate::prim::guardring::{check_latchup, guard_ring, TapKind};
 use crate::prim::mirror::{self, output_names, rail, MirrorParams};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
@@ -33,21 +34,22 @@ pub struct CascodeParams {
 // Every run of one device is an island of its own in both rows, and both
 // rows share one gate pitch, so that each cascode contact lies over a mirror
 // contact. A mirror drain and the cascode source over it are one met1 strap.
+// This is one row pair; prim/cascode_pairs.rs stacks two or more of them.
 
 /// Diffusion to the dummy gates' poly bar, as in the plain mirror.
-const DUMMY_BAR_GAP: i64 = 300;
+pub(crate) const DUMMY_BAR_GAP: i64 = 300;
 
 /// Diffusion to the active gates' poly bar.
-const GATE_BAR_GAP: i64 = 350;
+pub(crate) const GATE_BAR_GAP: i64 = 350;
 
 /// Gate bar or diffusion to the nearest met2 track.
-const TRACK_GAP: i64 = 400;
+pub(crate) const TRACK_GAP: i64 = 400;
 
 /// Clearance from the drawn devices to the inner edge of the ring's tap.
-const RING_CLEARANCE: i64 = 500;
+pub(crate) const RING_CLEARANCE: i64 = 500;
 
 /// Outer diffusion edge to the centre of the met1 risers of IN and CG.
-const RISER_GAP: i64 = 400;
+pub(crate) const RISER_GAP: i64 = 400;
 
 /// Net of the reference's middle node and of the stack's middle node.
 pub const REFERENCE_MIDDLE: &str = "REFERENCE_MIDDLE";
@@ -76,10 +78,8 @@ pub fn ports(outputs: usize, kind: DeviceKind) -> Vec<String> {
 
 /// Refuses by name what the cascode form cannot draw.
 pub fn check(params: &MirrorParams, cascode: &CascodeParams) -> Result<(), Error> {
-    mirror::check(params)?;
-    if params.rows != 1 {
-        return Err(Error::new("rows", format!("rows = {}; the cascode form is one mirror row under one cascode row", params.rows)));
-    }
+    mirror::check(&MirrorParams { rows: 1, ..params.clone() })?;
+    check_pairs(params)?;
     if cascode.kind.is_pmos() != params.kind.is_pmos() {
         return Err(Error::new(
             "cascode_device",
@@ -115,6 +115,25 @@ pub fn check(params: &MirrorParams, cascode: &CascodeParams) -> Result<(), Error
     Ok(())
 }
 
+/// Refuses a count of row pairs of 0, or one that does not divide every
+/// device's fingers, since each pair draws an equal share of them.
+pub fn check_pairs(params: &MirrorParams) -> Result<(), Error> {
+    if params.rows == 0 {
+        return Err(Error::new("rows", "rows = 0; the cascode form needs at least one row pair".to_string()));
+    }
+    let counts = mirror::finger_counts(params);
+    if counts.iter().any(|c| c % params.rows as usize != 0) {
+        return Err(Error::new(
+            "rows",
+            format!(
+                "rows = {} splits every device's fingers evenly over the row pairs, but the ratio asks for {counts:?} fingers, which {} does not divide",
+                params.rows, params.rows
+            ),
+        ));
+    }
+    Ok(())
+}
+
 // ---- Runs -------------------------------------------------------------------
 
 /// One run of a device, an island in each row, with its gate count in the
@@ -126,10 +145,11 @@ pub struct Run {
     pub cascode_gates: usize,
 }
 
-/// Runs of the mirror's pattern with its breaks taken out, then the stack.
+/// Runs of one pair's pattern with its breaks taken out, then the stack.
 /// The stack is device index `ratios.len()`.
 pub fn runs(params: &MirrorParams, cascode: &CascodeParams) -> Result<Vec<Run>, Error> {
-    let rows = mirror::rows(params)?;
+    check_pairs(params)?;
+    let rows = mirror::pattern_rows(params, params.rows as usize)?;
     let mut runs: Vec<Run> = Vec::new();
     for slot in rows[0].iter().filter(|s| **s != Slot::Break) {
         match runs.last_mut() {
@@ -151,7 +171,7 @@ pub fn runs(params: &MirrorParams, cascode: &CascodeParams) -> Result<Vec<Run>, 
 /// Terminals of a one-run island. The mirror row starts on a source and the
 /// cascode row on a drain, so that a cascode source lies over each mirror
 /// drain. A dummy's every terminal is on the rail.
-fn island(slot: Slot, gates: usize, cascode_row: bool) -> Island {
+pub(crate) fn island(slot: Slot, gates: usize, cascode_row: bool) -> Island {
     let terminals = (0..=gates)
         .map(|k| match slot {
             Slot::Finger(device) if (k % 2 == 1) != cascode_row => Terminal::Drain(device),
@@ -166,6 +186,9 @@ fn island(slot: Slot, gates: usize, cascode_row: bool) -> Island {
 /// The cascode mirror cell, or the first parameter that it refuses.
 pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<Cell, Error> {
     check(params, cascode)?;
+    if params.rows > 1 {
+        return cascode_pairs(params, cascode);
+    }
     let runs = runs(params, cascode)?;
     let count = params.ratios.len();
     let stack = count;
@@ -184,58 +207,8 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
     middle_nets.extend(middle_names(count - 1));
     middle_nets.push(STACK_MIDDLE.to_string());
 
-    // one pitch for both rows
-    let pitch = TERMINAL_WIDTH + params.length.max(cascode.length);
-    let mirror_terminal = pitch - params.length;
-    let cascode_terminal = pitch - cascode.length;
-    let widest_terminal = mirror_terminal.max(cascode_terminal);
-
-    // Where the mirror's gates are much longer than the cascodes', a
-    // cascode row at the shared pitch would draw wide terminal regions on
-    // the middle nodes and the outputs, whose junction capacitance loads
-    // them. The cascode row is then split into islands of two fingers, one
-    // over each mirror drain, with terminals of the least width.
-    let split_cascodes = params.length > cascode.length
-        && 2 * pitch - (3 * TERMINAL_WIDTH + 2 * cascode.length) >= RULES.diff_space;
-
-    // islands of both rows, each centred in its run's place
-    let mut mirror_islands = Vec::new();
-    let mut cascode_islands = Vec::new();
-    let mut x = 0;
-    for (index, run) in runs.iter().enumerate() {
-        if index > 0 {
-            x += RULES.diff_space;
-        }
-        // The stack's two devices are joined by a met2 plate, not by
-        // straps, so each of its islands keeps its own row's least pitch.
-        let (mirror_terminal, cascode_terminal, place) = if run.slot == Slot::Finger(stack) {
-            let mirror_width = run.mirror_gates as i64 * (TERMINAL_WIDTH + params.length) + TERMINAL_WIDTH;
-            let cascode_width = run.cascode_gates as i64 * (TERMINAL_WIDTH + cascode.length) + TERMINAL_WIDTH;
-            (TERMINAL_WIDTH, TERMINAL_WIDTH, mirror_width.max(cascode_width))
-        } else if split_cascodes {
-            (mirror_terminal, TERMINAL_WIDTH, run.mirror_gates as i64 * pitch + mirror_terminal)
-        } else {
-            (mirror_terminal, cascode_terminal, run.mirror_gates.max(run.cascode_gates) as i64 * pitch + widest_terminal)
-        };
-        let mirror_width = run.mirror_gates as i64 * (mirror_terminal + params.length) + mirror_terminal;
-        let cascode_width = run.cascode_gates as i64 * (cascode_terminal + cascode.length) + cascode_terminal;
-        mirror_islands.push(PlacedIsland {
-            x0:             x + snap_down((place - mirror_width) / 2),
-            terminal_width: mirror_terminal,
-            island:         island(run.slot, run.mirror_gates, false),
-        });
-        let mirror_x0 = x + snap_down((place - mirror_width) / 2);
-        if split_cascodes && matches!(run.slot, Slot::Finger(device) if device < stack) {
-            cascode_islands.extend(split_islands(run.slot, run.mirror_gates, mirror_x0, pitch, cascode.length));
-        } else {
-            cascode_islands.push(PlacedIsland {
-                x0:             x + snap_down((place - cascode_width) / 2),
-                terminal_width: cascode_terminal,
-                island:         island(run.slot, run.cascode_gates, true),
-            });
-        }
-        x += place;
-    }
+    // islands of both rows, on one pitch
+    let Placement { pitch, mirror_islands, cascode_islands } = place_islands(params, cascode, &runs);
 
     // vertical plan
     let track_pitch = TRACK_WIDTH + TRACK_SPACE;
@@ -438,10 +411,75 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
 
 // ---- Helpers ----------------------------------------------------------------
 
+/// Islands of both rows on their shared pitch, and the pitch.
+pub(crate) struct Placement {
+    pub pitch:           i64,
+    pub mirror_islands:  Vec<PlacedIsland>,
+    pub cascode_islands: Vec<PlacedIsland>,
+}
+
+/// Places one island a run in each row, each centred in its run's place.
+pub(crate) fn place_islands(params: &MirrorParams, cascode: &CascodeParams, runs: &[Run]) -> Placement {
+    let stack = params.ratios.len();
+    // one pitch for both rows
+    let pitch = TERMINAL_WIDTH + params.length.max(cascode.length);
+    let mirror_terminal = pitch - params.length;
+    let cascode_terminal = pitch - cascode.length;
+    let widest_terminal = mirror_terminal.max(cascode_terminal);
+
+    // Where the mirror's gates are much longer than the cascodes', a
+    // cascode row at the shared pitch would draw wide terminal regions on
+    // the middle nodes and the outputs, whose junction capacitance loads
+    // them. The cascode row is then split into islands of two fingers, one
+    // over each mirror drain, with terminals of the least width.
+    let split_cascodes = params.length > cascode.length
+        && 2 * pitch - (3 * TERMINAL_WIDTH + 2 * cascode.length) >= RULES.diff_space;
+
+    // islands of both rows, each centred in its run's place
+    let mut mirror_islands = Vec::new();
+    let mut cascode_islands = Vec::new();
+    let mut x = 0;
+    for (index, run) in runs.iter().enumerate() {
+        if index > 0 {
+            x += RULES.diff_space;
+        }
+        // The stack's two devices are joined by a met2 plate, not by
+        // straps, so each of its islands keeps its own row's least pitch.
+        let (mirror_terminal, cascode_terminal, place) = if run.slot == Slot::Finger(stack) {
+            let mirror_width = run.mirror_gates as i64 * (TERMINAL_WIDTH + params.length) + TERMINAL_WIDTH;
+            let cascode_width = run.cascode_gates as i64 * (TERMINAL_WIDTH + cascode.length) + TERMINAL_WIDTH;
+            (TERMINAL_WIDTH, TERMINAL_WIDTH, mirror_width.max(cascode_width))
+        } else if split_cascodes {
+            (mirror_terminal, TERMINAL_WIDTH, run.mirror_gates as i64 * pitch + mirror_terminal)
+        } else {
+            (mirror_terminal, cascode_terminal, run.mirror_gates.max(run.cascode_gates) as i64 * pitch + widest_terminal)
+        };
+        let mirror_width = run.mirror_gates as i64 * (mirror_terminal + params.length) + mirror_terminal;
+        let cascode_width = run.cascode_gates as i64 * (cascode_terminal + cascode.length) + cascode_terminal;
+        mirror_islands.push(PlacedIsland {
+            x0:             x + snap_down((place - mirror_width) / 2),
+            terminal_width: mirror_terminal,
+            island:         island(run.slot, run.mirror_gates, false),
+        });
+        let mirror_x0 = x + snap_down((place - mirror_width) / 2);
+        if split_cascodes && matches!(run.slot, Slot::Finger(device) if device < stack) {
+            cascode_islands.extend(split_islands(run.slot, run.mirror_gates, mirror_x0, pitch, cascode.length));
+        } else {
+            cascode_islands.push(PlacedIsland {
+                x0:             x + snap_down((place - cascode_width) / 2),
+                terminal_width: cascode_terminal,
+                island:         island(run.slot, run.cascode_gates, true),
+            });
+        }
+        x += place;
+    }
+    Placement { pitch, mirror_islands, cascode_islands }
+}
+
 /// Cascode islands over one mirror island that starts at `mirror_x0`: one
 /// island of two fingers centred on each mirror drain, its source over the
 /// drain, and one finger against the drain at the end of an odd run.
-fn split_islands(slot: Slot, gates: usize, mirror_x0: i64, pitch: i64, length: i64) -> Vec<PlacedIsland> {
+pub(crate) fn split_islands(slot: Slot, gates: usize, mirror_x0: i64, pitch: i64, length: i64) -> Vec<PlacedIsland> {
     let mut islands = Vec::new();
     let mut k = 1;
     while k <= gates {
@@ -458,21 +496,21 @@ fn split_islands(slot: Slot, gates: usize, mirror_x0: i64, pitch: i64, length: i
 }
 
 /// The row without the stack's gates, for the centroids of the mirror's devices.
-fn without_stack(strip: &mos::Strip, stack: usize) -> mos::Strip {
+pub(crate) fn without_stack(strip: &mos::Strip, stack: usize) -> mos::Strip {
     let mut part = strip.clone();
     part.gates.retain(|g| g.slot != Slot::Finger(stack));
     part
 }
 
 /// Span of the mirror's runs along a row, dummies included, stack left out.
-fn mirror_part_span(strip: &mos::Strip, stack: usize) -> Rect {
+pub(crate) fn mirror_part_span(strip: &mos::Strip, stack: usize) -> Rect {
     let gates: Vec<&mos::Gate> = strip.gates.iter().filter(|g| g.slot != Slot::Finger(stack)).collect();
     Rect::new(gates[0].x0, strip.bottom, gates[gates.len() - 1].x1, strip.top)
 }
 
 /// Ties each dummy island's gates to its outer contact, below the mirror
 /// row or above the cascode row. Returns the outermost edge drawn.
-fn tie_dummy_islands(cell: &mut Cell, strip: &mos::Strip, mirror_part: Rect, above: bool) -> i64 {
+pub(crate) fn tie_dummy_islands(cell: &mut Cell, strip: &mos::Strip, mirror_part: Rect, above: bool) -> i64 {
     let (bar_y0, bar_y1) = if above {
         (strip.top + DUMMY_BAR_GAP, strip.top + DUMMY_BAR_GAP + BAR_HEIGHT)
     } else {
@@ -505,7 +543,7 @@ fn tie_dummy_islands(cell: &mut Cell, strip: &mos::Strip, mirror_part: Rect, abo
 /// Kit devices of one row whose every island is one run, with each island's
 /// terminal width. `nets` gives a device's drain, gate and source; dummies
 /// sit wholly on the rail.
-fn row_devices(
+pub(crate) fn row_devices(
     strip: &mos::Strip,
     placed: &[PlacedIsland],
     params: &StripParams,

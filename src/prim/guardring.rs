@@ -76,6 +76,17 @@ pub fn enclosing_taps(bottom: i64, top: i64, inner: Rect, straps: &[Rect]) -> (i
     (below, above)
 }
 
+/// A met1 rail over a strap drawn by `strap_across`, from `x0` to `x1`,
+/// with mcons down to the strap's li1. Returns the met1.
+pub fn strap_rail(cell: &mut Cell, strap: Rect, x0: i64, x1: i64) -> Rect {
+    let r = &RULES;
+    let cy = strap.centre().1;
+    let met1 = Rect::new(x0, cy - TAP_MET1_WIDTH / 2, x1, cy - TAP_MET1_WIDTH / 2 + TAP_MET1_WIDTH);
+    cell.add(Layer::Met1, met1);
+    cuts_along(cell, Layer::Mcon, x0 + r.met1_mcon_encl_end, x1 - r.met1_mcon_encl_end, cy, r.mcon_size, r.mcon_space, true);
+    met1
+}
+
 /// The four sides of a drawn ring, as met1 rectangles.
 #[derive(Clone, Debug)]
 pub struct Ring {
@@ -272,5 +283,25 @@ mod tests {
         let lower = Rect::new(0, 10_000, 10_000, 10_410);
         assert_eq!(enclosing_taps(12_000, 18_000, inner, &[lower, strap]), (10_410, 20_000));
         assert_eq!(enclosing_taps(12_000, 18_000, inner, &[strap, lower]), (10_410, 20_000));
+    }
+
+    #[test]
+    fn rail_on_a_strap_lands_on_its_li1() {
+        let mut cell = Cell::new("strap");
+        let inner = Rect::new(0, 0, 10_000, 40_000);
+        let strap = strap_across(&mut cell, inner, 20_000, TapKind::Substrate);
+        let rail = strap_rail(&mut cell, strap, 2_000, 8_000);
+        // the met1 stays on the strap, within the span asked
+        assert!(rail.y0 >= strap.y0 && rail.y1 <= strap.y1);
+        assert_eq!((rail.x0, rail.x1), (2_000, 8_000));
+        // every mcon lies in the met1 and on the strap's li1
+        let li: Vec<Rect> = cell.shapes_on(Layer::Li).cloned().collect();
+        let mcons: Vec<Rect> = cell.shapes_on(Layer::Mcon).cloned().collect();
+        assert!(mcons.len() > 10);
+        for m in &mcons {
+            assert!(m.x0 - rail.x0 >= RULES.met1_mcon_encl_end && rail.x1 - m.x1 >= RULES.met1_mcon_encl_end);
+            assert!(m.y0 >= rail.y0 && m.y1 <= rail.y1);
+            assert!(li.iter().any(|l| l.x0 <= m.x0 && l.x1 >= m.x1 && l.y0 <= m.y0 && l.y1 >= m.y1));
+        }
     }
 }

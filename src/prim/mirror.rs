@@ -111,7 +111,12 @@ pub fn check_rows(params: &MirrorParams) -> Result<(), Error> {
 /// pattern. Every row is the same and draws its share of each device.
 pub fn rows(params: &MirrorParams) -> Result<Vec<Vec<Slot>>, Error> {
     check_rows(params)?;
-    let rows_asked = params.rows as usize;
+    pattern_rows(params, params.rows as usize)
+}
+
+/// Rows of the pattern for a given row count whose every device's fingers
+/// split evenly over the rows, which the caller has checked.
+pub fn pattern_rows(params: &MirrorParams, rows_asked: usize) -> Result<Vec<Vec<Slot>>, Error> {
     let counts: Vec<usize> = finger_counts(params).iter().map(|c| c / rows_asked).collect();
     let rows = match &params.pattern {
         Some(text) => pattern::parse(text, counts.len())?,
@@ -314,7 +319,7 @@ fn diode_tie(cell: &mut Cell, x: i64, bar: Rect) {
 
 /// Signed centroid of each device across the rows, in nm, from the middle
 /// of the rows' centres, negative downward.
-fn row_offsets(strips: &[mos::Strip], devices: usize) -> Vec<f64> {
+pub fn row_offsets(strips: &[mos::Strip], devices: usize) -> Vec<f64> {
     let row_centre = |strip: &mos::Strip| (strip.bottom + strip.top) as f64 / 2.0;
     let low = strips.iter().map(row_centre).fold(f64::INFINITY, f64::min);
     let high = strips.iter().map(row_centre).fold(f64::NEG_INFINITY, f64::max);

@@ -4,6 +4,7 @@
 
 pub mod caparray;
 pub mod cascode;
+pub mod cascode_pairs;
 pub mod diffpair;
 pub mod guardring;
 pub mod mirror;

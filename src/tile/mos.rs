@@ -466,7 +466,7 @@ pub fn devices_over_rows(strips: &[&Strip], params: &StripParams, nets: &StripNe
 
 /// Adds one row's device to the same device of earlier rows: widths,
 /// fingers, areas and perimeters add up.
-fn merge(total: &mut Option<Mos>, device: Mos) {
+pub fn merge(total: &mut Option<Mos>, device: Mos) {
     match total {
         None => *total = Some(device),
         Some(sum) => {
