@@ -211,11 +211,13 @@ wiring: build/xschem/$(WIRING_CELL).spice
 
 # Every case of the mirror, pair and cascode sweeps of the cargo tests that
 # the generators accept, built into build/sweep and run through DRC and LVS.
-SWEEP := build/sweep
+# SWEEP_FAMILIES narrows the run to some of mirror, pair and cascode.
+SWEEP          := build/sweep
+SWEEP_FAMILIES ?=
 
 sweep: $(LISMA)
 	rm -rf $(SWEEP)
-	$(CARGO) run --release --locked --example sweep -- $(SWEEP)
+	$(CARGO) run --release --locked --example sweep -- $(SWEEP) $(SWEEP_FAMILIES)
 	signoff run $(SWEEP)/sweep.toml --only drc,lvs
 
 clean:

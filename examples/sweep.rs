@@ -42,15 +42,25 @@ fn run<P>(cases: Vec<P>, name: impl Fn(&P) -> String, draw: impl Fn(&P) -> Resul
     Ok(tally)
 }
 
+/// Families of the sweep, all of them by default.
+const FAMILIES: [&str; 3] = ["mirror", "pair", "cascode"];
+
 fn main() -> ExitCode {
-    let out = PathBuf::from(std::env::args().nth(1).unwrap_or_else(|| "build/sweep".to_string()));
+    // folder, then the families to build
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    let out = PathBuf::from(arguments.first().cloned().unwrap_or_else(|| "build/sweep".to_string()));
+    let chosen: Vec<&str> = if arguments.len() > 1 { arguments[1..].iter().map(String::as_str).collect() } else { FAMILIES.to_vec() };
     let result = (|| -> Result<(), String> {
+        if let Some(unknown) = chosen.iter().find(|f| !FAMILIES.contains(f)) {
+            return Err(format!("no family {unknown}; the families are {}", FAMILIES.join(", ")));
+        }
         for folder in ["gds", "spice"] {
             fs::create_dir_all(out.join(folder)).map_err(|e| e.to_string())?;
         }
-        let mirrors = run(sweep::mirror_cases(), |p| p.name.clone(), mirror, &out)?;
-        let pairs = run(sweep::pair_cases(), |p| p.name.clone(), diffpair, &out)?;
-        let cascodes = run(sweep::cascode_cases(), |p| p.name.clone(), mirror, &out)?;
+        let wanted = |family: &str| chosen.contains(&family);
+        let mirrors = if wanted("mirror") { run(sweep::mirror_cases(), |p| p.name.clone(), mirror, &out)? } else { Tally::default() };
+        let pairs = if wanted("pair") { run(sweep::pair_cases(), |p| p.name.clone(), diffpair, &out)? } else { Tally::default() };
+        let cascodes = if wanted("cascode") { run(sweep::cascode_cases(), |p| p.name.clone(), mirror, &out)? } else { Tally::default() };
 
         // configuration of every built cell, for signoff run --only drc,lvs
         let cells: Vec<String> = mirrors.built.iter().chain(&pairs.built).chain(&cascodes.built).map(|name| format!("\"{name}\"")).collect();
@@ -68,6 +78,9 @@ fn main() -> ExitCode {
         fs::write(out.join("sweep.toml"), config).map_err(|e| e.to_string())?;
 
         for (label, tally) in [("mirror", &mirrors), ("pair", &pairs), ("cascode", &cascodes)] {
+            if !wanted(label) {
+                continue;
+            }
             for line in &tally.refused {
                 println!("refused {line}");
             }

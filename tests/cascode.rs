@@ -169,9 +169,10 @@ fn each_cascode_sits_over_its_device() {
     }
 }
 
-/// Mirror kinds, ratio lists and fingers a unit of the cascode sweep cases
-/// whose outputs miss the reference's centroid by more than one finger
-/// pitch, at every dummy count and stack, found by running the sweep. Every
+/// Mirror kinds, ratio lists and fingers a unit in each row pair of the
+/// cascode sweep cases whose outputs miss the reference's centroid by more
+/// than one finger pitch, at every dummy count and stack and in one, two
+/// or four pairs, found by running the sweep. Every
 /// run is an island of its own, so the break between two runs moves them
 /// apart, and equal units of an odd finger count cannot all share one
 /// centre. The nfet_01v8 rows split their cascodes, which narrows the
@@ -201,15 +202,13 @@ fn cascode_pattern_sweep() {
             println!("miss: {}, outputs {spread:.0} nm from the reference, pitch {pitch:.0} nm", case.name);
             misses.push(case.name.clone());
         }
-        if LISTED_MISSES
-            .iter()
-            .any(|(kind, ratios, fingers)| *kind == case.kind.name() && *ratios == case.ratios.as_slice() && *fingers == case.fingers_per_unit)
-        {
+        let share = case.fingers_per_unit / case.rows;
+        if LISTED_MISSES.iter().any(|(kind, ratios, fingers)| *kind == case.kind.name() && *ratios == case.ratios.as_slice() && *fingers == share) {
             listed.push(case.name.clone());
         }
     }
     println!("cascode pattern sweep: {} cases, {} misses, {} listed", cases.len(), misses.len(), listed.len());
-    assert_eq!(cases.len(), 216);
+    assert_eq!(cases.len(), 432);
     assert_eq!(misses, listed, "the misses differ from the listed ones");
 }
 
@@ -383,3 +382,4 @@ fn rows_too_far_from_the_ring_are_refused() {
     ]);
     assert!(lisma::config::build(&CellEntry { w: Some(12.0), cascode_w: Some(8.0), ..entry() }).is_ok());
 }
+

@@ -78,19 +78,38 @@ pub fn cascode_ratios() -> Vec<Vec<u32>> {
 /// Stack sizes of the cascode sweep: lower fingers and diode fingers.
 pub const STACK_FINGERS: [(u32, u32); 2] = [(1, 1), (2, 5)];
 
-/// Every pair of rows, ratio list, 1 to 3 fingers a unit, 0 to 2 dummies
-/// and both stacks, with the automatic pattern.
+/// Row pairs of the cascode sweep and the fingers a unit that each takes.
+/// A case is kept only where every device's count divides evenly.
+pub const CASCODE_PAIRS: [(u32, &[u32]); 3] = [(1, &[1, 2, 3]), (2, &[2, 4]), (4, &[4])];
+
+/// Every pair of rows, ratio list, 1 to 3 fingers a unit in one row pair
+/// and 2 or 4 in two and four, 0 to 2 dummies and both stacks, with the
+/// automatic pattern.
 pub fn cascode_cases() -> Vec<MirrorParams> {
     let mut cases = Vec::new();
+    for (pairs, finger_counts) in CASCODE_PAIRS {
+        cases.extend(cascode_cases_in(pairs, finger_counts));
+    }
+    cases
+}
+
+/// The cases of one count of row pairs. One pair keeps the names that it
+/// had before the pairs were drawn.
+fn cascode_cases_in(pairs: u32, finger_counts: &[u32]) -> Vec<MirrorParams> {
+    let mut cases = Vec::new();
+    let suffix = if pairs == 1 { String::new() } else { format!("_p{pairs}") };
     for ((kind, width, length), (cascode_kind, cascode_width, cascode_length)) in CASCODE_SIZES {
         for ratios in cascode_ratios() {
-            for fingers in 1..=3 {
+            for &fingers in finger_counts {
+                if ratios.iter().any(|r| (r * fingers) % pairs != 0) {
+                    continue;
+                }
                 for dummies in 0..=2 {
                     for (lower, diode) in STACK_FINGERS {
                         let ratio_text: Vec<String> = ratios.iter().map(u32::to_string).collect();
                         cases.push(MirrorParams {
                             name: format!(
-                                "sweep_cascode_{}_r{}_f{fingers}_d{dummies}_s{lower}_{diode}",
+                                "sweep_cascode_{}_r{}_f{fingers}_d{dummies}_s{lower}_{diode}{suffix}",
                                 kind.name(),
                                 ratio_text.join("_")
                             ),
@@ -99,7 +118,7 @@ pub fn cascode_cases() -> Vec<MirrorParams> {
                             length,
                             fingers_per_unit: fingers,
                             ratios: ratios.clone(),
-                            rows: 1,
+                            rows: pairs,
                             dummies,
                             pattern: None,
                             cascode: Some(CascodeParams {
