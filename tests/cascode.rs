@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// tests/cascode.rs   Cascode mirror: regions, centroids, pins and errors
+// tests/cascode.rs   Cascode mirror: regions, centroids, pins, pairs and errors
 // -----------------------------------------------------------------------------
 
 mod common;
@@ -13,6 +13,8 @@ use lisma::prim::cascode::{self, CascodeParams};
 use lisma::prim::mirror::{mirror, MirrorParams};
 use lisma::tech::{DeviceKind, Layer};
 use lisma::tile::mos::{self, StripParams};
+use lisma::geom::Rect;
+use lisma::prim::guardring::LATCHUP_DISTANCE;
 use lisma::tile::pattern::{self, Slot, Terminal};
 
 fn params(ratios: Vec<u32>, fingers: u32, dummies: u32, lower: u32, diode: u32) -> MirrorParams {
@@ -383,3 +385,156 @@ fn rows_too_far_from_the_ring_are_refused() {
     assert!(lisma::config::build(&CellEntry { w: Some(12.0), cascode_w: Some(8.0), ..entry() }).is_ok());
 }
 
+// ---- Row pairs --------------------------------------------------------------
+
+/// The mirror in `pairs` row pairs, with cascodes as long as the mirror's
+/// gates so that neither row is split.
+fn pairs_params(pairs: u32) -> MirrorParams {
+    let mut p = params(vec![1, 2, 2], 4, 1, 1, 3);
+    p.rows = pairs;
+    p.cascode.as_mut().unwrap().length = 1000;
+    p
+}
+
+/// Bottoms of the diffusion rows, lowest first.
+fn row_bottoms(cell: &Cell) -> Vec<i64> {
+    let mut bottoms: Vec<i64> = cell.shapes_on(Layer::Diff).map(|r| r.y0).collect();
+    bottoms.sort();
+    bottoms.dedup();
+    bottoms
+}
+
+#[test]
+fn two_and_four_pairs_draw_equal_shares() {
+    for pairs in [2, 4] {
+        let p = pairs_params(pairs);
+        let runs = cascode::runs(&p, p.cascode.as_ref().unwrap()).unwrap();
+        // each pair draws the fingers over the pairs
+        for device in 0..3 {
+            let drawn: usize = runs.iter().filter(|r| r.slot == Slot::Finger(device)).map(|r| r.mirror_gates).sum();
+            assert_eq!(drawn, (p.ratios[device] * 4 / pairs) as usize, "{pairs} pairs, {}", pattern::letter(device));
+        }
+        let cell = mirror(&p).unwrap();
+        assert_eq!(row_bottoms(&cell).len(), 2 * pairs as usize);
+        // one island a run in both rows of every pair, the stack in the bottom pair
+        let islands = 2 * runs.len() + (pairs as usize - 1) * 2 * (runs.len() - 1);
+        assert_eq!(cell.shapes_on(Layer::Diff).count(), islands, "{pairs} pairs");
+        for (name, fingers) in [("M1", 4), ("M2", 8), ("M3", 8), ("M1C", 4), ("M2C", 8), ("M3C", 8), ("MSTACK", 1), ("MSTACKC", 3)] {
+            assert_eq!(device(&cell, name).fingers, fingers, "{pairs} pairs, {name}");
+        }
+    }
+}
+
+#[test]
+fn uneven_split_over_pairs_is_refused_naming_rows() {
+    // 1:2 with one finger a unit leaves A one finger, which two pairs cannot share
+    let mut p = pairs_params(2);
+    p.ratios = vec![1, 2];
+    p.fingers_per_unit = 1;
+    let err = mirror(&p).unwrap_err();
+    assert_eq!(err.parameter, "rows", "{err}");
+    // four pairs of 1:2:2 with two fingers a unit
+    let mut p = pairs_params(4);
+    p.fingers_per_unit = 2;
+    assert_eq!(mirror(&p).unwrap_err().parameter, "rows");
+}
+
+#[test]
+fn no_region_of_any_pair_carries_two_nets() {
+    // the generator refuses a pair whose region carries two nets, naming pattern
+    let cases: Vec<MirrorParams> = sweep::cascode_cases().into_iter().filter(|c| c.rows > 1).collect();
+    assert_eq!(cases.len(), 216);
+    for case in &cases {
+        let cell = mirror(case).unwrap_or_else(|e| panic!("{}: {e}", case.name));
+        for device_number in 1..=case.ratios.len() {
+            let lower = device(&cell, &format!("M{device_number}"));
+            let upper = device(&cell, &format!("M{device_number}C"));
+            assert_eq!(lower.drain, upper.source, "{}: M{device_number}", case.name);
+        }
+    }
+}
+
+/// Horizontal tap bands: the ring's bottom and top sides and the straps.
+fn tap_bands(cell: &Cell) -> Vec<Rect> {
+    cell.shapes_on(Layer::Tap).filter(|r| r.width() > r.height()).cloned().collect()
+}
+
+#[test]
+fn straps_between_pairs_keep_rows_within_latchup() {
+    // 10 um mirror fingers under 5 um cascodes: two pairs span more than
+    // twice the latch-up distance, so the rows need a strap between pairs
+    let entry = CellEntry { w: Some(10.0), cascode_w: Some(5.0), rows: Some(2), ..entry() };
+    for (pairs, straps) in [(2, 1), (4, 3)] {
+        let cell = lisma::config::build(&CellEntry { rows: Some(pairs), fingers: Some(4), ..entry.clone() }).unwrap();
+        assert_eq!(figure(&cell, "straps"), straps as f64);
+        let bands = tap_bands(&cell);
+        let ring = cell.shapes_on(Layer::Tap).fold(None::<Rect>, |a, r| Some(a.map_or(*r, |a| a.union(r)))).unwrap();
+        assert!(ring.height() > 2 * LATCHUP_DISTANCE, "{pairs} pairs");
+        // each strap lies between two pairs, clear of every diffusion
+        let bottoms = row_bottoms(&cell);
+        let inner_bands: Vec<&Rect> = bands.iter().filter(|b| b.y0 > ring.y0 && b.y1 < ring.y1).collect();
+        assert_eq!(inner_bands.len(), straps as usize);
+        for (k, band) in inner_bands.iter().enumerate() {
+            assert!(bottoms[2 * k + 1] < band.y0 && band.y1 < bottoms[2 * k + 2], "strap {k}");
+        }
+        // every diffusion lies within the latch-up distance of a tap band
+        for diff in cell.shapes_on(Layer::Diff) {
+            let below = bands.iter().filter(|b| b.y1 <= diff.y0).map(|b| b.y1).max().unwrap();
+            let above = bands.iter().filter(|b| b.y0 >= diff.y1).map(|b| b.y0).min().unwrap();
+            let reach = lisma::prim::guardring::latchup_reach(diff.y0, diff.y1, below, above);
+            assert!(reach < LATCHUP_DISTANCE, "{pairs} pairs: {diff:?} {reach} nm from a tap");
+        }
+    }
+}
+
+#[test]
+fn single_row_too_wide_is_refused_in_pairs() {
+    let entry = CellEntry { rows: Some(2), ..entry() };
+    assert_named_errors(vec![
+        (CellEntry { w: Some(24.0), ..entry.clone() }, "w"),
+        (CellEntry { cascode_w: Some(24.0), ..entry.clone() }, "cascode_w"),
+    ]);
+    assert!(lisma::config::build(&CellEntry { w: Some(12.0), cascode_w: Some(8.0), ..entry }).is_ok());
+}
+
+#[test]
+fn every_device_centred_across_the_pairs() {
+    for pairs in [2, 4] {
+        let cell = mirror(&pairs_params(pairs)).unwrap();
+        for letter in ["A", "B", "C"] {
+            for prefix in ["", "cascode_"] {
+                assert_eq!(figure(&cell, &format!("{prefix}centroid_offset_nm.{letter}.y")), 0.0, "{pairs} pairs, {prefix}{letter}");
+            }
+        }
+        // every pair draws the one pair's row, so x is as in one pair
+        let one = mirror(&pairs_params(1)).unwrap();
+        let mut one_pair = pairs_params(1);
+        one_pair.fingers_per_unit = 4 / pairs;
+        let share = mirror(&one_pair).unwrap();
+        for letter in ["A", "B", "C"] {
+            let key = format!("centroid_offset_nm.{letter}");
+            assert_eq!(figure(&cell, &key), figure(&share, &key), "{pairs} pairs, {letter}");
+        }
+        assert!(figure(&one, "finger_pitch_nm") == figure(&cell, "finger_pitch_nm"));
+    }
+}
+
+#[test]
+fn pairs_keep_the_ports_and_pins() {
+    let one = mirror(&pairs_params(1)).unwrap();
+    for pairs in [2, 4] {
+        let cell = mirror(&pairs_params(pairs)).unwrap();
+        assert_eq!(cell.circuit.ports, one.circuit.ports);
+        assert_eq!(cell.circuit.ports, cascode::ports(2, DeviceKind::Nfet));
+        // one met2 pin a net on a track, the rail on the ring's met1
+        for net in ["IN", "OUT1", "OUT2", "MIDDLE1", "MIDDLE2", "CG"] {
+            let pins: Vec<_> = cell.pins.iter().filter(|p| p.net == net).collect();
+            assert_eq!(pins.len(), 1, "{pairs} pairs, {net}");
+            assert_eq!(pins[0].layer, Layer::Met2, "{net}");
+            assert!(cell.shapes_on(Layer::Met2).any(|r| *r == pins[0].rect), "{net}: pin on no track");
+        }
+        assert!(cell.pins.iter().filter(|p| p.net == "VSS").all(|p| p.layer == Layer::Met1));
+        // the block above routes on met3
+        assert_eq!(cell.shapes_on(Layer::Met3).count(), 0);
+    }
+}
