@@ -37,7 +37,7 @@ cell of taps alone holds no device for LVS.
 Every figure in sections 4 to 10 comes from one of the runs below. Runs
 B2, S2 and H2 were made on commit 5e60d30, runs B4, S3 and H3 on commit
 87548ad, runs B5, W2, P1 and SW1 on commit ab600bc, run S4 on commit
-4830ddb, and runs W1, M1, G1, B3, M2 to M4, SW2, SW3, S5 to S7, H4 and H5 on the
+4830ddb, runs B6, B7, S8 and SW4 on commit 6842550, and runs W1, M1, G1, B3, M2 to M4, SW2, SW3, S5 to S7, H4 and H5 on the
 commits that they name. Commit 4830ddb changes no generator and no cell of commit ab600bc. The design attempts of sections 7.2 and 8.2 were made in a scratch
 copy or a working tree with ``signoff extract`` and ngspice at tt and
 27 C, on the commits that they name. Runs B4, S3 and H3 give the same
@@ -178,6 +178,27 @@ figures as runs B2, S2 and H2 for every cell that commits 8219cca and
      - tt, ss_hot and ff_cold on commit b48ec70, on the cells of run S7
        extracted. Output-current errors and output resistances of both
        cascode mirrors (section 5.7).
+   * - B6
+     - ``lisma build`` (``make cells``), then ``cmp`` of every file in
+       build/gds, build/spice and build/lef against the same build on
+       commit 34a1905
+     - No corner, on commit 6842550. Size, pitches, straps and centroid
+       offsets of mirror_n_cascode_two_pairs (section 5.6), and the
+       one-pair cells byte-identical.
+   * - B7
+     - ``lisma build --cells FILE --out DIR``, where FILE holds
+       mirror_n_cascode_two_pairs with rows = 4
+     - No corner, on commit 6842550. Size, straps and centroid offsets of
+       the four-pair drawing (section 5.6).
+   * - S8
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit 6842550, twenty-two cells, with
+       mirror_n_cascode_two_pairs added. The run ended in SIGNOFF PASS.
+   * - SW4
+     - ``make sweep SWEEP_FAMILIES=cascode``, pinned to two cores
+     - No corner, on commit 6842550. drc and lvs of the 432 cascode cases,
+       216 in one pair and 216 in two and four pairs. The run ended in
+       SIGNOFF PARTIAL with both checks passed.
 
 3. Cells
 ========
@@ -1078,6 +1099,80 @@ row as ``cascode_centroid_offset_nm.A`` and on, both without the stack,
 together with the shared pitch as ``finger_pitch_nm`` and the distance of
 the rows as ``row_pitch_nm``.
 
+A cascode mirror with rows of 2 or more is drawn in that many row pairs
+(design review, row R21). Each pair is the drawing above with an equal
+share of every mirror device's fingers, so the pairs repeat one row
+pattern and every device's centroid in y lies on the centre of the pairs.
+The stack stays whole in the bottom pair, at its right end, because its
+counts need not divide by the number of pairs. The pairs are stacked in
+one orientation, and between two pairs a tap strap crosses the ring's
+inside with a met1 rail on it. The rail takes the mirror sources of the
+pair above and the cascode dummies of the pair below, and mcons join it
+to the strap's li1, which runs into the ring's sides. Each row therefore
+lies between two taps one pair apart, and the latch-up check of section 1
+refuses only a single row that is itself too wide, naming w or
+cascode_w. Met1 columns beside the rows join each net's tracks over the
+pairs, IN and CG on their risers, the middle nodes left of the IN riser
+and the outputs right of the CG riser. The rail stops 0.20 um short of
+the risers, and the strap's li1 carries it under the columns. The pins
+lie on the bottom pair's tracks, the port list and its order are those
+of one pair, and no met3 is drawn. The generator also reports each
+device's offset across the pairs as ``centroid_offset_nm.A.y`` and
+``cascode_centroid_offset_nm.A.y``, the distance of the pairs as
+``pair_pitch_nm`` and the number of straps as ``straps``.
+
+The table below gives the figures of the drawing in row pairs, with the
+run that made each. mirror_n_cascode_two_pairs holds the sizes of
+mirror_n_cascode in two pairs, with the reference at 8 units so that
+every count is even.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 34 20
+
+   * - Figure
+     - Value
+     - Run
+   * - mirror_n_cascode_two_pairs, size
+     - 174.48 x 47.10 um
+     - B6, S8
+   * - mirror_n_cascode_two_pairs, area
+     - 8218.0 um2
+     - S8
+   * - mirror_n_cascode_two_pairs, wiring
+     - 520.8 fF
+     - S8
+   * - mirror_n_cascode_two_pairs, sign-off
+     - drc, lvs, pex, lef and rebuilt passed
+     - S8
+   * - pitch of the pairs, of the rows in a pair, of the fingers
+     - 23.22, 13.66 and 4.29 um
+     - B6
+   * - straps, two pairs and four pairs
+     - 1 and 3
+     - B6, B7
+   * - centroid offsets of A, B and C in x and y, both rows
+     - 0 nm
+     - B6
+   * - the same cell in four pairs, size
+     - 112.18 x 93.54 um
+     - B7
+   * - mirror_n_cascode in one pair, size
+     - 295.15 x 23.88 um
+     - S7
+   * - cascode sweep in two and four pairs, drc and lvs passed
+     - 216 of 216
+     - SW4
+
+Two pairs make the cell 59 % as long as mirror_n_cascode and 1.97 times
+as tall. It is not half as long, because the stack's place of 31.25 um,
+set by its 24 diode fingers, stays whole in the bottom pair, and the
+columns add 3.0 um. In four pairs the cell's cascode rows are split
+islands of odd runs, so A's and B's cascodes lie 1500 and 500 nm off the
+centre in x, half the difference of the lengths at an odd run's end
+(run B7). Every cell of commit 34a1905 in one pair is byte-identical in
+GDS, SPICE and LEF after the change (run B6).
+
 The parameters below are refused with an error that names them. A
 cascode key other than cascode_device in a mirror without cascode_device
 is refused by its name, and so is every cascode key in a pair, a switch
@@ -1102,26 +1197,35 @@ or a MIM array.
    * - a stack count of 0 or missing
      - stack_lower_fingers, stack_diode_fingers
      - the stack needs both devices
-   * - rows = 2
+   * - rows of 0, or a count of row pairs that does not divide every
+       device's fingers
      - rows
-     - the cascode form is one mirror row under one cascode row
+     - every pair draws an equal share of each device
 
 The cargo tests of ``tests/cascode.rs`` hold the region check on shared
 cascode rows, the netlist with every device, net and dummy, the PMOS
 form's ports and rail, the shared pitch with one joining strap over every
 mirror drain, the split cascode row with its least terminals, the pins of
 the middle nodes and the drains on their tracks, and each refusal above.
-Over the 216 cases of the cascode sweep (section 10) they require each
-cascode's centroid to lie within 5 nm of its device's, or within half the
-difference of the lengths in a split row. They also list the cases whose outputs lie more than one
-pitch from the reference's centroid, 48 of the 216 cases, at every dummy
-count and stack: 1:1 and 1:1:1:1 with one finger a unit in all three
-pairs of rows, and 1:1:1:1 with three fingers a unit in the two pairs
-whose cascode rows are not split. Their outputs lie 667 to 4700 nm from
-the reference. A single finger is an island of its own, so single fingers
-of equal units cannot interleave, and four equal units of an odd finger
-count cannot all share one centre. These stand on the pending list
-as miss:cascode_pattern_sweep:odd_equal_units.
+In two and four row pairs they hold the equal shares, the refusal of an
+uneven split, the region check, the straps between pairs with every
+diffusion within the latch-up distance of a tap, the refusal of a single
+row too wide, the centroids in y and the ports and pins. Over the 432
+cases of the cascode sweep (section 10) they require each cascode's
+centroid to lie within 5 nm of its device's, or within half the
+difference of the lengths in a split row. They also list the cases whose
+outputs lie more than one pitch from the reference's centroid, at every
+dummy count and stack. In one pair these are 48 of the 216 cases: 1:1
+and 1:1:1:1 with one finger a unit in all three sizes of the sweep, and
+1:1:1:1 with three fingers a unit in the two sizes whose cascode rows are
+not split. Their outputs lie 667 to 4700 nm from the reference. A single
+finger is an island of its own, so single fingers of equal units cannot
+interleave, and four equal units of an odd finger count cannot all share
+one centre. The 216 cases in two and four pairs add 72, 1:1 and 1:1:1:1
+with one finger a unit in each pair, whose pairs repeat the row of the
+one-pair misses. The 48 one-pair cases stand on the pending list as
+miss:cascode_pattern_sweep:odd_equal_units, and that row does not yet
+count the 72 cases in pairs.
 
 5.7 Output currents and resistance of the cascode form
 ------------------------------------------------------
@@ -1653,7 +1757,7 @@ gave 206.0 fF against 207.6 fF from the formula.
 
 ``make sweep`` is a study outside CI. It builds every case of the three
 cargo sweeps that the generators accept, the 720 mirrors of section 5.2,
-the 60 accepted pairs of section 6.3 and the 216 cascode mirrors of
+the 60 accepted pairs of section 6.3 and the 432 cascode mirrors of
 section 5.6, with examples/sweep.rs, which reads the same case lists as
 the tests. It then runs ``signoff run --only drc,lvs`` on all of them in
 one configuration, written into build/sweep. The cascode sweep draws
@@ -1694,7 +1798,11 @@ counts of run SW3.
      - 216
 
 Every parameter set of the three sweeps therefore either passes drc and
-lvs or is refused with an error that names fingers. Run SW3 took 498 s of
+lvs or is refused with an error that names fingers. The cascode sweep
+now also draws 1:1, 1:2, 1:2:2 and 1:1:1:1 in two row pairs with 2 and
+4 fingers a unit and in four row pairs with 4, where every count
+divides, 432 cases in all. Run SW4 built all 432 and passed drc and lvs
+on every one, in 407 s of drc and 234 s of lvs on two cores. Run SW3 took 498 s of
 drc and 144 s of lvs on four cores. Run SW2 had passed the same cases,
 with the cascode rows not yet split, and run SW1 the 780 mirrors and
 pairs, on the commits that they name.
@@ -1717,9 +1825,10 @@ finger a unit more than one finger pitch from the reference. These are
 the nine listed misses of section 5.2, which stand on the pending list
 as the row miss:mirror_pattern_sweep:one_finger_equal_units.
 
-The cascode form leaves the outputs of 48 of the 216 cases of its sweep
-more than one finger pitch from the reference (section 5.6). These stand
-on the pending list as miss:cascode_pattern_sweep:odd_equal_units. The
+The cascode form leaves the outputs of 48 of the 216 one-pair cases of
+its sweep, and of 72 of the 216 cases in row pairs, more than one finger
+pitch from the reference (section 5.6). The 48 stand on the pending list
+as miss:cascode_pattern_sweep:odd_equal_units. The
 automatic pattern of the plain mirror orders the runs, and no pattern of
 the cascode form's own weighs the break that every run boundary costs.
 

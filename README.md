@@ -24,7 +24,7 @@ After the sign-off, `make hand` compares two kinds of figure that `signoff` does
 
 `signoff sim signoff/primitives.toml gate_cap --corner tt` gives the boost switch's gate capacitance and gate charge on its extracted netlist. No row of the specification judges them, so `signoff run` notes the bench as not run.
 
-`make sweep` is a study outside CI. It builds every mirror and pair of the generators' cargo sweeps that the generators accept, 720 mirrors and 60 pairs, into build/sweep with examples/sweep.rs, and runs `signoff run --only drc,lvs` on them in one configuration that it writes there. It takes about seven minutes on four cores, and the primitives datasheet gives the counts of its last run.
+`make sweep` is a study outside CI. It builds every mirror and pair of the generators' cargo sweeps that the generators accept, 720 mirrors and 60 pairs, into build/sweep with examples/sweep.rs, and runs `signoff run --only drc,lvs` on them in one configuration that it writes there. It takes about seven minutes on four cores, and the primitives datasheet gives the counts of its last run. `make sweep SWEEP_FAMILIES=cascode` builds and runs one family alone, here the cascode mirrors in one, two and four row pairs.
 
 `make views` copies the built LEF into lef/, where it is committed. `make test` has OpenROAD read every committed view after the kit's technology LEF, through checks/lef_read.py. `make bench` prints the time of a full build and the number of shapes written. `lisma list` names every cell, and `lisma build CELL ...` builds some of them.
 
