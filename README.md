@@ -77,7 +77,7 @@ The table below gives what each make target does. The targets wiring and sweep a
 | wiring | adds capacitance to VSS on named nets of a copy of a schematic netlist and runs one bench, for example `make wiring WIRING="first_out:60f OUT:150f"` |
 | bode | runs the bode bench at tt and ff_cold on an extracted amplifier and draws the Bode plot of its datasheet |
 | picture | draws the built GDS of an amplifier in the kit's layer colours into doc/CELL_layout.png |
-| sweep | builds every accepted case of the generators' cargo sweeps into build/sweep and runs drc and lvs on them |
+| sweep | builds every accepted case of the generators' cargo sweeps into build/sweep and runs drc and lvs on them, or one family alone, for example `make sweep SWEEP_FAMILIES=cascode` |
 | bench | prints the time of a full build and the number of shapes written |
 | clean | removes build, target and .venv |
 
