@@ -3,13 +3,13 @@ MACRO folded_amp
     CLASS BLOCK  ;
     FOREIGN folded_amp 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 317.95 BY 60.05 ;
+    SIZE 285.68 BY 60.05 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met2 ;
-                RECT 60.06 59.35 317.95 60.05 ; 
+                RECT 61.02 59.35 285.68 60.05 ; 
         END 
     END VDD 
     PIN VSS 
@@ -17,7 +17,7 @@ MACRO folded_amp
         USE GROUND ; 
         PORT 
             LAYER met2 ;
-                RECT 0 0 317.95 0.7 ; 
+                RECT 0 0 285.68 0.7 ; 
         END 
     END VSS 
     PIN INP 
@@ -41,7 +41,7 @@ MACRO folded_amp
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 317.61 30.75 317.95 31.09 ; 
+                RECT 285.34 30.75 285.68 31.09 ; 
         END 
     END OUT 
     PIN IBIAS 
@@ -54,13 +54,13 @@ MACRO folded_amp
     END IBIAS 
     OBS 
         LAYER li1 ;
-            RECT 0.205 1.205 317.745 58.79 ; 
+            RECT 0.205 1.205 285.475 58.79 ; 
         LAYER met1 ;
-            RECT 0 0 317.95 60.05 ; 
+            RECT 0 0 285.68 60.05 ; 
         LAYER met2 ;
-            RECT 0 0 317.95 60.05 ; 
+            RECT 0 0 285.68 60.05 ; 
         LAYER met3 ;
-            RECT 6.53 6.325 306.505 58 ; 
+            RECT 6.53 6.325 274.235 58 ; 
     END 
 END folded_amp 
 END LIBRARY 
