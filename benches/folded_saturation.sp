@@ -6,7 +6,9 @@
 * 0.30 V (low) and at 0.45 V (high), the edges of the input window, with the
 * tail's voltage and current, which set the headroom of M5. The device
 * vectors exist only in the schematic netlist, so the bench runs with
-* signoff sim --schematic, and no row of the specification reads it.
+* signoff sim --schematic, and no row of the specification reads it. The
+* replica of folded_tail.inc prints M5's margin beside M5's own, as the
+* tail bench prints it on the extracted netlist.
 
 Xamp     vdd  0  inp  out  out  ibias  folded_amp
 
@@ -14,6 +16,8 @@ Vsupply  vdd  0      dc {vdd}
 Ibias    vdd  ibias  dc 5u
 Vinp     inp  0      dc 0.30
 Cload    out  0  2p
+
+.include folded_tail.inc
 
 .control
 
@@ -47,6 +51,8 @@ let tail_low_v  = v(xamp.tail)
 let tail_low_ua = abs(@m.xamp.xm5.msky130_fd_pr__pfet_01v8[id]) * 1e6
 echo "tail_low_v = $&tail_low_v"
 echo "tail_low_ua = $&tail_low_ua"
+let margin_m5_replica_low_mv = (abs(@m.xtail_replica.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtail_replica.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+echo "margin_m5_replica_low_mv = $&margin_m5_replica_low_mv"
 
 * ---- INP at 0.45 V ----------------------------------------------------------
 
@@ -78,6 +84,8 @@ let tail_high_v  = v(xamp.tail)
 let tail_high_ua = abs(@m.xamp.xm5.msky130_fd_pr__pfet_01v8[id]) * 1e6
 echo "tail_high_v = $&tail_high_v"
 echo "tail_high_ua = $&tail_high_ua"
+let margin_m5_replica_high_mv = (abs(@m.xtail_replica.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtail_replica.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+echo "margin_m5_replica_high_mv = $&margin_m5_replica_high_mv"
 .endc
 
 .end
