@@ -5,7 +5,7 @@
 use crate::block::{BAND_GAP, PORTS, RAIL_HEIGHT};
 use crate::cell::{Cell, Instance};
 use crate::geom::Rect;
-use crate::route::{self, free_x, free_y, instance_pin as pin, mid, missing, place, shapes, via2, wire, CLEARANCE, WIRE, WIRE_END};
+use crate::route::{self, free_x, free_y, instance_pin as pin, mid, missing, place, shapes, via2, wire, CLEARANCE, TRACK_SPACE, TRACK_WIDTH, WIRE, WIRE_END};
 use crate::tech::{Layer, RULES};
 use crate::Error;
 
@@ -31,7 +31,7 @@ pub struct FoldedParts {
 const CHANNEL: i64 = 4_000;
 
 /// Left edge to the pair, room for the input lines.
-const PAIR_X: i64 = 30_000;
+const PAIR_X: i64 = 8_000;
 
 /// Pair's well to the bias mirror's well, past nwell.2a.
 const WELL_GAP: i64 = 12_000;
@@ -141,9 +141,8 @@ pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
         let drop_x = fold_x + index as i64 * 3 * WIRE;
         let (drop_x, middle_y) = land(&mut cell, &sinks, middle, drop_x, middle)?;
         let start = column.y0 + pad + index as i64 * 2 * WIRE;
-        let y = free_y(&met2, mid(&column).0, drop_x, start, column.y0 + pad, column.y1 - pad, middle)?;
-        route::via1(&mut cell, mid(&column).0, y);
-        met2.push(wire(&mut cell, Layer::Met2, (mid(&column).0, y), (drop_x, y)));
+        let (y, line) = leave_column(&mut cell, &pair, &column, &met2, drop_x, start, middle)?;
+        met2.push(line);
         via2(&mut cell, drop_x, y, true);
         wire(&mut cell, Layer::Met3, (drop_x, y), (drop_x, middle_y));
     }
@@ -152,9 +151,8 @@ pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
     // tail: the pair's source right to a drop onto the bias mirror's first output
     let out1 = pin(&bias_p, "OUT1", Layer::Met2)?;
     let tail_x = free_x(&cuts(&bias_p), &out1, out1.x0 + WIRE, "tail")?;
-    let s_y = free_y(&met2, mid(&s).0, tail_x, s.y0 + pad + 4 * WIRE, s.y0 + pad, s.y1 - pad, "S")?;
-    route::via1(&mut cell, mid(&s).0, s_y);
-    met2.push(wire(&mut cell, Layer::Met2, (mid(&s).0, s_y), (tail_x, s_y)));
+    let (s_y, line) = leave_column(&mut cell, &pair, &s, &met2, tail_x, s.y0 + pad + 4 * WIRE, "S")?;
+    met2.push(line);
     via2(&mut cell, tail_x, s_y, true);
     via2(&mut cell, tail_x, mid(&out1).1, true);
     wire(&mut cell, Layer::Met3, (tail_x, s_y), (tail_x, mid(&out1).1));
@@ -272,8 +270,11 @@ pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
     let gate_end = mid(&g1).0.max(mid(&g2).0);
     let inn_start = (g2.y0 + g1.y0) / 2;
     let inp_start = (g2.y1 + g1.y1) / 2;
-    let inn_y = free_y(&met2, 0, gate_end, inn_start, g2.y0 + pad, g1.y0 - CLEARANCE - WIRE / 2, "INN")?;
-    let inp_y = free_y(&met2, 0, gate_end, inp_start, g2.y1 + CLEARANCE + WIRE / 2, g1.y1 - pad, "INP")?;
+    let (inn_low, inn_high) = landing_range(&g2, pad);
+    let (inp_low, inp_high) = landing_range(&g1, pad);
+    let (inn_high, inp_low) = (inn_high.min(g1.y0 - CLEARANCE - WIRE / 2), inp_low.max(g2.y1 + CLEARANCE + WIRE / 2));
+    let inn_y = free_y(&met2, 0, gate_end, inn_start.clamp(inn_low, inn_high.max(inn_low)), inn_low, inn_high, "INN")?;
+    let inp_y = free_y(&met2, 0, gate_end, inp_start.clamp(inp_low.min(inp_high), inp_high), inp_low, inp_high, "INP")?;
     for (net, column, y) in [("INP", g1, inp_y), ("INN", g2, inn_y)] {
         route::via1(&mut cell, mid(&column).0, y);
         let line = wire(&mut cell, Layer::Met2, (WIRE_END, y), (gate_end, y));
@@ -295,4 +296,38 @@ pub fn folded(name: &str, parts: &FoldedParts) -> Result<Cell, Error> {
     route::join_instances(&mut cell, &PORTS, instances)?;
     route::size_figures(&mut cell);
     Ok(cell)
+}
+
+// ---- Helpers ----------------------------------------------------------------
+
+/// A met2 line from a met1 column of the pair right to `x_to`, at a free
+/// height on the column with a via1 of its own where one is free, or else
+/// along the column's own track. A pair in one row has a single landing on
+/// each column and no room for another.
+fn leave_column(cell: &mut Cell, pair: &Instance, column: &Rect, met2: &[Rect], x_to: i64, start: i64, what: &str) -> Result<(i64, Rect), Error> {
+    let pad = RULES.via1_size / 2 + RULES.met1_via1_encl_end;
+    let x = mid(column).0;
+    if let Ok(y) = free_y(met2, x, x_to, start, column.y0 + pad, column.y1 - pad, what) {
+        route::via1(cell, x, y);
+        return Ok((y, wire(cell, Layer::Met2, (x, y), (x_to, y))));
+    }
+    for cut in shapes(pair, Layer::Via1).iter().filter(|c| column.x0 <= c.x0 && c.x1 <= column.x1 && column.y0 <= c.y0 && c.y1 <= column.y1) {
+        let y = mid(cut).1;
+        let others: Vec<Rect> = met2.iter().filter(|m| m.x1 <= cut.x0 || m.x0 >= cut.x1 || m.y1 <= cut.y0 || m.y0 >= cut.y1).copied().collect();
+        let line = Rect::new(x, y - TRACK_WIDTH / 2, x_to, y - TRACK_WIDTH / 2 + TRACK_WIDTH);
+        if route::clear(&others, &line, TRACK_SPACE) {
+            return Ok((y, route::track(cell, x, x_to, y)));
+        }
+    }
+    Err(Error::new("floorplan", format!("no free height for {what} on the pair's column")))
+}
+
+/// Heights at which a via1 lands on a met1 column. A column of one via
+/// pad, as a pair in one row draws, leaves its centre alone.
+fn landing_range(column: &Rect, pad: i64) -> (i64, i64) {
+    if column.y1 - column.y0 < 2 * pad {
+        let y = mid(column).1;
+        return (y, y);
+    }
+    (column.y0 + pad, column.y1 - pad)
 }
