@@ -14,8 +14,9 @@ level.
 folded_amp is the second error amplifier of the regulation loop, with the
 interface of miller_amp. It compares the reference on INP with the divided
 output on INN and drives a 2 pF load. It has one stage. The PMOS input
-pair M1 and M2 is that of miller_amp, and its nwell is tied to its common
-source, the net tail. The pair's drains X1 and X2 fold into the sources of
+pair M1 and M2 is a cell of its own, diffpair_p_folded, wider and shorter
+than the pair of miller_amp, and its nwell is tied to its common source,
+the net tail. The pair's drains X1 and X2 fold into the sources of
 the NMOS cascodes M3C and M4C, which sit on the current sinks M3 and M4. A
 wide-swing PMOS cascode mirror, M11 and M11C on the reference side and M12
 and M12C on the output side, turns the two branches into one output. The
@@ -24,12 +25,12 @@ and M12C on the output side, turns the two branches into one output. The
 IBIAS sinks 5 uA into the NMOS diode M9. M10 copies that current into the
 PMOS diode M8, and M13 pulls a copy of it out of the PMOS bias stack of
 PCG. M8 feeds the tail M5 with 13 uA, the NMOS bias stack of NCG with
-3 uA through M15 and the reference of the NMOS cascode mirror, nref, with
-3 uA through M16. The sinks carry 24/7 times the reference, 10.29 uA
-each. Each pair device carries 6.5 uA, so each cascode and each load
-device carries 3.79 uA. The amplifier draws 41.6 uA from VDD by design,
-with the bias branch included. These are the sizes of sizing attempt
-F13, which section 12 records.
+5 uA through M15 and the reference of the NMOS cascode mirror, nref, with
+4 uA through M16. The sinks carry 20/8 times the reference, 10 uA each.
+Each pair device carries 6.5 uA, so each cascode and each load device
+carries 3.5 uA. The amplifier draws 44.0 uA from VDD by design, with the
+bias branch included. These are the sizes of sizing attempt F14, which
+section 12 records.
 
 Each cascode gate comes from a bias stack that one current sets. The
 stack of NCG is the diode MNSC, an nfet_01v8_lvt in the cascodes'
@@ -138,80 +139,80 @@ bodies of M1 and M2 on tail.
      - tail
    * - M15
      - pfet_01v8
-     - 24 / 1
-     - 3
+     - 40 / 1
+     - 5
      - 8
-     - 3 uA
+     - 5 uA
      - feed of the NCG stack
    * - M16
      - pfet_01v8
-     - 24 / 1
-     - 3
+     - 32 / 1
+     - 4
      - 8
-     - 3 uA
+     - 4 uA
      - feed of nref
    * - M1, M2
      - pfet_01v8
-     - 80 / 1 each
-     - 8 each
+     - 120 / 0.7 each
+     - 12 each
      - 10
      - 6.5 uA
      - input pair
    * - MNR
      - nfet_01v8
-     - 70 / 4
-     - 7
+     - 80 / 4
+     - 8
      - 10
-     - 3 uA
+     - 4 uA
      - reference of the NMOS cascode mirror
    * - M3, M4
      - nfet_01v8
-     - 240 / 4 each
-     - 24 each
+     - 200 / 4 each
+     - 20 each
      - 10
-     - 10.29 uA
+     - 10 uA
      - current sinks at the fold
    * - MNRC
      - nfet_01v8_lvt
-     - 35 / 1
-     - 7
+     - 40 / 1
+     - 8
      - 5
-     - 3 uA
+     - 4 uA
      - cascode of the reference
    * - M3C, M4C
      - nfet_01v8_lvt
-     - 120 / 1 each
-     - 24 each
+     - 100 / 1 each
+     - 20 each
      - 5
-     - 3.79 uA
+     - 3.5 uA
      - NMOS cascodes
    * - MNSC
      - nfet_01v8_lvt
      - 120 / 1
      - 24
      - 5
-     - 3 uA
+     - 5 uA
      - diode of the NCG stack
    * - MNS
      - nfet_01v8
-     - 30 / 4
-     - 3
+     - 40 / 4
+     - 4
      - 10
-     - 3 uA
+     - 5 uA
      - triode device of the NCG stack
    * - M11, M12
      - pfet_01v8
      - 12 / 1.5 each
      - 8 each
      - 1.5
-     - 3.79 uA
+     - 3.5 uA
      - PMOS load
    * - M11C, M12C
      - pfet_01v8
      - 12 / 1.5 each
      - 8 each
      - 1.5
-     - 3.79 uA
+     - 3.5 uA
      - PMOS cascodes of the load
    * - MPSC
      - pfet_01v8
@@ -229,21 +230,26 @@ bodies of M1 and M2 on tail.
      - triode device of the PCG stack
 
 The sizes differ from the starting sizes of the Lisma architecture,
-section 7.5, in the tail of 13 uA, the sinks of 10.29 uA and their length
-of 4 um, and the load of 12/1.5. Section 12 records the attempts behind
-them.
-The NMOS mirror row and the cascodes over it are drawn in fingers of
-10 um and 5 um, because fingers of 16 um put the mirror row of
-mirror_n_cascode past the kit's latch-up distance of 15 um from a tap,
-rules LU.2 and LU.3. MNS is 30/4 in three fingers of the sinks' 10 um.
-That was 0.375 of the reference's W/L of 80/4 in sizing attempt F9, near
-the third that the architecture names, and attempt F13 keeps MNS while
-the reference shrinks to 70/4, so MNS is now 3/7 of it. MPS is an eighth
-of the PMOS unit's W/L, because the third left M11 and M12 at the edge of
-saturation, as section 12 gives, and the PMOS side has headroom to spare.
-MNSC carries 3 uA in 24 fingers, 0.79 of the current density of M3C and
-M4C at 3.79 uA in 24, and MPSC carries 5 uA in 13 fingers against
-3.79 uA in 8 of M11C and M12C.
+section 7.5, in the pair of 120/0.7, the tail of 13 uA, the sinks of 10
+uA and their length of 4 um, and the load of 12/1.5. Section 12 records
+the attempts behind them. Every finger count of the NMOS cascode mirror,
+8, 20, 20, 4 and 24, is divisible by 4, so that its generator can draw
+the sinks in two or four row pairs. The NMOS mirror row and the cascodes
+over it are drawn in fingers of 10 um and 5 um, because fingers of 16 um
+put the mirror row of mirror_n_cascode past the kit's latch-up distance
+of 15 um from a tap, rules LU.2 and LU.3. MNS is 40/4 in four fingers of
+the sinks' 10 um, half the reference's W/L of 80/4. It carries 5 uA,
+1.25 uA a finger against the 1 uA a finger of the 30/4 at 3 uA of
+attempt F13, which holds the sinks' drains a little higher, as section
+12 gives. MPS is an eighth of the PMOS unit's W/L, because the third
+left M11 and M12 at the edge of saturation, as section 12 gives, and the
+PMOS side has headroom to spare. MNSC carries 5 uA in 24 fingers, 1.19
+times the current density of M3C and M4C at 3.5 uA in 20, and MPSC
+carries 5 uA in 13 fingers against 3.5 uA in 8 of M11C and M12C. MNSC
+keeps the 24 fingers of attempt F13, because 28 fingers, at the
+cascodes' current density, would end the sinks' OUT2 track short of the
+load's OUT track in the present floorplan. Both sizes give the same rows
+within 0.02 dB and 0.01 deg in run E5, as E5l and E5q of section 12.1.
 
 The schematic gives the four NMOS cascodes M3C, M4C, MNRC and MNSC the
 drain and source areas and perimeters that the layout draws, as the
@@ -254,7 +260,7 @@ kit's symbol formula takes two fingers to share each drain. The stack's
 diode MNSC is one island of 24 fingers with 13 drain regions on NCG and
 12 source regions. Every region is 5 um by 0.29 um, 1.45 um2 with a
 perimeter of 10.58 um. The table below gives the drawn figures of
-commit 633a2f5 beside those of the kit's formula, ad = int((nf + 1)/2)
+commit aded1f5 beside those of the kit's formula, ad = int((nf + 1)/2)
 W/nf 0.29 and as = int((nf + 2)/2) W/nf 0.29, with the perimeters
 taken alike. Section 13 gives the reason for the annotation.
 
@@ -269,17 +275,17 @@ taken alike. Section 13 gives the reason for the annotation.
      - ad, as by formula (um2)
      - pd, ps by formula (um)
    * - M3C, M4C
-     - 24 each
-     - 34.8, 17.4
-     - 253.92, 126.96
-     - 17.4, 18.85
-     - 126.96, 137.54
+     - 20 each
+     - 29, 14.5
+     - 211.6, 105.8
+     - 14.5, 15.95
+     - 105.8, 116.38
    * - MNRC
-     - 7
-     - 10.15, 5.8
-     - 74.06, 42.32
-     - 5.8, 5.8
-     - 42.32, 42.32
+     - 8
+     - 11.6, 5.8
+     - 84.64, 42.32
+     - 5.8, 7.25
+     - 42.32, 52.9
    * - MNSC
      - 24
      - 18.85, 17.4
@@ -529,13 +535,80 @@ folded in two is not a form that the cascode mirror draws yet. Attempt
 F13 shortened the row by one reference finger, 4.29 um, against the
 299.44 um of attempt F9. No layout attempt on the area has been run, so
 the row stands in signoff/pending with the figure of run L2 and is not
-shown out of reach.
+shown out of reach. Sizing attempt F14 draws mirror_n_cascode 262.88 um
+long, and run L4 measures folded_amp at 17155.08 um2 in the same
+floorplan. Attempt F15 of section 12, sinks of half the length and half
+the width, cuts the mirror row's gate from 2080 to 520 um2 but loses
+gain_cm_low.
 
 5. Runs that made the figures
 =============================
 
 Every figure of folded_amp in sections 4 to 15 names one of the runs
-below. The runs of sizing attempt F13 come first. Run L2 was made on
+below. The runs of sizing attempt F14 come first, all made on commit
+e4eb554, which holds the sizes of F14 from commit aded1f5 and the tail
+bench from commit a8c15ee. CORNERS stands for the eight corners of the
+Lisma architecture, section 8.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command
+     - What it gives
+   * - L4
+     - ``signoff run signoff/folded.toml``
+     - The checks of run L2 with the two faults of section 14, on the
+       layout of F14 in the floorplan of F13. The run ended in SIGNOFF
+       PASS.
+   * - R4
+     - ``signoff sim signoff/folded.toml ac icmr noise --schematic
+       --corner CORNERS --samples 0``, and the ac bench at tt with
+       ``--samples 40``
+     - Every row of F14 on the schematic at the eight corners, and the
+       offset over 40 fixed-seed mismatch samples at tt.
+   * - S4
+     - ``signoff sim signoff/folded.toml saturation tail --schematic
+       --corner CORNERS --samples 0``
+     - The saturation margins of section 8, with the tail's margin from
+       M5 itself and from its replica.
+   * - T1
+     - ``signoff sim signoff/folded.toml tail --corner CORNERS --samples
+       0``, which extracts the layout itself
+     - The tail's margin from the replica on the extracted netlist, in
+       section 8.
+   * - U4
+     - ``signoff sim signoff/folded.toml startup --schematic --corner
+       tt,ss_cold,ff_hot --samples 0``
+     - The start-up of section 9.
+   * - N4
+     - ``signoff sim signoff/folded.toml noise_parts --schematic --corner
+       tt,ss_hot --samples 0``
+     - The sources of the input noise of F14 in section 11.
+   * - V1
+     - ``signoff run signoff/primitives.toml --only drc,lvs``
+     - drc and lvs of the 22 primitive cells, diffpair_p_folded among
+       them, all passed. The run ends in SIGNOFF PARTIAL, as --only
+       leaves the other checks out.
+   * - E5
+     - ``signoff sim signoff/folded.toml ac icmr noise saturation
+       --schematic --corner tt,ss_hot,ss_cold,ff_hot,ff_hot_low --samples
+       0 -D netlist_folder=FOLDER``, with FOLDER holding a copy of the
+       xschem netlist with the sizes of section 12 and the capacitors to
+       VSS of the study E1 to E4, 107 fF on X1, 96 fF on X2, 96 fF on
+       load_in and 74 fF on OUT
+     - The screening of the pair and of the sinks in section 12.
+   * - F15
+     - ``signoff sim signoff/folded.toml ac icmr noise saturation
+       --schematic --corner CORNERS --samples 0 -D netlist_folder=FOLDER``
+       and the ac bench at tt with ``--samples 40``, with FOLDER holding a
+       copy of the xschem netlist with MNR 40/2, M3 and M4 100/2 and MNS
+       20/2, all in fingers of 5 um
+     - The area attempt F15 of section 12.
+
+The runs below were made on sizing attempt F13, the sizes before F14, and
+their figures are history. Run L2 was made on
 commit b48ec70, the Bode run B2 and the picture run P2 on commit c95626b,
 and runs R3, S3, U3, N3, W6, C1, G2 and K2 on commit 633a2f5. The three
 commits hold the same cells.toml and the same generator, so they draw one
@@ -677,6 +750,10 @@ Run L3 of the table runs the two folded faults of section 14.
 
 6. Results after extraction
 ===========================
+
+This section gives sizing attempt F13 in run L2. Run L4 on sizing attempt
+F14, the sizes of section 3, also ends in SIGNOFF PASS, and section 12.1
+gives its figures at each corner beside those on the schematic.
 
 Run L2, ``signoff run signoff/folded.toml`` on commit b48ec70, ends in
 SIGNOFF PASS. The lock holds, the layout is clean in the kit's KLayout
@@ -1165,10 +1242,13 @@ in signoff/pending. Run L1 closed that item.
 
 The saturation bench prints the magnitude of vds less that of vdsat of
 each device of the signal path in the follower, with INP at 0.30 V and
-at 0.45 V. It reads device vectors that only the schematic netlist holds,
-so the margins are taken at schematic level and none is taken after
-extraction. The first table below gives the margins in mV of run S3 with
-INP at 0.30 V, where OUT leaves least room for M4 and M4C.
+at 0.45 V. It reads device vectors that only the schematic netlist holds.
+The tail bench gives the margin of the tail M5 from a replica of it, a
+pfet of M5's size whose gate and drain two voltage-controlled sources of
+the bench hold at pbias and tail, so that it runs on the extracted
+netlist too. The first table below gives the margins in mV of sizing
+attempt F14 in run S4 with INP at 0.30 V, where OUT leaves least room for
+M4 and M4C.
 
 .. list-table::
    :header-rows: 1
@@ -1184,106 +1264,106 @@ INP at 0.30 V, where OUT leaves least room for M4 and M4C.
      - ss_lowrc
      - ff_highrc
    * - M1
-     - 1071
-     - 884
-     - 1235
-     - 1196
-     - 844
-     - 847
-     - 1088
-     - 1054
+     - 1016
+     - 816
+     - 1194
+     - 1153
+     - 773
+     - 776
+     - 1034
+     - 998
    * - M2
-     - 1077
-     - 890
-     - 1237
-     - 1203
-     - 855
-     - 854
-     - 1095
-     - 1058
+     - 1022
+     - 822
+     - 1196
+     - 1160
+     - 783
+     - 782
+     - 1042
+     - 1002
    * - M5
-     - 434
-     - 398
-     - 134
-     - 516
-     - 781
-     - 424
-     - 600
-     - 269
+     - 493
+     - 469
+     - 179
+     - 563
+     - 856
+     - 499
+     - 657
+     - 329
    * - M3
-     - 99
-     - 91
-     - 91
-     - 108
-     - 107
      - 103
-     - 95
-     - 102
+     - 96
+     - 94
+     - 111
+     - 112
+     - 108
+     - 99
+     - 106
    * - M4
-     - 93
-     - 85
-     - 89
+     - 97
+     - 90
+     - 92
+     - 104
      - 101
-     - 97
-     - 97
-     - 87
-     - 98
+     - 101
+     - 91
+     - 102
    * - M3C
      - 522
      - 455
      - 260
      - 626
-     - 823
+     - 822
      - 469
      - 692
      - 352
    * - M4C
-     - 107
-     - 83
-     - 133
-     - 121
-     - 71
-     - 71
-     - 112
-     - 101
-   * - M11
-     - 120
-     - 134
-     - 104
-     - 105
-     - 131
-     - 129
-     - 124
-     - 114
-   * - M12
-     - 120
-     - 135
-     - 104
+     - 100
+     - 75
+     - 128
+     - 116
+     - 63
+     - 63
      - 106
-     - 132
+     - 95
+   * - M11
+     - 128
+     - 145
+     - 112
+     - 113
+     - 142
+     - 139
+     - 133
+     - 123
+   * - M12
      - 129
-     - 124
-     - 114
+     - 145
+     - 112
+     - 113
+     - 143
+     - 140
+     - 133
+     - 123
    * - M11C
-     - 702
-     - 497
-     - 864
-     - 845
-     - 482
-     - 486
-     - 706
-     - 700
+     - 695
+     - 488
+     - 859
+     - 839
+     - 474
+     - 477
+     - 699
+     - 692
    * - M12C
-     - 1123
-     - 874
+     - 1122
+     - 873
      - 993
      - 1356
-     - 1244
-     - 889
-     - 1293
-     - 953
+     - 1242
+     - 888
+     - 1292
+     - 952
 
-The second table gives the margins in mV of run S3 with INP at 0.45 V,
+The second table gives the margins in mV of run S4 with INP at 0.45 V,
 where the tail has least headroom.
 
 .. list-table::
@@ -1300,127 +1380,221 @@ where the tail has least headroom.
      - ss_lowrc
      - ff_highrc
    * - M1
-     - 1221
-     - 1034
-     - 1386
-     - 1346
-     - 994
-     - 997
-     - 1237
-     - 1204
+     - 1165
+     - 966
+     - 1344
+     - 1302
+     - 922
+     - 925
+     - 1183
+     - 1147
    * - M2
-     - 1224
-     - 1037
-     - 1385
-     - 1350
-     - 1002
-     - 1001
-     - 1243
-     - 1206
+     - 1169
+     - 969
+     - 1344
+     - 1307
+     - 930
+     - 929
+     - 1189
+     - 1149
    * - M5
-     - 285
-     - 249
-     - -7.6
-     - 367
-     - 632
-     - 275
-     - 450
-     - 120
+     - 344
+     - 320
+     - 31.5
+     - 414
+     - 707
+     - 350
+     - 508
+     - 180
    * - M3
-     - 98
-     - 90
-     - 85
-     - 107
-     - 107
      - 102
      - 95
-     - 102
+     - 92
+     - 111
+     - 112
+     - 107
+     - 99
+     - 106
    * - M4
-     - 95
-     - 87
-     - 86
-     - 103
      - 99
-     - 99
-     - 89
-     - 100
+     - 92
+     - 93
+     - 106
+     - 104
+     - 104
+     - 93
+     - 104
    * - M3C
      - 521
-     - 455
-     - 251
+     - 454
+     - 257
      - 625
      - 822
-     - 469
-     - 692
+     - 468
+     - 691
      - 351
    * - M4C
-     - 255
-     - 231
-     - 286
-     - 269
-     - 218
-     - 219
-     - 260
-     - 250
+     - 249
+     - 223
+     - 277
+     - 264
+     - 210
+     - 211
+     - 254
+     - 243
    * - M11
-     - 118
-     - 132
-     - 83
-     - 104
-     - 130
      - 127
-     - 123
-     - 111
-   * - M12
-     - 118
-     - 132
-     - 83
-     - 104
-     - 131
-     - 127
-     - 123
+     - 143
+     - 105
      - 112
+     - 141
+     - 138
+     - 132
+     - 121
+   * - M12
+     - 127
+     - 143
+     - 105
+     - 112
+     - 142
+     - 138
+     - 132
+     - 121
    * - M11C
-     - 704
-     - 499
-     - 880
-     - 846
-     - 484
-     - 487
-     - 707
-     - 702
+     - 697
+     - 489
+     - 864
+     - 840
+     - 475
+     - 478
+     - 700
+     - 694
    * - M12C
-     - 973
-     - 725
-     - 845
+     - 972
+     - 723
+     - 843
      - 1206
-     - 1094
-     - 740
+     - 1093
+     - 738
      - 1143
-     - 804
+     - 803
 
-Every margin is positive except that of the tail M5 at ss_cold with INP
-at 0.45 V, which is -7.6 mV. There VDD is 1.62 V and run S3 puts tail at
-1.5655 V, so the pair needs 1.1155 V from source to gate and leaves M5
-54.5 mV from source to drain, and the tail delivers 10.22 uA of its
-13 uA. That is under the saturation voltage of any size of M5, because
-the pair is in weak inversion there and its source-gate voltage falls
-little with its current. On sizing attempt F9 the same margin was -5 mV
-in run S2, with 9.60 uA of a 12 uA tail, and attempt F11 on F9 drew the
-PMOS bias mirror twice as wide and turned it to 5 mV with 56 mV across
-M5 and 9.93 uA in the tail, so it bought no real margin and was not
-taken. In run S3 tail sits about 2.5 mV higher than the 1.563 V of run S2,
-and run E4 of the study had given the same -7.6 mV beforehand. The
-upper edge of the window is set by this headroom, as the Lisma
-architecture, section 7.1, gives. The rows at that point still hold,
-with ugbw_cm_high at 7.062 MHz and psrr_cm_high at 61.63 dB at ss_cold
-in run R3, and 6.655 MHz and 61.49 dB after extraction in run L2.
+Every device of the signal path keeps a positive margin at every corner
+and at both edges of the window. The least margin is that of the tail M5
+at ss_cold with INP at 0.45 V, 31.5 mV, where sizing attempt F13 had
+-7.6 mV in run S3. There VDD is 1.62 V and run S4 puts tail at 1.5264 V,
+so the pair of F14, 120/0.7 a side, needs 1.0764 V from source to gate,
+39 mV less than the 1.1155 V that the pair of F13, 80/1 a side, needed in
+run S3. M5 keeps 93.6 mV from source to drain against its vdsat of
+62.0 mV, and delivers 11.59 uA of its 13 uA, where F13's M5 delivered
+10.22 uA. M5's vdsat sits near its floor in weak inversion, so a wider
+tail would buy little, as attempt F11 on F9 showed with a PMOS bias
+mirror twice as wide, which gave 5 mV. The lever is therefore the pair's
+source-gate voltage, which the shorter and wider pair lowers, as the
+screening of section 12 gives.
+
+The table below gives the tail's margin in mV from M5 itself and from
+its replica on the schematic in run S4, and from the replica on the
+extracted netlist in run T1, with the replica's vdsat in mV and the
+tail's voltage after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Figure, run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - ff_hot_low
+     - ss_lowrc
+     - ff_highrc
+   * - M5 at 0.30 V, S4
+     - 492.8
+     - 469.3
+     - 178.9
+     - 563.2
+     - 856.0
+     - 498.9
+     - 657.2
+     - 328.7
+   * - replica at 0.30 V, S4
+     - 492.8
+     - 469.3
+     - 178.9
+     - 563.2
+     - 856.0
+     - 498.9
+     - 657.2
+     - 328.7
+   * - replica at 0.30 V, T1
+     - 492.9
+     - 469.1
+     - 178.6
+     - 563.6
+     - 856.4
+     - 499.2
+     - 656.9
+     - 329.0
+   * - M5 at 0.45 V, S4
+     - 343.8
+     - 320.5
+     - 31.5
+     - 414.0
+     - 707.0
+     - 350.0
+     - 508.0
+     - 179.9
+   * - replica at 0.45 V, S4
+     - 343.8
+     - 320.5
+     - 31.5
+     - 414.0
+     - 707.0
+     - 350.0
+     - 508.0
+     - 179.9
+   * - replica at 0.45 V, T1
+     - 343.8
+     - 320.2
+     - 31.2
+     - 414.4
+     - 707.4
+     - 350.3
+     - 507.7
+     - 180.2
+   * - vdsat at 0.45 V, T1
+     - 74.6
+     - 91.8
+     - 62.1
+     - 61.9
+     - 91.4
+     - 90.9
+     - 75.2
+     - 73.8
+   * - tail at 0.45 V (V), T1
+     - 1.3815
+     - 1.2079
+     - 1.5266
+     - 1.5036
+     - 1.1811
+     - 1.1786
+     - 1.3969
+     - 1.3658
+
+On the schematic the replica gives M5's own margin to 0.01 mV at every
+corner and at both edges, and after extraction it lies within 0.36 mV of
+the schematic, with 31.2 mV at ss_cold and INP at 0.45 V. The upper edge
+of the window is still set by this headroom, as the Lisma architecture,
+section 7.1, gives.
 
 The least margin of the NMOS cascodes is that of M4C at ff_hot with INP
-at 0.30 V, 71 mV. The least of the sinks is that of M4 at ss_hot with
-INP at 0.30 V, 85 mV, and M3 and M4 keep 85 and 86 mV at ss_cold with
-INP at 0.45 V. The least of the PMOS load is that of M11 and M12 at
-ss_cold with INP at 0.45 V, 83 mV each.
+at 0.30 V, 63 mV, against 71 mV on F13, because MNS at 1.25 uA a finger
+holds the sinks' drains higher. The least of the sinks is that of M4 at
+ss_hot with INP at 0.30 V, 90 mV. The least of the PMOS load is that of
+M11 and M12 at ss_cold with INP at 0.45 V, 105 mV each.
 
 9. Start-up
 ===========
@@ -1428,7 +1602,7 @@ ss_cold with INP at 0.45 V, 83 mV each.
 The startup bench ramps VDD from 0 V to the corner's supply in 10 us with
 INP at 0.40 V, the follower closed and 5 uA into IBIAS, and reads OUT and
 the cascode gates at 50 us. It also prints the DC operating point at the
-full supply. The table below gives both for run U3.
+full supply. The table below gives both for run U4 on sizing attempt F14.
 
 .. list-table::
    :header-rows: 1
@@ -1444,29 +1618,31 @@ full supply. The table below gives both for run U3.
    * - tt
      - 0.4001
      - 0.4001
-     - 0.5712
-     - 0.5712
+     - 0.5823
+     - 0.5823
      - 0.4153
      - 0.4153
    * - ss_cold
      - 0.4000
      - 0.4000
-     - 0.6319
-     - 0.6319
+     - 0.6411
+     - 0.6411
      - 0.1660
      - 0.1660
    * - ff_hot
      - 0.4002
      - 0.4002
-     - 0.4942
-     - 0.4942
+     - 0.5083
+     - 0.5083
      - 0.7090
      - 0.7090
 
 Both cascode gates come up from their feeds to their DC values at the
 three corners, and OUT follows INP, so the cell needs no start-up device.
-NCG and PCG equal those of run U2 on sizing attempt F9 to the four
-decimals given, because F13 changes neither bias stack nor its feed.
+PCG equals that of run U3 on sizing attempt F13 to the four decimals
+given, because F14 leaves its stack and its feed alone. NCG stands 9 to
+14 mV higher than in run U3, because F14 feeds its stack 5 uA into MNS of
+40/4 where F13 fed 3 uA into 30/4.
 
 10. Unity-gain frequency and wiring
 ===================================
@@ -1615,6 +1791,44 @@ R3, and at ff_cold, where F9 met the row with 49.29 nV/rtHz, F13 gives
 every corner, and the row stands in signoff/pending with the figure of
 run L2.
 
+Sizing attempt F14 lowers the noise to 64.33 nV/rtHz at ss_hot in run R4
+and 64.34 nV/rtHz after extraction in run L4, and meets the row at
+ff_cold alone, with 49.84 and 49.82 nV/rtHz. Run N4 gives each share at
+ss_hot in the table below beside that of run N3 on F13, for one device of
+each symmetric pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Device
+     - Flicker, N4
+     - Thermal, N4
+     - Flicker, N3
+     - Thermal, N3
+   * - M1 (and M2)
+     - 16.30 nV/rtHz
+     - 11.97 nV/rtHz
+     - 17.44 nV/rtHz
+     - 12.91 nV/rtHz
+   * - M3 (and M4)
+     - 25.93 nV/rtHz
+     - 25.85 nV/rtHz
+     - 26.34 nV/rtHz
+     - 27.52 nV/rtHz
+   * - M11 (and M12)
+     - 15.19 nV/rtHz
+     - 9.57 nV/rtHz
+     - 16.96 nV/rtHz
+     - 10.47 nV/rtHz
+
+Every share falls. The pair of 120/0.7 has a larger gate area and more
+gm than that of 80/1, which refers the other sources to the input with
+less gain, and the sinks of 200/4 at 10 uA carry 17 % more current per
+width than those of 240/4 at 10.29 uA, which lowers their gm per unit of
+current. The sinks still give most of the noise, so the row stays
+missed.
+
 12. Sizing attempts
 ===================
 
@@ -1741,7 +1955,26 @@ corner of each.
      - 5.46, ss_hot
      - 57.54, ss_hot
      - 68.06, ss_hot
+     - adopted, then replaced by F14
+   * - F14
+     - F13 with the pair diffpair_p_folded of 120/0.7 in 12 fingers a
+       side, MNR 80/4 in 8 fed 4 uA by M16 of 32/1, M3 and M4 200/4 in
+       20 at 10 uA, MNRC 40/1 in 8, M3C and M4C 100/1 in 20, MNS 40/4
+       in 4 fed 5 uA by M15 of 40/1, MNSC 120/1 in 24, run R4
+     - 60.44, ff_hot
+     - 6.062, ss_hot
+     - 60.17, ss_hot
+     - 64.33, ss_hot
      - adopted
+   * - F15
+     - F14 with the mirror row at half the length and half the width,
+       MNR 40/2 in 8, M3 and M4 100/2 in 20, MNS 20/2 in 4, in fingers
+       of 5/2, run F15
+     - 57.53, ff_hot
+     - 6.234, ss_hot
+     - 67.40, ss_cold
+     - 89.44, ss_hot
+     - gain_cm_low missed, not taken
 
 The tail of 12 uA from F2 on raises the pair's gm, which the unity-gain
 frequency at ss_hot needs. The gain at VCM 0.30 V is set by the 0.30 V that OUT leaves
@@ -1770,6 +2003,433 @@ the kit's latch-up distance of 15 um from a tap, rules LU.2 and LU.3, and
 runs R2 to W5 and L1 were made on that schematic. F13 keeps those
 fingers, and runs R3, S3, U3 and N3 were made on its schematic of commit
 633a2f5.
+
+The figures of F14 and F15 in the table are those of runs R4 and F15 on
+the schematic without wiring capacitors, so they are no like-for-like
+comparison with those of F13 either. Sections 12.1 and 12.2 give both
+attempts.
+
+12.1 Attempt F14
+----------------
+
+Attempt F14 answers two faults of F13. The tail M5 had -7.6 mV of
+saturation margin at ss_cold with INP at 0.45 V in run S3 (Design review
+of the first plan, row R22), and the reference of the NMOS cascode
+mirror had 7 fingers, where the generator of the sinks in row pairs
+needs every finger count of the cell divisible by the number of row
+pairs, 2 and preferably 4. The screening run E5 put the wiring
+capacitors of section 10 on copies of the schematic, so that its
+frequencies and margins read close to extraction, and ran the ac, icmr,
+noise and saturation benches at tt, ss_hot, ss_cold, ff_hot and
+ff_hot_low. The table below gives each candidate's least gain at VCM
+0.30 V, least unity-gain frequency over the three rows that give one,
+least phase margin and greatest input noise, each with its corner, and
+M5's margin at ss_cold with INP at 0.45 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 12 12 12 12 12
+
+   * - Run
+     - Change
+     - gain_cm_low (dB)
+     - Least ugbw (MHz)
+     - Least PM (deg)
+     - Noise (nV/rtHz)
+     - M5 (mV)
+   * - E5a
+     - none, the sizes of F13
+     - 60.46, ss_hot
+     - 5.396, ss_hot
+     - 57.45, ss_hot
+     - 68.06, ss_hot
+     - -7.6
+   * - E5b
+     - pair 160/1 in 16 fingers a side
+     - 60.89, ss_hot
+     - 5.376, ss_hot
+     - 55.78, ss_hot
+     - 62.64, ss_hot
+     - 19.5
+   * - E5c
+     - pair 80/0.5 in 8 fingers a side
+     - 59.64, ff_hot
+     - 5.779, ss_hot
+     - 56.33, ss_hot
+     - 67.41, ss_hot
+     - 45.0
+   * - E5d
+     - pair 120/0.7 in 12 fingers a side
+     - 60.60, ss_hot
+     - 5.655, ss_hot
+     - 55.90, ss_hot
+     - 64.04, ss_hot
+     - 31.5
+   * - E5e
+     - pair 160/0.8 in 16 fingers a side
+     - 60.85, ss_hot
+     - 5.559, ss_hot
+     - 55.43, ss_hot
+     - 62.10, ss_hot
+     - 34.3
+   * - E5f
+     - pair 160/0.7 in 16 fingers a side
+     - 60.77, ss_hot
+     - 5.659, ss_hot
+     - 55.21, ss_hot
+     - 61.80, ss_hot
+     - 44.3
+   * - E5g
+     - tail 12 uA, M5 96/1 in 12
+     - 59.56, ss_hot
+     - 5.108, ss_hot
+     - 60.70, ss_hot
+     - 73.09, ss_hot
+     - -4.7
+   * - E5h
+     - E5d with ratio [6, 20, 20] fed 3 uA, sinks 10.0 uA, MNS 20/4
+       fed 2 uA, MNSC 80/1 in 16
+     - 60.19, ss_hot
+     - 5.694, ss_hot
+     - 56.34, ss_hot
+     - 64.44, ss_hot
+     - 31.5
+   * - E5i
+     - E5d with ratio [8, 28, 28] fed 3 uA, sinks 10.5 uA, MNS 40/4
+       fed 4 uA, MNSC 140/1 in 28
+     - 60.63, ff_hot
+     - 5.600, ss_hot
+     - 55.39, ss_hot
+     - 63.64, ss_hot
+     - 31.5
+   * - E5j
+     - E5d with ratio [8, 26, 26] fed 3 uA, sinks 9.75 uA, MNS 40/4
+       fed 4 uA
+     - 61.06, ff_hot
+     - 5.542, ss_hot
+     - 53.04, ss_hot
+     - 61.12, ss_hot
+     - 31.5
+   * - E5k
+     - E5d with ratio [8, 20, 20] fed 4 uA, sinks 10 uA, MNS 40/4 fed
+       4 uA
+     - 60.20, ss_hot
+     - 5.703, ss_hot
+     - 56.31, ss_hot
+     - 64.44, ss_hot
+     - 31.5
+   * - E5l
+     - E5k with MNS fed 5 uA, the sizes of F14
+     - 60.44, ff_hot
+     - 5.755, ss_hot
+     - 57.35, ss_hot
+     - 64.33, ss_hot
+     - 31.5
+   * - E5m
+     - E5k with MNS 20/4 fed 3 uA, MNSC 100/1 in 20
+     - 59.88, ff_hot
+     - 5.773, ss_hot
+     - 58.16, ss_hot
+     - 64.29, ss_hot
+     - 31.5
+   * - E5n
+     - E5d with the sizes of F13 in the mirror row drawn as 2 fingers
+       of 5/4 a unit, ratio [7, 24, 24], with cascodes of 2.5/1, MNS
+       30/4 in 6 and MNSC 120/1 in 48
+     - 60.86, ss_hot
+     - 5.631, ss_hot
+     - 55.44, ss_hot
+     - 63.82, ss_hot
+     - 31.5
+   * - E5o
+     - E5d with tail 12 uA, ratio [8, 24, 24] fed 3 uA, sinks 9 uA,
+       MNS 40/4 fed 4 uA, MNSC 160/1 in 32
+     - 61.11, ff_hot
+     - 5.222, ss_hot
+     - 54.44, ss_hot
+     - 62.87, ss_hot
+     - 35.0
+   * - E5p
+     - E5d with tail 12 uA, ratio [8, 26, 26] fed 3 uA, sinks 9.75
+       uA, MNS 40/4 fed 4 uA, MNSC 140/1 in 28
+     - 60.64, ff_hot
+     - 5.280, ss_hot
+     - 56.96, ss_hot
+     - 65.71, ss_hot
+     - 35.0
+   * - E5q
+     - E5l with MNSC 140/1 in 28
+     - 60.44, ff_hot
+     - 5.755, ss_hot
+     - 57.34, ss_hot
+     - 64.33, ss_hot
+     - 31.5
+
+The pair sets the tail's headroom. A pair of 80/1 needs 1.1155 V from
+source to gate at ss_cold and INP 0.45 V, which leaves 54.5 mV across M5
+against a vdsat of 62 mV. Twice the width at 1 um, E5b, gives only
+19.5 mV, because the pair is near weak inversion, and costs 1.7 deg of
+phase margin through the drain capacitance on X1 and X2. A shorter pair
+needs less source-gate voltage and raises the unity-gain frequency, but
+0.5 um, E5c, loses gain_cm_low. A tail of 12 uA alone, E5g, leaves M5 at
+-4.7 mV, loses gain_cm_low and gives 0.29 MHz less unity-gain frequency.
+The pair of 120/0.7, E5d, gives 31.5 mV with 0.14 dB more gain_cm_low
+than F13 and 1.5 deg less phase margin, with about the same gate area,
+84 against 80 um2 a side. 160/0.8 and 160/0.7, E5e and E5f, give more
+margin and less noise but lose another 0.5 to 0.7 deg.
+
+The sinks were then sized for counts divisible by 4 with that pair. The
+gain at VCM 0.30 V follows the sinks' drain voltage, which MNS sets by
+its current per finger. With 1 uA a finger, as in F13, E5k with the
+reference fed 4 uA loses 0.4 dB at ss_hot, where the sinks run short of
+room. With 1.5 uA a finger, E5m, the drains stand high and gain_cm_low
+misses at ff_hot, where M4C runs short of room. 1.25 uA a finger, E5l,
+holds gain_cm_low at 60.44 dB and raises the phase margin by 1 deg
+against E5k. E5i, ratio [8, 28, 28] at 10.5 uA, keeps the gain but costs
+2 deg of phase margin against E5l and 16 more mirror fingers, and ratio
+[8, 26, 26] at 9.75 uA, E5j, costs 4.3 deg. A tail of 12 uA with sinks
+of 9 or 9.75 uA, E5o and E5p, leaves less unity-gain frequency than F13,
+and E5o loses the phase margin. Ratio [6, 20, 20], E5h, is close to E5k,
+but its reference of 6 fingers is not divisible by 4. Two fingers of 5
+um a unit, E5n, keep F13's sizes in even counts, but its reference of 14
+fingers is not divisible by 4, its rows hold twice as many fingers, and
+it gives 1.9 deg less phase margin than E5l. F14 is E5l. It adds 1 uA to
+the reference's feed and 2 uA to that of NCG, so the supply current
+rises by 2.5 uA to 45.91 uA at ff_hot, under the binding 100 uA.
+
+The table below gives F14's ac bench at each corner, each cell as the
+figure of run R4 on the schematic, a slash and the figure of run L4 after
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 15 15 15 14 14
+
+   * - Corner
+     - Gain (dB)
+     - UGBW (MHz)
+     - PM (deg)
+     - IDD (uA)
+     - PSRR (dB)
+     - CMRR (dB)
+   * - tt
+     - 67.68 / 67.68
+     - 7.266 / 6.825
+     - 62.79 / 59.76
+     - 44.52 / 44.52
+     - 70.24 / 70.23
+     - 111.89 / 111.33
+   * - ss_hot
+     - 65.71 / 65.67
+     - 6.175 / 5.789
+     - 60.17 / 57.18
+     - 44.60 / 44.59
+     - 68.53 / 68.48
+     - 120.37 / 116.71
+   * - ss_cold
+     - 68.00 / 67.96
+     - 8.309 / 7.796
+     - 61.14 / 58.39
+     - 42.88 / 42.87
+     - 68.29 / 68.23
+     - 103.83 / 103.37
+   * - ff_cold
+     - 69.16 / 69.19
+     - 9.095 / 8.544
+     - 62.18 / 59.00
+     - 44.74 / 44.76
+     - 72.08 / 72.11
+     - 108.60 / 108.49
+   * - ff_hot
+     - 66.65 / 66.67
+     - 6.574 / 6.169
+     - 62.14 / 58.83
+     - 45.91 / 45.92
+     - 71.17 / 71.19
+     - 101.94 / 101.78
+   * - ff_hot_low
+     - 66.57 / 66.59
+     - 6.354 / 5.963
+     - 62.20 / 58.99
+     - 44.77 / 44.78
+     - 69.67 / 69.69
+     - 111.48 / 110.67
+   * - ss_lowrc
+     - 67.26 / 67.22
+     - 7.331 / 6.880
+     - 61.73 / 58.73
+     - 45.07 / 45.06
+     - 70.57 / 70.52
+     - 108.88 / 108.46
+   * - ff_highrc
+     - 67.99 / 68.01
+     - 7.172 / 6.744
+     - 63.95 / 60.90
+     - 43.89 / 43.90
+     - 69.62 / 69.65
+     - 119.45 / 116.67
+
+The icmr rows and the input noise of F14 at each corner are given below in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 15 15 15 14 14
+
+   * - Corner
+     - Gain at 0.30 V (dB)
+     - Gain at 0.45 V (dB)
+     - UGBW at 0.30 V (MHz)
+     - UGBW at 0.45 V (MHz)
+     - PSRR at 0.45 V (dB)
+     - Noise (nV/rtHz)
+   * - tt
+     - 64.81 / 64.81
+     - 68.26 / 68.26
+     - 7.210 / 6.775
+     - 7.263 / 6.822
+     - 70.21 / 70.20
+     - 58.70 / 58.70
+   * - ss_hot
+     - 60.72 / 60.71
+     - 66.54 / 66.50
+     - 6.062 / 5.688
+     - 6.181 / 5.795
+     - 68.50 / 68.44
+     - 64.33 / 64.34
+   * - ss_cold
+     - 66.36 / 66.32
+     - 68.11 / 68.07
+     - 8.381 / 7.860
+     - 8.077 / 7.589
+     - 66.85 / 66.77
+     - 51.43 / 51.45
+   * - ff_cold
+     - 67.09 / 67.10
+     - 69.66 / 69.68
+     - 9.061 / 8.512
+     - 9.087 / 8.536
+     - 72.05 / 72.08
+     - 49.84 / 49.82
+   * - ff_hot
+     - 60.44 / 60.43
+     - 67.61 / 67.63
+     - 6.405 / 6.016
+     - 6.588 / 6.181
+     - 71.19 / 71.20
+     - 63.36 / 63.34
+   * - ff_hot_low
+     - 60.47 / 60.46
+     - 67.50 / 67.53
+     - 6.201 / 5.825
+     - 6.362 / 5.970
+     - 69.65 / 69.68
+     - 64.09 / 64.06
+   * - ss_lowrc
+     - 64.59 / 64.56
+     - 67.83 / 67.79
+     - 7.275 / 6.830
+     - 7.332 / 6.880
+     - 70.55 / 70.50
+     - 58.25 / 58.27
+   * - ff_highrc
+     - 64.91 / 64.92
+     - 68.57 / 68.59
+     - 7.123 / 6.699
+     - 7.158 / 6.732
+     - 69.54 / 69.57
+     - 59.31 / 59.29
+
+Run L4 ends in SIGNOFF PASS, with both folded faults caught. After
+extraction every row met by F13 in run L2 stays met. gain_cm_low has its
+least figure at ff_hot, 60.43 dB against 60.44 dB of F13 at ss_hot, and
+the phase margin 57.18 deg at ss_hot against 57.16 deg. The unity-gain
+frequency at ss_hot rises from 5.397 to 5.789 MHz and ugbw_cm_low from
+5.309 to 5.688 MHz. The offset row gives -3.21 to 3.75 mV over 40
+fixed-seed samples at tt in run R4, a mean of 0.27 mV and a sigma of
+1.16 mV, and -4.43 to 4.51 mV in run L4, a mean of 0.04 mV and a sigma of
+1.49 mV, against 1.08 mV in run L2. The stretch rows input_noise and area
+stay missed, with 64.34 nV/rtHz at ss_hot and 17155.08 um2 in run L4.
+
+12.2 Attempt F15, sinks at half the length
+------------------------------------------
+
+The area row asks for at most 5000 um2, and the mirror row of the sinks
+holds 2080 um2 of gate in F14. Attempt F15 draws MNR, M3, M4 and MNS at
+half the length and half the width, 40/2, 100/2 and 20/2 in fingers of
+5/2, at the ratios and currents of F14, which cuts that gate to 520 um2.
+The cascodes and the rest of F14 are unchanged. The table below gives the
+rows that it moves at each corner, each cell as the figure of run R4, a
+slash and the figure of run F15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 16 18
+
+   * - Corner
+     - Gain at 0.30 V (dB)
+     - UGBW (MHz)
+     - UGBW at 0.30 V (MHz)
+     - PM (deg)
+     - Noise (nV/rtHz)
+   * - tt
+     - 64.81 / 62.81
+     - 7.266 / 7.431
+     - 7.210 / 7.348
+     - 62.79 / 68.78
+     - 58.70 / 85.22
+   * - ss_hot
+     - 60.72 / 58.51
+     - 6.175 / 6.389
+     - 6.062 / 6.234
+     - 60.17 / 67.62
+     - 64.33 / 89.44
+   * - ss_cold
+     - 66.36 / 64.95
+     - 8.309 / 8.535
+     - 8.381 / 8.603
+     - 61.14 / 67.40
+     - 51.43 / 77.31
+   * - ff_cold
+     - 67.09 / 65.02
+     - 9.095 / 9.268
+     - 9.061 / 9.211
+     - 62.18 / 67.51
+     - 49.84 / 75.06
+   * - ff_hot
+     - 60.44 / 57.53
+     - 6.574 / 6.733
+     - 6.405 / 6.512
+     - 62.14 / 68.48
+     - 63.36 / 88.35
+   * - ff_hot_low
+     - 60.47 / 57.58
+     - 6.354 / 6.510
+     - 6.201 / 6.309
+     - 62.20 / 68.59
+     - 64.09 / 89.16
+   * - ss_lowrc
+     - 64.59 / 62.95
+     - 7.331 / 7.529
+     - 7.275 / 7.449
+     - 61.73 / 68.22
+     - 58.25 / 84.66
+   * - ff_highrc
+     - 64.91 / 62.58
+     - 7.172 / 7.307
+     - 7.123 / 7.228
+     - 63.95 / 69.43
+     - 59.31 / 86.00
+
+The shorter sinks have less output resistance, so gain_cm_low falls by
+1.4 to 2.9 dB and misses at ss_hot, ff_hot and ff_hot_low, with 57.53 dB
+at ff_hot. Their smaller gate raises the input noise by 39 to 51 %, to
+89.44 nV/rtHz at ss_hot, and the offset band widens to -3.57 to 4.12 mV,
+a sigma of 1.28 mV. They put less capacitance on X1 and X2, and the
+phase margin rises by 5.3 to 7.5 deg and the unity-gain frequency by 1.9
+to 3.5 %.
+gain_cm_low is met now, so F15 is not taken, and it stands as the first
+recorded attempt on the area row.
 
 13. Rust netlist against the xschem netlist
 ===========================================
@@ -2217,7 +2877,14 @@ and the three recorded attempts F3, F7 and F8 of section 12. ugbw and
 ugbw_cm_low, missed in run L1 on sizing attempt F9, are met in run L2
 on F13 and have left the list.
 
+Run L4 on sizing attempt F14 also ends in SIGNOFF PASS, and misses the
+same two stretch rows, input_noise with 64.34 nV/rtHz at ss_hot and area
+with 17155.08 um2. signoff/pending still gives the figures of run L2.
+Attempt F15 of section 12.2 is the first recorded attempt on the area
+row, and the sinks drawn in row pairs are the next.
+
 The saturation margins of section 8, the start-up of section 9 and the
 noise sources of section 11 are taken at schematic level alone, because
-their benches read the schematic netlist. Run L3 caught both folded
-faults of section 14.
+their benches read the schematic netlist, except the tail's margin, which
+the tail bench gives after extraction in run T1. Runs L3 and L4 caught
+both folded faults of section 14.
