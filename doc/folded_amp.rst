@@ -2427,9 +2427,8 @@ at ff_hot. Their smaller gate raises the input noise by 39 to 51 %, to
 89.44 nV/rtHz at ss_hot, and the offset band widens to -3.57 to 4.12 mV,
 a sigma of 1.28 mV. They put less capacitance on X1 and X2, and the
 phase margin rises by 5.3 to 7.5 deg and the unity-gain frequency by 1.9
-to 3.5 %.
-gain_cm_low is met now, so F15 is not taken, and it stands as the first
-recorded attempt on the area row.
+to 3.5 %. gain_cm_low is met now, so F15 is not taken, and it stands as
+the first recorded attempt on the area row.
 
 13. Rust netlist against the xschem netlist
 ===========================================
