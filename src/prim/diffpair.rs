@@ -5,7 +5,9 @@
 use crate::cell::Cell;
 use crate::geom::{Rect, GRID};
 use crate::netlist::Circuit;
-use crate::prim::guardring::{check_latchup, guard_ring, TapKind};
+use crate::prim::guardring::{
+    check_latchup_between, enclosing_taps, guard_ring, latchup_reach, strap_across, TapKind, LATCHUP_DISTANCE, TAP_WIDTH,
+};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
 use crate::tile::array::{self, CentroidError};
@@ -48,6 +50,10 @@ const ROW_GAP: i64 = 250;
 
 /// Clearance from the drawn devices to the inner edge of the ring's tap.
 const RING_CLEARANCE: i64 = 500;
+
+/// Space between two rows that holds a tap strap: the strap's tap with the
+/// ring's clearance to the rows on both sides.
+const STRAP_GAP: i64 = 2 * RING_CLEARANCE + TAP_WIDTH;
 
 // ---- Side columns -----------------------------------------------------------
 
@@ -127,6 +133,99 @@ pub fn rows(params: &DiffPairParams) -> Result<Vec<Vec<Slot>>, Error> {
     Ok(rows)
 }
 
+// ---- Tap straps between rows -----------------------------------------------
+
+// The ring's bottom and top sides are the only taps of a pair in one or two
+// rows. In more rows the inner rows lie farther from them, so a strap of taps
+// across the ring is drawn between two rows wherever a row would otherwise lie
+// LATCHUP_DISTANCE or more from a tap. A strap widens its own gap only.
+
+/// Vertical extent of one row about its diffusion bottom.
+#[derive(Clone, Copy, Debug)]
+pub struct RowExtent {
+    pub bottom: i64, // lowest drawn edge, below the diffusion
+    pub top:    i64, // highest drawn edge, above the diffusion
+    pub width:  i64, // diffusion height
+}
+
+impl RowExtent {
+    /// Diffusion bottom to diffusion bottom of two rows with no strap between.
+    pub fn pitch(&self) -> i64 {
+        self.top - self.bottom + ROW_GAP
+    }
+}
+
+/// Diffusion bottoms of the rows and tap bottoms of the straps, where
+/// `straps[k]` draws a strap between row k and row k + 1.
+pub fn place_rows(extent: &RowExtent, straps: &[bool]) -> (Vec<i64>, Vec<i64>) {
+    let mut rows = vec![0];
+    let mut taps = Vec::new();
+    for &strap in straps {
+        let y0 = *rows.last().unwrap();
+        if strap {
+            taps.push(y0 + extent.top + RING_CLEARANCE);
+            rows.push(y0 + extent.top + STRAP_GAP - extent.bottom);
+        } else {
+            rows.push(y0 + extent.pitch());
+        }
+    }
+    (rows, taps)
+}
+
+/// Distance from each row's farthest diffusion to its nearer tap, with the
+/// ring's inner edge at RING_CLEARANCE from the first and last rows.
+pub fn row_reaches(extent: &RowExtent, straps: &[bool]) -> Vec<i64> {
+    let (rows, taps) = place_rows(extent, straps);
+    let last = *rows.last().unwrap();
+    let inner = Rect::new(0, extent.bottom - RING_CLEARANCE, 0, last + extent.top + RING_CLEARANCE);
+    let strap_rects: Vec<Rect> = taps.iter().map(|y| Rect::new(0, *y, 0, *y + TAP_WIDTH)).collect();
+    rows.iter()
+        .map(|y0| {
+            let (below, above) = enclosing_taps(*y0, *y0 + extent.width, inner, &strap_rects);
+            latchup_reach(*y0, *y0 + extent.width, below, above)
+        })
+        .collect()
+}
+
+/// Gaps that hold a strap, as few as keep every row within the latch-up
+/// distance. Straps come in pairs mirrored about the middle gap, so that the
+/// rows stay symmetric and the pattern's centroid holds. Each strap from the
+/// bottom lies as high as the rows under it allow. A row that is too wide
+/// even between two straps is left to the latch-up check, which refuses it.
+pub fn strap_rows(extent: &RowExtent, count: usize) -> Vec<bool> {
+    let mut straps = vec![false; count.saturating_sub(1)];
+    let holds = |straps: &[bool], rows: std::ops::RangeInclusive<usize>| {
+        let reaches = row_reaches(extent, straps);
+        rows.into_iter().all(|k| reaches[k] < LATCHUP_DISTANCE)
+    };
+    let mut first = 0;
+    while first < count && !holds(&straps, first..=count - 1 - first) {
+        // highest gap at or under its mirror that keeps the rows below it
+        let mut placed = None;
+        for gap in (first..count.saturating_sub(1)).rev() {
+            let mirror = count - 2 - gap;
+            if gap > mirror {
+                continue;
+            }
+            let mut trial = straps.clone();
+            trial[gap] = true;
+            trial[mirror] = true;
+            if holds(&trial, first..=gap) {
+                placed = Some((gap, trial));
+                break;
+            }
+        }
+        match placed {
+            Some((gap, trial)) => {
+                straps = trial;
+                first = gap + 1;
+            }
+            None => break,
+        }
+    }
+    straps
+}
+
 // ---- Generator --------------------------------------------------------------
 
 /// A vertical met1 column between two heights, centred on `cx`.
@@ -157,13 +256,15 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
     let via_top = r.via1_size / 2 + r.met1_via1_encl_end;
     let row_top = track_local[track_names.len() - 1] + via_top;
     let row_bottom = b_bar_y0 + r.poly_licon_encl_end - r.npc_licon_encl;
-    let pitch = row_top - row_bottom + ROW_GAP;
+    let extent = RowExtent { bottom: row_bottom, top: row_top, width: w };
+    let pitch = extent.pitch();
 
-    // rows of fingers
+    // rows of fingers, with a strap wherever latch-up needs one
+    let straps_after = strap_rows(&extent, rows.len());
+    let (row_y0, strap_y0) = place_rows(&extent, &straps_after);
     let mut strips = Vec::new();
-    for (index, row) in rows.iter().enumerate() {
-        let y0 = index as i64 * pitch;
-        strips.push((mos::draw_row(&mut cell, &strip_params, row, 0, y0)?, y0));
+    for (row, y0) in rows.iter().zip(&row_y0) {
+        strips.push((mos::draw_row(&mut cell, &strip_params, row, 0, *y0)?, *y0));
     }
 
     // common centroid, held to one grid step
@@ -250,11 +351,18 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
         drawn.x1 + RING_CLEARANCE,
         drawn.y1 + RING_CLEARANCE,
     );
+    let straps: Vec<Rect> = strap_y0.iter().map(|y| Rect::new(inner.x0, *y, inner.x1, *y + TAP_WIDTH)).collect();
     for (strip, _) in &strips {
-        check_latchup(strip.bottom, strip.top, inner, "w")?;
+        let (below, above) = enclosing_taps(strip.bottom, strip.top, inner, &straps);
+        check_latchup_between(strip.bottom, strip.top, below, above, "w")?;
     }
     let tap_kind = if params.kind.is_pmos() { TapKind::Well } else { TapKind::Substrate };
     let ring = guard_ring(&mut cell, inner, tap_kind);
+
+    // straps across the ring, on the ring's net through its sides
+    for strap in &straps {
+        strap_across(&mut cell, inner, strap.y0, tap_kind);
+    }
 
     // PMOS: the well's ring is the source, reached by the S column
     if params.kind.is_pmos() {
@@ -290,5 +398,6 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
         cell.figures.push((format!("centroid_error_nm.{}.y", pattern::letter(device)), y));
     }
     cell.figures.push(("row_pitch_nm".to_string(), pitch as f64));
+    cell.figures.push(("tap_straps".to_string(), straps.len() as f64));
     Ok(cell)
 }
