@@ -350,6 +350,34 @@ fn two_rows_refuse_odd_counts() {
     assert!(mirror(&params(DeviceKind::Nfet, 1000, 500, 1, vec![1, 3], None)).is_ok());
 }
 
+// Each row of a mirror lies beside one side of its ring and the mirror draws
+// no tap strap, so it refuses a row for its own width alone. A row alone
+// reaches from both ring sides, and each of two rows from its own side only,
+// so two rows are refused from about half the width of one. The limits below
+// are those of a 1:1 nfet_01v8 mirror of two fingers a unit.
+
+/// Widest finger of one row and of two rows, nm.
+const ONE_ROW_WIDEST:  i64 = 25_365;
+const TWO_ROWS_WIDEST: i64 = 13_345;
+
+#[test]
+fn one_row_refused_only_past_its_width() {
+    assert!(mirror(&params(DeviceKind::Nfet, ONE_ROW_WIDEST, 1000, 2, vec![1, 1], None)).is_ok());
+    let err = mirror(&params(DeviceKind::Nfet, ONE_ROW_WIDEST + 5, 1000, 2, vec![1, 1], None)).unwrap_err();
+    assert_eq!(err.parameter, "w", "{err}");
+    assert!(err.to_string().contains("14.5 um that latch-up allows"), "{err}");
+}
+
+#[test]
+fn two_rows_of_wide_fingers_accepted() {
+    for kind in [DeviceKind::Nfet, DeviceKind::Pfet] {
+        assert!(mirror(&two_rows(kind, 13_000, 1000, 2, vec![1, 1], None)).is_ok(), "{}", kind.name());
+    }
+    assert!(mirror(&two_rows(DeviceKind::Nfet, TWO_ROWS_WIDEST, 1000, 2, vec![1, 1], None)).is_ok());
+    let err = mirror(&two_rows(DeviceKind::Nfet, TWO_ROWS_WIDEST + 5, 1000, 2, vec![1, 1], None)).unwrap_err();
+    assert_eq!(err.parameter, "w", "{err}");
+}
+
 #[test]
 fn rows_outside_one_to_two_refused() {
     for count in [0, 3] {

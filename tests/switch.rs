@@ -206,3 +206,19 @@ fn generator_refuses_pmos_and_odd_counts() {
         assert_eq!(err.parameter, "fingers", "{fingers} fingers");
     }
 }
+
+// ---- Latch-up ---------------------------------------------------------------
+
+// The switch is one row between its ring's bottom and top sides, so it never
+// draws a tap strap and refuses a row only for its own width.
+
+/// Widest finger of a four-finger nfet_01v8 switch at L = 0.5 um, nm.
+const WIDEST: i64 = 22_115;
+
+#[test]
+fn one_row_refused_only_past_its_width() {
+    assert!(switch(&params(DeviceKind::Nfet, WIDEST, 500, 4)).is_ok());
+    let err = switch(&params(DeviceKind::Nfet, WIDEST + 5, 500, 4)).unwrap_err();
+    assert_eq!(err.parameter, "w", "{err}");
+    assert!(err.to_string().contains("14.5 um that latch-up allows"), "{err}");
+}
