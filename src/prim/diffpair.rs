@@ -155,6 +155,20 @@ impl RowExtent {
     }
 }
 
+/// Extent of a row of fingers `width` high: the npc of device B's poly bar
+/// at the bottom and the via1 pads of the last met2 track at the top, as the
+/// generator's row plan draws them.
+pub fn row_extent(width: i64) -> RowExtent {
+    let r = &RULES;
+    let b_bar_y0 = -DUMMY_BAR_GAP - BAR_HEIGHT - BAR_STACK_GAP - BAR_HEIGHT;
+    let last_track = width + GATE_BAR_GAP + BAR_HEIGHT + TRACK_GAP + TRACK_WIDTH / 2 + 2 * (TRACK_WIDTH + TRACK_SPACE);
+    RowExtent {
+        bottom: b_bar_y0 + r.poly_licon_encl_end - r.npc_licon_encl,
+        top:    last_track + r.via1_size / 2 + r.met1_via1_encl_end,
+        width,
+    }
+}
+
 /// Diffusion bottoms of the rows and tap bottoms of the straps, where
 /// `straps[k]` draws a strap between row k and row k + 1.
 pub fn place_rows(extent: &RowExtent, straps: &[bool]) -> (Vec<i64>, Vec<i64>) {
@@ -254,9 +268,8 @@ pub fn diffpair(params: &DiffPairParams) -> Result<Cell, Error> {
     let first_track = a_bar_y1 + TRACK_GAP + TRACK_WIDTH / 2;
     let track_local: Vec<i64> = (0..track_names.len()).map(|i| first_track + i as i64 * (TRACK_WIDTH + TRACK_SPACE)).collect();
     let via_top = r.via1_size / 2 + r.met1_via1_encl_end;
-    let row_top = track_local[track_names.len() - 1] + via_top;
-    let row_bottom = b_bar_y0 + r.poly_licon_encl_end - r.npc_licon_encl;
-    let extent = RowExtent { bottom: row_bottom, top: row_top, width: w };
+    let extent = row_extent(w);
+    let row_bottom = extent.bottom;
     let pitch = extent.pitch();
 
     // rows of fingers, with a strap wherever latch-up needs one
