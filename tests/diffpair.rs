@@ -4,11 +4,13 @@
 
 mod common;
 
-use common::{assert_named_errors, figure, sweep};
+use common::{assert_named_errors, figure, from_cells_toml, sweep};
 
+use lisma::cell::Cell;
 use lisma::config::{self, CellEntry};
-use lisma::geom::GRID;
-use lisma::prim::diffpair::{diffpair, rows, DiffPairParams};
+use lisma::geom::{Rect, GRID};
+use lisma::prim::diffpair::{diffpair, row_extent, row_reaches, rows, strap_rows, DiffPairParams};
+use lisma::prim::guardring::{latchup_reach, LATCHUP_DISTANCE};
 use lisma::tech::{DeviceKind, Layer};
 use lisma::tile::array::{check_common_centroid, CentroidError};
 
@@ -118,6 +120,163 @@ fn centroid_limit_edges() {
     assert!(check_common_centroid(&[at, past_y], GRID as f64, "p").is_err());
 }
 
+// ---- Tap straps between rows ------------------------------------------------
+
+/// Widest finger that a row takes between two taps, nm.
+const WIDEST_ROW: i64 = 24_125;
+
+fn wide(kind: DeviceKind, width: i64, fingers: u32, rows: u32) -> DiffPairParams {
+    DiffPairParams { width, length: 1000, ..params(kind, fingers, rows, None) }
+}
+
+/// Horizontal taps of a cell: the ring's bottom and top sides and the straps.
+fn horizontal_taps(cell: &Cell) -> Vec<Rect> {
+    cell.shapes_on(Layer::Tap).filter(|t| t.width() > t.height()).copied().collect()
+}
+
+/// Straps across the ring: the horizontal taps between its bottom and top.
+fn straps(cell: &Cell) -> Vec<Rect> {
+    let taps = horizontal_taps(cell);
+    let bottom = taps.iter().map(|t| t.y0).min().unwrap();
+    let top = taps.iter().map(|t| t.y1).max().unwrap();
+    taps.into_iter().filter(|t| t.y0 > bottom && t.y1 < top).collect()
+}
+
+/// Distance from each drawn diffusion's farthest point to the nearer of the
+/// taps below and above it, among `taps`.
+fn reaches(cell: &Cell, taps: &[Rect]) -> Vec<i64> {
+    cell.shapes_on(Layer::Diff)
+        .map(|d| {
+            let below = taps.iter().filter(|t| t.y1 <= d.y0).map(|t| t.y1).max().unwrap();
+            let above = taps.iter().filter(|t| t.y0 >= d.y1).map(|t| t.y0).min().unwrap();
+            latchup_reach(d.y0, d.y1, below, above)
+        })
+        .collect()
+}
+
+fn assert_centroid_held(cell: &Cell, label: &str) {
+    for device in ["A", "B"] {
+        for axis in ["x", "y"] {
+            let error = figure(cell, &format!("centroid_error_nm.{device}.{axis}"));
+            assert!(error <= GRID as f64, "{label}: {device} off by {error} nm in {axis}");
+        }
+    }
+}
+
+#[test]
+fn four_rows_of_wide_fingers_draw_one_strap() {
+    for kind in [DeviceKind::Pfet, DeviceKind::Nfet] {
+        for width in [6000, 8000, 10_000] {
+            let label = format!("{} w {width} nm", kind.name());
+            let cell = diffpair(&wide(kind, width, 8, 4)).unwrap();
+            assert_eq!(figure(&cell, "tap_straps"), 1.0, "{label}");
+            let drawn = straps(&cell);
+            assert_eq!(drawn.len(), 1, "{label}");
+
+            // between the middle rows, with the ring's clearance to both
+            let mut bottoms: Vec<i64> = cell.shapes_on(Layer::Diff).map(|d| d.y0).collect();
+            bottoms.sort();
+            bottoms.dedup();
+            assert_eq!(bottoms.len(), 4, "{label}");
+            let strap = drawn[0];
+            assert!(bottoms[1] + width < strap.y0 && strap.y1 < bottoms[2], "{label}");
+            for rect in cell.shapes_on(Layer::Diff).chain(cell.shapes_on(Layer::Poly)) {
+                let clearance = (strap.y0 - rect.y1).max(rect.y0 - strap.y1);
+                assert!(clearance >= 500, "{label}: {rect:?} lies {clearance} nm from the strap");
+            }
+
+            // the ring alone leaves the inner rows past the distance
+            let ring: Vec<Rect> = horizontal_taps(&cell).into_iter().filter(|t| *t != strap).collect();
+            assert!(reaches(&cell, &ring).iter().any(|r| *r >= LATCHUP_DISTANCE), "{label}");
+            assert!(reaches(&cell, &horizontal_taps(&cell)).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}");
+            assert_centroid_held(&cell, &label);
+        }
+    }
+}
+
+#[test]
+fn pairs_that_need_no_strap_draw_none() {
+    for name in ["diffpair_p_input", "diffpair_n", "diffpair_p_two_fingers"] {
+        let cell = from_cells_toml(name);
+        assert_eq!(figure(&cell, "tap_straps"), 0.0, "{name}");
+        assert_eq!(cell.shapes_on(Layer::Tap).count(), 4, "{name}: the ring's four sides alone");
+    }
+    // two rows of 10 um reach 14.1 um from the ring
+    let cell = diffpair(&wide(DeviceKind::Pfet, 10_000, 8, 2)).unwrap();
+    assert_eq!(figure(&cell, "tap_straps"), 0.0);
+}
+
+#[test]
+fn single_row_too_wide_refused() {
+    for kind in [DeviceKind::Pfet, DeviceKind::Nfet] {
+        for rows in [1, 2, 4] {
+            let label = format!("{} in {rows} rows", kind.name());
+            let cell = diffpair(&wide(kind, WIDEST_ROW, 2 * rows, rows)).unwrap();
+            // every gap holds a strap, so each row lies between two taps
+            assert_eq!(figure(&cell, "tap_straps"), (rows - 1) as f64, "{label}");
+            let err = diffpair(&wide(kind, WIDEST_ROW + 5, 2 * rows, rows)).unwrap_err();
+            assert_eq!(err.parameter, "w", "{label}: {err}");
+            assert!(err.to_string().contains("14.5 um that latch-up allows"), "{label}: {err}");
+        }
+    }
+}
+
+#[test]
+fn every_row_within_latchup_distance_of_a_tap() {
+    for kind in [DeviceKind::Pfet, DeviceKind::Nfet] {
+        for rows in [1, 2, 3, 4, 6, 8] {
+            for width in [2000, 4000, 8000, 12_000, 20_000, WIDEST_ROW] {
+                let label = format!("{} w {width} nm in {rows} rows", kind.name());
+                let cell = diffpair(&wide(kind, width, 2 * rows, rows)).unwrap();
+                let worst = reaches(&cell, &horizontal_taps(&cell)).into_iter().max().unwrap();
+                assert!(worst < LATCHUP_DISTANCE, "{label}: a row lies {worst} nm from its nearer tap");
+                assert_eq!(figure(&cell, "tap_straps"), straps(&cell).len() as f64, "{label}");
+                assert_centroid_held(&cell, &label);
+            }
+        }
+    }
+}
+
+#[test]
+fn straps_are_mirrored_and_none_can_go() {
+    for count in 1..=8 {
+        for width in (1000..=WIDEST_ROW).step_by(1000) {
+            let extent = row_extent(width);
+            let straps = strap_rows(&extent, count);
+            let label = format!("{count} rows of {width} nm");
+            assert!(row_reaches(&extent, &straps).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}");
+            for gap in 0..straps.len() {
+                let mirror = straps.len() - 1 - gap;
+                assert_eq!(straps[gap], straps[mirror], "{label}: {straps:?}");
+                // leaving out one strap and its mirror puts a row past the distance
+                if straps[gap] {
+                    let mut fewer = straps.clone();
+                    fewer[gap] = false;
+                    fewer[mirror] = false;
+                    assert!(row_reaches(&extent, &fewer).iter().any(|r| *r >= LATCHUP_DISTANCE), "{label}: {straps:?}");
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn wide_pair_sweep() {
+    let mut strapped = 0;
+    for p in sweep::pair_wide_cases() {
+        let label = format!("{} w {} nm in {} rows", p.kind.name(), p.width, p.rows);
+        let cell = diffpair(&p).unwrap_or_else(|e| panic!("{label}: {e}"));
+        let worst = reaches(&cell, &horizontal_taps(&cell)).into_iter().max().unwrap();
+        assert!(worst < LATCHUP_DISTANCE, "{label}");
+        assert_centroid_held(&cell, &label);
+        let count = figure(&cell, "tap_straps");
+        assert_eq!(count, if p.rows == 4 { 1.0 } else { 0.0 }, "{label}");
+        strapped += count as usize;
+    }
+    println!("wide pair sweep: {} accepted, {strapped} with a strap", sweep::pair_wide_cases().len());
+    assert_eq!(sweep::pair_wide_cases().len(), 12);
+}
+
 // ---- Netlist and body -------------------------------------------------------
 
 #[test]
@@ -188,8 +347,8 @@ fn entry(edit: impl Fn(&mut CellEntry)) -> CellEntry {
 fn named_errors() {
     let cases: Vec<(CellEntry, &str)> = vec![
         (entry(|e| e.rows = Some(0)), "rows"),
-        // the middle rows of four 4 um rows lie 15.2 um from the ring
-        (entry(|e| { e.rows = Some(4); e.w = Some(4.0) }), "w"),
+        // a row of 24.2 um is too wide even between two straps
+        (entry(|e| { e.rows = Some(4); e.w = Some(24.2) }), "w"),
         (entry(|e| e.fingers = Some(0)), "fingers"),
         (entry(|e| { e.fingers = Some(6); e.rows = Some(4) }), "fingers"),
         (entry(|e| e.fingers = Some(5)), "fingers"),
