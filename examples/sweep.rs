@@ -44,13 +44,19 @@ fn run<P>(cases: Vec<P>, name: impl Fn(&P) -> String, draw: impl Fn(&P) -> Resul
 
 fn main() -> ExitCode {
     let out = PathBuf::from(std::env::args().nth(1).unwrap_or_else(|| "build/sweep".to_string()));
+    // families after the folder, such as `pair`, narrow the sweep; none means all
+    let families: Vec<String> = std::env::args().skip(2).collect();
+    let wanted = |family: &str| families.is_empty() || families.iter().any(|f| f == family);
     let result = (|| -> Result<(), String> {
         for folder in ["gds", "spice"] {
             fs::create_dir_all(out.join(folder)).map_err(|e| e.to_string())?;
         }
-        let mirrors = run(sweep::mirror_cases(), |p| p.name.clone(), mirror, &out)?;
-        let pairs = run(sweep::pair_cases(), |p| p.name.clone(), diffpair, &out)?;
-        let cascodes = run(sweep::cascode_cases(), |p| p.name.clone(), mirror, &out)?;
+        let mirror_cases = if wanted("mirror") { sweep::mirror_cases() } else { Vec::new() };
+        let pair_cases = if wanted("pair") { sweep::pair_cases().into_iter().chain(sweep::pair_wide_cases()).collect() } else { Vec::new() };
+        let cascode_cases = if wanted("cascode") { sweep::cascode_cases() } else { Vec::new() };
+        let mirrors = run(mirror_cases, |p| p.name.clone(), mirror, &out)?;
+        let pairs = run(pair_cases, |p| p.name.clone(), diffpair, &out)?;
+        let cascodes = run(cascode_cases, |p| p.name.clone(), mirror, &out)?;
 
         // configuration of every built cell, for signoff run --only drc,lvs
         let cells: Vec<String> = mirrors.built.iter().chain(&pairs.built).chain(&cascodes.built).map(|name| format!("\"{name}\"")).collect();
@@ -67,7 +73,7 @@ fn main() -> ExitCode {
         );
         fs::write(out.join("sweep.toml"), config).map_err(|e| e.to_string())?;
 
-        for (label, tally) in [("mirror", &mirrors), ("pair", &pairs), ("cascode", &cascodes)] {
+        for (label, tally) in [("mirror", &mirrors), ("pair", &pairs), ("cascode", &cascodes)].into_iter().filter(|(label, _)| wanted(label)) {
             for line in &tally.refused {
                 println!("refused {line}");
             }

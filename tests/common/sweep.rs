@@ -147,3 +147,31 @@ pub fn pair_cases() -> Vec<DiffPairParams> {
     }
     cases
 }
+
+/// Finger widths, nm, and row counts of the wide pairs.
+pub const PAIR_WIDE_WIDTHS: [i64; 3] = [6000, 8000, 10_000];
+pub const PAIR_WIDE_ROWS:   [u32; 2] = [2, 4];
+
+/// Pairs of wide fingers in nfet_01v8 and pfet_01v8 at the lengths of SIZES,
+/// 8 fingers a side and 1 dummy, in 2 and 4 rows. Four such rows need a tap
+/// strap between rows.
+pub fn pair_wide_cases() -> Vec<DiffPairParams> {
+    let mut cases = Vec::new();
+    for (kind, _, length) in SIZES.into_iter().filter(|(kind, _, _)| *kind != DeviceKind::NfetLvt) {
+        for width in PAIR_WIDE_WIDTHS {
+            for rows in PAIR_WIDE_ROWS {
+                cases.push(DiffPairParams {
+                    name: format!("sweep_pair_wide_{}_w{}_r{rows}", kind.name(), width / 1000),
+                    kind,
+                    width,
+                    length,
+                    fingers_per_side: 8,
+                    rows,
+                    dummies: 1,
+                    pattern: None,
+                });
+            }
+        }
+    }
+    cases
+}
