@@ -238,6 +238,25 @@ fn every_row_within_latchup_distance_of_a_tap() {
 }
 
 #[test]
+fn straps_by_rows_and_width() {
+    // rows, finger width in nm and straps drawn, each width the last or the
+    // first of its count on the 5 nm grid
+    let cases = [
+        (2, 11_405, 0), (2, 11_410, 1),
+        (3,  5_295, 0), (3,  5_300, 2),
+        (4,  3_640, 0), (4,  3_645, 1), (4, 11_405, 1), (4, 11_410, 3),
+    ];
+    for kind in [DeviceKind::Pfet, DeviceKind::Nfet] {
+        for (rows, width, count) in cases {
+            let cell = diffpair(&wide(kind, width, 2 * rows, rows)).unwrap();
+            let drawn = figure(&cell, "tap_straps");
+            println!("{} in {rows} rows of {width} nm: {drawn} straps", kind.name());
+            assert_eq!(drawn, count as f64, "{} in {rows} rows of {width} nm", kind.name());
+        }
+    }
+}
+
+#[test]
 fn straps_are_mirrored_and_none_can_go() {
     for count in 1..=8 {
         for width in (1000..=WIDEST_ROW).step_by(1000) {
