@@ -209,7 +209,7 @@ fn pairs_that_need_no_strap_draw_none() {
 #[test]
 fn single_row_too_wide_refused() {
     for kind in [DeviceKind::Pfet, DeviceKind::Nfet] {
-        for rows in [1, 2, 4] {
+        for rows in [1, 2, 3, 4] {
             let label = format!("{} in {rows} rows", kind.name());
             let cell = diffpair(&wide(kind, WIDEST_ROW, 2 * rows, rows)).unwrap();
             // every gap holds a strap, so each row lies between two taps
