@@ -16,20 +16,24 @@ labelled on met1 or met2 in the top cell, and VSS is the one substrate net
 of every cell.
 
 The kit's latch-up rules LU.2 and LU.3 keep every diffusion less than
-15 um from a tap of its body. The ring is each device's only tap, so the
-mirror, the cascode mirror, the pair and the switch refuse a row whose
-farthest point lies 14.5 um or more from the ring's bottom and top sides,
-with an error that names w (cascode_w for a cascode row). The 0.5 um
+15 um from a tap of its body. The ring, with any tap strap that a pair
+draws across it, is each device's only tap, so the mirror, the cascode
+mirror, the pair and the switch refuse a row whose farthest point lies
+14.5 um or more from its nearer tap, a bottom or top side of the ring or a
+strap, with an error that names w (cascode_w for a cascode row). The 0.5 um
 margin leaves room for Magic's own measure from the tap's edge. Magic
 had reported LU.2 on a trial cascode mirror of 16 um mirror fingers,
 whose mirror row reached 15.9 um from the ring, before the check
 existed. One row of a plain mirror is refused from a finger of about
-26 um, a pair in four rows from about 4 um, a pair in two rows from about
-12 um, and a switch from about 24 um.
+26 um, and a switch from about 24 um. A pair draws a tap strap between
+rows wherever a row would lie too far from the ring (section 6.4), so it
+refuses only a row that is too wide between two taps, from a finger of
+24.13 um in any number of rows (run P2).
 
 The guard ring is drawn inside every MOS cell, and the tap strap inside
-the MIM arrays. Neither is signed off as a cell of its own, because a
-cell of taps alone holds no device for LVS.
+the MIM arrays and across a pair whose rows need one. Neither is signed
+off as a cell of its own, because a cell of taps alone holds no device
+for LVS.
 
 2. Runs that made the figures
 =============================
@@ -42,7 +46,9 @@ commits that they name. Commit 4830ddb changes no generator and no cell of commi
 copy or a working tree with ``signoff extract`` and ngspice at tt and
 27 C, on the commits that they name. Runs B4, S3 and H3 give the same
 figures as runs B2, S2 and H2 for every cell that commits 8219cca and
-87548ad left unchanged.
+87548ad left unchanged. Run SW4 was made on commit a084ef9, run S8 on
+commit 07f926a, and runs B6 and P2 on commit 32e769f. These commits
+change no generator and no cell between them.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +184,28 @@ figures as runs B2, S2 and H2 for every cell that commits 8219cca and
      - tt, ss_hot and ff_cold on commit b48ec70, on the cells of run S7
        extracted. Output-current errors and output resistances of both
        cascode mirrors (section 5.7).
+   * - S8
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit 07f926a, twenty-two cells with
+       diffpair_p_four_rows. Extraction at typical gives area and wiring
+       capacitance, and the benches run as in run S3. The run ended in
+       SIGNOFF PASS.
+   * - B6
+     - ``lisma build`` (``make cells``)
+     - No corner, on commit 32e769f. Tap straps, row pitch and centroid
+       errors of diffpair_p_four_rows (section 6.4).
+   * - P2
+     - ``cargo test --release --test diffpair -- --nocapture``
+     - No corner, on commit 32e769f. Strap counts and refused widths of
+       section 6.4 and the 12 wide pairs of its sweep.
+   * - SW4
+     - ``cargo run --release --locked --example sweep -- build/sweep
+       pair``, then ``signoff run build/sweep/sweep.toml --only drc,lvs``,
+       pinned to one core
+     - No corner, on commit a084ef9. drc and lvs of the pair family alone,
+       the 60 accepted pairs of section 6.3 and the 12 wide pairs of
+       section 6.4. The run ended in SIGNOFF PARTIAL with both checks
+       passed.
 
 3. Cells
 ========
@@ -194,7 +222,9 @@ mirror_p_cascode hold the sinks and the load of the folded-cascode
 amplifier at the sizes of its sizing attempt F13 (datasheet Lisma
 folded_amp), drawn in fingers that keep every row within the latch-up
 distance of section 1, and mirror_n_folded_bias and mirror_p_folded_bias
-hold its two bias mirrors.
+hold its two bias mirrors. diffpair_p_four_rows is a pair in four rows
+that draws a tap strap between its middle rows (section 6.4). It is
+signed off as a primitive size, and no block uses it.
 
 .. list-table::
    :header-rows: 1
@@ -282,6 +312,10 @@ hold its two bias mirrors.
      - diffpair
      - pfet_01v8
      - W 5.95 um, L 1 um, 2 fingers a side in 1 row
+   * - diffpair_p_four_rows
+     - diffpair
+     - pfet_01v8
+     - W 8 um, L 1 um, 8 fingers a side in 4 rows
    * - switch_boost
      - switch
      - nfet_01v8_lvt
@@ -310,7 +344,10 @@ cell's size from its LEF, its area, and the wiring capacitance that
 extraction found, all from run S7. Run S6 gave the same figures for its
 cells but mirror_n_cascode and mirror_p_folded_bias, which it held at the
 sizes of sizing attempt F9, run S4 the same for its seventeen and run S3
-for its twelve.
+for its twelve. The row of diffpair_p_four_rows comes from run S8, which
+added that cell, passed the same checks on all twenty-two cells, caught
+both faults and ended in SIGNOFF PASS. Run S8 gave the figures of run S7
+for the other twenty-one cells.
 
 .. list-table::
    :header-rows: 1
@@ -405,6 +442,11 @@ for its twelve.
      - 14.02 x 12.00
      - 168.2
      - 34.0
+     - D1 D2 G1 G2 S
+   * - diffpair_p_four_rows
+     - 12.90 x 51.57
+     - 665.3
+     - 140.0
      - D1 D2 G1 G2 S
    * - switch_boost
      - 14.68 x 12.95
@@ -1315,6 +1357,87 @@ rows of unequal shares, such as one finger a row in the order A, B, B, A
 from the bottom. The primitive does not draw rows of unequal shares, so
 these counts are refused although a drawing exists.
 
+6.4 Tap straps between rows
+---------------------------
+
+The ring's bottom and top sides are a pair's only taps unless a strap is
+drawn. In three or more rows the inner rows lie farther from both sides,
+and in two rows of wide fingers the rows' inner edges do. Wherever a row
+would lie 14.5 um or more from its nearer tap, the generator draws a
+strap of tap, licon and li1 across the ring between two rows. The strap
+runs into the ring's left and right sides and so carries the ring's net,
+VSS for an NMOS pair and the common source S for a PMOS pair, whose nwell
+and N+ ring sit on S. It carries no met1, so the drain and source straps
+and the met1 side columns cross it. The gap that holds a strap grows from
+0.25 um to 1.41 um, which is the strap's 0.41 um of tap with 0.5 um of
+clearance to the rows on either side, as the ring keeps from the
+devices. No other gap changes.
+
+The straps are placed in pairs mirrored about the middle gap, so that the
+rows stay symmetric about the array centre and both centroids stay on
+it. Working in from the bottom, each strap lies as high as the rows
+under it allow, and the cargo tests require that no mirrored pair of
+straps can be left out. The table below gives the straps of a pair in 2,
+3 and 4 rows by finger width, the same for nfet_01v8 and pfet_01v8
+(run P2). A pair in one row draws none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 46
+
+   * - Rows
+     - Finger width (um)
+     - Straps
+     - Gaps that hold them
+   * - 2
+     - up to 11.405
+     - 0
+     - none
+   * - 2
+     - 11.41 to 24.125
+     - 1
+     - the one gap
+   * - 3
+     - up to 5.295
+     - 0
+     - none
+   * - 3
+     - 5.30 to 24.125
+     - 2
+     - both gaps
+   * - 4
+     - up to 3.64
+     - 0
+     - none
+   * - 4
+     - 3.645 to 11.405
+     - 1
+     - the middle gap
+   * - 4
+     - 11.41 to 24.125
+     - 3
+     - every gap
+
+A finger of 24.13 um is refused in any number of rows, because that row
+lies too far from the taps on both sides of it. The pairs of section
+6.3 draw no strap, and the generator writes every cell of section 3 that
+it drew before the straps byte for byte as it did then, in GDS, SPICE and
+LEF.
+
+diffpair_p_four_rows holds 8 fingers a side of 8 um at L = 1 um in four
+rows, ``DAABBD`` over ``DBBAAD``, twice. One strap between the second
+and third rows from the bottom brings the inner rows within the
+distance, which the ring alone would leave them past. The generator
+reports 0 nm of centroid error for both sides in x and in y and a row
+pitch of 12.12 um (run B6). The cell is 12.90 x 51.57 um, of which the
+strap's gap adds 1.16 um of height, and it passed every check of run S8.
+
+The sweep of section 10 adds 12 wide pairs to the pair family, nfet_01v8
+at L = 0.5 um and pfet_01v8 at L = 1 um, of 6, 8 and 10 um fingers, 8
+fingers a side and 1 dummy, in 2 and 4 rows. Every case in 4 rows draws
+one strap and every case in 2 rows none (run P2). Run SW4 built the 72
+accepted pairs of the family and passed all 72 in drc and in lvs.
+
 7. Switch
 =========
 
@@ -1653,7 +1776,8 @@ gave 206.0 fF against 207.6 fF from the formula.
 
 ``make sweep`` is a study outside CI. It builds every case of the three
 cargo sweeps that the generators accept, the 720 mirrors of section 5.2,
-the 60 accepted pairs of section 6.3 and the 216 cascode mirrors of
+the 60 accepted pairs of section 6.3 with the 12 wide pairs of section
+6.4 and the 216 cascode mirrors of
 section 5.6, with examples/sweep.rs, which reads the same case lists as
 the tests. It then runs ``signoff run --only drc,lvs`` on all of them in
 one configuration, written into build/sweep. The cascode sweep draws
@@ -1697,7 +1821,8 @@ Every parameter set of the three sweeps therefore either passes drc and
 lvs or is refused with an error that names fingers. Run SW3 took 498 s of
 drc and 144 s of lvs on four cores. Run SW2 had passed the same cases,
 with the cascode rows not yet split, and run SW1 the 780 mirrors and
-pairs, on the commits that they name.
+pairs, on the commits that they name. Run SW3 preceded the wide pairs,
+which run SW4 passed with the rest of the pair family alone (section 6.4).
 
 11. Open items
 ==============
