@@ -3,13 +3,13 @@ MACRO folded_amp
     CLASS BLOCK  ;
     FOREIGN folded_amp 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 285.68 BY 60.05 ;
+    SIZE 180.12 BY 69.15 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met2 ;
-                RECT 61.02 59.35 285.68 60.05 ; 
+                RECT 50.9 68.45 180.12 69.15 ; 
         END 
     END VDD 
     PIN VSS 
@@ -17,7 +17,7 @@ MACRO folded_amp
         USE GROUND ; 
         PORT 
             LAYER met2 ;
-                RECT 0 0 285.68 0.7 ; 
+                RECT 0 0 180.12 0.7 ; 
         END 
     END VSS 
     PIN INP 
@@ -25,7 +25,7 @@ MACRO folded_amp
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0 50.07 0.34 50.41 ; 
+                RECT 0 64.815 0.34 65.155 ; 
         END 
     END INP 
     PIN INN 
@@ -33,7 +33,7 @@ MACRO folded_amp
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0 35.63 0.34 35.97 ; 
+                RECT 0 53.205 0.34 53.545 ; 
         END 
     END INN 
     PIN OUT 
@@ -41,7 +41,7 @@ MACRO folded_amp
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 285.34 30.75 285.68 31.09 ; 
+                RECT 179.78 53.97 180.12 54.31 ; 
         END 
     END OUT 
     PIN IBIAS 
@@ -54,13 +54,13 @@ MACRO folded_amp
     END IBIAS 
     OBS 
         LAYER li1 ;
-            RECT 0.205 1.205 285.475 58.79 ; 
+            RECT 0.205 1.205 179.915 67.89 ; 
         LAYER met1 ;
-            RECT 0 0 285.68 60.05 ; 
+            RECT 0 0 180.12 69.15 ; 
         LAYER met2 ;
-            RECT 0 0 285.68 60.05 ; 
+            RECT 0 0 180.12 69.15 ; 
         LAYER met3 ;
-            RECT 6.53 6.325 274.235 58 ; 
+            RECT 6.53 6.325 167.475 67.1 ; 
     END 
 END folded_amp 
 END LIBRARY 

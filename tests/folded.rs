@@ -15,7 +15,7 @@ use lisma::tech::{Layer, RULES};
 const ROLES: [(&str, &str); 5] = [
     ("bias_n", "mirror_n_folded_bias"),
     ("bias_p", "mirror_p_folded_bias"),
-    ("pair", "diffpair_p_input"),
+    ("pair", "diffpair_p_folded"),
     ("sinks", "mirror_n_cascode"),
     ("load", "mirror_p_cascode"),
 ];
@@ -38,7 +38,7 @@ fn netlist_joins_the_instances() {
     for line in [
         "Xbias_n IBIAS pbias PCG VSS mirror_n_folded_bias\n",
         "Xbias_p pbias tail NCG nref VDD mirror_p_folded_bias\n",
-        "Xpair X1 X2 INP INN tail diffpair_p_input\n",
+        "Xpair X1 X2 INP INN tail diffpair_p_folded\n",
         "Xsinks nref load_in OUT X1 X2 NCG VSS mirror_n_cascode\n",
         "Xload load_in OUT out_middle PCG VDD mirror_p_cascode\n",
     ] {
