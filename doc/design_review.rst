@@ -16,7 +16,8 @@ found at the review after step 4, which led to the repair of the
 primitives' sign-off, and rows N6 to N8 the cases found at the review
 after step 6. Rows R15 to R20 repeat the findings of the Review of the
 folded-cascode plan, with the tests and runs of steps 7a and 7b that
-cover them. Section 3 maps the brief's proof rows to the tests and fault
+cover them, and rows R21 to R23 the Findings of the review after step 7,
+with the tests and runs of the repair that followed. Section 3 maps the brief's proof rows to the tests and fault
 entries that hold them.
 
 2. Findings
@@ -509,6 +510,66 @@ layout in run L2 of the same datasheet.
      - Section 10 gives the measured times and the folded share.
      - ``make signoff`` prints the time of each configuration's run in CI,
        and the closing note of step 7a gives the times of its final run.
+   * - R21
+     - The sinks and cascodes sit in weak inversion for headroom at
+       OUT = 0.30 V, so the sinks give most of the input noise, and their
+       58 fingers of 10/4 um stood in one row 295 um long. The cascode form
+       drew one row pair only, so folded_amp was 318 x 60 um, 19093 um2,
+       with half of its width empty.
+     - High
+     - The cascode form draws two or more row pairs, each pair an equal
+       share of every device's fingers, with a tap strap and a rail
+       between pairs (datasheet Lisma primitive cells, section 5.6). Sizing
+       attempt F14 gives every sink finger count a multiple of 4, and
+       folded_amp places the sinks in two row pairs and its pair in one row,
+       so that both bands are about 160 to 180 um wide (datasheet Lisma
+       folded_amp, sections 4 and 12.1). The area row is worked in the
+       attempts A1, A2, A3 and F15 of that datasheet's section 4.4 and
+       stays on the pending list with its best figure.
+     - The cargo tests ``two_and_four_pairs_draw_equal_shares``,
+       ``uneven_split_over_pairs_is_refused_naming_rows``,
+       ``no_region_of_any_pair_carries_two_nets``,
+       ``straps_between_pairs_keep_rows_within_latchup`` and
+       ``every_device_centred_across_the_pairs`` in ``tests/cascode.rs``.
+       Run S8 of the datasheet Lisma primitive cells signs off
+       mirror_n_cascode_two_pairs, and run SW4 passes the 432 cases of the
+       cascode sweep, 216 of them in two and four pairs, in drc and lvs.
+       Run L5 of the datasheet Lisma folded_amp ends in SIGNOFF PASS on the
+       sinks in two row pairs, with the cell at 180.12 x 69.15 um,
+       12455 um2, and every row that run L2 met still met.
+   * - R22
+     - At ss_cold with INP at 0.45 V the tail M5 had -7.6 mV of saturation
+       margin (run S3), because the pair's source-gate voltage of 1.12 V
+       left it 55 mV.
+     - Medium
+     - folded_amp takes a pair of its own, diffpair_p_folded at 120/0.7 a
+       side, whose source-gate voltage there is 1.076 V (sizing attempt
+       F14). A replica of M5 in the tail bench gives the margin on any
+       netlist, the extracted one included.
+     - Run S4 of the datasheet Lisma folded_amp gives M5 at least
+       +31.5 mV at every corner and both edges of the window on the
+       schematic, with the replica within 0.01 mV of M5's own figure. Run
+       T2 gives at least +31.2 mV on the extracted layout of run L5, at
+       ss_cold with INP at 0.45 V.
+   * - R23
+     - Pairs in four rows of fingers 6.7 to 7.7 um wide were refused for
+       the latch-up distance of their inner rows, where a tap strap
+       between rows would draw them.
+     - Medium-low
+     - Every MOS primitive draws a tap strap between rows wherever a row
+       would lie past the latch-up distance, and refuses only a row that
+       is too wide even between two taps (Lisma architecture, section 5).
+       The pair places its straps mirrored about its middle so that the
+       common centroid holds, and the cascode form draws one between
+       every two row pairs.
+     - The cargo tests ``four_rows_of_wide_fingers_draw_one_strap``,
+       ``every_row_within_latchup_distance_of_a_tap``,
+       ``straps_are_mirrored_and_none_can_go`` and ``wide_pair_sweep`` in
+       ``tests/diffpair.rs``, and the latch-up tests of
+       ``tests/mirror.rs`` and ``tests/switch.rs``. Run S9 of the datasheet
+       Lisma primitive cells signs off diffpair_p_four_rows, a pair in four
+       rows of 8 um fingers with one strap, and run SW5 passes the 72
+       accepted pairs, the 12 wide ones among them, in drc and lvs.
 
 3. Proof rows of the brief
 ==========================

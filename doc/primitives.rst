@@ -1265,9 +1265,8 @@ finger is an island of its own, so single fingers of equal units cannot
 interleave, and four equal units of an odd finger count cannot all share
 one centre. The 216 cases in two and four pairs add 72, 1:1 and 1:1:1:1
 with one finger a unit in each pair, whose pairs repeat the row of the
-one-pair misses. The 48 one-pair cases stand on the pending list as
-miss:cascode_pattern_sweep:odd_equal_units, and that row does not yet
-count the 72 cases in pairs.
+one-pair misses. All 120 stand on the pending list as
+miss:cascode_pattern_sweep:odd_equal_units.
 
 5.7 Output currents and resistance of the cascode form
 ------------------------------------------------------
@@ -1952,8 +1951,8 @@ as the row miss:mirror_pattern_sweep:one_finger_equal_units.
 
 The cascode form leaves the outputs of 48 of the 216 one-pair cases of
 its sweep, and of 72 of the 216 cases in row pairs, more than one finger
-pitch from the reference (section 5.6). The 48 stand on the pending list
-as miss:cascode_pattern_sweep:odd_equal_units. The
+pitch from the reference (section 5.6). All 120 stand on the pending
+list as miss:cascode_pattern_sweep:odd_equal_units. The
 automatic pattern of the plain mirror orders the runs, and no pattern of
 the cascode form's own weighs the break that every run boundary costs.
 
