@@ -303,36 +303,50 @@ The other devices keep the kit's formula.
 
 The generator src/block/folded.rs builds folded_amp from five primitive
 instances, each a GDS subcell of its own, and routes them. The cell is
-317.95 um wide and 60.05 um tall in run G2, as its LEF view is, and run
-L2 measures its area at 19092.90 um2. The NMOS band sits on the VSS rail along the
-bottom edge, with the IBIAS mirror at the left edge next to the IBIAS
-port and the cascode sinks beside it. The sinks are 295.15 um long and
-set the width of the cell. Above the NMOS band a channel 4 um high
-carries the bias lines pbias and PCG, which pass under the pair. The
-upper band holds the input pair in its own well 30 um from the left edge,
-where the input ports are, the PMOS bias mirror 12 um right of the pair,
-and the PMOS cascode load at the right edge. The bias mirror and the load
-sit under the VDD rail along the top edge, and the tops of the pair, the
-bias mirror and the load lie on one line.
+180.12 um wide and 69.15 um tall in run G3, as its LEF view is, and run
+L5 measures its area at 12455 um2. The lower band sits on the VSS rail
+along the bottom edge, with the IBIAS mirror at the left edge next to the
+IBIAS port and the cascode sinks beside it. The sinks are drawn in two
+row pairs, each a mirror row under its cascode row, with a tap strap and
+a met1 rail between the pairs, and the NCG stack sits whole in the bottom
+pair at its right end. They are 157.32 um long and set the width of the
+cell. Above the lower band a channel 4 um high carries the bias lines
+pbias and PCG, which pass under the pair. The upper band holds the input
+pair in one row in its own well 8 um from the left edge, where the input
+ports are, the PMOS bias mirror 12 um right of the pair, and the PMOS
+cascode load at the right edge. The bias mirror and the load sit under
+the VDD rail along the top edge, and the tops of the pair, the bias
+mirror and the load lie on one line.
+
+The two bands are now of about the same width. The lower band spans the
+full 180.12 um, and the pair, the bias mirror and the load with their
+gaps span 156.96 um from the left edge, 8.00 um to the pair, 30.90 um of
+pair, 12.00 um of well gap, 41.00 um of bias mirror, the least gap of
+1.00 um and 64.06 um of load. The load sits at the right edge, so
+24.16 um lie free between the bias mirror and the load, where the
+floorplan of F13 left 156.14 um. The pair in one row is 16.05 um tall,
+close to the 14.01 um of the bias mirror, where the pair of F14 in two
+rows made the cell 14.12 um taller in attempt A1 of section 4.4. Left of
+the sinks, bias_n is 7.30 um tall under a space of 21.80 by 39.80 um
+that holds only the risers of pbias and PCG.
 
 The picture below shows the built layout in the kit's KLayout layer
 colours. Only the cell's own port labels are drawn.
 
 .. figure:: folded_amp_layout.png
-   :alt: Layout of folded_amp, the NMOS band on the VSS rail and the pair, the bias mirror and the load under the VDD rail
+   :alt: Layout of folded_amp, the sinks in two row pairs on the VSS rail and the pair, the bias mirror and the load under the VDD rail
    :width: 100%
 
-   Layout of folded_amp from the built GDS in run P2.
+   Layout of folded_amp from the built GDS in run P3.
 
-Run P2 is ``make picture PICTURE_CELL=folded_amp PICTURE_WIDTH=1200`` on
-commit c95626b, whose cells are those of sizing attempt F13. It writes
-doc/folded_amp_layout.png, 1200 by 299 pixels, with
-doc/layout_picture.py and KLayout 0.30.12. The PNG text chunk named
+Run P3 is ``make picture PICTURE_CELL=folded_amp PICTURE_WIDTH=1200`` on
+commit 95ea3e2. It writes doc/folded_amp_layout.png, 1200 by 515 pixels
+and 46693 bytes, with doc/layout_picture.py. The PNG text chunk named
 Description records the command, with the default
 PICTURE_PNG=doc/folded_amp_layout.png written out, and the commit.
 
 The table below gives each instance with its place, the lower left corner
-of its placed outline and its size, as run G2 reads them from the built
+of its placed outline and its size, as run G3 reads them from the built
 GDS. Every instance is placed as drawn, without a turn or a mirror.
 
 .. list-table::
@@ -348,49 +362,51 @@ GDS. Every instance is placed as drawn, without a turn or a mirror.
    * - bias_n
      - mirror_n_folded_bias
      - M9, M10, M13
-     - NMOS band, left edge, next to the IBIAS port
+     - lower band, left edge, next to the IBIAS port
      - 0, 1.00
      - 21.80 x 7.30
    * - sinks
      - mirror_n_cascode
-     - MNR, M3, M4 under MNRC, M3C, M4C, and MNSC over MNS
-     - NMOS band, from bias_n to the right edge
+     - MNR, M3, M4 under MNRC, M3C, M4C in two row pairs, and MNSC over
+       MNS in the bottom pair
+     - lower band, from bias_n to the right edge
      - 22.80, 1.00
-     - 295.15 x 23.88
+     - 157.32 x 47.10
    * - pair
-     - diffpair_p_input
+     - diffpair_p_folded
      - M1, M2
-     - upper band, 30 um from the left edge, between the input ports and
+     - upper band, 8 um from the left edge, between the input ports and
        bias_p
-     - 30.00, 28.88
-     - 18.06 x 30.17
+     - 8.00, 52.10
+     - 30.90 x 16.05
    * - bias_p
      - mirror_p_folded_bias
      - M8, M5, M15, M16
      - upper band under the VDD rail, 12 um right of the pair
-     - 60.06, 45.04
-     - 37.69 x 14.01
+     - 50.90, 54.14
+     - 41.00 x 14.01
    * - load
      - mirror_p_cascode
      - M11, M12 under M11C, M12C, and MPSC over MPS
      - upper band under the VDD rail, at the right edge
-     - 253.89, 48.26
+     - 116.06, 57.36
      - 64.06 x 10.79
 
-Every MOS primitive keeps its own guard ring. In run K2 the guard-ring
-check finds 90 MOS devices in the cell, each inside a closed ring, the
-64 NMOS devices in P+ rings on VSS, the 2 devices of the pair in its N+
-ring on tail and the other 24 PMOS devices in N+ rings on VDD, so VSS is
-the only net that taps the substrate. The pair's nwell is on tail, and
-in run G2 it lies 12.00 um from the bias mirror's well against the
-1.27 um of nwell.2a.
+Every MOS primitive keeps its own guard ring. In run K3 the guard-ring
+check finds 89 MOS devices in the cell, each inside a closed ring. The 65
+NMOS devices lie in P+ rings on VSS, the pair's one row counts as one
+device in its N+ ring on tail, which the check names by the labels S and
+OUT1 of that net, and the other 23 PMOS devices lie in N+ rings on VDD,
+so VSS is the only net that taps the substrate. The pair's nwell is on
+tail, and in run G3 it lies 12.00 um from the bias mirror's well against
+the 1.27 um of nwell.2a.
 
 4.2 Routing
 -----------
 
 Routes run on met2 and met3 between the instances, with met2 along the
 cell and met3 across it. The table below gives the path of each net
-between the instances, with the length of each top-level wire as run G2
+between the instances, with the length of each top-level wire as run G3
 reads it from the built GDS, via pads included. Each x is measured from
 the cell's left edge.
 
@@ -402,61 +418,106 @@ the cell's left edge.
      - Path
    * - VDD
      - met1 over the top ring sides of bias_p and the load, and a met2
-       rail above them from x = 60.06 um to the right edge, joined by
+       rail above them from x = 50.90 um to the right edge, joined by
        via1, which is the port at the top edge
    * - VSS
-     - met1 over the bottom ring sides of the NMOS band, and a met2 rail
+     - met1 over the bottom ring sides of the lower band, and a met2 rail
        under it along the whole width, joined by via1, which is the port
        at the bottom edge
    * - IBIAS
      - met2 from the input track of bias_n to the port at the left edge,
        5.94 um
    * - pbias
-     - a met3 riser of 19.21 um from the first output of bias_n up to the
-       channel, met2 along the channel for 60.52 um under the pair, and a
-       met3 riser of 31.04 um up to the input track of bias_p
+     - a met3 riser of 42.44 um at x = 6.70 um from the first output of
+       bias_n up to the channel, met2 along the channel for 51.36 um
+       under the pair, and a met3 riser of 16.92 um at x = 57.68 um up to
+       the input track of bias_p
    * - PCG
-     - a met3 riser of 19.09 um from the second output of bias_n up to
-       the channel, met2 along the channel for 282.78 um under the pair,
-       and a met3 riser of 32.16 um at x = 293.30 um up to the CG track of
-       the load
+     - a met3 riser of 42.31 um at x = 10.90 um from the second output of
+       bias_n up to the channel, met2 along the channel for 144.95 um
+       under the pair and bias_p, and a met3 riser of 18.04 um at
+       x = 155.47 um up to the CG track of the load
    * - INP, INN
-     - met2 from the pair's gate columns to the ports at the left edge,
-       31.91 um each, crossing no other route of the cell
+     - met2 from the centres of the pair's gate columns to the ports at
+       the left edge, 9.91 um each, crossing no other route of the cell
    * - tail
-     - met2 of 17.83 um from the pair's S column to a met3 riser of
-       11.41 um onto the first output track of bias_p
+     - met2 of 17.63 um along the track of the pair's S column to a met3
+       drop of 1.57 um at x = 55.10 um onto the first output track of
+       bias_p
    * - X1
-     - met2 of 3.31 um from the pair's D1 column to a met3 drop of
-       30.16 um at x = 48.74 um, straight onto the MIDDLE1 track of the
-       sinks
+     - met2 of 3.12 um along the track of the pair's D1 column to a met3
+       drop of 51.57 um at x = 39.58 um, straight onto the MIDDLE1 track
+       of the sinks
    * - X2
-     - met2 of 3.83 um from the pair's D2 column to a met3 drop of
-       30.21 um at x = 49.76 um, straight onto the MIDDLE2 track of the
-       sinks
+     - met2 of 3.64 um along the track of the pair's D2 column to a met3
+       drop of 51.57 um at x = 40.60 um, straight onto the MIDDLE2 track
+       of the sinks
    * - nref
-     - a met3 drop of 36.30 um at x = 83.24 um from the third output track
+     - a met3 drop of 45.40 um at x = 77.39 um from the third output track
        of bias_p straight onto the IN track of the sinks
    * - NCG
-     - a met3 drop of 28.03 um at x = 74.58 um from the second output
-       track of bias_p, met2 of 232.14 um under bias_p and the load, and
-       a met3 drop of 6.25 um at x = 306.34 um onto the CG track of the
-       sinks
+     - a met3 drop of 13.91 um at x = 62.84 um from the second output
+       track of bias_p, met2 of 104.85 um between the channel and the
+       bias mirror and under the load, and a met3 drop of 29.47 um at
+       x = 167.31 um onto the CG track of the sinks
    * - load_in
-     - a met3 drop of 34.50 um at x = 255.49 um from the IN track of the
+     - a met3 drop of 43.60 um at x = 117.66 um from the IN track of the
        load straight onto the OUT1 track of the sinks
    * - OUT
-     - a met3 drop of 34.49 um at x = 262.53 um from the OUT track of the
+     - a met3 drop of 43.60 um at x = 124.70 um from the OUT track of the
        load straight onto the OUT2 track of the sinks, and met2 of
        55.62 um from the drop to the port at the right edge
 
+A pair in one row draws its drain, source and gate columns one via pad
+long, so the pair's column has room for one via1 alone. The routes of
+X1, X2 and tail therefore leave each column along the column's own met2
+track, at the height of its via1, and the input lines land on the centre
+of each gate column, as the functions leave_column and landing_range of
+the generator draw them.
+
 The middle nodes of the two cascode cells, ncg_middle, nref_middle,
 pcg_middle, load_middle and out_middle in the extracted netlist, stay
-inside their cells, and the block routes none of them. Inside the sinks the tracks that the drops
-land on run along the mirror row. In the LEF view of mirror_n_cascode at
-commit b48ec70 MIDDLE1 is 242.25 um long, MIDDLE2 223.97 um, OUT1
-244.83 um and OUT2 226.55 um, so X1, X2, load_in and OUT each carry a
-track of 224 to 245 um inside the cell and a drop of about 30 to 35 um
+inside their cells, and the block routes none of them. Inside the sinks
+the drops land on the tracks of the bottom pair, and met1 columns beside
+the rows join each track to the same track of the upper pair. The table
+below gives the length of each track in each pair and of its column,
+and their sum, for the tracks that a fold node, load_in or OUT
+lands on, in the LEF view of mirror_n_cascode at commit 95ea3e2, where
+the pins lie on the bottom pair and the upper pair's tracks and the
+columns are obstructions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Net
+     - Track
+     - Each pair (um)
+     - Column (um)
+     - Inside the sinks (um)
+   * - X1
+     - MIDDLE1
+     - 112.305
+     - 23.54
+     - 248.15
+   * - X2
+     - MIDDLE2
+     - 103.765
+     - 23.54
+     - 231.07
+   * - load_in
+     - OUT1
+     - 144.515
+     - 23.54
+     - 312.57
+   * - OUT
+     - OUT2
+     - 135.975
+     - 23.54
+     - 295.49
+
+Each of these nets thus carries 231 to 313 um of track inside the cell,
+against 224 to 245 um in the one pair of F13, and a drop of 44 to 52 um
 outside it.
 
 The six ports are pins on met2 at the cell's edge, labelled in the top
@@ -469,10 +530,11 @@ LEF view lef/folded_amp.lef.
 -------------------
 
 The table below gives the parameters of each instance's cell in the form
-of cells.toml, with w and l the width and length of one finger in um and
-fingers the fingers of one unit of the ratio, and the size of each cell's
-LEF view at commit b48ec70, as run S7 of the datasheet Lisma primitive
-cells, section 4, gives them.
+of cells.toml, with w and l the width and length of one finger in um,
+fingers the fingers of one unit of the ratio or of one side of the pair,
+and rows the rows of the pair or the row pairs of the cascode mirror,
+and the size of each cell's LEF view at commit 95ea3e2. The views that
+run G3 writes equal them.
 
 .. list-table::
    :header-rows: 1
@@ -486,23 +548,22 @@ cells, section 4, gives them.
      - mirror_n_folded_bias
      - device nfet_01v8, w 2.0, l 2.0, fingers 2, ratio [1, 1, 1],
        dummies 1
-     - 21.8 x 7.3
+     - 21.80 x 7.30
    * - bias_p
      - mirror_p_folded_bias
-     - device pfet_01v8, w 8.0, l 1.0, fingers 1, ratio [5, 13, 3, 3],
+     - device pfet_01v8, w 8.0, l 1.0, fingers 1, ratio [5, 13, 5, 4],
        dummies 1
-     - 37.69 x 14.01
+     - 41.00 x 14.01
    * - pair
-     - diffpair_p_input
-     - as miller_amp uses it, device pfet_01v8, w 10.0, l 1.0, fingers 8,
-       rows 2, dummies 1
-     - 18.06 x 30.17
+     - diffpair_p_folded
+     - device pfet_01v8, w 10.0, l 0.7, fingers 12, rows 1, dummies 1
+     - 30.90 x 16.05
    * - sinks
      - mirror_n_cascode
-     - device nfet_01v8, w 10.0, l 4.0, fingers 1, ratio [7, 24, 24],
-       dummies 1, cascode_device nfet_01v8_lvt, cascode_w 5.0,
-       cascode_l 1.0, stack_lower_fingers 3, stack_diode_fingers 24
-     - 295.15 x 23.88
+     - device nfet_01v8, w 10.0, l 4.0, fingers 1, ratio [8, 20, 20],
+       rows 2, dummies 1, cascode_device nfet_01v8_lvt, cascode_w 5.0,
+       cascode_l 1.0, stack_lower_fingers 4, stack_diode_fingers 24
+     - 157.32 x 47.10
    * - load
      - mirror_p_cascode
      - device pfet_01v8, w 1.5, l 1.5, fingers 8, ratio [1, 1],
@@ -510,45 +571,160 @@ cells, section 4, gives them.
        cascode_l 1.5, stack_lower_fingers 1, stack_diode_fingers 13
      - 64.06 x 10.79
 
-The devices of section 3 hold 3194.5 um2 of gate together, 2320 um2 of
-it in the mirror row of mirror_n_cascode, which is 58 fingers 10 um wide
-and 4 um long.
+The devices of section 3 hold 2951.5 um2 of gate together, 2080 um2 of
+it in the mirror rows of mirror_n_cascode, which are 52 fingers 10 um
+wide and 4 um long, 26 in each pair.
 
 4.4 Area
 --------
 
-The stretch row area is missed. Run L2 measures the bounding box of
-folded_amp, guard rings included, at 19092.90 um2 against at most
-5000 um2. mirror_n_cascode alone is 295.15 by 23.88 um, 7048.2 um2 in
-run S7 of the datasheet Lisma primitive cells, which is more than the row
-allows for the whole cell, and 2320 um2 of it is the gate of its mirror
-row. The sinks set the cell's width, so the upper band is as wide as
-they are. The pair, the bias mirror and the load cover 119.81 um of its
-317.95 um, and the stretch between the bias mirror's right edge at
-x = 97.75 um and the load's left edge at x = 253.89 um, 156.14 um or
-about half the cell's width, holds only the NCG line and the VDD rails.
+The stretch row area is missed. Run L5 measures the bounding box of
+folded_amp, guard rings included, at 12455 um2 against at most 5000 um2.
+That is 35 % less than the 19092.90 um2 of run L2 on sizing attempt F13,
+and 27 % less than the 17155.08 um2 of run L4 on F14 in the floorplan of
+F13, where mirror_n_cascode was 262.88 um long in one row pair. The
+table below gives the recorded attempts on the row, each with the size
+and area it reached and how it was made.
 
-The sink row's length comes from the sizes of section 3, which the
-window's lower edge needs. Sizing attempts F1 and F8 of section 12 show
-that shorter or narrower sinks lose gain at VCM 0.30 V, and a sink row
-folded in two is not a form that the cascode mirror draws yet. Attempt
-F13 shortened the row by one reference finger, 4.29 um, against the
-299.44 um of attempt F9. No layout attempt on the area has been run, so
-the row stands in signoff/pending with the figure of run L2 and is not
-shown out of reach. Sizing attempt F14 draws mirror_n_cascode 262.88 um
-long, and run L4 measures folded_amp at 17155.08 um2 in the same
-floorplan. Attempt F15 of section 12, sinks of half the length and half
-the width, cuts the mirror row's gate from 2080 to 520 um2 but loses
-gain_cm_low.
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 18 24 18
+
+   * - Attempt
+     - Change
+     - Result
+     - How it was made
+     - Outcome
+   * - A1
+     - sinks in two row pairs, with the pair of F14 in two rows and the
+       pair 30 um from the left edge
+     - 180.12 x 83.27 um, 14999 um2
+     - ``make cells`` in a working tree of commit 741d892 with
+       ``rows = 2`` added to mirror_n_cascode, no sign-off run
+     - not taken, the pair in two rows is taller than the bias mirror
+       and the load
+   * - A2
+     - A1 with the pair in one row, 8 um from the left edge
+     - 180.12 x 69.15 um, 12455 um2
+     - run L5, SIGNOFF PASS
+     - adopted
+   * - A3
+     - sinks in four row pairs
+     - sinks 103.04 x 93.54 um, 9638.4 um2, block refused
+     - ``target/release/lisma build --cells FILE --out DIR folded_amp
+       mirror_n_cascode`` on the code of commit 95ea3e2, with rows = 4
+       in FILE
+     - not taken
+   * - F15
+     - sinks at half the length and half the width, section 12.2
+     - sinks 75.04 x 47.10 um in two row pairs and 102.32 x 23.88 um in
+       one, block refused both
+     - the command of A3, with the sizes of F15 in FILE
+     - not taken, gain_cm_low missed on the schematic
+
+Four row pairs make the sink cell larger than two, 9638.4 against
+7409.8 um2, because each pair carries its own tracks, strap and rail.
+They also make it 103.04 um long, so the lower band ends at 125.84 um,
+short of the 156.96 um that the upper band needs, and the block refuses
+the cell with "floorplan: the
+bias mirror and the load overlap in the upper band". The sinks of F15
+are refused with the same message for the same reason, in two row pairs
+and in one.
+
+The upper band of pair, bias mirror and load is 156.96 um wide and
+16.05 um high, so it now sets the cell's least width. Together with the
+channel of 4 um and the two rails of 1 um it takes about 3460 um2 at
+that width, which leaves about 1540 um2, a lower band about 9.8 um
+high, within the 5000 um2 of the row. The mirror rows of the sinks alone
+hold 2080 um2 of gate at the sizes of F14. Even the sinks of F15 in one
+row pair, 23.88 um high, would give a cell of about 157 by 46 um, about
+7200 um2, if the floorplan accepted a lower band narrower than the upper
+one.
+These two figures are estimates from the widths and heights of run G3
+and of attempt F15's sink cell, and no such cell was built.
+
+The gate of the mirror rows is what the window's lower edge needs.
+Sizing attempts F1 and F8 of section 12 show that shorter or narrower
+sinks lose gain at VCM 0.30 V, and F15 at half the length misses
+gain_cm_low on the schematic. With the upper band's cells as they are,
+the cell cannot reach 5000 um2 without sizes that lose gain_cm_low. The
+row therefore stays unmet, with its best figure of 12455 um2 in run L5
+and the attempts A1 to A3 and F15 recorded above.
 
 5. Runs that made the figures
 =============================
 
 Every figure of folded_amp in sections 4 to 15 names one of the runs
-below. The runs of sizing attempt F14 come first, all made on commit
-e4eb554, which holds the sizes of F14 from commit aded1f5 and the tail
-bench from commit a8c15ee. CORNERS stands for the eight corners of the
-Lisma architecture, section 8.2.
+below. The runs of the present layout come first. Runs L5, T2 and P3 were
+made on commit 95ea3e2, and runs G3, K3, W7, C2 and B3 on commit c429990,
+which adds only the layout picture of run P3 to it, so both commits draw
+one layout. Runs G3, K3, W7, C2 and B3 ran under ``taskset -c 0-3``. CORNERS
+stands for the eight corners of the Lisma architecture, section 8.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command
+     - What it gives
+   * - L5
+     - ``signoff run signoff/folded.toml``
+     - The lock, drc in the kit's KLayout deck and in Magic, lvs of the
+       extracted layout against the xschem netlist, pex, lef and rebuilt,
+       every row on the extracted netlist at the eight corners with the
+       offset over 40 fixed-seed mismatch samples at tt, and the two
+       faults of section 14, both caught. The run ended in SIGNOFF PASS.
+   * - T2
+     - ``signoff sim signoff/folded.toml tail --corner CORNERS --samples
+       0``, which extracts the layout itself
+     - The tail's margin from the replica on the extracted netlist, in
+       section 8.
+   * - P3
+     - ``make picture PICTURE_CELL=folded_amp PICTURE_WIDTH=1200``
+     - The layout picture of section 4.1, drawn from the built GDS by
+       doc/layout_picture.py.
+   * - G3
+     - ``make cells``, which runs ``target/release/lisma build``, then
+       KLayout's Python module on build/gds/folded_amp.gds, made outside
+       the project's checks
+     - The places and sizes of the instances, the lengths and places of
+       the routes and the distance between the wells in section 4.
+   * - K3
+     - ``checks/guard_ring.py build/gds/folded_amp.gds`` under
+       $PYTHON_EXE on the GDS of run G3, the check that ``make check``
+       runs on every MOS cell
+     - The guard rings of section 4.1.
+   * - W7
+     - ``make wiring-read``
+     - The wiring reader's figures of folded_amp in section 6.4, with
+       wiring PASS.
+   * - C2
+     - ``make compare COMPARE_CELLS=folded_amp``
+     - The comparison of section 13, with compare PASS.
+   * - B3
+     - ``make bode BODE_CELL=folded_amp BODE_CONFIG=folded``
+     - The bode bench at tt and at ff_cold on the extracted netlist, and
+       the Bode plot of section 6.3, drawn from its files by
+       doc/bode_plot.py.
+   * - A1
+     - ``make cells`` in a working tree of commit 741d892 with ``rows =
+       2`` added to mirror_n_cascode in cells.toml, without a sign-off
+       run
+     - The size of folded_amp with the sinks in two row pairs and the
+       pair in two rows, in section 4.4.
+   * - A3
+     - ``target/release/lisma build --cells FILE --out DIR folded_amp
+       mirror_n_cascode`` on the code of commit 95ea3e2, with FILE a copy
+       of cells.toml with rows = 4 in mirror_n_cascode, and again with
+       the sizes of F15 in two row pairs and in one
+     - The sink cells of attempts A3 and F15 and the block's refusal of
+       each, in section 4.4.
+
+The runs of sizing attempt F14 below were made on commit e4eb554, which
+holds the sizes of F14 from commit aded1f5 and the tail bench from commit
+a8c15ee. Runs L4 and T1 drew F14 in the floorplan of F13, and runs L5
+and T2 of the present layout replace them.
 
 .. list-table::
    :header-rows: 1
@@ -559,9 +735,9 @@ Lisma architecture, section 8.2.
      - What it gives
    * - L4
      - ``signoff run signoff/folded.toml``
-     - The checks of run L2 with the two faults of section 14, on the
-       layout of F14 in the floorplan of F13. The run ended in SIGNOFF
-       PASS.
+     - The checks of run L5 on the layout of F14 in the floorplan of
+       F13, with 17155.08 um2 of area. The run ended in SIGNOFF PASS.
+       Replaced by run L5.
    * - R4
      - ``signoff sim signoff/folded.toml ac icmr noise --schematic
        --corner CORNERS --samples 0``, and the ac bench at tt with
@@ -576,8 +752,8 @@ Lisma architecture, section 8.2.
    * - T1
      - ``signoff sim signoff/folded.toml tail --corner CORNERS --samples
        0``, which extracts the layout itself
-     - The tail's margin from the replica on the extracted netlist, in
-       section 8.
+     - The tail's margin from the replica on the extracted netlist of
+       the floorplan of F13. Replaced by run T2.
    * - U4
      - ``signoff sim signoff/folded.toml startup --schematic --corner
        tt,ss_cold,ff_hot --samples 0``
@@ -608,9 +784,11 @@ Lisma architecture, section 8.2.
      - The area attempt F15 of section 12.
 
 The runs below were made on sizing attempt F13, the sizes before F14, and
-their figures are history. Run L2 was made on
-commit b48ec70, the Bode run B2 and the picture run P2 on commit c95626b,
-and runs R3, S3, U3, N3, W6, C1, G2 and K2 on commit 633a2f5. The three
+their figures are history. Runs L2, B2, P2, W6, C1, G2 and K2 are
+replaced by runs L5, B3, P3, W7, C2, G3 and K3 of the present layout.
+Run L2 was made on commit b48ec70, the Bode run B2 and the picture run
+P2 on commit c95626b, and runs R3, S3, U3, N3, W6, C1, G2 and K2 on
+commit 633a2f5. The three
 commits hold the same cells.toml and the same generator, so they draw one
 layout, and commit 633a2f5 changes only the schematic's diffusion figures
 of section 3, which LVS does not compare and the extracted netlist does
@@ -751,21 +929,20 @@ Run L3 of the table runs the two folded faults of section 14.
 6. Results after extraction
 ===========================
 
-This section gives sizing attempt F13 in run L2. Run L4 on sizing attempt
-F14, the sizes of section 3, also ends in SIGNOFF PASS, and section 12.1
-gives its figures at each corner beside those on the schematic.
+This section gives sizing attempt F14, the sizes of section 3, in the
+present layout of section 4 in run L5, beside the same sizes on the
+schematic in run R4.
 
-Run L2, ``signoff run signoff/folded.toml`` on commit b48ec70, ends in
+Run L5, ``signoff run signoff/folded.toml`` on commit 95ea3e2, ends in
 SIGNOFF PASS. The lock holds, the layout is clean in the kit's KLayout
 and Magic DRC, and netgen matches its extraction to the xschem netlist,
-both cascode cells included. pex and lef pass, and the rebuilt LEF equals
-the committed one. The binding row supply_current holds at every corner
-on the extracted netlist. Every other row is a stretch row, which the run
-prints and which gates nothing. The table below gives each row's worst
-figure over the eight corners after extraction beside the worst figure
-on the schematic in run R3. The worst corner of every row is the same in
-both runs. The frequencies are given to three decimals, as in the runs
-of sizing attempt F9 that section 10 gives.
+both cascode cells included. pex and lef pass, the rebuilt LEF equals
+the committed one, and both faults of section 14 are caught. The binding
+row supply_current holds at every corner on the extracted netlist. Every
+other row is a stretch row, which the run prints and which gates
+nothing. The table below gives each row's worst figure over the eight
+corners after extraction beside the worst figure on the schematic in run
+R4. The worst corner of every row is the same in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -773,104 +950,104 @@ of sizing attempt F9 that section 10 gives.
 
    * - Row
      - Limit
-     - R3, schematic
-     - L2, extracted
+     - R4, schematic
+     - L5, extracted
      - Corner
      - Result after extraction
    * - dc_gain
      - at least 60 dB
-     - 64.77 dB
-     - 64.72 dB
+     - 65.71 dB
+     - 65.67 dB
      - ss_hot
      - met
    * - ugbw
      - at least 5 MHz
-     - 5.763 MHz
-     - 5.397 MHz
+     - 6.175 MHz
+     - 5.712 MHz
      - ss_hot
      - met
    * - phase_margin
      - at least 55 deg
-     - 59.81 deg
-     - 57.16 deg
+     - 60.17 deg
+     - 56.71 deg
      - ss_hot
      - met
    * - supply_current (binding)
      - at most 100 uA
-     - 43.39 uA
-     - 43.39 uA
+     - 45.91 uA
+     - 45.92 uA
      - ff_hot
      - met
    * - psrr
      - at least 50 dB
-     - 67.23 dB
-     - 67.15 dB
+     - 68.29 dB
+     - 68.23 dB
      - ss_cold
      - met
    * - gain_cm_low
      - at least 60 dB
-     - 60.46 dB
      - 60.44 dB
-     - ss_hot
+     - 60.43 dB
+     - ff_hot
      - met
    * - gain_cm_high
      - at least 60 dB
-     - 65.52 dB
-     - 65.47 dB
+     - 66.54 dB
+     - 66.50 dB
      - ss_hot
      - met
    * - ugbw_cm_low
      - at least 5 MHz
-     - 5.664 MHz
-     - 5.309 MHz
+     - 6.062 MHz
+     - 5.613 MHz
      - ss_hot
      - met
    * - ugbw_cm_high
      - at least 5 MHz
-     - 5.766 MHz
-     - 5.400 MHz
+     - 6.181 MHz
+     - 5.717 MHz
      - ss_hot
      - met
    * - psrr_cm_high
      - at least 50 dB
-     - 61.63 dB
-     - 61.49 dB
+     - 66.85 dB
+     - 66.77 dB
      - ss_cold
      - met
    * - offset, mean plus and minus three sigma
      - -6 to 6 mV
-     - -3.35 to 3.94 mV
-     - -3.22 to 3.27 mV
+     - -3.21 to 3.75 mV
+     - -3.61 to 4.05 mV
      - tt, 40 samples
      - met
    * - input_noise
      - at most 50 nV/rtHz
-     - 68.06 nV/rtHz
-     - 68.08 nV/rtHz
+     - 64.33 nV/rtHz
+     - 64.34 nV/rtHz
      - ss_hot
      - missed
    * - cmrr
      - at least 70 dB
-     - 93.02 dB
-     - 92.62 dB
-     - ss_cold
+     - 101.94 dB
+     - 101.94 dB
+     - ff_hot
      - met
    * - area
      - at most 5000 um2
      - not measured
-     - 19092.90 um2
+     - 12455 um2
      - bounding box
      - missed
 
 Two stretch rows are missed after extraction, input_noise and area, and
 section 6.2 gives each with its cause. The other eleven stretch rows are
 met at every corner where they run. On the schematic only input_noise is
-missed. The least room is that of gain_cm_low, 0.44 dB at ss_hot after
-extraction.
+missed. The least room is that of gain_cm_low, 0.43 dB at ff_hot after
+extraction, and then that of the phase margin, 1.71 deg at ss_hot.
 
 The offset row runs at tt alone, as the locked specification gives. The
-band of run L2, from -3.22 to 3.27 mV, gives a mean of 0.02 mV and a
-sigma of 1.08 mV, against 0.29 mV and 1.21 mV in run R3. The extracted
+band of run L5, from -3.61 to 4.05 mV, gives a mean of 0.22 mV and a
+sigma of 1.28 mV, against 0.27 mV and 1.16 mV in run R4. The extracted
 netlist holds the dummies that the schematic leaves out and lists its
 devices in another order, so the fixed seeds do not draw the same
 mismatch on the same devices, and the two bands are no like-for-like
@@ -880,8 +1057,8 @@ comparison of the layout.
 -----------------------
 
 Every row at each corner is given below on the schematic and after
-extraction, each cell as the figure of run R3, a slash and the figure of
-run L2, both from the values file spec/values.csv of each run. The
+extraction, each cell as the figure of run R4, a slash and the figure of
+run L5, both from the values file spec/values.csv of each run. The
 corners are those of Lisma architecture, section 8.2. The table below
 gives the figures of the ac bench.
 
@@ -897,64 +1074,64 @@ gives the figures of the ac bench.
      - PSRR (dB)
      - CMRR (dB)
    * - tt
-     - 67.23 / 67.23
-     - 7.046 / 6.604
-     - 61.75 / 58.97
-     - 42.07 / 42.07
-     - 69.77 / 69.76
-     - 104.77 / 104.67
+     - 67.68 / 67.68
+     - 7.266 / 6.736
+     - 62.79 / 59.30
+     - 44.52 / 44.52
+     - 70.24 / 70.23
+     - 111.89 / 111.42
    * - ss_hot
-     - 64.77 / 64.72
-     - 5.763 / 5.397
-     - 59.81 / 57.16
-     - 42.16 / 42.16
-     - 67.51 / 67.45
-     - 103.89 / 103.70
+     - 65.71 / 65.67
+     - 6.175 / 5.712
+     - 60.17 / 56.71
+     - 44.60 / 44.59
+     - 68.53 / 68.49
+     - 120.37 / 116.49
    * - ss_cold
-     - 67.32 / 67.27
-     - 7.943 / 7.443
-     - 61.06 / 58.69
-     - 40.51 / 40.51
-     - 67.23 / 67.15
-     - 93.02 / 92.62
+     - 68.00 / 67.96
+     - 8.309 / 7.694
+     - 61.14 / 57.98
+     - 42.88 / 42.87
+     - 68.29 / 68.23
+     - 103.83 / 103.38
    * - ff_cold
-     - 68.93 / 68.96
-     - 8.887 / 8.327
-     - 61.15 / 58.20
-     - 42.29 / 42.29
-     - 71.85 / 71.88
-     - 104.79 / 104.78
+     - 69.16 / 69.19
+     - 9.095 / 8.432
+     - 62.18 / 58.53
+     - 44.74 / 44.76
+     - 72.08 / 72.11
+     - 108.60 / 108.52
    * - ff_hot
-     - 65.99 / 66.02
-     - 6.161 / 5.774
-     - 61.84 / 58.86
-     - 43.39 / 43.39
-     - 70.45 / 70.48
-     - 118.04 / 116.77
+     - 66.65 / 66.67
+     - 6.574 / 6.087
+     - 62.14 / 58.33
+     - 45.91 / 45.92
+     - 71.17 / 71.20
+     - 101.94 / 101.94
    * - ff_hot_low
-     - 65.88 / 65.91
-     - 5.948 / 5.576
-     - 61.91 / 59.04
-     - 42.32 / 42.32
-     - 68.87 / 68.91
-     - 109.16 / 108.95
+     - 66.57 / 66.59
+     - 6.354 / 5.884
+     - 62.20 / 58.51
+     - 44.77 / 44.78
+     - 69.67 / 69.70
+     - 111.48 / 111.38
    * - ss_lowrc
-     - 66.72 / 66.68
-     - 7.097 / 6.646
-     - 60.64 / 57.89
-     - 42.58 / 42.58
-     - 70.04 / 69.98
-     - 102.42 / 102.27
+     - 67.26 / 67.22
+     - 7.331 / 6.789
+     - 61.73 / 58.27
+     - 45.07 / 45.06
+     - 70.57 / 70.52
+     - 108.88 / 108.50
    * - ff_highrc
-     - 67.61 / 67.64
-     - 6.958 / 6.528
-     - 63.02 / 60.22
-     - 41.49 / 41.49
-     - 69.20 / 69.23
-     - 109.57 / 109.15
+     - 67.99 / 68.01
+     - 7.172 / 6.657
+     - 63.95 / 60.45
+     - 43.89 / 43.90
+     - 69.62 / 69.65
+     - 119.45 / 116.99
 
 The icmr rows and the input noise at each corner are given below in the
-same form, run R3 before the slash and run L2 after it.
+same form, run R4 before the slash and run L5 after it.
 
 .. list-table::
    :header-rows: 1
@@ -968,81 +1145,82 @@ same form, run R3 before the slash and run L2 after it.
      - PSRR at 0.45 V (dB)
      - Noise (nV/rtHz)
    * - tt
-     - 64.64 / 64.64
-     - 67.78 / 67.78
-     - 6.993 / 6.556
-     - 7.042 / 6.600
-     - 69.73 / 69.72
-     - 59.60 / 59.59
+     - 64.81 / 64.81
+     - 68.26 / 68.26
+     - 7.210 / 6.687
+     - 7.263 / 6.733
+     - 70.21 / 70.20
+     - 58.70 / 58.70
    * - ss_hot
-     - 60.46 / 60.44
-     - 65.52 / 65.47
-     - 5.664 / 5.309
-     - 5.766 / 5.400
-     - 67.46 / 67.39
-     - 68.06 / 68.08
+     - 60.72 / 60.72
+     - 66.54 / 66.50
+     - 6.062 / 5.613
+     - 6.181 / 5.717
+     - 68.50 / 68.45
+     - 64.33 / 64.34
    * - ss_cold
-     - 66.03 / 65.99
-     - 66.16 / 66.10
-     - 8.149 / 7.627
-     - 7.062 / 6.655
-     - 61.63 / 61.49
-     - 52.69 / 52.71
+     - 66.36 / 66.32
+     - 68.11 / 68.07
+     - 8.381 / 7.756
+     - 8.077 / 7.491
+     - 66.85 / 66.77
+     - 51.43 / 51.45
    * - ff_cold
-     - 67.00 / 67.02
-     - 69.41 / 69.44
-     - 8.849 / 8.293
-     - 8.880 / 8.321
-     - 71.81 / 71.85
-     - 50.15 / 50.11
+     - 67.09 / 67.10
+     - 69.66 / 69.68
+     - 9.061 / 8.401
+     - 9.087 / 8.425
+     - 72.05 / 72.08
+     - 49.84 / 49.82
    * - ff_hot
-     - 60.65 / 60.65
-     - 66.86 / 66.89
-     - 6.010 / 5.638
-     - 6.173 / 5.785
-     - 70.45 / 70.48
-     - 66.93 / 66.89
+     - 60.44 / 60.43
+     - 67.61 / 67.63
+     - 6.405 / 5.938
+     - 6.588 / 6.099
+     - 71.19 / 71.21
+     - 63.36 / 63.34
    * - ff_hot_low
-     - 60.64 / 60.65
-     - 66.72 / 66.75
-     - 5.815 / 5.456
-     - 5.953 / 5.580
-     - 68.83 / 68.86
-     - 67.77 / 67.74
+     - 60.47 / 60.46
+     - 67.50 / 67.53
+     - 6.201 / 5.749
+     - 6.362 / 5.891
+     - 69.65 / 69.69
+     - 64.09 / 64.07
    * - ss_lowrc
-     - 64.29 / 64.26
-     - 67.26 / 67.22
-     - 7.042 / 6.597
-     - 7.099 / 6.648
-     - 70.01 / 69.95
-     - 59.16 / 59.18
+     - 64.59 / 64.56
+     - 67.83 / 67.79
+     - 7.275 / 6.740
+     - 7.332 / 6.789
+     - 70.55 / 70.50
+     - 58.25 / 58.27
    * - ff_highrc
-     - 64.86 / 64.88
-     - 68.13 / 68.16
-     - 6.917 / 6.491
-     - 6.932 / 6.505
-     - 69.08 / 69.11
-     - 60.28 / 60.25
+     - 64.91 / 64.92
+     - 68.57 / 68.59
+     - 7.123 / 6.613
+     - 7.158 / 6.644
+     - 69.54 / 69.57
+     - 59.31 / 59.29
 
-The unity-gain frequency falls by 5.8 to 6.4 % from the schematic at
-every corner and at both edges of the window, 7.046 to 6.604 MHz at tt,
-and the phase margin falls by 2.37 to 2.98 deg. On sizing attempt F9 the
-same falls were 7.3 to 7.8 % and 2.80 to 3.52 deg, from run R2 to run
-L1. The two falls are no like-for-like comparison, because the schematic
-of run R3 carries the drawn diffusion of the cascodes of section 3 and
-that of run R2 did not. The
-DC gains and the supply rejections move by less than 0.14 dB, and the
-supply current and the input noise by less than 0.1 %. The common-mode
-rejection falls by at most 1.27 dB, at ff_hot, and its least figure of
-92.62 dB at ss_cold lies 22.62 dB above the row.
+The unity-gain frequency falls by 7.2 to 7.5 % from the schematic at
+every corner and at both edges of the window, 7.266 to 6.736 MHz at tt,
+and the phase margin falls by 3.16 to 3.81 deg. With the same sizes in
+the floorplan of F13, run L4 gave falls of 6.0 to 6.3 % and 2.75 to
+3.31 deg, so the present layout costs about 1.2 points of unity-gain
+frequency and 0.5 deg of phase margin more, 5.712 against 5.789 MHz and
+56.71 against 57.18 deg at ss_hot. Section 6.4 gives the wiring of the
+fold nodes, load_in and OUT in run W7, whose tracks inside the sinks are
+longer than in one row pair, as section 4.2 gives. The DC gains and the
+supply rejections move by less than 0.09 dB, and the supply current and
+the input noise by less than 0.05 %. The common-mode rejection falls by
+at most 3.88 dB, at ss_hot, and its least figure of 101.94 dB at ff_hot
+lies 31.94 dB above the row.
 
 6.2 Missed stretch rows
 -----------------------
 
-The table below gives each stretch row that run L2 reports missed, with
+The table below gives each stretch row that run L5 reports missed, with
 its figure, its corner, the other corners and the section that gives its
-cause. Each of them stands in signoff/pending as stretch:folded:ROW with
-the figure of run L2.
+cause.
 
 .. list-table::
    :header-rows: 1
@@ -1050,31 +1228,32 @@ the figure of run L2.
 
    * - Row
      - Limit
-     - L2, extracted
+     - L5, extracted
      - Corner
      - Other corners
      - Cause
    * - input_noise
      - at most 50 nV/rtHz
-     - 68.08 nV/rtHz
+     - 64.34 nV/rtHz
      - ss_hot
-     - missed at all seven, least 50.11 nV/rtHz at ff_cold
+     - missed at six of the seven, met at ff_cold with 49.82 nV/rtHz
      - the sinks, section 11
    * - area
      - at most 5000 um2
-     - 19092.90 um2
+     - 12455 um2
      - bounding box
      - no corner
-     - the sink row, section 4.4
+     - the sinks' gate and the upper band, section 4.4
 
-ugbw and ugbw_cm_low, which run L1 missed at ss_hot on sizing attempt F9
-with 4.998 and 4.907 MHz, are met in run L2 on F13 with 5.397 and
-5.309 MHz, so their rows have left signoff/pending. Section 10 gives the
-study E1 to E4 that led from the one to the other. The input noise moves
-by less than 0.1 % with the layout, and section 11 gives its analysis
-with the three recorded attempts F3, F7 and F8. On F13 it misses at every
-corner, where on F9 it was met at ff_cold. The area is missed because of
-the sink row, as section 4.4 gives.
+The input noise moves by less than 0.05 % with the layout. The sinks give
+most of it, as section 11 gives with the recorded attempts F3, F7 and F8,
+and sizes that lower it lose the phase margin or the gain at VCM 0.30 V.
+The area misses by 7455 um2. The mirror rows of the sinks hold 2080 um2
+of gate, which the window's lower edge needs, and the upper band of pair,
+bias mirror and load is 156.96 um wide, so the attempts A1 to A3 and F15
+of section 4.4 leave the cell well above the row. Both rows stand in
+signoff/pending as stretch:folded:ROW, which still gives the figures of
+run L2 on sizing attempt F13.
 
 6.3 Loop gain against frequency
 -------------------------------
@@ -1091,18 +1270,19 @@ mark each corner's unity crossing.
    :alt: Magnitude and phase of the loop gain of folded_amp at tt and ff_cold
    :width: 100%
 
-   Loop gain of the extracted folded_amp at tt and ff_cold in run B2.
+   Loop gain of the extracted folded_amp at tt and ff_cold in run B3.
 
-Run B2 is ``make bode BODE_CELL=folded_amp BODE_CONFIG=folded`` on commit
-c95626b. It runs the bode bench of section 16 with ``signoff sim`` at
-each corner on the extracted netlist, which ``signoff sim`` extracts by
-itself, and doc/bode_plot.py draws the figure from the two files that the
-bench writes, as the datasheet Lisma miller_amp: two-stage Miller error
-amplifier, section 7.1, describes. An XML comment in the SVG names the
-script, the command and the commit of the run.
+Run B3 is ``make bode BODE_CELL=folded_amp BODE_CONFIG=folded`` on commit
+c429990, whose cells are those of run L5. It runs the bode bench of
+section 16 with ``signoff sim`` at each corner on the extracted netlist,
+which ``signoff sim`` extracts by itself, and doc/bode_plot.py draws the
+figure from the two files that the bench writes, as the datasheet Lisma
+miller_amp: two-stage Miller error amplifier, section 7.1, describes. An
+XML comment in the SVG names the script, the command and the commit of
+the run.
 
 The table below gives the three figures at both corners as the plot's
-legend prints them and as the ac bench prints them in run L2.
+legend prints them and as the ac bench prints them in run L5.
 
 .. list-table::
    :header-rows: 1
@@ -1110,127 +1290,139 @@ legend prints them and as the ac bench prints them in run L2.
 
    * - Corner
      - Figure
-     - Plot, run B2
-     - ac bench, run L2
+     - Plot, run B3
+     - ac bench, run L5
    * - tt
      - DC loop gain
-     - 67.23 dB
-     - 67.23 dB
+     - 67.68 dB
+     - 67.68 dB
    * - tt
      - Unity-gain frequency
-     - 6.604 MHz
-     - 6.604 MHz
+     - 6.736 MHz
+     - 6.736 MHz
    * - tt
      - Phase margin
-     - 58.97 deg
-     - 58.97 deg
+     - 59.30 deg
+     - 59.30 deg
    * - ff_cold
      - DC loop gain
-     - 68.96 dB
-     - 68.96 dB
+     - 69.19 dB
+     - 69.19 dB
    * - ff_cold
      - Unity-gain frequency
-     - 8.327 MHz
-     - 8.327 MHz
+     - 8.432 MHz
+     - 8.432 MHz
    * - ff_cold
      - Phase margin
-     - 58.20 deg
-     - 58.20 deg
+     - 58.53 deg
+     - 58.53 deg
 
 The two readings agree to the digits given. The least phase margin after
-extraction falls at ss_hot, 57.16 deg in run L2, a corner that ``make
+extraction falls at ss_hot, 56.71 deg in run L5, a corner that ``make
 bode`` does not draw.
 
 6.4 Wiring per net
 ------------------
 
-Run W6 is ``make wiring-read`` on commit 633a2f5. It extracts folded_amp
+Run W7 is ``make wiring-read`` on commit c429990. It extracts folded_amp
 as ``signoff`` does and runs the wiring reader, checks/wiring.py, on the
 nets of the signal path, tail and the input pair. The reader counts as
 wiring the capacitance of each net to VSS and to VDD, and it reports the
 capacitance to every other net apart, as coupling that it does not
 count. The folded configuration gives no net a limit, so the reader
 reports the nets and judges only the match of INP and INN. The table
-below gives its figures, and the last column adds the counted wiring
-and the coupling of each net.
+below gives its figures beside the sum of wiring and coupling that run
+W6 gave on the layout of F13.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 15 13 13 22 25
+   :widths: 11 12 11 11 19 18 18
 
    * - Net
      - Wiring (fF)
      - To VSS (fF)
      - To VDD (fF)
      - To other nets, not counted (fF)
-     - Wiring and coupling (fF)
+     - Wiring and coupling, W7 (fF)
+     - Wiring and coupling, W6 (fF)
    * - X1
-     - 11.60
-     - 11.60
+     - 18.04
+     - 18.04
      - 0.00
-     - 92.33
+     - 97.16
+     - 115.20
      - 103.93
    * - X2
-     - 13.74
-     - 13.74
+     - 14.73
+     - 14.73
      - 0.00
-     - 81.96
+     - 83.00
+     - 97.73
      - 95.70
    * - load_in
-     - 29.03
-     - 16.12
+     - 30.90
+     - 17.99
      - 12.91
-     - 65.27
+     - 69.99
+     - 100.89
      - 94.30
    * - OUT
-     - 24.78
-     - 22.40
-     - 2.38
-     - 48.83
+     - 26.41
+     - 23.62
+     - 2.79
+     - 56.08
+     - 82.49
      - 73.61
    * - tail
-     - 74.33
-     - 64.46
-     - 9.86
-     - 54.16
+     - 68.70
+     - 59.28
+     - 9.41
+     - 63.22
+     - 131.92
      - 128.49
    * - INP
-     - 2.65
-     - 2.65
+     - 0.97
+     - 0.97
      - 0.00
-     - 16.94
+     - 19.03
+     - 20.00
      - 19.59
    * - INN
-     - 2.69
-     - 2.69
+     - 1.07
+     - 1.07
      - 0.00
-     - 17.07
+     - 18.20
+     - 19.27
      - 19.76
 
-INP and INN differ by 0.04 fF against the reader's bar of 1.00 fF, and
-the reader ends in wiring PASS. The fold nodes, load_in and OUT carry
-74 to 104 fF with their coupling, most of it coupling, and each of them
-lands on a track of 224 to 245 um inside the sinks (section 4.2). X1
-carries 8.23 fF more than X2 with its coupling. The reader
-gives the coupling of each net as one sum, so this datasheet does not
-name the nets that X1 and X2 couple to on the layout of F13.
+INP and INN differ by 0.10 fF against the reader's bar of 1.00 fF, and
+the reader ends in wiring PASS. The fold nodes, load_in and OUT carry 82
+to 115 fF with their coupling, most of it coupling, 2 to 11 fF more
+than on the layout of F13, and each of them lands on 231 to 313 um of
+track inside the sinks (section 4.2). X1 carries 17.47 fF more than X2
+with its coupling. The reader gives the coupling of each net as one sum,
+so this datasheet does not name the nets that X1 and X2 couple to.
+The input lines of 9.91 um carry less wiring than the 31.91 um lines of
+the layout of F13, 0.97 and 1.07 fF against 2.65 and 2.69 fF.
 
 7. Results at schematic level
 =============================
 
-Run R3 simulates the schematic of commit 633a2f5 with ``signoff sim``,
-the ac, icmr and noise benches at the eight corners and the ac bench at
-tt over 40 fixed-seed mismatch samples. ``signoff sim`` is no sign-off,
-and each report of the run says so. drc, lvs, pex and lef do not run in
-it, and the stretch row area is not measured.
+Run R4 simulates the schematic of sizing attempt F14 on commit e4eb554
+with ``signoff sim``, the ac, icmr and noise benches at the eight corners
+and the ac bench at tt over 40 fixed-seed mismatch samples. ``signoff
+sim`` is no sign-off, and each report of the run says so. drc, lvs, pex
+and lef do not run in it, and the stretch row area is not measured.
 
-Section 6 gives the worst figure of every row in run R3 beside that of
-run L2, and section 6.1 every figure of run R3 at each corner. On the
+Section 6 gives the worst figure of every row in run R4 beside that of
+run L5, and section 6.1 every figure of run R4 at each corner. On the
 schematic every stretch row but input_noise is met at every corner. The
-figures nearest their rows are gain_cm_low with 60.46 dB and ugbw_cm_low
-with 5.664 MHz, both at ss_hot, and the binding row supply_current holds
-with 43.39 uA at ff_hot. The input noise is missed at every corner, with
-50.15 nV/rtHz at ff_cold at least, and section 11 gives its analysis.
+figures nearest their rows are gain_cm_low with 60.44 dB at ff_hot and
+ugbw_cm_low with 6.062 MHz at ss_hot, and the binding row supply_current
+holds with 45.91 uA at ff_hot. The input noise is missed at every corner
+but ff_cold, where it is 49.84 nV/rtHz, and section 11 gives its
+analysis. Run R3 on sizing attempt F13, on commit 633a2f5, gave the
+figures of F13 that sections 10 to 12 quote.
 
 Run R2 on sizing attempt F9, ``signoff run signoff/folded.toml -j 4`` on
 commit c0a4989, was made before the layout was drawn and ended in
@@ -1495,8 +1687,8 @@ screening of section 12 gives.
 
 The table below gives the tail's margin in mV from M5 itself and from
 its replica on the schematic in run S4, and from the replica on the
-extracted netlist in run T1, with the replica's vdsat in mV and the
-tail's voltage after extraction.
+extracted netlist of the present layout in run T2, with the replica's
+vdsat in mV and the tail's voltage after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -1529,7 +1721,7 @@ tail's voltage after extraction.
      - 498.9
      - 657.2
      - 328.7
-   * - replica at 0.30 V, T1
+   * - replica at 0.30 V, T2
      - 492.9
      - 469.1
      - 178.6
@@ -1556,16 +1748,16 @@ tail's voltage after extraction.
      - 350.0
      - 508.0
      - 179.9
-   * - replica at 0.45 V, T1
+   * - replica at 0.45 V, T2
      - 343.8
      - 320.2
      - 31.2
      - 414.4
      - 707.4
-     - 350.3
+     - 350.4
      - 507.7
      - 180.2
-   * - vdsat at 0.45 V, T1
+   * - vdsat at 0.45 V, T2
      - 74.6
      - 91.8
      - 62.1
@@ -1574,7 +1766,7 @@ tail's voltage after extraction.
      - 90.9
      - 75.2
      - 73.8
-   * - tail at 0.45 V (V), T1
+   * - tail at 0.45 V (V), T2
      - 1.3815
      - 1.2079
      - 1.5266
@@ -1585,8 +1777,10 @@ tail's voltage after extraction.
      - 1.3658
 
 On the schematic the replica gives M5's own margin to 0.01 mV at every
-corner and at both edges, and after extraction it lies within 0.36 mV of
-the schematic, with 31.2 mV at ss_cold and INP at 0.45 V. The upper edge
+corner and at both edges, and after extraction it lies within 0.4 mV of
+the schematic, with 31.205 mV at ss_cold and INP at 0.45 V in run T2.
+Run T1 on the floorplan of F13 gave the same figures within 0.1 mV at
+every corner. The upper edge
 of the window is still set by this headroom, as the Lisma architecture,
 section 7.1, gives.
 
@@ -1728,9 +1922,9 @@ current stays at 43.39 uA at most, under the binding 100 uA.
 After extraction run L2 gives 5.397 and 5.309 MHz at ss_hot, 2.9 % under
 the 5.555 and 5.464 MHz of run E4, as E1 had read F9 3 % high, 57.16 deg
 of phase margin against 57.54 deg, and 60.44 dB of gain_cm_low against
-60.46 dB. Section 6.4 gives the wiring per net of F13 in run W6, where
-the fold nodes, load_in and OUT carry 74 to 104 fF with their coupling,
-close to the sums of run L1 on F9.
+60.46 dB. Run W6 on the layout of F13 gave the fold nodes, load_in and
+OUT 74 to 104 fF with their coupling, close to the sums of run L1 on F9,
+and section 6.4 gives the 82 to 115 fF of the present layout in run W7.
 
 The gain at VCM 0.30 V pays for the frequency. Each pair device carries
 6.5 uA against the sinks' 10.29 uA, a ratio of 0.63 against F9's 0.67,
@@ -1740,11 +1934,12 @@ run L2. Section 12 gives why that ratio sets the gain.
 11. Noise
 =========
 
-The stretch row input_noise is missed at every corner, with 50.15 to
-68.06 nV/rtHz in run R3 and 50.11 to 68.08 nV/rtHz after extraction in
-run L2. Run N3 gives each device's share at 10 kHz, referred to INP. The
-table below gives them at ss_hot, where the noise is greatest, and at tt,
-for one device of each symmetric pair.
+On sizing attempt F13 the stretch row input_noise was missed at every
+corner, with 50.15 to 68.06 nV/rtHz in run R3 and 50.11 to
+68.08 nV/rtHz after extraction in run L2. Run N3 gives each device's
+share at 10 kHz, referred to INP. The table below gives them at ss_hot,
+where the noise is greatest, and at tt, for one device of each symmetric
+pair.
 
 .. list-table::
    :header-rows: 1
@@ -1788,14 +1983,15 @@ Sizing attempt F13 raises the sinks' current to 10.29 uA. The noise at
 ss_hot rises from 66.81 nV/rtHz in run R2 on F9 to 68.06 nV/rtHz in run
 R3, and at ff_cold, where F9 met the row with 49.29 nV/rtHz, F13 gives
 50.15 nV/rtHz. After extraction run L2 stays within 0.1 % of run R3 at
-every corner, and the row stands in signoff/pending with the figure of
-run L2.
+every corner, and signoff/pending still gives the row with the figure
+of run L2.
 
 Sizing attempt F14 lowers the noise to 64.33 nV/rtHz at ss_hot in run R4
-and 64.34 nV/rtHz after extraction in run L4, and meets the row at
-ff_cold alone, with 49.84 and 49.82 nV/rtHz. Run N4 gives each share at
-ss_hot in the table below beside that of run N3 on F13, for one device of
-each symmetric pair.
+and 64.34 nV/rtHz after extraction in runs L4 and L5, and meets the row
+at ff_cold alone, with 49.84 nV/rtHz in run R4 and 49.82 nV/rtHz in both
+runs after extraction. Run N4 gives each share at ss_hot in the table
+below beside that of run N3 on F13, for one device of each symmetric
+pair.
 
 .. list-table::
    :header-rows: 1
@@ -2350,6 +2546,8 @@ fixed-seed samples at tt in run R4, a mean of 0.27 mV and a sigma of
 1.16 mV, and -4.43 to 4.51 mV in run L4, a mean of 0.04 mV and a sigma of
 1.49 mV, against 1.08 mV in run L2. The stretch rows input_noise and area
 stay missed, with 64.34 nV/rtHz at ss_hot and 17155.08 um2 in run L4.
+Run L5 of section 6, the same sizes in the present layout, replaces run
+L4.
 
 12.2 Attempt F15, sinks at half the length
 ------------------------------------------
@@ -2428,7 +2626,8 @@ at ff_hot. Their smaller gate raises the input noise by 39 to 51 %, to
 a sigma of 1.28 mV. They put less capacitance on X1 and X2, and the
 phase margin rises by 5.3 to 7.5 deg and the unity-gain frequency by 1.9
 to 3.5 %. gain_cm_low is met now, so F15 is not taken, and it stands as
-the first recorded attempt on the area row.
+the first recorded attempt on the area row. Section 4.4 gives its sink
+cell in layout, which the block refuses.
 
 13. Rust netlist against the xschem netlist
 ===========================================
@@ -2483,11 +2682,13 @@ and source share one net is dropped. netgen with the kit's setup must
 then match the flat netlist to the xschem netlist uniquely, without
 property, pin or port errors.
 
-Run C1, ``make compare COMPARE_CELLS=folded_amp`` on commit 633a2f5,
+Run C2, ``make compare COMPARE_CELLS=folded_amp`` on commit c429990,
+compares the netlists of sizing attempt F14 in the present layout and
 gives the figures below, each netlist's figure at each corner. Every
-difference lies inside its tolerance, and the largest is 0.057 % of the
-unity-gain frequency at ss_hot. The xschem figures equal those of run R3
-at the same corners, which simulates the same schematic.
+difference lies inside its tolerance, and the largest is 0.177 % of the
+unity-gain frequency at ss_hot. The xschem figures equal those of run R4
+at the same corners to the digits that section 12.1 gives, as both
+simulate the same schematic.
 
 .. list-table::
    :header-rows: 1
@@ -2501,116 +2702,118 @@ at the same corners, which simulates the same schematic.
      - Tolerance
    * - gain_db
      - tt
-     - 67.23610 dB
-     - 67.23450 dB
-     - 0.00160 dB
+     - 67.68380 dB
+     - 67.68320 dB
+     - 0.00060 dB
      - 0.1 dB
    * - gain_db
      - ss_hot
-     - 64.76900 dB
-     - 64.76730 dB
-     - 0.00170 dB
+     - 65.71030 dB
+     - 65.70960 dB
+     - 0.00070 dB
      - 0.1 dB
    * - gain_db
      - ff_cold
-     - 68.93290 dB
-     - 68.93100 dB
-     - 0.00190 dB
+     - 69.16410 dB
+     - 69.16340 dB
+     - 0.00070 dB
      - 0.1 dB
    * - ugbw_mhz
      - tt
-     - 7.04304 MHz
-     - 7.04615 MHz
-     - 0.04414 %
+     - 7.25618 MHz
+     - 7.26608 MHz
+     - 0.13625 %
      - 1 %
    * - ugbw_mhz
      - ss_hot
-     - 5.75948 MHz
-     - 5.76277 MHz
-     - 0.05709 %
+     - 6.16455 MHz
+     - 6.17547 MHz
+     - 0.17683 %
      - 1 %
    * - ugbw_mhz
      - ff_cold
-     - 8.88468 MHz
-     - 8.88717 MHz
-     - 0.02802 %
+     - 9.08549 MHz
+     - 9.09540 MHz
+     - 0.10896 %
      - 1 %
    * - pm_deg
      - tt
-     - 61.71870 deg
-     - 61.74670 deg
-     - 0.02800 deg
+     - 62.65630 deg
+     - 62.79090 deg
+     - 0.13460 deg
      - 0.5 deg
    * - pm_deg
      - ss_hot
-     - 59.77760 deg
-     - 59.80600 deg
-     - 0.02840 deg
+     - 60.01600 deg
+     - 60.17010 deg
+     - 0.15410 deg
      - 0.5 deg
    * - pm_deg
      - ff_cold
-     - 61.11930 deg
-     - 61.14800 deg
-     - 0.02870 deg
+     - 62.05830 deg
+     - 62.17790 deg
+     - 0.11960 deg
      - 0.5 deg
    * - idd_ua
      - tt
-     - 42.07190 uA
-     - 42.07070 uA
-     - 0.00285 %
+     - 44.51750 uA
+     - 44.51620 uA
+     - 0.00292 %
      - 1 %
    * - idd_ua
      - ss_hot
-     - 42.15980 uA
-     - 42.15830 uA
-     - 0.00356 %
+     - 44.59910 uA
+     - 44.59720 uA
+     - 0.00426 %
      - 1 %
    * - idd_ua
      - ff_cold
-     - 42.28690 uA
-     - 42.28520 uA
+     - 44.74580 uA
+     - 44.74400 uA
      - 0.00402 %
      - 1 %
    * - offset_mv
      - tt
-     - 0.11938 mV
-     - 0.11936 mV
-     - 0.00002 mV
+     - 0.11509 mV
+     - 0.11506 mV
+     - 0.00003 mV
      - 0.05 mV
    * - offset_mv
      - ss_hot
-     - 0.13416 mV
-     - 0.13443 mV
-     - 0.00027 mV
+     - 0.12708 mV
+     - 0.12263 mV
+     - 0.00445 mV
      - 0.05 mV
    * - offset_mv
      - ff_cold
-     - 0.12362 mV
-     - 0.12362 mV
-     - 0.00001 mV
+     - 0.12170 mV
+     - 0.12169 mV
+     - 0.00002 mV
      - 0.05 mV
    * - psrr_db
      - tt
-     - 69.77370 dB
-     - 69.77170 dB
-     - 0.00200 dB
+     - 70.23970 dB
+     - 70.23890 dB
+     - 0.00080 dB
      - 0.5 dB
    * - psrr_db
      - ss_hot
-     - 67.51090 dB
-     - 67.50970 dB
-     - 0.00120 dB
+     - 68.54050 dB
+     - 68.52960 dB
+     - 0.01090 dB
      - 0.5 dB
    * - psrr_db
      - ff_cold
-     - 71.84910 dB
-     - 71.84680 dB
-     - 0.00230 dB
+     - 72.08300 dB
+     - 72.08210 dB
+     - 0.00090 dB
      - 0.5 dB
 
-In run C1 the flat Rust netlist keeps 23 devices and drops 16 shorted
+In run C2 the flat Rust netlist keeps 23 devices and drops 18 shorted
 ones, and netgen reports that the circuits match uniquely. The check
-prints figures PASS, netgen PASS and compare PASS.
+prints figures PASS, netgen PASS and compare PASS. Run C1 on sizing
+attempt F13, on commit 633a2f5, had found 0.057 % of the unity-gain
+frequency at ss_hot at most and dropped 16 shorted devices.
 
 The generator writes the drain and source areas and perimeters of each
 device as numbers from the drawn diffusion, and xschem writes the kit's
@@ -2653,14 +2856,14 @@ the check that it must fail and its result.
        tiler's checks, so that M12 and M12C stand at 10.5/1.5 um in 7
        fingers against 12/1.5 um in 8 in the xschem netlist
      - lvs of folded_amp, against the xschem netlist
-     - caught in run L3, on XM12 and XM12C
+     - caught in runs L3 and L5, on XM12 and XM12C
    * - changed_cascode_length (changed device, folded)
      - cells.toml draws the cascode row of mirror_n_cascode, M3C, M4C,
        MNRC and MNSC, 1.2 um long in place of 1.0 um, and the schematic
        keeps 1.0 um
      - the comparison of section 13 on folded_amp, ``make compare
        COMPARE_CELLS=folded_amp``
-     - caught in run L3, "compare FAIL: figures, netgen"
+     - caught in runs L3 and L5, "compare FAIL: figures, netgen"
    * - deleted guard-ring segment
      - the guard-ring generator omits one side, as the fault of the
        primitives configuration does
@@ -2681,11 +2884,13 @@ tt, ss_hot and ff_cold the longer cascodes moved the gain by 0.79 to
 0.93 dB, the phase margin by 2.0 to 2.2 deg and the PSRR by 0.54 to
 0.66 dB, each past the comparison's tolerance. A longer load, 1.8 um in
 place of 1.5 um, moved the gain by 0.02 dB at tt only, so the fault
-changes the cascodes.
+changes the cascodes. Run L5 on commit 95ea3e2, the present layout,
+caught both faults again with the same reports, the lvs of XM12 and
+XM12C at W = 10.5 um against 12 um and "compare FAIL: figures, netgen".
 
 The deleted guard-ring segment is a fault of the primitives
 configuration. ``make check`` runs the same check on every built MOS
-cell, folded_amp among them, and run K2 passes folded_amp's 90 devices,
+cell, folded_amp among them, and run K3 passes folded_amp's 89 devices,
 as section 4.1 gives. The halved Miller cap has no counterpart here,
 because the only compensation of folded_amp is the bench's 2 pF load.
 
@@ -2693,7 +2898,7 @@ because the only compensation of folded_amp is the bench's 2 pF load.
 ================================
 
 The table below sets each row's worst figure of folded_amp after
-extraction in run L2 beside that of miller_amp in run L2, the sign-off
+extraction in run L5 beside that of miller_amp in run L2, the sign-off
 of miller_amp after extraction on commit 94af833 (datasheet Lisma
 miller_amp: two-stage Miller error amplifier, section 7). Both columns
 are taken on the extracted netlist. Each offset is the end of the
@@ -2710,115 +2915,115 @@ binding.
      - Limit
      - miller_amp, L2, extracted
      - Corner
-     - folded_amp, L2, extracted
+     - folded_amp, L5, extracted
      - Corner
      - Result
    * - dc_gain
      - at least 60 dB
      - 79.76 dB
      - ff_hot_low
-     - 64.72 dB
+     - 65.67 dB
      - ss_hot
      - both met
    * - ugbw
      - at least 5 MHz
      - 6.10 MHz
      - ss_hot
-     - 5.397 MHz
+     - 5.712 MHz
      - ss_hot
      - both met
    * - phase_margin
      - at least 55 deg
      - 60.92 deg
      - ff_cold
-     - 57.16 deg
+     - 56.71 deg
      - ss_hot
      - both met
    * - supply_current
      - at most 100 uA
      - 82.98 uA
      - ff_hot
-     - 43.39 uA
+     - 45.92 uA
      - ff_hot
      - both met
    * - psrr
      - at least 50 dB
      - 66.87 dB
      - ss_cold
-     - 67.15 dB
+     - 68.23 dB
      - ss_cold
      - both met
    * - gain_cm_low
      - at least 60 dB
      - 76.22 dB
      - ff_hot_low
-     - 60.44 dB
-     - ss_hot
+     - 60.43 dB
+     - ff_hot
      - both met
    * - gain_cm_high
      - at least 60 dB
      - 80.91 dB
      - ff_hot_low
-     - 65.47 dB
+     - 66.50 dB
      - ss_hot
      - both met
    * - ugbw_cm_low
      - at least 5 MHz
      - 6.08 MHz
      - ss_hot
-     - 5.309 MHz
+     - 5.613 MHz
      - ss_hot
      - both met
    * - ugbw_cm_high
      - at least 5 MHz
      - 6.09 MHz
      - ss_hot
-     - 5.400 MHz
+     - 5.717 MHz
      - ss_hot
      - both met
    * - psrr_cm_high
      - at least 50 dB
      - 55.51 dB
      - ss_cold
-     - 61.49 dB
+     - 66.77 dB
      - ss_cold
      - both met
    * - offset
      - -6 to 6 mV
      - -4.21 mV
      - ff_hot_low
-     - 3.27 mV
+     - 4.05 mV
      - tt
      - both met
    * - input_noise
      - at most 50 nV/rtHz
      - 88.88 nV/rtHz
      - ss_hot
-     - 68.08 nV/rtHz
+     - 64.34 nV/rtHz
      - ss_hot
      - both missed
    * - cmrr
      - at least 70 dB
      - 66.29 dB
      - ss_cold
-     - 92.62 dB
-     - ss_cold
+     - 101.94 dB
+     - ff_hot
      - miller_amp missed
    * - area
      - at most 5000 um2
      - 4866.2 um2
      - bounding box
-     - 19092.90 um2
+     - 12455 um2
      - bounding box
      - folded_amp missed
 
 folded_amp draws about half the supply current of miller_amp,
-43.39 uA against 82.98 uA at ff_hot, and its common-mode rejection is
-26.33 dB higher at ss_cold. miller_amp has 15.0 to 15.8 dB more gain,
-0.69 to 0.77 MHz more unity-gain frequency at ss_hot and 3.76 deg more
-phase margin at the worst corner of each, and it is a quarter of
-folded_amp's area. Both miss input_noise, miller_amp by 38.88 nV/rtHz
-and folded_amp by 18.08 nV/rtHz.
+45.92 uA against 82.98 uA at ff_hot, and its least common-mode rejection
+is 35.65 dB higher than that of miller_amp. miller_amp has 14.1 to
+15.8 dB more gain, 0.37 to 0.47 MHz more unity-gain frequency at ss_hot
+and 4.21 deg more phase margin at the worst corner of each, and it takes
+39 % of folded_amp's area. Both miss input_noise, miller_amp by
+38.88 nV/rtHz and folded_amp by 14.34 nV/rtHz.
 
 16. Benches
 ===========
@@ -2865,28 +3070,24 @@ netlist.
 17. Open items
 ==============
 
-Run L2 ends in SIGNOFF PASS after extraction, and the binding row
-supply_current holds at every corner, so no folded: row is left in
-signoff/pending. Two stretch rows are missed after extraction and stand
-there as stretch:folded rows with the figures of run L2. area misses by
-14092.90 um2 through the sink row, as section 4.4 gives, and no attempt
-on it has been run after extraction, so it is not shown out of reach.
-input_noise is missed at every corner, with its analysis in section 11
-and the three recorded attempts F3, F7 and F8 of section 12. ugbw and
-ugbw_cm_low, missed in run L1 on sizing attempt F9, are met in run L2
-on F13 and have left the list.
-
-Run L4 on sizing attempt F14 also ends in SIGNOFF PASS, and misses the
-same two stretch rows, input_noise with 64.34 nV/rtHz at ss_hot and area
-with 17155.08 um2. signoff/pending still gives the figures of run L2.
-Attempt F15 of section 12.2 is the first recorded attempt on the area
-row, and the sinks drawn in row pairs are the next.
+Run L5 ends in SIGNOFF PASS after extraction on the present layout, and
+the binding row supply_current holds at every corner, so no folded: row
+is left in signoff/pending. Two stretch rows are missed after extraction.
+area misses by 7455 um2, with 12455 um2 in run L5, and section 4.4 gives
+the attempts A1 to A3 and F15 and why the row stays unmet with the upper
+band's cells and the sinks' gate that gain_cm_low needs. input_noise is
+missed at every corner but ff_cold, with 64.34 nV/rtHz at ss_hot, and
+section 11 gives its analysis with the three recorded attempts F3, F7
+and F8 of section 12. Both stand in signoff/pending as stretch:folded
+rows, which still give the figures of run L2 on sizing attempt F13,
+19092.90 um2 and 68.08 nV/rtHz. ugbw and ugbw_cm_low, missed in run L1
+on sizing attempt F9, are met from run L2 on and have left the list.
 
 The saturation margins of section 8, the start-up of section 9 and the
 noise sources of section 11 are taken at schematic level alone, because
 their benches read the schematic netlist, except the tail's margin, which
-the tail bench gives after extraction in run T1. Runs L3 and L4 caught
-both folded faults of section 14.
+the tail bench gives after extraction in run T2. Runs L3, L4 and L5
+caught both folded faults of section 14.
 
 18. Make targets for folded_amp
 ===============================
@@ -2932,6 +3133,6 @@ for folded_amp, what it does and the section that gives its figures.
        draws doc/folded_amp_bode.svg.
      - 6.3
    * - ``make picture PICTURE_CELL=folded_amp PICTURE_WIDTH=1200``
-     - Draws the built GDS into doc/folded_amp_layout.png, 1200 by 299
-       pixels and 14505 bytes in run P2.
+     - Draws the built GDS into doc/folded_amp_layout.png, 1200 by 515
+       pixels and 46693 bytes in run P3.
      - 4.1
