@@ -248,8 +248,9 @@ times the current density of M3C and M4C at 3.5 uA in 20, and MPSC
 carries 5 uA in 13 fingers against 3.5 uA in 8 of M11C and M12C. MNSC
 keeps the 24 fingers of attempt F13, because 28 fingers, at the
 cascodes' current density, would end the sinks' OUT2 track short of the
-load's OUT track in the present floorplan. Both sizes give the same rows
-within 0.02 dB and 0.01 deg in run E5, as E5l and E5q of section 12.1.
+load's OUT track in the floorplan of F13, with the sinks in one row
+pair. Both sizes give the same rows within 0.02 dB and 0.01 deg in run
+E5, as E5l and E5q of section 12.1.
 
 The schematic gives the four NMOS cascodes M3C, M4C, MNRC and MNSC the
 drain and source areas and perimeters that the layout draws, as the

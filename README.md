@@ -16,28 +16,28 @@ The first `make test` makes a Python environment in .venv and installs pytest th
 
 ## 1. Results after extraction
 
-The table below gives each row of the specification with its worst figure over the eight corners after extraction in both amplifiers, and the corner that gave it. The miller_amp column is run L2 of the datasheet *Lisma miller_amp: two-stage Miller error amplifier*, section 7, `signoff run signoff/miller.toml` on commit 94af833, offset included. The folded_amp column is run L2 of the datasheet *Lisma folded_amp: folded-cascode error amplifier*, section 6, `signoff run signoff/folded.toml` on commit b48ec70. Both runs ended in SIGNOFF PASS.
+The table below gives each row of the specification with its worst figure over the eight corners after extraction in both amplifiers, and the corner that gave it. The miller_amp column is run L2 of the datasheet *Lisma miller_amp: two-stage Miller error amplifier*, section 7, `signoff run signoff/miller.toml` on commit 94af833, offset included. The folded_amp column is run L5 of the datasheet *Lisma folded_amp: folded-cascode error amplifier*, section 6, `signoff run signoff/folded.toml` on commit 95ea3e2, sizing attempt F14 in its present layout. Both runs ended in SIGNOFF PASS.
 
 A binding row gates the sign-off, and a stretch row is printed and gates nothing. In miller_amp every row but input_noise, cmrr and area is binding, and in folded_amp supply_current alone is binding, as the column Kind marks. The limits are those of the locked specifications, signoff/miller.limits.toml and signoff/folded.limits.toml. The offset of miller_amp is the end of the three-sigma band over 40 fixed-seed mismatch samples farther from zero over the eight corners, and that of folded_amp is the band itself at tt.
 
-| Row | Limit | Kind | miller_amp, run L2 | folded_amp, run L2 |
+| Row | Limit | Kind | miller_amp, run L2 | folded_amp, run L5 |
 |---|---|---|---|---|
-| dc_gain | at least 60 dB | binding in miller_amp, stretch in folded_amp | 79.76 dB at ff_hot_low, met | 64.72 dB at ss_hot, met |
-| ugbw | at least 5 MHz | binding in miller_amp, stretch in folded_amp | 6.10 MHz at ss_hot, met | 5.397 MHz at ss_hot, met |
-| phase_margin | at least 55 deg | binding in miller_amp, stretch in folded_amp | 60.92 deg at ff_cold, met | 57.16 deg at ss_hot, met |
-| supply_current | at most 100 uA | binding in both | 82.98 uA at ff_hot, met | 43.39 uA at ff_hot, met |
-| psrr | at least 50 dB | binding in miller_amp, stretch in folded_amp | 66.87 dB at ss_cold, met | 67.15 dB at ss_cold, met |
-| gain_cm_low | at least 60 dB | binding in miller_amp, stretch in folded_amp | 76.22 dB at ff_hot_low, met | 60.44 dB at ss_hot, met |
-| gain_cm_high | at least 60 dB | binding in miller_amp, stretch in folded_amp | 80.91 dB at ff_hot_low, met | 65.47 dB at ss_hot, met |
-| ugbw_cm_low | at least 5 MHz | binding in miller_amp, stretch in folded_amp | 6.08 MHz at ss_hot, met | 5.309 MHz at ss_hot, met |
-| ugbw_cm_high | at least 5 MHz | binding in miller_amp, stretch in folded_amp | 6.09 MHz at ss_hot, met | 5.400 MHz at ss_hot, met |
-| psrr_cm_high | at least 50 dB | binding in miller_amp, stretch in folded_amp | 55.51 dB at ss_cold, met | 61.49 dB at ss_cold, met |
-| offset | -6 to 6 mV, mean plus and minus three sigma | binding in miller_amp, stretch in folded_amp | -4.21 mV at ff_hot_low, met | -3.22 to 3.27 mV at tt, met |
-| input_noise | at most 50 nV/rtHz | stretch in both | 88.88 nV/rtHz at ss_hot, missed | 68.08 nV/rtHz at ss_hot, missed |
-| cmrr | at least 70 dB | stretch in both | 66.29 dB at ss_cold, missed | 92.62 dB at ss_cold, met |
-| area | at most 5000 um2 | stretch in both | 4866.2 um2, bounding box, met | 19092.90 um2, bounding box, missed |
+| dc_gain | at least 60 dB | binding in miller_amp, stretch in folded_amp | 79.76 dB at ff_hot_low, met | 65.67 dB at ss_hot, met |
+| ugbw | at least 5 MHz | binding in miller_amp, stretch in folded_amp | 6.10 MHz at ss_hot, met | 5.712 MHz at ss_hot, met |
+| phase_margin | at least 55 deg | binding in miller_amp, stretch in folded_amp | 60.92 deg at ff_cold, met | 56.71 deg at ss_hot, met |
+| supply_current | at most 100 uA | binding in both | 82.98 uA at ff_hot, met | 45.92 uA at ff_hot, met |
+| psrr | at least 50 dB | binding in miller_amp, stretch in folded_amp | 66.87 dB at ss_cold, met | 68.23 dB at ss_cold, met |
+| gain_cm_low | at least 60 dB | binding in miller_amp, stretch in folded_amp | 76.22 dB at ff_hot_low, met | 60.43 dB at ff_hot, met |
+| gain_cm_high | at least 60 dB | binding in miller_amp, stretch in folded_amp | 80.91 dB at ff_hot_low, met | 66.50 dB at ss_hot, met |
+| ugbw_cm_low | at least 5 MHz | binding in miller_amp, stretch in folded_amp | 6.08 MHz at ss_hot, met | 5.613 MHz at ss_hot, met |
+| ugbw_cm_high | at least 5 MHz | binding in miller_amp, stretch in folded_amp | 6.09 MHz at ss_hot, met | 5.717 MHz at ss_hot, met |
+| psrr_cm_high | at least 50 dB | binding in miller_amp, stretch in folded_amp | 55.51 dB at ss_cold, met | 66.77 dB at ss_cold, met |
+| offset | -6 to 6 mV, mean plus and minus three sigma | binding in miller_amp, stretch in folded_amp | -4.21 mV at ff_hot_low, met | -3.61 to 4.05 mV at tt, met |
+| input_noise | at most 50 nV/rtHz | stretch in both | 88.88 nV/rtHz at ss_hot, missed | 64.34 nV/rtHz at ss_hot, missed |
+| cmrr | at least 70 dB | stretch in both | 66.29 dB at ss_cold, missed | 101.94 dB at ff_hot, met |
+| area | at most 5000 um2 | stretch in both | 4866.2 um2, bounding box, met | 12455 um2, bounding box, missed |
 
-Every binding row holds in both blocks. Two stretch rows of each block are missed, input_noise and cmrr in miller_amp and input_noise and area in folded_amp, and each stands in signoff/pending as a row stretch:miller:ROW or stretch:folded:ROW with the figure of its run L2. The datasheet *Lisma miller_amp: two-stage Miller error amplifier*, section 14, and the datasheet *Lisma folded_amp: folded-cascode error amplifier*, section 6.2, give their causes. Both datasheets also give every row at every corner beside its figure on the schematic.
+Every binding row holds in both blocks. Two stretch rows of each block are missed, input_noise and cmrr in miller_amp and input_noise and area in folded_amp, and each stands in signoff/pending as a row stretch:miller:ROW or stretch:folded:ROW. The folded rows there still give the figures of run L2 on the earlier sizes. The datasheet *Lisma miller_amp: two-stage Miller error amplifier*, section 14, and the datasheet *Lisma folded_amp: folded-cascode error amplifier*, section 6.2, give their causes. Both datasheets also give every row at every corner beside its figure on the schematic.
 
 ## 2. Layout
 
@@ -53,11 +53,11 @@ The NMOS band with the IBIAS mirror, the load and the driver sits on the VSS rai
 
 ### 2.2 folded_amp
 
-The NMOS band on the VSS rail holds the IBIAS mirror at the left end and the cascode sinks, which set the cell's width, across the rest. The input pair stands in its own well near the input ports at the left, and the PMOS bias mirror and the PMOS cascode load sit under the VDD rail along the top edge.
+The lower band on the VSS rail holds the IBIAS mirror at the left end and the cascode sinks across the rest, drawn in two row pairs with a tap strap between them. The upper band holds the input pair in one row in its own well near the input ports at the left, and the PMOS bias mirror and the PMOS cascode load under the VDD rail along the top edge. The two bands are now of about equal width, 180.12 um below and 156.96 um above, in a cell of 180.12 by 69.15 um.
 
 ![Layout of folded_amp](doc/folded_amp_layout.png)
 
-`make picture PICTURE_CELL=folded_amp PICTURE_WIDTH=1200` made this picture in run P2 of the datasheet *Lisma folded_amp: folded-cascode error amplifier*, section 4.1.
+`make picture PICTURE_CELL=folded_amp PICTURE_WIDTH=1200` made this picture in run P3 on commit 95ea3e2, as the datasheet *Lisma folded_amp: folded-cascode error amplifier*, section 4.1, gives.
 
 ## 3. Make targets
 
