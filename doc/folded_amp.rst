@@ -436,7 +436,7 @@ the cell's left edge.
    * - PCG
      - a met3 riser of 42.31 um at x = 10.90 um from the second output of
        bias_n up to the channel, met2 along the channel for 144.95 um
-       under the pair and bias_p, and a met3 riser of 18.04 um at
+       under the pair, bias_p and the load, and a met3 riser of 18.04 um at
        x = 155.47 um up to the CG track of the load
    * - INP, INN
      - met2 from the centres of the pair's gate columns to the ports at
@@ -458,8 +458,8 @@ the cell's left edge.
        of bias_p straight onto the IN track of the sinks
    * - NCG
      - a met3 drop of 13.91 um at x = 62.84 um from the second output
-       track of bias_p, met2 of 104.85 um between the channel and the
-       bias mirror and under the load, and a met3 drop of 29.47 um at
+       track of bias_p, met2 of 104.85 um just above the channel, under
+       bias_p and the load, and a met3 drop of 29.47 um at
        x = 167.31 um onto the CG track of the sinks
    * - load_in
      - a met3 drop of 43.60 um at x = 117.66 um from the IN track of the
