@@ -1253,8 +1253,7 @@ The area misses by 7455 um2. The mirror rows of the sinks hold 2080 um2
 of gate, which the window's lower edge needs, and the upper band of pair,
 bias mirror and load is 156.96 um wide, so the attempts A1 to A3 and F15
 of section 4.4 leave the cell well above the row. Both rows stand in
-signoff/pending as stretch:folded:ROW, which still gives the figures of
-run L2 on sizing attempt F13.
+signoff/pending as stretch:folded:ROW with the figures of run L5.
 
 6.3 Loop gain against frequency
 -------------------------------
@@ -1984,8 +1983,7 @@ Sizing attempt F13 raises the sinks' current to 10.29 uA. The noise at
 ss_hot rises from 66.81 nV/rtHz in run R2 on F9 to 68.06 nV/rtHz in run
 R3, and at ff_cold, where F9 met the row with 49.29 nV/rtHz, F13 gives
 50.15 nV/rtHz. After extraction run L2 stays within 0.1 % of run R3 at
-every corner, and signoff/pending still gives the row with the figure
-of run L2.
+every corner.
 
 Sizing attempt F14 lowers the noise to 64.33 nV/rtHz at ss_hot in run R4
 and 64.34 nV/rtHz after extraction in runs L4 and L5, and meets the row
@@ -3080,8 +3078,7 @@ band's cells and the sinks' gate that gain_cm_low needs. input_noise is
 missed at every corner but ff_cold, with 64.34 nV/rtHz at ss_hot, and
 section 11 gives its analysis with the three recorded attempts F3, F7
 and F8 of section 12. Both stand in signoff/pending as stretch:folded
-rows, which still give the figures of run L2 on sizing attempt F13,
-19092.90 um2 and 68.08 nV/rtHz. ugbw and ugbw_cm_low, missed in run L1
+rows with the figures of run L5, 12455 um2 and 64.34 nV/rtHz. ugbw and ugbw_cm_low, missed in run L1
 on sizing attempt F9, are met from run L2 on and have left the list.
 
 The saturation margins of section 8, the start-up of section 9 and the
