@@ -58,7 +58,7 @@ fn main() -> ExitCode {
             fs::create_dir_all(out.join(folder)).map_err(|e| e.to_string())?;
         }
         let wanted = |family: &str| chosen.contains(&family);
-        let mirrors = if wanted("mirror") { run(sweep::mirror_cases(), |p| p.name.clone(), mirror, &out)? } else { Tally::default() };
+        let mirrors = if wanted("mirror") { run(sweep::mirror_cases().into_iter().chain(sweep::mirror_wide_cases()).collect(), |p| p.name.clone(), mirror, &out)? } else { Tally::default() };
         let pairs = if wanted("pair") { run(sweep::pair_cases().into_iter().chain(sweep::pair_wide_cases()).collect(), |p| p.name.clone(), diffpair, &out)? } else { Tally::default() };
         let cascodes = if wanted("cascode") { run(sweep::cascode_cases(), |p| p.name.clone(), mirror, &out)? } else { Tally::default() };
 

@@ -11,6 +11,7 @@ use common::{all_cells_toml, assert_named_errors, assert_on_grid};
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry};
 use lisma::geom::Rect;
+use lisma::prim::guardring::LATCHUP_DISTANCE;
 use lisma::prim::mirror::{mirror, rows, MirrorParams};
 use lisma::tech::{check_kit, DeviceKind, Layer, RULES};
 use lisma::tile::mos::{self, StripParams};
@@ -350,15 +351,45 @@ fn two_rows_refuse_odd_counts() {
     assert!(mirror(&params(DeviceKind::Nfet, 1000, 500, 1, vec![1, 3], None)).is_ok());
 }
 
-// Each row of a mirror lies beside one side of its ring and the mirror draws
-// no tap strap, so it refuses a row for its own width alone. A row alone
-// reaches from both ring sides, and each of two rows from its own side only,
-// so two rows are refused from about half the width of one. The limits below
-// are those of a 1:1 nfet_01v8 mirror of two fingers a unit.
+// Each row of a two-row mirror faces the other row on its inner edge, so
+// wherever a row would lie past the latch-up distance of the ring's bottom
+// and top sides, the mirror draws a tap strap between the rows. Only a row
+// too wide even between two taps is refused. The limits below are those of
+// a 1:1 nfet_01v8 mirror of two fingers a unit.
 
-/// Widest finger of one row and of two rows, nm.
+/// Widest finger of one row, and of each of two rows, nm.
 const ONE_ROW_WIDEST:  i64 = 25_365;
-const TWO_ROWS_WIDEST: i64 = 13_345;
+const TWO_ROWS_WIDEST: i64 = 26_520;
+
+/// Narrowest finger of two rows that draws the strap, nm.
+const FIRST_STRAP_WIDTH: i64 = 13_350;
+
+/// Horizontal taps of a cell: the ring's bottom and top sides and the straps.
+fn horizontal_taps(cell: &Cell) -> Vec<Rect> {
+    cell.shapes_on(Layer::Tap).filter(|t| t.width() > t.height()).copied().collect()
+}
+
+/// Straps across the ring: the horizontal taps between its bottom and top.
+fn straps(cell: &Cell) -> Vec<Rect> {
+    let taps = horizontal_taps(cell);
+    let bottom = taps.iter().map(|t| t.y0).min().unwrap();
+    let top = taps.iter().map(|t| t.y1).max().unwrap();
+    taps.into_iter().filter(|t| t.y0 > bottom && t.y1 < top).collect()
+}
+
+/// Distance from each drawn diffusion's farthest point to the nearer of the
+/// horizontal taps below and above it.
+fn reaches(cell: &Cell) -> Vec<i64> {
+    let taps = horizontal_taps(cell);
+    cell.shapes_on(Layer::Diff)
+        .map(|d| {
+            let below = taps.iter().filter(|t| t.y1 <= d.y0).map(|t| t.y1).max().unwrap();
+            let above = taps.iter().filter(|t| t.y0 >= d.y1).map(|t| t.y0).min().unwrap();
+            let middle = ((below + above) / 2).clamp(d.y0, d.y1);
+            [d.y0, middle, d.y1].iter().map(|y| (y - below).min(above - y)).max().unwrap()
+        })
+        .collect()
+}
 
 #[test]
 fn one_row_refused_only_past_its_width() {
@@ -366,16 +397,128 @@ fn one_row_refused_only_past_its_width() {
     let err = mirror(&params(DeviceKind::Nfet, ONE_ROW_WIDEST + 5, 1000, 2, vec![1, 1], None)).unwrap_err();
     assert_eq!(err.parameter, "w", "{err}");
     assert!(err.to_string().contains("14.5 um that latch-up allows"), "{err}");
+    // one row draws no strap at any accepted width
+    let cell = mirror(&params(DeviceKind::Pfet, ONE_ROW_WIDEST, 1000, 2, vec![1, 2], None)).unwrap();
+    assert!(straps(&cell).is_empty());
 }
 
 #[test]
-fn two_rows_of_wide_fingers_accepted() {
+fn two_rows_of_wide_fingers_draw_one_strap() {
     for kind in [DeviceKind::Nfet, DeviceKind::Pfet] {
-        assert!(mirror(&two_rows(kind, 13_000, 1000, 2, vec![1, 1], None)).is_ok(), "{}", kind.name());
+        for width in [14_000, 20_000] {
+            for ratios in [vec![1, 1], vec![1, 2]] {
+                let label = format!("{} {ratios:?} of {width} nm in two rows", kind.name());
+                let cell = mirror(&two_rows(kind, width, 1000, 2, ratios, None)).unwrap_or_else(|e| panic!("{label}: {e}"));
+                assert_eq!(common::figure(&cell, "tap_straps"), 1.0, "{label}");
+                let drawn = straps(&cell);
+                assert_eq!(drawn.len(), 1, "{label}");
+                let strap = drawn[0];
+
+                // between the rows, under the drain tracks
+                let mut diffs: Vec<Rect> = cell.shapes_on(Layer::Diff).copied().collect();
+                diffs.sort_by_key(|d| d.y0);
+                assert!(strap.y0 > diffs[0].y1 && strap.y1 < diffs[diffs.len() - 1].y0, "{label}");
+                let tracks: Vec<Rect> = cell.shapes_on(Layer::Met2).copied().collect();
+                let (low, high) = (tracks.iter().map(|t| t.y0).min().unwrap(), tracks.iter().map(|t| t.y1).max().unwrap());
+                assert!(strap.y0 >= low && strap.y1 <= high, "{label}: strap {strap:?} off the tracks {low} to {high}");
+
+                // the ring's clearance to the devices, gate bars and other li1
+                for layer in [Layer::Diff, Layer::Poly, Layer::Npc, Layer::Licon] {
+                    for shape in cell.shapes_on(layer).filter(|r| r.x0 >= strap.x0 && r.x1 <= strap.x1 && !r.touches(&strap)) {
+                        assert!(gap(shape, &strap) >= 500, "{label}: {layer:?} {shape:?} within 500 nm of the strap");
+                    }
+                }
+                for li in cell.shapes_on(Layer::Li).filter(|r| r.x0 >= strap.x0 && r.x1 <= strap.x1) {
+                    assert!(gap(li, &strap) >= 500, "{label}: li1 {li:?} within 500 nm of the strap");
+                }
+
+                // every row within the latch-up distance of a tap
+                assert!(reaches(&cell).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}: {:?}", reaches(&cell));
+            }
+        }
     }
+}
+
+#[test]
+fn two_rows_draw_a_strap_only_where_needed() {
+    for kind in [DeviceKind::Nfet, DeviceKind::Pfet] {
+        for (width, count) in [(4000, 0), (FIRST_STRAP_WIDTH - 5, 0), (FIRST_STRAP_WIDTH, 1), (TWO_ROWS_WIDEST, 1)] {
+            let label = format!("{} of {width} nm in two rows", kind.name());
+            let cell = mirror(&two_rows(kind, width, 1000, 2, vec![1, 1], None)).unwrap_or_else(|e| panic!("{label}: {e}"));
+            assert_eq!(common::figure(&cell, "tap_straps"), count as f64, "{label}");
+            assert_eq!(straps(&cell).len(), count, "{label}");
+            assert!(reaches(&cell).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}");
+        }
+    }
+    // the two-row cells of cells.toml and the bias mirror in two rows draw none
+    for cell in [common::from_cells_toml("mirror_p_bias_two_rows"), mirror(&bias_two_rows()).unwrap()] {
+        assert_eq!(common::figure(&cell, "tap_straps"), 0.0, "{}", cell.name);
+        assert!(straps(&cell).is_empty(), "{}", cell.name);
+    }
+}
+
+#[test]
+fn every_row_within_the_latchup_distance() {
+    for kind in [DeviceKind::Nfet, DeviceKind::Pfet] {
+        for ratios in [vec![1, 1], vec![1, 2], vec![1, 1, 1]] {
+            for width in (1000..=TWO_ROWS_WIDEST - 300).step_by(1000) {
+                let label = format!("{} {ratios:?} of {width} nm in two rows", kind.name());
+                let cell = mirror(&two_rows(kind, width, 1000, 2, ratios.clone(), None)).unwrap_or_else(|e| panic!("{label}: {e}"));
+                assert!(reaches(&cell).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}: {:?}", reaches(&cell));
+            }
+        }
+    }
+}
+
+#[test]
+fn two_rows_refused_only_past_each_rows_width() {
     assert!(mirror(&two_rows(DeviceKind::Nfet, TWO_ROWS_WIDEST, 1000, 2, vec![1, 1], None)).is_ok());
     let err = mirror(&two_rows(DeviceKind::Nfet, TWO_ROWS_WIDEST + 5, 1000, 2, vec![1, 1], None)).unwrap_err();
     assert_eq!(err.parameter, "w", "{err}");
+    assert!(err.to_string().contains("14.5 um that latch-up allows"), "{err}");
+    // each of two rows takes a wider finger than one row does
+    assert!(TWO_ROWS_WIDEST > ONE_ROW_WIDEST);
+}
+
+#[test]
+fn strap_keeps_the_centroid_figures() {
+    // the same keys as a narrow two-row mirror, every device on the centre
+    let narrow = mirror(&two_rows(DeviceKind::Pfet, 4000, 1000, 2, vec![1, 2], None)).unwrap();
+    let wide = common::from_cells_toml("mirror_p_two_rows_wide");
+    let keys = |cell: &Cell| cell.figures.iter().map(|(k, _)| k.clone()).collect::<Vec<String>>();
+    assert_eq!(keys(&wide), keys(&narrow));
+    for (key, value) in wide.figures.iter().filter(|(k, _)| k.starts_with("centroid_")) {
+        assert_eq!(*value, 0.0, "{key}");
+    }
+    assert_eq!(common::figure(&wide, "finger_pitch_nm"), common::figure(&narrow, "finger_pitch_nm"));
+
+    // the strap widens no gap, so the rows lie as far apart as without it
+    let pitch = |width: i64| common::figure(&mirror(&two_rows(DeviceKind::Pfet, width, 1000, 2, vec![1, 2], None)).unwrap(), "row_pitch_nm");
+    assert_eq!(common::figure(&wide, "row_pitch_nm"), pitch(4000) + 12_000.0);
+    assert_eq!(pitch(FIRST_STRAP_WIDTH) - pitch(FIRST_STRAP_WIDTH - 5), 5.0);
+}
+
+#[test]
+fn wide_cell_circuit_over_both_rows() {
+    let cell = common::from_cells_toml("mirror_p_two_rows_wide");
+    let device = |name: &str| cell.circuit.devices.iter().find(|d| d.name == name).unwrap_or_else(|| panic!("no {name}"));
+    for (name, width_um, fingers) in [("M1", 32, 2), ("M2", 64, 4)] {
+        let d = device(name);
+        assert_eq!((d.width, d.fingers, d.length), (width_um * 1000, fingers, 1000), "{name}");
+    }
+    assert_eq!(cell.circuit.devices.iter().filter(|d| d.name.starts_with("MDUMMY")).count(), 4);
+    assert_eq!(cell.circuit.ports, vec!["IN", "OUT", "VDD"]);
+}
+
+#[test]
+fn wide_mirror_sweep() {
+    let cases = sweep::mirror_wide_cases();
+    assert_eq!(cases.len(), 8);
+    for p in cases {
+        let cell = mirror(&p).unwrap_or_else(|e| panic!("{}: {e}", p.name));
+        assert_eq!(common::figure(&cell, "tap_straps"), 1.0, "{}", p.name);
+        assert!(reaches(&cell).iter().all(|r| *r < LATCHUP_DISTANCE), "{}", p.name);
+    }
 }
 
 #[test]

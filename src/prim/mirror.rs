@@ -3,10 +3,12 @@
 // -----------------------------------------------------------------------------
 
 use crate::cell::Cell;
-use crate::geom::Rect;
+use crate::geom::{snap_down, Rect};
 use crate::netlist::Circuit;
 use crate::prim::cascode::{cascode_mirror, CascodeParams};
-use crate::prim::guardring::{check_latchup, guard_ring, TapKind};
+use crate::prim::guardring::{
+    check_latchup_between, enclosing_taps, guard_ring, latchup_reach, strap_across, TapKind, LATCHUP_DISTANCE, TAP_WIDTH,
+};
 use crate::route::{self, TRACK_SPACE, TRACK_WIDTH};
 use crate::tech::{DeviceKind, Layer, RULES};
 use crate::tile::mos::{self, StripNets, StripParams, BAR_HEIGHT};
@@ -48,6 +50,37 @@ const TRACK_GAP: i64 = 400;
 
 /// Clearance from the drawn devices to the inner edge of the ring's tap.
 const RING_CLEARANCE: i64 = 500;
+
+// ---- Tap strap between rows -------------------------------------------------
+
+// Each row of a two-row mirror faces the other row on its inner edge, and
+// the ring's bottom and top sides are its only taps. Where a row would lie
+// LATCHUP_DISTANCE or more from them, a strap of taps crosses the ring
+// midway between the two rows' gate bars, under the met2 drain tracks. It
+// carries no met1, so the drain straps and their vias cross it, and the
+// space between the bars holds it with the ring's clearance on both sides,
+// so no gap of the plan widens.
+
+/// Npc of a gate bar past its poly, above and below.
+const BAR_NPC_OVERHANG: i64 = RULES.npc_licon_encl - RULES.poly_licon_encl_end;
+
+/// Space between the two rows' gate bars with the fewest tracks, two.
+const BARS_SPACE_LEAST: i64 = 2 * TRACK_GAP + 2 * TRACK_WIDTH + TRACK_SPACE;
+
+// The strap keeps the ring's clearance to the npc of both bars.
+const _: () = assert!(BARS_SPACE_LEAST - 2 * BAR_NPC_OVERHANG >= 2 * RING_CLEARANCE + TAP_WIDTH);
+
+/// The strap between two rows, as its tap, or none where every row lies
+/// within the latch-up distance of the ring's bottom and top sides. The
+/// bars' poly spans from `lower_bar_top` to `upper_bar_bottom`.
+fn strap_between_rows(strips: &[mos::Strip], inner: Rect, lower_bar_top: i64, upper_bar_bottom: i64) -> Vec<Rect> {
+    let needed = strips.len() == 2 && strips.iter().any(|s| latchup_reach(s.bottom, s.top, inner.y0, inner.y1) >= LATCHUP_DISTANCE);
+    if !needed {
+        return Vec::new();
+    }
+    let y0 = snap_down((lower_bar_top + upper_bar_bottom) / 2 - TAP_WIDTH / 2);
+    vec![Rect::new(inner.x0, y0, inner.x1, y0 + TAP_WIDTH)]
+}
 
 // ---- Ports ------------------------------------------------------------------
 
@@ -221,14 +254,19 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
         None => top,
     };
 
-    // the ring, clear of everything drawn
+    // the ring, clear of everything drawn, and a strap between rows where latch-up needs one
     let diff = strips[0].diff;
     let inner = Rect::new(diff.x0 - RING_CLEARANCE, lowest - RING_CLEARANCE, diff.x1 + RING_CLEARANCE, highest + RING_CLEARANCE);
+    let straps = strap_between_rows(&strips, inner, bar_y1, upper_bar_y0);
     for strip in &strips {
-        check_latchup(strip.bottom, strip.top, inner, "w")?;
+        let (below, above) = enclosing_taps(strip.bottom, strip.top, inner, &straps);
+        check_latchup_between(strip.bottom, strip.top, below, above, "w")?;
     }
     let tap_kind = if params.kind.is_pmos() { TapKind::Well } else { TapKind::Substrate };
     let ring = guard_ring(&mut cell, inner, tap_kind);
+    for strap in &straps {
+        strap_across(&mut cell, inner, strap.y0, tap_kind);
+    }
     let ring_bottom = ring.met1[0];
     let ring_top = ring.met1[1];
 
@@ -300,6 +338,7 @@ pub fn mirror(params: &MirrorParams) -> Result<Cell, Error> {
             cell.figures.push((format!("centroid_offset_nm.{}.y", pattern::letter(device)), *offset));
         }
         cell.figures.push(("row_pitch_nm".to_string(), (strips[1].bottom - strips[0].bottom) as f64));
+        cell.figures.push(("tap_straps".to_string(), straps.len() as f64));
     }
     cell.figures.push(("finger_pitch_nm".to_string(), (mos::TERMINAL_WIDTH + params.length) as f64));
     Ok(cell)

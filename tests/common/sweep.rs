@@ -59,6 +59,42 @@ pub fn mirror_cases() -> Vec<MirrorParams> {
     cases
 }
 
+/// Finger widths of the wide mirrors in two rows, nm.
+pub const MIRROR_WIDE_WIDTHS: [i64; 2] = [14_000, 20_000];
+
+/// Ratio lists of the wide mirrors in two rows.
+pub fn mirror_wide_ratios() -> Vec<Vec<u32>> {
+    vec![vec![1, 1], vec![1, 2]]
+}
+
+/// Mirrors of wide fingers in two rows, nfet_01v8 and pfet_01v8 at the
+/// lengths of SIZES, 2 fingers a unit and 1 dummy. Each row lies past the
+/// latch-up distance of the ring alone, so every case draws a tap strap
+/// between its rows.
+pub fn mirror_wide_cases() -> Vec<MirrorParams> {
+    let mut cases = Vec::new();
+    for (kind, _, length) in SIZES.into_iter().filter(|(kind, _, _)| *kind != DeviceKind::NfetLvt) {
+        for width in MIRROR_WIDE_WIDTHS {
+            for ratios in mirror_wide_ratios() {
+                let ratio_text: Vec<String> = ratios.iter().map(u32::to_string).collect();
+                cases.push(MirrorParams {
+                    name: format!("sweep_mirror_wide_{}_w{}_r{}", kind.name(), width / 1000, ratio_text.join("_")),
+                    kind,
+                    width,
+                    length,
+                    fingers_per_unit: 2,
+                    ratios,
+                    rows: 2,
+                    dummies: 1,
+                    pattern: None,
+                    cascode: None,
+                });
+            }
+        }
+    }
+    cases
+}
+
 // ---- Cascode mirror ---------------------------------------------------------
 
 /// Mirror row and cascode row of each cascode sweep: kind, finger width and
