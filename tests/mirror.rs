@@ -380,7 +380,11 @@ fn straps(cell: &Cell) -> Vec<Rect> {
 /// Distance from each drawn diffusion's farthest point to the nearer of the
 /// horizontal taps below and above it.
 fn reaches(cell: &Cell) -> Vec<i64> {
-    let taps = horizontal_taps(cell);
+    reaches_among(cell, &horizontal_taps(cell))
+}
+
+/// The same distances among the given taps.
+fn reaches_among(cell: &Cell, taps: &[Rect]) -> Vec<i64> {
     cell.shapes_on(Layer::Diff)
         .map(|d| {
             let below = taps.iter().filter(|t| t.y1 <= d.y0).map(|t| t.y1).max().unwrap();
@@ -508,6 +512,19 @@ fn wide_cell_circuit_over_both_rows() {
     }
     assert_eq!(cell.circuit.devices.iter().filter(|d| d.name.starts_with("MDUMMY")).count(), 4);
     assert_eq!(cell.circuit.ports, vec!["IN", "OUT", "VDD"]);
+}
+
+#[test]
+fn wide_cell_needs_its_strap() {
+    let cell = common::from_cells_toml("mirror_p_two_rows_wide");
+    let drawn = straps(&cell);
+    let ring: Vec<Rect> = horizontal_taps(&cell).into_iter().filter(|t| !drawn.contains(t)).collect();
+    let with_strap = reaches(&cell);
+    let ring_alone = reaches_among(&cell, &ring);
+    println!("mirror_p_two_rows_wide: rows reach {with_strap:?} nm with the strap and {ring_alone:?} nm from the ring alone");
+    assert_eq!(drawn.len(), 1);
+    assert!(with_strap.iter().all(|r| *r < LATCHUP_DISTANCE));
+    assert!(ring_alone.iter().all(|r| *r >= LATCHUP_DISTANCE));
 }
 
 #[test]
