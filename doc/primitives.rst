@@ -15,25 +15,28 @@ both ends of every strip and share diffusion only with a source. Ports are
 labelled on met1 or met2 in the top cell, and VSS is the one substrate net
 of every cell.
 
-The kit's latch-up rules LU.2 and LU.3 keep every diffusion less than
-15 um from a tap of its body. The ring, with any tap strap that a pair
-draws across it, is each device's only tap, so the mirror, the cascode
-mirror, the pair and the switch refuse a row whose farthest point lies
-14.5 um or more from its nearer tap, a bottom or top side of the ring or a
-strap, with an error that names w (cascode_w for a cascode row). The 0.5 um
-margin leaves room for Magic's own measure from the tap's edge. Magic
-had reported LU.2 on a trial cascode mirror of 16 um mirror fingers,
-whose mirror row reached 15.9 um from the ring, before the check
-existed. One row of a plain mirror is refused from a finger of about
-26 um, and a switch from about 24 um. A pair draws a tap strap between
-rows wherever a row would lie too far from the ring (section 6.4), so it
-refuses only a row that is too wide between two taps, from a finger of
-24.13 um in any number of rows (run P2).
+The kit's latch-up rules LU.2 and LU.3 keep every diffusion less than 15
+um from a tap of its body. The ring, with any tap strap that a pair or a
+mirror draws across it, is each device's only tap, so the mirror, the
+cascode mirror, the pair and the switch refuse a row whose farthest
+point lies 14.5 um or more from its nearer tap, a bottom or top side of
+the ring or a strap, with an error that names w (cascode_w for a cascode
+row). The 0.5 um margin leaves room for Magic's own measure from the
+tap's edge. Magic had reported LU.2 on a trial cascode mirror of 16 um
+mirror fingers, whose mirror row reached 15.9 um from the ring, before
+the check existed. One row of a 1:1 mirror of two fingers a unit is
+refused from a finger of 25.37 um (run P3), and a switch from about 24
+um. A pair and a two-row mirror draw a tap strap between rows wherever a
+row would lie too far from the ring (sections 5.1 and 6.4), and the
+cascode form draws one between every two row pairs (section 5.6). Each
+of them therefore refuses only a row that is too wide between two taps,
+a pair from a finger of 24.13 um in any number of rows (run P2) and a
+1:1 mirror of two fingers a unit from 26.525 um in two rows (run P3).
 
 The guard ring is drawn inside every MOS cell, and the tap strap inside
-the MIM arrays and across a pair whose rows need one. Neither is signed
-off as a cell of its own, because a cell of taps alone holds no device
-for LVS.
+the MIM arrays and across a pair or a two-row mirror whose rows need one.
+Neither is signed off as a cell of its own, because a cell of taps alone
+holds no device for LVS.
 
 2. Runs that made the figures
 =============================
@@ -48,7 +51,9 @@ copy or a working tree with ``signoff extract`` and ngspice at tt and
 figures as runs B2, S2 and H2 for every cell that commits 8219cca and
 87548ad left unchanged. Run SW5 was made on commit a084ef9, run S9 on
 commit 07f926a, and runs B8 and P2 on commit 32e769f. These commits
-change no generator and no cell between them.
+change no generator and no cell between them. Runs B10, S10 and SW6
+were made on commit 5e58969, and run P3 on commit 7d2ff92, which changes
+only a test.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +232,32 @@ change no generator and no cell between them.
        the 60 accepted pairs of section 6.3 and the 12 wide pairs of
        section 6.4. The run ended in SIGNOFF PARTIAL with both checks
        passed.
+   * - B10
+     - ``lisma build`` (``make cells``), then ``cmp`` of every file in
+       build/gds, build/spice and build/lef against the same build on
+       commit 95ea3e2
+     - No corner. Size, row pitch, strap count and centroid offsets of
+       mirror_p_two_rows_wide (section 5.1), and the 26 cells of commit
+       95ea3e2 byte-identical.
+   * - P3
+     - ``cargo test --release --test mirror -- --nocapture``
+     - No corner. Widths at which a two-row mirror draws its strap and
+       at which one and two rows are refused (sections 1 and 5.1), and
+       the 8 wide mirrors of the sweep.
+   * - S10
+     - ``signoff run signoff/primitives.toml --only
+       drc,lvs,lef,rebuilt``
+     - Four checks on twenty-five cells, with mirror_p_two_rows_wide
+       added. LVS gives each cell's area. The run ended in SIGNOFF
+       PARTIAL with all four checks passed.
+   * - SW6
+     - ``cargo run --release --locked --example sweep -- build/sweep
+       mirror``, then ``signoff run build/sweep/sweep.toml --only
+       drc,lvs``, pinned to two cores
+     - No corner. drc and lvs of the mirror family alone, the 720
+       mirrors of section 5.2 and the 8 wide mirrors in two rows of
+       section 5.1. The run ended in SIGNOFF PARTIAL with both checks
+       passed.
 
 3. Cells
 ========
@@ -244,8 +275,10 @@ amplifier at the sizes of its sizing attempt F13 (datasheet Lisma
 folded_amp), drawn in fingers that keep every row within the latch-up
 distance of section 1, and mirror_n_folded_bias and mirror_p_folded_bias
 hold its two bias mirrors. diffpair_p_four_rows is a pair in four rows
-that draws a tap strap between its middle rows (section 6.4). It is
-signed off as a primitive size, and no block uses it.
+that draws a tap strap between its middle rows (section 6.4), and
+mirror_p_two_rows_wide a mirror in two rows that draws one between its
+rows (section 5.1). Both are signed off as primitive sizes, and no block
+uses them.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +305,11 @@ signed off as a primitive size, and no block uses it.
      - mirror
      - pfet_01v8
      - W 4 um, L 1 um, 4 fingers a unit, ratio 1:2:12, 2 rows, automatic
+       pattern
+   * - mirror_p_two_rows_wide
+     - mirror
+     - pfet_01v8
+     - W 16 um, L 1 um, 2 fingers a unit, ratio 1:2, 2 rows, automatic
        pattern
    * - mirror_lvt_x4
      - mirror
@@ -368,7 +406,9 @@ sizes of sizing attempt F9, run S4 the same for its seventeen and run S3
 for its twelve. The row of diffpair_p_four_rows comes from run S9, which
 added that cell, passed the same checks on all twenty-two cells, caught
 both faults and ended in SIGNOFF PASS. Run S9 gave the figures of run S7
-for the other twenty-one cells.
+for the other twenty-one cells. mirror_p_two_rows_wide passed drc, lvs,
+lef and rebuilt in run S10, as did the other twenty-four cells of the
+configuration. That run left out pex, so the cell's row gives no wiring.
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +439,11 @@ for the other twenty-one cells.
      - 662.4
      - 147.1
      - IN OUT1 OUT2 VDD
+   * - mirror_p_two_rows_wide
+     - 10.04 x 38.54
+     - 386.9
+     - not run
+     - IN OUT VDD
    * - mirror_lvt_x4
      - 11.84 x 5.70
      - 67.5
@@ -576,6 +621,9 @@ bottom.
    * - Drain tracks
      - from 0.40 um above row 0's gate bar, one met2 track per drain
        net on a pitch of 0.60 um
+   * - Tap strap, where latch-up needs one
+     - 0.41 um of tap midway between the two gate bars, under the
+       drain tracks
    * - Row 1 gate bar
      - 0.40 um above the last track
    * - Row 1 diffusion
@@ -593,6 +641,74 @@ across the rows, which are zero by construction, as
 (run B4). The netlist gives each device its whole finger count over both
 rows, with the drain and source areas and perimeters of both rows added,
 and one dummy at each end of each row.
+
+Each row of a two-row mirror faces the other row on its inner edge, so
+the ring's bottom and top sides are its only taps, and a row of wide
+fingers lies too far from them. Wherever a row would lie 14.5 um or more
+from the ring's sides, the generator draws a strap of tap, licon and li1
+across the ring, midway between the two rows' gate bars and under the
+met2 drain tracks. The strap runs into the ring's left and right sides and
+so carries the rail, VSS for an NMOS mirror and VDD for a PMOS mirror. It
+carries no met1, so the drain straps of both rows and their vias cross
+it. The space between the gate bars is at least 1.70 um, with two drain
+nets, and holds the strap's 0.41 um with more than the ring's clearance
+of 0.5 um to each bar's npc, so no gap of the plan widens and the rows lie
+as far apart as without the strap. The generator reports the number of
+straps as ``tap_straps``.
+
+The table below gives the strap's limits for a 1:1 mirror of two fingers
+a unit at L = 1 um, which the tests hold for nfet_01v8 and pfet_01v8
+alike where the row names no kind, and the figures of
+mirror_p_two_rows_wide, with the run that made each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 34 20
+
+   * - Figure
+     - Value
+     - Run
+   * - two rows, finger width with no strap
+     - up to 13.345 um
+     - P3
+   * - two rows, finger width with one strap
+     - 13.35 to 26.52 um
+     - P3
+   * - two rows, first refused finger (nfet_01v8)
+     - 26.525 um, naming w
+     - P3
+   * - one row, first refused finger (nfet_01v8)
+     - 25.37 um, naming w
+     - P3
+   * - mirror_p_two_rows_wide, size
+     - 10.04 x 38.54 um
+     - B10, S10
+   * - mirror_p_two_rows_wide, area
+     - 386.9 um2
+     - S10
+   * - mirror_p_two_rows_wide, sign-off
+     - drc, lvs, lef and rebuilt passed
+     - S10
+   * - mirror_p_two_rows_wide, row pitch and straps
+     - 19.06 um and 1
+     - B10
+   * - mirror_p_two_rows_wide, farthest diffusion from a tap
+     - 9.24 um, 17.15 um from the ring alone
+     - P3
+   * - mirror_p_two_rows_wide, centroid offsets of A and B in x and y
+     - 0 nm
+     - B10
+   * - wide mirrors of the sweep, drc and lvs passed
+     - 8 of 8
+     - SW6
+
+Each of two rows takes a wider finger than one row, because the strap
+lies nearer its row than the ring's top side lies to one row, whose
+tracks stand between it and that side. mirror_p_two_rows_wide reports
+the figures of a 1:2 mirror of 4 um fingers in two rows by name, with
+``tap_straps`` at 1 against 0. Every cell of commit 95ea3e2 draws no
+strap and is byte-identical in GDS, SPICE and LEF after the change (run
+B10).
 
 The parameters below are refused with an error that names them.
 
@@ -616,6 +732,10 @@ The parameters below are refused with an error that names them.
        half of each device's fingers
      - pattern
      - both rows carry one pattern of the halved counts
+   * - a row whose farthest point lies 14.5 um or more from its nearer
+       tap, a side of the ring or the strap
+     - w
+     - the latch-up distance of section 1
 
 The cargo tests of ``tests/mirror.rs`` build the 1:2:12 mirror of
 mirror_p_bias in two rows, and mirror_p_bias_two_rows from cells.toml.
@@ -623,7 +743,15 @@ They check that both rows draw one slot order with their gates at the
 same x, that each case above is refused with its parameter, and that the
 circuit holds M1 at W = 16 um in 4 fingers, M2 at 32 um in 8 and M3 at
 192 um in 48. They also check that the two-row cell is between 50 % and
-55 % as long as the one-row mirror and takes less area.
+55 % as long as the one-row mirror and takes less area. For the strap
+they check that two rows of 14 and 20 um fingers, 1:1 and 1:2 in both
+kinds, draw one strap, between the rows and within the span of the met2
+tracks, with 0.5 um or more to every diffusion, poly, npc, licon and li1
+of the rows. They also check that the two-row cells of cells.toml draw
+none, that every row of a two-row mirror of 1:1, 1:2 or 1:1:1, with
+fingers from 1 um to 26 um in steps of 1 um, lies within 14.5 um of a
+tap, that a single row too wide is refused naming w, and that the wide
+cell reports the centroid figures of a narrow one.
 
 5.2 Automatic pattern
 ---------------------
@@ -1879,9 +2007,9 @@ gave 206.0 fF against 207.6 fF from the formula.
 ===========================
 
 ``make sweep`` is a study outside CI. It builds every case of the three
-cargo sweeps that the generators accept, the 720 mirrors of section 5.2,
-the 60 accepted pairs of section 6.3 with the 12 wide pairs of section
-6.4 and the 432 cascode mirrors of
+cargo sweeps that the generators accept, the 720 mirrors of section 5.2
+with the 8 wide mirrors of section 5.1, the 60 accepted pairs of section
+6.3 with the 12 wide pairs of section 6.4 and the 432 cascode mirrors of
 section 5.6, with examples/sweep.rs, which reads the same case lists as
 the tests. It then runs ``signoff run --only drc,lvs`` on all of them in
 one configuration, written into build/sweep. The cascode sweep draws
@@ -1932,6 +2060,13 @@ with the cascode rows not yet split, and run SW1 the 780 mirrors and
 pairs, on the commits that they name. Run SW3 preceded the wide pairs,
 which run SW5 passed with the rest of the pair family alone (section 6.4).
 
+The mirror family now also draws 8 wide mirrors in two rows, nfet_01v8
+at L = 0.5 um and pfet_01v8 at L = 1 um, of 14 and 20 um fingers, 1:1 and
+1:2 with 2 fingers a unit and 1 dummy, each with one strap between its
+rows (section 5.1). Run SW6 built the mirror family alone, 728 cases,
+and passed all 728 in drc and in lvs, in 314 s of drc and 309 s of lvs on
+two cores.
+
 11. Open items
 ==============
 
@@ -1971,9 +2106,10 @@ folded amplifier's datasheet reads these nets in the block with the
 wiring reader.
 
 The latch-up check measures each row against the ring's bottom and top
-sides only. The ring's left and right sides can only bring a tap nearer,
-so the check passes no row that lies too far, but it refuses a short,
-tall row that those sides would bring within the distance.
+sides and the straps only. The ring's left and right sides can only
+bring a tap nearer, so the check passes no row that lies too far, but it
+refuses a short, tall row that those sides would bring within the
+distance.
 
 The pair refuses 2 and 6 fingers a side in 4 rows, although rows of
 unequal shares would draw them common-centroid (section 6.3).
@@ -1994,6 +2130,11 @@ in run S3 and -9.95 % with 200 in run M4, while the two-row drawing gave
 -7.35 % with 40 samples in run M2 and +10.13 % with 200 in run M3
 (section 5.5). A 40-sample figure can thus lie on either side of the
 spread that 200 samples find.
+
+No bench measures mirror_p_two_rows_wide, and run S10 left out pex, so
+its wiring and output currents are not measured. The strap under its
+drain tracks adds capacitance from OUT and IN to the rail that no run
+has extracted yet.
 
 No bench measures mirror_p_bias_two_rows, so run S3 passes its drc,
 lvs, pex, lef and rebuilt items but measures none of its output
