@@ -1,13 +1,13 @@
 * mirror_n_cascode   Output currents and resistances of the NMOS cascode mirror
 * -----------------------------------------------------------------------------
-* A 3 uA source feeds the reference into IN from the supply through the sense
-* source Vreference, and a second 3 uA source feeds the bias stack into CG,
+* A 4 uA source feeds the reference into IN from the supply through the sense
+* source Vreference, and a 5 uA source feeds the bias stack into CG,
 * the currents of M16 and M15 in the folded amplifier (Lisma folded_amp
 * datasheet, section 1).
 * Each output is held by its holding source Vhold through a 0 V sense source
 * Vout, which reads the current that flows into the output.
 *
-* The deck assumes the cell ratio 7:24:24 of mirror_n_cascode, set as
+* The deck assumes the cell ratio 8:20:20 of mirror_n_cascode, set as
 * out1_ratio and out2_ratio at the top of the control block. It prints, for
 * each output:
 *
@@ -26,9 +26,9 @@
 Xmirror     in         out1       out2     middle1  middle2  cg  0  mirror_n_cascode
 
 Vsupply     vdd        0          {vdd}
-Ireference  vdd        reference  dc 3u
+Ireference  vdd        reference  dc 4u
 Vreference  reference  in         0
-Istack      vdd        cg         dc 3u
+Istack      vdd        cg         dc 5u
 
 * ---- Outputs held by their sources ------------------------------------------
 
@@ -39,14 +39,19 @@ Vout2       hold2      out2       0
 
 .option itl1=100 gminsteps=10 srcsteps=10
 
+* The extracted cell's operating point fails gmin and source stepping at tt
+* and ff_cold, and the transient fallback lands a few percent off, so IN and
+* CG start near their typical levels.
+.nodeset v(in)=0.55 v(cg)=0.6
+
 .control
 
 * ---- Ratios and output levels -----------------------------------------------
 
-* Change these with the cell's sizes: outputs of mirror_n_cascode at 7:24:24,
-* each 24/7 of the reference, written to eight digits.
-let out1_ratio = 3.4285714
-let out2_ratio = 3.4285714
+* Change these with the cell's sizes: outputs of mirror_n_cascode at 8:20:20,
+* each 20/8 of the reference.
+let out1_ratio = 2.5
+let out2_ratio = 2.5
 set low_v      = 0.30
 set high_v     = 0.45
 set middle_v   = 0.375
