@@ -189,6 +189,12 @@ only a test.
      - tt, ss_hot and ff_cold on commit b48ec70, on the cells of run S7
        extracted. Output-current errors and output resistances of both
        cascode mirrors (section 5.7).
+   * - H6
+     - ``make hand``
+     - tt, ss_hot and ff_cold on commit b73f7aa, on the cells extracted
+       by ``signoff sim``. Output-current errors and output resistances of
+       both cascode mirrors with the sinks of sizing attempt F14 in two row
+       pairs (section 5.7).
    * - B6
      - ``lisma build`` (``make cells``), then ``cmp`` of every file in
        build/gds, build/spice and build/lef against the same build on
@@ -250,6 +256,11 @@ only a test.
      - Four checks on twenty-five cells, with mirror_p_two_rows_wide
        added. LVS gives each cell's area. The run ended in SIGNOFF
        PARTIAL with all four checks passed.
+   * - S11
+     - ``signoff run signoff/primitives.toml``, within ``make test
+       signoff hand``
+     - Every check on commit 9f23084, twenty-six cells, both faults
+       caught. The run ended in SIGNOFF PASS.
    * - SW6
      - ``cargo run --release --locked --example sweep -- build/sweep
        mirror``, then ``signoff run build/sweep/sweep.toml --only
@@ -408,7 +419,9 @@ added that cell, passed the same checks on all twenty-two cells, caught
 both faults and ended in SIGNOFF PASS. Run S9 gave the figures of run S7
 for the other twenty-one cells. mirror_p_two_rows_wide passed drc, lvs,
 lef and rebuilt in run S10, as did the other twenty-four cells of the
-configuration. That run left out pex, so the cell's row gives no wiring.
+configuration. Run S11 passed every check on all twenty-six cells and
+caught both faults, and the wiring of mirror_p_two_rows_wide comes from
+it.
 
 .. list-table::
    :header-rows: 1
@@ -442,7 +455,7 @@ configuration. That run left out pex, so the cell's row gives no wiring.
    * - mirror_p_two_rows_wide
      - 10.04 x 38.54
      - 386.9
-     - not run
+     - 73.7
      - IN OUT VDD
    * - mirror_lvt_x4
      - 11.84 x 5.70
@@ -687,8 +700,8 @@ mirror_p_two_rows_wide, with the run that made each.
      - 386.9 um2
      - S10
    * - mirror_p_two_rows_wide, sign-off
-     - drc, lvs, lef and rebuilt passed
-     - S10
+     - drc, lvs, lef and rebuilt passed, then every check
+     - S10, S11
    * - mirror_p_two_rows_wide, row pitch and straps
      - 19.06 um and 1
      - B10
@@ -1401,8 +1414,12 @@ miss:cascode_pattern_sweep:odd_equal_units.
 
 Each cascode mirror has a bench of its own, benches/mirror_n_cascode.sp
 and benches/mirror_p_cascode.sp, which feeds the cell with the currents
-that it has in the folded amplifier. The NMOS bench feeds 3 uA into IN and
-3 uA into CG from the supply. The PMOS bench draws 3 uA out of IN and
+that it has in the folded amplifier. The NMOS bench feeds 4 uA into IN and
+5 uA into CG from the supply, the feeds of sizing attempt F14, and starts
+the operating point from 0.55 V on IN and 0.6 V on CG, because the
+extracted cell in two row pairs failed gmin and source stepping at tt and
+ff_cold and the transient fallback left its outputs 2 to 7 % off. The
+PMOS bench draws 3 uA out of IN and
 5 uA out of CG to ground. Each output is held by a voltage source through
 a 0 V sense source. Each bench prints the output's current error against
 its ratio times the reference with the output held at V(IN), and its
@@ -1416,7 +1433,8 @@ checks/output_resistance.py then requires the two resistances of every
 output to agree within 10 %, which is the second simulation of the
 output resistance that Lisma architecture, section 9.3, asks for.
 
-The table below gives the figures of run H5. The errors are those of one
+The table below gives the figures of run H6, with mirror_n_cascode at
+8:20:20 in two row pairs. The errors are those of one
 cell without mismatch, so they show only the systematic part, which the
 wide-swing reference removes: each output sees its reference's own drain
 voltage.
@@ -1436,23 +1454,23 @@ voltage.
      - tt
      - OUT1, OUT2
      - 0.000
-     - 13.22
-     - 13.47
-     - 1.90
+     - 14.36
+     - 14.66
+     - 2.10
    * - mirror_n_cascode
      - ss_hot
      - OUT1, OUT2
-     - -0.006
-     - 9.53
-     - 9.60
-     - 0.69
+     - 0.005
+     - 10.38
+     - 10.66
+     - 2.76
    * - mirror_n_cascode
      - ff_cold
      - OUT1, OUT2
      - 0.000
-     - 15.11
-     - 15.31
-     - 1.33
+     - 16.21
+     - 16.41
+     - 1.20
    * - mirror_p_cascode
      - tt
      - OUT
@@ -1478,8 +1496,10 @@ voltage.
 Both outputs of mirror_n_cascode give the same figures at each corner.
 The NMOS output resistance is the lower one by more than two orders, so
 it sets the folded amplifier's output resistance. The slope and the AC
-run agree within 1.9 %, with the AC figure above the slope at every
-corner. Run H4 had given 17.02, 12.75 and 18.66 Mohm by the slope on the
+run agree within 2.8 %, with the AC figure above the slope at every
+corner. Run H5 had given 13.22, 9.53 and 15.11 Mohm by the slope on the
+7:24:24 cell of sizing attempt F13 in one row pair, fed 3 uA into IN and
+into CG. Run H4 had given 17.02, 12.75 and 18.66 Mohm by the slope on the
 1:3:3 cell of sizing attempt F9, whose sinks carried 9 uA against the
 10.3 uA of attempt F13.
 
@@ -2130,10 +2150,10 @@ in run S3 and -9.95 % with 200 in run M4, while the two-row drawing gave
 (section 5.5). A 40-sample figure can thus lie on either side of the
 spread that 200 samples find.
 
-No bench measures mirror_p_two_rows_wide, and run S10 left out pex, so
-its wiring and output currents are not measured. The strap under its
-drain tracks adds capacitance from OUT and IN to the rail that no run
-has extracted yet.
+No bench measures mirror_p_two_rows_wide, so its output currents are
+not measured. Run S11 extracts 73.7 fF of wiring on it, with the strap
+under its drain tracks, and no run compares that with the same cell
+without a strap.
 
 No bench measures mirror_p_bias_two_rows, so run S3 passes its drc,
 lvs, pex, lef and rebuilt items but measures none of its output
