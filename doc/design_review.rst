@@ -560,16 +560,21 @@ layout in run L2 of the same datasheet.
        would lie past the latch-up distance, and refuses only a row that
        is too wide even between two taps (Lisma architecture, section 5).
        The pair places its straps mirrored about its middle so that the
-       common centroid holds, and the cascode form draws one between
-       every two row pairs.
+       common centroid holds, the mirror draws one under the drain tracks
+       between its two rows, and the cascode form draws one between every
+       two row pairs.
      - The cargo tests ``four_rows_of_wide_fingers_draw_one_strap``,
        ``every_row_within_latchup_distance_of_a_tap``,
        ``straps_are_mirrored_and_none_can_go`` and ``wide_pair_sweep`` in
-       ``tests/diffpair.rs``, and the latch-up tests of
-       ``tests/mirror.rs`` and ``tests/switch.rs``. Run S9 of the datasheet
-       Lisma primitive cells signs off diffpair_p_four_rows, a pair in four
-       rows of 8 um fingers with one strap, and run SW5 passes the 72
-       accepted pairs, the 12 wide ones among them, in drc and lvs.
+       ``tests/diffpair.rs``, ``two_rows_of_wide_fingers_draw_one_strap``,
+       ``every_row_within_the_latchup_distance`` and ``wide_mirror_sweep``
+       in ``tests/mirror.rs``, and the latch-up tests of
+       ``tests/switch.rs``. Run S11 of the datasheet Lisma primitive cells
+       signs off diffpair_p_four_rows, a pair in four rows of 8 um fingers
+       with one strap, and mirror_p_two_rows_wide, two rows of 16 um
+       fingers with one strap. Run SW5 passes the 72 accepted pairs, the
+       12 wide ones among them, and run SW6 the 728 mirrors, 8 wide ones
+       in two rows among them, in drc and lvs.
 
 3. Proof rows of the brief
 ==========================
