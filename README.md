@@ -53,7 +53,7 @@ The NMOS band with the IBIAS mirror, the load and the driver sits on the VSS rai
 
 ### 2.2 folded_amp
 
-The lower band on the VSS rail holds the IBIAS mirror at the left end and the cascode sinks across the rest, drawn in two row pairs with a tap strap between them. The upper band holds the input pair in one row in its own well near the input ports at the left, and the PMOS bias mirror and the PMOS cascode load under the VDD rail along the top edge. The two bands are now of about equal width, 180.12 um below and 156.96 um above, in a cell of 180.12 by 69.15 um.
+The lower band on the VSS rail holds the IBIAS mirror at the left end and the cascode sinks across the rest, drawn in two row pairs with a tap strap between them. The upper band holds the input pair in one row in its own well near the input ports at the left, and the PMOS bias mirror and the PMOS cascode load under the VDD rail along the top edge. The two bands are of about equal width, 180.12 um below and 156.96 um above, in a cell of 180.12 by 69.15 um.
 
 ![Layout of folded_amp](doc/folded_amp_layout.png)
 
