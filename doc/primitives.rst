@@ -15,21 +15,28 @@ both ends of every strip and share diffusion only with a source. Ports are
 labelled on met1 or met2 in the top cell, and VSS is the one substrate net
 of every cell.
 
-The kit's latch-up rules LU.2 and LU.3 keep every diffusion less than
-15 um from a tap of its body. The ring is each device's only tap, so the
-mirror, the cascode mirror, the pair and the switch refuse a row whose
-farthest point lies 14.5 um or more from the ring's bottom and top sides,
-with an error that names w (cascode_w for a cascode row). The 0.5 um
-margin leaves room for Magic's own measure from the tap's edge. Magic
-had reported LU.2 on a trial cascode mirror of 16 um mirror fingers,
-whose mirror row reached 15.9 um from the ring, before the check
-existed. One row of a plain mirror is refused from a finger of about
-26 um, a pair in four rows from about 4 um, a pair in two rows from about
-12 um, and a switch from about 24 um.
+The kit's latch-up rules LU.2 and LU.3 keep every diffusion less than 15
+um from a tap of its body. The ring, with any tap strap that a pair or a
+mirror draws across it, is each device's only tap, so the mirror, the
+cascode mirror, the pair and the switch refuse a row whose farthest
+point lies 14.5 um or more from its nearer tap, a bottom or top side of
+the ring or a strap, with an error that names w (cascode_w for a cascode
+row). The 0.5 um margin leaves room for Magic's own measure from the
+tap's edge. Magic had reported LU.2 on a trial cascode mirror of 16 um
+mirror fingers, whose mirror row reached 15.9 um from the ring, before
+the check existed. One row of a 1:1 mirror of two fingers a unit is
+refused from a finger of 25.37 um (run P3), and a switch from about 24
+um. A pair and a two-row mirror draw a tap strap between rows wherever a
+row would lie too far from the ring (sections 5.1 and 6.4), and the
+cascode form draws one between every two row pairs (section 5.6). Each
+of them therefore refuses only a row that is too wide between two taps,
+a pair from a finger of 24.13 um in any number of rows (run P2) and a
+1:1 mirror of two fingers a unit from 26.525 um in two rows (run P3).
 
 The guard ring is drawn inside every MOS cell, and the tap strap inside
-the MIM arrays. Neither is signed off as a cell of its own, because a
-cell of taps alone holds no device for LVS.
+the MIM arrays and across a pair or a two-row mirror whose rows need one.
+Neither is signed off as a cell of its own, because a cell of taps alone
+holds no device for LVS.
 
 2. Runs that made the figures
 =============================
@@ -37,12 +44,16 @@ cell of taps alone holds no device for LVS.
 Every figure in sections 4 to 10 comes from one of the runs below. Runs
 B2, S2 and H2 were made on commit 5e60d30, runs B4, S3 and H3 on commit
 87548ad, runs B5, W2, P1 and SW1 on commit ab600bc, run S4 on commit
-4830ddb, and runs W1, M1, G1, B3, M2 to M4, SW2, SW3, S5 to S7, H4 and H5 on the
+4830ddb, runs B6, B7, S8 and SW4 on commit 6842550, and runs W1, M1, G1, B3, M2 to M4, SW2, SW3, S5 to S7, H4 and H5 on the
 commits that they name. Commit 4830ddb changes no generator and no cell of commit ab600bc. The design attempts of sections 7.2 and 8.2 were made in a scratch
 copy or a working tree with ``signoff extract`` and ngspice at tt and
 27 C, on the commits that they name. Runs B4, S3 and H3 give the same
 figures as runs B2, S2 and H2 for every cell that commits 8219cca and
-87548ad left unchanged.
+87548ad left unchanged. Run SW5 was made on commit a084ef9, run S9 on
+commit 07f926a, and runs B8 and P2 on commit 32e769f. These commits
+change no generator and no cell between them. Runs B10, S10 and SW6
+were made on commit 5e58969, and run P3 on commit 7d2ff92, which changes
+only a test.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +189,86 @@ figures as runs B2, S2 and H2 for every cell that commits 8219cca and
      - tt, ss_hot and ff_cold on commit b48ec70, on the cells of run S7
        extracted. Output-current errors and output resistances of both
        cascode mirrors (section 5.7).
+   * - H6
+     - ``make hand``
+     - tt, ss_hot and ff_cold on commit b73f7aa, on the cells extracted
+       by ``signoff sim``. Output-current errors and output resistances of
+       both cascode mirrors with the sinks of sizing attempt F14 in two row
+       pairs (section 5.7).
+   * - B6
+     - ``lisma build`` (``make cells``), then ``cmp`` of every file in
+       build/gds, build/spice and build/lef against the same build on
+       commit 34a1905
+     - No corner, on commit 6842550. Size, pitches, straps and centroid
+       offsets of mirror_n_cascode_two_pairs (section 5.6), and the
+       one-pair cells byte-identical.
+   * - B7
+     - ``lisma build --cells FILE --out DIR``, where FILE holds
+       mirror_n_cascode_two_pairs with rows = 4
+     - No corner, on commit 6842550. Size, straps and centroid offsets of
+       the four-pair drawing (section 5.6).
+   * - S8
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit 6842550, twenty-two cells, with
+       mirror_n_cascode_two_pairs added. The run ended in SIGNOFF PASS.
+   * - SW4
+     - ``make sweep SWEEP_FAMILIES=cascode``, pinned to two cores
+     - No corner, on commit 6842550. drc and lvs of the 432 cascode cases,
+       216 in one pair and 216 in two and four pairs. The run ended in
+       SIGNOFF PARTIAL with both checks passed.
+   * - S9
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit 07f926a, twenty-two cells with
+       diffpair_p_four_rows. Extraction at typical gives area and wiring
+       capacitance, and the benches run as in run S3. The run ended in
+       SIGNOFF PASS.
+   * - B8
+     - ``lisma build`` (``make cells``)
+     - No corner, on commit 32e769f. Tap straps, row pitch and centroid
+       errors of diffpair_p_four_rows (section 6.4).
+   * - P2
+     - ``cargo test --release --test diffpair -- --nocapture``
+     - No corner, on commit 32e769f. Strap counts and refused widths of
+       section 6.4 and the 12 wide pairs of its sweep.
+   * - SW5
+     - ``cargo run --release --locked --example sweep -- build/sweep
+       pair``, then ``signoff run build/sweep/sweep.toml --only drc,lvs``,
+       pinned to one core
+     - No corner, on commit a084ef9. drc and lvs of the pair family alone,
+       the 60 accepted pairs of section 6.3 and the 12 wide pairs of
+       section 6.4. The run ended in SIGNOFF PARTIAL with both checks
+       passed.
+   * - B10
+     - ``lisma build`` (``make cells``), then ``cmp`` of every file in
+       build/gds, build/spice and build/lef against the same build on
+       commit 95ea3e2
+     - No corner. Size, row pitch, strap count and centroid offsets of
+       mirror_p_two_rows_wide (section 5.1), and the 26 cells of commit
+       95ea3e2 byte-identical.
+   * - P3
+     - ``cargo test --release --test mirror -- --nocapture``
+     - No corner. Widths at which a two-row mirror draws its strap and
+       at which one and two rows are refused (sections 1 and 5.1), and
+       the 8 wide mirrors of the sweep.
+   * - S10
+     - ``signoff run signoff/primitives.toml --only
+       drc,lvs,lef,rebuilt``
+     - Four checks on twenty-five cells, with mirror_p_two_rows_wide
+       added. LVS gives each cell's area. The run ended in SIGNOFF
+       PARTIAL with all four checks passed.
+   * - S11
+     - ``signoff run signoff/primitives.toml``, within ``make test
+       signoff hand``
+     - Every check on commit 9f23084, twenty-six cells, both faults
+       caught. The run ended in SIGNOFF PASS.
+   * - SW6
+     - ``cargo run --release --locked --example sweep -- build/sweep
+       mirror``, then ``signoff run build/sweep/sweep.toml --only
+       drc,lvs``, pinned to two cores
+     - No corner. drc and lvs of the mirror family alone, the 720
+       mirrors of section 5.2 and the 8 wide mirrors in two rows of
+       section 5.1. The run ended in SIGNOFF PARTIAL with both checks
+       passed.
 
 3. Cells
 ========
@@ -194,7 +285,11 @@ mirror_p_cascode hold the sinks and the load of the folded-cascode
 amplifier at the sizes of its sizing attempt F13 (datasheet Lisma
 folded_amp), drawn in fingers that keep every row within the latch-up
 distance of section 1, and mirror_n_folded_bias and mirror_p_folded_bias
-hold its two bias mirrors.
+hold its two bias mirrors. diffpair_p_four_rows is a pair in four rows
+that draws a tap strap between its middle rows (section 6.4), and
+mirror_p_two_rows_wide a mirror in two rows that draws one between its
+rows (section 5.1). Both are signed off as primitive sizes, and no block
+uses them.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +316,11 @@ hold its two bias mirrors.
      - mirror
      - pfet_01v8
      - W 4 um, L 1 um, 4 fingers a unit, ratio 1:2:12, 2 rows, automatic
+       pattern
+   * - mirror_p_two_rows_wide
+     - mirror
+     - pfet_01v8
+     - W 16 um, L 1 um, 2 fingers a unit, ratio 1:2, 2 rows, automatic
        pattern
    * - mirror_lvt_x4
      - mirror
@@ -282,6 +382,10 @@ hold its two bias mirrors.
      - diffpair
      - pfet_01v8
      - W 5.95 um, L 1 um, 2 fingers a side in 1 row
+   * - diffpair_p_four_rows
+     - diffpair
+     - pfet_01v8
+     - W 8 um, L 1 um, 8 fingers a side in 4 rows
    * - switch_boost
      - switch
      - nfet_01v8_lvt
@@ -310,7 +414,14 @@ cell's size from its LEF, its area, and the wiring capacitance that
 extraction found, all from run S7. Run S6 gave the same figures for its
 cells but mirror_n_cascode and mirror_p_folded_bias, which it held at the
 sizes of sizing attempt F9, run S4 the same for its seventeen and run S3
-for its twelve.
+for its twelve. The row of diffpair_p_four_rows comes from run S9, which
+added that cell, passed the same checks on all twenty-two cells, caught
+both faults and ended in SIGNOFF PASS. Run S9 gave the figures of run S7
+for the other twenty-one cells. mirror_p_two_rows_wide passed drc, lvs,
+lef and rebuilt in run S10, as did the other twenty-four cells of the
+configuration. Run S11 passed every check on all twenty-six cells and
+caught both faults, and the wiring of mirror_p_two_rows_wide comes from
+it.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +452,11 @@ for its twelve.
      - 662.4
      - 147.1
      - IN OUT1 OUT2 VDD
+   * - mirror_p_two_rows_wide
+     - 10.04 x 38.54
+     - 386.9
+     - 73.7
+     - IN OUT VDD
    * - mirror_lvt_x4
      - 11.84 x 5.70
      - 67.5
@@ -405,6 +521,11 @@ for its twelve.
      - 14.02 x 12.00
      - 168.2
      - 34.0
+     - D1 D2 G1 G2 S
+   * - diffpair_p_four_rows
+     - 12.90 x 51.57
+     - 665.3
+     - 140.0
      - D1 D2 G1 G2 S
    * - switch_boost
      - 14.68 x 12.95
@@ -513,6 +634,9 @@ bottom.
    * - Drain tracks
      - from 0.40 um above row 0's gate bar, one met2 track per drain
        net on a pitch of 0.60 um
+   * - Tap strap, where latch-up needs one
+     - 0.41 um of tap midway between the two gate bars, under the
+       drain tracks
    * - Row 1 gate bar
      - 0.40 um above the last track
    * - Row 1 diffusion
@@ -530,6 +654,74 @@ across the rows, which are zero by construction, as
 (run B4). The netlist gives each device its whole finger count over both
 rows, with the drain and source areas and perimeters of both rows added,
 and one dummy at each end of each row.
+
+Each row of a two-row mirror faces the other row on its inner edge, so
+the ring's bottom and top sides are its only taps, and a row of wide
+fingers lies too far from them. Wherever a row would lie 14.5 um or more
+from the ring's sides, the generator draws a strap of tap, licon and li1
+across the ring, midway between the two rows' gate bars and under the
+met2 drain tracks. The strap runs into the ring's left and right sides and
+so carries the rail, VSS for an NMOS mirror and VDD for a PMOS mirror. It
+carries no met1, so the drain straps of both rows and their vias cross
+it. The space between the gate bars is at least 1.70 um, with two drain
+nets, and holds the strap's 0.41 um with more than the ring's clearance
+of 0.5 um to each bar's npc, so no gap of the plan widens and the rows lie
+as far apart as without the strap. The generator reports the number of
+straps as ``tap_straps``.
+
+The table below gives the strap's limits for a 1:1 mirror of two fingers
+a unit at L = 1 um, which the tests hold for nfet_01v8 and pfet_01v8
+alike where the row names no kind, and the figures of
+mirror_p_two_rows_wide, with the run that made each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 34 20
+
+   * - Figure
+     - Value
+     - Run
+   * - two rows, finger width with no strap
+     - up to 13.345 um
+     - P3
+   * - two rows, finger width with one strap
+     - 13.35 to 26.52 um
+     - P3
+   * - two rows, first refused finger (nfet_01v8)
+     - 26.525 um, naming w
+     - P3
+   * - one row, first refused finger (nfet_01v8)
+     - 25.37 um, naming w
+     - P3
+   * - mirror_p_two_rows_wide, size
+     - 10.04 x 38.54 um
+     - B10, S10
+   * - mirror_p_two_rows_wide, area
+     - 386.9 um2
+     - S10
+   * - mirror_p_two_rows_wide, sign-off
+     - drc, lvs, lef and rebuilt passed, then every check
+     - S10, S11
+   * - mirror_p_two_rows_wide, row pitch and straps
+     - 19.06 um and 1
+     - B10
+   * - mirror_p_two_rows_wide, farthest diffusion from a tap
+     - 9.24 um, 17.15 um from the ring alone
+     - P3
+   * - mirror_p_two_rows_wide, centroid offsets of A and B in x and y
+     - 0 nm
+     - B10
+   * - wide mirrors of the sweep, drc and lvs passed
+     - 8 of 8
+     - SW6
+
+Each of two rows takes a wider finger than one row, because the strap
+lies nearer its row than the ring's top side lies to one row, whose
+tracks stand between it and that side. mirror_p_two_rows_wide reports
+the figures of a 1:2 mirror of 4 um fingers in two rows by name, with
+``tap_straps`` at 1 against 0. Every cell of commit 95ea3e2 draws no
+strap and is byte-identical in GDS, SPICE and LEF after the change (run
+B10).
 
 The parameters below are refused with an error that names them.
 
@@ -553,6 +745,10 @@ The parameters below are refused with an error that names them.
        half of each device's fingers
      - pattern
      - both rows carry one pattern of the halved counts
+   * - a row whose farthest point lies 14.5 um or more from its nearer
+       tap, a side of the ring or the strap
+     - w
+     - the latch-up distance of section 1
 
 The cargo tests of ``tests/mirror.rs`` build the 1:2:12 mirror of
 mirror_p_bias in two rows, and mirror_p_bias_two_rows from cells.toml.
@@ -560,7 +756,15 @@ They check that both rows draw one slot order with their gates at the
 same x, that each case above is refused with its parameter, and that the
 circuit holds M1 at W = 16 um in 4 fingers, M2 at 32 um in 8 and M3 at
 192 um in 48. They also check that the two-row cell is between 50 % and
-55 % as long as the one-row mirror and takes less area.
+55 % as long as the one-row mirror and takes less area. For the strap
+they check that two rows of 14 and 20 um fingers, 1:1 and 1:2 in both
+kinds, draw one strap, between the rows and within the span of the met2
+tracks, with 0.5 um or more to every diffusion, poly, npc, licon and li1
+of the rows. They also check that the two-row cells of cells.toml draw
+none, that every row of a two-row mirror of 1:1, 1:2 or 1:1:1, with
+fingers from 1 um to 26 um in steps of 1 um, lies within 14.5 um of a
+tap, that a single row too wide is refused naming w, and that the wide
+cell reports the centroid figures of a narrow one.
 
 5.2 Automatic pattern
 ---------------------
@@ -1078,6 +1282,80 @@ row as ``cascode_centroid_offset_nm.A`` and on, both without the stack,
 together with the shared pitch as ``finger_pitch_nm`` and the distance of
 the rows as ``row_pitch_nm``.
 
+A cascode mirror with rows of 2 or more is drawn in that many row pairs
+(design review, row R21). Each pair is the drawing above with an equal
+share of every mirror device's fingers, so the pairs repeat one row
+pattern and every device's centroid in y lies on the centre of the pairs.
+The stack stays whole in the bottom pair, at its right end, because its
+counts need not divide by the number of pairs. The pairs are stacked in
+one orientation, and between two pairs a tap strap crosses the ring's
+inside with a met1 rail on it. The rail takes the mirror sources of the
+pair above and the cascode dummies of the pair below, and mcons join it
+to the strap's li1, which runs into the ring's sides. Each row therefore
+lies between two taps one pair apart, and the latch-up check of section 1
+refuses only a single row that is itself too wide, naming w or
+cascode_w. Met1 columns beside the rows join each net's tracks over the
+pairs, IN and CG on their risers, the middle nodes left of the IN riser
+and the outputs right of the CG riser. The rail stops 0.20 um short of
+the risers, and the strap's li1 carries it under the columns. The pins
+lie on the bottom pair's tracks, the port list and its order are those
+of one pair, and no met3 is drawn. The generator also reports each
+device's offset across the pairs as ``centroid_offset_nm.A.y`` and
+``cascode_centroid_offset_nm.A.y``, the distance of the pairs as
+``pair_pitch_nm`` and the number of straps as ``straps``.
+
+The table below gives the figures of the drawing in row pairs, with the
+run that made each. mirror_n_cascode_two_pairs holds the sizes of
+mirror_n_cascode in two pairs, with the reference at 8 units so that
+every count is even.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 34 20
+
+   * - Figure
+     - Value
+     - Run
+   * - mirror_n_cascode_two_pairs, size
+     - 174.48 x 47.10 um
+     - B6, S8
+   * - mirror_n_cascode_two_pairs, area
+     - 8218.0 um2
+     - S8
+   * - mirror_n_cascode_two_pairs, wiring
+     - 520.8 fF
+     - S8
+   * - mirror_n_cascode_two_pairs, sign-off
+     - drc, lvs, pex, lef and rebuilt passed
+     - S8
+   * - pitch of the pairs, of the rows in a pair, of the fingers
+     - 23.22, 13.66 and 4.29 um
+     - B6
+   * - straps, two pairs and four pairs
+     - 1 and 3
+     - B6, B7
+   * - centroid offsets of A, B and C in x and y, both rows
+     - 0 nm
+     - B6
+   * - the same cell in four pairs, size
+     - 112.18 x 93.54 um
+     - B7
+   * - mirror_n_cascode in one pair, size
+     - 295.15 x 23.88 um
+     - S7
+   * - cascode sweep in two and four pairs, drc and lvs passed
+     - 216 of 216
+     - SW4
+
+Two pairs make the cell 59 % as long as mirror_n_cascode and 1.97 times
+as tall. It is not half as long, because the stack's place of 31.25 um,
+set by its 24 diode fingers, stays whole in the bottom pair, and the
+columns add 3.0 um. In four pairs the cell's cascode rows are split
+islands of odd runs, so A's and B's cascodes lie 1500 and 500 nm off the
+centre in x, half the difference of the lengths at an odd run's end
+(run B7). Every cell of commit 34a1905 in one pair is byte-identical in
+GDS, SPICE and LEF after the change (run B6).
+
 The parameters below are refused with an error that names them. A
 cascode key other than cascode_device in a mirror without cascode_device
 is refused by its name, and so is every cascode key in a pair, a switch
@@ -1102,34 +1380,46 @@ or a MIM array.
    * - a stack count of 0 or missing
      - stack_lower_fingers, stack_diode_fingers
      - the stack needs both devices
-   * - rows = 2
+   * - rows of 0, or a count of row pairs that does not divide every
+       device's fingers
      - rows
-     - the cascode form is one mirror row under one cascode row
+     - every pair draws an equal share of each device
 
 The cargo tests of ``tests/cascode.rs`` hold the region check on shared
 cascode rows, the netlist with every device, net and dummy, the PMOS
 form's ports and rail, the shared pitch with one joining strap over every
 mirror drain, the split cascode row with its least terminals, the pins of
 the middle nodes and the drains on their tracks, and each refusal above.
-Over the 216 cases of the cascode sweep (section 10) they require each
-cascode's centroid to lie within 5 nm of its device's, or within half the
-difference of the lengths in a split row. They also list the cases whose outputs lie more than one
-pitch from the reference's centroid, 48 of the 216 cases, at every dummy
-count and stack: 1:1 and 1:1:1:1 with one finger a unit in all three
-pairs of rows, and 1:1:1:1 with three fingers a unit in the two pairs
-whose cascode rows are not split. Their outputs lie 667 to 4700 nm from
-the reference. A single finger is an island of its own, so single fingers
-of equal units cannot interleave, and four equal units of an odd finger
-count cannot all share one centre. These stand on the pending list
-as miss:cascode_pattern_sweep:odd_equal_units.
+In two and four row pairs they hold the equal shares, the refusal of an
+uneven split, the region check, the straps between pairs with every
+diffusion within the latch-up distance of a tap, the refusal of a single
+row too wide, the centroids in y and the ports and pins. Over the 432
+cases of the cascode sweep (section 10) they require each cascode's
+centroid to lie within 5 nm of its device's, or within half the
+difference of the lengths in a split row. They also list the cases whose
+outputs lie more than one pitch from the reference's centroid, at every
+dummy count and stack. In one pair these are 48 of the 216 cases: 1:1
+and 1:1:1:1 with one finger a unit in all three sizes of the sweep, and
+1:1:1:1 with three fingers a unit in the two sizes whose cascode rows are
+not split. Their outputs lie 667 to 4700 nm from the reference. A single
+finger is an island of its own, so single fingers of equal units cannot
+interleave, and four equal units of an odd finger count cannot all share
+one centre. The 216 cases in two and four pairs add 72, 1:1 and 1:1:1:1
+with one finger a unit in each pair, whose pairs repeat the row of the
+one-pair misses. All 120 stand on the pending list as
+miss:cascode_pattern_sweep:odd_equal_units.
 
 5.7 Output currents and resistance of the cascode form
 ------------------------------------------------------
 
 Each cascode mirror has a bench of its own, benches/mirror_n_cascode.sp
 and benches/mirror_p_cascode.sp, which feeds the cell with the currents
-that it has in the folded amplifier. The NMOS bench feeds 3 uA into IN and
-3 uA into CG from the supply. The PMOS bench draws 3 uA out of IN and
+that it has in the folded amplifier. The NMOS bench feeds 4 uA into IN and
+5 uA into CG from the supply, the feeds of sizing attempt F14, and starts
+the operating point from 0.55 V on IN and 0.6 V on CG, because the
+extracted cell in two row pairs failed gmin and source stepping at tt and
+ff_cold and the transient fallback left its outputs 2 to 7 % off. The
+PMOS bench draws 3 uA out of IN and
 5 uA out of CG to ground. Each output is held by a voltage source through
 a 0 V sense source. Each bench prints the output's current error against
 its ratio times the reference with the output held at V(IN), and its
@@ -1143,7 +1433,8 @@ checks/output_resistance.py then requires the two resistances of every
 output to agree within 10 %, which is the second simulation of the
 output resistance that Lisma architecture, section 9.3, asks for.
 
-The table below gives the figures of run H5. The errors are those of one
+The table below gives the figures of run H6, with mirror_n_cascode at
+8:20:20 in two row pairs. The errors are those of one
 cell without mismatch, so they show only the systematic part, which the
 wide-swing reference removes: each output sees its reference's own drain
 voltage.
@@ -1163,23 +1454,23 @@ voltage.
      - tt
      - OUT1, OUT2
      - 0.000
-     - 13.22
-     - 13.47
-     - 1.90
+     - 14.36
+     - 14.66
+     - 2.10
    * - mirror_n_cascode
      - ss_hot
      - OUT1, OUT2
-     - -0.006
-     - 9.53
-     - 9.60
-     - 0.69
+     - 0.005
+     - 10.38
+     - 10.66
+     - 2.76
    * - mirror_n_cascode
      - ff_cold
      - OUT1, OUT2
      - 0.000
-     - 15.11
-     - 15.31
-     - 1.33
+     - 16.21
+     - 16.41
+     - 1.20
    * - mirror_p_cascode
      - tt
      - OUT
@@ -1205,8 +1496,10 @@ voltage.
 Both outputs of mirror_n_cascode give the same figures at each corner.
 The NMOS output resistance is the lower one by more than two orders, so
 it sets the folded amplifier's output resistance. The slope and the AC
-run agree within 1.9 %, with the AC figure above the slope at every
-corner. Run H4 had given 17.02, 12.75 and 18.66 Mohm by the slope on the
+run agree within 2.8 %, with the AC figure above the slope at every
+corner. Run H5 had given 13.22, 9.53 and 15.11 Mohm by the slope on the
+7:24:24 cell of sizing attempt F13 in one row pair, fed 3 uA into IN and
+into CG. Run H4 had given 17.02, 12.75 and 18.66 Mohm by the slope on the
 1:3:3 cell of sizing attempt F9, whose sinks carried 9 uA against the
 10.3 uA of attempt F13.
 
@@ -1314,6 +1607,87 @@ Of these, 2 and 6 a side in 4 rows have a common-centroid drawing with
 rows of unequal shares, such as one finger a row in the order A, B, B, A
 from the bottom. The primitive does not draw rows of unequal shares, so
 these counts are refused although a drawing exists.
+
+6.4 Tap straps between rows
+---------------------------
+
+The ring's bottom and top sides are a pair's only taps unless a strap is
+drawn. In three or more rows the inner rows lie farther from both sides,
+and in two rows of wide fingers the rows' inner edges do. Wherever a row
+would lie 14.5 um or more from its nearer tap, the generator draws a
+strap of tap, licon and li1 across the ring between two rows. The strap
+runs into the ring's left and right sides and so carries the ring's net,
+VSS for an NMOS pair and the common source S for a PMOS pair, whose nwell
+and N+ ring sit on S. It carries no met1, so the drain and source straps
+and the met1 side columns cross it. The gap that holds a strap grows from
+0.25 um to 1.41 um, which is the strap's 0.41 um of tap with 0.5 um of
+clearance to the rows on either side, as the ring keeps from the
+devices. No other gap changes.
+
+The straps are placed in pairs mirrored about the middle gap, so that the
+rows stay symmetric about the array centre and both centroids stay on
+it. Working in from the bottom, each strap lies as high as the rows
+under it allow, and the cargo tests require that no mirrored pair of
+straps can be left out. The table below gives the straps of a pair in 2,
+3 and 4 rows by finger width, the same for nfet_01v8 and pfet_01v8
+(run P2). A pair in one row draws none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 46
+
+   * - Rows
+     - Finger width (um)
+     - Straps
+     - Gaps that hold them
+   * - 2
+     - up to 11.405
+     - 0
+     - none
+   * - 2
+     - 11.41 to 24.125
+     - 1
+     - the one gap
+   * - 3
+     - up to 5.295
+     - 0
+     - none
+   * - 3
+     - 5.30 to 24.125
+     - 2
+     - both gaps
+   * - 4
+     - up to 3.64
+     - 0
+     - none
+   * - 4
+     - 3.645 to 11.405
+     - 1
+     - the middle gap
+   * - 4
+     - 11.41 to 24.125
+     - 3
+     - every gap
+
+A finger of 24.13 um is refused in any number of rows, because that row
+lies too far from the taps on both sides of it. The pairs of section
+6.3 draw no strap, and the generator writes every cell of section 3 that
+it drew before the straps byte for byte as it did then, in GDS, SPICE and
+LEF.
+
+diffpair_p_four_rows holds 8 fingers a side of 8 um at L = 1 um in four
+rows, ``DAABBD`` over ``DBBAAD``, twice. One strap between the second
+and third rows from the bottom brings the inner rows within the
+distance, which the ring alone would leave them past. The generator
+reports 0 nm of centroid error for both sides in x and in y and a row
+pitch of 12.12 um (run B8). The cell is 12.90 x 51.57 um, of which the
+strap's gap adds 1.16 um of height, and it passed every check of run S9.
+
+The sweep of section 10 adds 12 wide pairs to the pair family, nfet_01v8
+at L = 0.5 um and pfet_01v8 at L = 1 um, of 6, 8 and 10 um fingers, 8
+fingers a side and 1 dummy, in 2 and 4 rows. Every case in 4 rows draws
+one strap and every case in 2 rows none (run P2). Run SW5 built the 72
+accepted pairs of the family and passed all 72 in drc and in lvs.
 
 7. Switch
 =========
@@ -1652,8 +2026,9 @@ gave 206.0 fF against 207.6 fF from the formula.
 ===========================
 
 ``make sweep`` is a study outside CI. It builds every case of the three
-cargo sweeps that the generators accept, the 720 mirrors of section 5.2,
-the 60 accepted pairs of section 6.3 and the 216 cascode mirrors of
+cargo sweeps that the generators accept, the 720 mirrors of section 5.2
+with the 8 wide mirrors of section 5.1, the 60 accepted pairs of section
+6.3 with the 12 wide pairs of section 6.4 and the 432 cascode mirrors of
 section 5.6, with examples/sweep.rs, which reads the same case lists as
 the tests. It then runs ``signoff run --only drc,lvs`` on all of them in
 one configuration, written into build/sweep. The cascode sweep draws
@@ -1694,10 +2069,22 @@ counts of run SW3.
      - 216
 
 Every parameter set of the three sweeps therefore either passes drc and
-lvs or is refused with an error that names fingers. Run SW3 took 498 s of
+lvs or is refused with an error that names fingers. The cascode sweep
+now also draws 1:1, 1:2, 1:2:2 and 1:1:1:1 in two row pairs with 2 and
+4 fingers a unit and in four row pairs with 4, where every count
+divides, 432 cases in all. Run SW4 built all 432 and passed drc and lvs
+on every one, in 407 s of drc and 234 s of lvs on two cores. Run SW3 took 498 s of
 drc and 144 s of lvs on four cores. Run SW2 had passed the same cases,
 with the cascode rows not yet split, and run SW1 the 780 mirrors and
-pairs, on the commits that they name.
+pairs, on the commits that they name. Run SW3 preceded the wide pairs,
+which run SW5 passed with the rest of the pair family alone (section 6.4).
+
+The mirror family now also draws 8 wide mirrors in two rows, nfet_01v8
+at L = 0.5 um and pfet_01v8 at L = 1 um, of 14 and 20 um fingers, 1:1 and
+1:2 with 2 fingers a unit and 1 dummy, each with one strap between its
+rows (section 5.1). Run SW6 built the mirror family alone, 728 cases,
+and passed all 728 in drc and in lvs, in 314 s of drc and 309 s of lvs on
+two cores.
 
 11. Open items
 ==============
@@ -1717,9 +2104,10 @@ finger a unit more than one finger pitch from the reference. These are
 the nine listed misses of section 5.2, which stand on the pending list
 as the row miss:mirror_pattern_sweep:one_finger_equal_units.
 
-The cascode form leaves the outputs of 48 of the 216 cases of its sweep
-more than one finger pitch from the reference (section 5.6). These stand
-on the pending list as miss:cascode_pattern_sweep:odd_equal_units. The
+The cascode form leaves the outputs of 48 of the 216 one-pair cases of
+its sweep, and of 72 of the 216 cases in row pairs, more than one finger
+pitch from the reference (section 5.6). All 120 stand on the pending
+list as miss:cascode_pattern_sweep:odd_equal_units. The
 automatic pattern of the plain mirror orders the runs, and no pattern of
 the cascode form's own weighs the break that every run boundary costs.
 
@@ -1737,9 +2125,10 @@ folded amplifier's datasheet reads these nets in the block with the
 wiring reader.
 
 The latch-up check measures each row against the ring's bottom and top
-sides only. The ring's left and right sides can only bring a tap nearer,
-so the check passes no row that lies too far, but it refuses a short,
-tall row that those sides would bring within the distance.
+sides and the straps only. The ring's left and right sides can only
+bring a tap nearer, so the check passes no row that lies too far, but it
+refuses a short, tall row that those sides would bring within the
+distance.
 
 The pair refuses 2 and 6 fingers a side in 4 rows, although rows of
 unequal shares would draw them common-centroid (section 6.3).
@@ -1760,6 +2149,11 @@ in run S3 and -9.95 % with 200 in run M4, while the two-row drawing gave
 -7.35 % with 40 samples in run M2 and +10.13 % with 200 in run M3
 (section 5.5). A 40-sample figure can thus lie on either side of the
 spread that 200 samples find.
+
+No bench measures mirror_p_two_rows_wide, so its output currents are
+not measured. Run S11 extracts 73.7 fF of wiring on it, with the strap
+under its drain tracks, and no run compares that with the same cell
+without a strap.
 
 No bench measures mirror_p_bias_two_rows, so run S3 passes its drc,
 lvs, pex, lef and rebuilt items but measures none of its output

@@ -59,6 +59,42 @@ pub fn mirror_cases() -> Vec<MirrorParams> {
     cases
 }
 
+/// Finger widths of the wide mirrors in two rows, nm.
+pub const MIRROR_WIDE_WIDTHS: [i64; 2] = [14_000, 20_000];
+
+/// Ratio lists of the wide mirrors in two rows.
+pub fn mirror_wide_ratios() -> Vec<Vec<u32>> {
+    vec![vec![1, 1], vec![1, 2]]
+}
+
+/// Mirrors of wide fingers in two rows, nfet_01v8 and pfet_01v8 at the
+/// lengths of SIZES, 2 fingers a unit and 1 dummy. Each row lies past the
+/// latch-up distance of the ring alone, so every case draws a tap strap
+/// between its rows.
+pub fn mirror_wide_cases() -> Vec<MirrorParams> {
+    let mut cases = Vec::new();
+    for (kind, _, length) in SIZES.into_iter().filter(|(kind, _, _)| *kind != DeviceKind::NfetLvt) {
+        for width in MIRROR_WIDE_WIDTHS {
+            for ratios in mirror_wide_ratios() {
+                let ratio_text: Vec<String> = ratios.iter().map(u32::to_string).collect();
+                cases.push(MirrorParams {
+                    name: format!("sweep_mirror_wide_{}_w{}_r{}", kind.name(), width / 1000, ratio_text.join("_")),
+                    kind,
+                    width,
+                    length,
+                    fingers_per_unit: 2,
+                    ratios,
+                    rows: 2,
+                    dummies: 1,
+                    pattern: None,
+                    cascode: None,
+                });
+            }
+        }
+    }
+    cases
+}
+
 // ---- Cascode mirror ---------------------------------------------------------
 
 /// Mirror row and cascode row of each cascode sweep: kind, finger width and
@@ -78,19 +114,38 @@ pub fn cascode_ratios() -> Vec<Vec<u32>> {
 /// Stack sizes of the cascode sweep: lower fingers and diode fingers.
 pub const STACK_FINGERS: [(u32, u32); 2] = [(1, 1), (2, 5)];
 
-/// Every pair of rows, ratio list, 1 to 3 fingers a unit, 0 to 2 dummies
-/// and both stacks, with the automatic pattern.
+/// Row pairs of the cascode sweep and the fingers a unit that each takes.
+/// A case is kept only where every device's count divides evenly.
+pub const CASCODE_PAIRS: [(u32, &[u32]); 3] = [(1, &[1, 2, 3]), (2, &[2, 4]), (4, &[4])];
+
+/// Every pair of rows, ratio list, 1 to 3 fingers a unit in one row pair
+/// and 2 or 4 in two and four, 0 to 2 dummies and both stacks, with the
+/// automatic pattern.
 pub fn cascode_cases() -> Vec<MirrorParams> {
     let mut cases = Vec::new();
+    for (pairs, finger_counts) in CASCODE_PAIRS {
+        cases.extend(cascode_cases_in(pairs, finger_counts));
+    }
+    cases
+}
+
+/// The cases of one count of row pairs. One pair keeps the names that it
+/// had before the pairs were drawn.
+fn cascode_cases_in(pairs: u32, finger_counts: &[u32]) -> Vec<MirrorParams> {
+    let mut cases = Vec::new();
+    let suffix = if pairs == 1 { String::new() } else { format!("_p{pairs}") };
     for ((kind, width, length), (cascode_kind, cascode_width, cascode_length)) in CASCODE_SIZES {
         for ratios in cascode_ratios() {
-            for fingers in 1..=3 {
+            for &fingers in finger_counts {
+                if ratios.iter().any(|r| (r * fingers) % pairs != 0) {
+                    continue;
+                }
                 for dummies in 0..=2 {
                     for (lower, diode) in STACK_FINGERS {
                         let ratio_text: Vec<String> = ratios.iter().map(u32::to_string).collect();
                         cases.push(MirrorParams {
                             name: format!(
-                                "sweep_cascode_{}_r{}_f{fingers}_d{dummies}_s{lower}_{diode}",
+                                "sweep_cascode_{}_r{}_f{fingers}_d{dummies}_s{lower}_{diode}{suffix}",
                                 kind.name(),
                                 ratio_text.join("_")
                             ),
@@ -99,7 +154,7 @@ pub fn cascode_cases() -> Vec<MirrorParams> {
                             length,
                             fingers_per_unit: fingers,
                             ratios: ratios.clone(),
-                            rows: 1,
+                            rows: pairs,
                             dummies,
                             pattern: None,
                             cascode: Some(CascodeParams {
@@ -142,6 +197,34 @@ pub fn pair_cases() -> Vec<DiffPairParams> {
                         pattern: None,
                     });
                 }
+            }
+        }
+    }
+    cases
+}
+
+/// Finger widths, nm, and row counts of the wide pairs.
+pub const PAIR_WIDE_WIDTHS: [i64; 3] = [6000, 8000, 10_000];
+pub const PAIR_WIDE_ROWS:   [u32; 2] = [2, 4];
+
+/// Pairs of wide fingers in nfet_01v8 and pfet_01v8 at the lengths of SIZES,
+/// 8 fingers a side and 1 dummy, in 2 and 4 rows. Four such rows need a tap
+/// strap between rows.
+pub fn pair_wide_cases() -> Vec<DiffPairParams> {
+    let mut cases = Vec::new();
+    for (kind, _, length) in SIZES.into_iter().filter(|(kind, _, _)| *kind != DeviceKind::NfetLvt) {
+        for width in PAIR_WIDE_WIDTHS {
+            for rows in PAIR_WIDE_ROWS {
+                cases.push(DiffPairParams {
+                    name: format!("sweep_pair_wide_{}_w{}_r{rows}", kind.name(), width / 1000),
+                    kind,
+                    width,
+                    length,
+                    fingers_per_side: 8,
+                    rows,
+                    dummies: 1,
+                    pattern: None,
+                });
             }
         }
     }
