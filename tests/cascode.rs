@@ -5,7 +5,7 @@
 mod common;
 
 use common::sweep;
-use common::{assert_named_errors, assert_on_grid, figure};
+use common::{assert_named_errors, assert_on_grid, figure, horizontal_taps};
 
 use lisma::cell::Cell;
 use lisma::config::CellEntry;
@@ -454,11 +454,6 @@ fn no_region_of_any_pair_carries_two_nets() {
     }
 }
 
-/// Horizontal tap bands: the ring's bottom and top sides and the straps.
-fn tap_bands(cell: &Cell) -> Vec<Rect> {
-    cell.shapes_on(Layer::Tap).filter(|r| r.width() > r.height()).cloned().collect()
-}
-
 #[test]
 fn straps_between_pairs_keep_rows_within_latchup() {
     // 10 um mirror fingers under 5 um cascodes: two pairs span more than
@@ -467,7 +462,7 @@ fn straps_between_pairs_keep_rows_within_latchup() {
     for (pairs, straps) in [(2, 1), (4, 3)] {
         let cell = lisma::config::build(&CellEntry { rows: Some(pairs), fingers: Some(4), ..entry.clone() }).unwrap();
         assert_eq!(figure(&cell, "straps"), straps as f64);
-        let bands = tap_bands(&cell);
+        let bands = horizontal_taps(&cell);
         let ring = cell.shapes_on(Layer::Tap).fold(None::<Rect>, |a, r| Some(a.map_or(*r, |a| a.union(r)))).unwrap();
         assert!(ring.height() > 2 * LATCHUP_DISTANCE, "{pairs} pairs");
         // each strap lies between two pairs, clear of every diffusion

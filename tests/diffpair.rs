@@ -4,13 +4,13 @@
 
 mod common;
 
-use common::{assert_named_errors, figure, from_cells_toml, sweep};
+use common::{assert_named_errors, figure, from_cells_toml, horizontal_taps, reaches, straps, sweep};
 
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry};
 use lisma::geom::{Rect, GRID};
 use lisma::prim::diffpair::{diffpair, row_extent, row_reaches, rows, strap_rows, DiffPairParams};
-use lisma::prim::guardring::{latchup_reach, LATCHUP_DISTANCE};
+use lisma::prim::guardring::LATCHUP_DISTANCE;
 use lisma::tech::{DeviceKind, Layer};
 use lisma::tile::array::{check_common_centroid, CentroidError};
 
@@ -127,31 +127,6 @@ const WIDEST_ROW: i64 = 24_125;
 
 fn wide(kind: DeviceKind, width: i64, fingers: u32, rows: u32) -> DiffPairParams {
     DiffPairParams { width, length: 1000, ..params(kind, fingers, rows, None) }
-}
-
-/// Horizontal taps of a cell: the ring's bottom and top sides and the straps.
-fn horizontal_taps(cell: &Cell) -> Vec<Rect> {
-    cell.shapes_on(Layer::Tap).filter(|t| t.width() > t.height()).copied().collect()
-}
-
-/// Straps across the ring: the horizontal taps between its bottom and top.
-fn straps(cell: &Cell) -> Vec<Rect> {
-    let taps = horizontal_taps(cell);
-    let bottom = taps.iter().map(|t| t.y0).min().unwrap();
-    let top = taps.iter().map(|t| t.y1).max().unwrap();
-    taps.into_iter().filter(|t| t.y0 > bottom && t.y1 < top).collect()
-}
-
-/// Distance from each drawn diffusion's farthest point to the nearer of the
-/// taps below and above it, among `taps`.
-fn reaches(cell: &Cell, taps: &[Rect]) -> Vec<i64> {
-    cell.shapes_on(Layer::Diff)
-        .map(|d| {
-            let below = taps.iter().filter(|t| t.y1 <= d.y0).map(|t| t.y1).max().unwrap();
-            let above = taps.iter().filter(|t| t.y0 >= d.y1).map(|t| t.y0).min().unwrap();
-            latchup_reach(d.y0, d.y1, below, above)
-        })
-        .collect()
 }
 
 fn assert_centroid_held(cell: &Cell, label: &str) {

@@ -6,7 +6,7 @@ mod common;
 
 use common::sweep;
 
-use common::{all_cells_toml, assert_named_errors, assert_on_grid};
+use common::{all_cells_toml, assert_named_errors, assert_on_grid, horizontal_taps, reaches, straps};
 
 use lisma::cell::Cell;
 use lisma::config::{self, CellEntry};
@@ -364,37 +364,6 @@ const TWO_ROWS_WIDEST: i64 = 26_520;
 /// Narrowest finger of two rows that draws the strap, nm.
 const FIRST_STRAP_WIDTH: i64 = 13_350;
 
-/// Horizontal taps of a cell: the ring's bottom and top sides and the straps.
-fn horizontal_taps(cell: &Cell) -> Vec<Rect> {
-    cell.shapes_on(Layer::Tap).filter(|t| t.width() > t.height()).copied().collect()
-}
-
-/// Straps across the ring: the horizontal taps between its bottom and top.
-fn straps(cell: &Cell) -> Vec<Rect> {
-    let taps = horizontal_taps(cell);
-    let bottom = taps.iter().map(|t| t.y0).min().unwrap();
-    let top = taps.iter().map(|t| t.y1).max().unwrap();
-    taps.into_iter().filter(|t| t.y0 > bottom && t.y1 < top).collect()
-}
-
-/// Distance from each drawn diffusion's farthest point to the nearer of the
-/// horizontal taps below and above it.
-fn reaches(cell: &Cell) -> Vec<i64> {
-    reaches_among(cell, &horizontal_taps(cell))
-}
-
-/// The same distances among the given taps.
-fn reaches_among(cell: &Cell, taps: &[Rect]) -> Vec<i64> {
-    cell.shapes_on(Layer::Diff)
-        .map(|d| {
-            let below = taps.iter().filter(|t| t.y1 <= d.y0).map(|t| t.y1).max().unwrap();
-            let above = taps.iter().filter(|t| t.y0 >= d.y1).map(|t| t.y0).min().unwrap();
-            let middle = ((below + above) / 2).clamp(d.y0, d.y1);
-            [d.y0, middle, d.y1].iter().map(|y| (y - below).min(above - y)).max().unwrap()
-        })
-        .collect()
-}
-
 #[test]
 fn one_row_refused_only_past_its_width() {
     assert!(mirror(&params(DeviceKind::Nfet, ONE_ROW_WIDEST, 1000, 2, vec![1, 1], None)).is_ok());
@@ -437,7 +406,7 @@ fn two_rows_of_wide_fingers_draw_one_strap() {
                 }
 
                 // every row within the latch-up distance of a tap
-                assert!(reaches(&cell).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}: {:?}", reaches(&cell));
+                assert!(reaches(&cell, &horizontal_taps(&cell)).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}: {:?}", reaches(&cell, &horizontal_taps(&cell)));
             }
         }
     }
@@ -451,7 +420,7 @@ fn two_rows_draw_a_strap_only_where_needed() {
             let cell = mirror(&two_rows(kind, width, 1000, 2, vec![1, 1], None)).unwrap_or_else(|e| panic!("{label}: {e}"));
             assert_eq!(common::figure(&cell, "tap_straps"), count as f64, "{label}");
             assert_eq!(straps(&cell).len(), count, "{label}");
-            assert!(reaches(&cell).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}");
+            assert!(reaches(&cell, &horizontal_taps(&cell)).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}");
         }
     }
     // the two-row cells of cells.toml and the bias mirror in two rows draw none
@@ -468,7 +437,7 @@ fn every_row_within_the_latchup_distance() {
             for width in (1000..=TWO_ROWS_WIDEST - 300).step_by(1000) {
                 let label = format!("{} {ratios:?} of {width} nm in two rows", kind.name());
                 let cell = mirror(&two_rows(kind, width, 1000, 2, ratios.clone(), None)).unwrap_or_else(|e| panic!("{label}: {e}"));
-                assert!(reaches(&cell).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}: {:?}", reaches(&cell));
+                assert!(reaches(&cell, &horizontal_taps(&cell)).iter().all(|r| *r < LATCHUP_DISTANCE), "{label}: {:?}", reaches(&cell, &horizontal_taps(&cell)));
             }
         }
     }
@@ -519,8 +488,8 @@ fn wide_cell_needs_its_strap() {
     let cell = common::from_cells_toml("mirror_p_two_rows_wide");
     let drawn = straps(&cell);
     let ring: Vec<Rect> = horizontal_taps(&cell).into_iter().filter(|t| !drawn.contains(t)).collect();
-    let with_strap = reaches(&cell);
-    let ring_alone = reaches_among(&cell, &ring);
+    let with_strap = reaches(&cell, &horizontal_taps(&cell));
+    let ring_alone = reaches(&cell, &ring);
     println!("mirror_p_two_rows_wide: rows reach {with_strap:?} nm with the strap and {ring_alone:?} nm from the ring alone");
     assert_eq!(drawn.len(), 1);
     assert!(with_strap.iter().all(|r| *r < LATCHUP_DISTANCE));
@@ -534,7 +503,7 @@ fn wide_mirror_sweep() {
     for p in cases {
         let cell = mirror(&p).unwrap_or_else(|e| panic!("{}: {e}", p.name));
         assert_eq!(common::figure(&cell, "tap_straps"), 1.0, "{}", p.name);
-        assert!(reaches(&cell).iter().all(|r| *r < LATCHUP_DISTANCE), "{}", p.name);
+        assert!(reaches(&cell, &horizontal_taps(&cell)).iter().all(|r| *r < LATCHUP_DISTANCE), "{}", p.name);
     }
 }
 

@@ -133,3 +133,31 @@ pub fn input_line_length(cell: &Cell, port: &str) -> i64 {
     let pin = cell.pins.iter().find(|p| p.net == port).unwrap().rect;
     cell.shapes.iter().filter(|s| s.layer == Layer::Met2 && s.rect.x0 == 0 && s.rect.y0 == pin.y0).map(|s| s.rect.width()).max().unwrap()
 }
+
+// ---- Taps -------------------------------------------------------------------
+
+/// Horizontal taps of a cell: the ring's bottom and top sides and the straps.
+pub fn horizontal_taps(cell: &Cell) -> Vec<Rect> {
+    cell.shapes_on(Layer::Tap).filter(|t| t.width() > t.height()).copied().collect()
+}
+
+/// Straps across the ring: the horizontal taps between its bottom and top.
+pub fn straps(cell: &Cell) -> Vec<Rect> {
+    let taps = horizontal_taps(cell);
+    let bottom = taps.iter().map(|t| t.y0).min().unwrap();
+    let top = taps.iter().map(|t| t.y1).max().unwrap();
+    taps.into_iter().filter(|t| t.y0 > bottom && t.y1 < top).collect()
+}
+
+/// Distance from each drawn diffusion's farthest point to the nearer of the
+/// taps below and above it, among `taps`, worked out apart from the product.
+pub fn reaches(cell: &Cell, taps: &[Rect]) -> Vec<i64> {
+    cell.shapes_on(Layer::Diff)
+        .map(|d| {
+            let below = taps.iter().filter(|t| t.y1 <= d.y0).map(|t| t.y1).max().unwrap();
+            let above = taps.iter().filter(|t| t.y0 >= d.y1).map(|t| t.y0).min().unwrap();
+            let middle = ((below + above) / 2).clamp(d.y0, d.y1);
+            [d.y0, middle, d.y1].iter().map(|y| (y - below).min(above - y)).max().unwrap()
+        })
+        .collect()
+}
