@@ -261,6 +261,11 @@ only a test.
        signoff hand``
      - Every check on commit 9f23084, twenty-six cells, both faults
        caught. The run ended in SIGNOFF PASS.
+   * - SW7
+     - ``make sweep``, pinned to four cores
+     - No corner, on commit 158a932. drc and lvs of all three families,
+       1232 cells. The run ended in SIGNOFF PARTIAL with both checks
+       passed.
    * - SW6
      - ``cargo run --release --locked --example sweep -- build/sweep
        mirror``, then ``signoff run build/sweep/sweep.toml --only
@@ -2036,8 +2041,9 @@ three pairs of rows: nfet_01v8 at 1/1 um under nfet_01v8_lvt at 1/0.5 um,
 pfet_01v8 at 2/0.5 um under pfet_01v8 at 1/1 um, and nfet_01v8_lvt at
 0.42/0.15 um in both rows. Each takes the ratios 1:1, 1:2, 1:2:2 and
 1:1:1:1, 1 to 3 fingers a unit, 0 to 2 dummies, and stacks of 1 lower
-finger under 1 diode finger and of 2 under 5. The table below gives the
-counts of run SW3.
+finger under 1 diode finger and of 2 under 5, in one row pair and, where
+every count divides, in two and four. The table below gives the counts of
+run SW7, the whole sweep of all three families in one run.
 
 .. list-table::
    :header-rows: 1
@@ -2050,41 +2056,32 @@ counts of run SW3.
      - drc passed
      - lvs passed
    * - mirror
-     - 720
-     - 720
+     - 728
+     - 728
      - 0
-     - 720
-     - 720
+     - 728
+     - 728
    * - pair
-     - 144
-     - 60
+     - 156
+     - 72
      - 84
-     - 60
-     - 60
+     - 72
+     - 72
    * - cascode
-     - 216
-     - 216
+     - 432
+     - 432
      - 0
-     - 216
-     - 216
+     - 432
+     - 432
 
 Every parameter set of the three sweeps therefore either passes drc and
-lvs or is refused with an error that names fingers. The cascode sweep
-now also draws 1:1, 1:2, 1:2:2 and 1:1:1:1 in two row pairs with 2 and
-4 fingers a unit and in four row pairs with 4, where every count
-divides, 432 cases in all. Run SW4 built all 432 and passed drc and lvs
-on every one, in 407 s of drc and 234 s of lvs on two cores. Run SW3 took 498 s of
-drc and 144 s of lvs on four cores. Run SW2 had passed the same cases,
-with the cascode rows not yet split, and run SW1 the 780 mirrors and
-pairs, on the commits that they name. Run SW3 preceded the wide pairs,
-which run SW5 passed with the rest of the pair family alone (section 6.4).
-
-The mirror family now also draws 8 wide mirrors in two rows, nfet_01v8
-at L = 0.5 um and pfet_01v8 at L = 1 um, of 14 and 20 um fingers, 1:1 and
-1:2 with 2 fingers a unit and 1 dummy, each with one strap between its
-rows (section 5.1). Run SW6 built the mirror family alone, 728 cases,
-and passed all 728 in drc and in lvs, in 314 s of drc and 309 s of lvs on
-two cores.
+lvs or is refused with an error that names fingers. Run SW7 took 1379 s
+of drc and 234 s of lvs on four cores, for 1232 cells. The families had
+passed alone before it, the cascode mirrors in run SW4, the pairs in run
+SW5 and the mirrors in run SW6, and the 996 cells of the sweep without
+row pairs, wide pairs and wide mirrors in run SW3 (498 s of drc and
+144 s of lvs on four cores). Runs SW1 and SW2 passed the earlier cases
+on the commits that they name.
 
 11. Open items
 ==============
