@@ -25,8 +25,9 @@ row). The 0.5 um margin leaves room for Magic's own measure from the
 tap's edge. Magic had reported LU.2 on a trial cascode mirror of 16 um
 mirror fingers, whose mirror row reached 15.9 um from the ring, before
 the check existed. One row of a 1:1 mirror of two fingers a unit is
-refused from a finger of 25.37 um (run P3), and a switch from about 24
-um. A pair and a two-row mirror draw a tap strap between rows wherever a
+refused from a finger of 25.37 um (run P3), and a four-finger nfet_01v8
+switch at L = 0.5 um from 22.12 um, which the cargo test
+``one_row_refused_only_past_its_width`` in ``tests/switch.rs`` holds. A pair and a two-row mirror draw a tap strap between rows wherever a
 row would lie too far from the ring (sections 5.1 and 6.4), and the
 cascode form draws one between every two row pairs (section 5.6). Each
 of them therefore refuses only a row that is too wide between two taps,
