@@ -226,23 +226,7 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
     let upper = mos::draw_islands(&mut cell, &cascode_params, &cascode_islands, cascode_y0)?;
 
     // no region carries two nets
-    let mirror_net = |slot: Slot, terminal: Terminal| -> Option<String> {
-        match (slot, terminal) {
-            (Slot::Finger(device), Terminal::Drain(_)) => Some(middle_nets[device].clone()),
-            (Slot::Break, _) => None,
-            _ => Some(rail.to_string()),
-        }
-    };
-    let cascode_net = |slot: Slot, terminal: Terminal| -> Option<String> {
-        match (slot, terminal) {
-            (Slot::Finger(device), Terminal::Drain(_)) => Some(drain_nets[device].clone()),
-            (Slot::Finger(device), Terminal::Source) => Some(middle_nets[device].clone()),
-            (Slot::Break, _) => None,
-            (Slot::Dummy, _) => Some(rail.to_string()),
-        }
-    };
-    mos::check_region_nets(&lower, mirror_net)?;
-    mos::check_region_nets(&upper, cascode_net)?;
+    check_pair_nets(&lower, &upper, &middle_nets, &drain_nets, rail)?;
 
     // gate bars: mirror gates on IN, stack's lower gates and every cascode gate on CG
     let mirror_gates: Vec<&mos::Gate> = lower.gates.iter().filter(|g| matches!(g.slot, Slot::Finger(d) if d < stack)).collect();
@@ -410,6 +394,30 @@ pub fn cascode_mirror(params: &MirrorParams, cascode: &CascodeParams) -> Result<
 }
 
 // ---- Helpers ----------------------------------------------------------------
+
+/// Refuses a pair whose mirror or cascode row has a region on two nets.
+/// A mirror drain is its device's middle node, a cascode drain its
+/// device's drain and a cascode source the middle node again, and every
+/// other terminal lies on the rail.
+pub(crate) fn check_pair_nets(lower: &mos::Strip, upper: &mos::Strip, middle_nets: &[String], drain_nets: &[String], rail: &str) -> Result<(), Error> {
+    let mirror_net = |slot: Slot, terminal: Terminal| -> Option<String> {
+        match (slot, terminal) {
+            (Slot::Finger(device), Terminal::Drain(_)) => Some(middle_nets[device].clone()),
+            (Slot::Break, _) => None,
+            _ => Some(rail.to_string()),
+        }
+    };
+    let cascode_net = |slot: Slot, terminal: Terminal| -> Option<String> {
+        match (slot, terminal) {
+            (Slot::Finger(device), Terminal::Drain(_)) => Some(drain_nets[device].clone()),
+            (Slot::Finger(device), Terminal::Source) => Some(middle_nets[device].clone()),
+            (Slot::Break, _) => None,
+            (Slot::Dummy, _) => Some(rail.to_string()),
+        }
+    };
+    mos::check_region_nets(lower, mirror_net)?;
+    mos::check_region_nets(upper, cascode_net)
+}
 
 /// Islands of both rows on their shared pitch, and the pitch.
 pub(crate) struct Placement {

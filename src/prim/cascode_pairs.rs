@@ -6,7 +6,7 @@ use crate::cell::Cell;
 use crate::geom::Rect;
 use crate::netlist::{Circuit, Mos};
 use crate::prim::cascode::{
-    middle_names, mirror_part_span, place_islands, ports, row_devices, runs, tie_dummy_islands, without_stack, CascodeParams,
+    check_pair_nets, middle_names, mirror_part_span, place_islands, ports, row_devices, runs, tie_dummy_islands, without_stack, CascodeParams,
     Placement, GATE_BAR_GAP, REFERENCE_MIDDLE, RING_CLEARANCE, RISER_GAP, STACK_MIDDLE, TRACK_GAP,
 };
 use crate::prim::guardring::{
@@ -306,23 +306,7 @@ fn draw_pair(cell: &mut Cell, plan: &Plan, y: i64, with_stack: bool, below: i64,
     let upper = mos::draw_islands(cell, &plan.cascode, &upper_used, cascode_y0)?;
 
     // no region carries two nets
-    let mirror_net = |slot: Slot, terminal: Terminal| -> Option<String> {
-        match (slot, terminal) {
-            (Slot::Finger(device), Terminal::Drain(_)) => Some(plan.middle_nets[device].clone()),
-            (Slot::Break, _) => None,
-            _ => Some(rail.to_string()),
-        }
-    };
-    let cascode_net = |slot: Slot, terminal: Terminal| -> Option<String> {
-        match (slot, terminal) {
-            (Slot::Finger(device), Terminal::Drain(_)) => Some(plan.drain_nets[device].clone()),
-            (Slot::Finger(device), Terminal::Source) => Some(plan.middle_nets[device].clone()),
-            (Slot::Break, _) => None,
-            (Slot::Dummy, _) => Some(rail.to_string()),
-        }
-    };
-    mos::check_region_nets(&lower, mirror_net)?;
-    mos::check_region_nets(&upper, cascode_net)?;
+    check_pair_nets(&lower, &upper, &plan.middle_nets, &plan.drain_nets, rail)?;
 
     // gate bars
     let mirror_gates: Vec<&mos::Gate> = lower.gates.iter().filter(|g| matches!(g.slot, Slot::Finger(d) if d < stack)).collect();
