@@ -12,15 +12,17 @@ level.
 =========
 
 folded_amp is the second error amplifier of the regulation loop, with the
-interface of miller_amp. It compares the reference on INP with the divided
-output on INN and drives a 2 pF load. It has one stage. The PMOS input
-pair M1 and M2 is a cell of its own, diffpair_p_folded, wider and shorter
-than the pair of miller_amp, and its nwell is tied to its common source,
-the net tail. The pair's drains X1 and X2 fold into the sources of
-the NMOS cascodes M3C and M4C, which sit on the current sinks M3 and M4. A
-wide-swing PMOS cascode mirror, M11 and M11C on the reference side and M12
-and M12C on the output side, turns the two branches into one output. The
-2 pF load is the only compensation, so the cell holds no capacitor.
+interface of miller_amp. It compares the divided output on INP with the
+reference on INN, the sides that the loop's sign sets in the Lisma
+architecture, section 7.9, and drives a 2 pF load. It has one stage. The
+PMOS input pair M1 and M2 is a cell of its own, diffpair_p_folded, wider
+and shorter than the pair of miller_amp, and its nwell is tied to its
+common source, the net tail. The pair's drains X1 and X2 fold into the
+sources of the NMOS cascodes M3C and M4C, which sit on the current sinks
+M3 and M4. A wide-swing PMOS cascode mirror, M11 and M11C on the diode
+side, load_in, and M12 and M12C on the output side, turns the two branches
+into one output. The 2 pF load is the only compensation, so the cell holds
+no capacitor.
 
 IBIAS sinks 5 uA into the NMOS diode M9. M10 copies that current into the
 PMOS diode M8, and M13 pulls a copy of it out of the PMOS bias stack of
@@ -70,10 +72,11 @@ the layout share.
      - ground and substrate
    * - INP
      - input
-     - non-inverting input, the reference side
+     - non-inverting input, the divider side, from a low-impedance source
+       for the margin rows
    * - INN
      - input
-     - inverting input, the divider side
+     - inverting input, the reference side
    * - OUT
      - output
      - drives 2 pF
@@ -3028,18 +3031,21 @@ and 4.21 deg more phase margin at the worst corner of each, and it takes
 ===========
 
 The ac, icmr and noise benches of folded_amp are benches/folded_ac.sp,
-benches/folded_icmr.sp and benches/folded_noise.sp. Each holds its title
-line and the instance of folded_amp, and includes benches/ac.inc,
+benches/folded_icmr.sp and benches/folded_noise.sp. INP is driven from an
+ideal voltage source. With INP driven through 10 kohm the follower's phase
+margin falls below the specification's 55 deg at ff_cold, ss_cold, ss_hot
+and ss_lowrc, so a follower whose source on INP has a high output
+impedance needs that source buffered or bypassed to VSS. Each holds its
+title line and the instance of folded_amp, and includes benches/ac.inc,
 benches/icmr.inc or benches/noise.inc, which miller_amp's benches include
 too. The follower, its sources, its probe and its analyses are therefore
-those of the datasheet Lisma miller_amp: two-stage Miller error
-amplifier, section 15. The four benches below are read by no row, so
-``signoff run`` notes them as not run. The first three run with
-``signoff sim signoff/folded.toml BENCH --schematic``, because they read
-device vectors or inner nets of the schematic netlist. The bode bench,
-benches/folded_bode.sp, includes benches/bode.inc, which miller_amp's
-bode bench includes too, and ``make bode`` runs it on the extracted
-netlist.
+those of the datasheet Lisma miller_amp: two-stage Miller error amplifier,
+section 15. The four benches below are read by no row, so ``signoff run``
+notes them as not run. The first three run with ``signoff sim
+signoff/folded.toml BENCH --schematic``, because they read device vectors
+or inner nets of the schematic netlist. The bode bench,
+benches/folded_bode.sp, includes benches/bode.inc, which miller_amp's bode
+bench includes too, and ``make bode`` runs it on the extracted netlist.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,8 @@ Lisma miller_amp: two-stage Miller error amplifier
 =========
 
 miller_amp is the error amplifier of the regulation loop. It compares the
-reference on INP with the divided output on INN and drives a 2 pF load.
+divided output on INP with the reference on INN, the sides that the loop's
+sign sets in the Lisma architecture, section 7.9, and drives a 2 pF load.
 The first stage is a PMOS differential pair, M1 and M2, with an NMOS
 current-mirror load, M3 and M4. The pair is PMOS because the input
 common-mode window of 0.30 to 0.45 V sits close to ground, and its nwell is
@@ -54,10 +55,11 @@ the layout share.
      - ground and substrate
    * - INP
      - input
-     - non-inverting input, the reference side
+     - non-inverting input, the divider side, from a low-impedance source
+       for the margin rows
    * - INN
      - input
-     - inverting input, the divider side
+     - inverting input, the reference side
    * - OUT
      - output
      - drives 2 pF
@@ -1361,11 +1363,15 @@ nothing.
 15. Benches
 ===========
 
-The four benches run the amplifier as a unity-gain follower with the
-2 pF load, INP at 0.40 V and 5 uA into IBIAS from a source on VDD. They
-share benches/loop_probe.inc, which puts the double-injection probe of
-Tian between OUT and INN and computes the loop gain from its two AC runs.
-The table below gives what each bench prints.
+The four benches run the amplifier as a unity-gain follower with the 2 pF
+load, INP at 0.40 V and 5 uA into IBIAS from a source on VDD. INP is
+driven from an ideal voltage source. With INP driven through 10 kohm the
+follower's phase margin falls below the specification's 55 deg at ff_cold,
+so a follower whose source on INP has a high output impedance needs that
+source buffered or bypassed to VSS. They share benches/loop_probe.inc,
+which puts the double-injection probe of Tian between OUT and INN and
+computes the loop gain from its two AC runs. The table below gives what
+each bench prints.
 
 .. list-table::
    :header-rows: 1

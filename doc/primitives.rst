@@ -281,21 +281,24 @@ only a test.
 
 The cells that CI builds and signs off are listed below with their
 parameters. W is the width of one finger, and fingers counts one ratio
-unit of a mirror, one side of a pair, or the whole switch. A mirror or
-a pair in 2 rows splits these fingers evenly over the rows. A MIM array
-with one dummy ring draws a ring of dummy units around its active
-units, and one with no dummy ring draws the active units alone.
+unit of a mirror, one side of a pair, or the whole switch. A mirror or a
+pair in 2 rows splits these fingers evenly over the rows, and a cascode
+mirror in two row pairs splits them evenly over the pairs. A MIM array
+with one dummy ring draws a ring of dummy units around its active units,
+and one with no dummy ring draws the active units alone.
 mirror_p_bias_two_rows is the two-row drawing of mirror_p_bias. It is
 signed off as a primitive size, and no block uses it. mirror_n_cascode and
 mirror_p_cascode hold the sinks and the load of the folded-cascode
-amplifier at the sizes of its sizing attempt F13 (datasheet Lisma
+amplifier at the sizes of its sizing attempt F14 (datasheet Lisma
 folded_amp), drawn in fingers that keep every row within the latch-up
 distance of section 1, and mirror_n_folded_bias and mirror_p_folded_bias
-hold its two bias mirrors. diffpair_p_four_rows is a pair in four rows
-that draws a tap strap between its middle rows (section 6.4), and
-mirror_p_two_rows_wide a mirror in two rows that draws one between its
-rows (section 5.1). Both are signed off as primitive sizes, and no block
-uses them.
+hold its two bias mirrors. diffpair_p_folded is its input pair.
+mirror_n_cascode_two_pairs holds the sinks of sizing attempt F13 in two
+row pairs, with the reference at 8 units (section 5.6).
+diffpair_p_four_rows is a pair in four rows that draws a tap strap between
+its middle rows (section 6.4), and mirror_p_two_rows_wide a mirror in two
+rows that draws one between its rows (section 5.1). These three are signed
+off as primitive sizes, and no block uses them.
 
 .. list-table::
    :header-rows: 1
@@ -363,13 +366,19 @@ uses them.
    * - mirror_p_folded_bias
      - mirror
      - pfet_01v8
-     - W 8 um, L 1 um, 1 finger a unit, ratio 5:13:3:3, automatic pattern
+     - W 8 um, L 1 um, 1 finger a unit, ratio 5:13:5:4, automatic pattern
    * - mirror_n_cascode
      - mirror, cascode form
      - nfet_01v8 under nfet_01v8_lvt
-     - W 10 um, L 4 um, 1 finger a unit, ratio 7:24:24, automatic pattern,
-       cascode W 5 um, L 1 um, stack of 3 lower fingers under 24 diode
-       fingers
+     - W 10 um, L 4 um, 1 finger a unit, ratio 8:20:20 in two row pairs,
+       automatic pattern, cascode W 5 um, L 1 um, stack of 4 lower fingers
+       under 24 diode fingers
+   * - mirror_n_cascode_two_pairs
+     - mirror, cascode form
+     - nfet_01v8 under nfet_01v8_lvt
+     - W 10 um, L 4 um, 1 finger a unit, ratio 8:24:24 in two row pairs,
+       automatic pattern, cascode W 5 um, L 1 um, stack of 3 lower fingers
+       under 24 diode fingers
    * - mirror_p_cascode
      - mirror, cascode form
      - pfet_01v8 under pfet_01v8
@@ -380,6 +389,10 @@ uses them.
      - diffpair
      - pfet_01v8
      - W 10 um, L 1 um, 8 fingers a side in 2 rows
+   * - diffpair_p_folded
+     - diffpair
+     - pfet_01v8
+     - W 10 um, L 0.7 um, 12 fingers a side in 1 row
    * - diffpair_n
      - diffpair
      - nfet_01v8
@@ -413,21 +426,13 @@ uses them.
 =========================
 
 Every cell passed drc (the kit's KLayout deck and Magic's full rules),
-lvs, pex, lef and rebuilt in run S7, which also caught both faults of the
-configuration and ended in SIGNOFF PASS. Runs S2 to S6 and M2 had passed
-the same checks on the cells of their commits. The table below gives each
-cell's size from its LEF, its area, and the wiring capacitance that
-extraction found, all from run S7. Run S6 gave the same figures for its
-cells but mirror_n_cascode and mirror_p_folded_bias, which it held at the
-sizes of sizing attempt F9, run S4 the same for its seventeen and run S3
-for its twelve. The row of diffpair_p_four_rows comes from run S9, which
-added that cell, passed the same checks on all twenty-two cells, caught
-both faults and ended in SIGNOFF PASS. Run S9 gave the figures of run S7
-for the other twenty-one cells. mirror_p_two_rows_wide passed drc, lvs,
-lef and rebuilt in run S10, as did the other twenty-four cells of the
-configuration. Run S11 passed every check on all twenty-six cells and
-caught both faults, and the wiring of mirror_p_two_rows_wide comes from
-it.
+lvs, pex, lef and rebuilt in run S12, which also caught both faults of
+the configuration and ended in SIGNOFF PASS. Runs S2 to S11 and M2 had
+passed the same checks on the cells of their commits. The table below
+gives each cell's size from its LEF, its area, and the wiring
+capacitance that extraction found, all from run S12. Run S7 gave the same
+figures for the cells that it held, except mirror_n_cascode and
+mirror_p_folded_bias, which it held at the sizes of sizing attempt F13.
 
 .. list-table::
    :header-rows: 1
@@ -499,14 +504,19 @@ it.
      - 9.6
      - IN OUT1 OUT2 VSS
    * - mirror_p_folded_bias
-     - 37.69 x 14.01
-     - 528.0
-     - 115.3
+     - 41.00 x 14.01
+     - 574.4
+     - 127.1
      - IN OUT1 OUT2 OUT3 VDD
    * - mirror_n_cascode
-     - 295.15 x 23.88
-     - 7048.2
-     - 473.6
+     - 157.32 x 47.10
+     - 7409.8
+     - 467.8
+     - IN OUT1 OUT2 MIDDLE1 MIDDLE2 CG VSS
+   * - mirror_n_cascode_two_pairs
+     - 174.48 x 47.10
+     - 8218.0
+     - 520.8
      - IN OUT1 OUT2 MIDDLE1 MIDDLE2 CG VSS
    * - mirror_p_cascode
      - 64.06 x 10.79
@@ -517,6 +527,11 @@ it.
      - 18.06 x 30.17
      - 544.9
      - 118.1
+     - D1 D2 G1 G2 S
+   * - diffpair_p_folded
+     - 30.90 x 16.05
+     - 495.9
+     - 123.9
      - D1 D2 G1 G2 S
    * - diffpair_n
      - 9.79 x 14.06
@@ -1220,18 +1235,18 @@ At the shared pitch, the row with the shorter gates has terminal regions
 wider than the least by the difference of the lengths. Where the cascode
 row is the shorter one, those regions would sit on the middle nodes and
 the outputs, the fold nodes and OUT of the folded amplifier, whose
-junction capacitance loads them. For mirror_n_cascode, with 4 um mirror
-gates under 1 um cascodes, the regions would be 3.29 um wide, and M3C's
-drain on OUT would carry 378 um2 of diffusion against 34.8 um2 in split
-islands. Where twice the pitch leaves room for three least terminals,
-two cascode gates and the diffusion spacing, the cascode row is therefore
-split: one island of two fingers is centred on each mirror drain with its
-source over the drain, and one island of one finger stands against the
-drain at the end of an odd run. Every cascode region is then one least
-terminal wide. A split row moves the single finger at an odd run's end
-by half the difference of the lengths towards its drain. The dummies of
-a split cascode row keep the least terminal width and stand centred over
-the mirror's dummies.
+junction capacitance loads them. For mirror_n_cascode at the sizes of
+sizing attempt F9, with 4 um mirror gates under 1 um cascodes, the regions
+would be 3.29 um wide, and M3C's drain on OUT would carry 378 um2 of
+diffusion against 34.8 um2 in split islands. Where twice the pitch leaves
+room for three least terminals, two cascode gates and the diffusion
+spacing, the cascode row is therefore split: one island of two fingers is
+centred on each mirror drain with its source over the drain, and one
+island of one finger stands against the drain at the end of an odd run.
+Every cascode region is then one least terminal wide. A split row moves
+the single finger at an odd run's end by half the difference of the
+lengths towards its drain. The dummies of a split cascode row keep the
+least terminal width and stand centred over the mirror's dummies.
 
 The table below gives the vertical plan of the cascode form from the
 bottom.
@@ -1311,9 +1326,9 @@ device's offset across the pairs as ``centroid_offset_nm.A.y`` and
 ``pair_pitch_nm`` and the number of straps as ``straps``.
 
 The table below gives the figures of the drawing in row pairs, with the
-run that made each. mirror_n_cascode_two_pairs holds the sizes of
-mirror_n_cascode in two pairs, with the reference at 8 units so that
-every count is even.
+run that made each. mirror_n_cascode_two_pairs holds the sizes that
+mirror_n_cascode had at sizing attempt F13 in one pair, in two pairs, with
+the reference at 8 units so that every count is even.
 
 .. list-table::
    :header-rows: 1
@@ -1353,14 +1368,14 @@ every count is even.
      - 216 of 216
      - SW4
 
-Two pairs make the cell 59 % as long as mirror_n_cascode and 1.97 times
-as tall. It is not half as long, because the stack's place of 31.25 um,
-set by its 24 diode fingers, stays whole in the bottom pair, and the
-columns add 3.0 um. In four pairs the cell's cascode rows are split
-islands of odd runs, so A's and B's cascodes lie 1500 and 500 nm off the
-centre in x, half the difference of the lengths at an odd run's end
-(run B7). Every cell of commit 34a1905 in one pair is byte-identical in
-GDS, SPICE and LEF after the change (run B6).
+Two pairs make the cell 59 % as long as mirror_n_cascode was in one pair
+in run S7, and 1.97 times as tall. It is not half as long, because the
+stack's place of 31.25 um, set by its 24 diode fingers, stays whole in the
+bottom pair, and the columns add 3.0 um. In four pairs the cell's cascode
+rows are split islands of odd runs, so A's and B's cascodes lie 1500 and
+500 nm off the centre in x, half the difference of the lengths at an odd
+run's end (run B7). Every cell of commit 34a1905 in one pair is byte-
+identical in GDS, SPICE and LEF after the change (run B6).
 
 The parameters below are refused with an error that names them. A
 cascode key other than cascode_device in a mirror without cascode_device
@@ -2088,7 +2103,7 @@ on the commits that they name.
 ==============
 
 The primitives configuration holds no row on the pending list, and run
-S6 ended in SIGNOFF PASS. The items below are known weaknesses that no
+S12 ended in SIGNOFF PASS. The items below are known weaknesses that no
 row or check of this configuration catches.
 
 The mirror ratio check passes an output whose gate sits on its own drain,
@@ -2112,15 +2127,12 @@ the cascode form's own weighs the break that every run boundary costs.
 The cascode benches run without mismatch, and no row judges the cascode
 mirrors' output currents, so their mismatch band is not measured.
 
-mirror_n_cascode is 295.15 um long, because its 55 mirror fingers of
-4 um gates lie in one row. Its middle nodes, which are the fold nodes X1
-and X2 of the folded amplifier, and its outputs run the length of the
-cell on met2 tracks. Summing the extracted capacitors of each net of
-``signoff extract signoff/primitives.toml mirror_n_cascode`` on commit
-b48ec70 gives 82.9 fF on MIDDLE1, 73.0 fF on MIDDLE2, 68.2 fF on OUT1 and
-58.4 fF on OUT2. That sum is a reading outside the project's checks. The
-folded amplifier's datasheet reads these nets in the block with the
-wiring reader.
+mirror_n_cascode is drawn in two row pairs, 157.32 um long, with the
+stack of NCG whole in the bottom pair (section 5.6). Its middle nodes,
+which are the fold nodes X1 and X2 of the folded amplifier, and its
+outputs run the length of each pair on met2 tracks. No run of this
+configuration reads the wiring of these nets one by one. The folded
+amplifier's datasheet reads them in the block with the wiring reader.
 
 The latch-up check measures each row against the ring's bottom and top
 sides and the straps only. The ring's left and right sides can only

@@ -37,7 +37,7 @@ A binding row gates the sign-off, and a stretch row is printed and gates nothing
 | cmrr | at least 70 dB | stretch in both | 66.29 dB at ss_cold, missed | 101.94 dB at ff_hot, met |
 | area | at most 5000 um2 | stretch in both | 4866.2 um2, bounding box, met | 12455 um2, bounding box, missed |
 
-Every binding row holds in both blocks. Two stretch rows of each block are missed, input_noise and cmrr in miller_amp and input_noise and area in folded_amp, and each stands in signoff/pending as a row stretch:miller:ROW or stretch:folded:ROW. The folded rows there give the figures of run L5. The datasheet *Lisma miller_amp: two-stage Miller error amplifier*, section 14, and the datasheet *Lisma folded_amp: folded-cascode error amplifier*, section 6.2, give their causes. Both datasheets also give every row at every corner beside its figure on the schematic.
+Every binding row holds in both blocks. The margins hold with INP driven from a low-impedance source, as every bench drives it. With INP driven through 10 kohm the follower's margin falls below the specification's 55 deg in both blocks. Two stretch rows of each block are missed, input_noise and cmrr in miller_amp and input_noise and area in folded_amp, and each stands in signoff/pending as a row stretch:miller:ROW or stretch:folded:ROW. The folded rows there give the figures of run L5. The datasheet *Lisma miller_amp: two-stage Miller error amplifier*, section 14, and the datasheet *Lisma folded_amp: folded-cascode error amplifier*, section 6.2, give their causes. Both datasheets also give every row at every corner beside its figure on the schematic.
 
 ## 2. Layout
 
