@@ -260,7 +260,7 @@ only a test.
    * - S11
      - ``signoff run signoff/primitives.toml``, within ``make test
        signoff hand``
-     - Every check on commit 9f23084, twenty-six cells, both faults
+     - Every check on commit 9f23084, twenty-five cells, both faults
        caught. The run ended in SIGNOFF PASS.
    * - SW7
      - ``make sweep``, pinned to four cores
@@ -275,6 +275,11 @@ only a test.
        mirrors of section 5.2 and the 8 wide mirrors in two rows of
        section 5.1. The run ended in SIGNOFF PARTIAL with both checks
        passed.
+   * - S12
+     - ``signoff run signoff/primitives.toml``
+     - Every check on commit 1875480, twenty-five cells, both faults
+       caught. Extraction at typical gives area and wiring capacitance,
+       and the benches run as in run S3. The run ended in SIGNOFF PASS.
 
 3. Cells
 ========
@@ -1361,7 +1366,7 @@ the reference at 8 units so that every count is even.
    * - the same cell in four pairs, size
      - 112.18 x 93.54 um
      - B7
-   * - mirror_n_cascode in one pair, size
+   * - mirror_n_cascode at sizing attempt F13 in one pair, size
      - 295.15 x 23.88 um
      - S7
    * - cascode sweep in two and four pairs, drc and lvs passed
