@@ -1379,8 +1379,8 @@ stack's place of 31.25 um, set by its 24 diode fingers, stays whole in the
 bottom pair, and the columns add 3.0 um. In four pairs the cell's cascode
 rows are split islands of odd runs, so A's and B's cascodes lie 1500 and
 500 nm off the centre in x, half the difference of the lengths at an odd
-run's end (run B7). Every cell of commit 34a1905 in one pair is byte-
-identical in GDS, SPICE and LEF after the change (run B6).
+run's end (run B7). Every cell of commit 34a1905 in one pair is
+byte-identical in GDS, SPICE and LEF after the change (run B6).
 
 The parameters below are refused with an error that names them. A
 cascode key other than cascode_device in a mirror without cascode_device
