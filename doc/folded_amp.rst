@@ -3039,13 +3039,14 @@ impedance needs that source buffered or bypassed to VSS. Each holds its
 title line and the instance of folded_amp, and includes benches/ac.inc,
 benches/icmr.inc or benches/noise.inc, which miller_amp's benches include
 too. The follower, its sources, its probe and its analyses are therefore
-those of the datasheet Lisma miller_amp: two-stage Miller error amplifier,
-section 15. The four benches below are read by no row, so ``signoff run``
-notes them as not run. The first three run with ``signoff sim
-signoff/folded.toml BENCH --schematic``, because they read device vectors
-or inner nets of the schematic netlist. The bode bench,
-benches/folded_bode.sp, includes benches/bode.inc, which miller_amp's bode
-bench includes too, and ``make bode`` runs it on the extracted netlist.
+those of the datasheet Lisma miller_amp: two-stage Miller error
+amplifier, section 15. The four benches below are read by no row, so
+``signoff run`` notes them as not run. The first three run with
+``signoff sim signoff/folded.toml BENCH --schematic``, because they read
+device vectors or inner nets of the schematic netlist. The bode bench,
+benches/folded_bode.sp, includes benches/bode.inc, which miller_amp's
+bode bench includes too, and ``make bode`` runs it on the extracted
+netlist.
 
 .. list-table::
    :header-rows: 1

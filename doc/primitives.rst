@@ -432,8 +432,9 @@ off as primitive sizes, and no block uses them.
 
 Every cell passed drc (the kit's KLayout deck and Magic's full rules),
 lvs, pex, lef and rebuilt in run S12, which also caught both faults of
-the configuration and ended in SIGNOFF PASS. Runs S2 to S11 and M2 had
-passed the same checks on the cells of their commits. The table below
+the configuration and ended in SIGNOFF PASS. Runs S2 to S9, S11 and M2
+had passed the same checks on the cells of their commits, and run S10
+passed drc, lvs, lef and rebuilt. The table below
 gives each cell's size from its LEF, its area, and the wiring
 capacitance that extraction found, all from run S12. Run S7 gave the same
 figures for the cells that it held, except mirror_n_cascode and
